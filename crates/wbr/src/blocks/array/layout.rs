@@ -1,0 +1,113 @@
+//! Array layout: bit cells tiled by abutment, a strap column at the left edge that joins
+//! the row rails to vertical met2 supplies, and the deep n-well with its n-well ring.
+//!
+//! ```text
+//!   +---------------- n-well ring (over the deep n-well edge) ----------------+
+//!   | VDD VSS VBB |  bit  bit  bit ...                                        |
+//!   | met2 straps |  bit  bit  bit ...     isolated p-well rows = VBB        |
+//!   +-------------------------------------------------------------------------+
+//!     WL[r] pins on met1 at the left edge; BL/BLB and supply pins on met2 at the bottom
+//! ```
+
+use super::ArrayParams;
+use crate::blocks::bitcell::{self, layout::BitcellFrame};
+use crate::geom::{Cell, Rect};
+use crate::kit::Kit;
+use crate::prim::via1;
+
+/// A pin: name, layer kind (1 = met1, 2 = met2) and shape, for labels and the LEF.
+#[derive(Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub metal: u8,
+    pub rect: Rect,
+}
+
+pub struct ArrayLayout {
+    pub cells: Vec<Cell>,
+    pub pins: Vec<Pin>,
+    pub outline: Rect,
+    /// The deep n-well and the ring, for the guard-ring check.
+    pub dnwell: Rect,
+    pub frame: BitcellFrame,
+}
+
+/// Width of a supply strap (met2) and the gap between straps.
+const STRAP_W: i64 = 400;
+const STRAP_GAP: i64 = 300;
+
+pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let (bit, f) = bitcell::layout::layout(k, &p.cell);
+    let mut top = Cell::new("array");
+
+    // inner region (the n-well hole): strap column, then the cell grid, then a margin that
+    // keeps the last column's p-tap clear of the ring (diff/tap.11 with room).
+    let strap_x = |i: i64| STRAP_GAP + i * (STRAP_W + STRAP_GAP);
+    let grid_x0 = strap_x(3);
+    let grid_y0 = 2 * r.difftap_9; // below row 0: p-well down to the ring
+    let grid_x1 = grid_x0 + p.cols as i64 * f.w;
+    let grid_y1 = grid_y0 + p.rows as i64 * f.h;
+    let inner = Rect::new(0, 0, grid_x1 + 2 * r.difftap_9, grid_y1);
+    let dnwell = inner.grow(r.nwell_6 + 470, r.nwell_6 + 470);
+    let outline = dnwell.grow(r.nwell_5a, r.nwell_5a);
+
+    for row in 0..p.rows {
+        for col in 0..p.cols {
+            top.place("bitcell", grid_x0 + col as i64 * f.w, grid_y0 + row as i64 * f.h);
+        }
+    }
+
+    // deep n-well and the n-well ring overlapping its edge (nwell.5a outside, nwell.6 inside)
+    top.rect(ly.dnwell, dnwell);
+    for ring in [
+        Rect::new(outline.x0, outline.y0, outline.x1, inner.y0),
+        Rect::new(outline.x0, inner.y1, outline.x1, outline.y1),
+        Rect::new(outline.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outline.x1, inner.y1),
+    ] {
+        top.rect(ly.nwell, ring);
+    }
+
+    let mut pins = Vec::new();
+    // supply straps, from the bottom edge to the top row
+    let names = ["VDD", "VSS", "VBB"];
+    let mut straps = Vec::new();
+    for (i, n) in names.iter().enumerate() {
+        let s = top.rect(ly.met2, Rect::new(strap_x(i as i64), outline.y0, strap_x(i as i64) + STRAP_W, grid_y1));
+        straps.push(s);
+        pins.push(Pin { name: n.to_string(), metal: 2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });
+    }
+    for row in 0..p.rows {
+        let y = grid_y0 + row as i64 * f.h;
+        // n-well of the row runs out to the ring
+        top.rect(ly.nwell, Rect::new(inner.x0, y + f.nwell.y0, grid_x0, y + f.nwell.y1));
+        top.rect(ly.nwell, Rect::new(grid_x1, y + f.nwell.y0, inner.x1, y + f.nwell.y1));
+        // rails out to their strap, with a via on it
+        for (rail, strap) in [(f.vdd_rail, straps[0]), (f.vss_rail, straps[1]), (f.vbb_rail, straps[2])] {
+            let rr = rail.shift(0, y);
+            top.rect(ly.met1, Rect::new(strap.x0, rr.y0, grid_x0, rr.y1));
+            via1(&mut top, k, strap.cx(), rr.cy(), true);
+        }
+        // word line out to the left edge
+        let wl = f.wl_rail.shift(0, y);
+        top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
+        pins.push(Pin { name: format!("WL[{row}]"), metal: 1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
+    }
+    // bit lines down to the bottom edge
+    for col in 0..p.cols {
+        let x = grid_x0 + col as i64 * f.w;
+        for (n, b) in [("BL", f.bl), ("BLB", f.blb)] {
+            let m = top.rect(ly.met2, Rect::new(x + b.x0, outline.y0, x + b.x1, grid_y0));
+            pins.push(Pin { name: format!("{n}[{col}]"), metal: 2, rect: Rect::new(m.x0, outline.y0, m.x1, outline.y0 + STRAP_W) });
+        }
+    }
+    for pin in &pins {
+        let (pl, ll) = if pin.metal == 1 { (ly.met1_pin, ly.met1_label) } else { (ly.met2_pin, ly.met2_label) };
+        top.rect(pl, pin.rect);
+        top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
+    }
+    top.rect(ly.boundary, outline);
+    ArrayLayout { cells: vec![bit, top], pins, outline, dnwell, frame: f }
+}

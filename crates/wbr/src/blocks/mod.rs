@@ -1,0 +1,5 @@
+//! Blocks of the generator. Each block lives in its own folder: `mod.rs` (parameters and
+//! ports), `schematic.rs` (the netlist, devices named as on the schematic), `layout.rs`.
+
+pub mod array;
+pub mod bitcell;

@@ -1,0 +1,208 @@
+//! Process kits. A kit is looked up by name; an unknown name is the error `nokit`.
+
+pub mod sky130a;
+
+use std::fmt;
+
+/// A GDS layer with its purpose (datatype).
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub gds: i16,
+    pub datatype: i16,
+}
+
+impl Layer {
+    pub const fn new(name: &'static str, gds: i16, datatype: i16) -> Self {
+        Layer { name, gds, datatype }
+    }
+}
+
+#[derive(Debug)]
+pub struct Layers {
+    pub dnwell: Layer,
+    pub nwell: Layer,
+    pub diff: Layer,
+    pub tap: Layer,
+    pub poly: Layer,
+    pub licon: Layer,
+    pub npc: Layer,
+    pub nsdm: Layer,
+    pub psdm: Layer,
+    pub lvtn: Layer,
+    pub li: Layer,
+    pub li_label: Layer,
+    pub li_pin: Layer,
+    pub mcon: Layer,
+    pub met1: Layer,
+    pub met1_label: Layer,
+    pub met1_pin: Layer,
+    pub via: Layer,
+    pub met2: Layer,
+    pub met2_label: Layer,
+    pub met2_pin: Layer,
+    pub boundary: Layer,
+}
+
+/// Design rules, named as in the kit's rule manual. Lengths in nm, areas in nm^2.
+#[derive(Debug)]
+pub struct Rules {
+    /// dnwell.2: deep n-well width.
+    pub dnwell_2: i64,
+    /// nwell.5a: n-well overlap of deep n-well, outside its edge.
+    pub nwell_5a: i64,
+    /// nwell.6: deep n-well enclosure of an n-well hole (the isolated p-well), inside its edge.
+    pub nwell_6: i64,
+    /// nwell.1: n-well width.
+    pub nwell_1: i64,
+    /// nwell.2a: n-well spacing.
+    pub nwell_2a: i64,
+    /// diff/tap.1: diffusion width.
+    pub difftap_1: i64,
+    /// diff/tap.3: diffusion spacing.
+    pub difftap_3: i64,
+    /// diff/tap.8: n-well enclosure of p-diffusion.
+    pub difftap_8: i64,
+    /// diff/tap.9: n-diffusion spacing to n-well.
+    pub difftap_9: i64,
+    /// diff/tap.10: n-well enclosure of n-tap.
+    pub difftap_10: i64,
+    /// diff/tap.11: p-tap spacing to n-well.
+    pub difftap_11: i64,
+    /// poly.1a: poly width.
+    pub poly_1a: i64,
+    /// poly.1b: lvt pfet gate length (minimum).
+    pub poly_1b: i64,
+    /// poly.2: poly spacing.
+    pub poly_2: i64,
+    /// poly.4: poly spacing to diffusion.
+    pub poly_4: i64,
+    /// poly.5: poly spacing to tap.
+    pub poly_5: i64,
+    /// poly.7: diffusion extension beyond a gate.
+    pub poly_7: i64,
+    /// poly.8: poly extension beyond a gate.
+    pub poly_8: i64,
+    /// licon.1: contact size.
+    pub licon_1: i64,
+    /// licon.2: contact spacing.
+    pub licon_2: i64,
+    /// licon.5a: diffusion enclosure of a contact.
+    pub licon_5a: i64,
+    /// licon.5c: diffusion enclosure of a contact in one direction.
+    pub licon_5c: i64,
+    /// licon.7: tap enclosure of a contact in one direction.
+    pub licon_7: i64,
+    /// licon.8: poly enclosure of a poly contact.
+    pub licon_8: i64,
+    /// licon.8a: poly enclosure of a poly contact in one direction.
+    pub licon_8a: i64,
+    /// licon.9: poly contact spacing to psdm.
+    pub licon_9: i64,
+    /// licon.11: diffusion contact spacing to gate.
+    pub licon_11: i64,
+    /// licon.14: poly contact spacing to diffusion.
+    pub licon_14: i64,
+    /// licon.15: npc enclosure of a poly contact.
+    pub licon_15: i64,
+    /// npc.1: npc width.
+    pub npc_1: i64,
+    /// npc.2: npc spacing.
+    pub npc_2: i64,
+    /// nsd.1 / psd.1: implant width (and nsd.2 spacing).
+    pub nsd_1: i64,
+    /// nsd.5a / psd.5a: implant enclosure of diffusion.
+    pub nsd_5a: i64,
+    /// psd.5b / nsd.5b: implant spacing to opposite-type diffusion.
+    pub psd_5b: i64,
+    /// lvtn.4b: lvtn enclosure of a gate.
+    pub lvtn_4b: i64,
+    /// li.1: local interconnect width.
+    pub li_1: i64,
+    /// li.3: local interconnect spacing.
+    pub li_3: i64,
+    /// li.5: li enclosure of a licon in one direction.
+    pub li_5: i64,
+    /// li.6: li minimum area.
+    pub li_6: i64,
+    /// ct.1: mcon size.
+    pub ct_1: i64,
+    /// ct.2: mcon spacing.
+    pub ct_2: i64,
+    /// m1.4: met1 enclosure of mcon.
+    pub m1_4: i64,
+    /// m1.5: met1 enclosure of mcon in one direction.
+    pub m1_5: i64,
+    /// m1.1: met1 width.
+    pub m1_1: i64,
+    /// m1.2: met1 spacing.
+    pub m1_2: i64,
+    /// m1.6: met1 minimum area.
+    pub m1_6: i64,
+    /// via.1a: via size.
+    pub via_1a: i64,
+    /// via.2: via spacing.
+    pub via_2: i64,
+    /// via.4a: met1 enclosure of via.
+    pub via_4a: i64,
+    /// via.5a: met1 enclosure of via in one direction.
+    pub via_5a: i64,
+    /// m2.1: met2 width.
+    pub m2_1: i64,
+    /// m2.2: met2 spacing.
+    pub m2_2: i64,
+    /// m2.4: met2 enclosure of via.
+    pub m2_4: i64,
+    /// m2.5: met2 enclosure of via in one direction.
+    pub m2_5: i64,
+    /// m2.6: met2 minimum area.
+    pub m2_6: i64,
+}
+
+#[derive(Debug)]
+pub struct Models {
+    pub nfet_lvt: &'static str,
+    pub pfet_lvt: &'static str,
+    /// Model library, relative to the kit's root under $PDK_ROOT.
+    pub lib: &'static str,
+    /// Corner sections of the library.
+    pub corners: &'static [&'static str],
+}
+
+#[derive(Debug)]
+pub struct Kit {
+    pub name: &'static str,
+    /// Manufacturing grid, nm.
+    pub grid: i64,
+    pub layers: Layers,
+    pub rules: Rules,
+    pub models: Models,
+}
+
+#[derive(Debug)]
+pub struct NoKit(pub String);
+
+impl fmt::Display for NoKit {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "nokit: unknown kit '{}' (known kits: {})", self.0, KITS.iter().map(|k| k.name).collect::<Vec<_>>().join(", "))
+    }
+}
+
+pub static KITS: &[&Kit] = &[&sky130a::KIT];
+
+/// Look a kit up by name.
+pub fn lookup(name: &str) -> Result<&'static Kit, NoKit> {
+    KITS.iter().copied().find(|k| k.name == name).ok_or_else(|| NoKit(name.to_string()))
+}
+
+impl Kit {
+    /// The kit's root directory: $PDK_ROOT/<name>, which must exist.
+    pub fn root(&self) -> Result<std::path::PathBuf, String> {
+        let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set: point it at the directory holding sky130A".to_string())?;
+        let dir = std::path::Path::new(&root).join(self.name);
+        if !dir.is_dir() {
+            return Err(format!("PDK_ROOT={root} has no {} directory", self.name));
+        }
+        Ok(dir)
+    }
+}

@@ -1,0 +1,103 @@
+//! wbr: the wellbiasram generator.
+//!
+//! ```text
+//! wbr gen array --rows 2 --cols 2 --kit sky130A --out DIR
+//! ```
+
+mod blocks;
+mod geom;
+mod kit;
+mod lef;
+mod netlist;
+mod prim;
+mod views;
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --out DIR
+blocks: array";
+
+struct GenArgs {
+    block: String,
+    rows: usize,
+    cols: usize,
+    kit: String,
+    out: PathBuf,
+}
+
+fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
+    let block = args.first().ok_or("missing block name")?.clone();
+    let mut g = GenArgs { block, rows: 2, cols: 2, kit: "sky130A".into(), out: PathBuf::new() };
+    let mut out = None;
+    let mut i = 1;
+    while i < args.len() {
+        let flag = args[i].as_str();
+        let val = args.get(i + 1).ok_or_else(|| format!("{flag} needs a value"))?;
+        match flag {
+            "--rows" => g.rows = val.parse().map_err(|_| format!("bad size: --rows '{val}' is not a number"))?,
+            "--cols" => g.cols = val.parse().map_err(|_| format!("bad size: --cols '{val}' is not a number"))?,
+            "--kit" => g.kit = val.clone(),
+            "--out" => out = Some(PathBuf::from(val)),
+            _ => return Err(format!("unknown parameter '{flag}'")),
+        }
+        i += 2;
+    }
+    g.out = out.ok_or("missing --out DIR")?;
+    Ok(g)
+}
+
+fn cmd_gen(args: &[String]) -> Result<(), String> {
+    let a = parse_gen(args)?;
+    let k = kit::lookup(&a.kit).map_err(|e| e.to_string())?;
+    k.root()?;
+    match a.block.as_str() {
+        "array" => gen_array(k, &a),
+        other => Err(format!("unknown block '{other}' (known blocks: array)")),
+    }
+}
+
+fn gen_array(k: &'static kit::Kit, a: &GenArgs) -> Result<(), String> {
+    use blocks::array;
+    let p = array::ArrayParams::new(a.rows, a.cols)?;
+    let subckts = array::schematic::schematic(k, &p);
+    let mut spice = format!("* array {}x{} on {}: schematic netlist written by wbr\n", p.rows, p.cols, k.name);
+    for s in &subckts {
+        spice.push('\n');
+        spice.push_str(&s.to_spice());
+    }
+    let lay = array::layout::layout(k, &p);
+    geom::check_grid(&lay.cells, k.grid)?;
+    let gds = geom::to_gds("wellbiasram", &lay.cells);
+    let lef = lef::lef("array", &lay.outline, &lay.pins, &["VDD", "VSS", "VBB"])?;
+
+    let mut st = views::Staging::new(&a.out)?;
+    st.write("array.spice", spice.as_bytes())?;
+    gds.save(st.path("array.gds")).map_err(|e| format!("GDS writer: {e:?}"))?;
+    st.add_written("array.gds");
+    st.write("array.lef", lef.as_bytes())?;
+    for f in st.commit()? {
+        println!("wrote {}", f.display());
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let r = match args.first().map(|s| s.as_str()) {
+        Some("gen") => cmd_gen(&args[1..]),
+        Some("-h") | Some("--help") => {
+            println!("{USAGE}");
+            Ok(())
+        }
+        Some(other) => Err(format!("unknown command '{other}'\n{USAGE}")),
+        None => Err(USAGE.to_string()),
+    };
+    match r {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("wbr: error: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}
