@@ -4,18 +4,22 @@
 //! wbr gen array --rows 2 --cols 2 --kit sky130A --out DIR
 //! ```
 
+mod bench;
 mod blocks;
 mod geom;
 mod kit;
 mod lef;
 mod netlist;
 mod prim;
+mod spec;
 mod views;
 
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --out DIR
+       wbr bench <block> ...   (write and run ngspice benches; see src/bench)
+       wbr check ...           (hold measurements against the specification table)
 blocks: array";
 
 struct GenArgs {
@@ -86,6 +90,8 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let r = match args.first().map(|s| s.as_str()) {
         Some("gen") => cmd_gen(&args[1..]),
+        Some("bench") => bench::cmd(&args[1..]),
+        Some("check") => spec::cmd(&args[1..]),
         Some("-h") | Some("--help") => {
             println!("{USAGE}");
             Ok(())
