@@ -51,7 +51,12 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     let grid_y1 = grid_y0 + p.rows as i64 * f.h;
     let inner = Rect::new(0, 0, grid_x1 + 2 * r.difftap_9, grid_y1);
     let dnwell = inner.grow(r.nwell_6 + 470, r.nwell_6 + 470);
-    let outline = dnwell.grow(r.nwell_5a, r.nwell_5a);
+    let nw_outer = dnwell.grow(r.nwell_5a, r.nwell_5a);
+    // substrate tap ring around it all, tied to VSS: clear of the n-well (diff/tap.11)
+    let tap_w = r.licon_1 + 2 * r.licon_7;
+    let sub_in = nw_outer.grow(r.difftap_11 + r.nsd_5a, r.difftap_11 + r.nsd_5a);
+    let sub_out = sub_in.grow(tap_w, tap_w);
+    let outline = sub_out.grow(r.nsd_5a, r.nsd_5a);
 
     for row in 0..p.rows {
         for col in 0..p.cols {
@@ -62,13 +67,15 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     // deep n-well and the n-well ring overlapping its edge (nwell.5a outside, nwell.6 inside)
     top.rect(ly.dnwell, dnwell);
     for ring in [
-        Rect::new(outline.x0, outline.y0, outline.x1, inner.y0),
-        Rect::new(outline.x0, inner.y1, outline.x1, outline.y1),
-        Rect::new(outline.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outline.x1, inner.y1),
+        Rect::new(nw_outer.x0, nw_outer.y0, nw_outer.x1, inner.y0),
+        Rect::new(nw_outer.x0, inner.y1, nw_outer.x1, nw_outer.y1),
+        Rect::new(nw_outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, nw_outer.x1, inner.y1),
     ] {
         top.rect(ly.nwell, ring);
     }
+
+    substrate_ring(&mut top, k, sub_in, sub_out);
 
     let mut pins = Vec::new();
     // supply straps, from the bottom edge to the top row
@@ -77,6 +84,14 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     for (i, n) in names.iter().enumerate() {
         let s = top.rect(ly.met2, Rect::new(strap_x(i as i64), outline.y0, strap_x(i as i64) + STRAP_W, grid_y1));
         straps.push(s);
+        if *n == "VSS" {
+            // the substrate ring's li joins the VSS strap where the strap crosses it
+            let y = (sub_in.y0 + sub_out.y0) / 2;
+            top.rect(ly.mcon, Rect::centred(s.cx(), y, r.ct_1, r.ct_1));
+            let m1 = Rect::centred(s.cx(), y, r.ct_1, r.ct_1).grow(r.m1_5, r.m1_4);
+            top.rect(ly.met1, m1);
+            via1(&mut top, k, s.cx(), y, true);
+        }
         pins.push(Pin { name: n.to_string(), metal: 2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });
     }
     for row in 0..p.rows {
@@ -110,4 +125,36 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     }
     top.rect(ly.boundary, outline);
     ArrayLayout { cells: vec![bit, top], pins, outline, dnwell, frame: f }
+}
+
+/// A p-tap ring on the substrate between `inner` and `outer` (its psdm grown by nsd.5a),
+/// with li over it and contacts along every side.
+fn substrate_ring(top: &mut Cell, k: &Kit, inner: Rect, outer: Rect) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    for (i, side) in sides.iter().enumerate() {
+        top.rect(ly.tap, *side);
+        top.rect(ly.li, *side);
+        top.rect(ly.psdm, side.grow(r.nsd_5a, r.nsd_5a));
+        let horizontal = i < 2;
+        let (len, c) = if horizontal { (side.w(), side.cy()) } else { (side.h(), side.cx()) };
+        let pitch = 4 * r.licon_1 + r.licon_2;
+        let n = (len - 2 * r.licon_7 - r.licon_1) / pitch + 1;
+        let start = (len - ((n - 1) * pitch + r.licon_1)) / 2;
+        for j in 0..n {
+            let a = start + j * pitch;
+            let cut = if horizontal {
+                Rect::new(side.x0 + a, c - r.licon_1 / 2, side.x0 + a + r.licon_1, c - r.licon_1 / 2 + r.licon_1)
+            } else {
+                Rect::new(c - r.licon_1 / 2, side.y0 + a, c - r.licon_1 / 2 + r.licon_1, side.y0 + a + r.licon_1)
+            };
+            top.rect(ly.licon, cut);
+        }
+    }
 }

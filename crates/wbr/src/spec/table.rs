@@ -1,0 +1,180 @@
+//! The specification table (`spec/table.tsv`): rows, comparison operators and limits.
+
+use super::tsv;
+
+/// How a measured value is held against the row's limit.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Op {
+    Le(f64),
+    Lt(f64),
+    Ge(f64),
+    Gt(f64),
+    Eq(f64),
+    /// Inclusive range `lo..hi`.
+    Range(f64, f64),
+    /// `|value| <= limit`.
+    AbsLe(f64),
+    /// No limit: the value is printed only.
+    Measured,
+}
+
+/// Whether a row gates CI.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Kind {
+    Binding,
+    Stretch,
+}
+
+/// One row of the specification table.
+#[derive(Clone, Debug)]
+pub struct Row {
+    pub id: String,
+    pub text: String,
+    pub op: Op,
+    pub unit: String,
+    /// The brief's own figure as text, if the brief gives one.
+    pub brief: Option<String>,
+    pub kind: Kind,
+    /// Views (e.g. `pre`, `post`): measured as `<id>_<view>`. Empty: measured as `<id>`.
+    pub views: Vec<String>,
+}
+
+impl Row {
+    /// The measurement ids this row accepts, each with its view (`None` for a plain row).
+    pub fn measure_ids(&self) -> Vec<(String, Option<String>)> {
+        if self.views.is_empty() {
+            vec![(self.id.clone(), None)]
+        } else {
+            self.views.iter().map(|v| (format!("{}_{v}", self.id), Some(v.clone()))).collect()
+        }
+    }
+}
+
+const COLUMNS: [&str; 7] = ["id", "row", "op", "limit", "unit", "brief", "kind"];
+
+/// Parse a table file's text. `what` names the file in error messages.
+pub fn parse(text: &str, what: &str) -> Result<Vec<Row>, String> {
+    let mut rows: Vec<Row> = Vec::new();
+    for line in tsv::with_header(text, &COLUMNS, what)? {
+        let at = format!("{what}:{}", line.no);
+        let row = parse_row(&line.fields).map_err(|e| format!("{at}: {e}"))?;
+        check_unique(&rows, &row).map_err(|e| format!("{at}: {e}"))?;
+        rows.push(row);
+    }
+    Ok(rows)
+}
+
+/// No two rows may share an id or a measurement id.
+fn check_unique(rows: &[Row], row: &Row) -> Result<(), String> {
+    let new_ids = row.measure_ids();
+    for r in rows {
+        if r.id == row.id {
+            return Err(format!("row id '{}' appears twice", row.id));
+        }
+        for (m, _) in r.measure_ids() {
+            if new_ids.iter().any(|(n, _)| *n == m) {
+                return Err(format!("measurement id '{m}' belongs to rows '{}' and '{}'", r.id, row.id));
+            }
+        }
+    }
+    Ok(())
+}
+
+fn parse_row(f: &[&str]) -> Result<Row, String> {
+    if f.len() < 7 || f.len() > 8 {
+        return Err(format!("expected 7 or 8 tab-separated columns, found {}", f.len()));
+    }
+    let id = f[0];
+    if id.is_empty() || id.contains(char::is_whitespace) {
+        return Err(format!("bad row id '{id}'"));
+    }
+    let views = match f.get(7) {
+        None | Some(&"-") | Some(&"") => Vec::new(),
+        Some(v) => v.split(',').map(|s| s.trim().to_string()).collect(),
+    };
+    Ok(Row {
+        id: id.to_string(),
+        text: f[1].to_string(),
+        op: parse_op(f[2], f[3]).map_err(|e| format!("row '{id}': {e}"))?,
+        unit: f[4].to_string(),
+        brief: match f[5] {
+            "" | "-" => None,
+            b => Some(b.to_string()),
+        },
+        kind: parse_kind(f[6]).map_err(|e| format!("row '{id}': {e}"))?,
+        views,
+    })
+}
+
+fn parse_kind(s: &str) -> Result<Kind, String> {
+    match s {
+        "binding" => Ok(Kind::Binding),
+        "stretch" => Ok(Kind::Stretch),
+        _ => Err(format!("kind '{s}' is neither 'binding' nor 'stretch'")),
+    }
+}
+
+fn num(s: &str) -> Result<f64, String> {
+    s.parse::<f64>().ok().filter(|v| v.is_finite()).ok_or_else(|| format!("limit '{s}' is not a number"))
+}
+
+/// Parse an operator and its limit text.
+pub fn parse_op(op: &str, limit: &str) -> Result<Op, String> {
+    Ok(match op {
+        "<=" => Op::Le(num(limit)?),
+        "<" => Op::Lt(num(limit)?),
+        ">=" => Op::Ge(num(limit)?),
+        ">" => Op::Gt(num(limit)?),
+        "==" => Op::Eq(num(limit)?),
+        "abs<=" => Op::AbsLe(num(limit)?),
+        "range" => {
+            let (a, b) = limit.split_once("..").ok_or_else(|| format!("range limit '{limit}' is not 'a..b'"))?;
+            let (lo, hi) = (num(a)?, num(b)?);
+            if lo > hi {
+                return Err(format!("range limit '{limit}' has its low end above its high end"));
+            }
+            Op::Range(lo, hi)
+        }
+        "measured" => Op::Measured,
+        _ => return Err(format!("unknown op '{op}' (known: <= < >= > == range abs<= measured)")),
+    })
+}
+
+impl Op {
+    /// Signed margin of `v` against the limit (in the row's unit): >= 0 passes,
+    /// except for strict `<` and `>` where it must be > 0. `None` for `measured`.
+    pub fn margin(&self, v: f64) -> Option<f64> {
+        Some(match *self {
+            Op::Le(l) | Op::Lt(l) => l - v,
+            Op::Ge(l) | Op::Gt(l) => v - l,
+            Op::Eq(l) => -(v - l).abs(),
+            Op::Range(lo, hi) => (v - lo).min(hi - v),
+            Op::AbsLe(l) => l - v.abs(),
+            Op::Measured => return None,
+        })
+    }
+
+    /// Whether `v` meets the limit (`None` for `measured`). NaN never passes.
+    pub fn passes(&self, v: f64) -> Option<bool> {
+        let m = self.margin(v)?;
+        Some(match self {
+            Op::Lt(_) | Op::Gt(_) => m > 0.0,
+            _ => m >= 0.0,
+        })
+    }
+
+    /// The limit as text, with `unit` appended.
+    pub fn describe(&self, unit: &str) -> String {
+        use super::report::num as n;
+        match *self {
+            Op::Le(l) => format!("<= {} {unit}", n(l)),
+            Op::Lt(l) => format!("< {} {unit}", n(l)),
+            Op::Ge(l) => format!(">= {} {unit}", n(l)),
+            Op::Gt(l) => format!("> {} {unit}", n(l)),
+            Op::Eq(l) => format!("== {} {unit}", n(l)),
+            Op::Range(a, b) => format!("{}..{} {unit}", n(a), n(b)),
+            Op::AbsLe(l) => format!("|x| <= {} {unit}", n(l)),
+            Op::Measured => "measured".to_string(),
+        }
+    }
+}

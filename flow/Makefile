@@ -1,0 +1,85 @@
+# wellbiasram sign-off flow for one block.
+#
+#   make -C flow signoff                 # 2x2 array: generate, DRC x2, LVS, PEX, benches, spec
+#   make -C flow drc lvs ROWS=4 COLS=4   # any step, any size
+#
+# One run folder per job under $(RUN); steps write result.tsv files that `wbr check` reads.
+
+ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BLOCK   ?= array
+ROWS    ?= 2
+COLS    ?= 2
+KIT     ?= sky130A
+RUN     ?= $(ROOT)/build/$(BLOCK)_$(ROWS)x$(COLS)
+FAULT   ?=
+JOBS    ?= $(shell nproc)
+CORNERS ?= tt,ss,ff
+TEMPS   ?= -30,27,100
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+WBR     := $(ROOT)/target/release/wbr
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+NETGEN_SETUP := $(PDK_ROOT)/$(KIT)/libs.tech/netgen/$(KIT)_setup.tcl
+KLAYOUT_DRC  := $(PDK_ROOT)/$(KIT)/libs.tech/klayout/drc/$(KIT)_mr.drc
+VIEWS   := $(RUN)/views
+GDS     := $(VIEWS)/$(BLOCK).gds
+SCHEM   := $(VIEWS)/$(BLOCK).spice
+FLOW    := $(ROOT)/flow
+
+.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench check guard clean
+.DELETE_ON_ERROR:
+
+signoff: views
+	@$(MAKE) --no-print-directory -j$(JOBS) drc_magic drc_klayout lvs pex guard
+	@$(MAKE) --no-print-directory bench
+	@$(MAKE) --no-print-directory report
+
+$(WBR): $(shell find $(ROOT)/crates -name '*.rs' -o -name Cargo.toml)
+	cd $(ROOT) && cargo build --release --quiet
+
+views: $(GDS)
+$(GDS) $(SCHEM): $(WBR)
+	$(WBR) gen $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --out $(VIEWS) $(if $(FAULT),--fault $(FAULT))
+
+drc: drc_magic drc_klayout
+
+drc_magic: $(GDS)
+	@mkdir -p $(RUN)/drc_magic
+	cd $(RUN)/drc_magic && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_drc.tcl > magic.log 2>&1
+	@$(FLOW)/result.sh drc_magic $(RUN) $(BLOCK)
+
+drc_klayout: $(GDS)
+	@mkdir -p $(RUN)/drc_klayout
+	cd $(RUN)/drc_klayout && klayout -b -r $(KLAYOUT_DRC) -rd input=$(GDS) -rd topcell=$(BLOCK) \
+	  -rd report=$(RUN)/drc_klayout/drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 > klayout.log 2>&1
+	@$(FLOW)/result.sh drc_klayout $(RUN) $(BLOCK)
+
+lvs: $(GDS)
+	@mkdir -p $(RUN)/lvs
+	cd $(RUN)/lvs && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_ext.tcl > magic.log 2>&1
+	cd $(RUN)/lvs && LAYOUT=$(BLOCK).ext.spice SCHEM=$(SCHEM) TOP=$(BLOCK) SETUP=$(NETGEN_SETUP) OUT=lvs.rpt \
+	  netgen -batch source $(FLOW)/netgen_lvs.tcl > netgen.log 2>&1
+	@$(FLOW)/result.sh lvs $(RUN) $(BLOCK)
+
+pex: $(GDS)
+	@mkdir -p $(RUN)/pex
+	cd $(RUN)/pex && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_pex.tcl > magic.log 2>&1
+	sed -i 's/\b$(BLOCK)_flat\b/$(BLOCK)/g' $(RUN)/pex/$(BLOCK).pex.spice
+	@$(FLOW)/result.sh pex $(RUN) $(BLOCK)
+
+guard: $(GDS)
+	@mkdir -p $(RUN)/guard
+	$(WBR) guard $(BLOCK) --gds $(GDS) --out $(RUN)/guard
+
+bench: $(SCHEM)
+	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(SCHEM) --view pre \
+	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
+	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
+	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
+
+report:
+	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
+
+clean:
+	rm -rf $(RUN)

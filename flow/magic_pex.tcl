@@ -1,0 +1,21 @@
+# Magic parasitic extraction (C, coupling C and R) for re-simulation: flat SPICE.
+# Env: GDS, TOP. Writes $TOP.pex.spice. Run in its own Magic call (extresist can crash
+# on layouts with shorted ports, and must not take the LVS extraction down with it).
+set gds $env(GDS)
+set top $env(TOP)
+gds readonly true
+gds read $gds
+load $top
+flatten ${top}_flat
+load ${top}_flat
+select top cell
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o $top.pex.spice
+quit -noprompt

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# Turn one sign-off step's tool output into measure.tsv and a pass/fail line.
+# usage: result.sh STEP RUN BLOCK
+set -euo pipefail
+step=$1 run=$2 block=$3
+dir=$run/$step
+case $step in
+  drc_magic)
+    n=$(awk '/^DRC_COUNT/{print $2}' "$dir/drc_magic.rpt")
+    printf '%s.drc_magic\tlayout\t%s\n' "$block" "$n" > "$dir/measure.tsv"
+    [ "$n" = 0 ] && v=PASS || v=FAIL
+    echo "$v  Magic DRC drc(full): $n error boxes"
+    [ "$n" != 0 ] && sed 's/ :: .*//' "$dir/drc_magic.rpt" | grep -v DRC_COUNT | sort | uniq -c | sed 's/^/      /' || true ;;
+  drc_klayout)
+    n=$(grep -c '<item>' "$dir/drc.lyrdb" || true)
+    printf '%s.drc_klayout\tlayout\t%s\n' "$block" "$n" > "$dir/measure.tsv"
+    [ "$n" = 0 ] && v=PASS || v=FAIL
+    echo "$v  KLayout sky130A_mr.drc (feol beol offgrid floating_met): $n items"
+    if [ "$n" != 0 ]; then
+      grep -o '<category>[^<]*</category>' "$dir/drc.lyrdb" | sed -n '/item/!p' | sort | uniq -c | sed 's/^/      /' | head -20 || true
+    fi ;;
+  lvs)
+    rpt=$dir/lvs.rpt
+    m=0; p=0
+    if grep -q 'Circuits match uniquely' "$rpt" && ! grep -q 'Property errors' "$rpt"; then m=1; fi
+    if grep -q 'Cell pin lists are equivalent' "$rpt" && ! grep -qi 'pin.*mismatch\|Pin list mismatch' "$rpt"; then p=1; fi
+    printf '%s.lvs\tlayout\t%s\n%s.pins\tlayout\t%s\n' "$block" "$m" "$block" "$p" > "$dir/measure.tsv"
+    [ $m = 1 ] && v=PASS || v=FAIL
+    echo "$v  netgen LVS: $( [ $m = 1 ] && echo 'circuits match uniquely, no property errors' || (grep -E 'Final result|Property errors|do not match' "$rpt" | head -3 | tr '\n' ' ') ); pins $( [ $p = 1 ] && echo matched || echo MISMATCHED)" ;;
+  pex)
+    f=$dir/$block.pex.spice
+    nc=$(grep -c '^C' "$f" || true); nr=$(grep -c '^R' "$f" || true)
+    ok=0; [ -s "$f" ] && [ "$nc" -gt 0 ] && ok=1
+    printf '%s.pex\tlayout\t%s\n' "$block" "$ok" > "$dir/measure.tsv"
+    [ $ok = 1 ] && v=PASS || v=FAIL
+    echo "$v  Magic RC extraction: $nc capacitors, $nr resistors" ;;
+esac
