@@ -22,11 +22,11 @@ case $step in
   lvs)
     rpt=$dir/lvs.rpt
     m=0; p=0
-    if grep -q 'Circuits match uniquely' "$rpt" && ! grep -q 'Property errors' "$rpt"; then m=1; fi
-    if grep -q 'Cell pin lists are equivalent' "$rpt" && ! grep -qi 'pin.*mismatch\|Pin list mismatch' "$rpt"; then p=1; fi
+    if grep -q 'Circuits match uniquely' "$rpt" && ! grep -qi 'property error' "$rpt"; then m=1; fi
+    if grep -q 'Circuits match uniquely' "$rpt" && ! grep -qi 'failed pin matching\|pin list mismatch' "$rpt"; then p=1; fi
     printf '%s.lvs\tlayout\t%s\n%s.pins\tlayout\t%s\n' "$block" "$m" "$block" "$p" > "$dir/measure.tsv"
     [ $m = 1 ] && v=PASS || v=FAIL
-    echo "$v  netgen LVS: $( [ $m = 1 ] && echo 'circuits match uniquely, no property errors' || (grep -E 'Final result|Property errors|do not match' "$rpt" | head -3 | tr '\n' ' ') ); pins $( [ $p = 1 ] && echo matched || echo MISMATCHED)" ;;
+    echo "$v  netgen LVS: $( [ $m = 1 ] && echo 'circuits match uniquely, no property errors' || (grep -iE 'property errors|do not match|failed pin' "$rpt" | sort -u | head -3 | tr '\n' ' ') ); pins $( [ $p = 1 ] && echo matched || echo MISMATCHED)" ;;
   pex)
     f=$dir/$block.pex.spice
     nc=$(grep -c '^C' "$f" || true); nr=$(grep -c '^R' "$f" || true)

@@ -6,6 +6,8 @@
 
 mod bench;
 mod blocks;
+mod checks;
+mod faults;
 mod geom;
 mod kit;
 mod lef;
@@ -20,6 +22,7 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --out DIR
        wbr bench <block> ...   (write and run ngspice benches; see src/bench)
        wbr check ...           (hold measurements against the specification table)
+       wbr guard <block> --gds FILE --out DIR   (deep n-well guard-ring check)
 blocks: array";
 
 struct GenArgs {
@@ -28,11 +31,12 @@ struct GenArgs {
     cols: usize,
     kit: String,
     out: PathBuf,
+    fault: Option<faults::Fault>,
 }
 
 fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
     let block = args.first().ok_or("missing block name")?.clone();
-    let mut g = GenArgs { block, rows: 2, cols: 2, kit: "sky130A".into(), out: PathBuf::new() };
+    let mut g = GenArgs { block, rows: 2, cols: 2, kit: "sky130A".into(), out: PathBuf::new(), fault: None };
     let mut out = None;
     let mut i = 1;
     while i < args.len() {
@@ -43,6 +47,7 @@ fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
             "--cols" => g.cols = val.parse().map_err(|_| format!("bad size: --cols '{val}' is not a number"))?,
             "--kit" => g.kit = val.clone(),
             "--out" => out = Some(PathBuf::from(val)),
+            "--fault" => g.fault = Some(faults::Fault::parse(val)?),
             _ => return Err(format!("unknown parameter '{flag}'")),
         }
         i += 2;
@@ -63,7 +68,8 @@ fn cmd_gen(args: &[String]) -> Result<(), String> {
 
 fn gen_array(k: &'static kit::Kit, a: &GenArgs) -> Result<(), String> {
     use blocks::array;
-    let p = array::ArrayParams::new(a.rows, a.cols)?;
+    let mut p = array::ArrayParams::new(a.rows, a.cols)?;
+    p.fault = a.fault;
     let subckts = array::schematic::schematic(k, &p);
     let mut spice = format!("* array {}x{} on {}: schematic netlist written by wbr\n", p.rows, p.cols, k.name);
     for s in &subckts {
@@ -92,6 +98,7 @@ fn main() -> ExitCode {
         Some("gen") => cmd_gen(&args[1..]),
         Some("bench") => bench::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),
+        Some("guard") => checks::guard::cmd(&args[1..]),
         Some("-h") | Some("--help") => {
             println!("{USAGE}");
             Ok(())

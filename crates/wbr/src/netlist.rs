@@ -44,7 +44,7 @@ impl Subckt {
         for d in &self.devices {
             match d {
                 Device::Mos { name, model, d, g, s, b, w, l } => {
-                    writeln!(o, "X{name} {d} {g} {s} {b} {model} W={} L={} nf=1 m=1", um(*w), um(*l)).unwrap();
+                    writeln!(o, "X{name} {d} {g} {s} {b} {model} w={} l={}", um(*w), um(*l)).unwrap();
                 }
                 Device::Inst { name, cell, conns } => {
                     writeln!(o, "X{name} {} {cell}", conns.join(" ")).unwrap();

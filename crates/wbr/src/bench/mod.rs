@@ -1,5 +1,133 @@
 //! Benches: ngspice decks written per run folder, run in parallel, results to measure.tsv.
+//!
+//! ```text
+//! wbr bench array --rows R --cols C --netlist PATH --view pre|post --out DIR
+//!                 [--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N]
+//! ```
+//!
+//! For every corner x temperature x VBB in {0, -0.4} V one write-and-read deck is written to
+//! `DIR/<view>/wr_<corner>_<temp>C_vbb<vbb>/bench.spice`; for every corner at 100 C one
+//! hold-leakage deck per VBB to `DIR/<view>/leak_<corner>_100C_vbb<vbb>/bench.spice`.
+//! All decks run as `ngspice -b bench.spice` in their folder (log in `ngspice.log`); the
+//! results go to `measure.tsv` in every folder and a summary to stdout.
+//!
+//! Files:
+//! - `cli`     command line
+//! - `ports`   reading the `.subckt array` line of the netlist under test
+//! - `wave`    piecewise-linear waveforms built from timed events
+//! - `deck`    deck sections shared by all array benches (models, supplies, DUT, drivers)
+//! - `pattern` the operation schedule (writes and reads per slot) and its waveforms
+//! - `wr`      the write-and-read deck and its results
+//! - `leak`    the hold-leakage deck and its results
+//! - `pool`    running ngspice decks on a worker pool
+//! - `report`  measure.tsv and the printed summary
 
-pub fn cmd(_args: &[String]) -> Result<(), String> {
-    Err("bench: not yet written".into())
+mod cli;
+mod deck;
+mod leak;
+mod pattern;
+mod pool;
+mod ports;
+mod report;
+mod wave;
+mod wr;
+
+use std::fs;
+use std::path::PathBuf;
+
+use cli::BenchArgs;
+
+/// Back-bias values simulated for every corner, volts. Labels are written as given here.
+pub const VBB_VALUES: [(&str, f64); 2] = [("0", 0.0), ("-0.4", -0.4)];
+
+/// Temperature (C) at which the hold leakage is measured.
+pub const LEAK_TEMP: i32 = 100;
+
+pub fn cmd(args: &[String]) -> Result<(), String> {
+    let block = args.first().map(|s| s.as_str()).ok_or("bench: missing block name (known: array)")?;
+    match block {
+        "array" => bench_array(&cli::parse(&args[1..])?),
+        other => Err(format!("bench: unknown block '{other}' (known blocks: array)")),
+    }
+}
+
+/// What one run folder holds: a write-and-read deck or a hold-leakage deck.
+#[derive(Clone, Debug)]
+pub enum Kind {
+    WriteRead,
+    Leak,
+}
+
+/// One deck: its operating point and its folder.
+#[derive(Clone, Debug)]
+pub struct Run {
+    pub kind: Kind,
+    pub corner: String,
+    pub temp: i32,
+    pub vbb_label: &'static str,
+    pub vbb: f64,
+    pub dir: PathBuf,
+}
+
+impl Run {
+    /// Corner label as written into measure.tsv, e.g. `ss_-30C_vbb-0.4`.
+    pub fn label(&self) -> String {
+        format!("{}_{}C_vbb{}", self.corner, self.temp, self.vbb_label)
+    }
+    pub fn folder_name(kind: &Kind, corner: &str, temp: i32, vbb_label: &str) -> String {
+        let k = match kind {
+            Kind::WriteRead => "wr",
+            Kind::Leak => "leak",
+        };
+        format!("{k}_{corner}_{temp}C_vbb{vbb_label}")
+    }
+}
+
+fn plan(a: &BenchArgs) -> Vec<Run> {
+    let mut runs = vec![];
+    let base = a.out.join(&a.view);
+    let mut push = |kind: Kind, corner: &str, temp: i32| {
+        for (vbb_label, vbb) in VBB_VALUES {
+            let dir = base.join(Run::folder_name(&kind, corner, temp, vbb_label));
+            runs.push(Run { kind: kind.clone(), corner: corner.into(), temp, vbb_label, vbb, dir });
+        }
+    };
+    for corner in &a.corners {
+        for &temp in &a.temps {
+            push(Kind::WriteRead, corner, temp);
+        }
+    }
+    if a.temps.contains(&LEAK_TEMP) {
+        for corner in &a.corners {
+            push(Kind::Leak, corner, LEAK_TEMP);
+        }
+    }
+    runs
+}
+
+fn write_deck(a: &BenchArgs, dut: &ports::Dut, run: &Run) -> Result<(), String> {
+    let text = match run.kind {
+        Kind::WriteRead => wr::deck(a, dut, run),
+        Kind::Leak => leak::deck(a, dut, run),
+    };
+    fs::create_dir_all(&run.dir).map_err(|e| format!("cannot create {}: {e}", run.dir.display()))?;
+    // Old results must never be mistaken for new ones.
+    for stale in [deck::RESULTS_FILE, report::MEASURE_FILE, report::CELLS_FILE, pool::LOG_FILE] {
+        let _ = fs::remove_file(run.dir.join(stale));
+    }
+    let path = run.dir.join(deck::DECK_FILE);
+    fs::write(&path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+}
+
+fn bench_array(a: &BenchArgs) -> Result<(), String> {
+    let dut = ports::read_array(&a.netlist, a.rows, a.cols)?;
+    let runs = plan(a);
+    for run in &runs {
+        write_deck(a, &dut, run)?;
+    }
+    println!("bench array {}x{} ({} view): {} decks, {} jobs", a.rows, a.cols, a.view, runs.len(), a.jobs);
+    let started = std::time::Instant::now();
+    let outcomes = pool::run_all(&runs, a.jobs);
+    println!("simulated in {:.1} s", started.elapsed().as_secs_f64());
+    report::report(a, &runs, &outcomes)
 }

@@ -13,6 +13,7 @@ use super::ArrayParams;
 use crate::blocks::bitcell::{self, layout::BitcellFrame};
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
+use crate::faults::Fault;
 use crate::prim::via1;
 
 /// A pin: name, layer kind (1 = met1, 2 = met2) and shape, for labels and the LEF.
@@ -39,7 +40,11 @@ const STRAP_GAP: i64 = 300;
 pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     let r = &k.rules;
     let ly = &k.layers;
-    let (bit, f) = bitcell::layout::layout(k, &p.cell);
+    let mut drawn = p.cell;
+    if p.fault == Some(Fault::Missize) {
+        drawn.w_pg = drawn.w_pg * 5 / 4 / k.grid * k.grid;
+    }
+    let (bit, f) = bitcell::layout::layout(k, &drawn, p.fault);
     let mut top = Cell::new("array");
 
     // inner region (the n-well hole): strap column, then the cell grid, then a margin that
@@ -71,8 +76,13 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
         Rect::new(nw_outer.x0, inner.y1, nw_outer.x1, nw_outer.y1),
         Rect::new(nw_outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, nw_outer.x1, inner.y1),
-    ] {
-        top.rect(ly.nwell, ring);
+    ]
+    .iter()
+    .enumerate()
+    {
+        if !(p.fault == Some(Fault::NoGuard) && ring.0 == 2) {
+            top.rect(ly.nwell, *ring.1);
+        }
     }
 
     substrate_ring(&mut top, k, sub_in, sub_out);
@@ -107,6 +117,10 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
         }
         // word line out to the left edge
         let wl = f.wl_rail.shift(0, y);
+        if row == 0 && p.fault == Some(Fault::Short) {
+            let vss = f.vss_rail.shift(0, y);
+            top.rect(ly.met1, Rect::new(straps[2].x1, wl.y0, straps[2].x1 + STRAP_GAP, vss.y1));
+        }
         top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
         pins.push(Pin { name: format!("WL[{row}]"), metal: 1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
     }

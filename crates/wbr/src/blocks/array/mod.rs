@@ -11,6 +11,8 @@ pub struct ArrayParams {
     pub rows: usize,
     pub cols: usize,
     pub cell: BitcellParams,
+    /// A planted fault (CI only).
+    pub fault: Option<crate::faults::Fault>,
 }
 
 pub const MAX_DIM: usize = 16;
@@ -22,7 +24,7 @@ impl ArrayParams {
                 return Err(format!("bad size: --{what} {v} is outside 1..={MAX_DIM}"));
             }
         }
-        Ok(ArrayParams { rows, cols, cell: BitcellParams::default() })
+        Ok(ArrayParams { rows, cols, cell: BitcellParams::default(), fault: None })
     }
 
     /// Pin names in netlist order: WL[r], BL[c], BLB[c], VDD, VSS, VBB.

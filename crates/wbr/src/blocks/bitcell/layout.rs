@@ -16,6 +16,7 @@
 
 use super::BitcellParams;
 use crate::geom::{Cell, Rect};
+use crate::faults::Fault;
 use crate::kit::Kit;
 use crate::prim::{self, li_over_column, mcon, npc_around, place_strip, poly_contact, snap_up, via1};
 
@@ -34,7 +35,7 @@ pub struct BitcellFrame {
     pub nwell: Rect,
 }
 
-pub fn layout(k: &Kit, p: &BitcellParams) -> (Cell, BitcellFrame) {
+pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, BitcellFrame) {
     let r = &k.rules;
     let ly = &k.layers;
     let g = k.grid;
@@ -126,6 +127,9 @@ pub fn layout(k: &Kit, p: &BitcellParams) -> (Cell, BitcellFrame) {
     }
     for gt in [g0, g1] {
         c.rect(ly.poly, Rect::new(gt.x0, gt.y0 - r.poly_8, gt.x1, p_top + r.poly_8));
+    }
+    if fault == Some(Fault::PolySpace) {
+        c.rect(ly.poly, Rect::new(g0.x0, wl.y1 + r.poly_2 - 50, g0.x1, g0.y0));
     }
     // WL contact at the cell centre, li pad along the stripe, met1 line over it
     let wl_cx = pd.column(1).cx();

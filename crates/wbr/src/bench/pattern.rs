@@ -1,0 +1,180 @@
+//! The operation schedule of an array bench and the waveforms that carry it out.
+//!
+//! Time is cut into slots of `SLOT_PS`; each slot holds one operation on one row:
+//!
+//! ```text
+//!  slot start
+//!  |  RELEASE    WL_ON               SENSE          WL_OFF  RESTORE        next slot
+//!  |  100 ps     300 ps              1300 ps        1800 ps 2000 ps        3000 ps
+//!  |   |          __________________________________                |
+//!  WL ___________/                                  \_____________________
+//!  read:  selected column's bit lines float from RELEASE to RESTORE, sampled at SENSE
+//!  write: selected columns' bit lines driven to the data from slot start to RESTORE
+//!  every other bit line stays connected to its precharge source (VDD) throughout
+//! ```
+//!
+//! A write's word-line pulse is the same 1.5 ns as a read's. The differential is sampled 1 ns
+//! after the word line starts to rise: long enough that a weak cell at ss, -30 C develops a
+//! differential a latch sense amplifier resolves, short enough to fit a 3 ns cycle.
+
+use super::wave::Wave;
+
+pub const VDD: f64 = 1.2;
+
+/// Length of one operation slot, ps.
+pub const SLOT_PS: u64 = 3000;
+/// Settling time before the first slot (all bit lines precharged, word lines low), ps.
+pub const START_PS: u64 = 1000;
+/// Read: the selected bit lines are released (precharge switch opens) at this offset.
+const RELEASE_PS: u64 = 100;
+/// Word line starts to rise at this offset.
+const WL_ON_PS: u64 = 300;
+/// Word-line pulse width, ps.
+const WL_WIDTH_PS: u64 = 1500;
+/// Read differential sampled this long after the word line starts to rise, ps.
+pub const SENSE_AFTER_WL_PS: u64 = 1000;
+/// Bit lines go back to precharge (or from data back to VDD) at this offset.
+const RESTORE_PS: u64 = 2000;
+
+/// One operation of the pattern.
+#[derive(Clone, Debug)]
+pub enum Op {
+    /// Write row `row`: for each column Some(bit) is driven, None stays precharged.
+    Write { row: usize, bits: Vec<Option<bool>> },
+    /// Read cell (row, col), expecting `expect`; `what` names the step for the report.
+    Read { row: usize, col: usize, expect: bool, what: &'static str },
+}
+
+/// A read to be sampled: which cell, what it should hold, and when to look.
+#[derive(Clone, Debug)]
+pub struct Sample {
+    pub row: usize,
+    pub col: usize,
+    pub expect: bool,
+    pub what: &'static str,
+    pub t_ps: u64,
+}
+
+/// One bit line's driver: an ideal source (`drive`, volts) behind an ideal switch
+/// (`closed`, 1 = connected, 0 = bit line floats).
+pub struct Line {
+    pub drive: Wave,
+    pub closed: Wave,
+}
+
+impl Line {
+    fn precharged() -> Line {
+        Line { drive: Wave::new(VDD), closed: Wave::new(1.0) }
+    }
+}
+
+/// Every waveform of the bench, and the reads to sample.
+pub struct Stimulus {
+    pub wl: Vec<Wave>,
+    pub bl: Vec<Line>,
+    pub blb: Vec<Line>,
+    pub samples: Vec<Sample>,
+    /// Time after the last slot, ps.
+    pub end_ps: u64,
+}
+
+pub fn slot_start(k: usize) -> u64 {
+    START_PS + k as u64 * SLOT_PS
+}
+
+/// Checkerboard value of a cell.
+pub fn checker(row: usize, col: usize) -> bool {
+    (row + col) % 2 == 0
+}
+
+fn level(bit: bool) -> f64 {
+    if bit { VDD } else { 0.0 }
+}
+
+fn word_line_pulse(wl: &mut Wave, t0: u64) {
+    wl.to(t0 + WL_ON_PS, VDD);
+    wl.to(t0 + WL_ON_PS + WL_WIDTH_PS, 0.0);
+}
+
+/// Drive each given column to its bit (BL = bit, BLB = its complement), then back to VDD.
+fn write_columns(s: &mut Stimulus, t0: u64, bits: &[Option<bool>]) {
+    for (c, bit) in bits.iter().enumerate() {
+        if let Some(b) = *bit {
+            s.bl[c].drive.to(t0, level(b));
+            s.blb[c].drive.to(t0, level(!b));
+            s.bl[c].drive.to(t0 + RESTORE_PS, VDD);
+            s.blb[c].drive.to(t0 + RESTORE_PS, VDD);
+        }
+    }
+}
+
+/// Let one column's bit lines float from RELEASE to RESTORE.
+fn release_column(s: &mut Stimulus, t0: u64, col: usize) {
+    for line in [&mut s.bl[col], &mut s.blb[col]] {
+        line.closed.to(t0 + RELEASE_PS, 0.0);
+        line.closed.to(t0 + RESTORE_PS, 1.0);
+    }
+}
+
+pub fn build(ops: &[Op], rows: usize, cols: usize) -> Stimulus {
+    let mut s = Stimulus {
+        wl: (0..rows).map(|_| Wave::new(0.0)).collect(),
+        bl: (0..cols).map(|_| Line::precharged()).collect(),
+        blb: (0..cols).map(|_| Line::precharged()).collect(),
+        samples: vec![],
+        end_ps: slot_start(ops.len()),
+    };
+    for (k, op) in ops.iter().enumerate() {
+        let t0 = slot_start(k);
+        match op {
+            Op::Write { row, bits } => {
+                write_columns(&mut s, t0, bits);
+                word_line_pulse(&mut s.wl[*row], t0);
+            }
+            Op::Read { row, col, expect, what } => {
+                release_column(&mut s, t0, *col);
+                word_line_pulse(&mut s.wl[*row], t0);
+                s.samples.push(Sample { row: *row, col: *col, expect: *expect, what, t_ps: t0 + WL_ON_PS + SENSE_AFTER_WL_PS });
+            }
+        }
+    }
+    s
+}
+
+/// Write one cell, every other column of its row held precharged (half-selected).
+fn write_cell(row: usize, col: usize, cols: usize, bit: bool) -> Op {
+    let mut bits = vec![None; cols];
+    bits[col] = Some(bit);
+    Op::Write { row, bits }
+}
+
+/// Per cell, in row order: write 1, read, read again; write 0, read, read again.
+pub fn cell_by_cell(rows: usize, cols: usize) -> Vec<Op> {
+    let mut ops = vec![];
+    for row in 0..rows {
+        for col in 0..cols {
+            for (bit, first, again) in [(true, "w1 read", "w1 read again"), (false, "w0 read", "w0 read again")] {
+                ops.push(write_cell(row, col, cols, bit));
+                ops.push(Op::Read { row, col, expect: bit, what: first });
+                ops.push(Op::Read { row, col, expect: bit, what: again });
+            }
+        }
+    }
+    ops
+}
+
+/// Write a checkerboard, a whole row per slot.
+pub fn checkerboard_write(rows: usize, cols: usize) -> Vec<Op> {
+    (0..rows).map(|row| Op::Write { row, bits: (0..cols).map(|col| Some(checker(row, col))).collect() }).collect()
+}
+
+/// Read every cell once, expecting the checkerboard.
+pub fn checkerboard_read(rows: usize, cols: usize) -> Vec<Op> {
+    let mut ops = vec![];
+    for row in 0..rows {
+        for col in 0..cols {
+            ops.push(Op::Read { row, col, expect: checker(row, col), what: "checkerboard read" });
+        }
+    }
+    ops
+}

@@ -1,0 +1,115 @@
+//! The write-and-read pattern bench.
+//!
+//! Pattern: every cell in turn is written 1, read, read again, written 0, read, read again
+//! (other columns held precharged, so the selected row's other cells are half-selected on every
+//! access); then a checkerboard is written a row at a time and every cell read once more.
+//! Only the bit lines are observed: a read is BL - BLB at the sampling point. A check fails
+//! when the differential has the wrong sign (wrong write, or a destructive earlier read), is
+//! smaller than `DV_MIN_MV`, or could not be measured.
+
+use std::fmt::Write;
+
+use super::cli::BenchArgs;
+use super::deck;
+use super::pattern::{self, Op, Sample};
+use super::ports::{self, Dut};
+use super::Run;
+
+/// A read differential smaller than this is a failed read, mV.
+pub const DV_MIN_MV: f64 = 20.0;
+
+fn ops(rows: usize, cols: usize) -> Vec<Op> {
+    let mut ops = pattern::cell_by_cell(rows, cols);
+    ops.extend(pattern::checkerboard_write(rows, cols));
+    ops.extend(pattern::checkerboard_read(rows, cols));
+    ops
+}
+
+fn stimulus(a: &BenchArgs) -> pattern::Stimulus {
+    pattern::build(&ops(a.rows, a.cols), a.rows, a.cols)
+}
+
+/// One `meas` and one result line per read: `read <k> <row> <col> <expect> <dv volts>`.
+fn measurements(samples: &[Sample]) -> String {
+    let mut s = String::new();
+    for (k, r) in samples.iter().enumerate() {
+        let node = ports::bl(r.col);
+        let nodeb = ports::blb(r.col);
+        let _ = writeln!(s, "* cell ({}, {}): {}, expect {}", r.row, r.col, r.what, r.expect as u8);
+        let _ = writeln!(s, "meas tran dv{k} find v({node},{nodeb}) at={}p", r.t_ps);
+        deck::echo(&mut s, &format!("read {k} {} {} {} $&dv{k}", r.row, r.col, r.expect as u8));
+    }
+    s
+}
+
+pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
+    let st = stimulus(a);
+    let mut s = deck::header("write-and-read pattern bench", a, run, "method=gear");
+    s += &format!(
+        "* Each cell: write 1, read, read again, write 0, read, read again; then checkerboard write and read.\n\
+         * A read is BL-BLB sampled {} ps after the word line rises; fail if wrong sign or |dv| < {DV_MIN_MV} mV.\n\n",
+        pattern::SENSE_AFTER_WL_PS
+    );
+    s += &deck::supplies(run.vbb);
+    s += &deck::dut(dut);
+    s += &deck::bitlines(&st);
+    s += &deck::word_lines(&st);
+    s += &deck::control_start(st.end_ps);
+    s += &measurements(&st.samples);
+    s += &deck::control_end();
+    s
+}
+
+/// One read's verdict.
+pub struct Check {
+    pub row: usize,
+    pub col: usize,
+    pub what: &'static str,
+    pub expect: bool,
+    /// BL - BLB, mV; None if not measured.
+    pub dv_mv: Option<f64>,
+}
+
+impl Check {
+    /// Differential in the direction of the expected bit, mV (negative = wrong sign).
+    pub fn signed_mv(&self) -> Option<f64> {
+        self.dv_mv.map(|v| if self.expect { v } else { -v })
+    }
+    pub fn pass(&self) -> bool {
+        self.signed_mv().is_some_and(|v| v >= DV_MIN_MV)
+    }
+}
+
+pub struct WrResult {
+    pub checks: Vec<Check>,
+}
+
+impl WrResult {
+    pub fn fails(&self) -> usize {
+        self.checks.iter().filter(|c| !c.pass()).count()
+    }
+    /// Smallest correct-sign differential, mV (negative if a read had the wrong sign).
+    pub fn min_dv_mv(&self) -> Option<f64> {
+        self.checks.iter().filter_map(Check::signed_mv).reduce(f64::min)
+    }
+}
+
+/// The measured differential of read `k`, from the results lines.
+fn dv_of(lines: &[Vec<String>], k: usize) -> Option<f64> {
+    let key = k.to_string();
+    let line = lines.iter().find(|l| l.len() >= 2 && l[0] == "read" && l[1] == key)?;
+    deck::value(line.get(5)).map(|v| v * 1000.0)
+}
+
+/// Read the results of a finished write-and-read deck.
+pub fn result(a: &BenchArgs, run: &Run) -> Result<WrResult, String> {
+    let lines = deck::read_results(&run.dir)?;
+    let st = stimulus(a);
+    let checks = st
+        .samples
+        .iter()
+        .enumerate()
+        .map(|(k, s)| Check { row: s.row, col: s.col, what: s.what, expect: s.expect, dv_mv: dv_of(&lines, k) })
+        .collect();
+    Ok(WrResult { checks })
+}

@@ -1,0 +1,3 @@
+//! Layout checks beyond the DRC decks.
+
+pub mod guard;
