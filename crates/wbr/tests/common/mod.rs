@@ -1,0 +1,63 @@
+//! Shared helpers of the integration tests: run the flow, read measure.tsv files.
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
+}
+
+pub fn wbr() -> PathBuf {
+    PathBuf::from(env!("CARGO_BIN_EXE_wbr"))
+}
+
+/// Run `make -C flow ARGS`, echo its output, return (success, output).
+pub fn make(args: &[&str]) -> (bool, String) {
+    let out = Command::new("make")
+        .arg("--no-print-directory")
+        .arg("-C")
+        .arg(root().join("flow"))
+        .args(args)
+        .output()
+        .expect("make runs");
+    let text = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    for l in text.lines() {
+        println!("    | {l}");
+    }
+    (out.status.success(), text)
+}
+
+/// Every measurement under a run folder as (id, corner, value).
+pub fn measures(run: &Path) -> Vec<(String, String, f64)> {
+    let mut v = vec![];
+    let mut stack = vec![run.to_path_buf()];
+    while let Some(d) = stack.pop() {
+        let Ok(rd) = std::fs::read_dir(&d) else { continue };
+        for e in rd.flatten() {
+            let p = e.path();
+            if p.is_dir() {
+                stack.push(p);
+            } else if p.file_name().is_some_and(|n| n == "measure.tsv") {
+                for l in std::fs::read_to_string(&p).unwrap().lines() {
+                    let f: Vec<&str> = l.split('\t').collect();
+                    if f.len() == 3 {
+                        v.push((f[0].to_string(), f[1].to_string(), f[2].parse().unwrap_or(f64::NAN)));
+                    }
+                }
+            }
+        }
+    }
+    v
+}
+
+/// The single value of a layout measurement (panics when it is missing).
+pub fn value(run: &Path, id: &str) -> f64 {
+    measures(run).into_iter().find(|(i, _, _)| i == id).unwrap_or_else(|| panic!("no measurement {id} under {}", run.display())).2
+}
+
+pub fn run_dir(name: &str) -> PathBuf {
+    let d = root().join("build").join(name);
+    let _ = std::fs::remove_dir_all(&d);
+    d
+}
