@@ -3,7 +3,7 @@
 mod common;
 use std::process::Command;
 
-fn gen(args: &[&str]) -> (bool, String) {
+fn run_gen(args: &[&str]) -> (bool, String) {
     let o = Command::new(common::wbr()).arg("gen").args(args).output().unwrap();
     (o.status.success(), String::from_utf8_lossy(&o.stderr).to_string())
 }
@@ -17,7 +17,7 @@ fn tmp(name: &str) -> std::path::PathBuf {
 #[test]
 fn unknown_kit_is_nokit() {
     let d = tmp("nokit");
-    let (ok, err) = gen(&["array", "--kit", "gf180", "--out", d.to_str().unwrap()]);
+    let (ok, err) = run_gen(&["array", "--kit", "gf180", "--out", d.to_str().unwrap()]);
     println!("{err}");
     assert!(!ok);
     assert!(err.contains("nokit") && err.contains("gf180"), "{err}");
@@ -37,7 +37,7 @@ fn bad_input_names_what_is_wrong() {
         (vec!["array", "--fault", "melt", "--out", o], "melt"),
         (vec!["array"], "--out"),
     ] {
-        let (ok, err) = gen(&args);
+        let (ok, err) = run_gen(&args);
         println!("{args:?}: {err}");
         assert!(!ok, "{args:?} should fail");
         assert!(err.contains(word), "{args:?}: message should name '{word}': {err}");
@@ -59,12 +59,12 @@ fn missing_pdk_root_is_an_error() {
 fn failed_run_keeps_earlier_views() {
     let d = tmp("keep");
     let o = d.to_str().unwrap();
-    let (ok, _) = gen(&["array", "--rows", "2", "--cols", "2", "--out", o]);
+    let (ok, _) = run_gen(&["array", "--rows", "2", "--cols", "2", "--out", o]);
     assert!(ok);
     let before: Vec<Vec<u8>> = ["array.gds", "array.spice", "array.lef"].iter().map(|f| std::fs::read(d.join(f)).unwrap()).collect();
-    let (ok, _) = gen(&["array", "--rows", "4", "--kit", "nope", "--out", o]);
+    let (ok, _) = run_gen(&["array", "--rows", "4", "--kit", "nope", "--out", o]);
     assert!(!ok);
-    let (ok, _) = gen(&["array", "--rows", "99", "--out", o]);
+    let (ok, _) = run_gen(&["array", "--rows", "99", "--out", o]);
     assert!(!ok);
     let after: Vec<Vec<u8>> = ["array.gds", "array.spice", "array.lef"].iter().map(|f| std::fs::read(d.join(f)).unwrap()).collect();
     assert!(before == after, "views changed by a failed run");
@@ -75,7 +75,7 @@ fn failed_run_keeps_earlier_views() {
 #[test]
 fn views_name_the_pins() {
     let d = tmp("pins");
-    let (ok, err) = gen(&["array", "--rows", "2", "--cols", "3", "--out", d.to_str().unwrap()]);
+    let (ok, err) = run_gen(&["array", "--rows", "2", "--cols", "3", "--out", d.to_str().unwrap()]);
     assert!(ok, "{err}");
     let sp = std::fs::read_to_string(d.join("array.spice")).unwrap();
     assert!(sp.contains(".subckt array WL[0] WL[1] BL[0] BL[1] BL[2] BLB[0] BLB[1] BLB[2] VDD VSS VBB"), "{sp}");

@@ -36,9 +36,9 @@ fn measurements(samples: &[Sample]) -> String {
         let node = ports::bl(r.col);
         let nodeb = ports::blb(r.col);
         let _ = writeln!(s, "* cell ({}, {}): {}, expect {}", r.row, r.col, r.what, r.expect as u8);
-        let _ = writeln!(s, "meas tran bl{k} find v({node}) at={}p", r.t_ps);
-        let _ = writeln!(s, "meas tran blb{k} find v({nodeb}) at={}p", r.t_ps);
-        let _ = writeln!(s, "let dv{k} = bl{k} - blb{k}");
+        let _ = writeln!(s, "meas tran vbl{k} find v({node}) at={}p", r.t_ps);
+        let _ = writeln!(s, "meas tran vblb{k} find v({nodeb}) at={}p", r.t_ps);
+        let _ = writeln!(s, "let dv{k} = vbl{k} - vblb{k}");
         deck::echo(&mut s, &format!("read {k} {} {} {} $&dv{k}", r.row, r.col, r.expect as u8));
     }
     s
