@@ -43,9 +43,15 @@ fn collect(args: &[String]) -> Result<Raw, String> {
     let mut r = Raw::default();
     let mut i = 0;
     while i < args.len() {
-        let flag = args[i].as_str();
-        // A value may start with '-' (a temperature list such as -30,27): take the next word as is.
-        let val = args.get(i + 1).cloned().ok_or_else(|| format!("{flag} needs a value\n{USAGE}"))?;
+        // `--flag value` or `--flag=value`. A value may start with '-' (a temperature list such
+        // as -30,27): the word after the flag is taken as is.
+        let (flag, val) = match args[i].split_once('=') {
+            Some((f, v)) => (f, v.to_string()),
+            None => {
+                i += 1;
+                (args[i - 1].as_str(), args.get(i).cloned().ok_or_else(|| format!("{} needs a value\n{USAGE}", args[i - 1]))?)
+            }
+        };
         let slot = match flag {
             "--rows" => &mut r.rows,
             "--cols" => &mut r.cols,
@@ -59,7 +65,7 @@ fn collect(args: &[String]) -> Result<Raw, String> {
             _ => return Err(format!("unknown parameter '{flag}'\n{USAGE}")),
         };
         *slot = Some(val);
-        i += 2;
+        i += 1;
     }
     Ok(r)
 }

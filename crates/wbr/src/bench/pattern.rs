@@ -4,8 +4,8 @@
 //!
 //! ```text
 //!  slot start
-//!  |  RELEASE    WL_ON               SENSE          WL_OFF  RESTORE        next slot
-//!  |  100 ps     300 ps              1300 ps        1800 ps 2000 ps        3000 ps
+//!  |  RELEASE    WL_ON   SENSE                      WL_OFF  RESTORE        next slot
+//!  |  100 ps     300 ps  600 ps                     1800 ps 2000 ps        3000 ps
 //!  |   |          __________________________________                |
 //!  WL ___________/                                  \_____________________
 //!  read:  selected column's bit lines float from RELEASE to RESTORE, sampled at SENSE
@@ -13,9 +13,13 @@
 //!  every other bit line stays connected to its precharge source (VDD) throughout
 //! ```
 //!
-//! A write's word-line pulse is the same 1.5 ns as a read's. The differential is sampled 1 ns
-//! after the word line starts to rise: long enough that a weak cell at ss, -30 C develops a
-//! differential a latch sense amplifier resolves, short enough to fit a 3 ns cycle.
+//! A write's word-line pulse is the same 1.5 ns as a read's, so every access disturbs the
+//! selected and half-selected cells for the full pulse. The differential is sampled 300 ps after
+//! the word line starts to rise, where a latch sense amplifier would fire. On 20 fF the 2x2
+//! schematic array shows about 330 mV there at ss, -30 C, VBB = -0.4 V and 250 mV at its weakest
+//! corner (ss, 100 C): the bit line is still far from the rail, so the figure tracks read
+//! current, and a cell with a tenth of it would come down to the 20 mV limit. Sampled at the end
+//! of the pulse instead, every corner shows nearly the full rail and the figure says nothing.
 
 use super::wave::Wave;
 
@@ -32,7 +36,7 @@ const WL_ON_PS: u64 = 300;
 /// Word-line pulse width, ps.
 const WL_WIDTH_PS: u64 = 1500;
 /// Read differential sampled this long after the word line starts to rise, ps.
-pub const SENSE_AFTER_WL_PS: u64 = 1000;
+pub const SENSE_AFTER_WL_PS: u64 = 300;
 /// Bit lines go back to precharge (or from data back to VDD) at this offset.
 const RESTORE_PS: u64 = 2000;
 

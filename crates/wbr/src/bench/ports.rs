@@ -69,19 +69,19 @@ fn node_for(port: &str, rows: usize, cols: usize) -> Option<String> {
     None
 }
 
-/// Every node the bench expects the array to expose.
-fn expected(rows: usize, cols: usize) -> Vec<String> {
-    let mut v: Vec<String> = (0..rows).map(wl).collect();
-    v.extend((0..cols).map(bl));
-    v.extend((0..cols).map(blb));
-    v.extend(["vdd", "vss", "vbb"].map(String::from));
+/// Every port the bench expects the array to expose, with its bench node.
+fn expected(rows: usize, cols: usize) -> Vec<(String, String)> {
+    let mut v: Vec<(String, String)> = (0..rows).map(|r| (format!("WL[{r}]"), wl(r))).collect();
+    v.extend((0..cols).map(|c| (format!("BL[{c}]"), bl(c))));
+    v.extend((0..cols).map(|c| (format!("BLB[{c}]"), blb(c))));
+    v.extend(["VDD", "VSS", "VBB"].map(|p| (p.to_string(), p.to_ascii_lowercase())));
     v
 }
 
 fn check_complete(nodes: &[String], rows: usize, cols: usize, path: &Path) -> Result<(), String> {
-    let missing: Vec<String> = expected(rows, cols).into_iter().filter(|n| !nodes.contains(n)).collect();
+    let missing: Vec<String> = expected(rows, cols).into_iter().filter(|(_, n)| !nodes.contains(n)).map(|(p, _)| p).collect();
     if !missing.is_empty() {
-        return Err(format!("netlist {}: .subckt array lacks ports for bench nodes {} (is it {rows}x{cols}?)", path.display(), missing.join(" ")));
+        return Err(format!("netlist {}: .subckt array lacks ports {} (is it {rows}x{cols}?)", path.display(), missing.join(" ")));
     }
     let mut sorted = nodes.to_vec();
     sorted.sort();

@@ -107,11 +107,9 @@ fn ratio_report(a: &BenchArgs, runs: &[Run], leaks: &[Option<f64>]) -> Result<()
 pub fn report(a: &BenchArgs, runs: &[Run], outcomes: &[Result<(), String>]) -> Result<(), String> {
     let mut leaks = vec![None; runs.len()];
     println!("write-and-read ({} reads per deck; fail if wrong sign or |dv| < {} mV):", wr_check_count(a), wr::DV_MIN_MV);
-    for (i, (run, ran)) in runs.iter().zip(outcomes).enumerate() {
+    for (run, ran) in runs.iter().zip(outcomes) {
         if let Kind::WriteRead = run.kind {
             wr_report(a, run, ran)?;
-        } else {
-            leaks[i] = None;
         }
     }
     if runs.iter().any(|r| matches!(r.kind, Kind::Leak)) {
