@@ -79,6 +79,7 @@ bench: $(SCHEM)
 	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
 
 report:
+	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --title "$(BLOCK) $(ROWS)x$(COLS): sign-off report"
 	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
 
 clean:

@@ -22,6 +22,7 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --out DIR
        wbr bench <block> ...   (write and run ngspice benches; see src/bench)
        wbr check ...           (hold measurements against the specification table)
+       wbr report <block> --build DIR --out FILE  (the block's short report)
        wbr guard <block> --gds FILE --out DIR   (deep n-well guard-ring check)
 blocks: array";
 
@@ -99,6 +100,7 @@ fn main() -> ExitCode {
         Some("bench") => bench::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),
         Some("guard") => checks::guard::cmd(&args[1..]),
+        Some("report") => blocks::array::report::cmd(&args[1..]),
         Some("-h") | Some("--help") => {
             println!("{USAGE}");
             Ok(())

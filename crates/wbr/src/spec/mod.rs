@@ -11,7 +11,7 @@
 //! not binding, or when a measurement id is not in the table. Stretch rows gate nothing.
 
 mod eval;
-mod measure;
+pub mod measure;
 mod notmet;
 mod report;
 mod table;

@@ -2,6 +2,7 @@
 //! tied to VDD. Rows and columns are parameters, 1..=16 each.
 
 pub mod layout;
+pub mod report;
 pub mod schematic;
 
 use super::bitcell::BitcellParams;
