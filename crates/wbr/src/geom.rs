@@ -42,9 +42,6 @@ impl Rect {
     pub fn union(&self, o: &Rect) -> Rect {
         Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
     }
-    pub fn area(&self) -> i64 {
-        self.w() * self.h()
-    }
 }
 
 #[derive(Clone, Debug)]
@@ -84,13 +81,6 @@ impl Cell {
     }
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
         self.insts.push(Instance { cell: cell.to_string(), x, y });
-    }
-    /// Bounding box of the cell's own shapes on a layer.
-    pub fn bbox_of(&self, layer: Layer) -> Option<Rect> {
-        self.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).reduce(|a, b| a.union(&b))
-    }
-    pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
-        self.shapes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
     }
 }
 

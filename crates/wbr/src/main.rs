@@ -7,6 +7,7 @@
 mod bench;
 mod blocks;
 mod checks;
+mod cli;
 mod faults;
 mod geom;
 mod kit;

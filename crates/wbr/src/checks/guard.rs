@@ -86,21 +86,10 @@ pub fn check(k: &Kit, gds: &std::path::Path, top: &str) -> Result<(bool, String)
 /// `wbr guard <block> --gds FILE --out DIR [--kit KIT]`
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let block = args.first().ok_or("guard: missing block name")?;
-    let (mut gds, mut out, mut kit) = (None, None, "sky130A".to_string());
-    let mut i = 1;
-    while i < args.len() {
-        let v = args.get(i + 1).ok_or_else(|| format!("{} needs a value", args[i]))?;
-        match args[i].as_str() {
-            "--gds" => gds = Some(std::path::PathBuf::from(v)),
-            "--out" => out = Some(std::path::PathBuf::from(v)),
-            "--kit" => kit = v.clone(),
-            f => return Err(format!("unknown parameter '{f}'")),
-        }
-        i += 2;
-    }
-    let k = crate::kit::lookup(&kit).map_err(|e| e.to_string())?;
-    let gds = gds.ok_or("guard: missing --gds FILE")?;
-    let out = out.ok_or("guard: missing --out DIR")?;
+    let f = crate::cli::Flags::parse(&args[1..], &["--gds", "--out", "--kit"])?;
+    let k = crate::kit::lookup(f.get("--kit").unwrap_or("sky130A")).map_err(|e| e.to_string())?;
+    let gds = std::path::PathBuf::from(f.need("--gds")?);
+    let out = std::path::PathBuf::from(f.need("--out")?);
     let (ok, msg) = check(k, &gds, block)?;
     std::fs::create_dir_all(&out).map_err(|e| format!("cannot create {}: {e}", out.display()))?;
     std::fs::write(out.join("measure.tsv"), format!("{block}.guard\tlayout\t{}\n", ok as i32)).map_err(|e| e.to_string())?;

@@ -31,8 +31,6 @@ pub struct Layers {
     pub psdm: Layer,
     pub lvtn: Layer,
     pub li: Layer,
-    pub li_label: Layer,
-    pub li_pin: Layer,
     pub mcon: Layer,
     pub met1: Layer,
     pub met1_label: Layer,
@@ -45,7 +43,10 @@ pub struct Layers {
 }
 
 /// Design rules, named as in the kit's rule manual. Lengths in nm, areas in nm^2.
+/// Some are not drawn to yet (widths and areas the drawing meets by construction); they
+/// stay here so that the blocks to come take them from the same place.
 #[derive(Debug)]
+#[allow(dead_code)]
 pub struct Rules {
     /// dnwell.2: deep n-well width.
     pub dnwell_2: i64,

@@ -21,8 +21,6 @@ pub const KIT: Kit = Kit {
         psdm: Layer::new("psdm", 94, 20),
         lvtn: Layer::new("lvtn", 125, 44),
         li: Layer::new("li1", 67, 20),
-        li_label: Layer::new("li1.label", 67, 5),
-        li_pin: Layer::new("li1.pin", 67, 16),
         mcon: Layer::new("mcon", 67, 44),
         met1: Layer::new("met1", 68, 20),
         met1_label: Layer::new("met1.label", 68, 5),

@@ -10,7 +10,7 @@
 //! ```
 
 use super::ArrayParams;
-use crate::blocks::bitcell::{self, layout::BitcellFrame};
+use crate::blocks::bitcell;
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
 use crate::faults::Fault;
@@ -28,9 +28,6 @@ pub struct ArrayLayout {
     pub cells: Vec<Cell>,
     pub pins: Vec<Pin>,
     pub outline: Rect,
-    /// The deep n-well and the ring, for the guard-ring check.
-    pub dnwell: Rect,
-    pub frame: BitcellFrame,
 }
 
 /// Width of a supply strap (met2) and the gap between straps.
@@ -138,7 +135,7 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
         top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
     }
     top.rect(ly.boundary, outline);
-    ArrayLayout { cells: vec![bit, top], pins, outline, dnwell, frame: f }
+    ArrayLayout { cells: vec![bit, top], pins, outline }
 }
 
 /// A p-tap ring on the substrate between `inner` and `outer` (its psdm grown by nsd.5a),

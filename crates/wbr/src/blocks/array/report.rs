@@ -94,21 +94,11 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
     if block != "array" {
         return Err(format!("unknown block '{block}' (known blocks: array)"));
     }
-    let (mut build, mut out, mut title) = (None, None, "array".to_string());
-    let mut i = 1;
-    while i < args.len() {
-        let v = args.get(i + 1).ok_or_else(|| format!("{} needs a value", args[i]))?;
-        match args[i].as_str() {
-            "--build" => build = Some(std::path::PathBuf::from(v)),
-            "--out" => out = Some(std::path::PathBuf::from(v)),
-            "--title" => title = v.clone(),
-            f => return Err(format!("unknown parameter '{f}'")),
-        }
-        i += 2;
-    }
-    let build = build.ok_or("report: missing --build DIR")?;
-    let out = out.ok_or("report: missing --out FILE")?;
-    let md = markdown(&build, &title)?;
+    let f = crate::cli::Flags::parse(&args[1..], &["--build", "--out", "--title"])?;
+    let build = std::path::PathBuf::from(f.need("--build")?);
+    let out = std::path::PathBuf::from(f.need("--out")?);
+    let title = f.get("--title").unwrap_or("array");
+    let md = markdown(&build, title)?;
     std::fs::write(&out, md).map_err(|e| format!("cannot write {}: {e}", out.display()))?;
     println!("wrote {}", out.display());
     Ok(())
