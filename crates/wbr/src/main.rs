@@ -38,24 +38,19 @@ struct GenArgs {
 
 fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
     let block = args.first().ok_or("missing block name")?.clone();
-    let mut g = GenArgs { block, rows: 2, cols: 2, kit: "sky130A".into(), out: PathBuf::new(), fault: None };
-    let mut out = None;
-    let mut i = 1;
-    while i < args.len() {
-        let flag = args[i].as_str();
-        let val = args.get(i + 1).ok_or_else(|| format!("{flag} needs a value"))?;
-        match flag {
-            "--rows" => g.rows = val.parse().map_err(|_| format!("bad size: --rows '{val}' is not a number"))?,
-            "--cols" => g.cols = val.parse().map_err(|_| format!("bad size: --cols '{val}' is not a number"))?,
-            "--kit" => g.kit = val.clone(),
-            "--out" => out = Some(PathBuf::from(val)),
-            "--fault" => g.fault = Some(faults::Fault::parse(val)?),
-            _ => return Err(format!("unknown parameter '{flag}'")),
-        }
-        i += 2;
-    }
-    g.out = out.ok_or("missing --out DIR")?;
-    Ok(g)
+    let f = cli::Flags::parse(&args[1..], &["--rows", "--cols", "--kit", "--out", "--fault"])?;
+    let size = |flag: &str| -> Result<usize, String> {
+        let v = f.get(flag).unwrap_or("2");
+        v.parse().map_err(|_| format!("bad size: {flag} '{v}' is not a number"))
+    };
+    Ok(GenArgs {
+        block,
+        rows: size("--rows")?,
+        cols: size("--cols")?,
+        kit: f.get("--kit").unwrap_or("sky130A").to_string(),
+        out: PathBuf::from(f.need("--out").map_err(|e| format!("{e} DIR"))?),
+        fault: f.get("--fault").map(faults::Fault::parse).transpose()?,
+    })
 }
 
 fn cmd_gen(args: &[String]) -> Result<(), String> {
