@@ -4,6 +4,11 @@ set gds $env(GDS)
 set top $env(TOP)
 gds readonly true
 gds read $gds
+# a cell the GDS lacks would load as a new empty cell and check clean: refuse it
+if {[lsearch -exact [cellname list allcells] $top] < 0} {
+    puts stderr "no cell '$top' in $gds"
+    exit 1
+}
 load $top
 select top cell
 extract no all

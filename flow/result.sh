@@ -6,13 +6,19 @@ step=$1 run=$2 block=$3
 dir=$run/$step
 case $step in
   drc_magic)
-    n=$(awk '/^DRC_COUNT/{print $2}' "$dir/drc_magic.rpt")
+    n=$(awk '/^DRC_COUNT/{print $2}' "$dir/drc_magic.rpt" 2>/dev/null || true)
+    [ -n "$n" ] || n=nan
     printf '%s.drc_magic\tlayout\t%s\n' "$block" "$n" > "$dir/measure.tsv"
     [ "$n" = 0 ] && v=PASS || v=FAIL
     echo "$v  Magic DRC drc(full): $n error boxes"
     [ "$n" != 0 ] && sed 's/ :: .*//' "$dir/drc_magic.rpt" | grep -v DRC_COUNT | sort | uniq -c | sed 's/^/      /' || true ;;
   drc_klayout)
-    n=$(grep -c '<item>' "$dir/drc.lyrdb" || true)
+    # no report (the deck did not finish) is a failure, not zero items
+    if [ -s "$dir/drc.lyrdb" ] && grep -q '</report-database>' "$dir/drc.lyrdb"; then
+      n=$(grep -c '<item>' "$dir/drc.lyrdb" || true)
+    else
+      n=nan
+    fi
     printf '%s.drc_klayout\tlayout\t%s\n' "$block" "$n" > "$dir/measure.tsv"
     [ "$n" = 0 ] && v=PASS || v=FAIL
     echo "$v  KLayout sky130A_mr.drc (feol beol offgrid floating_met): $n items"
