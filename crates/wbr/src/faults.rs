@@ -1,6 +1,9 @@
 //! Planted faults: deliberate layout errors that CI draws and that the sign-off checks must
 //! catch. Never used by a real run: only `wbr gen ... --fault NAME`.
 
+/// How far the poly_space fault draws inside poly.2, nm.
+pub const POLY_SPACE_CUT: i64 = 50;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Fault {
     /// Pull-down gate poly pulled 50 nm inside poly.2 of the WL stripe (both DRC decks).

@@ -64,6 +64,13 @@ pub fn place_strip(cell: &mut Cell, k: &Kit, x0: i64, y0: i64, w: i64, ngates: u
     Strip { diff, gates, columns }
 }
 
+/// Pitch of contacts along a tap stripe or ring: taps carry no current, so one contact
+/// about every micron (five contact widths plus a spacing) holds the well.
+pub fn tap_contact_pitch(k: &Kit) -> i64 {
+    let r = &k.rules;
+    5 * r.licon_1 + r.licon_2.max(r.ct_2)
+}
+
 pub fn snap_down(v: i64, grid: i64) -> i64 {
     v.div_euclid(grid) * grid
 }

@@ -33,6 +33,9 @@ pub struct ArrayLayout {
 /// Width of a supply strap (met2) and the gap between straps.
 const STRAP_W: i64 = 400;
 const STRAP_GAP: i64 = 300;
+/// Deep n-well beyond the p-well hole, nm: nwell.6 asks 1030; the rest is room for the
+/// n-well ring to carry taps later.
+const DNWELL_ENCLOSURE: i64 = 1500;
 
 pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     let r = &k.rules;
@@ -48,11 +51,15 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     // keeps the last column's p-tap clear of the ring (diff/tap.11 with room).
     let strap_x = |i: i64| STRAP_GAP + i * (STRAP_W + STRAP_GAP);
     let grid_x0 = strap_x(3);
-    let grid_y0 = 2 * r.difftap_9; // below row 0: p-well down to the ring
+    // p-well between the cell grid and the ring: twice diff/tap.9 keeps row 0's n-diffusion
+    // and the last column's p-tap well clear of the ring's n-well
+    let hole_margin = 2 * r.difftap_9;
+    let grid_y0 = hole_margin;
     let grid_x1 = grid_x0 + p.cols as i64 * f.w;
     let grid_y1 = grid_y0 + p.rows as i64 * f.h;
-    let inner = Rect::new(0, 0, grid_x1 + 2 * r.difftap_9, grid_y1);
-    let dnwell = inner.grow(r.nwell_6 + 470, r.nwell_6 + 470);
+    let inner = Rect::new(0, 0, grid_x1 + hole_margin, grid_y1);
+    let dnwell = inner.grow(DNWELL_ENCLOSURE, DNWELL_ENCLOSURE);
+    assert!(DNWELL_ENCLOSURE >= r.nwell_6, "deep n-well must enclose the p-well by nwell.6");
     let nw_outer = dnwell.grow(r.nwell_5a, r.nwell_5a);
     // substrate tap ring around it all, tied to VSS: clear of the n-well (diff/tap.11)
     let tap_w = r.licon_1 + 2 * r.licon_7;
@@ -155,7 +162,7 @@ fn substrate_ring(top: &mut Cell, k: &Kit, inner: Rect, outer: Rect) {
         top.rect(ly.psdm, side.grow(r.nsd_5a, r.nsd_5a));
         let horizontal = i < 2;
         let (len, c) = if horizontal { (side.w(), side.cy()) } else { (side.h(), side.cx()) };
-        let pitch = 4 * r.licon_1 + r.licon_2;
+        let pitch = crate::prim::tap_contact_pitch(k);
         let n = (len - 2 * r.licon_7 - r.licon_1) / pitch + 1;
         let start = (len - ((n - 1) * pitch + r.licon_1)) / 2;
         for j in 0..n {

@@ -20,6 +20,10 @@ use crate::faults::Fault;
 use crate::kit::Kit;
 use crate::prim::{self, li_over_column, mcon, npc_around, place_strip, poly_contact, snap_up, via1};
 
+/// Where abutting rows meet, stripes sit this much beyond their governing rule, so that no
+/// rule is met exactly on a cell edge (a layout choice, nm).
+const EDGE_MARGIN: i64 = 20;
+
 /// Where the array finds the cell's rails and pins (cell coordinates, nm).
 #[derive(Debug, Clone)]
 pub struct BitcellFrame {
@@ -56,9 +60,9 @@ pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, Bitcel
     // ---- y plan, bottom up
     // tap stripes sit this far from the cell edge: clear of the n-well below (diff/tap.11),
     // inside their implant (nsd.5a) and, for the n-tap, inside the n-well (diff/tap.10).
-    let tap_edge = snap_up(r.difftap_10.max(r.difftap_11).max(r.nsd_5a) + 20, g);
+    let tap_edge = snap_up(r.difftap_10.max(r.difftap_11).max(r.nsd_5a) + EDGE_MARGIN, g);
     // a tap or rail is one contact plus an enclosure that satisfies m1.4 around the mcon
-    let rail_h = con + 2 * (r.licon_5a + 5);
+    let rail_h = con + 2 * (r.licon_5a.max(r.m1_4) + g);
     let ptap = Rect::new(0, tap_edge, w, tap_edge + rail_h);
     // WL: a poly stripe of one poly contact's height (licon.8), its met1 line on top
     // its contact keeps licon.9 (+ the tap's psdm) from the p-tap
@@ -112,11 +116,12 @@ pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, Bitcel
     for t in [ptap, ntap] {
         c.rect(ly.li, t);
         c.rect(ly.met1, t);
+        let pitch = prim::tap_contact_pitch(k);
         let mut x = r.licon_7 + con;
         while x + con + r.licon_7 + con <= w {
             c.rect(ly.licon, Rect::new(x, t.cy() - con / 2, x + con, t.cy() - con / 2 + con));
             c.rect(ly.mcon, Rect::new(x, t.cy() - r.ct_1 / 2, x + r.ct_1, t.cy() - r.ct_1 / 2 + r.ct_1));
-            x += con + r.ct_2.max(r.licon_2) + 4 * con;
+            x += pitch;
         }
     }
 
@@ -129,7 +134,7 @@ pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, Bitcel
         c.rect(ly.poly, Rect::new(gt.x0, gt.y0 - r.poly_8, gt.x1, p_top + r.poly_8));
     }
     if fault == Some(Fault::PolySpace) {
-        c.rect(ly.poly, Rect::new(g0.x0, wl.y1 + r.poly_2 - 50, g0.x1, g0.y0));
+        c.rect(ly.poly, Rect::new(g0.x0, wl.y1 + r.poly_2 - crate::faults::POLY_SPACE_CUT, g0.x1, g0.y0));
     }
     // WL contact at the cell centre, li pad along the stripe, met1 line over it
     let wl_cx = pd.column(1).cx();
