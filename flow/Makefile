@@ -78,8 +78,8 @@ bench: $(SCHEM)
 	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
 	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
 
-report:
-	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --title "$(BLOCK) $(ROWS)x$(COLS): sign-off report"
+report: $(WBR)
+	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --table $(ROOT)/spec/table.tsv --title "$(BLOCK) $(ROWS)x$(COLS): sign-off report"
 	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
 
 clean:

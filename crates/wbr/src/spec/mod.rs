@@ -14,7 +14,7 @@ mod eval;
 pub mod measure;
 mod notmet;
 mod report;
-mod table;
+pub mod table;
 mod tsv;
 
 use std::path::{Path, PathBuf};

@@ -2,6 +2,7 @@
 //! schematic (pre) and extracted (post) side by side.
 
 use crate::spec::measure::{self, Measurement};
+use crate::spec::table::{self, Row};
 use std::fmt::Write;
 
 fn get(m: &[Measurement], id: &str, corner: &str) -> Option<f64> {
@@ -15,7 +16,8 @@ fn fmt(v: Option<f64>, digits: usize) -> String {
 /// Order corner labels as a designer reads them: tt, ss, ff; cold to hot; VBB 0 first.
 fn corner_key(c: &str) -> (usize, i64, i64) {
     let mut it = c.split('_');
-    let proc_ = ["tt", "ss", "ff", "sf", "fs"].iter().position(|p| Some(*p) == it.next()).unwrap_or(9);
+    let first = it.next();
+    let proc_ = ["tt", "ss", "ff", "sf", "fs"].iter().position(|p| Some(*p) == first).unwrap_or(9);
     let temp = it.next().and_then(|t| t.trim_end_matches('C').parse().ok()).unwrap_or(0);
     let vbb = it.next().and_then(|v| v.trim_start_matches("vbb").parse::<f64>().ok()).map(|v| (-v * 1000.0) as i64).unwrap_or(0);
     (proc_, temp, vbb)
@@ -29,52 +31,62 @@ fn verdict(ok: Option<bool>) -> &'static str {
     }
 }
 
-/// Markdown report of a sign-off run folder.
-pub fn markdown(build: &std::path::Path, title: &str) -> Result<String, String> {
+/// A table row by id (the report judges every figure by the table's own limit).
+fn row<'a>(rows: &'a [Row], id: &str) -> Result<&'a Row, String> {
+    rows.iter().find(|r| r.id == id).ok_or_else(|| format!("report: the table has no row '{id}'"))
+}
+
+/// Whether a figure meets its row; a missing figure does not.
+fn meets(r: &Row, v: Option<f64>) -> bool {
+    v.is_some_and(|v| r.op.passes(v) != Some(false))
+}
+
+/// The corner labels of one measurement id, in a designer's order.
+fn corners_of(m: &[Measurement], id: &str) -> Vec<String> {
+    let mut c: Vec<String> = m.iter().filter(|x| x.id == id).map(|x| x.corner.clone()).collect();
+    c.sort_by_key(|c| corner_key(c));
+    c.dedup();
+    c
+}
+
+/// Markdown report of a sign-off run folder, every figure held against `rows`.
+pub fn markdown(build: &std::path::Path, rows: &[Row], title: &str) -> Result<String, String> {
     let m = measure::load(build)?;
     let mut o = String::new();
     writeln!(o, "# {title}\n").unwrap();
     writeln!(o, "Written by `wbr report` from the sign-off run; regenerate with `make -C flow signoff`.\n").unwrap();
     writeln!(o, "## Layout\n\n| check | result | limit | pass |\n|---|---|---|---|").unwrap();
-    for (id, what, want) in [
-        ("array.drc_magic", "Magic DRC, drc(full): error boxes", 0.0),
-        ("array.drc_klayout", "KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met): items", 0.0),
-        ("array.lvs", "netgen LVS: unique match, no property errors", 1.0),
-        ("array.pins", "LVS pins matched", 1.0),
-        ("array.guard", "n-well ring over the whole deep n-well edge", 1.0),
-        ("array.pex", "Magic RC extraction produced", 1.0),
-    ] {
+    for id in ["array.drc_magic", "array.drc_klayout", "array.lvs", "array.pins", "array.guard", "array.pex"] {
+        let r = row(rows, id)?;
         let v = get(&m, id, "layout");
-        writeln!(o, "| {what} | {} | == {want} | {} |", fmt(v, 0), verdict(v.map(|v| v == want))).unwrap();
+        writeln!(o, "| {} | {} | {} | {} |", r.text, fmt(v, 0), r.op.describe(&r.unit), verdict(v.map(|_| meets(r, v)))).unwrap();
     }
-    writeln!(o, "\n## Write-and-read pattern (failed checks == 0; read differential >= 20 mV)\n").unwrap();
+    let (wp, wq) = (row(rows, "array.wr_pre")?, row(rows, "array.wr_post")?);
+    let (dvp, dvq) = (row(rows, "array.read_dv_pre")?, row(rows, "array.read_dv_post")?);
+    writeln!(o, "\n## Write-and-read pattern (failed checks {}; read differential {})\n", wp.op.describe(&wp.unit), dvp.op.describe(&dvp.unit)).unwrap();
     writeln!(o, "| corner | VBB (V) | fails pre | fails post | min dv pre (mV) | min dv post (mV) | pass |\n|---|---|---|---|---|---|---|").unwrap();
-    let mut corners: Vec<String> = m.iter().filter(|x| x.id == "array.wr_pre").map(|x| x.corner.clone()).collect();
-    corners.sort_by_key(|c| corner_key(c));
-    corners.dedup();
-    for c in &corners {
-        let (fp, fq) = (get(&m, "array.wr_pre", c), get(&m, "array.wr_post", c));
-        let (dp, dq) = (get(&m, "array.read_dv_pre", c), get(&m, "array.read_dv_post", c));
-        let ok = [fp, fq].iter().all(|v| *v == Some(0.0)) && [dp, dq].iter().all(|v| v.is_some_and(|v| v >= 20.0));
-        let (corner, vbb) = c.split_once("_vbb").unwrap_or((c, "?"));
-        writeln!(o, "| {corner} | {vbb} | {} | {} | {} | {} | {} |", fmt(fp, 0), fmt(fq, 0), fmt(dp, 1), fmt(dq, 1), verdict(Some(ok))).unwrap();
+    for c in corners_of(&m, "array.wr_pre") {
+        let v = |r: &Row| get(&m, &r.id, &c);
+        let ok = meets(wp, v(wp)) && meets(wq, v(wq)) && meets(dvp, v(dvp)) && meets(dvq, v(dvq));
+        let (corner, vbb) = c.split_once("_vbb").unwrap_or((&c, "?"));
+        writeln!(o, "| {corner} | {vbb} | {} | {} | {} | {} | {} |", fmt(v(wp), 0), fmt(v(wq), 0), fmt(v(dvp), 1), fmt(v(dvq), 1), verdict(Some(ok))).unwrap();
     }
-    writeln!(o, "\n## Hold leakage at 100 °C (stretch row hold_leak: ratio <= 0.5)\n").unwrap();
-    writeln!(o, "| corner | pre, VBB 0 (pA/cell) | pre, VBB -0.4 | post, VBB 0 | post, VBB -0.4 | ratio pre | ratio post |\n|---|---|---|---|---|---|---|").unwrap();
-    let mut lc: Vec<String> = m.iter().filter(|x| x.id == "hold_leak_pre").map(|x| x.corner.clone()).collect();
-    lc.sort_by_key(|c| corner_key(c));
-    lc.dedup();
-    for c in &lc {
+    let hl = row(rows, "hold_leak")?;
+    writeln!(o, "\n## Hold leakage at 100 °C (stretch row hold_leak: ratio {})\n", hl.op.describe(&hl.unit)).unwrap();
+    writeln!(o, "| corner | pre, VBB 0 (pA/cell) | pre, VBB -0.4 | post, VBB 0 | post, VBB -0.4 | ratio pre | ratio post | pass |\n|---|---|---|---|---|---|---|---|").unwrap();
+    for c in corners_of(&m, "hold_leak_pre") {
         let l = |id: &str, v: &str| fmt(get(&m, id, &format!("{c}_vbb{v}")), 0);
+        let (rp, rq) = (get(&m, "hold_leak_pre", &c), get(&m, "hold_leak_post", &c));
         writeln!(
             o,
-            "| {c} | {} | {} | {} | {} | {} | {} |",
+            "| {c} | {} | {} | {} | {} | {} | {} | {} |",
             l("array.leak_cell_pre", "0"),
             l("array.leak_cell_pre", "-0.4"),
             l("array.leak_cell_post", "0"),
             l("array.leak_cell_post", "-0.4"),
-            fmt(get(&m, "hold_leak_pre", c), 3),
-            fmt(get(&m, "hold_leak_post", c), 3)
+            fmt(rp, 3),
+            fmt(rq, 3),
+            verdict(Some(meets(hl, rp) && meets(hl, rq)))
         )
         .unwrap();
     }
@@ -88,17 +100,30 @@ pub fn markdown(build: &std::path::Path, title: &str) -> Result<String, String> 
     Ok(o)
 }
 
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn corners_read_tt_ss_ff_cold_to_hot_vbb0_first() {
+        let mut c = vec!["ff_-30C_vbb0", "ss_100C_vbb-0.4", "tt_27C_vbb-0.4", "tt_27C_vbb0", "ss_-30C_vbb0"];
+        c.sort_by_key(|c| super::corner_key(c));
+        assert_eq!(c, ["tt_27C_vbb0", "tt_27C_vbb-0.4", "ss_-30C_vbb0", "ss_100C_vbb-0.4", "ff_-30C_vbb0"]);
+    }
+}
+
 /// `wbr report array --build DIR --out FILE`
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let block = args.first().ok_or("report: missing block name")?;
     if block != "array" {
         return Err(format!("unknown block '{block}' (known blocks: array)"));
     }
-    let f = crate::cli::Flags::parse(&args[1..], &["--build", "--out", "--title"])?;
+    let f = crate::cli::Flags::parse(&args[1..], &["--build", "--out", "--title", "--table"])?;
+    let table = f.get("--table").unwrap_or("spec/table.tsv");
+    let text = std::fs::read_to_string(table).map_err(|e| format!("report: cannot read table {table}: {e}"))?;
+    let rows = table::parse(&text, table)?;
     let build = std::path::PathBuf::from(f.need("--build")?);
     let out = std::path::PathBuf::from(f.need("--out")?);
     let title = f.get("--title").unwrap_or("array");
-    let md = markdown(&build, title)?;
+    let md = markdown(&build, &rows, title)?;
     std::fs::write(&out, md).map_err(|e| format!("cannot write {}: {e}", out.display()))?;
     println!("wrote {}", out.display());
     Ok(())

@@ -6,14 +6,14 @@ Written by `wbr report` from the sign-off run; regenerate with `make -C flow sig
 
 | check | result | limit | pass |
 |---|---|---|---|
-| Magic DRC, drc(full): error boxes | 0 | == 0 | PASS |
-| KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met): items | 0 | == 0 | PASS |
-| netgen LVS: unique match, no property errors | 1 | == 1 | PASS |
-| LVS pins matched | 1 | == 1 | PASS |
-| n-well ring over the whole deep n-well edge | 1 | == 1 | PASS |
-| Magic RC extraction produced | 1 | == 1 | PASS |
+| array: Magic DRC error boxes | 0 | == 0 count | PASS |
+| array: KLayout sky130 DRC items | 0 | == 0 count | PASS |
+| array: LVS, netgen 'Circuits match uniquely', no property errors (1 = yes) | 1 | == 1 bool | PASS |
+| array: LVS pins matched (1 = yes) | 1 | == 1 bool | PASS |
+| array: deep n-well ringed by n-well all round (1 = yes) | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced (1 = yes) | 1 | == 1 bool | PASS |
 
-## Write-and-read pattern (failed checks == 0; read differential >= 20 mV)
+## Write-and-read pattern (failed checks == 0 count; read differential >= 20 mV)
 
 | corner | VBB (V) | fails pre | fails post | min dv pre (mV) | min dv post (mV) | pass |
 |---|---|---|---|---|---|---|
@@ -23,25 +23,25 @@ Written by `wbr report` from the sign-off run; regenerate with `make -C flow sig
 | tt_27C | -0.4 | 0 | 0 | 374.2 | 288.9 | PASS |
 | tt_100C | 0 | 0 | 0 | 378.7 | 294.2 | PASS |
 | tt_100C | -0.4 | 0 | 0 | 328.8 | 256.1 | PASS |
-| ff_-30C | -0.4 | 0 | 0 | 535.7 | 407.7 | PASS |
-| ff_-30C | 0 | 0 | 0 | 615.1 | 467.0 | PASS |
-| ff_100C | -0.4 | 0 | 0 | 416.2 | 322.8 | PASS |
-| ff_100C | 0 | 0 | 0 | 474.8 | 367.5 | PASS |
-| ff_27C | -0.4 | 0 | 0 | 474.8 | 364.8 | PASS |
-| ff_27C | 0 | 0 | 0 | 543.7 | 416.7 | PASS |
-| ss_-30C | -0.4 | 0 | 0 | 326.9 | 252.0 | PASS |
 | ss_-30C | 0 | 0 | 0 | 383.6 | 294.5 | PASS |
-| ss_100C | -0.4 | 0 | 0 | 254.5 | 199.2 | PASS |
-| ss_100C | 0 | 0 | 0 | 294.6 | 229.9 | PASS |
-| ss_27C | -0.4 | 0 | 0 | 290.1 | 225.3 | PASS |
+| ss_-30C | -0.4 | 0 | 0 | 326.9 | 252.0 | PASS |
 | ss_27C | 0 | 0 | 0 | 338.3 | 261.9 | PASS |
+| ss_27C | -0.4 | 0 | 0 | 290.1 | 225.3 | PASS |
+| ss_100C | 0 | 0 | 0 | 294.6 | 229.9 | PASS |
+| ss_100C | -0.4 | 0 | 0 | 254.5 | 199.2 | PASS |
+| ff_-30C | 0 | 0 | 0 | 615.1 | 467.0 | PASS |
+| ff_-30C | -0.4 | 0 | 0 | 535.7 | 407.7 | PASS |
+| ff_27C | 0 | 0 | 0 | 543.7 | 416.7 | PASS |
+| ff_27C | -0.4 | 0 | 0 | 474.8 | 364.8 | PASS |
+| ff_100C | 0 | 0 | 0 | 474.8 | 367.5 | PASS |
+| ff_100C | -0.4 | 0 | 0 | 416.2 | 322.8 | PASS |
 
-## Hold leakage at 100 °C (stretch row hold_leak: ratio <= 0.5)
+## Hold leakage at 100 °C (stretch row hold_leak: ratio <= 0.5 ratio)
 
-| corner | pre, VBB 0 (pA/cell) | pre, VBB -0.4 | post, VBB 0 | post, VBB -0.4 | ratio pre | ratio post |
-|---|---|---|---|---|---|---|
-| tt_100C | 51978 | 51947 | 51970 | 51939 | 0.999 | 0.999 |
-| ff_100C | 335931 | 335832 | 335560 | 335462 | 1.000 | 1.000 |
-| ss_100C | 4008 | 3995 | 4012 | 4000 | 0.997 | 0.997 |
+| corner | pre, VBB 0 (pA/cell) | pre, VBB -0.4 | post, VBB 0 | post, VBB -0.4 | ratio pre | ratio post | pass |
+|---|---|---|---|---|---|---|---|
+| tt_100C | 51978 | 51947 | 51970 | 51939 | 0.999 | 0.999 | FAIL |
+| ss_100C | 4008 | 3995 | 4012 | 4000 | 0.997 | 0.997 | FAIL |
+| ff_100C | 335931 | 335832 | 335560 | 335462 | 1.000 | 1.000 | FAIL |
 
 Hold leakage is the pull-up pfet_01v8_lvt's: the p-well bias reaches only the nfets, whose own leakage it does cut (pass-gate leakage into the bit lines falls 2.5 to 5.5 times), so the cell's total barely moves and the stretch row hold_leak is not met by the array alone.
