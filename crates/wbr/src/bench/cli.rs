@@ -21,10 +21,14 @@ pub struct BenchArgs {
     pub corners: Vec<String>,
     pub temps: Vec<i32>,
     pub jobs: usize,
+    /// Read-differential limit, mV, from the table row `array.read_dv_<view>`.
+    pub dv_min_mv: f64,
+    /// Load on column 0's bit lines, fF: the bench's load unless a test plants a heavier one.
+    pub col0_load_ff: u32,
 }
 
 const USAGE: &str = "usage: wbr bench array --rows R --cols C --netlist PATH --view pre|post --out DIR \
-[--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N]";
+[--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N] [--col0-load-ff F]";
 
 fn number<T: std::str::FromStr>(flag: &str, s: &str) -> Result<T, String> {
     s.trim().parse().map_err(|_| format!("bad value: {flag} '{s}' is not a number"))
@@ -62,7 +66,7 @@ fn absolute(p: &str) -> Result<PathBuf, String> {
 
 pub fn parse(args: &[String]) -> Result<BenchArgs, String> {
     // `--flag value` or `--flag=value`; a value may start with '-' (a temperature list such as -30,27)
-    let known = ["--rows", "--cols", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs"];
+    let known = ["--rows", "--cols", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--col0-load-ff"];
     let r = Flags::parse(args, &known).map_err(|e| format!("{e}\n{USAGE}"))?;
     let kit = kit::lookup(r.get("--kit").unwrap_or("sky130A")).map_err(|e| e.to_string())?;
     let lib = kit.root()?.join(kit.models.lib);
@@ -88,16 +92,25 @@ pub fn parse(args: &[String]) -> Result<BenchArgs, String> {
     if jobs == 0 {
         return Err("bad value: --jobs must be at least 1".into());
     }
+    let col0_load_ff = match r.get("--col0-load-ff") {
+        Some(f) => number("--col0-load-ff", f)?,
+        None => super::deck::BITLINE_CAP_FF,
+    };
+    if col0_load_ff == 0 {
+        return Err("bad value: --col0-load-ff must be at least 1".into());
+    }
     Ok(BenchArgs {
         rows,
         cols,
         netlist,
-        view,
         out: absolute(&required(&r, "--out")?)?,
         kit,
         lib,
         corners: corners(kit, r.get("--corners").unwrap_or("tt,ss,ff"))?,
         temps: temps(r.get("--temps").unwrap_or("-30,27,100"))?,
         jobs,
+        dv_min_mv: super::limits::read_dv_min_mv(&view)?,
+        col0_load_ff,
+        view,
     })
 }

@@ -51,23 +51,27 @@ pub fn dut(d: &Dut) -> String {
     format!("*** the array, connected by port name\nXdut {} array\n\n", d.nodes.join(" "))
 }
 
-fn line_driver(s: &mut String, node: &str, line: &Line) {
+fn line_driver(s: &mut String, node: &str, line: &Line, load_ff: u32) {
     let _ = writeln!(s, "Vdrv_{node} drv_{node} dref {}", line.drive.pwl());
     let _ = writeln!(s, "Vsw_{node} sw_{node} 0 {}", line.closed.pwl());
     let _ = writeln!(s, "S{node} {node} drv_{node} sw_{node} 0 swbench");
-    let _ = writeln!(s, "C{node} {node} 0 {BITLINE_CAP_FF}f");
+    let _ = writeln!(s, "C{node} {node} 0 {load_ff}f");
 }
 
 /// Per bit line: ideal drive source behind an ideal switch, and the load capacitor.
-pub fn bitlines(st: &Stimulus) -> String {
+pub fn bitlines(st: &Stimulus, col0_load_ff: u32) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "*** bit lines: drive source (VDD = precharge, or write data) behind an ideal switch;");
     let _ = writeln!(s, "*** switch open = bit line floats for a read. Load {BITLINE_CAP_FF} fF per bit line (16 rows of cells).");
     let _ = writeln!(s, ".model swbench sw vt=0.5 vh=0 ron=100 roff=1e12");
+    if col0_load_ff != BITLINE_CAP_FF {
+        let _ = writeln!(s, "* PLANTED: column 0 loaded with {col0_load_ff} fF per bit line (a test of the read check)");
+    }
     for (c, (bl, blb)) in st.bl.iter().zip(&st.blb).enumerate() {
+        let load = if c == 0 { col0_load_ff } else { BITLINE_CAP_FF };
         let _ = writeln!(s, "* column {c}");
-        line_driver(&mut s, &ports::bl(c), bl);
-        line_driver(&mut s, &ports::blb(c), blb);
+        line_driver(&mut s, &ports::bl(c), bl, load);
+        line_driver(&mut s, &ports::blb(c), blb, load);
     }
     s.push('\n');
     s

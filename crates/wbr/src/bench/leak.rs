@@ -48,7 +48,7 @@ pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
     );
     s += &deck::supplies(run.vbb);
     s += &deck::dut(dut);
-    s += &deck::bitlines(&st);
+    s += &deck::bitlines(&st, a.col0_load_ff);
     s += &deck::word_lines(&st);
     s += &deck::control_start(st.end_ps);
     s += &measurements(&st);

@@ -25,6 +25,7 @@
 mod cli;
 mod deck;
 mod leak;
+mod limits;
 mod pattern;
 mod pool;
 mod ports;

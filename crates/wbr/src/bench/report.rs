@@ -28,7 +28,7 @@ fn fmt_opt(v: Option<f64>, digits: usize) -> String {
 fn cells_text(r: &WrResult) -> String {
     let mut s = String::from("row\tcol\tstep\texpect\tdv_mV\tverdict\n");
     for c in &r.checks {
-        let verdict = if c.pass() { "pass" } else { "FAIL" };
+        let verdict = if c.pass(r.min_mv) { "pass" } else { "FAIL" };
         let _ = writeln!(s, "{}\t{}\t{}\t{}\t{}\t{verdict}", c.row, c.col, c.what, c.expect as u8, fmt_opt(c.dv_mv, 1));
     }
     s
@@ -52,7 +52,7 @@ fn wr_report(a: &BenchArgs, run: &Run, ran: &Result<(), String>) -> Result<(), S
         Ok(r) => {
             write_file(&run.dir, CELLS_FILE, &cells_text(r))?;
             println!("  {:<28} fails {fails:>3}/{:<4} min dv {:>8} mV", run.label(), r.checks.len(), fmt_opt(min_dv, 1));
-            for c in r.checks.iter().filter(|c| !c.pass()) {
+            for c in r.checks.iter().filter(|c| !c.pass(r.min_mv)) {
                 println!("      FAIL cell ({}, {}) {}: dv {} mV", c.row, c.col, c.what, fmt_opt(c.dv_mv, 1));
             }
         }
@@ -106,7 +106,7 @@ fn ratio_report(a: &BenchArgs, runs: &[Run], leaks: &[Option<f64>]) -> Result<()
 /// Write every folder's results and the summary. Err if any deck failed to simulate.
 pub fn report(a: &BenchArgs, runs: &[Run], outcomes: &[Result<(), String>]) -> Result<(), String> {
     let mut leaks = vec![None; runs.len()];
-    println!("write-and-read ({} reads per deck; fail if wrong sign or |dv| < {} mV):", wr_check_count(a), wr::DV_MIN_MV);
+    println!("write-and-read ({} reads per deck; fail if wrong sign or |dv| < {} mV):", wr_check_count(a), a.dv_min_mv);
     for (run, ran) in runs.iter().zip(outcomes) {
         if let Kind::WriteRead = run.kind {
             wr_report(a, run, ran)?;

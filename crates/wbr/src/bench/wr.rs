@@ -5,7 +5,8 @@
 //! access); then a checkerboard is written a row at a time and every cell read once more.
 //! Only the bit lines are observed: a read is BL - BLB at the sampling point. A check fails
 //! when the differential has the wrong sign (wrong write, or a destructive earlier read), is
-//! smaller than `DV_MIN_MV`, or could not be measured.
+//! smaller than the table's `array.read_dv_<view>` limit (`BenchArgs::dv_min_mv`, read from
+//! spec/table.tsv, the one source), or could not be measured.
 
 use std::fmt::Write;
 
@@ -14,9 +15,6 @@ use super::deck;
 use super::pattern::{self, Op, Sample};
 use super::ports::{self, Dut};
 use super::Run;
-
-/// A read differential smaller than this is a failed read, mV.
-pub const DV_MIN_MV: f64 = 20.0;
 
 fn ops(rows: usize, cols: usize) -> Vec<Op> {
     let mut ops = pattern::cell_by_cell(rows, cols);
@@ -49,12 +47,13 @@ pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
     let mut s = deck::header("write-and-read pattern bench", a, run, "method=gear");
     s += &format!(
         "* Each cell: write 1, read, read again, write 0, read, read again; then checkerboard write and read.\n\
-         * A read is BL-BLB sampled {} ps after the word line rises; fail if wrong sign or |dv| < {DV_MIN_MV} mV.\n\n",
-        pattern::SENSE_AFTER_WL_PS
+         * A read is BL-BLB sampled {} ps after the word line rises; fail if wrong sign or |dv| < {} mV.\n\n",
+        pattern::SENSE_AFTER_WL_PS,
+        a.dv_min_mv
     );
     s += &deck::supplies(run.vbb);
     s += &deck::dut(dut);
-    s += &deck::bitlines(&st);
+    s += &deck::bitlines(&st, a.col0_load_ff);
     s += &deck::word_lines(&st);
     s += &deck::control_start(st.end_ps);
     s += &measurements(&st.samples);
@@ -77,18 +76,21 @@ impl Check {
     pub fn signed_mv(&self) -> Option<f64> {
         self.dv_mv.map(|v| if self.expect { v } else { -v })
     }
-    pub fn pass(&self) -> bool {
-        self.signed_mv().is_some_and(|v| v >= DV_MIN_MV)
+    /// Whether the read meets `min_mv`, the table's read-differential limit.
+    pub fn pass(&self, min_mv: f64) -> bool {
+        self.signed_mv().is_some_and(|v| v >= min_mv)
     }
 }
 
 pub struct WrResult {
     pub checks: Vec<Check>,
+    /// The read-differential limit the checks are judged by, mV.
+    pub min_mv: f64,
 }
 
 impl WrResult {
     pub fn fails(&self) -> usize {
-        self.checks.iter().filter(|c| !c.pass()).count()
+        self.checks.iter().filter(|c| !c.pass(self.min_mv)).count()
     }
     /// Smallest correct-sign differential, mV (negative if a read had the wrong sign).
     pub fn min_dv_mv(&self) -> Option<f64> {
@@ -113,5 +115,5 @@ pub fn result(a: &BenchArgs, run: &Run) -> Result<WrResult, String> {
         .enumerate()
         .map(|(k, s)| Check { row: s.row, col: s.col, what: s.what, expect: s.expect, dv_mv: dv_of(&lines, k) })
         .collect();
-    Ok(WrResult { checks })
+    Ok(WrResult { checks, min_mv: a.dv_min_mv })
 }

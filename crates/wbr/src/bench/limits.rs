@@ -1,0 +1,32 @@
+//! The limits a bench judges by, read from the specification table itself (compiled in from
+//! spec/table.tsv), so that a limit has one source: the table row that gates it.
+
+use crate::spec::table::{self, Op};
+
+const TABLE: &str = include_str!("../../../../spec/table.tsv");
+
+/// The `>=` limit of table row `id`, in the row's unit.
+fn at_least(id: &str) -> Result<f64, String> {
+    let rows = table::parse(TABLE, "spec/table.tsv")?;
+    let row = rows.iter().find(|r| r.id == id).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"))?;
+    match row.op {
+        Op::Ge(l) => Ok(l),
+        other => Err(format!("spec/table.tsv row '{id}' is {other:?}, the bench expects a '>=' limit")),
+    }
+}
+
+/// Smallest read differential that counts as a read, mV: row `array.read_dv_<view>`.
+pub fn read_dv_min_mv(view: &str) -> Result<f64, String> {
+    at_least(&format!("array.read_dv_{view}"))
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn read_threshold_is_the_tables() {
+        for view in ["pre", "post"] {
+            assert_eq!(super::read_dv_min_mv(view).unwrap(), 20.0, "{view}");
+        }
+        assert!(super::read_dv_min_mv("nosuchview").unwrap_err().contains("array.read_dv_nosuchview"));
+    }
+}
