@@ -1,5 +1,6 @@
 //! Holding measurements against the table and the not-yet-met list.
 
+use super::corners::Corners;
 use super::measure::Measurement;
 use super::notmet::Entry;
 use super::table::{Kind, Op, Row};
@@ -10,6 +11,8 @@ pub enum Status {
     Pass,
     Fail,
     NotMeasured,
+    /// Every value meets the limit, but a required corner is not measured.
+    Incomplete,
     /// A `measured` row: printed, never judged.
     Info,
 }
@@ -20,6 +23,7 @@ impl Status {
             Status::Pass => "PASS",
             Status::Fail => "FAIL",
             Status::NotMeasured => "not measured",
+            Status::Incomplete => "INCOMPLETE",
             Status::Info => "info",
         }
     }
@@ -40,8 +44,11 @@ pub struct LineResult {
     pub view: Option<String>,
     pub status: Status,
     pub worst: Option<Worst>,
-    /// How many measurements (corners) the line has.
-    pub count: usize,
+    /// How many of the required corners are measured, and how many are required; when the
+    /// row's corners are not fixed yet, how many measurements and `None`.
+    pub corners: (usize, Option<usize>),
+    /// The required corners not measured, in the table's order.
+    pub missing: Vec<String>,
 }
 
 /// Everything `wbr check` prints and decides.
@@ -56,6 +63,7 @@ pub struct Outcome {
 /// Judge the measurements against the table and check the not-yet-met list.
 pub fn evaluate(rows: &[Row], meas: &[Measurement], not_met: &[Entry]) -> Outcome {
     let mut problems = unknown_ids(rows, meas);
+    problems.extend(unknown_corners(rows, meas));
     let mut lines = Vec::new();
     for row in rows {
         for (mid, view) in row.measure_ids() {
@@ -76,16 +84,62 @@ fn unknown_ids(rows: &[Row], meas: &[Measurement]) -> Vec<String> {
         .collect()
 }
 
-/// Judge one line from its measurements.
+/// Measurements at a corner label outside their row's set (a misspelt or stray label).
+fn unknown_corners(rows: &[Row], meas: &[Measurement]) -> Vec<String> {
+    let mut out = Vec::new();
+    for row in rows {
+        let Corners::Set { expr, labels } = &row.corners else { continue };
+        let ids: Vec<String> = row.measure_ids().into_iter().map(|(m, _)| m).collect();
+        for m in meas.iter().filter(|m| ids.contains(&m.id) && !labels.contains(&m.corner)) {
+            out.push(format!(
+                "measurement '{}' at corner '{}' ({}) is not a corner of row '{}' ({expr}, {} labels)",
+                m.id,
+                m.corner,
+                m.origin,
+                row.id,
+                labels.len()
+            ));
+        }
+    }
+    out
+}
+
+/// The required corners that `mine` lacks (empty when the row's corners are not fixed).
+fn missing_corners(corners: &Corners, mine: &[&Measurement]) -> Vec<String> {
+    match corners {
+        Corners::Any => Vec::new(),
+        Corners::Set { labels, .. } => labels.iter().filter(|l| !mine.iter().any(|m| m.corner == **l)).cloned().collect(),
+    }
+}
+
+/// Judge one line from its measurements: any value past the limit fails it; with every value
+/// within, a missing required corner leaves it incomplete.
 fn judge(row: &Row, view: Option<String>, mine: &[&Measurement]) -> LineResult {
     let worst = pick_worst(&row.op, mine);
+    let missing = missing_corners(&row.corners, mine);
     let status = match (&worst, row.op) {
         (None, _) => Status::NotMeasured,
+        (Some(_), op) if op != Op::Measured && mine.iter().any(|m| op.passes(m.value) != Some(true)) => Status::Fail,
+        _ if !missing.is_empty() => Status::Incomplete,
         (Some(_), Op::Measured) => Status::Info,
-        _ if mine.iter().all(|m| row.op.passes(m.value) == Some(true)) => Status::Pass,
-        _ => Status::Fail,
+        _ => Status::Pass,
     };
-    LineResult { row: row.clone(), view, status, worst, count: mine.len() }
+    let corners = match &row.corners {
+        Corners::Any => (mine.len(), None),
+        Corners::Set { labels, .. } => (labels.len() - missing.len(), Some(labels.len())),
+    };
+    LineResult { row: row.clone(), view, status, worst, corners, missing }
+}
+
+/// `missing corner X (17 of 18 measured)`, naming at most five corners, and the view if any.
+pub fn missing_text(l: &LineResult) -> String {
+    let (have, need) = (l.corners.0, l.corners.1.unwrap_or(0));
+    let shown: Vec<&str> = l.missing.iter().take(5).map(String::as_str).collect();
+    let more = l.missing.len() - shown.len();
+    let more = if more > 0 { format!(" and {more} more") } else { String::new() };
+    let s = if l.missing.len() == 1 { "" } else { "s" };
+    let view = l.view.as_ref().map(|v| format!(" in view {v}")).unwrap_or_default();
+    format!("missing corner{s} {}{more}{view} ({have} of {need} measured)", shown.join(", "))
 }
 
 /// The deciding measurement: least margin (NaN counts as worst); for `measured`, the largest value.
@@ -112,13 +166,17 @@ fn miss_reason(lines: &[LineResult], id: &str) -> String {
         Some(l) => {
             let view = l.view.as_ref().map(|v| format!(" [{v}]")).unwrap_or_default();
             match &l.worst {
-                Some(w) if l.status == Status::Fail => format!(
-                    "fails{view}: {} {} at {} against {}",
-                    super::report::num(w.value),
-                    l.row.unit,
-                    w.corner,
-                    l.row.op.describe(&l.row.unit)
-                ),
+                Some(w) if l.status == Status::Fail => {
+                    let also = if l.missing.is_empty() { String::new() } else { format!(", and is {}", missing_text(l)) };
+                    format!(
+                        "fails{view}: {} {} at {} against {}{also}",
+                        super::report::num(w.value),
+                        l.row.unit,
+                        w.corner,
+                        l.row.op.describe(&l.row.unit)
+                    )
+                }
+                _ if l.status == Status::Incomplete => format!("is {}", missing_text(l)),
                 _ => format!("is not measured{view}"),
             }
         }

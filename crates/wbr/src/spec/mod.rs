@@ -8,9 +8,14 @@
 //! measurements against `spec/table.tsv`, prints the table, the not-yet-met list and a final
 //! `spec: PASS` / `spec: FAIL (...)` line. Fails (returns `Err`) when a binding row misses and is
 //! not on the list, when a listed row now passes (stale list), when the list names a row that is
-//! not binding, or when a measurement id is not in the table. Stretch rows gate nothing.
+//! not binding, when a measurement id is not in the table, or when a measurement's corner is not
+//! one of its row's corners. A row misses when a value is past its limit or when one of the
+//! corners its `corners` column names (see `corners.rs`) is not measured. Stretch rows gate nothing.
 
+pub mod corners;
 mod eval;
+#[cfg(test)]
+mod just_past;
 pub mod measure;
 mod notmet;
 mod report;
@@ -89,12 +94,14 @@ mod tests {
     use super::*;
 
     const TABLE: &str = "# test table\n\
-id\trow\top\tlimit\tunit\tbrief\tkind\tviews\n\
-line\tVBB move\t<\t30\tmV\t< 30 mV\tbinding\n\
-vbb_track\tVBB track\tabs<=\t30\tmV\t±30 mV\tbinding\n\
-tc_range\ttrim covers TC\trange\t-1.2..-0.4\tmV/°C\t-0.4 to -1.2 mV/°C\tbinding\n\
-hold_leak\thold leakage\t<=\t0.5\tratio\t≤ 0.5x\tstretch\tpre,post\n\
-gen_area\tarea\tmeasured\t-\tum2\tmeasured\tstretch\n";
+id\trow\top\tlimit\tunit\tbrief\tkind\tviews\tcorners\n\
+line\tVBB move\t<\t30\tmV\t< 30 mV\tbinding\t-\t-\n\
+vbb_track\tVBB track\tabs<=\t30\tmV\t±30 mV\tbinding\t-\t-\n\
+tc_range\ttrim covers TC\trange\t-1.2..-0.4\tmV/°C\t-0.4 to -1.2 mV/°C\tbinding\t-\t-\n\
+hold_leak\thold leakage\t<=\t0.5\tratio\t≤ 0.5x\tstretch\tpre,post\t-\n\
+gen_area\tarea\tmeasured\t-\tum2\tmeasured\tstretch\t-\t-\n";
+
+    const HEAD: &str = "id\trow\top\tlimit\tunit\tbrief\tkind\tviews\tcorners\n";
 
     fn run(meas: &str, list: &str) -> Outcome {
         let rows = table::parse(TABLE, "table").unwrap();
@@ -117,7 +124,7 @@ vbb_track\ttt_27C\t-29.5\ntc_range\ttrim0\t-0.4\ntc_range\ttrim3\t-1.2\n";
         assert_eq!(status(&o, "line", None), Status::Pass);
         let line = o.lines.iter().find(|l| l.row.id == "line").unwrap();
         let w = line.worst.as_ref().unwrap();
-        assert_eq!((w.corner.as_str(), w.value, line.count), ("ss_-30C", 25.0, 2));
+        assert_eq!((w.corner.as_str(), w.value, line.corners), ("ss_-30C", 25.0, (2, None)));
         assert!(report::text(&o).ends_with("spec: PASS\n"));
         // Stretch rows unmeasured gate nothing.
         assert_eq!(status(&o, "hold_leak", Some("pre")), Status::NotMeasured);
@@ -223,9 +230,10 @@ vbb_track\ttt_27C\t-29.5\ntc_range\ttrim0\t-0.4\ntc_range\ttrim3\t-1.2\n";
 
     #[test]
     fn table_errors_name_the_line() {
-        let bad = "id\trow\top\tlimit\tunit\tbrief\tkind\nx\tr\t<\tabc\tmV\t-\tbinding\n";
-        assert!(table::parse(bad, "t.tsv").unwrap_err().starts_with("t.tsv:2:"));
-        let dup = "id\trow\top\tlimit\tunit\tbrief\tkind\nx\tr\t<\t1\tmV\t-\tbinding\nx\tr\t<\t1\tmV\t-\tbinding\n";
+        let bad = format!("{HEAD}x\tr\t<\tabc\tmV\t-\tbinding\t-\t-\n");
+        assert!(table::parse(&bad, "t.tsv").unwrap_err().starts_with("t.tsv:2:"));
+        let dup = format!("{HEAD}x\tr\t<\t1\tmV\t-\tbinding\t-\t-\nx\tr\t<\t1\tmV\t-\tbinding\t-\t-\n");
+        let dup = dup.as_str();
         assert!(table::parse(dup, "t.tsv").unwrap_err().contains("twice"));
         assert!(table::parse("id\trow\n", "t.tsv").unwrap_err().contains("header"));
         assert!(measure::parse("a\tb\tnot-a-number\n", "m").unwrap_err().contains("m:1"));
@@ -242,6 +250,179 @@ vbb_track\ttt_27C\t-29.5\ntc_range\ttrim0\t-0.4\ntc_range\ttrim3\t-1.2\n";
         assert!(cmd(&s(&["--build", "/nonexistent", "--table", "/no/table.tsv"])).unwrap_err().contains("/no/table.tsv"));
     }
 
+    // ---- The list's rules, each just past. ----
+
+    /// `line` (`< 30`, binding) at `v` beside the other rows passing, with `list`.
+    fn line_at(v: f64, list: &str) -> Outcome {
+        run(&format!("{ALL_PASS}line\tff_100C\t{v}\n"), list)
+    }
+
+    #[test]
+    fn list_rule_binding_miss_fails_unless_listed() {
+        let o = line_at(29.999, "");
+        assert!(o.problems.is_empty(), "{:?}", o.problems);
+        for v in [30.0, 30.001, 30.0 + 30e-9] {
+            let o = line_at(v, "");
+            println!("just past: binding '< 30' at {v}, not listed -> FAIL: {}", if o.problems.is_empty() { "MISSED" } else { "CAUGHT" });
+            assert_eq!(o.problems.len(), 1, "{v}: {:?}", o.problems);
+            assert!(o.problems[0].starts_with("binding row 'line' fails: ") && o.problems[0].contains("not on the not-yet-met list"));
+            let o = line_at(v, "line\tpump not built\n");
+            assert!(o.problems.is_empty(), "listed, {v}: {:?}", o.problems);
+        }
+    }
+
+    #[test]
+    fn list_rule_listed_row_that_passes_is_stale() {
+        for (v, stale) in [(29.999, true), (30.0, false), (30.001, false)] {
+            let o = line_at(v, "line\tpump not built\n");
+            let got = o.problems.iter().any(|p| p.contains("stale"));
+            println!("listed row '< 30' at {v} -> {}", if got { "stale: CAUGHT" } else { "still not met: listed" });
+            assert_eq!(got, stale, "{v}: {:?}", o.problems);
+            assert_eq!(o.problems.len(), stale as usize, "{v}: {:?}", o.problems);
+        }
+    }
+
+    #[test]
+    fn list_rule_stretch_miss_prints_fail_and_gates_nothing() {
+        let o = run(&format!("{ALL_PASS}hold_leak_pre\ttt_100C\t0.5\nhold_leak_post\ttt_100C\t0.500001\n"), "");
+        assert_eq!(status(&o, "hold_leak", Some("pre")), Status::Pass);
+        assert_eq!(status(&o, "hold_leak", Some("post")), Status::Fail);
+        let text = report::text(&o);
+        let line = text.lines().find(|l| l.starts_with("hold_leak [post]")).unwrap();
+        println!("just past: stretch '<= 0.5' at 0.500001 -> {line}");
+        assert!(line.contains("FAIL (stretch)"), "{line}");
+        assert!(o.problems.is_empty() && text.ends_with("spec: PASS\n"), "{:?}", o.problems);
+    }
+
+    #[test]
+    fn list_rule_only_binding_rows_may_be_listed() {
+        // A stretch row that misses may not be listed; nor a measured row; a binding miss may.
+        let m = format!("{ALL_PASS}hold_leak_pre\ttt_100C\t0.6\nhold_leak_post\ttt_100C\t0.6\ngen_area\t-\t1\nline\tff_100C\t31\n");
+        let o = run(&m, "hold_leak\tnot yet\ngen_area\tnot yet\nline\tpump not built\n");
+        println!("list names stretch rows hold_leak, gen_area -> {} problem(s): CAUGHT", o.problems.len());
+        assert_eq!(o.problems.len(), 2, "{:?}", o.problems);
+        assert!(o.problems.iter().all(|p| p.contains("stretch row, not a binding row")), "{:?}", o.problems);
+    }
+
+    // ---- Every corner, enforced by the checker. ----
+
+    const WR: &str = "{tt,ss,ff}_{-30,27,100}C_vbb{0,-0.4}";
+
+    /// A table whose rows fix their corners: 18 labels, 3 per view, 1, and not fixed.
+    fn corner_table() -> String {
+        format!(
+            "{HEAD}wr\twrite-and-read fails\t==\t0\tcount\t-\tbinding\t-\t{WR}\n\
+leak\thold leakage\t<=\t0.5\tratio\t-\tstretch\tpre,post\t{{tt,ss,ff}}_100C\n\
+drc\tDRC errors\t==\t0\tcount\t-\tbinding\t-\tlayout\n\
+gen\tidle current\t<\t2\tuA\t-\tbinding\t-\t-\n"
+        )
+    }
+
+    fn crun(meas: &str, list: &str) -> Outcome {
+        let rows = table::parse(&corner_table(), "table").unwrap();
+        let meas = measure::parse(meas, "measure.tsv").unwrap();
+        let list = notmet::parse(&format!("id\treason\n{list}"), "list").unwrap();
+        evaluate(&rows, &meas, &list)
+    }
+
+    /// `wr` measured 0 at every corner of its set except `skip`.
+    fn wr_except(skip: &[&str]) -> String {
+        let labels = corners::expand(WR).unwrap();
+        labels.iter().filter(|l| !skip.contains(&l.as_str())).map(|l| format!("wr\t{l}\t0\n")).collect()
+    }
+
+    const OTHERS: &str = "leak_pre\ttt_100C\t0.3\nleak_pre\tss_100C\t0.3\nleak_pre\tff_100C\t0.3\n\
+leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\tlayout\t0\ngen\tanything\t1\n";
+
+    #[test]
+    fn every_required_corner_measured_passes() {
+        let o = crun(&format!("{}{OTHERS}", wr_except(&[])), "");
+        assert!(o.problems.is_empty(), "{:?}", o.problems);
+        for (id, view, n) in [("wr", None, (18, Some(18))), ("leak", Some("post"), (3, Some(3))), ("drc", None, (1, Some(1))), ("gen", None, (1, None))] {
+            let l = o.lines.iter().find(|l| l.row.id == id && l.view.as_deref() == view).unwrap();
+            assert_eq!((l.status, l.corners), (Status::Pass, n), "{id}");
+        }
+        let text = report::text(&o);
+        assert!(text.contains("18/18") && !text.contains("Missing corners"), "{text}");
+    }
+
+    #[test]
+    fn one_required_corner_missing_is_not_met() {
+        let o = crun(&format!("{}{OTHERS}", wr_except(&["ss_100C_vbb-0.4"])), "");
+        assert_eq!(status(&o, "wr", None), Status::Incomplete);
+        let want = "binding row 'wr' is missing corner ss_100C_vbb-0.4 (17 of 18 measured) and is not on the not-yet-met list";
+        println!("just past: 'wr' at 17 of 18 corners -> {}: CAUGHT", status(&o, "wr", None).label());
+        assert_eq!(o.problems, vec![want.to_string()]);
+        let text = report::text(&o);
+        assert!(text.contains("17/18") && text.contains("Missing corners (1):\n  wr: missing corner ss_100C_vbb-0.4"), "{text}");
+        // Listed, the incomplete row is not met, so not stale; complete again, it is stale.
+        assert!(crun(&format!("{}{OTHERS}", wr_except(&["ss_100C_vbb-0.4"])), "wr\tss bench not run\n").problems.is_empty());
+        let o = crun(&format!("{}{OTHERS}", wr_except(&[])), "wr\tss bench not run\n");
+        assert_eq!(o.problems, vec!["list is stale: remove wr (it now passes)".to_string()]);
+        // Many missing: five named, the rest counted.
+        let skip = ["tt_-30C_vbb0", "tt_-30C_vbb-0.4", "tt_27C_vbb0", "tt_27C_vbb-0.4", "tt_100C_vbb0", "tt_100C_vbb-0.4", "ff_27C_vbb0"];
+        let o = crun(&format!("{}{OTHERS}", wr_except(&skip)), "");
+        assert!(o.problems[0].contains("missing corners tt_-30C_vbb0, tt_-30C_vbb-0.4, tt_27C_vbb0, tt_27C_vbb-0.4, tt_100C_vbb0 and 2 more (11 of 18 measured)"), "{:?}", o.problems);
+    }
+
+    #[test]
+    fn each_view_needs_every_corner() {
+        let m = format!("{}{}", wr_except(&[]), OTHERS.replace("leak_post\tff_100C\t0.3\n", ""));
+        let o = crun(&m, "");
+        assert_eq!(status(&o, "leak", Some("pre")), Status::Pass);
+        assert_eq!(status(&o, "leak", Some("post")), Status::Incomplete);
+        assert!(o.problems.is_empty(), "a stretch row gates nothing: {:?}", o.problems);
+        let text = report::text(&o);
+        assert!(text.contains("INCOMPLETE (stretch)") && text.contains("leak: missing corner ff_100C in view post (2 of 3 measured)"), "{text}");
+    }
+
+    #[test]
+    fn failing_value_and_missing_corner_are_both_named() {
+        let m = format!("{}{OTHERS}", wr_except(&["ff_100C_vbb0"]).replace("wr\ttt_27C_vbb0\t0", "wr\ttt_27C_vbb0\t1"));
+        let o = crun(&m, "");
+        assert_eq!(status(&o, "wr", None), Status::Fail);
+        assert_eq!(o.problems.len(), 1);
+        assert!(o.problems[0].contains("fails: 1 count at tt_27C_vbb0") && o.problems[0].contains("missing corner ff_100C_vbb0 (17 of 18"), "{:?}", o.problems);
+    }
+
+    #[test]
+    fn corner_outside_the_set_is_a_problem() {
+        // A misspelt label beside all 18: a problem even though the row itself is met.
+        let o = crun(&format!("{}{OTHERS}wr\tss_100C_vbb-04\t0\n", wr_except(&[])), "");
+        println!("just past: 'wr' measured at 'ss_100C_vbb-04' -> {} problem(s): CAUGHT", o.problems.len());
+        assert_eq!(o.problems.len(), 1, "{:?}", o.problems);
+        assert!(o.problems[0].contains("'ss_100C_vbb-04' (measure.tsv:27) is not a corner of row 'wr' ({tt,ss,ff}_{-30,27,100}C_vbb{0,-0.4}, 18 labels)"), "{:?}", o.problems);
+        // Misspelt instead of the right one: the right one is missing too.
+        let m = format!("{}{OTHERS}", wr_except(&[]).replace("ss_100C_vbb-0.4", "ss_100C_vbb-04"));
+        assert_eq!(crun(&m, "").problems.len(), 2);
+        // Listing the row or the row being stretch does not excuse a stray label.
+        assert_eq!(crun(&format!("{}{OTHERS}wr\tlayout\t0\n", wr_except(&[])), "wr\tx\n").problems.len(), 2);
+        assert_eq!(crun(&format!("{}{OTHERS}leak_pre\t100C\t0.3\n", wr_except(&[])), "").problems.len(), 1);
+        // A row whose corners are not fixed takes any label.
+        assert!(crun(&format!("{}{OTHERS}gen\tss_hot\t1.5\n", wr_except(&[])), "").problems.is_empty());
+    }
+
+    #[test]
+    fn unfixed_corners_need_one_measurement() {
+        let o = crun(&format!("{}{}", wr_except(&[]), OTHERS.replace("gen\tanything\t1\n", "")), "");
+        assert_eq!(status(&o, "gen", None), Status::NotMeasured);
+        assert_eq!(o.problems, vec!["binding row 'gen' is not measured and is not on the not-yet-met list".to_string()]);
+    }
+
+    #[test]
+    fn table_corner_errors_name_the_line() {
+        let bad = format!("{HEAD}x\tr\t<\t1\tmV\t-\tbinding\t-\t{{tt,ss\n");
+        let e = table::parse(&bad, "t.tsv").unwrap_err();
+        println!("table row with corners '{{tt,ss' -> {e}");
+        assert_eq!(e, "t.tsv:2: row 'x': corners '{tt,ss': '{' at column 1 is never closed");
+        let dup = format!("{HEAD}\n# c\nx\tr\t<\t1\tmV\t-\tbinding\t-\t{{a,b}}{{1,1}}\n");
+        assert!(table::parse(&dup, "t.tsv").unwrap_err().starts_with("t.tsv:4: row 'x': corners '{a,b}{1,1}': corner 'a1' appears twice"));
+        let short = format!("{HEAD}x\tr\t<\t1\tmV\t-\tbinding\t-\n");
+        assert!(table::parse(&short, "t.tsv").unwrap_err().starts_with("t.tsv:2: expected 9 tab-separated columns"));
+        let old_head = "id\trow\top\tlimit\tunit\tbrief\tkind\tviews\nx\tr\t<\t1\tmV\t-\tbinding\t-\n";
+        assert!(table::parse(old_head, "t.tsv").unwrap_err().contains("header"));
+    }
+
     #[test]
     fn committed_table_and_list_agree() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
@@ -249,6 +430,25 @@ vbb_track\ttt_27C\t-29.5\ntc_range\ttrim0\t-0.4\ntc_range\ttrim3\t-1.2\n";
         let list = notmet::parse(&read(&root.join("spec/not_yet_met.tsv"), "list").unwrap(), "list").unwrap();
         for id in ["vbb_track", "tc_range", "line", "idle", "pumpdown", "ripple", "read_cycle", "hold_leak", "gen_area"] {
             assert!(rows.iter().any(|r| r.id == id), "brief row {id} missing");
+        }
+        // Every corners expression parses (table::parse above), and '-' stands only on the
+        // brief's generator rows, not built yet; the flow's rows name their corners.
+        let brief = ["vbb_track", "tc_range", "line", "idle", "pumpdown", "ripple", "read_cycle", "hold_leak", "gen_area"];
+        for r in &rows {
+            match &r.corners {
+                corners::Corners::Any => assert!(brief.contains(&r.id.as_str()), "row {} has no corners", r.id),
+                corners::Corners::Set { expr, labels } => {
+                    assert_eq!(corners::expand(expr).unwrap(), *labels);
+                    println!("corners of {:<22} {expr} ({} labels)", r.id, labels.len());
+                }
+            }
+        }
+        let count = |id: &str| match &rows.iter().find(|r| r.id == id).unwrap().corners {
+            corners::Corners::Set { labels, .. } => labels.len(),
+            corners::Corners::Any => 0,
+        };
+        for (id, n) in [("array.drc_magic", 1), ("array.pex", 1), ("array.wr_post", 18), ("array.read_dv_pre", 18), ("array.leak_cell_post", 6), ("hold_leak", 3)] {
+            assert_eq!(count(id), n, "{id}");
         }
         // With nothing measured, the only problems are the unlisted, unmeasured binding rows:
         // the list itself must name only binding rows.

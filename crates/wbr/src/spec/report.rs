@@ -1,6 +1,6 @@
 //! Rendering the outcome: a plain-text table for the CI log and a markdown report.
 
-use super::eval::{LineResult, Outcome};
+use super::eval::{LineResult, Outcome, Status, missing_text};
 
 /// A number with about four significant digits, trailing zeros trimmed.
 pub fn num(v: f64) -> String {
@@ -42,13 +42,25 @@ fn cells(l: &LineResult) -> [String; 9] {
         id,
         text,
         corner,
-        l.count.to_string(),
+        match l.corners {
+            (have, Some(need)) => format!("{have}/{need}"),
+            (n, None) => n.to_string(),
+        },
         measured,
         r.op.describe(&r.unit),
         margin,
         format!("{}{kind}", l.status.label()),
         r.brief.clone().unwrap_or_default(),
     ]
+}
+
+/// One line per measured table line that lacks a required corner: its id and those corners.
+fn incomplete(o: &Outcome) -> Vec<String> {
+    o.lines
+        .iter()
+        .filter(|l| l.status != Status::NotMeasured && !l.missing.is_empty())
+        .map(|l| format!("{}: {}", l.row.id, missing_text(l)))
+        .collect()
 }
 
 /// The final verdict line.
@@ -86,6 +98,13 @@ pub fn text(o: &Outcome) -> String {
     for e in &o.not_met {
         s += &format!("  {:w$}  {}\n", e.id, e.reason);
     }
+    let inc = incomplete(o);
+    if !inc.is_empty() {
+        s += &format!("\nMissing corners ({}):\n", inc.len());
+        for i in &inc {
+            s += &format!("  {i}\n");
+        }
+    }
     if !o.problems.is_empty() {
         s += &format!("\nProblems ({}):\n", o.problems.len());
         for p in &o.problems {
@@ -112,6 +131,13 @@ pub fn markdown(o: &Outcome) -> String {
     s += &format!("\n## Not yet met ({})\n\n", o.not_met.len());
     for e in &o.not_met {
         s += &format!("- `{}`: {}\n", e.id, e.reason);
+    }
+    let inc = incomplete(o);
+    if !inc.is_empty() {
+        s += &format!("\n## Missing corners ({})\n\n", inc.len());
+        for i in &inc {
+            s += &format!("- {i}\n");
+        }
     }
     if !o.problems.is_empty() {
         s += &format!("\n## Problems ({})\n\n", o.problems.len());

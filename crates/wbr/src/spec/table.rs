@@ -1,5 +1,6 @@
 //! The specification table (`spec/table.tsv`): rows, comparison operators and limits.
 
+use super::corners::{self, Corners};
 use super::tsv;
 
 /// How a measured value is held against the row's limit.
@@ -37,6 +38,8 @@ pub struct Row {
     pub kind: Kind,
     /// Views (e.g. `pre`, `post`): measured as `<id>_<view>`. Empty: measured as `<id>`.
     pub views: Vec<String>,
+    /// The corner labels every view must be measured at.
+    pub corners: Corners,
 }
 
 impl Row {
@@ -50,7 +53,7 @@ impl Row {
     }
 }
 
-const COLUMNS: [&str; 7] = ["id", "row", "op", "limit", "unit", "brief", "kind"];
+const COLUMNS: [&str; 9] = ["id", "row", "op", "limit", "unit", "brief", "kind", "views", "corners"];
 
 /// Parse a table file's text. `what` names the file in error messages.
 pub fn parse(text: &str, what: &str) -> Result<Vec<Row>, String> {
@@ -81,16 +84,21 @@ fn check_unique(rows: &[Row], row: &Row) -> Result<(), String> {
 }
 
 fn parse_row(f: &[&str]) -> Result<Row, String> {
-    if f.len() < 7 || f.len() > 8 {
-        return Err(format!("expected 7 or 8 tab-separated columns, found {}", f.len()));
+    if f.len() != COLUMNS.len() {
+        return Err(format!(
+            "expected {} tab-separated columns ({}), found {}",
+            COLUMNS.len(),
+            COLUMNS.join(" "),
+            f.len()
+        ));
     }
     let id = f[0];
     if id.is_empty() || id.contains(char::is_whitespace) {
         return Err(format!("bad row id '{id}'"));
     }
-    let views = match f.get(7) {
-        None | Some(&"-") | Some(&"") => Vec::new(),
-        Some(v) => v.split(',').map(|s| s.trim().to_string()).collect(),
+    let views = match f[7] {
+        "-" | "" => Vec::new(),
+        v => v.split(',').map(|s| s.trim().to_string()).collect(),
     };
     Ok(Row {
         id: id.to_string(),
@@ -103,6 +111,7 @@ fn parse_row(f: &[&str]) -> Result<Row, String> {
         },
         kind: parse_kind(f[6]).map_err(|e| format!("row '{id}': {e}"))?,
         views,
+        corners: corners::parse(f[8]).map_err(|e| format!("row '{id}': {e}"))?,
     })
 }
 

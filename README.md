@@ -31,6 +31,9 @@ views into `build/array_2x2/views/`, then prints one PASS/FAIL line per step:
 
 Each step writes `measure.tsv` (`id corner value`); `wbr check` holds them against
 `spec/table.tsv` and prints the table and the one not-yet-met list, `spec/not_yet_met.tsv`.
+Each table row names the corners it must be measured at (column `corners`, a brace expression such
+as `{tt,ss,ff}_{-30,27,100}C_vbb{0,-0.4}`; format in the file's header): a missing corner leaves the
+row not met, and a label outside the set is an error.
 
 The generator alone: `cargo run --release --bin wbr -- gen array --rows 2 --cols 2 --kit sky130A --out DIR`
 writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c].. VDD VSS VBB`) and
