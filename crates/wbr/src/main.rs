@@ -22,6 +22,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --out DIR
        wbr bench <block> ...   (write and run ngspice benches; see src/bench)
+       wbr xcheck <block> --build DIR ...  (second decks, written another way, against every bench figure)
        wbr check ...           (hold measurements against the specification table)
        wbr report <block> --build DIR --out FILE  (the block's short report)
        wbr guard <block> --gds FILE --out DIR   (deep n-well guard-ring check)
@@ -94,6 +95,7 @@ fn main() -> ExitCode {
     let r = match args.first().map(|s| s.as_str()) {
         Some("gen") => cmd_gen(&args[1..]),
         Some("bench") => bench::cmd(&args[1..]),
+        Some("xcheck") => bench::xcheck::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),
         Some("guard") => checks::guard::cmd(&args[1..]),
         Some("report") => blocks::array::report::cmd(&args[1..]),

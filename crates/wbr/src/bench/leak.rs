@@ -61,6 +61,9 @@ pub struct LeakResult {
     pub vdd_pa: f64,
     /// Current drawn from the bit-line sources, per cell, pA.
     pub bitlines_pa: f64,
+    /// Well current per cell, pA, into the VBB source's + terminal (positive: current the
+    /// back-bias pump must sink from the p-well).
+    pub vbb_pa: f64,
 }
 
 impl LeakResult {
@@ -80,5 +83,6 @@ pub fn result(a: &BenchArgs, run: &Run) -> Result<LeakResult, String> {
     let cells = (a.rows * a.cols) as f64;
     // A source delivering current reports it negative.
     let per_cell_pa = |name: &str| current(&lines, name).map(|i| -i / cells * 1e12);
-    Ok(LeakResult { vdd_pa: per_cell_pa("vdd")?, bitlines_pa: per_cell_pa("bitlines")? })
+    let vbb_pa = current(&lines, "vbb")? / cells * 1e12;
+    Ok(LeakResult { vdd_pa: per_cell_pa("vdd")?, bitlines_pa: per_cell_pa("bitlines")?, vbb_pa })
 }

@@ -5,9 +5,14 @@ use crate::spec::table::{self, Op};
 
 const TABLE: &str = include_str!("../../../../spec/table.tsv");
 
+/// Every row of the table.
+pub fn rows() -> Result<Vec<table::Row>, String> {
+    table::parse(TABLE, "spec/table.tsv")
+}
+
 /// The `>=` limit of table row `id`, in the row's unit.
 fn at_least(id: &str) -> Result<f64, String> {
-    let rows = table::parse(TABLE, "spec/table.tsv")?;
+    let rows = rows()?;
     let row = rows.iter().find(|r| r.id == id).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"))?;
     match row.op {
         Op::Ge(l) => Ok(l),

@@ -32,6 +32,7 @@ mod ports;
 mod report;
 mod wave;
 mod wr;
+pub mod xcheck;
 
 use std::fs;
 use std::path::PathBuf;

@@ -68,16 +68,20 @@ fn wr_check_count(a: &BenchArgs) -> usize {
 
 fn leak_report(a: &BenchArgs, run: &Run, ran: &Result<(), String>) -> Result<Option<LeakResult>, String> {
     let result = ran.clone().and_then(|_| leak::result(a, run));
-    let value = result.as_ref().ok().map(LeakResult::cell_pa);
-    let tsv = format!("array.leak_cell_{}\t{}\t{}\n", a.view, run.label(), fmt_opt(value, 3));
+    let r = result.as_ref().ok();
+    let mut tsv = String::new();
+    for (id, v) in [("leak_cell", r.map(LeakResult::cell_pa)), ("leak_bl_cell", r.map(|r| r.bitlines_pa)), ("ivbb_cell", r.map(|r| r.vbb_pa))] {
+        let _ = writeln!(tsv, "array.{id}_{}\t{}\t{}", a.view, run.label(), fmt_opt(v, 3));
+    }
     write_file(&run.dir, MEASURE_FILE, &tsv)?;
     match &result {
         Ok(r) => println!(
-            "  {:<28} leak/cell {:>10.3} pA  (VDD pin {:.3} pA, bit lines {:.3} pA)",
+            "  {:<28} leak/cell {:>10.3} pA  (VDD pin {:.3} pA, bit lines {:.3} pA; well {:.3} pA)",
             run.label(),
             r.cell_pa(),
             r.vdd_pa,
-            r.bitlines_pa
+            r.bitlines_pa,
+            r.vbb_pa
         ),
         Err(e) => println!("  {:<28} DID NOT RUN: {e}", run.label()),
     }

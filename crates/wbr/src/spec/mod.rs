@@ -13,7 +13,7 @@
 //! corners its `corners` column names (see `corners.rs`) is not measured. Stretch rows gate nothing.
 
 pub mod corners;
-mod eval;
+pub mod eval;
 #[cfg(test)]
 mod just_past;
 pub mod measure;

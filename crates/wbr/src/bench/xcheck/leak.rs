@@ -1,0 +1,75 @@
+//! Second hold-leakage deck: a DC operating point with the checkerboard held by `.nodeset` on
+//! every storage node, all word lines on one 0 V source and all bit lines on one 1.2 V source,
+//! against the primary bench's transient average after a written checkerboard.
+
+use std::fmt::Write;
+use std::path::Path;
+
+use super::nodes::Storage;
+use super::XRun;
+
+pub fn deck(x: &XRun, cells: &[Storage]) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "* cross-check hold leakage: DC operating point, {} view, {} {} C, VBB {} V", x.view, x.corner, x.temp, x.vbb);
+    let _ = writeln!(s, "* written by `wbr xcheck`; run by hand with: ngspice -b {}\n", super::DECK);
+    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.corner);
+    let _ = writeln!(s, ".include {}", x.netlist.display());
+    let _ = writeln!(s, ".temp {}\n.option gmin=1e-18 abstol=1e-16 reltol=1e-6\n", x.temp);
+    let _ = writeln!(s, "vsupply vdd 0 1.2\nvground vss 0 0\nvwell vbb 0 {}\nvlines lines 0 1.2\nvwords words 0 0", x.vbb);
+    let ports: Vec<&str> = x
+        .ports
+        .iter()
+        .map(|p| if p.starts_with("wl") { "words" } else if p.starts_with("bl") { "lines" } else { p.as_str() })
+        .collect();
+    let _ = writeln!(s, "xdut {} array", ports.join(" "));
+    let mut ns = String::from(".nodeset");
+    for cell in cells {
+        let (q, qb) = if (cell.row + cell.col) % 2 == 0 { (1.2, 0.0) } else { (0.0, 1.2) };
+        let _ = write!(ns, " v({})={q} v({})={qb}", cell.q, cell.qb);
+    }
+    let _ = writeln!(s, "{ns}\n.control\nset num_threads=1\nop");
+    let _ = writeln!(s, "echo \"# results\" > {}", super::RESULTS);
+    for (name, src) in [("vdd", "vsupply"), ("lines", "vlines"), ("vbb", "vwell")] {
+        let _ = writeln!(s, "let i_{name} = i({src})\necho \"current {name} $&i_{name}\" >> {}", super::RESULTS);
+    }
+    // the state actually held, so a cell that settled the wrong way is seen
+    for cell in cells {
+        let _ = writeln!(s, "let q_{r}_{c} = v({}) - v({})\necho \"state {r} {c} $&q_{r}_{c}\" >> {}", cell.q, cell.qb, super::RESULTS, r = cell.row, c = cell.col);
+    }
+    let _ = writeln!(s, "echo \"done\" >> {}\nquit\n.endc\n.end", super::RESULTS);
+    s
+}
+
+/// Per-cell figures of the operating point, pA (currents drawn from the 1.2 V supply and bit
+/// lines; the well current as ngspice reports it, into the VBB source's + terminal).
+#[derive(Clone, Debug)]
+pub struct Leak {
+    pub cell_pa: f64,
+    pub bl_pa: f64,
+    pub vbb_pa: f64,
+    /// Cells whose state is not the checkerboard.
+    pub wrong_state: usize,
+}
+
+pub fn result(dir: &Path, cells: usize) -> Result<Leak, String> {
+    let lines = super::results(dir)?;
+    let cur = |name: &str| -> Result<f64, String> {
+        lines
+            .iter()
+            .find(|l| l.len() >= 3 && l[0] == "current" && l[1] == name)
+            .and_then(|l| l[2].parse::<f64>().ok())
+            .ok_or_else(|| format!("{}: current {name} not measured", dir.display()))
+    };
+    let n = cells as f64;
+    let (vdd, bl, vbb) = (cur("vdd")?, cur("lines")?, cur("vbb")?);
+    let wrong_state = lines
+        .iter()
+        .filter(|l| l.len() >= 4 && l[0] == "state")
+        .filter(|l| {
+            let (r, c) = (l[1].parse::<usize>().unwrap_or(0), l[2].parse::<usize>().unwrap_or(0));
+            let v = l[3].parse::<f64>().unwrap_or(0.0);
+            (v > 0.6) != ((r + c) % 2 == 0) || v.abs() < 0.6
+        })
+        .count();
+    Ok(Leak { cell_pa: -(vdd + bl) / n * 1e12, bl_pa: -bl / n * 1e12, vbb_pa: vbb / n * 1e12, wrong_state })
+}

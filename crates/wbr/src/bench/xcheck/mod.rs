@@ -1,0 +1,343 @@
+//! Independent cross-checks of every figure the array bench reports.
+//!
+//! ```text
+//! wbr xcheck array --build DIR --rows R --cols C --netlist PATH --view pre|post
+//!                  [--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N]
+//! ```
+//!
+//! A second set of decks, written another way (`read`: state by `.ic`, whole-row reads, the
+//! differential found by `meas ... when`; `leak`: a DC operating point held by `.nodeset`), runs at
+//! every corner the primary bench ran, into `DIR/xcheck/<view>/`. Each figure of the primary
+//! (the `measure.tsv` files under DIR) is then held against the second deck's at every corner,
+//! and the corner the specification checker reports as worst is held against the second deck's
+//! own ranking. Results in `DIR/xcheck/<view>/xcheck.tsv`; any disagreement is an error.
+//!
+//! What each comparison catches: a figure off by a factor of 2 (ratio outside its tolerance), a
+//! swapped BL/BLB sense (the second deck never reaches a level of the wrong sign), and the best
+//! corner reported as the worst (the second deck's value there falls short of its own worst).
+
+mod leak;
+mod nodes;
+mod read;
+
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use super::cli::{self, BenchArgs};
+use super::pattern::SENSE_AFTER_WL_PS;
+use super::{LEAK_TEMP, VBB_VALUES};
+use crate::spec::measure::{self, Measurement};
+
+pub const DECK: &str = "xcheck.spice";
+pub const RESULTS: &str = "results.txt";
+
+/// Read figures agree when the second deck reaches the primary's differential within this
+/// fraction of the sampling delay. A read differential grows about linearly over the first few
+/// hundred ps (the pass gate is in saturation, the bit line near VDD), so a figure off by a
+/// factor of 2 moves the time by about 2x; the decks differ by design (state by `.ic`, every
+/// column floating), which moves it a few percent.
+pub const READ_TOL: f64 = 0.15;
+/// Leakage figures (per-cell, bit-line part, well current, the hold_leak ratio) agree within
+/// this fraction: a DC operating point against a 5 ns transient average of the same state.
+pub const LEAK_TOL: f64 = 0.10;
+
+/// What one deck of the cross-check computes.
+#[derive(Clone, Debug, PartialEq)]
+pub enum XKind {
+    Read,
+    Leak,
+}
+
+/// One cross-check deck.
+#[derive(Clone, Debug)]
+pub struct XRun {
+    pub kind: XKind,
+    pub view: String,
+    pub corner: String,
+    pub temp: i32,
+    pub vbb: f64,
+    pub vbb_label: &'static str,
+    /// Read decks: 0 = checkerboard, 1 = its inverse.
+    pub pattern: usize,
+    pub lib: PathBuf,
+    pub netlist: PathBuf,
+    /// Bench node of each port of `.subckt array`, in its order.
+    pub ports: Vec<String>,
+    pub dir: PathBuf,
+}
+
+impl XRun {
+    /// The primary bench's corner label (`tt_27C_vbb0`).
+    pub fn label(&self) -> String {
+        format!("{}_{}C_vbb{}", self.corner, self.temp, self.vbb_label)
+    }
+}
+
+/// Result lines of a finished deck; error unless it reached `done`.
+fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
+    let text = fs::read_to_string(dir.join(RESULTS)).map_err(|_| format!("{}: no {RESULTS}, the deck did not run", dir.display()))?;
+    let lines: Vec<Vec<String>> = text.lines().filter(|l| !l.starts_with('#')).map(|l| l.split_whitespace().map(String::from).collect()).collect();
+    if lines.last().and_then(|l| l.first()).map(String::as_str) != Some("done") {
+        return Err(format!("{}: {RESULTS} is incomplete (see ngspice.log)", dir.display()));
+    }
+    Ok(lines)
+}
+
+pub fn cmd(args: &[String]) -> Result<(), String> {
+    let block = args.first().map(String::as_str).ok_or("xcheck: missing block name (known: array)")?;
+    if block != "array" {
+        return Err(format!("xcheck: unknown block '{block}' (known blocks: array)"));
+    }
+    // --build DIR, the rest as for `wbr bench`, output under DIR/xcheck
+    let mut rest = vec![];
+    let mut build = None;
+    let mut i = 1;
+    while i < args.len() {
+        match args[i].split_once('=') {
+            Some(("--build", v)) => build = Some(v.to_string()),
+            _ if args[i] == "--build" => {
+                build = Some(args.get(i + 1).ok_or("xcheck: --build needs a value")?.clone());
+                i += 1;
+            }
+            _ => rest.push(args[i].clone()),
+        }
+        i += 1;
+    }
+    let build = PathBuf::from(build.ok_or("xcheck: missing --build DIR (the sign-off run folder)")?);
+    rest.extend(["--out".to_string(), build.join("xcheck").display().to_string()]);
+    let a = cli::parse(&rest)?;
+    run(&a, &build)
+}
+
+fn plan(a: &BenchArgs, ports: &[String]) -> Vec<XRun> {
+    let mut v = vec![];
+    let base = a.out.join(&a.view);
+    let mut push = |kind: XKind, corner: &str, temp: i32, pattern: usize| {
+        for (vbb_label, vbb) in VBB_VALUES {
+            let k = if kind == XKind::Read { format!("read{pattern}") } else { "leak".into() };
+            let dir = base.join(format!("{k}_{corner}_{temp}C_vbb{vbb_label}"));
+            v.push(XRun {
+                kind: kind.clone(),
+                view: a.view.clone(),
+                corner: corner.into(),
+                temp,
+                vbb,
+                vbb_label,
+                pattern,
+                lib: a.lib.clone(),
+                netlist: a.netlist.clone(),
+                ports: ports.to_vec(),
+                dir,
+            });
+        }
+    };
+    for c in &a.corners {
+        for &t in &a.temps {
+            for p in 0..2 {
+                push(XKind::Read, c, t, p);
+            }
+        }
+        if a.temps.contains(&LEAK_TEMP) {
+            push(XKind::Leak, c, LEAK_TEMP, 0);
+        }
+    }
+    v
+}
+
+fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
+    let primary = measure::load(build)?;
+    let text = fs::read_to_string(&a.netlist).map_err(|e| format!("cannot read {}: {e}", a.netlist.display()))?;
+    let cells = nodes::storage(&text, a.rows, a.cols)?;
+    let dut = super::ports::read_array(&a.netlist, a.rows, a.cols)?;
+    let runs = plan(a, &dut.nodes);
+    let _ = fs::remove_dir_all(a.out.join(&a.view));
+    let dv_id = format!("array.read_dv_{}", a.view);
+    for x in &runs {
+        let deck = match x.kind {
+            XKind::Read => {
+                // the level to reach: the primary's weakest read at this corner (NaN if it has none)
+                let level = primary.iter().find(|m| m.id == dv_id && m.corner == x.label()).map(|m| m.value).unwrap_or(f64::NAN);
+                read::deck(x, &cells, a.rows, a.cols, level, a.dv_min_mv, super::deck::BITLINE_CAP_FF)
+            }
+            XKind::Leak => leak::deck(x, &cells),
+        };
+        fs::create_dir_all(&x.dir).map_err(|e| format!("cannot create {}: {e}", x.dir.display()))?;
+        fs::write(x.dir.join(DECK), deck).map_err(|e| format!("cannot write deck in {}: {e}", x.dir.display()))?;
+    }
+    println!("xcheck array {}x{} ({} view): {} second decks, {} jobs", a.rows, a.cols, a.view, runs.len(), a.jobs);
+    let dirs: Vec<PathBuf> = runs.iter().map(|x| x.dir.clone()).collect();
+    let ran = super::pool::run_dirs(&dirs, DECK, a.jobs);
+    let second = collect(a, &runs, &ran, cells.len())?;
+    let lines = compare(&a.view, &primary, &second);
+    let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tratio\tlo\thi\tverdict\tnote\n");
+    for l in &lines {
+        tsv += &l.tsv();
+        println!("{}", l.text());
+    }
+    fs::write(a.out.join(&a.view).join("xcheck.tsv"), tsv).map_err(|e| format!("cannot write xcheck.tsv: {e}"))?;
+    let bad = lines.iter().filter(|l| !l.pass).count();
+    if bad == 0 {
+        println!("xcheck {}: all {} comparisons agree", a.view, lines.len());
+        Ok(())
+    } else {
+        Err(format!("xcheck {}: {bad} of {} comparisons disagree", a.view, lines.len()))
+    }
+}
+
+/// Second-deck figures by corner label.
+#[derive(Clone, Debug, Default)]
+pub struct Second {
+    /// label -> every read of both patterns.
+    pub reads: Vec<(String, Vec<read::Read>)>,
+    /// label -> operating-point leakage.
+    pub leaks: Vec<(String, leak::Leak)>,
+}
+
+fn collect(a: &BenchArgs, runs: &[XRun], ran: &[Result<(), String>], cells: usize) -> Result<Second, String> {
+    let mut s = Second::default();
+    for (x, r) in runs.iter().zip(ran) {
+        r.clone().map_err(|e| format!("{}: {e}", x.dir.display()))?;
+        match x.kind {
+            XKind::Read => {
+                let reads = read::result(&x.dir)?;
+                match s.reads.iter_mut().find(|(l, _)| *l == x.label()) {
+                    Some((_, v)) => v.extend(reads),
+                    None => s.reads.push((x.label(), reads)),
+                }
+            }
+            XKind::Leak => s.leaks.push((x.label(), leak::result(&x.dir, cells)?)),
+        }
+    }
+    let _ = a;
+    Ok(s)
+}
+
+/// One comparison.
+#[derive(Clone, Debug)]
+pub struct Line {
+    pub figure: String,
+    pub corner: String,
+    pub primary: f64,
+    pub second: f64,
+    pub ratio: f64,
+    pub lo: f64,
+    pub hi: f64,
+    pub pass: bool,
+    pub note: String,
+}
+
+impl Line {
+    fn new(figure: &str, corner: &str, primary: f64, second: f64, ratio: f64, (lo, hi): (f64, f64), note: String) -> Line {
+        let pass = ratio.is_finite() && ratio >= lo && ratio <= hi;
+        Line { figure: figure.into(), corner: corner.into(), primary, second, ratio, lo, hi, pass, note }
+    }
+    fn tsv(&self) -> String {
+        format!(
+            "{}\t{}\t{}\t{}\t{:.4}\t{}\t{}\t{}\t{}\n",
+            self.figure,
+            self.corner,
+            self.primary,
+            self.second,
+            self.ratio,
+            self.lo,
+            self.hi,
+            if self.pass { "agree" } else { "DISAGREE" },
+            self.note
+        )
+    }
+    fn text(&self) -> String {
+        format!(
+            "  {:<8} {:<26} {:<18} ratio {:>7.3} in [{:.2}, {:.2}]  {}  ({})",
+            if self.pass { "agree" } else { "DISAGREE" },
+            self.figure,
+            self.corner,
+            self.ratio,
+            self.lo,
+            self.hi,
+            if self.pass { "" } else { "<-" },
+            self.note
+        )
+    }
+}
+
+fn band(tol: f64) -> (f64, f64) {
+    (1.0 - tol, 1.0 + tol)
+}
+
+/// The corner the specification checker reports as worst for `id` (its own `evaluate`).
+fn checker_worst(primary: &[Measurement], id: &str) -> Option<(String, f64)> {
+    let rows = super::limits::rows().ok()?;
+    let row = rows.iter().find(|r| r.id == id)?.clone();
+    let mine: Vec<Measurement> = primary.iter().filter(|m| m.id == id).cloned().collect();
+    let out = crate::spec::eval::evaluate(&[row], &mine, &[]);
+    out.lines.first()?.worst.as_ref().map(|w| (w.corner.clone(), w.value))
+}
+
+/// Hold every primary figure against the second decks.
+pub fn compare(view: &str, primary: &[Measurement], second: &Second) -> Vec<Line> {
+    let get = |id: &str, corner: &str| primary.iter().find(|m| m.id == id && m.corner == corner).map(|m| m.value).unwrap_or(f64::NAN);
+    let sense = SENSE_AFTER_WL_PS as f64;
+    let mut out = vec![];
+
+    // read differential: the second deck reaches the primary's weakest differential at the
+    // primary's sampling delay; its slowest read sets the time
+    let dv_id = format!("array.read_dv_{view}");
+    let wr_id = format!("array.wr_{view}");
+    let slowest = |reads: &[read::Read], f: fn(&read::Read) -> Option<f64>| -> f64 {
+        reads.iter().map(|r| f(r).unwrap_or(f64::INFINITY)).fold(f64::NEG_INFINITY, f64::max)
+    };
+    for (label, reads) in &second.reads {
+        let t = slowest(reads, |r| r.reach_ps);
+        let dv = get(&dv_id, label);
+        out.push(Line::new(&dv_id, label, dv, t, t / sense, band(READ_TOL), format!("second deck reaches {dv:.1} mV at {t:.0} ps; primary samples at {sense:.0} ps")));
+        // failed reads: a read that does not reach the table's limit by the sampling delay
+        let fails2 = reads.iter().filter(|r| r.thr_ps.is_none_or(|t| t > sense)).count();
+        let fails1 = get(&wr_id, label);
+        let agree = (fails1 == 0.0) == (fails2 == 0);
+        out.push(Line::new(&wr_id, label, fails1, fails2 as f64, if agree { 1.0 } else { f64::NAN }, (1.0, 1.0), format!("failed reads: primary {fails1}, second deck {fails2} of {}", reads.len())));
+    }
+    if let Some((w, _)) = checker_worst(primary, &dv_id) {
+        let fix = |l: &str| second.reads.iter().find(|(x, _)| x == l).map(|(_, r)| slowest(r, |r| r.fix_ps)).unwrap_or(f64::NAN);
+        let (worst2, t2) = second.reads.iter().map(|(l, r)| (l.clone(), slowest(r, |r| r.fix_ps))).fold((String::new(), f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
+        let tw = fix(&w);
+        out.push(Line::new(&format!("{dv_id} worst"), &w, tw, t2, tw / t2, (1.0 - READ_TOL, 1.0), format!("checker's worst corner {w}: {:.0} mV reached in {tw:.0} ps; the second deck's slowest is {worst2} ({t2:.0} ps)", read::FIX_MV)));
+    }
+
+    // leakage: per cell, its bit-line part, the well current; each corner and the worst
+    for (fig, pick) in [("leak_cell", (|l: &leak::Leak| l.cell_pa) as fn(&leak::Leak) -> f64), ("leak_bl_cell", |l| l.bl_pa), ("ivbb_cell", |l| l.vbb_pa)] {
+        let id = format!("array.{fig}_{view}");
+        for (label, l) in &second.leaks {
+            let (p, s) = (get(&id, label), pick(l));
+            let note = if l.wrong_state > 0 { format!("{} cells not in the checkerboard state", l.wrong_state) } else { format!("primary {p:.4} pA, operating point {s:.4} pA") };
+            out.push(Line::new(&id, label, p, s, if l.wrong_state > 0 { f64::NAN } else { s / p }, band(LEAK_TOL), note));
+        }
+        out.extend(worst_line(primary, &id, second.leaks.iter().map(|(c, l)| (c.clone(), pick(l)))));
+    }
+    // hold_leak: the ratio of the two VBB values at each corner
+    let hl = format!("hold_leak_{view}");
+    let ratios: Vec<(String, f64)> = second
+        .leaks
+        .iter()
+        .filter_map(|(c, l)| {
+            let base = c.strip_suffix("_vbb-0.4")?;
+            let l0 = second.leaks.iter().find(|(x, _)| *x == format!("{base}_vbb0"))?.1.cell_pa;
+            Some((base.to_string(), l.cell_pa / l0))
+        })
+        .collect();
+    for (c, r2) in &ratios {
+        let r1 = get(&hl, c);
+        out.push(Line::new(&hl, c, r1, *r2, r2 / r1, band(LEAK_TOL), format!("primary {r1:.4}, operating points {r2:.4}")));
+    }
+    out.extend(worst_line(primary, &hl, ratios.into_iter()));
+    out
+}
+
+/// The checker's worst corner for `id` (largest value for these rows) against the second
+/// deck's own largest: its value there must come within the tolerance of its largest.
+fn worst_line(primary: &[Measurement], id: &str, second: impl Iterator<Item = (String, f64)>) -> Option<Line> {
+    let v: Vec<(String, f64)> = second.collect();
+    let (w, _) = checker_worst(primary, id)?;
+    let at_w = v.iter().find(|(c, _)| *c == w).map(|x| x.1).unwrap_or(f64::NAN);
+    let (c2, max2) = v.iter().cloned().fold((String::new(), f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
+    Some(Line::new(&format!("{id} worst"), &w, at_w, max2, at_w / max2, (1.0 - LEAK_TOL, 1.0), format!("checker's worst corner {w}; the second deck's largest is {c2}")))
+}
