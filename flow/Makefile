@@ -3,15 +3,19 @@
 #   make -C flow signoff                 # 2x2 array: generate, DRC x2, LVS, PEX, benches, spec
 #   make -C flow drc lvs ROWS=4 COLS=4   # any step, any size
 #
-# One run folder per job under $(RUN); steps write result.tsv files that `wbr check` reads.
+# One run folder per job under $(RUN); steps write measure.tsv files that `wbr check` reads.
+# The default run folder names every input of the views (block, size, a kit other than
+# sky130A, a planted fault), and $(RUN)/params holds them too: the views are made again
+# whenever it changes, so a RUN given by hand never serves views of other inputs. Every
+# step deletes its old result before it runs: a failed step leaves no old PASS behind.
 
 ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK   ?= array
 ROWS    ?= 2
 COLS    ?= 2
 KIT     ?= sky130A
-RUN     ?= $(ROOT)/build/$(BLOCK)_$(ROWS)x$(COLS)
 FAULT   ?=
+RUN     ?= $(ROOT)/build/$(BLOCK)_$(ROWS)x$(COLS)$(if $(filter-out sky130A,$(KIT)),_$(KIT))$(if $(FAULT),_fault-$(FAULT))
 JOBS    ?= $(shell nproc)
 CORNERS ?= tt,ss,ff
 TEMPS   ?= -30,27,100
@@ -26,8 +30,10 @@ VIEWS   := $(RUN)/views
 GDS     := $(VIEWS)/$(BLOCK).gds
 SCHEM   := $(VIEWS)/$(BLOCK).spice
 FLOW    := $(ROOT)/flow
+STAMP   := $(RUN)/params
+PARAMS  := block=$(BLOCK) rows=$(ROWS) cols=$(COLS) kit=$(KIT) fault=$(FAULT)
 
-.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench check guard clean
+.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench report guard clean FORCE
 .DELETE_ON_ERROR:
 
 signoff: views
@@ -38,47 +44,56 @@ signoff: views
 $(WBR): $(shell find $(ROOT)/crates -name '*.rs' -o -name Cargo.toml)
 	cd $(ROOT) && cargo build --release --quiet
 
-views: $(GDS)
-$(GDS) $(SCHEM): $(WBR)
+# the views' inputs besides the binary, one a line, rewritten only when they differ
+$(STAMP): FORCE
+	@mkdir -p $(@D)
+	@printf '%s\n' $(PARAMS) > $@.new
+	@if cmp -s $@.new $@; then rm -f $@.new; else mv -f $@.new $@; fi
+
+views: $(GDS) $(SCHEM)
+$(GDS) $(SCHEM) &: $(WBR) $(STAMP)
+	rm -rf $(VIEWS)
 	$(WBR) gen $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --out $(VIEWS) $(if $(FAULT),--fault $(FAULT))
 
 drc: drc_magic drc_klayout
 
 drc_magic: $(GDS)
-	@mkdir -p $(RUN)/drc_magic
+	@rm -rf $(RUN)/drc_magic && mkdir -p $(RUN)/drc_magic
 	cd $(RUN)/drc_magic && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_drc.tcl > magic.log 2>&1
 	@$(FLOW)/result.sh drc_magic $(RUN) $(BLOCK)
 
 drc_klayout: $(GDS)
-	@mkdir -p $(RUN)/drc_klayout
+	@rm -rf $(RUN)/drc_klayout && mkdir -p $(RUN)/drc_klayout
 	cd $(RUN)/drc_klayout && klayout -b -r $(KLAYOUT_DRC) -rd input=$(GDS) -rd topcell=$(BLOCK) \
 	  -rd report=$(RUN)/drc_klayout/drc.lyrdb -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 > klayout.log 2>&1
 	@$(FLOW)/result.sh drc_klayout $(RUN) $(BLOCK)
 
-lvs: $(GDS)
-	@mkdir -p $(RUN)/lvs
+lvs: $(GDS) $(SCHEM)
+	@rm -rf $(RUN)/lvs && mkdir -p $(RUN)/lvs
 	cd $(RUN)/lvs && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_ext.tcl > magic.log 2>&1
 	cd $(RUN)/lvs && LAYOUT=$(BLOCK).ext.spice SCHEM=$(SCHEM) TOP=$(BLOCK) SETUP=$(NETGEN_SETUP) OUT=lvs.rpt \
 	  netgen -batch source $(FLOW)/netgen_lvs.tcl > netgen.log 2>&1
-	@$(FLOW)/result.sh lvs $(RUN) $(BLOCK)
+	@$(WBR) lvs-result $(BLOCK) --dir $(RUN)/lvs
 
 pex: $(GDS)
-	@mkdir -p $(RUN)/pex
+	@rm -rf $(RUN)/pex && mkdir -p $(RUN)/pex
 	cd $(RUN)/pex && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_pex.tcl > magic.log 2>&1
 	sed -i 's/\b$(BLOCK)_flat\b/$(BLOCK)/g' $(RUN)/pex/$(BLOCK).pex.spice
 	@$(FLOW)/result.sh pex $(RUN) $(BLOCK)
 
 guard: $(GDS)
-	@mkdir -p $(RUN)/guard
+	@rm -rf $(RUN)/guard
 	$(WBR) guard $(BLOCK) --gds $(GDS) --out $(RUN)/guard
 
 bench: $(SCHEM)
+	@rm -rf $(RUN)/bench
 	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(SCHEM) --view pre \
 	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
 	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
 	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
 
 report: $(WBR)
+	@rm -f $(RUN)/report.md $(RUN)/spec.md
 	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --table $(ROOT)/spec/table.tsv --title "$(BLOCK) $(ROWS)x$(COLS): sign-off report"
 	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # Turn one sign-off step's tool output into measure.tsv and a pass/fail line.
+# (LVS is read by `wbr lvs-result`, the guard ring by `wbr guard`.)
 # usage: result.sh STEP RUN BLOCK
 set -euo pipefail
 step=$1 run=$2 block=$3
@@ -25,14 +26,6 @@ case $step in
     if [ "$n" != 0 ]; then
       grep -o '<category>[^<]*</category>' "$dir/drc.lyrdb" | sed -n '/item/!p' | sort | uniq -c | sed 's/^/      /' | head -20 || true
     fi ;;
-  lvs)
-    rpt=$dir/lvs.rpt
-    m=0; p=0
-    if grep -q 'Circuits match uniquely' "$rpt" && ! grep -qi 'property error' "$rpt"; then m=1; fi
-    if grep -q 'Circuits match uniquely' "$rpt" && ! grep -qi 'failed pin matching\|pin list mismatch' "$rpt"; then p=1; fi
-    printf '%s.lvs\tlayout\t%s\n%s.pins\tlayout\t%s\n' "$block" "$m" "$block" "$p" > "$dir/measure.tsv"
-    [ $m = 1 ] && v=PASS || v=FAIL
-    echo "$v  netgen LVS: $( [ $m = 1 ] && echo 'circuits match uniquely, no property errors' || (grep -iE 'property errors|do not match|failed pin' "$rpt" | sort -u | head -3 | tr '\n' ' ') ); pins $( [ $p = 1 ] && echo matched || echo MISMATCHED)" ;;
   pex)
     f=$dir/$block.pex.spice
     nc=$(grep -c '^C' "$f" || true); nr=$(grep -c '^R' "$f" || true)

@@ -25,6 +25,7 @@ const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --
        wbr check ...           (hold measurements against the specification table)
        wbr report <block> --build DIR --out FILE  (the block's short report)
        wbr guard <block> --gds FILE --out DIR   (deep n-well guard-ring check)
+       wbr lvs-result <block> --dir DIR         (judge netgen's lvs.rpt and lvs.json in DIR)
 blocks: array";
 
 struct GenArgs {
@@ -96,6 +97,7 @@ fn main() -> ExitCode {
         Some("bench") => bench::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),
         Some("guard") => checks::guard::cmd(&args[1..]),
+        Some("lvs-result") => checks::lvs::cmd(&args[1..]),
         Some("report") => blocks::array::report::cmd(&args[1..]),
         Some("-h") | Some("--help") => {
             println!("{USAGE}");

@@ -1,86 +1,142 @@
-//! Guard-ring check: every deep n-well is ringed by n-well across its whole edge, 
-//! nwell.5a outside and nwell.6 inside (the ring that isolates the pumped p-well and ties
-//! the deep n-well to VDD). Reads the GDS itself, so a ring lost anywhere between the
-//! generator and the file is caught.
+//! Guard-ring check: every deep n-well is ringed by n-well across its whole edge, from
+//! nwell.5a outside the edge to nwell.6 inside it (the ring that isolates the pumped p-well
+//! and ties the deep n-well to VDD). Reads the GDS itself, so a ring lost anywhere between
+//! the generator and the file is caught.
+//!
+//! Exact, not sampled: the band (the deep n-well grown by nwell.5a, less the deep n-well
+//! shrunk by nwell.6, both edges included) is cut along every x and y where the band or an
+//! n-well shape starts or ends, and every piece of that grid must lie inside n-well. A ring
+//! one grid short of either rule leaves a piece one grid wide uncovered; a ring drawn exactly
+//! at the rules covers the band. The same region Magic's `nwell_missing` layer checks.
 
 use crate::geom::Rect;
 use crate::kit::{Kit, Layer};
-use gds21::{GdsElement, GdsLibrary};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::collections::HashMap;
 
-/// Flatten a cell's rectangles on one layer (instances are plain translations).
-fn flat_rects(lib: &GdsLibrary, cell: &str, layer: Layer, dx: i64, dy: i64, out: &mut Vec<Rect>) {
-    let by_name: HashMap<&str, _> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
-    let Some(s) = by_name.get(cell) else { return };
+/// Flatten a cell's shapes on one layer. Only what the check can read exactly is accepted:
+/// axis-parallel rectangles, instances placed by plain translation. Anything else on the way
+/// (a polygon, a path, an array or a rotated or mirrored instance) is refused, since reading
+/// it wrongly could hide a missing ring.
+fn flat_rects(by_name: &HashMap<&str, &GdsStruct>, cell: &str, layer: Layer, dx: i64, dy: i64, out: &mut Vec<Rect>) -> Result<(), String> {
+    let s = by_name.get(cell).ok_or_else(|| format!("cell '{cell}' is referenced but not in the GDS"))?;
     for e in &s.elems {
         match e {
             GdsElement::GdsBoundary(b) if b.layer == layer.gds && b.datatype == layer.datatype => {
-                let xs = b.xy.iter().map(|p| p.x as i64);
-                let ys = b.xy.iter().map(|p| p.y as i64);
-                let (x0, x1) = (xs.clone().min().unwrap(), xs.max().unwrap());
-                let (y0, y1) = (ys.clone().min().unwrap(), ys.max().unwrap());
+                let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
+                let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+                let (y0, y1) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+                let rect = b.xy.len() <= 5 && xs.iter().zip(&ys).all(|(&x, &y)| (x == x0 || x == x1) && (y == y0 || y == y1));
+                if !rect {
+                    return Err(format!("{} in '{cell}': a polygon that is not a rectangle (the guard check reads rectangles)", layer.name));
+                }
                 out.push(Rect::new(x0 + dx, y0 + dy, x1 + dx, y1 + dy));
             }
-            GdsElement::GdsStructRef(r) => flat_rects(lib, &r.name, layer, dx + r.xy.x as i64, dy + r.xy.y as i64, out),
+            GdsElement::GdsPath(p) if p.layer == layer.gds && p.datatype == layer.datatype => {
+                return Err(format!("{} in '{cell}': a path (the guard check reads rectangles)", layer.name));
+            }
+            GdsElement::GdsStructRef(r) => {
+                if r.strans.as_ref().is_some_and(|t| t.reflected || t.angle.is_some_and(|a| a != 0.0) || t.mag.is_some_and(|m| m != 1.0)) {
+                    return Err(format!("instance of '{}' in '{cell}' is rotated, mirrored or scaled", r.name));
+                }
+                flat_rects(by_name, &r.name, layer, dx + r.xy.x as i64, dy + r.xy.y as i64, out)?;
+            }
+            GdsElement::GdsArrayRef(a) => return Err(format!("array of '{}' in '{cell}' (the guard check reads single instances)", a.name)),
             _ => {}
         }
     }
+    Ok(())
 }
 
-fn inside(rs: &[Rect], x: i64, y: i64) -> bool {
-    rs.iter().any(|r| r.x0 <= x && x <= r.x1 && r.y0 <= y && y <= r.y1)
-}
-
-/// Points of the band around `d` (from `out` outside its edge to `inn` inside), every `step`.
-fn band_points(d: &Rect, out: i64, inn: i64, step: i64) -> Vec<(i64, i64)> {
-    let mut pts = vec![];
-    let depths = [-out, -out / 2, 0, inn / 2, inn];
-    for &t in &depths {
-        let r = d.grow(-t, -t);
-        let mut x = r.x0;
-        while x <= r.x1 {
-            pts.push((x, r.y0));
-            pts.push((x, r.y1));
-            x += step;
-        }
-        let mut y = r.y0;
-        while y <= r.y1 {
-            pts.push((r.x0, y));
-            pts.push((r.x1, y));
-            y += step;
+/// Pieces of the band `outer` less the open interior of `inner` that no rectangle of
+/// `cover` holds. `inner` may be empty (a deep n-well narrower than twice nwell.6).
+pub fn uncovered(outer: &Rect, inner: Option<&Rect>, cover: &[Rect]) -> Vec<Rect> {
+    let clip = |v: i64, lo: i64, hi: i64| v.clamp(lo, hi);
+    let mut xs = vec![outer.x0, outer.x1];
+    let mut ys = vec![outer.y0, outer.y1];
+    for r in cover.iter().chain(inner) {
+        xs.extend([clip(r.x0, outer.x0, outer.x1), clip(r.x1, outer.x0, outer.x1)]);
+        ys.extend([clip(r.y0, outer.y0, outer.y1), clip(r.y1, outer.y0, outer.y1)]);
+    }
+    xs.sort_unstable();
+    xs.dedup();
+    ys.sort_unstable();
+    ys.dedup();
+    // every piece lies wholly inside or wholly outside each rectangle: test its centre,
+    // in doubled coordinates so that it stays an integer
+    let holds = |r: &Rect, cx2: i64, cy2: i64| 2 * r.x0 < cx2 && cx2 < 2 * r.x1 && 2 * r.y0 < cy2 && cy2 < 2 * r.y1;
+    let mut out = vec![];
+    for w in xs.windows(2) {
+        for h in ys.windows(2) {
+            let (cx2, cy2) = (w[0] + w[1], h[0] + h[1]);
+            if inner.is_some_and(|i| holds(i, cx2, cy2)) {
+                continue;
+            }
+            if !cover.iter().any(|c| holds(c, cx2, cy2)) {
+                out.push(Rect::new(w[0], h[0], w[1], h[1]));
+            }
         }
     }
-    pts
+    out
+}
+
+/// The check on flat rectangles: deep n-well `dn`, n-well `nw`. Returns (ok, message).
+pub fn check_rects(k: &Kit, dn: &[Rect], nw: &[Rect]) -> (bool, String) {
+    let r = &k.rules;
+    if dn.is_empty() {
+        return (false, "no deep n-well in the layout".into());
+    }
+    // each deep n-well rectangle is one well: touching rectangles would make one well whose
+    // edge is not theirs
+    for (i, a) in dn.iter().enumerate() {
+        for b in &dn[i + 1..] {
+            if a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1 {
+                return (false, format!("deep n-well rectangles touch at ({:.3}, {:.3}) um: the check reads one rectangle per well", b.x0 as f64 / 1e3, b.y0 as f64 / 1e3));
+            }
+        }
+    }
+    let mut gaps = vec![];
+    for d in dn {
+        let outer = d.grow(r.nwell_5a, r.nwell_5a);
+        let inner = (d.w() > 2 * r.nwell_6 && d.h() > 2 * r.nwell_6).then(|| d.grow(-r.nwell_6, -r.nwell_6));
+        gaps.extend(uncovered(&outer, inner.as_ref(), nw));
+    }
+    if gaps.is_empty() {
+        return (true, format!("{} deep n-well region(s), n-well over the whole band {} nm out to {} nm in", dn.len(), r.nwell_5a, r.nwell_6));
+    }
+    let area: i64 = gaps.iter().map(|g| g.w() * g.h()).sum();
+    let bb = gaps.iter().skip(1).fold(gaps[0], |a, g| a.union(g));
+    let narrowest = gaps.iter().map(|g| g.w().min(g.h())).min().unwrap();
+    let um = |v: i64| v as f64 / 1e3;
+    (
+        false,
+        format!(
+            "n-well missing over {:.4} um2 of the band ({} nm out to {} nm in), within ({:.3}, {:.3})-({:.3}, {:.3}) um, narrowest gap {} nm",
+            area as f64 / 1e6,
+            r.nwell_5a,
+            r.nwell_6,
+            um(bb.x0),
+            um(bb.y0),
+            um(bb.x1),
+            um(bb.y1),
+            narrowest
+        ),
+    )
 }
 
 /// Returns (ok, message).
 pub fn check(k: &Kit, gds: &std::path::Path, top: &str) -> Result<(bool, String), String> {
     let lib = GdsLibrary::load(gds).map_err(|e| format!("cannot read {}: {e:?}", gds.display()))?;
-    if !lib.structs.iter().any(|s| s.name == top) {
+    let by_name: HashMap<&str, &GdsStruct> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+    if !by_name.contains_key(top) {
         return Err(format!("{} has no cell '{top}'", gds.display()));
     }
     let mut dn = vec![];
-    flat_rects(&lib, top, k.layers.dnwell, 0, 0, &mut dn);
+    flat_rects(&by_name, top, k.layers.dnwell, 0, 0, &mut dn)?;
     let mut nw = vec![];
-    flat_rects(&lib, top, k.layers.nwell, 0, 0, &mut nw);
-    if dn.is_empty() {
-        return Ok((false, "no deep n-well in the layout".into()));
-    }
-    let r = &k.rules;
-    let mut missing = 0;
-    let mut first = None;
-    for d in &dn {
-        for (x, y) in band_points(d, r.nwell_5a - k.grid, r.nwell_6 - k.grid, 100) {
-            if !inside(&nw, x, y) {
-                missing += 1;
-                first.get_or_insert((x, y));
-            }
-        }
-    }
-    Ok(match first {
-        None => (true, format!("{} deep n-well region(s), n-well ring present all round ({} nm out, {} nm in)", dn.len(), r.nwell_5a, r.nwell_6)),
-        Some((x, y)) => (false, format!("n-well ring missing at {missing} sample points, first at ({:.3}, {:.3}) um", x as f64 / 1e3, y as f64 / 1e3)),
-    })
+    flat_rects(&by_name, top, k.layers.nwell, 0, 0, &mut nw)?;
+    Ok(check_rects(k, &dn, &nw))
 }
 
 /// `wbr guard <block> --gds FILE --out DIR [--kit KIT]`
@@ -90,9 +146,93 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
     let k = crate::kit::lookup(f.get("--kit").unwrap_or("sky130A")).map_err(|e| e.to_string())?;
     let gds = std::path::PathBuf::from(f.need("--gds")?);
     let out = std::path::PathBuf::from(f.need("--out")?);
-    let (ok, msg) = check(k, &gds, block)?;
     std::fs::create_dir_all(&out).map_err(|e| format!("cannot create {}: {e}", out.display()))?;
+    // a GDS the check cannot read is a failure with its reason, not a missing result
+    let (ok, msg) = check(k, &gds, block).unwrap_or_else(|e| (false, e));
     std::fs::write(out.join("measure.tsv"), format!("{block}.guard\tlayout\t{}\n", ok as i32)).map_err(|e| e.to_string())?;
     println!("{}  guard ring: {msg}", if ok { "PASS" } else { "FAIL" });
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn kit() -> &'static Kit {
+        crate::kit::lookup("sky130A").unwrap()
+    }
+
+    /// A 20 um deep n-well and a ring over its edge reaching `out` outside and `inn` inside,
+    /// drawn as four overlapping sides.
+    fn ring(d: Rect, out: i64, inn: i64) -> Vec<Rect> {
+        let o = d.grow(out, out);
+        let i = d.grow(-inn, -inn);
+        vec![
+            Rect::new(o.x0, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, o.y0, i.x0, o.y1),
+            Rect::new(i.x1, o.y0, o.x1, o.y1),
+        ]
+    }
+
+    const D: Rect = Rect { x0: 0, y0: 0, x1: 20_000, y1: 20_000 };
+
+    #[test]
+    fn ring_exactly_at_the_rules_passes() {
+        let k = kit();
+        let (ok, msg) = check_rects(k, &[D], &ring(D, k.rules.nwell_5a, k.rules.nwell_6));
+        assert!(ok, "{msg}");
+    }
+
+    #[test]
+    fn one_grid_short_inside_fails() {
+        let k = kit();
+        let (ok, msg) = check_rects(k, &[D], &ring(D, k.rules.nwell_5a, k.rules.nwell_6 - k.grid));
+        assert!(!ok);
+        assert!(msg.contains("narrowest gap 5 nm"), "{msg}");
+    }
+
+    #[test]
+    fn one_grid_short_outside_fails() {
+        let k = kit();
+        let (ok, msg) = check_rects(k, &[D], &ring(D, k.rules.nwell_5a - k.grid, k.rules.nwell_6));
+        assert!(!ok);
+        assert!(msg.contains("narrowest gap 5 nm"), "{msg}");
+    }
+
+    #[test]
+    fn one_side_one_grid_short_fails() {
+        let k = kit();
+        let mut nw = ring(D, k.rules.nwell_5a, k.rules.nwell_6);
+        nw[3].x1 -= k.grid; // the right side alone one grid short outside
+        let (ok, msg) = check_rects(k, &[D], &nw);
+        assert!(!ok, "{msg}");
+    }
+
+    #[test]
+    fn a_pinhole_in_the_ring_fails() {
+        // the old check sampled every 100 nm and would miss this one-grid square
+        let k = kit();
+        let (o, i) = (D.grow(k.rules.nwell_5a, k.rules.nwell_5a), D.grow(-k.rules.nwell_6, -k.rules.nwell_6));
+        let x = 7_003_i64 / 5 * 5;
+        let nw = vec![
+            Rect::new(o.x0, o.y0, x, i.y0),
+            Rect::new(x + k.grid, o.y0, o.x1, i.y0),
+            Rect::new(x, o.y0 + k.grid, x + k.grid, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, o.y0, i.x0, o.y1),
+            Rect::new(i.x1, o.y0, o.x1, o.y1),
+        ];
+        let (ok, msg) = check_rects(k, &[D], &nw);
+        assert!(!ok);
+        assert!(msg.contains("narrowest gap 5 nm"), "{msg}");
+    }
+
+    #[test]
+    fn no_deep_nwell_or_touching_wells_fail() {
+        let k = kit();
+        assert!(!check_rects(k, &[], &[]).0);
+        let d2 = D.shift(D.w(), 0);
+        assert!(!check_rects(k, &[D, d2], &ring(D.union(&d2), 400, 1030)).0);
+    }
 }

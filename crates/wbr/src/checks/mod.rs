@@ -1,3 +1,4 @@
 //! Layout checks beyond the DRC decks.
 
 pub mod guard;
+pub mod lvs;

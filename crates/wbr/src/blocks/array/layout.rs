@@ -13,7 +13,7 @@ use super::ArrayParams;
 use crate::blocks::bitcell;
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
-use crate::faults::Fault;
+use crate::faults::{self, Fault};
 use crate::prim::via1;
 
 /// A pin: name, layer kind (1 = met1, 2 = met2) and shape, for labels and the LEF.
@@ -42,7 +42,7 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     let ly = &k.layers;
     let mut drawn = p.cell;
     if p.fault == Some(Fault::Missize) {
-        drawn.w_pg = drawn.w_pg * 5 / 4 / k.grid * k.grid;
+        drawn.w_pg += faults::MISSIZE_DW;
     }
     let (bit, f) = bitcell::layout::layout(k, &drawn, p.fault);
     let mut top = Cell::new("array");
@@ -75,17 +75,25 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
 
     // deep n-well and the n-well ring overlapping its edge (nwell.5a outside, nwell.6 inside)
     top.rect(ly.dnwell, dnwell);
-    for ring in [
+    // the ring's left side ends at the hole, or (fault guard_in) one grid short of nwell.6
+    let ring_left_x1 = match p.fault {
+        Some(Fault::GuardIn) => dnwell.x0 + r.nwell_6 - faults::GUARD_SHORT,
+        _ => inner.x0,
+    };
+    // the ring's right side reaches nwell.5a out, or (fault guard_out) one grid short of it
+    let ring_right_x1 = match p.fault {
+        Some(Fault::GuardOut) => nw_outer.x1 - faults::GUARD_SHORT,
+        _ => nw_outer.x1,
+    };
+    let ring = [
         Rect::new(nw_outer.x0, nw_outer.y0, nw_outer.x1, inner.y0),
         Rect::new(nw_outer.x0, inner.y1, nw_outer.x1, nw_outer.y1),
-        Rect::new(nw_outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, nw_outer.x1, inner.y1),
-    ]
-    .iter()
-    .enumerate()
-    {
-        if !(p.fault == Some(Fault::NoGuard) && ring.0 == 2) {
-            top.rect(ly.nwell, *ring.1);
+        Rect::new(nw_outer.x0, inner.y0, ring_left_x1, inner.y1),
+        Rect::new(inner.x1, inner.y0, ring_right_x1, inner.y1),
+    ];
+    for (i, side) in ring.iter().enumerate() {
+        if !(p.fault == Some(Fault::NoGuard) && i == 2) {
+            top.rect(ly.nwell, *side);
         }
     }
 
@@ -111,12 +119,14 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     for row in 0..p.rows {
         let y = grid_y0 + row as i64 * f.h;
         // n-well of the row runs out to the ring
-        top.rect(ly.nwell, Rect::new(inner.x0, y + f.nwell.y0, grid_x0, y + f.nwell.y1));
+        top.rect(ly.nwell, Rect::new(ring_left_x1.min(inner.x0), y + f.nwell.y0, grid_x0, y + f.nwell.y1));
         top.rect(ly.nwell, Rect::new(grid_x1, y + f.nwell.y0, inner.x1, y + f.nwell.y1));
         // rails out to their strap, with a via on it
         for (rail, strap) in [(f.vdd_rail, straps[0]), (f.vss_rail, straps[1]), (f.vbb_rail, straps[2])] {
             let rr = rail.shift(0, y);
-            top.rect(ly.met1, Rect::new(strap.x0, rr.y0, grid_x0, rr.y1));
+            // fault open: the top row's VSS rail stops at its strap, short of the cells
+            let cut = p.fault == Some(Fault::Open) && row == p.rows - 1 && strap == straps[1];
+            top.rect(ly.met1, Rect::new(strap.x0, rr.y0, if cut { strap.x1 } else { grid_x0 }, rr.y1));
             via1(&mut top, k, strap.cx(), rr.cy(), true);
         }
         // word line out to the left edge
@@ -139,7 +149,10 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     for pin in &pins {
         let (pl, ll) = if pin.metal == 1 { (ly.met1_pin, ly.met1_label) } else { (ly.met2_pin, ly.met2_label) };
         top.rect(pl, pin.rect);
-        top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
+        // fault no_label: BLB[0] keeps its pin shape but loses its label
+        if !(p.fault == Some(Fault::NoLabel) && pin.name == "BLB[0]") {
+            top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
+        }
     }
     top.rect(ly.boundary, outline);
     ArrayLayout { cells: vec![bit, top], pins, outline }

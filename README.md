@@ -16,15 +16,18 @@ VSS, signed off end to end. The back-bias generator is not built yet: its rows s
 
 ## What the commands do
 
-`make -C flow signoff` (options `ROWS= COLS= RUN= JOBS= CORNERS= TEMPS=`) builds `wbr`, writes the
-views into `build/array_2x2/views/`, then prints one PASS/FAIL line per step:
+`make -C flow signoff` (options `ROWS= COLS= RUN= JOBS= CORNERS= TEMPS= FAULT=`) builds `wbr`, writes the
+views into `build/array_2x2/views/`, then prints one PASS/FAIL line per step. The run folder's
+default name carries every input of the views (`build/array_3x2_fault-short` for `ROWS=3
+FAULT=short`); `RUN/params` holds them too, and the views are made again whenever it changes, also
+under a `RUN` given by hand. Each step deletes its old result before it runs.
 
 | step | tool | run folder |
 |---|---|---|
 | Magic DRC, `drc(full)` | `flow/magic_drc.tcl` | `drc_magic/` |
 | KLayout `sky130A_mr.drc`, feol beol offgrid floating_met | | `drc_klayout/` |
-| extraction + netgen LVS (unique match, no property errors, pins) | `flow/magic_ext.tcl`, `flow/netgen_lvs.tcl` | `lvs/` |
-| guard ring: n-well over the whole deep n-well edge | `wbr guard` | `guard/` |
+| extraction + netgen LVS (final result exactly `Circuits match uniquely.`, no property errors, pins matched; read from `lvs.rpt` and `lvs.json` by `wbr lvs-result`) | `flow/magic_ext.tcl`, `flow/netgen_lvs.tcl` | `lvs/` |
+| guard ring: n-well over the whole band from nwell.5a outside to nwell.6 inside the deep n-well edge (exact coverage, not sampled) | `wbr guard` | `guard/` |
 | Magic RC extraction (flat, C and R) | `flow/magic_pex.tcl` | `pex/` |
 | write-and-read pattern and hold leakage, schematic (`pre`) and extracted (`post`), tt/ss/ff x -30/27/100 C x VBB 0/-0.4 V | `wbr bench` (plain ngspice decks) | `bench/<view>/<bench>_<corner>_<temp>_vbb<v>/` |
 | specification check | `wbr check` | `spec.md` |
@@ -42,7 +45,9 @@ writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c]
 - `crates/wbr/src/blocks/<block>/`: `mod.rs` (parameters, ports, sizing reasons), `schematic.rs`, `layout.rs`.
 - `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias).
 - `crates/wbr/src/bench/`: bench decks and runner; `crates/wbr/src/spec/`: the checker.
-- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t30` planted faults.
+- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t30` planted faults
+  (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it).
+  `tests/fixtures/netgen/`: netgen's reports of each LVS outcome, for the unit tests of `wbr lvs-result`.
 - `flow/`: Makefile, Magic Tcl, netgen Tcl.
 - `reports/`: short block reports (figures per corner beside the limit, DRC/LVS, pre vs post layout).
 
