@@ -41,7 +41,8 @@ signoff: views
 	@$(MAKE) --no-print-directory bench
 	@$(MAKE) --no-print-directory report
 
-$(WBR): $(shell find $(ROOT)/crates -name '*.rs' -o -name Cargo.toml)
+# the binary's sources (the tests' files are not among them)
+$(WBR): $(shell find $(ROOT)/crates -name tests -prune -o \( -name '*.rs' -o -name Cargo.toml \) -print) $(ROOT)/Cargo.lock
 	cd $(ROOT) && cargo build --release --quiet
 
 # the views' inputs besides the binary, one a line, rewritten only when they differ
