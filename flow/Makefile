@@ -33,12 +33,13 @@ FLOW    := $(ROOT)/flow
 STAMP   := $(RUN)/params
 PARAMS  := block=$(BLOCK) rows=$(ROWS) cols=$(COLS) kit=$(KIT) fault=$(FAULT)
 
-.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench report guard clean FORCE
+.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard clean FORCE
 .DELETE_ON_ERROR:
 
 signoff: views
 	@$(MAKE) --no-print-directory -j$(JOBS) drc_magic drc_klayout lvs pex guard
 	@$(MAKE) --no-print-directory bench
+	@$(MAKE) --no-print-directory xcheck
 	@$(MAKE) --no-print-directory report
 
 # the binary's sources (the tests' files are not among them)
@@ -92,6 +93,14 @@ bench: $(SCHEM)
 	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
 	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
 	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
+
+# every bench figure against second decks written another way (wbr xcheck), both views
+xcheck: $(SCHEM)
+	@rm -rf $(RUN)/xcheck
+	$(WBR) xcheck $(BLOCK) --build $(RUN) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(SCHEM) --view pre \
+	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS)
+	$(WBR) xcheck $(BLOCK) --build $(RUN) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
+	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS)
 
 report: $(WBR)
 	@rm -f $(RUN)/report.md $(RUN)/spec.md

@@ -21,5 +21,11 @@ fn array_2x2_signoff() {
         let corners: Vec<_> = m.iter().filter(|(i, _, _)| *i == id).collect();
         assert_eq!(corners.len(), 18, "{id}: 9 corners x 2 VBB expected, got {}", corners.len());
         assert!(corners.iter().all(|(_, _, v)| *v == 0.0), "{id} fails: {corners:?}");
+        // every figure held against the second decks (wbr xcheck), which must all agree
+        let x = std::fs::read_to_string(run.join(format!("xcheck/{view}/xcheck.tsv"))).expect("xcheck ran");
+        let n = x.lines().skip(1).count();
+        assert!(n > 40, "{view}: only {n} cross-checks");
+        assert!(x.lines().skip(1).all(|l| l.contains("\tagree\t")), "{view}: a cross-check disagrees:\n{x}");
+        println!("cross-checks {view}: {n} comparisons, all agree");
     }
 }

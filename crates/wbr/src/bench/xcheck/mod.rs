@@ -35,11 +35,16 @@ pub const RESULTS: &str = "results.txt";
 /// fraction of the sampling delay. A read differential grows about linearly over the first few
 /// hundred ps (the pass gate is in saturation, the bit line near VDD), so a figure off by a
 /// factor of 2 moves the time by about 2x; the decks differ by design (state by `.ic`, every
-/// column floating), which moves it a few percent.
-pub const READ_TOL: f64 = 0.15;
+/// column floating), which moved it by 1.4 % at most on the 2x2 array, pre and post.
+pub const READ_TOL: f64 = 0.10;
 /// Leakage figures (per-cell, bit-line part, well current, the hold_leak ratio) agree within
-/// this fraction: a DC operating point against a 5 ns transient average of the same state.
-pub const LEAK_TOL: f64 = 0.10;
+/// this fraction: a DC operating point against a 5 ns transient average of the same state
+/// agreed within 1.1 % (the well current, the smallest figure, pre-layout at ff).
+pub const LEAK_TOL: f64 = 0.05;
+/// The checker's worst corner must be the second deck's worst, or within this fraction of it:
+/// the decks' small differences are the same at every corner (the read ratio varied by 0.2 %
+/// across 18 corners), so corners closer than this are a tie and either may be called worst.
+pub const RANK_TOL: f64 = 0.03;
 
 /// What one deck of the cross-check computes.
 #[derive(Clone, Debug, PartialEq)]
@@ -168,7 +173,7 @@ fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
     let dirs: Vec<PathBuf> = runs.iter().map(|x| x.dir.clone()).collect();
     let ran = super::pool::run_dirs(&dirs, DECK, a.jobs);
     let second = collect(a, &runs, &ran, cells.len())?;
-    let lines = compare(&a.view, &primary, &second);
+    let lines = compare(&a.view, &primary, &second, &checker_worst);
     let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tratio\tlo\thi\tverdict\tnote\n");
     for l in &lines {
         tsv += &l.tsv();
@@ -267,14 +272,19 @@ fn band(tol: f64) -> (f64, f64) {
 /// The corner the specification checker reports as worst for `id` (its own `evaluate`).
 fn checker_worst(primary: &[Measurement], id: &str) -> Option<(String, f64)> {
     let rows = super::limits::rows().ok()?;
-    let row = rows.iter().find(|r| r.id == id)?.clone();
+    let row = rows.iter().find(|r| r.measure_ids().iter().any(|(m, _)| m == id))?.clone();
+    let view = row.measure_ids().into_iter().find(|(m, _)| m == id)?.1;
     let mine: Vec<Measurement> = primary.iter().filter(|m| m.id == id).cloned().collect();
     let out = crate::spec::eval::evaluate(&[row], &mine, &[]);
-    out.lines.first()?.worst.as_ref().map(|w| (w.corner.clone(), w.value))
+    let line = out.lines.iter().find(|l| l.view == view)?;
+    line.worst.as_ref().map(|w| (w.corner.clone(), w.value))
 }
 
+/// How the corner reported as worst is found: `checker_worst` in use; a test plants others.
+pub type WorstFn = dyn Fn(&[Measurement], &str) -> Option<(String, f64)>;
+
 /// Hold every primary figure against the second decks.
-pub fn compare(view: &str, primary: &[Measurement], second: &Second) -> Vec<Line> {
+pub fn compare(view: &str, primary: &[Measurement], second: &Second, worst: &WorstFn) -> Vec<Line> {
     let get = |id: &str, corner: &str| primary.iter().find(|m| m.id == id && m.corner == corner).map(|m| m.value).unwrap_or(f64::NAN);
     let sense = SENSE_AFTER_WL_PS as f64;
     let mut out = vec![];
@@ -296,11 +306,11 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second) -> Vec<Line
         let agree = (fails1 == 0.0) == (fails2 == 0);
         out.push(Line::new(&wr_id, label, fails1, fails2 as f64, if agree { 1.0 } else { f64::NAN }, (1.0, 1.0), format!("failed reads: primary {fails1}, second deck {fails2} of {}", reads.len())));
     }
-    if let Some((w, _)) = checker_worst(primary, &dv_id) {
+    if let Some((w, _)) = worst(primary, &dv_id) {
         let fix = |l: &str| second.reads.iter().find(|(x, _)| x == l).map(|(_, r)| slowest(r, |r| r.fix_ps)).unwrap_or(f64::NAN);
         let (worst2, t2) = second.reads.iter().map(|(l, r)| (l.clone(), slowest(r, |r| r.fix_ps))).fold((String::new(), f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
         let tw = fix(&w);
-        out.push(Line::new(&format!("{dv_id} worst"), &w, tw, t2, tw / t2, (1.0 - READ_TOL, 1.0), format!("checker's worst corner {w}: {:.0} mV reached in {tw:.0} ps; the second deck's slowest is {worst2} ({t2:.0} ps)", read::FIX_MV)));
+        out.push(Line::new(&format!("{dv_id} worst"), &w, tw, t2, tw / t2, (1.0 - RANK_TOL, 1.0), format!("checker's worst corner {w}: {:.0} mV reached in {tw:.0} ps; the second deck's slowest is {worst2} ({t2:.0} ps)", read::FIX_MV)));
     }
 
     // leakage: per cell, its bit-line part, the well current; each corner and the worst
@@ -311,7 +321,7 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second) -> Vec<Line
             let note = if l.wrong_state > 0 { format!("{} cells not in the checkerboard state", l.wrong_state) } else { format!("primary {p:.4} pA, operating point {s:.4} pA") };
             out.push(Line::new(&id, label, p, s, if l.wrong_state > 0 { f64::NAN } else { s / p }, band(LEAK_TOL), note));
         }
-        out.extend(worst_line(primary, &id, second.leaks.iter().map(|(c, l)| (c.clone(), pick(l)))));
+        out.extend(worst_line(primary, &id, second.leaks.iter().map(|(c, l)| (c.clone(), pick(l))), worst));
     }
     // hold_leak: the ratio of the two VBB values at each corner
     let hl = format!("hold_leak_{view}");
@@ -328,16 +338,100 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second) -> Vec<Line
         let r1 = get(&hl, c);
         out.push(Line::new(&hl, c, r1, *r2, r2 / r1, band(LEAK_TOL), format!("primary {r1:.4}, operating points {r2:.4}")));
     }
-    out.extend(worst_line(primary, &hl, ratios.into_iter()));
+    out.extend(worst_line(primary, &hl, ratios.into_iter(), worst));
     out
 }
 
 /// The checker's worst corner for `id` (largest value for these rows) against the second
 /// deck's own largest: its value there must come within the tolerance of its largest.
-fn worst_line(primary: &[Measurement], id: &str, second: impl Iterator<Item = (String, f64)>) -> Option<Line> {
+fn worst_line(primary: &[Measurement], id: &str, second: impl Iterator<Item = (String, f64)>, worst: &WorstFn) -> Option<Line> {
     let v: Vec<(String, f64)> = second.collect();
-    let (w, _) = checker_worst(primary, id)?;
+    let (w, _) = worst(primary, id)?;
     let at_w = v.iter().find(|(c, _)| *c == w).map(|x| x.1).unwrap_or(f64::NAN);
     let (c2, max2) = v.iter().cloned().fold((String::new(), f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
-    Some(Line::new(&format!("{id} worst"), &w, at_w, max2, at_w / max2, (1.0 - LEAK_TOL, 1.0), format!("checker's worst corner {w}; the second deck's largest is {c2}")))
+    Some(Line::new(&format!("{id} worst"), &w, at_w, max2, at_w / max2, (1.0 - RANK_TOL, 1.0), format!("checker's worst corner {w}; the second deck's largest is {c2}")))
+}
+
+#[cfg(test)]
+mod tests {
+    //! The comparison itself, on figures shaped like the 2x2 array's (pre, two corners): it
+    //! agrees on consistent figures and disagrees, each case printed, on every planted error
+    //! that needs no simulation: a factor of 2 in leakage, a swapped well-current sign, a
+    //! primary failure the second deck does not see, and the best corner reported as the worst.
+    //! (Errors in a read figure move the second deck's own level: t31 plants them in simulation.)
+    use super::read::Read;
+    use super::*;
+
+    fn m(id: &str, corner: &str, value: f64) -> Measurement {
+        Measurement { id: id.into(), corner: corner.into(), value, origin: "test".into() }
+    }
+
+    /// Two corners: ss is the weak one (slower read, less leakage).
+    fn fixture() -> (Vec<Measurement>, Second) {
+        let mut p = vec![];
+        let mut s = Second::default();
+        for (c, dv, reach, fix, leak, bl) in [("tt_100C", 378.7, 303.0, 120.0, 51978.0, 12.4), ("ss_100C", 254.5, 303.0, 146.0, 4008.0, 4.6)] {
+            for (v, f) in [("0", 1.0), ("-0.4", 0.99)] {
+                let label = format!("{c}_vbb{v}");
+                p.push(m("array.read_dv_pre", &label, dv * f));
+                p.push(m("array.wr_pre", &label, 0.0));
+                p.push(m("array.leak_cell_pre", &label, leak * f));
+                p.push(m("array.leak_bl_cell_pre", &label, bl * f));
+                p.push(m("array.ivbb_cell_pre", &label, 0.04 / f));
+                let reads = (0..8).map(|i| Read { row: i / 4, col: i % 2, reach_ps: Some(reach - i as f64), fix_ps: Some(fix), thr_ps: Some(40.0) }).collect();
+                s.reads.push((label.clone(), reads));
+                s.leaks.push((label, leak::Leak { cell_pa: leak * f * 1.001, bl_pa: bl * f, vbb_pa: 0.04 / f, wrong_state: 0 }));
+            }
+            p.push(m("hold_leak_pre", c, 0.99));
+        }
+        (p, s)
+    }
+
+    fn disagree(lines: &[Line]) -> Vec<String> {
+        lines.iter().filter(|l| !l.pass).map(|l| format!("{} {}", l.figure, l.corner)).collect()
+    }
+
+    #[test]
+    fn consistent_figures_agree() {
+        let (p, s) = fixture();
+        let lines = compare("pre", &p, &s, &checker_worst);
+        assert!(disagree(&lines).is_empty(), "{:?}", disagree(&lines));
+        assert_eq!(lines.iter().filter(|l| l.figure.ends_with("worst")).count(), 5, "a worst line per figure");
+    }
+
+    fn planted(what: &str, edit: impl Fn(&mut Vec<Measurement>, &mut Second), want: &str) {
+        let (mut p, mut s) = fixture();
+        edit(&mut p, &mut s);
+        let bad = disagree(&compare("pre", &p, &s, &checker_worst));
+        println!("xcheck just past: {what} -> {}", if bad.iter().any(|b| b == want) { "CAUGHT" } else { "MISSED" });
+        assert!(bad.iter().any(|b| b == want), "{what}: expected '{want}' to disagree, got {bad:?}");
+    }
+
+    #[test]
+    fn planted_errors_are_caught() {
+        planted("leakage reported 2x", |p, _| p.iter_mut().filter(|x| x.id == "array.leak_cell_pre" && x.corner == "tt_100C_vbb0").for_each(|x| x.value *= 2.0), "array.leak_cell_pre tt_100C_vbb0");
+        planted("leakage 1.06x, just past the 5 % band", |p, _| p.iter_mut().filter(|x| x.id == "array.leak_bl_cell_pre" && x.corner == "ss_100C_vbb0").for_each(|x| x.value *= 1.06), "array.leak_bl_cell_pre ss_100C_vbb0");
+        planted("well current with its sign swapped", |p, _| p.iter_mut().filter(|x| x.id == "array.ivbb_cell_pre" && x.corner == "ss_100C_vbb-0.4").for_each(|x| x.value = -x.value), "array.ivbb_cell_pre ss_100C_vbb-0.4");
+        planted("hold_leak ratio halved", |p, _| p.iter_mut().filter(|x| x.id == "hold_leak_pre" && x.corner == "tt_100C").for_each(|x| x.value /= 2.0), "hold_leak_pre tt_100C");
+        planted("primary reports a failed read the second deck does not see", |p, _| p.iter_mut().filter(|x| x.id == "array.wr_pre" && x.corner == "ss_100C_vbb0").for_each(|x| x.value = 1.0), "array.wr_pre ss_100C_vbb0");
+        planted("a read the second deck never completes (swapped sense)", |_, s| s.reads[0].1[3].reach_ps = None, "array.read_dv_pre tt_100C_vbb0");
+        planted("a read 11 % late, just past the 10 % band", |_, s| s.reads[2].1[0].reach_ps = Some(333.0), "array.read_dv_pre ss_100C_vbb0");
+    }
+
+    #[test]
+    fn best_corner_reported_as_worst_is_caught() {
+        // a checker that reports the best corner: largest read differential, smallest leakage
+        let best: &WorstFn = &|p: &[Measurement], id: &str| {
+            let mine = p.iter().filter(|m| m.id == id);
+            let pick = if id.contains("read_dv") { mine.max_by(|a, b| a.value.total_cmp(&b.value)) } else { mine.min_by(|a, b| a.value.total_cmp(&b.value)) };
+            pick.map(|m| (m.corner.clone(), m.value))
+        };
+        let (p, s) = fixture();
+        let bad = disagree(&compare("pre", &p, &s, best));
+        for fig in ["array.read_dv_pre worst", "array.leak_cell_pre worst", "array.leak_bl_cell_pre worst"] {
+            let caught = bad.iter().any(|b| b.starts_with(fig));
+            println!("xcheck just past: best corner reported as worst for {fig} -> {}", if caught { "CAUGHT" } else { "MISSED" });
+            assert!(caught, "{fig}: {bad:?}");
+        }
+    }
 }

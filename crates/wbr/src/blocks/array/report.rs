@@ -90,14 +90,102 @@ pub fn markdown(build: &std::path::Path, rows: &[Row], title: &str) -> Result<St
         )
         .unwrap();
     }
+    leak_prose(&mut o, &m);
+    well_current(&mut o, &m);
+    cross_checks(&mut o, build)?;
+    Ok(o)
+}
+
+/// Smallest and largest of `f` over the corners and views where it has a value.
+fn span(vals: impl Iterator<Item = f64>) -> Option<(f64, f64)> {
+    vals.filter(|v| v.is_finite()).fold(None, |a, v| Some(a.map_or((v, v), |(lo, hi): (f64, f64)| (lo.min(v), hi.max(v)))))
+}
+
+/// What the hold-leakage table says, in words written from the measured figures.
+fn leak_prose(o: &mut String, m: &[Measurement]) {
+    let mut falls = vec![];
+    let mut pu_share = vec![];
+    for view in ["pre", "post"] {
+        for c in corners_of(m, &format!("hold_leak_{view}")) {
+            let at = |id: &str, v: &str| get(m, &format!("array.{id}_{view}"), &format!("{c}_vbb{v}"));
+            if let (Some(b0), Some(b4)) = (at("leak_bl_cell", "0"), at("leak_bl_cell", "-0.4")) {
+                falls.push(b0 / b4);
+            }
+            if let (Some(t), Some(b)) = (at("leak_cell", "0"), at("leak_bl_cell", "0")) {
+                pu_share.push(1.0 - b / t);
+            }
+        }
+    }
+    let (Some((f0, f1)), Some((s0, _))) = (span(falls.into_iter()), span(pu_share.into_iter())) else {
+        writeln!(o, "\nHold leakage was not measured at every corner.").unwrap();
+        return;
+    };
     writeln!(
         o,
-        "\nHold leakage is the pull-up pfet_01v8_lvt's: the p-well bias reaches only the nfets, whose \
-         own leakage it does cut (pass-gate leakage into the bit lines falls 2.5 to 5.5 times), so the \
-         cell's total barely moves and the stretch row hold_leak is not met by the array alone."
+        "\nAt VBB = 0, at least {:.1} % of the hold leakage flows from VDD through the cell, not into \
+         the bit lines: it is the pull-up pfet_01v8_lvt's, which the p-well bias does not reach. The \
+         bias does cut the nfets' own leakage: pass-gate leakage into the bit lines falls {:.1} to {:.1} \
+         times from VBB = 0 to -0.4 V, but it is too small a part for the cell's total to move, so the \
+         stretch row hold_leak is not met by the array alone.",
+        100.0 * s0,
+        f0,
+        f1
     )
     .unwrap();
-    Ok(o)
+}
+
+/// The p-well current in hold: the back-bias pump's load.
+fn well_current(o: &mut String, m: &[Measurement]) {
+    writeln!(o, "\n## P-well current in hold at 100 °C (the pump's load)\n").unwrap();
+    writeln!(o, "| corner | VBB (V) | pre (pA/cell) | post (pA/cell) | post, 16x16 (nA) |\n|---|---|---|---|---|").unwrap();
+    for c in corners_of(m, "array.ivbb_cell_pre") {
+        let (pre, post) = (get(m, "array.ivbb_cell_pre", &c), get(m, "array.ivbb_cell_post", &c));
+        let (corner, vbb) = c.split_once("_vbb").unwrap_or((&c, "?"));
+        writeln!(o, "| {corner} | {vbb} | {} | {} | {} |", fmt(pre, 3), fmt(post, 3), fmt(post.map(|p| p * 256.0 / 1000.0), 3)).unwrap();
+    }
+    writeln!(
+        o,
+        "\nPositive: current the pump must sink from the p-well. Junctions only (the p-well to deep \
+         n-well diode is not in the extracted netlist)."
+    )
+    .unwrap();
+}
+
+/// The second decks' verdicts (`wbr xcheck`): for each figure, the ratio at the checker's worst
+/// corner and the spread over every corner.
+fn cross_checks(o: &mut String, build: &std::path::Path) -> Result<(), String> {
+    writeln!(o, "\n## Cross-checks: every figure against a second deck written another way\n").unwrap();
+    writeln!(o, "| figure | comparisons | ratio, smallest | ratio, largest | band | verdict |\n|---|---|---|---|---|---|").unwrap();
+    for view in ["pre", "post"] {
+        let path = build.join("xcheck").join(view).join("xcheck.tsv");
+        let Ok(text) = std::fs::read_to_string(&path) else {
+            writeln!(o, "| {view} | not run | | | | |").unwrap();
+            continue;
+        };
+        let rows: Vec<Vec<&str>> = text.lines().skip(1).map(|l| l.split('\t').collect()).filter(|f: &Vec<&str>| f.len() >= 8).collect();
+        let mut figures: Vec<&str> = vec![];
+        for f in &rows {
+            if !figures.contains(&f[0]) {
+                figures.push(f[0]);
+            }
+        }
+        for fig in figures {
+            let mine: Vec<&Vec<&str>> = rows.iter().filter(|f| f[0] == fig).collect();
+            let ratios = span(mine.iter().filter_map(|f| f[4].parse::<f64>().ok()));
+            let ok = mine.iter().all(|f| f[7] == "agree");
+            let (lo, hi) = ratios.map(|(a, b)| (format!("{a:.3}"), format!("{b:.3}"))).unwrap_or(("-".into(), "-".into()));
+            writeln!(o, "| {fig} | {} | {lo} | {hi} | {}..{} | {} |", mine.len(), mine[0][5], mine[0][6], if ok { "agree" } else { "DISAGREE" }).unwrap();
+        }
+    }
+    writeln!(
+        o,
+        "\nRead figures: the time at which the second deck's differential reaches the primary's \
+         weakest one, over the primary's sampling delay. Leakage figures: DC operating point over \
+         transient average. A `worst` line holds the corner the checker reports as worst against the \
+         second deck's own worst."
+    )
+    .unwrap();
+    Ok(())
 }
 
 #[cfg(test)]
