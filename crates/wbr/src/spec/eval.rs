@@ -64,6 +64,7 @@ pub struct Outcome {
 pub fn evaluate(rows: &[Row], meas: &[Measurement], not_met: &[Entry]) -> Outcome {
     let mut problems = unknown_ids(rows, meas);
     problems.extend(unknown_corners(rows, meas));
+    problems.extend(measured_twice(meas));
     let mut lines = Vec::new();
     for row in rows {
         for (mid, view) in row.measure_ids() {
@@ -82,6 +83,18 @@ fn unknown_ids(rows: &[Row], meas: &[Measurement]) -> Vec<String> {
         .filter(|m| !known.contains(&m.id))
         .map(|m| format!("measurement id '{}' ({}) is not a row of the table", m.id, m.origin))
         .collect()
+}
+
+/// The same id measured twice at one corner (a stale or copied result file): the checker
+/// cannot tell which one to believe.
+fn measured_twice(meas: &[Measurement]) -> Vec<String> {
+    let mut out = Vec::new();
+    for (i, m) in meas.iter().enumerate() {
+        if let Some(first) = meas[..i].iter().find(|x| x.id == m.id && x.corner == m.corner) {
+            out.push(format!("'{}' at corner '{}' is measured twice ({} and {})", m.id, m.corner, first.origin, m.origin));
+        }
+    }
+    out
 }
 
 /// Measurements at a corner label outside their row's set (a misspelt or stray label).
@@ -120,6 +133,8 @@ fn judge(row: &Row, view: Option<String>, mine: &[&Measurement]) -> LineResult {
     let status = match (&worst, row.op) {
         (None, _) => Status::NotMeasured,
         (Some(_), op) if op != Op::Measured && mine.iter().any(|m| op.passes(m.value) != Some(true)) => Status::Fail,
+        // a `measured` row has no limit, but a figure that could not be measured is no figure
+        (Some(_), Op::Measured) if mine.iter().any(|m| m.value.is_nan()) => Status::Fail,
         _ if !missing.is_empty() => Status::Incomplete,
         (Some(_), Op::Measured) => Status::Info,
         _ => Status::Pass,

@@ -455,4 +455,21 @@ leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\t
         let o = evaluate(&rows, &[], &list);
         assert!(o.problems.iter().all(|p| p.contains("is not measured")), "{:?}", o.problems);
     }
+
+    #[test]
+    fn same_corner_measured_twice_is_a_problem() {
+        let o = run(&format!("{ALL_PASS}line\tss_-30C\t25\n"), "");
+        assert_eq!(o.problems.len(), 1, "{:?}", o.problems);
+        assert!(o.problems[0].contains("'line' at corner 'ss_-30C' is measured twice"), "{}", o.problems[0]);
+        println!("just past: one id measured twice at one corner -> problem: CAUGHT");
+    }
+
+    #[test]
+    fn measured_row_that_could_not_be_measured_fails() {
+        let o = run(&format!("{ALL_PASS}gen_area\t-\tnan\n"), "");
+        assert_eq!(status(&o, "gen_area", None), Status::Fail);
+        assert!(o.problems.is_empty(), "a stretch row gates nothing: {:?}", o.problems);
+        println!("just past: a measured row at NaN -> FAIL (stretch): CAUGHT");
+    }
+
 }
