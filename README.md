@@ -30,9 +30,11 @@ under a `RUN` given by hand. Each step deletes its old result before it runs.
 | guard ring: n-well over the whole band from nwell.5a outside to nwell.6 inside the deep n-well edge (exact coverage, not sampled) | `wbr guard` | `guard/` |
 | Magic RC extraction (flat, C and R) | `flow/magic_pex.tcl` | `pex/` |
 | write-and-read pattern and hold leakage, schematic (`pre`) and extracted (`post`), tt/ss/ff x -30/27/100 C x VBB 0/-0.4 V | `wbr bench` (plain ngspice decks) | `bench/<view>/<bench>_<corner>_<temp>_vbb<v>/` |
-| specification check | `wbr check` | `spec.md` |
+| cross-check: every bench figure against a second deck written another way (state by `.ic` and whole-row reads timed by `meas ... when`; leakage from a DC operating point held by `.nodeset`), at every corner, and the checker's worst corner against the second deck's own | `wbr xcheck` | `xcheck/<view>/` (`xcheck.tsv`) |
+| short report and specification check | `wbr report`, `wbr check` | `report.md`, `spec.md` |
 
-Each step writes `measure.tsv` (`id corner value`); `wbr check` holds them against
+The benches judge a read by the table's own limit (row `array.read_dv_<view>`, compiled in from
+`spec/table.tsv`: one source). Each step writes `measure.tsv` (`id corner value`); `wbr check` holds them against
 `spec/table.tsv` and prints the table and the one not-yet-met list, `spec/not_yet_met.tsv`.
 Each table row names the corners it must be measured at (column `corners`, a brace expression such
 as `{tt,ss,ff}_{-30,27,100}C_vbb{0,-0.4}`; format in the file's header): a missing corner leaves the
@@ -47,9 +49,12 @@ writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c]
 - `crates/wbr/src/kit/sky130a.rs`: every number of the kit (layers, rules named as in the rule manual, models).
 - `crates/wbr/src/blocks/<block>/`: `mod.rs` (parameters, ports, sizing reasons), `schematic.rs`, `layout.rs`.
 - `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias).
-- `crates/wbr/src/bench/`: bench decks and runner; `crates/wbr/src/spec/`: the checker.
-- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t30` planted faults
-  (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it).
+- `crates/wbr/src/bench/`: bench decks and runner; `bench/xcheck/`: the second decks;
+  `crates/wbr/src/spec/`: the checker (its just-past cases in `spec/just_past.rs`).
+- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t30` planted layout faults
+  (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
+  planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
+  0.5x or of the wrong sign, which the cross-check must catch).
   `tests/fixtures/netgen/`: netgen's reports of each LVS outcome, for the unit tests of `wbr lvs-result`.
 - `flow/`: Makefile, Magic Tcl, netgen Tcl.
 - `reports/`: short block reports (figures per corner beside the limit, DRC/LVS, pre vs post layout).
