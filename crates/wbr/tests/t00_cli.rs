@@ -17,10 +17,10 @@ fn tmp(name: &str) -> std::path::PathBuf {
 #[test]
 fn unknown_kit_is_nokit() {
     let d = tmp("nokit");
-    let (ok, err) = run_gen(&["array", "--kit", "gf180", "--out", d.to_str().unwrap()]);
+    let (ok, err) = run_gen(&["array", "--kit", "nokit", "--out", d.to_str().unwrap()]);
     println!("{err}");
     assert!(!ok);
-    assert!(err.contains("nokit") && err.contains("gf180"), "{err}");
+    assert!(err.contains("nokit: unknown kit 'nokit'"), "{err}");
     assert!(!d.join("array.gds").exists());
 }
 

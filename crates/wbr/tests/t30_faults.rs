@@ -50,8 +50,8 @@ fn removed_guard_ring_fails_guard_check() {
 #[test]
 fn unknown_kit_fails_the_flow_as_nokit() {
     let run = common::run_dir("fault_nokit");
-    let (ok, out) = common::make(&["views", "KIT=gf180", &format!("RUN={}", run.display())]);
+    let (ok, out) = common::make(&["views", "KIT=nokit", &format!("RUN={}", run.display())]);
     assert!(!ok, "flow with an unknown kit must fail");
-    assert!(out.contains("nokit"), "{out}");
+    assert!(out.contains("nokit: unknown kit 'nokit'"), "{out}");
     println!("planted fault 'unknown kit': CAUGHT as nokit");
 }
