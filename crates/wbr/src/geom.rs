@@ -2,7 +2,7 @@
 //! Coordinates are integer nanometres (the GDS database unit is 1 nm).
 
 use crate::kit::Layer;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {
@@ -103,12 +103,21 @@ pub fn check_grid(cells: &[Cell], grid: i64) -> Result<(), String> {
     Ok(())
 }
 
+/// gds21 stamps libraries and structs with the time of the run; a fixed date makes two runs
+/// write the same bytes.
+fn fixed_dates() -> GdsDateTimes {
+    let t = chrono::NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid date");
+    GdsDateTimes { modified: t, accessed: t }
+}
+
 /// Build a GDS library from cells (leaf cells first is not required).
 pub fn to_gds(libname: &str, cells: &[Cell]) -> GdsLibrary {
     let mut lib = GdsLibrary::new(libname);
     lib.units = GdsUnits::new(1e-3, 1e-9);
+    lib.dates = fixed_dates();
     for c in cells {
         let mut s = GdsStruct::new(c.name.clone());
+        s.dates = fixed_dates();
         for (l, r) in &c.shapes {
             let xy = GdsPoint::vec(&[
                 (r.x0 as i32, r.y0 as i32),
