@@ -43,5 +43,38 @@ pub fn lef(name: &str, outline: &Rect, pins: &[Pin], supplies: &[&str]) -> Resul
     lib.bus_bit_chars = Some(('[', ']'));
     lib.divider_char = Some('/');
     lib.macros.push(m);
-    lib.to_string().map_err(|e| format!("LEF writer: {e:?}"))
+    let text = lib.to_string().map_err(|e| format!("LEF writer: {e:?}"))?;
+    fix_macro_line(&text, name)
+}
+
+/// lef21 0.2.0 writes `MACRO name ;`, which the LEF grammar (and OpenROAD's parser,
+/// LEFPARS-1) refuses: the MACRO statement takes no semicolon; it is closed by `END name`.
+/// Drop that semicolon, and the trailing blanks lef21 leaves on every line.
+fn fix_macro_line(text: &str, name: &str) -> Result<String, String> {
+    let mut out = String::with_capacity(text.len());
+    let mut found = 0;
+    for line in text.lines() {
+        let line = line.trim_end();
+        if line.trim_start().strip_prefix("MACRO ").and_then(|r| r.strip_suffix(';')).is_some_and(|r| r.trim() == name) {
+            found += 1;
+            out.push_str(&format!("MACRO {name}"));
+        } else {
+            out.push_str(line);
+        }
+        out.push('\n');
+    }
+    if found != 1 {
+        return Err(format!("LEF writer: expected one 'MACRO {name} ;' line from lef21, found {found}"));
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn macro_statement_has_no_semicolon() {
+        let fixed = super::fix_macro_line("VERSION 5.8 ; \nMACRO array ; \n    CLASS BLOCK  ;\nEND array \nEND LIBRARY \n", "array").unwrap();
+        assert_eq!(fixed, "VERSION 5.8 ;\nMACRO array\n    CLASS BLOCK  ;\nEND array\nEND LIBRARY\n");
+        assert!(super::fix_macro_line("MACRO other ;\n", "array").is_err());
+    }
 }
