@@ -49,6 +49,22 @@ writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c]
 ## Versions
 
 Rust 1.95 stable; crates gds21 0.2.0 and lef21 0.2.0 (the newest releases that are not
-pre-releases), rust_decimal (for LEF numbers). ngspice 45, Magic 8.3.629, netgen 1.5.321,
-KLayout 0.30.8 with the kit's `sky130A_mr.drc`, sky130A under `$PDK_ROOT` (default `/opt/pdk`).
-No substitutions.
+pre-releases), rust_decimal (for LEF numbers), chrono (the fixed GDS dates). ngspice 45,
+Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 with the kit's `sky130A_mr.drc`, OpenROAD 26Q2
+(reads every LEF in `t01_views`), sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+
+`.ci/run` stands alone on a fresh machine, with an empty HOME:
+
+- Rust: `cargo` as it is on PATH when it works (rustc 1.85 or newer, for edition 2024); else the
+  `1.95*` (or `stable`) toolchain of the rustup install that owns the `rustup` on PATH
+  (`<home>/.cargo/bin/rustup` -> `RUSTUP_HOME=<home>/.rustup`); else Debian's `cargo` and `rustc`
+  with apt-get. Debian 13 serves 1.85.1, which builds this crate: where 1.95 is not reachable,
+  CI runs on Debian's 1.85 and says so.
+- Crates come from crates.io into `build/cargo-home` (`CARGO_HOME`, owned by the run).
+- Tools Debian serves are installed with apt-get when missing (one `apt-get update` first, only
+  then): `make`, `git`, `gcc libc6-dev` (the linker), `ngspice` (Debian: 44.2), `klayout`,
+  `netgen-lvs` (Debian: 1.5.133, program `netgen-lvs`, linked as `netgen`), `ca-certificates`.
+- Magic and OpenROAD are not served by Debian 13: they must be on PATH, or CI fails naming them.
+- It prints one version line per tool (cargo, rustc, make, ngspice, magic, netgen, klayout,
+  openroad, git), then runs `cargo test --release -- --nocapture --test-threads=1` (each test
+  binary runs its flows on `JOBS` cores, `nproc` unless set) and prints the specification table.
