@@ -6,7 +6,7 @@ mod common;
 fn array_4x4_drc_lvs() {
     let run = common::run_dir("array_4x4");
     let r = run.to_str().unwrap();
-    let (ok, out) = common::make(&["-j4", "drc_magic", "drc_klayout", "lvs", "guard", "ROWS=4", "COLS=4", &format!("RUN={r}")]);
+    let (ok, out) = common::make(&["drc_magic", "drc_klayout", "lvs", "guard", "ROWS=4", "COLS=4", &format!("RUN={r}")]);
     assert!(ok, "flow failed:\n{out}");
     assert_eq!(common::value(&run, "array.drc_magic"), 0.0);
     assert_eq!(common::value(&run, "array.drc_klayout"), 0.0);

@@ -16,7 +16,7 @@ fn run_fault_out(fault: &str) -> (PathBuf, String) {
     let run = common::run_dir(&format!("fault_{fault}"));
     let r = run.to_str().unwrap().to_string();
     println!("planted fault '{fault}':");
-    let (ok, out) = common::make(&["-j3", "-k", "drc_magic", "drc_klayout", "lvs", "guard", &format!("FAULT={fault}"), &format!("RUN={r}")]);
+    let (ok, out) = common::make(&["-k", "drc_magic", "drc_klayout", "lvs", "guard", &format!("FAULT={fault}"), &format!("RUN={r}")]);
     assert!(ok, "the flow itself must run for fault {fault}:\n{out}");
     (run, out)
 }

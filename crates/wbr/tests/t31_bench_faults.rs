@@ -17,10 +17,6 @@ fn wbr(args: &[&str]) -> (bool, String) {
     (o.status.success(), text)
 }
 
-fn jobs() -> String {
-    std::env::var("JOBS").unwrap_or_else(|_| "2".into())
-}
-
 /// Views of the 2x2 array in `dir/views`; the schematic netlist's path.
 fn views(dir: &Path) -> PathBuf {
     let (ok, out) = wbr(&["gen", "array", "--rows", "2", "--cols", "2", "--out", dir.join("views").to_str().unwrap()]);
@@ -31,7 +27,7 @@ fn views(dir: &Path) -> PathBuf {
 /// The write-and-read bench at tt, 27 C (both VBB values) into `dir/bench`.
 fn bench(dir: &Path, netlist: &Path, extra: &[&str]) -> (bool, String) {
     let out = dir.join("bench");
-    let j = jobs();
+    let j = common::jobs();
     let mut args = vec!["bench", "array", "--rows", "2", "--cols", "2", "--view", "pre", "--corners", "tt", "--temps", "27", "--jobs", &j];
     args.extend(["--netlist", netlist.to_str().unwrap(), "--out", out.to_str().unwrap()]);
     args.extend(extra);
@@ -106,7 +102,7 @@ fn plant(from: &Path, to: &Path, id: &str, corner: &str, edit: fn(f64) -> f64) {
 }
 
 fn xcheck(build: &Path, netlist: &Path) -> (bool, String) {
-    let j = jobs();
+    let j = common::jobs();
     wbr(&["xcheck", "array", "--build", build.to_str().unwrap(), "--rows", "2", "--cols", "2", "--view", "pre", "--corners", "tt", "--temps", "27", "--jobs", &j, "--netlist", netlist.to_str().unwrap()])
 }
 

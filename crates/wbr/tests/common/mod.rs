@@ -12,10 +12,17 @@ pub fn wbr() -> PathBuf {
     PathBuf::from(env!("CARGO_BIN_EXE_wbr"))
 }
 
-/// Run `make -C flow ARGS`, echo its output, return (success, output).
+/// Parallel jobs for a test's flow run: $JOBS (what .ci/run sets to nproc), else 4.
+pub fn jobs() -> String {
+    std::env::var("JOBS").ok().filter(|j| j.parse::<usize>().is_ok_and(|n| n > 0)).unwrap_or_else(|| "4".into())
+}
+
+/// Run `make -C flow ARGS` on `jobs()` jobs, echo its output, return (success, output).
 pub fn make(args: &[&str]) -> (bool, String) {
     let out = Command::new("make")
         .arg("--no-print-directory")
+        .arg(format!("-j{}", jobs()))
+        .arg(format!("JOBS={}", jobs()))
         .arg("-C")
         .arg(root().join("flow"))
         .args(args)
