@@ -8,7 +8,7 @@ Written by `wbr report` from the sign-off run; regenerate with `make -C flow sig
 |---|---|---|---|
 | array: Magic DRC error boxes | 0 | == 0 count | PASS |
 | array: KLayout sky130 DRC items | 0 | == 0 count | PASS |
-| array: LVS, netgen 'Circuits match uniquely', no property errors (1 = yes) | 1 | == 1 bool | PASS |
+| array: LVS, netgen final result 'Circuits match uniquely.', no property errors (1 = yes) | 1 | == 1 bool | PASS |
 | array: LVS pins matched (1 = yes) | 1 | == 1 bool | PASS |
 | array: deep n-well ringed by n-well all round (1 = yes) | 1 | == 1 bool | PASS |
 | array: parasitic extraction produced (1 = yes) | 1 | == 1 bool | PASS |
@@ -44,4 +44,46 @@ Written by `wbr report` from the sign-off run; regenerate with `make -C flow sig
 | ss_100C | 4008 | 3995 | 4012 | 4000 | 0.997 | 0.997 | FAIL |
 | ff_100C | 335931 | 335832 | 335560 | 335462 | 1.000 | 1.000 | FAIL |
 
-Hold leakage is the pull-up pfet_01v8_lvt's: the p-well bias reaches only the nfets, whose own leakage it does cut (pass-gate leakage into the bit lines falls 2.5 to 5.5 times), so the cell's total barely moves and the stretch row hold_leak is not met by the array alone.
+At VBB = 0, at least 99.8 % of the hold leakage flows from VDD through the cell, not into the bit lines: it is the pull-up pfet_01v8_lvt's, which the p-well bias does not reach. The bias does cut the nfets' own leakage: pass-gate leakage into the bit lines falls 2.6 to 7.7 times from VBB = 0 to -0.4 V, but it is too small a part for the cell's total to move, so the stretch row hold_leak is not met by the array alone.
+
+## P-well current in hold at 100 °C (the pump's load)
+
+| corner | VBB (V) | pre (pA/cell) | post (pA/cell) | post, 16x16 (nA) |
+|---|---|---|---|---|
+| tt_100C | 0 | 0.040 | 4.598 | 1.177 |
+| tt_100C | -0.4 | 0.080 | 8.330 | 2.132 |
+| ss_100C | 0 | 0.040 | 4.587 | 1.174 |
+| ss_100C | -0.4 | 0.080 | 8.329 | 2.132 |
+| ff_100C | 0 | 0.041 | 4.656 | 1.192 |
+| ff_100C | -0.4 | 0.080 | 8.330 | 2.132 |
+
+Positive: current the pump must sink from the p-well. Junctions only (the p-well to deep n-well diode is not in the extracted netlist).
+
+## Cross-checks: every figure against a second deck written another way
+
+| figure | comparisons | ratio, smallest | ratio, largest | band | verdict |
+|---|---|---|---|---|---|
+| array.read_dv_pre | 18 | 1.009 | 1.011 | 0.9..1.1 | agree |
+| array.wr_pre | 18 | 1.000 | 1.000 | 1..1 | agree |
+| array.read_dv_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.leak_cell_pre | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| array.leak_cell_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.leak_bl_cell_pre | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| array.leak_bl_cell_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.ivbb_cell_pre | 6 | 0.989 | 1.003 | 0.95..1.05 | agree |
+| array.ivbb_cell_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| hold_leak_pre | 3 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| hold_leak_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.read_dv_post | 18 | 0.986 | 0.988 | 0.9..1.1 | agree |
+| array.wr_post | 18 | 1.000 | 1.000 | 1..1 | agree |
+| array.read_dv_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.leak_cell_post | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| array.leak_cell_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.leak_bl_cell_post | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| array.leak_bl_cell_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| array.ivbb_cell_post | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| array.ivbb_cell_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+| hold_leak_post | 3 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| hold_leak_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
+
+Read figures: the time at which the second deck's differential reaches the primary's weakest one, over the primary's sampling delay. Leakage figures: DC operating point over transient average. A `worst` line holds the corner the checker reports as worst against the second deck's own worst.
