@@ -1,7 +1,8 @@
 # wellbiasram sign-off flow for one block.
 #
-#   make -C flow signoff                 # 2x2 array: generate, DRC x2, LVS, PEX, benches, spec
-#   make -C flow drc lvs ROWS=4 COLS=4   # any step, any size
+#   make -C flow signoff                          # the array at its defaults (2x2): all steps
+#   make -C flow signoff BLOCK=array ROWS=16 COLS=16
+#   make -C flow drc lvs BLOCK=bitcell            # any step, any block
 #
 # One run folder per job under $(RUN); steps write measure.tsv files that `wbr check` reads.
 # The default run folder names every input of the views (block, size, a kit other than
@@ -11,16 +12,22 @@
 
 ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BLOCK   ?= array
-ROWS    ?= 2
-COLS    ?= 2
 KIT     ?= sky130A
 FAULT   ?=
-RUN     ?= $(ROOT)/build/$(BLOCK)_$(ROWS)x$(COLS)$(if $(filter-out sky130A,$(KIT)),_$(KIT))$(if $(FAULT),_fault-$(FAULT))
 JOBS    ?= $(shell nproc)
 CORNERS ?= tt,ss,ff
 TEMPS   ?= -30,27,100
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+
+# The block's parameters: every NAME=value on the command line that is not one of the flow's
+# own variables (ROWS=16 sets the block's parameter rows; `wbr blocks` lists them), and SET.
+FLOWVARS  := BLOCK RUN KIT FAULT JOBS CORNERS TEMPS PDK_ROOT SET
+BLOCKSETS := $(sort $(shell echo '$(filter-out $(addsuffix =%,$(FLOWVARS)),$(MAKEOVERRIDES)) $(SET)' | tr A-Z a-z))
+SETFLAGS  := $(foreach s,$(BLOCKSETS),--set $(s))
+empty   :=
+space   := $(empty) $(empty)
+RUN     ?= $(ROOT)/build/$(BLOCK)$(if $(BLOCKSETS),_$(subst =,-,$(subst $(space),_,$(BLOCKSETS))))$(if $(filter-out sky130A,$(KIT)),_$(KIT))$(if $(FAULT),_fault-$(FAULT))
 
 WBR     := $(ROOT)/target/release/wbr
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
@@ -31,19 +38,23 @@ GDS     := $(VIEWS)/$(BLOCK).gds
 SCHEM   := $(VIEWS)/$(BLOCK).spice
 FLOW    := $(ROOT)/flow
 STAMP   := $(RUN)/params
-PARAMS  := block=$(BLOCK) rows=$(ROWS) cols=$(COLS) kit=$(KIT) fault=$(FAULT)
+PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
+BENCHFLAGS := $(SETFLAGS) --kit $(KIT) --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS)
 
-.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard clean FORCE
+.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
 
+# the checks that apply to the block (`wbr info BLOCK checks`: guard, osc_shield) and its
+# benches, if it has any, are asked of the generator when the recipe runs
 signoff: views
-	@$(MAKE) --no-print-directory -j$(JOBS) drc_magic drc_klayout lvs pex guard
-	@$(MAKE) --no-print-directory bench
-	@$(MAKE) --no-print-directory xcheck
+	@$(MAKE) --no-print-directory -j$(JOBS) drc_magic drc_klayout lvs pex $$($(WBR) info $(BLOCK) checks)
+	@if [ -n "$$($(WBR) info $(BLOCK) benches)" ]; then \
+	  $(MAKE) --no-print-directory bench && $(MAKE) --no-print-directory xcheck; \
+	else echo "(block $(BLOCK) has no benches)"; fi
 	@$(MAKE) --no-print-directory report
 
 # the binary's sources (the tests' files are not among them)
-$(WBR): $(shell find $(ROOT)/crates -name tests -prune -o \( -name '*.rs' -o -name Cargo.toml \) -print) $(ROOT)/Cargo.lock
+$(WBR): $(shell find $(ROOT)/crates -name tests -prune -o \( -name '*.rs' -o -name Cargo.toml \) -print) $(ROOT)/Cargo.lock $(ROOT)/spec/table.tsv
 	cd $(ROOT) && cargo build --release --quiet
 
 # the views' inputs besides the binary, one a line, rewritten only when they differ
@@ -55,7 +66,7 @@ $(STAMP): FORCE
 views: $(GDS) $(SCHEM)
 $(GDS) $(SCHEM) &: $(WBR) $(STAMP)
 	rm -rf $(VIEWS)
-	$(WBR) gen $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --out $(VIEWS) $(if $(FAULT),--fault $(FAULT))
+	$(WBR) gen $(BLOCK) $(SETFLAGS) --kit $(KIT) --out $(VIEWS) $(if $(FAULT),--fault $(FAULT))
 
 drc: drc_magic drc_klayout
 
@@ -87,24 +98,23 @@ guard: $(GDS)
 	@rm -rf $(RUN)/guard
 	$(WBR) guard $(BLOCK) --gds $(GDS) --out $(RUN)/guard
 
+osc_shield:
+	@echo "FAIL  OSC_ON shield check: not built yet (block $(BLOCK) asks for it)"; exit 1
+
 bench: $(SCHEM)
 	@rm -rf $(RUN)/bench
-	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(SCHEM) --view pre \
-	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
-	$(WBR) bench $(BLOCK) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
-	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS) --out $(RUN)/bench
+	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --netlist $(SCHEM) --view pre --out $(RUN)/bench
+	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post --out $(RUN)/bench
 
 # every bench figure against second decks written another way (wbr xcheck), both views
 xcheck: $(SCHEM)
 	@rm -rf $(RUN)/xcheck
-	$(WBR) xcheck $(BLOCK) --build $(RUN) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(SCHEM) --view pre \
-	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS)
-	$(WBR) xcheck $(BLOCK) --build $(RUN) --rows $(ROWS) --cols $(COLS) --kit $(KIT) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post \
-	  --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS)
+	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --netlist $(SCHEM) --view pre
+	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post
 
 report: $(WBR)
 	@rm -f $(RUN)/report.md $(RUN)/spec.md
-	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --table $(ROOT)/spec/table.tsv --title "$(BLOCK) $(ROWS)x$(COLS): sign-off report"
+	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --table $(ROOT)/spec/table.tsv --title "$(BLOCK) ($(if $(BLOCKSETS),$(BLOCKSETS),defaults)): sign-off report"
 	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
 
 clean:

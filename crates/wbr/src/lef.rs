@@ -1,6 +1,6 @@
 //! LEF abstract of a block: size, pins and an obstruction over the routing layers used.
 
-use crate::blocks::array::layout::Pin;
+use crate::blocks::{Dir, Pin, Port, Use};
 use crate::geom::Rect;
 use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint, LefPort, LefShape};
 
@@ -21,7 +21,8 @@ fn metal(m: u8) -> &'static str {
     }
 }
 
-pub fn lef(name: &str, outline: &Rect, pins: &[Pin], supplies: &[&str]) -> Result<String, String> {
+/// The LEF of macro `name`: its pins' shapes, each with its port's direction and use.
+pub fn lef(name: &str, outline: &Rect, pins: &[Pin], ports: &[Port]) -> Result<String, String> {
     let mut m = LefMacro::new(name);
     m.class = Some(LefMacroClass::Block { tp: None });
     m.origin = Some(LefPoint::new(d(0), d(0)));
@@ -29,10 +30,17 @@ pub fn lef(name: &str, outline: &Rect, pins: &[Pin], supplies: &[&str]) -> Resul
     for p in pins {
         let geo = LefLayerGeometries { layer_name: metal(p.metal).into(), geometries: vec![rect(&p.rect, outline)], ..Default::default() };
         let mut pin = LefPin { name: p.name.clone(), ports: vec![LefPort { class: None, layers: vec![geo] }], ..Default::default() };
-        pin.direction = Some(LefPinDirection::Inout);
-        if supplies.contains(&p.name.as_str()) {
-            pin.use_ = Some(if p.name == "VSS" { lef21::LefPinUse::Ground } else { lef21::LefPinUse::Power });
-        }
+        let port = ports.iter().find(|q| q.name == p.name).ok_or_else(|| format!("LEF: pin {} is not a port of {name}", p.name))?;
+        pin.direction = Some(match port.dir {
+            Dir::Input => LefPinDirection::Input,
+            Dir::Output => LefPinDirection::Output { tristate: false },
+            Dir::InOut => LefPinDirection::Inout,
+        });
+        pin.use_ = match port.use_ {
+            Use::Power => Some(lef21::LefPinUse::Power),
+            Use::Ground => Some(lef21::LefPinUse::Ground),
+            Use::Signal => Some(lef21::LefPinUse::Signal),
+        };
         m.pins.push(pin);
     }
     for l in ["li1", "met1", "met2"] {

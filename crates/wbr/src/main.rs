@@ -1,14 +1,13 @@
 //! wbr: the wellbiasram generator.
 //!
 //! ```text
-//! wbr gen array --rows 2 --cols 2 --kit sky130A --out DIR
+//! wbr gen array --set rows=2 --set cols=2 --kit sky130A --out DIR
 //! ```
 
 mod bench;
 mod blocks;
 mod checks;
 mod cli;
-mod faults;
 mod geom;
 mod kit;
 mod lef;
@@ -20,74 +19,100 @@ mod views;
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: wbr gen <block> [--rows N] [--cols N] [--kit KIT] --out DIR
-       wbr bench <block> ...   (write and run ngspice benches; see src/bench)
-       wbr xcheck <block> --build DIR ...  (second decks, written another way, against every bench figure)
-       wbr check ...           (hold measurements against the specification table)
-       wbr report <block> --build DIR --out FILE  (the block's short report)
-       wbr guard <block> --gds FILE --out DIR   (deep n-well guard-ring check)
-       wbr lvs-result <block> --dir DIR         (judge netgen's lvs.rpt and lvs.json in DIR)
-blocks: array";
+const USAGE: &str = "usage: wbr gen <block> [--set key=value]... [--kit KIT] [--fault NAME] --out DIR
+       wbr blocks                  (every block: parameters, checks, faults)
+       wbr info <block> checks|faults|params|benches   (one word a line, for the flow)
+       wbr bench <block> ...       (write and run the block's ngspice benches)
+       wbr xcheck <block> --build DIR ...   (second decks against every bench figure)
+       wbr check --build DIR ...   (hold measurements against the specification table)
+       wbr report <block> --build DIR --out FILE   (the block's short report)
+       wbr guard <block> --gds FILE --out DIR      (deep n-well guard-ring check)
+       wbr lvs-result <block> --dir DIR            (netgen's verdict to measure.tsv)";
 
-struct GenArgs {
-    block: String,
-    rows: usize,
-    cols: usize,
-    kit: String,
-    out: PathBuf,
-    fault: Option<faults::Fault>,
-}
-
-fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
-    let block = args.first().ok_or("missing block name")?.clone();
-    let f = cli::Flags::parse(&args[1..], &["--rows", "--cols", "--kit", "--out", "--fault"])?;
-    let size = |flag: &str| -> Result<usize, String> {
-        let v = f.get(flag).unwrap_or("2");
-        v.parse().map_err(|_| format!("bad size: {flag} '{v}' is not a number"))
-    };
-    Ok(GenArgs {
-        block,
-        rows: size("--rows")?,
-        cols: size("--cols")?,
-        kit: f.get("--kit").unwrap_or("sky130A").to_string(),
-        out: PathBuf::from(f.need("--out").map_err(|e| format!("{e} DIR"))?),
-        fault: f.get("--fault").map(faults::Fault::parse).transpose()?,
-    })
-}
-
+/// `wbr gen`: the block's views, all or nothing.
 fn cmd_gen(args: &[String]) -> Result<(), String> {
-    let a = parse_gen(args)?;
-    let k = kit::lookup(&a.kit).map_err(|e| e.to_string())?;
+    let block = blocks::lookup(args.first().ok_or("missing block name")?)?;
+    let f = cli::Flags::parse(&args[1..], &["--set", "--kit", "--out", "--fault"])?;
+    let params = blocks::Params::new(block.name(), block.params(), &f.all("--set"))?;
+    let out = PathBuf::from(f.need("--out").map_err(|e| format!("{e} DIR"))?);
+    let k = kit::lookup(f.get("--kit").unwrap_or("sky130A")).map_err(|e| e.to_string())?;
     k.root()?;
-    match a.block.as_str() {
-        "array" => gen_array(k, &a),
-        other => Err(format!("unknown block '{other}' (known blocks: array)")),
+    let mut v = block.views(k, &params)?;
+    if let Some(fault) = f.get("--fault") {
+        block.plant(k, &params, fault, &mut v)?;
     }
-}
-
-fn gen_array(k: &'static kit::Kit, a: &GenArgs) -> Result<(), String> {
-    use blocks::array;
-    let mut p = array::ArrayParams::new(a.rows, a.cols)?;
-    p.fault = a.fault;
-    let subckts = array::schematic::schematic(k, &p);
-    let mut spice = format!("* array {}x{} on {}: schematic netlist written by wbr\n", p.rows, p.cols, k.name);
-    for s in &subckts {
+    let name = block.name();
+    let ports = block.ports(&params);
+    let mut spice = format!("* {name} ({}) on {}: schematic netlist written by wbr\n", params.describe(), k.name);
+    for s in &v.subckts {
         spice.push('\n');
         spice.push_str(&s.to_spice());
     }
-    let lay = array::layout::layout(k, &p);
-    geom::check_grid(&lay.cells, k.grid)?;
-    let gds = geom::to_gds("wellbiasram", &lay.cells);
-    let lef = lef::lef("array", &lay.outline, &lay.pins, &["VDD", "VSS", "VBB"])?;
+    geom::check_grid(&v.cells, k.grid)?;
+    let gds = geom::to_gds("wellbiasram", &v.cells);
+    let lef = lef::lef(name, &v.outline, &v.pins, &ports)?;
 
-    let mut st = views::Staging::new(&a.out)?;
-    st.write("array.spice", spice.as_bytes())?;
-    gds.save(st.path("array.gds")).map_err(|e| format!("GDS writer: {e:?}"))?;
-    st.add_written("array.gds");
-    st.write("array.lef", lef.as_bytes())?;
+    let mut st = views::Staging::new(&out)?;
+    st.write(&format!("{name}.spice"), spice.as_bytes())?;
+    gds.save(st.path(&format!("{name}.gds"))).map_err(|e| format!("GDS writer: {e:?}"))?;
+    st.add_written(&format!("{name}.gds"));
+    st.write(&format!("{name}.lef"), lef.as_bytes())?;
     for f in st.commit()? {
         println!("wrote {}", f.display());
     }
+    Ok(())
+}
+
+/// `wbr blocks`: what each block is, its parameters, checks and faults.
+fn cmd_blocks() -> Result<(), String> {
+    for b in blocks::REGISTRY {
+        println!("{}: {}", b.name(), b.about());
+        for p in b.params() {
+            println!("    --set {}=N   default {}, {}..={}: {}", p.name, p.default, p.min, p.max, p.help);
+        }
+        let c = b.checks();
+        println!("    checks: DRC (Magic, KLayout), LVS, extraction{}{}", if c.guard { ", guard ring" } else { "" }, if c.osc_shield { ", OSC_ON shield" } else { "" });
+        println!("    benches: {}", if b.has_benches() { "yes" } else { "none" });
+        for f in b.faults() {
+            println!("    --fault {:<10} {} (caught by {})", f.name, f.what, f.caught_by);
+        }
+    }
+    Ok(())
+}
+
+/// `wbr info <block> what`: one word a line, for the flow's Makefile.
+fn cmd_info(args: &[String]) -> Result<(), String> {
+    let block = blocks::lookup(args.first().ok_or("info: missing block name")?)?;
+    let what = args.get(1).map(String::as_str).ok_or("info: missing what (checks, faults, params, benches)")?;
+    let words: Vec<String> = match what {
+        "checks" => {
+            let c = block.checks();
+            [("guard", c.guard), ("osc_shield", c.osc_shield)].iter().filter(|x| x.1).map(|x| x.0.to_string()).collect()
+        }
+        "faults" => block.faults().iter().map(|f| f.name.to_string()).collect(),
+        "params" => block.params().iter().map(|p| p.name.to_string()).collect(),
+        "benches" => if block.has_benches() { vec!["bench".into(), "xcheck".into()] } else { vec![] },
+        other => return Err(format!("info: unknown item '{other}' (known: checks, faults, params, benches)")),
+    };
+    for w in words {
+        println!("{w}");
+    }
+    Ok(())
+}
+
+/// `wbr report <block> --build DIR --out FILE [--title T] [--table spec/table.tsv]`
+fn cmd_report(args: &[String]) -> Result<(), String> {
+    let block = blocks::lookup(args.first().ok_or("report: missing block name")?)?;
+    let f = cli::Flags::parse(&args[1..], &["--build", "--out", "--title", "--table"])?;
+    let table = f.get("--table").unwrap_or("spec/table.tsv");
+    let text = std::fs::read_to_string(table).map_err(|e| format!("report: cannot read table {table}: {e}"))?;
+    let rows = spec::table::parse(&text, table)?;
+    let rows = spec::table::instantiate(&rows, &[block.name().to_string()], &spec::block_checks).0;
+    let build = PathBuf::from(f.need("--build")?);
+    let out = PathBuf::from(f.need("--out")?);
+    let md = block.report(&build, &rows, f.get("--title").unwrap_or(block.name()))?;
+    std::fs::write(&out, md).map_err(|e| format!("cannot write {}: {e}", out.display()))?;
+    println!("wrote {}", out.display());
     Ok(())
 }
 
@@ -95,12 +120,14 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let r = match args.first().map(|s| s.as_str()) {
         Some("gen") => cmd_gen(&args[1..]),
+        Some("blocks") => cmd_blocks(),
+        Some("info") => cmd_info(&args[1..]),
         Some("bench") => bench::cmd(&args[1..]),
         Some("xcheck") => bench::xcheck::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),
         Some("guard") => checks::guard::cmd(&args[1..]),
         Some("lvs-result") => checks::lvs::cmd(&args[1..]),
-        Some("report") => blocks::array::report::cmd(&args[1..]),
+        Some("report") => cmd_report(&args[1..]),
         Some("-h") | Some("--help") => {
             println!("{USAGE}");
             Ok(())

@@ -30,9 +30,11 @@ fn bad_input_names_what_is_wrong() {
     let o = d.to_str().unwrap();
     for (args, word) in [
         (vec!["ram", "--out", o], "ram"),
-        (vec!["array", "--rows", "17", "--out", o], "rows"),
-        (vec!["array", "--cols", "0", "--out", o], "cols"),
-        (vec!["array", "--rows", "two", "--out", o], "two"),
+        (vec!["array", "--set", "rows=17", "--out", o], "rows=17"),
+        (vec!["array", "--set", "cols=0", "--out", o], "cols=0"),
+        (vec!["array", "--set", "rows=two", "--out", o], "two"),
+        (vec!["array", "--set", "depth=3", "--out", o], "depth"),
+        (vec!["array", "--set", "rows", "--out", o], "key=value"),
         (vec!["array", "--depth", "3", "--out", o], "--depth"),
         (vec!["array", "--fault", "melt", "--out", o], "melt"),
         (vec!["array"], "--out"),
@@ -59,12 +61,12 @@ fn missing_pdk_root_is_an_error() {
 fn failed_run_keeps_earlier_views() {
     let d = tmp("keep");
     let o = d.to_str().unwrap();
-    let (ok, _) = run_gen(&["array", "--rows", "2", "--cols", "2", "--out", o]);
+    let (ok, _) = run_gen(&["array", "--set", "rows=2", "--set", "cols=2", "--out", o]);
     assert!(ok);
     let before: Vec<Vec<u8>> = ["array.gds", "array.spice", "array.lef"].iter().map(|f| std::fs::read(d.join(f)).unwrap()).collect();
-    let (ok, _) = run_gen(&["array", "--rows", "4", "--kit", "nope", "--out", o]);
+    let (ok, _) = run_gen(&["array", "--set", "rows=4", "--kit", "nope", "--out", o]);
     assert!(!ok);
-    let (ok, _) = run_gen(&["array", "--rows", "99", "--out", o]);
+    let (ok, _) = run_gen(&["array", "--set", "rows=99", "--out", o]);
     assert!(!ok);
     let after: Vec<Vec<u8>> = ["array.gds", "array.spice", "array.lef"].iter().map(|f| std::fs::read(d.join(f)).unwrap()).collect();
     assert!(before == after, "views changed by a failed run");
@@ -75,7 +77,7 @@ fn failed_run_keeps_earlier_views() {
 #[test]
 fn views_name_the_pins() {
     let d = tmp("pins");
-    let (ok, err) = run_gen(&["array", "--rows", "2", "--cols", "3", "--out", d.to_str().unwrap()]);
+    let (ok, err) = run_gen(&["array", "--set", "rows=2", "--set", "cols=3", "--out", d.to_str().unwrap()]);
     assert!(ok, "{err}");
     let sp = std::fs::read_to_string(d.join("array.spice")).unwrap();
     assert!(sp.contains(".subckt array WL[0] WL[1] BL[0] BL[1] BL[2] BLB[0] BLB[1] BLB[2] VDD VSS VBB"), "{sp}");

@@ -18,7 +18,7 @@ fn tmp(name: &str) -> PathBuf {
 
 fn generate(rows: usize, cols: usize, out: &Path) {
     let o = Command::new(common::wbr())
-        .args(["gen", "array", "--rows", &rows.to_string(), "--cols", &cols.to_string(), "--kit", "sky130A", "--out"])
+        .args(["gen", "array", "--set", &format!("rows={rows}"), "--set", &format!("cols={cols}"), "--kit", "sky130A", "--out"])
         .arg(out)
         .output()
         .unwrap();

@@ -178,6 +178,6 @@ fn stale_views_are_made_again() {
 
     // the default run folder names the fault and the size
     let (ok, out) = common::make(&["-n", "views", "FAULT=short", "ROWS=3"]);
-    assert!(ok && out.contains("build/array_3x2_fault-short/views"), "{out}");
+    assert!(ok && out.contains("build/array_rows-3_fault-short/views"), "{out}");
     println!("planted fault 'stale views': CAUGHT by the views' parameter stamp (LVS fails the short, sizes follow ROWS)");
 }

@@ -19,7 +19,7 @@ fn wbr(args: &[&str]) -> (bool, String) {
 
 /// Views of the 2x2 array in `dir/views`; the schematic netlist's path.
 fn views(dir: &Path) -> PathBuf {
-    let (ok, out) = wbr(&["gen", "array", "--rows", "2", "--cols", "2", "--out", dir.join("views").to_str().unwrap()]);
+    let (ok, out) = wbr(&["gen", "array", "--set", "rows=2", "--set", "cols=2", "--out", dir.join("views").to_str().unwrap()]);
     assert!(ok, "{out}");
     dir.join("views/array.spice")
 }
@@ -28,7 +28,7 @@ fn views(dir: &Path) -> PathBuf {
 fn bench(dir: &Path, netlist: &Path, extra: &[&str]) -> (bool, String) {
     let out = dir.join("bench");
     let j = common::jobs();
-    let mut args = vec!["bench", "array", "--rows", "2", "--cols", "2", "--view", "pre", "--corners", "tt", "--temps", "27", "--jobs", &j];
+    let mut args = vec!["bench", "array", "--set", "rows=2", "--set", "cols=2", "--view", "pre", "--corners", "tt", "--temps", "27", "--jobs", &j];
     args.extend(["--netlist", netlist.to_str().unwrap(), "--out", out.to_str().unwrap()]);
     args.extend(extra);
     wbr(&args)
@@ -51,7 +51,7 @@ fn heavy_bit_line_just_past_the_read_limit() {
     // dv falls as 1/C_BL: 20 fF gives 433 mV at tt 27 C, so 480 fF about 18 mV, 350 fF about 25 mV
     for (load, caught) in [("480", true), ("350", false)] {
         let d = dir.join(format!("load{load}"));
-        let (ok, out) = bench(&d, &netlist, &["--col0-load-ff", load]);
+        let (ok, out) = bench(&d, &netlist, &["--opt", &format!("col0_load_ff={load}")]);
         assert!(ok, "the bench itself must run: {out}");
         let m = common::measures(&d);
         let dv = m.iter().find(|(i, c, _)| i == "array.read_dv_pre" && c == "tt_27C_vbb0").unwrap().2;
@@ -103,7 +103,7 @@ fn plant(from: &Path, to: &Path, id: &str, corner: &str, edit: fn(f64) -> f64) {
 
 fn xcheck(build: &Path, netlist: &Path) -> (bool, String) {
     let j = common::jobs();
-    wbr(&["xcheck", "array", "--build", build.to_str().unwrap(), "--rows", "2", "--cols", "2", "--view", "pre", "--corners", "tt", "--temps", "27", "--jobs", &j, "--netlist", netlist.to_str().unwrap()])
+    wbr(&["xcheck", "array", "--build", build.to_str().unwrap(), "--set", "rows=2", "--set", "cols=2", "--view", "pre", "--corners", "tt", "--temps", "27", "--jobs", &j, "--netlist", netlist.to_str().unwrap()])
 }
 
 #[test]

@@ -1,11 +1,11 @@
-//! Command line of `wbr bench array`.
+//! Command line of `wbr bench <block>` and `wbr xcheck <block>`: a generic bench context.
 
+use crate::blocks::{self, BenchCtx, Block, Params};
 use crate::cli::Flags;
+use crate::kit::{self, Kit};
 use std::path::PathBuf;
 
-use crate::blocks::array::ArrayParams;
-use crate::kit::{self, Kit};
-
+/// The array bench's arguments, from a generic bench context.
 pub struct BenchArgs {
     pub rows: usize,
     pub cols: usize,
@@ -27,8 +27,37 @@ pub struct BenchArgs {
     pub col0_load_ff: u32,
 }
 
-const USAGE: &str = "usage: wbr bench array --rows R --cols C --netlist PATH --view pre|post --out DIR \
-[--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N] [--col0-load-ff F]";
+impl BenchArgs {
+    pub fn from_ctx(c: &BenchCtx) -> Result<BenchArgs, String> {
+        let mut col0_load_ff = super::deck::BITLINE_CAP_FF;
+        for (k, v) in &c.opts {
+            match k.as_str() {
+                "col0_load_ff" => col0_load_ff = number("--opt col0_load_ff", v)?,
+                _ => return Err(format!("unknown bench option '{k}' of block array (known: col0_load_ff)")),
+            }
+        }
+        if col0_load_ff == 0 {
+            return Err("bad value: --opt col0_load_ff must be at least 1".into());
+        }
+        Ok(BenchArgs {
+            rows: c.params.get("rows") as usize,
+            cols: c.params.get("cols") as usize,
+            netlist: c.netlist.clone(),
+            view: c.view.clone(),
+            out: c.out.clone(),
+            kit: c.kit,
+            lib: c.lib.clone(),
+            corners: c.corners.clone(),
+            temps: c.temps.clone(),
+            jobs: c.jobs,
+            dv_min_mv: super::limits::read_dv_min_mv(&c.view)?,
+            col0_load_ff,
+        })
+    }
+}
+
+pub const USAGE: &str = "usage: wbr bench <block> --netlist PATH --view pre|post --out DIR [--set key=value]... \
+[--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N] [--opt key=value]...";
 
 fn number<T: std::str::FromStr>(flag: &str, s: &str) -> Result<T, String> {
     s.trim().parse().map_err(|_| format!("bad value: {flag} '{s}' is not a number"))
@@ -64,18 +93,21 @@ fn absolute(p: &str) -> Result<PathBuf, String> {
     std::path::absolute(p).map_err(|e| format!("bad path '{p}': {e}"))
 }
 
-pub fn parse(args: &[String]) -> Result<BenchArgs, String> {
-    // `--flag value` or `--flag=value`; a value may start with '-' (a temperature list such as -30,27)
-    let known = ["--rows", "--cols", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--col0-load-ff"];
-    let r = Flags::parse(args, &known).map_err(|e| format!("{e}\n{USAGE}"))?;
+/// Flags every bench command takes; `extra` are the command's own.
+const KNOWN: [&str; 11] = ["--set", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--opt", "--build", "--fault"];
+
+/// Parse `<block> flags...` into the block and its bench context (`--out` may be left to the
+/// caller through `out_default`).
+pub fn parse(args: &[String], out_default: Option<PathBuf>) -> Result<(&'static dyn Block, BenchCtx, Flags), String> {
+    let block = blocks::lookup(args.first().ok_or_else(|| format!("missing block name\n{USAGE}"))?)?;
+    // a value may start with '-' (a temperature list such as -30,27)
+    let r = Flags::parse(&args[1..], &KNOWN).map_err(|e| format!("{e}\n{USAGE}"))?;
     let kit = kit::lookup(r.get("--kit").unwrap_or("sky130A")).map_err(|e| e.to_string())?;
     let lib = kit.root()?.join(kit.models.lib);
     if !lib.is_file() {
         return Err(format!("model library {} not found", lib.display()));
     }
-    let rows = number("--rows", &required(&r, "--rows")?)?;
-    let cols = number("--cols", &required(&r, "--cols")?)?;
-    ArrayParams::new(rows, cols)?;
+    let params = Params::new(block.name(), block.params(), &r.all("--set"))?;
     let view = required(&r, "--view")?;
     if view != "pre" && view != "post" {
         return Err(format!("bad value: --view '{view}' (pre = schematic netlist, post = extracted netlist)"));
@@ -92,25 +124,27 @@ pub fn parse(args: &[String]) -> Result<BenchArgs, String> {
     if jobs == 0 {
         return Err("bad value: --jobs must be at least 1".into());
     }
-    let col0_load_ff = match r.get("--col0-load-ff") {
-        Some(f) => number("--col0-load-ff", f)?,
-        None => super::deck::BITLINE_CAP_FF,
+    let out = match (r.get("--out"), out_default) {
+        (Some(o), _) => absolute(o)?,
+        (None, Some(o)) => o,
+        (None, None) => return Err(format!("missing --out\n{USAGE}")),
     };
-    if col0_load_ff == 0 {
-        return Err("bad value: --col0-load-ff must be at least 1".into());
+    let mut opts = vec![];
+    for o in r.all("--opt") {
+        let (k, v) = o.split_once('=').ok_or_else(|| format!("bad --opt '{o}': expected key=value"))?;
+        opts.push((k.trim().to_string(), v.trim().to_string()));
     }
-    Ok(BenchArgs {
-        rows,
-        cols,
-        netlist,
-        out: absolute(&required(&r, "--out")?)?,
+    let ctx = BenchCtx {
         kit,
+        params,
+        netlist,
+        view,
+        out,
         lib,
         corners: corners(kit, r.get("--corners").unwrap_or("tt,ss,ff"))?,
         temps: temps(r.get("--temps").unwrap_or("-30,27,100"))?,
         jobs,
-        dv_min_mv: super::limits::read_dv_min_mv(&view)?,
-        col0_load_ff,
-        view,
-    })
+        opts,
+    };
+    Ok((block, ctx, r))
 }

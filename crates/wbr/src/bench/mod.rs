@@ -22,7 +22,7 @@
 //! - `pool`    running ngspice decks on a worker pool
 //! - `report`  measure.tsv and the printed summary
 
-mod cli;
+pub mod cli;
 mod deck;
 mod leak;
 mod limits;
@@ -45,12 +45,13 @@ pub const VBB_VALUES: [(&str, f64); 2] = [("0", 0.0), ("-0.4", -0.4)];
 /// Temperature (C) at which the hold leakage is measured.
 pub const LEAK_TEMP: i32 = 100;
 
+/// `wbr bench <block> ...`: the block's benches.
 pub fn cmd(args: &[String]) -> Result<(), String> {
-    let block = args.first().map(|s| s.as_str()).ok_or("bench: missing block name (known: array)")?;
-    match block {
-        "array" => bench_array(&cli::parse(&args[1..])?),
-        other => Err(format!("bench: unknown block '{other}' (known blocks: array)")),
+    let (block, ctx, f) = cli::parse(args, None)?;
+    if f.get("--build").is_some() || f.get("--fault").is_some() {
+        return Err(format!("bench: --build and --fault are not bench flags\n{}", cli::USAGE));
     }
+    block.bench(&ctx)
 }
 
 /// What one run folder holds: a write-and-read deck or a hold-leakage deck.
@@ -121,7 +122,7 @@ fn write_deck(a: &BenchArgs, dut: &ports::Dut, run: &Run) -> Result<(), String> 
     fs::write(&path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
 
-fn bench_array(a: &BenchArgs) -> Result<(), String> {
+pub fn bench_array(a: &BenchArgs) -> Result<(), String> {
     let dut = ports::read_array(&a.netlist, a.rows, a.cols)?;
     let runs = plan(a);
     for run in &runs {

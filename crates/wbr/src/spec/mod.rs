@@ -25,24 +25,27 @@ mod tsv;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str =
-    "usage: wbr check --build DIR [--table spec/table.tsv] [--not-met spec/not_yet_met.tsv] [--report FILE]";
+    "usage: wbr check --build DIR [--build DIR]... [--all-blocks] [--table spec/table.tsv] [--not-met spec/not_yet_met.tsv] [--report FILE]";
 
 /// Parsed command line of `wbr check`.
 #[derive(Debug, PartialEq)]
 struct Args {
-    build: PathBuf,
+    /// Sign-off run folders (one a block), their measurements held together.
+    builds: Vec<PathBuf>,
     table: PathBuf,
     not_met: PathBuf,
     report: Option<PathBuf>,
+    /// Every registered block must be among the builds' measurements (CI's check).
+    all_blocks: bool,
 }
 
 fn parse_args(args: &[String]) -> Result<Args, String> {
-    let mut build = None;
     let mut a = Args {
-        build: PathBuf::new(),
+        builds: vec![],
         table: "spec/table.tsv".into(),
         not_met: "spec/not_yet_met.tsv".into(),
         report: None,
+        all_blocks: false,
     };
     let mut i = 0;
     while i < args.len() {
@@ -50,9 +53,14 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
         if flag == "-h" || flag == "--help" {
             return Err(USAGE.into());
         }
+        if flag == "--all-blocks" {
+            a.all_blocks = true;
+            i += 1;
+            continue;
+        }
         let val = args.get(i + 1).ok_or_else(|| format!("check: {flag} needs a value\n{USAGE}"))?;
         match flag {
-            "--build" => build = Some(PathBuf::from(val)),
+            "--build" => a.builds.push(PathBuf::from(val)),
             "--table" => a.table = val.into(),
             "--not-met" => a.not_met = val.into(),
             "--report" => a.report = Some(val.into()),
@@ -60,7 +68,9 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
         }
         i += 2;
     }
-    a.build = build.ok_or_else(|| format!("check: missing --build DIR\n{USAGE}"))?;
+    if a.builds.is_empty() {
+        return Err(format!("check: missing --build DIR\n{USAGE}"));
+    }
     Ok(a)
 }
 
@@ -68,13 +78,39 @@ fn read(path: &Path, what: &str) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("check: cannot read {what} {}: {e}", path.display()))
 }
 
+/// Whether check `what` (a template row's figure, e.g. `guard`) applies to `block`: the
+/// guard and shield checks only to the blocks that own a deep n-well or route OSC_ON.
+pub fn block_checks(block: &str, what: &str) -> bool {
+    let Ok(b) = crate::blocks::lookup(block) else { return false };
+    match what {
+        "guard" => b.checks().guard,
+        "osc_shield" => b.checks().osc_shield,
+        _ => true,
+    }
+}
+
 /// Entry point of `wbr check`.
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let a = parse_args(args)?;
     let rows = table::parse(&read(&a.table, "table")?, &a.table.display().to_string())?;
     let list = notmet::parse(&read(&a.not_met, "not-yet-met list")?, &a.not_met.display().to_string())?;
-    let meas = measure::load(&a.build)?;
-    let outcome = eval::evaluate(&rows, &meas, &list);
+    let mut meas = vec![];
+    for b in &a.builds {
+        meas.extend(measure::load(b)?);
+    }
+    let present = table::blocks_of(&meas);
+    let (rows, skipped) = table::instantiate(&rows, &present, &block_checks);
+    println!(
+        "Blocks measured: {}{}",
+        present.join(", "),
+        if skipped.is_empty() { String::new() } else { format!("; rows of blocks not in these builds, not judged here: {}", skipped.join(", ")) }
+    );
+    let mut outcome = eval::evaluate(&rows, &meas, &list);
+    if a.all_blocks {
+        for b in crate::blocks::REGISTRY.iter().map(|b| b.name()).filter(|b| !present.iter().any(|p| p == b)) {
+            outcome.problems.push(format!("block '{b}' has no measurements in the builds checked (--all-blocks)"));
+        }
+    }
     print!("{}", report::text(&outcome));
     if let Some(path) = &a.report {
         std::fs::write(path, report::markdown(&outcome))
@@ -447,7 +483,13 @@ leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\t
             corners::Corners::Set { labels, .. } => labels.len(),
             corners::Corners::Any => 0,
         };
-        for (id, n) in [("array.drc_magic", 1), ("array.pex", 1), ("array.wr_post", 18), ("array.read_dv_pre", 18), ("array.leak_cell_post", 6), ("hold_leak", 3)] {
+        // a block's rows name a registered block, or are templates (*.) for every block
+        for r in &rows {
+            if let Some((b, _)) = r.id.split_once('.') {
+                assert!(b == "*" || crate::blocks::lookup(b).is_ok(), "row {} names no registered block", r.id);
+            }
+        }
+        for (id, n) in [("*.drc_magic", 1), ("*.pex", 1), ("array.wr_post", 18), ("array.read_dv_pre", 18), ("array.leak_cell_post", 6), ("hold_leak", 3)] {
             assert_eq!(count(id), n, "{id}");
         }
         // With nothing measured, the only problems are the unlisted, unmeasured binding rows:

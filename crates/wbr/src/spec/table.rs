@@ -187,3 +187,67 @@ impl Op {
         }
     }
 }
+
+/// The blocks whose measurements are present (the prefix of every `<block>.<figure>` id), sorted.
+pub fn blocks_of(meas: &[super::measure::Measurement]) -> Vec<String> {
+    let mut b: Vec<String> = meas.iter().filter_map(|m| m.id.split_once('.').map(|(b, _)| b.to_string())).collect();
+    b.sort();
+    b.dedup();
+    b
+}
+
+/// The rows to judge for the blocks `present`: every brief row (an id without a block); each
+/// block's own rows (`<block>.<figure>`) when that block is present; and each template row
+/// (`*.<figure>`, the checks every block has) once per present block that `applies(block,
+/// figure)`, with `{block}` in its text replaced. Also returns the blocks whose rows were left
+/// out (not in these builds).
+pub fn instantiate(rows: &[Row], present: &[String], applies: &dyn Fn(&str, &str) -> bool) -> (Vec<Row>, Vec<String>) {
+    let mut out = vec![];
+    let mut skipped: Vec<String> = vec![];
+    for r in rows {
+        match r.id.split_once('.') {
+            None => out.push(r.clone()),
+            Some(("*", fig)) => {
+                for b in present.iter().filter(|b| applies(b, fig)) {
+                    let mut x = r.clone();
+                    x.id = format!("{b}.{fig}");
+                    x.text = r.text.replace("{block}", b);
+                    out.push(x);
+                }
+            }
+            Some((b, _)) if present.iter().any(|p| p == b) => out.push(r.clone()),
+            Some((b, _)) => {
+                if !skipped.iter().any(|s| s == b) {
+                    skipped.push(b.to_string());
+                }
+            }
+        }
+    }
+    (out, skipped)
+}
+
+#[cfg(test)]
+mod instantiate_tests {
+    use super::*;
+
+    #[test]
+    fn templates_per_block_and_absent_blocks_left_out() {
+        let t = "id\trow\top\tlimit\tunit\tbrief\tkind\tviews\tcorners\n\
+line\tVBB move\t<\t30\tmV\t-\tbinding\t-\t-\n\
+*.drc_magic\t{block}: Magic DRC\t==\t0\tcount\t-\tbinding\t-\tlayout\n\
+*.guard\t{block}: guard\t==\t1\tbool\t-\tbinding\t-\tlayout\n\
+array.wr_pre\tarray: fails\t==\t0\tcount\t-\tbinding\t-\tlayout\n\
+bitcell.read_snm_pre\tbitcell: read SNM\t>=\t100\tmV\t-\tbinding\t-\tlayout\n";
+        let rows = parse(t, "t").unwrap();
+        let present = vec!["array".to_string()];
+        let (got, skipped) = instantiate(&rows, &present, &|b, f| f != "guard" || b == "array");
+        let ids: Vec<&str> = got.iter().map(|r| r.id.as_str()).collect();
+        assert_eq!(ids, ["line", "array.drc_magic", "array.guard", "array.wr_pre"]);
+        assert_eq!(got[1].text, "array: Magic DRC");
+        assert_eq!(skipped, ["bitcell"]);
+        let present = vec!["array".to_string(), "bitcell".to_string()];
+        let (got, skipped) = instantiate(&rows, &present, &|b, f| f != "guard" || b == "array");
+        assert_eq!(got.len(), 6, "bitcell gets drc_magic but no guard: {:?}", got.iter().map(|r| &r.id).collect::<Vec<_>>());
+        assert!(skipped.is_empty());
+    }
+}

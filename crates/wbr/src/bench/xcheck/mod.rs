@@ -24,6 +24,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use super::cli::{self, BenchArgs};
+
 use super::pattern::SENSE_AFTER_WL_PS;
 use super::{LEAK_TEMP, VBB_VALUES};
 use crate::spec::measure::{self, Measurement};
@@ -88,30 +89,14 @@ fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
     Ok(lines)
 }
 
+/// `wbr xcheck <block> --build DIR ...`: the block's cross-checks; output under DIR/xcheck.
 pub fn cmd(args: &[String]) -> Result<(), String> {
-    let block = args.first().map(String::as_str).ok_or("xcheck: missing block name (known: array)")?;
-    if block != "array" {
-        return Err(format!("xcheck: unknown block '{block}' (known blocks: array)"));
-    }
-    // --build DIR, the rest as for `wbr bench`, output under DIR/xcheck
-    let mut rest = vec![];
-    let mut build = None;
-    let mut i = 1;
-    while i < args.len() {
-        match args[i].split_once('=') {
-            Some(("--build", v)) => build = Some(v.to_string()),
-            _ if args[i] == "--build" => {
-                build = Some(args.get(i + 1).ok_or("xcheck: --build needs a value")?.clone());
-                i += 1;
-            }
-            _ => rest.push(args[i].clone()),
-        }
-        i += 1;
-    }
-    let build = PathBuf::from(build.ok_or("xcheck: missing --build DIR (the sign-off run folder)")?);
-    rest.extend(["--out".to_string(), build.join("xcheck").display().to_string()]);
-    let a = cli::parse(&rest)?;
-    run(&a, &build)
+    let build = {
+        let f = crate::cli::Flags::parse(&args[1.min(args.len())..], &["--set", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--opt", "--build", "--fault"])?;
+        PathBuf::from(f.need("--build").map_err(|e| format!("xcheck: {e} DIR (the sign-off run folder)"))?)
+    };
+    let (block, ctx, _) = cli::parse(args, Some(std::path::absolute(build.join("xcheck")).map_err(|e| e.to_string())?))?;
+    block.xcheck(&ctx, &build)
 }
 
 fn plan(a: &BenchArgs, ports: &[String]) -> Vec<XRun> {
@@ -149,7 +134,7 @@ fn plan(a: &BenchArgs, ports: &[String]) -> Vec<XRun> {
     v
 }
 
-fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
+pub fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
     let primary = measure::load(build)?;
     let text = fs::read_to_string(&a.netlist).map_err(|e| format!("cannot read {}: {e}", a.netlist.display()))?;
     let cells = nodes::storage(&text, a.rows, a.cols)?;

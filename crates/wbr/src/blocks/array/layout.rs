@@ -10,41 +10,50 @@
 //! ```
 
 use super::ArrayParams;
-use crate::blocks::bitcell;
+use crate::blocks::Pin;
+use crate::blocks::bitcell::{self, BitcellParams, layout::BitcellFrame};
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
-use crate::faults::{self, Fault};
 use crate::prim::via1;
-
-/// A pin: name, layer kind (1 = met1, 2 = met2) and shape, for labels and the LEF.
-#[derive(Clone, Debug)]
-pub struct Pin {
-    pub name: String,
-    pub metal: u8,
-    pub rect: Rect,
-}
 
 pub struct ArrayLayout {
     pub cells: Vec<Cell>,
     pub pins: Vec<Pin>,
     pub outline: Rect,
+    pub frame: ArrayFrame,
+}
+
+/// Where the array drew what a planted fault edits (top-cell coordinates, nm).
+#[derive(Clone, Debug)]
+pub struct ArrayFrame {
+    pub cell: BitcellFrame,
+    pub dnwell: Rect,
+    /// The n-well ring over the deep n-well edge: bottom, top, left, right.
+    pub ring: [Rect; 4],
+    /// Each row's n-well from the ring's left side to the cell grid.
+    pub row_wells_left: Vec<Rect>,
+    /// The met2 supply straps: VDD, VSS, VBB.
+    pub straps: [Rect; 3],
+    /// Each row's met1 rail from its strap to the grid: [VDD, VSS, VBB] per row.
+    pub rail_stubs: Vec<[Rect; 3]>,
+    /// Each row's word line and VSS rail in the cell grid.
+    pub wl: Vec<Rect>,
+    pub vss: Vec<Rect>,
 }
 
 /// Width of a supply strap (met2) and the gap between straps.
-const STRAP_W: i64 = 400;
-const STRAP_GAP: i64 = 300;
+pub const STRAP_W: i64 = 400;
+pub const STRAP_GAP: i64 = 300;
+
 /// Deep n-well beyond the p-well hole, nm: nwell.6 asks 1030; the rest is room for the
 /// n-well ring to carry taps later.
 const DNWELL_ENCLOSURE: i64 = 1500;
 
-pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
+/// The array drawn with bit cells of `cell` sizes (the schematic's, unless a fault draws others).
+pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
     let r = &k.rules;
     let ly = &k.layers;
-    let mut drawn = p.cell;
-    if p.fault == Some(Fault::Missize) {
-        drawn.w_pg += faults::MISSIZE_DW;
-    }
-    let (bit, f) = bitcell::layout::layout(k, &drawn, p.fault);
+    let (bit, f) = bitcell::layout::layout(k, cell);
     let mut top = Cell::new("array");
 
     // inner region (the n-well hole): strap column, then the cell grid, then a margin that
@@ -75,27 +84,16 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
 
     // deep n-well and the n-well ring overlapping its edge (nwell.5a outside, nwell.6 inside)
     top.rect(ly.dnwell, dnwell);
-    // the ring's left side ends at the hole, or (fault guard_in) one grid short of nwell.6
-    let ring_left_x1 = match p.fault {
-        Some(Fault::GuardIn) => dnwell.x0 + r.nwell_6 - faults::GUARD_SHORT,
-        _ => inner.x0,
-    };
-    // the ring's right side reaches nwell.5a out, or (fault guard_out) one grid short of it
-    let ring_right_x1 = match p.fault {
-        Some(Fault::GuardOut) => nw_outer.x1 - faults::GUARD_SHORT,
-        _ => nw_outer.x1,
-    };
     let ring = [
         Rect::new(nw_outer.x0, nw_outer.y0, nw_outer.x1, inner.y0),
         Rect::new(nw_outer.x0, inner.y1, nw_outer.x1, nw_outer.y1),
-        Rect::new(nw_outer.x0, inner.y0, ring_left_x1, inner.y1),
-        Rect::new(inner.x1, inner.y0, ring_right_x1, inner.y1),
+        Rect::new(nw_outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, nw_outer.x1, inner.y1),
     ];
-    for (i, side) in ring.iter().enumerate() {
-        if !(p.fault == Some(Fault::NoGuard) && i == 2) {
-            top.rect(ly.nwell, *side);
-        }
+    for side in ring {
+        top.rect(ly.nwell, side);
     }
+    let (mut row_wells_left, mut rail_stubs, mut wls, mut vsss) = (vec![], vec![], vec![], vec![]);
 
     substrate_ring(&mut top, k, sub_in, sub_out);
 
@@ -119,22 +117,20 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     for row in 0..p.rows {
         let y = grid_y0 + row as i64 * f.h;
         // n-well of the row runs out to the ring
-        top.rect(ly.nwell, Rect::new(ring_left_x1.min(inner.x0), y + f.nwell.y0, grid_x0, y + f.nwell.y1));
+        row_wells_left.push(top.rect(ly.nwell, Rect::new(inner.x0, y + f.nwell.y0, grid_x0, y + f.nwell.y1)));
         top.rect(ly.nwell, Rect::new(grid_x1, y + f.nwell.y0, inner.x1, y + f.nwell.y1));
         // rails out to their strap, with a via on it
-        for (rail, strap) in [(f.vdd_rail, straps[0]), (f.vss_rail, straps[1]), (f.vbb_rail, straps[2])] {
+        let mut stubs = [Rect::new(0, 0, 0, 0); 3];
+        for (i, (rail, strap)) in [(f.vdd_rail, straps[0]), (f.vss_rail, straps[1]), (f.vbb_rail, straps[2])].into_iter().enumerate() {
             let rr = rail.shift(0, y);
-            // fault open: the top row's VSS rail stops at its strap, short of the cells
-            let cut = p.fault == Some(Fault::Open) && row == p.rows - 1 && strap == straps[1];
-            top.rect(ly.met1, Rect::new(strap.x0, rr.y0, if cut { strap.x1 } else { grid_x0 }, rr.y1));
+            stubs[i] = top.rect(ly.met1, Rect::new(strap.x0, rr.y0, grid_x0, rr.y1));
             via1(&mut top, k, strap.cx(), rr.cy(), true);
         }
+        rail_stubs.push(stubs);
         // word line out to the left edge
         let wl = f.wl_rail.shift(0, y);
-        if row == 0 && p.fault == Some(Fault::Short) {
-            let vss = f.vss_rail.shift(0, y);
-            top.rect(ly.met1, Rect::new(straps[2].x1, wl.y0, straps[2].x1 + STRAP_GAP, vss.y1));
-        }
+        wls.push(wl);
+        vsss.push(f.vss_rail.shift(0, y));
         top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
         pins.push(Pin { name: format!("WL[{row}]"), metal: 1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
     }
@@ -149,13 +145,20 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
     for pin in &pins {
         let (pl, ll) = if pin.metal == 1 { (ly.met1_pin, ly.met1_label) } else { (ly.met2_pin, ly.met2_label) };
         top.rect(pl, pin.rect);
-        // fault no_label: BLB[0] keeps its pin shape but loses its label
-        if !(p.fault == Some(Fault::NoLabel) && pin.name == "BLB[0]") {
-            top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
-        }
+        top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
     }
     top.rect(ly.boundary, outline);
-    ArrayLayout { cells: vec![bit, top], pins, outline }
+    let frame = ArrayFrame {
+        cell: f,
+        dnwell,
+        ring,
+        row_wells_left,
+        straps: [straps[0], straps[1], straps[2]],
+        rail_stubs,
+        wl: wls,
+        vss: vsss,
+    };
+    ArrayLayout { cells: vec![bit, top], pins, outline, frame }
 }
 
 /// A p-tap ring on the substrate between `inner` and `outer` (its psdm grown by nsd.5a),

@@ -2,7 +2,7 @@
 //! schematic (pre) and extracted (post) side by side.
 
 use crate::spec::measure::{self, Measurement};
-use crate::spec::table::{self, Row};
+use crate::spec::table::Row;
 use std::fmt::Write;
 
 fn get(m: &[Measurement], id: &str, corner: &str) -> Option<f64> {
@@ -196,23 +196,4 @@ mod tests {
         c.sort_by_key(|c| super::corner_key(c));
         assert_eq!(c, ["tt_27C_vbb0", "tt_27C_vbb-0.4", "ss_-30C_vbb0", "ss_100C_vbb-0.4", "ff_-30C_vbb0"]);
     }
-}
-
-/// `wbr report array --build DIR --out FILE`
-pub fn cmd(args: &[String]) -> Result<(), String> {
-    let block = args.first().ok_or("report: missing block name")?;
-    if block != "array" {
-        return Err(format!("unknown block '{block}' (known blocks: array)"));
-    }
-    let f = crate::cli::Flags::parse(&args[1..], &["--build", "--out", "--title", "--table"])?;
-    let table = f.get("--table").unwrap_or("spec/table.tsv");
-    let text = std::fs::read_to_string(table).map_err(|e| format!("report: cannot read table {table}: {e}"))?;
-    let rows = table::parse(&text, table)?;
-    let build = std::path::PathBuf::from(f.need("--build")?);
-    let out = std::path::PathBuf::from(f.need("--out")?);
-    let title = f.get("--title").unwrap_or("array");
-    let md = markdown(&build, &rows, title)?;
-    std::fs::write(&out, md).map_err(|e| format!("cannot write {}: {e}", out.display()))?;
-    println!("wrote {}", out.display());
-    Ok(())
 }

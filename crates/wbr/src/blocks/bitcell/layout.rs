@@ -16,7 +16,6 @@
 
 use super::BitcellParams;
 use crate::geom::{Cell, Rect};
-use crate::faults::Fault;
 use crate::kit::Kit;
 use crate::prim::{self, li_over_column, mcon, npc_around, place_strip, poly_contact, snap_up, via1};
 
@@ -37,9 +36,11 @@ pub struct BitcellFrame {
     pub blb: Rect,
     /// n-well of the cell (bottom to top edge).
     pub nwell: Rect,
+    /// Gate of MPD0/MPU0 (the left inverter's poly, over the n row).
+    pub pd_gate0: Rect,
 }
 
-pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, BitcellFrame) {
+pub fn layout(k: &Kit, p: &BitcellParams) -> (Cell, BitcellFrame) {
     let r = &k.rules;
     let ly = &k.layers;
     let g = k.grid;
@@ -133,9 +134,6 @@ pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, Bitcel
     for gt in [g0, g1] {
         c.rect(ly.poly, Rect::new(gt.x0, gt.y0 - r.poly_8, gt.x1, p_top + r.poly_8));
     }
-    if fault == Some(Fault::PolySpace) {
-        c.rect(ly.poly, Rect::new(g0.x0, wl.y1 + r.poly_2 - crate::faults::POLY_SPACE_CUT, g0.x1, g0.y0));
-    }
     // WL contact at the cell centre, li pad along the stripe, met1 line over it
     let wl_cx = pd.column(1).cx();
     let (wlc, _) = poly_contact(&mut c, k, wl_cx - con / 2, wl.cy() - con / 2, false);
@@ -196,6 +194,7 @@ pub fn layout(k: &Kit, p: &BitcellParams, fault: Option<Fault>) -> (Cell, Bitcel
         bl,
         blb,
         nwell,
+        pd_gate0: g0,
     };
     // net names for hierarchical extraction (labels only: the array carries the pins)
     for (n, l, rr) in [("BL", ly.met2_label, bl), ("BLB", ly.met2_label, blb), ("WL", ly.met1_label, wl), ("VDD", ly.met1_label, ntap), ("VSS", ly.met1_label, vss), ("VBB", ly.met1_label, ptap)] {

@@ -11,6 +11,9 @@
 pub mod layout;
 pub mod schematic;
 
+use super::{Block, Dir, ParamSpec, Params, Pin, Port, Use, Views};
+use crate::kit::Kit;
+
 /// Device sizes of the bit cell, nm.
 #[derive(Clone, Copy, Debug)]
 pub struct BitcellParams {
@@ -32,3 +35,60 @@ impl Default for BitcellParams {
 
 /// Ports of the bit cell, in netlist order.
 pub const PORTS: [&str; 6] = ["BL", "BLB", "WL", "VDD", "VSS", "VBB"];
+
+static PARAMS: [ParamSpec; 4] = [
+    ParamSpec { name: "w_pd", default: 840, min: 420, max: 5000, help: "pull-down width, nm" },
+    ParamSpec { name: "w_pg", default: 420, min: 420, max: 5000, help: "pass-gate width, nm" },
+    ParamSpec { name: "w_pu", default: 420, min: 420, max: 5000, help: "pull-up width, nm" },
+    ParamSpec { name: "l", default: 350, min: 350, max: 2000, help: "channel length of every device, nm (lvt pfet minimum 350)" },
+];
+
+impl BitcellParams {
+    pub fn from(p: &Params) -> BitcellParams {
+        BitcellParams { w_pd: p.get("w_pd"), w_pg: p.get("w_pg"), w_pu: p.get("w_pu"), l: p.get("l") }
+    }
+}
+
+/// The bit cell alone, signed off as its own block (its margins are its benches).
+pub struct Bitcell;
+pub static BITCELL: Bitcell = Bitcell;
+
+impl Block for Bitcell {
+    fn name(&self) -> &'static str {
+        "bitcell"
+    }
+    fn about(&self) -> &'static str {
+        "the 6T bit cell (lvt, L 0.35 um, logic rules) that the array tiles"
+    }
+    fn params(&self) -> &'static [ParamSpec] {
+        &PARAMS
+    }
+    fn ports(&self, _p: &Params) -> Vec<Port> {
+        let d = |n: &str, dir, u| Port::new(n, dir, u);
+        vec![
+            d("BL", Dir::InOut, Use::Signal),
+            d("BLB", Dir::InOut, Use::Signal),
+            d("WL", Dir::Input, Use::Signal),
+            d("VDD", Dir::InOut, Use::Power),
+            d("VSS", Dir::InOut, Use::Ground),
+            d("VBB", Dir::InOut, Use::Power),
+        ]
+    }
+    fn views(&self, k: &'static Kit, p: &Params) -> Result<Views, String> {
+        let bp = BitcellParams::from(p);
+        let (mut cell, f) = layout::layout(k, &bp);
+        let ly = &k.layers;
+        // pins over the rails and bit lines the array abuts (the array carries its own)
+        let mut pins = vec![];
+        for (n, m, r) in [("BL", 2, f.bl), ("BLB", 2, f.blb), ("WL", 1, f.wl_rail), ("VDD", 1, f.vdd_rail), ("VSS", 1, f.vss_rail), ("VBB", 1, f.vbb_rail)] {
+            cell.rect(if m == 1 { ly.met1_pin } else { ly.met2_pin }, r);
+            pins.push(Pin { name: n.into(), metal: m, rect: r });
+        }
+        // alone, the cell's n-tap stripe reaches its side edges, where the array's neighbours
+        // continue the n-well: here the n-well goes on past each side by diff/tap.10
+        let e = k.rules.difftap_10;
+        cell.rect(ly.nwell, crate::geom::Rect::new(-e, f.nwell.y0, f.w + e, f.nwell.y1));
+        let outline = crate::geom::Rect::new(-e, 0, f.w + e, f.h);
+        Ok(Views { subckts: vec![schematic::schematic(k, &bp)], cells: vec![cell], pins, outline })
+    }
+}

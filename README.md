@@ -16,11 +16,14 @@ VSS, signed off end to end. The back-bias generator is not built yet: its rows s
 
 ## What the commands do
 
-`make -C flow signoff` (options `ROWS= COLS= RUN= JOBS= CORNERS= TEMPS= FAULT=`) builds `wbr`, writes the
-views into `build/array_2x2/views/`, then prints one PASS/FAIL line per step. The run folder's
-default name carries every input of the views (`build/array_3x2_fault-short` for `ROWS=3
-FAULT=short`); `RUN/params` holds them too, and the views are made again whenever it changes, also
-under a `RUN` given by hand. Each step deletes its old result before it runs.
+`make -C flow signoff` (options `BLOCK= RUN= JOBS= CORNERS= TEMPS= FAULT= KIT=`, and the block's
+own parameters as upper-case variables, e.g. `BLOCK=array ROWS=16 COLS=16`; `wbr blocks` lists
+them) builds `wbr`, writes the views into `RUN/views/`, then prints one PASS/FAIL line per step:
+the checks every block has, the guard ring for blocks that own a deep n-well, and the benches and
+cross-checks of blocks that have them. The run folder's default name carries every input of the
+views (`build/array_rows-3_fault-short` for `ROWS=3 FAULT=short`, `build/array` for the defaults);
+`RUN/params` holds them too, and the views are made again whenever it changes, also under a `RUN`
+given by hand. Each step deletes its old result before it runs.
 
 | step | tool | run folder |
 |---|---|---|
@@ -40,9 +43,22 @@ Each table row names the corners it must be measured at (column `corners`, a bra
 as `{tt,ss,ff}_{-30,27,100}C_vbb{0,-0.4}`; format in the file's header): a missing corner leaves the
 row not met, and a label outside the set is an error.
 
-The generator alone: `cargo run --release --bin wbr -- gen array --rows 2 --cols 2 --kit sky130A --out DIR`
+The generator alone: `cargo run --release --bin wbr -- gen array --set rows=2 --set cols=2 --kit sky130A --out DIR`
 writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c].. VDD VSS VBB`) and
-`DIR/array.lef`, all or nothing. An unknown kit fails with `nokit`.
+`DIR/array.lef`, all or nothing. An unknown block, parameter, value or fault fails with one line
+naming it; an unknown kit fails with `nokit`. `wbr blocks` lists every block with its parameters,
+checks, benches and planted faults.
+
+## Adding a block
+
+A block is a folder under `crates/wbr/src/blocks/` and one line in `REGISTRY`
+(`crates/wbr/src/blocks/mod.rs`). The folder holds `mod.rs` (a unit struct implementing `Block`:
+name, parameters with defaults and ranges, typed ports, `views` = schematic + layout, the checks
+beyond DRC/LVS/extraction it needs, its benches, cross-checks and report if it has them),
+`schematic.rs`, `layout.rs`, and `faults.rs` (planted faults that edit the drawn views, never
+branches in the drawing code). The command line, the flow, the bench runner and the report find
+it by name. The checks every block has are template rows of `spec/table.tsv` (`*.drc_magic`, ...),
+judged once per block; a block's own figures are rows `<block>.<figure>_<view>` of the table.
 
 ## Where things are
 
@@ -51,7 +67,8 @@ writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c]
 - `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias).
 - `crates/wbr/src/bench/`: bench decks and runner; `bench/xcheck/`: the second decks;
   `crates/wbr/src/spec/`: the checker (its just-past cases in `spec/just_past.rs`).
-- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t30` planted layout faults
+- `crates/wbr/tests/`: numbered by level: `t00` command line, `t01` views, `t20`/`t21` array sign-off,
+  `t23` the bit cell's sign-off, `t30` planted layout faults
   (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
   planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
   0.5x or of the wrong sign, which the cross-check must catch).
