@@ -88,10 +88,16 @@ lvs: $(GDS) $(SCHEM)
 	  netgen -batch source $(FLOW)/netgen_lvs.tcl > netgen.log 2>&1
 	@$(WBR) lvs-result $(BLOCK) --dir $(RUN)/lvs
 
+# one RC extraction a style that spec/corners.tsv pairs with a corner (`wbr corners --styles`:
+# folder and Magic style a line), each its own Magic call in pex/<folder>/, all at once
 pex: $(GDS)
 	@rm -rf $(RUN)/pex && mkdir -p $(RUN)/pex
-	cd $(RUN)/pex && GDS=$(GDS) TOP=$(BLOCK) $(MAGIC) $(FLOW)/magic_pex.tcl > magic.log 2>&1
-	sed -i 's/\b$(BLOCK)_flat\b/$(BLOCK)/g' $(RUN)/pex/$(BLOCK).pex.spice
+	@$(WBR) corners --styles > $(RUN)/pex/styles.tsv
+	@while read dir style; do \
+	  mkdir -p $(RUN)/pex/$$dir; \
+	  ( cd $(RUN)/pex/$$dir && GDS=$(GDS) TOP=$(BLOCK) STYLE="$$style" $(MAGIC) $(FLOW)/magic_pex.tcl > magic.log 2>&1 \
+	    && sed -i 's/\b$(BLOCK)_flat\b/$(BLOCK)/g' $(BLOCK).pex.spice ) & \
+	done < $(RUN)/pex/styles.tsv; wait
 	@$(FLOW)/result.sh pex $(RUN) $(BLOCK)
 
 guard: $(GDS)
@@ -104,13 +110,13 @@ osc_shield:
 bench: $(SCHEM)
 	@rm -rf $(RUN)/bench
 	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --netlist $(SCHEM) --view pre --out $(RUN)/bench
-	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post --out $(RUN)/bench
+	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --pex $(RUN)/pex --view post --out $(RUN)/bench
 
 # every bench figure against second decks written another way (wbr xcheck), both views
 xcheck: $(SCHEM)
 	@rm -rf $(RUN)/xcheck
 	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --netlist $(SCHEM) --view pre
-	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --netlist $(RUN)/pex/$(BLOCK).pex.spice --view post
+	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --pex $(RUN)/pex --view post
 
 report: $(WBR)
 	@rm -f $(RUN)/report.md $(RUN)/spec.md

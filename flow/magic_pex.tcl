@@ -1,5 +1,5 @@
 # Magic parasitic extraction (C, coupling C and R) for re-simulation: flat SPICE.
-# Env: GDS, TOP. Writes $TOP.pex.spice. Run in its own Magic call (extresist can crash
+# Env: GDS, TOP, STYLE (the extraction style, e.g. ngspice(hrhc)). Writes $TOP.pex.spice. Run in its own Magic call (extresist can crash
 # on layouts with shorted ports, and must not take the LVS extraction down with it).
 set gds $env(GDS)
 set top $env(TOP)
@@ -11,6 +11,9 @@ if {[lsearch -exact [cellname list allcells] $top] < 0} {
     exit 1
 }
 load $top
+# the RC corner: Magic prints 'The current style is "..."', which the flow reads back
+extract style $env(STYLE)
+extract style
 flatten ${top}_flat
 load ${top}_flat
 select top cell

@@ -27,10 +27,16 @@ case $step in
       grep -o '<category>[^<]*</category>' "$dir/drc.lyrdb" | sed -n '/item/!p' | sort | uniq -c | sed 's/^/      /' | head -20 || true
     fi ;;
   pex)
-    f=$dir/$block.pex.spice
-    nc=$(grep -c '^C' "$f" || true); nr=$(grep -c '^R' "$f" || true)
-    ok=0; [ -s "$f" ] && [ "$nc" -gt 0 ] && ok=1
-    printf '%s.pex\tlayout\t%s\n' "$block" "$ok" > "$dir/measure.tsv"
-    [ $ok = 1 ] && v=PASS || v=FAIL
-    echo "$v  Magic RC extraction: $nc capacitors, $nr resistors" ;;
+    # one extraction a style (pex/styles.tsv: folder and Magic style a line), each labelled
+    # rc_<folder>; the style Magic reports it used must be the one asked for
+    : > "$dir/measure.tsv"
+    while read -r sub style; do
+      f=$dir/$sub/$block.pex.spice
+      nc=$(grep -c '^C' "$f" 2>/dev/null || true); nr=$(grep -c '^R' "$f" 2>/dev/null || true)
+      used=$(sed -n 's/^The current style is "\(.*\)"\.$/\1/p' "$dir/$sub/magic.log" 2>/dev/null | tail -1)
+      ok=0; [ -s "$f" ] && [ "${nc:-0}" -gt 0 ] && [ "$used" = "$style" ] && ok=1
+      printf '%s.pex\trc_%s\t%s\n' "$block" "$sub" "$ok" >> "$dir/measure.tsv"
+      [ $ok = 1 ] && v=PASS || v=FAIL
+      echo "$v  Magic RC extraction, style ${used:-?} (asked $style): ${nc:-0} capacitors, ${nr:-0} resistors"
+    done < "$dir/styles.tsv" ;;
 esac

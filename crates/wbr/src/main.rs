@@ -8,6 +8,7 @@ mod bench;
 mod blocks;
 mod checks;
 mod cli;
+mod corners;
 mod geom;
 mod kit;
 mod lef;
@@ -22,6 +23,7 @@ use std::process::ExitCode;
 const USAGE: &str = "usage: wbr gen <block> [--set key=value]... [--kit KIT] [--fault NAME] --out DIR
        wbr blocks                  (every block: parameters, checks, faults)
        wbr info <block> checks|faults|params|benches   (one word a line, for the flow)
+       wbr corners [--styles]      (spec/corners.tsv; --styles: folder and Magic style a line)
        wbr bench <block> ...       (write and run the block's ngspice benches)
        wbr xcheck <block> --build DIR ...   (second decks against every bench figure)
        wbr check --build DIR ...   (hold measurements against the specification table)
@@ -100,6 +102,25 @@ fn cmd_info(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// `wbr corners [--styles]`
+fn cmd_corners(args: &[String]) -> Result<(), String> {
+    match args.first().map(String::as_str) {
+        Some("--styles") => {
+            for (dir, style) in corners::rc_styles() {
+                println!("{dir} {style}");
+            }
+        }
+        None => {
+            println!("{:<9} {:<8} {:>5} {:>5}  {}", "corner", "section", "temp", "VDD", "RC style (post-layout)");
+            for c in corners::all() {
+                println!("{:<9} {:<8} {:>5} {:>5}  {}", c.name, c.section, c.temp, c.vdd, c.rc);
+            }
+        }
+        Some(other) => return Err(format!("corners: unknown flag '{other}' (known: --styles)")),
+    }
+    Ok(())
+}
+
 /// `wbr report <block> --build DIR --out FILE [--title T] [--table spec/table.tsv]`
 fn cmd_report(args: &[String]) -> Result<(), String> {
     let block = blocks::lookup(args.first().ok_or("report: missing block name")?)?;
@@ -122,6 +143,7 @@ fn main() -> ExitCode {
         Some("gen") => cmd_gen(&args[1..]),
         Some("blocks") => cmd_blocks(),
         Some("info") => cmd_info(&args[1..]),
+        Some("corners") => cmd_corners(&args[1..]),
         Some("bench") => bench::cmd(&args[1..]),
         Some("xcheck") => bench::xcheck::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),

@@ -9,8 +9,10 @@ use std::path::PathBuf;
 pub struct BenchArgs {
     pub rows: usize,
     pub cols: usize,
-    /// Netlist under test, absolute path.
+    /// Netlist under test (pre view), absolute path.
     pub netlist: PathBuf,
+    /// Post view: folder of extracted netlists by style (`<style>/array.pex.spice`).
+    pub pex: Option<PathBuf>,
     /// `pre` (schematic netlist) or `post` (extracted netlist).
     pub view: String,
     /// Output folder, absolute path.
@@ -28,6 +30,21 @@ pub struct BenchArgs {
 }
 
 impl BenchArgs {
+    /// The netlist a deck at corner (`section`, `temp`) simulates, and the corner: the
+    /// schematic for the pre view; for the post view the extraction in the style that
+    /// spec/corners.tsv pairs with the corner.
+    pub fn netlist_at(&self, section: &str, temp: i32) -> Result<(PathBuf, crate::corners::Corner), String> {
+        let c = crate::corners::find(section, temp)?;
+        let n = match &self.pex {
+            None => self.netlist.clone(),
+            Some(d) => d.join(c.rc_dir()).join("array.pex.spice"),
+        };
+        if !n.is_file() {
+            return Err(format!("netlist {} for corner {} ({}) not found", n.display(), c.name, c.rc));
+        }
+        Ok((n, c))
+    }
+
     pub fn from_ctx(c: &BenchCtx) -> Result<BenchArgs, String> {
         let mut col0_load_ff = super::deck::BITLINE_CAP_FF;
         for (k, v) in &c.opts {
@@ -43,6 +60,7 @@ impl BenchArgs {
             rows: c.params.get("rows") as usize,
             cols: c.params.get("cols") as usize,
             netlist: c.netlist.clone(),
+            pex: c.pex.clone(),
             view: c.view.clone(),
             out: c.out.clone(),
             kit: c.kit,
@@ -56,7 +74,7 @@ impl BenchArgs {
     }
 }
 
-pub const USAGE: &str = "usage: wbr bench <block> --netlist PATH --view pre|post --out DIR [--set key=value]... \
+pub const USAGE: &str = "usage: wbr bench <block> --view pre --netlist PATH | --view post --pex DIR, --out DIR [--set key=value]... \
 [--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N] [--opt key=value]...";
 
 fn number<T: std::str::FromStr>(flag: &str, s: &str) -> Result<T, String> {
@@ -94,7 +112,7 @@ fn absolute(p: &str) -> Result<PathBuf, String> {
 }
 
 /// Flags every bench command takes; `extra` are the command's own.
-const KNOWN: [&str; 11] = ["--set", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--opt", "--build", "--fault"];
+pub const KNOWN: [&str; 12] = ["--set", "--netlist", "--pex", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--opt", "--build", "--fault"];
 
 /// Parse `<block> flags...` into the block and its bench context (`--out` may be left to the
 /// caller through `out_default`).
@@ -112,10 +130,20 @@ pub fn parse(args: &[String], out_default: Option<PathBuf>) -> Result<(&'static 
     if view != "pre" && view != "post" {
         return Err(format!("bad value: --view '{view}' (pre = schematic netlist, post = extracted netlist)"));
     }
-    let netlist = absolute(&required(&r, "--netlist")?)?;
-    if !netlist.is_file() {
-        return Err(format!("netlist {} not found", netlist.display()));
-    }
+    // pre: one netlist; post: a folder of extractions, one a style
+    let (netlist, pex) = if view == "pre" {
+        let n = absolute(&required(&r, "--netlist")?)?;
+        if !n.is_file() {
+            return Err(format!("netlist {} not found", n.display()));
+        }
+        (n, None)
+    } else {
+        let d = absolute(&required(&r, "--pex")?)?;
+        if !d.is_dir() {
+            return Err(format!("extraction folder {} not found", d.display()));
+        }
+        (PathBuf::new(), Some(d))
+    };
     let default_jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
     let jobs = match r.get("--jobs") {
         Some(j) => number("--jobs", j)?,
@@ -138,6 +166,7 @@ pub fn parse(args: &[String], out_default: Option<PathBuf>) -> Result<(&'static 
         kit,
         params,
         netlist,
+        pex,
         view,
         out,
         lib,

@@ -5,7 +5,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::cli::BenchArgs;
-use super::pattern::{Line, Stimulus, VDD};
+use super::pattern::{Line, Stimulus};
 use super::ports::{self, Dut};
 use super::Run;
 
@@ -24,22 +24,24 @@ pub fn header(title: &str, a: &BenchArgs, run: &Run, options: &str) -> String {
     let _ = writeln!(s, "* {title}");
     let _ = writeln!(s, "* array {}x{}, {} view, corner {}, {} C, VBB = {} V", a.rows, a.cols, a.view, run.corner, run.temp, run.vbb_label);
     let _ = writeln!(s, "* written by `wbr bench array`; run by hand with: ngspice -b {DECK_FILE}\n");
-    let _ = writeln!(s, "*** models ({} corner of the {} library; sizes in microns, the library sets scale)", run.corner, a.kit.name);
-    let _ = writeln!(s, ".lib {} {}\n", a.lib.display(), run.corner);
+    let c = &run.pvt;
+    let _ = writeln!(s, "* corner {} (spec/corners.tsv): model section {}, {} C, VDD {} V, extraction style {}", c.name, c.section, c.temp, c.vdd, if a.view == "post" { c.rc.as_str() } else { "none (schematic)" });
+    let _ = writeln!(s, "*** models (section {} of the {} library; sizes in microns, the library sets scale)", c.section, a.kit.name);
+    let _ = writeln!(s, ".lib {} {}\n", a.lib.display(), c.section);
     let _ = writeln!(s, "*** array under test");
-    let _ = writeln!(s, ".include {}\n", a.netlist.display());
+    let _ = writeln!(s, ".include {}\n", run.netlist.display());
     let _ = writeln!(s, "*** conditions");
-    let _ = writeln!(s, ".temp {}", run.temp);
+    let _ = writeln!(s, ".temp {}", c.temp);
     let _ = writeln!(s, ".option {options}\n");
     s
 }
 
 /// VDD, VSS, VBB, and a 0 V ammeter `Vdref` through which every bit-line driver returns, so
 /// i(vdref) is the total current of the bit-line sources.
-pub fn supplies(vbb: f64) -> String {
+pub fn supplies(vdd: f64, vbb: f64) -> String {
     format!(
         "*** supplies\n\
-         Vdd vdd 0 {VDD}\n\
+         Vdd vdd 0 {vdd}\n\
          Vss vss 0 0\n\
          Vbb vbb 0 {vbb}\n\
          Vdref dref 0 0\n\n"

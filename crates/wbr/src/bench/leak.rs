@@ -15,8 +15,8 @@ const SETTLE_PS: u64 = 5000;
 /// Averaging window, ps.
 const WINDOW_PS: u64 = 5000;
 
-fn stimulus(a: &BenchArgs) -> pattern::Stimulus {
-    let mut st = pattern::build(&pattern::checkerboard_write(a.rows, a.cols), a.rows, a.cols);
+fn stimulus(a: &BenchArgs, vdd: f64) -> pattern::Stimulus {
+    let mut st = pattern::build(&pattern::checkerboard_write(a.rows, a.cols), a.rows, a.cols, vdd);
     st.end_ps += SETTLE_PS + WINDOW_PS;
     st
 }
@@ -38,7 +38,7 @@ fn measurements(st: &pattern::Stimulus) -> String {
 }
 
 pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
-    let st = stimulus(a);
+    let st = stimulus(a, run.pvt.vdd);
     let (from, to) = window(&st);
     let mut s = deck::header("hold-leakage bench", a, run, "gmin=1e-18 method=gear reltol=1e-4 abstol=1e-16");
     s += &format!(
@@ -46,7 +46,7 @@ pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
          * Currents averaged from {from} ps to {to} ps; leakage per cell = -(I(Vdd) + I(Vdref)) / {}.\n\n",
         a.rows * a.cols
     );
-    s += &deck::supplies(run.vbb);
+    s += &deck::supplies(run.pvt.vdd, run.vbb);
     s += &deck::dut(dut);
     s += &deck::bitlines(&st, a.col0_load_ff);
     s += &deck::word_lines(&st);

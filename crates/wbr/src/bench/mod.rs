@@ -70,6 +70,10 @@ pub struct Run {
     pub vbb_label: &'static str,
     pub vbb: f64,
     pub dir: PathBuf,
+    /// The netlist this deck simulates (for the post view, the extraction in the style
+    /// spec/corners.tsv pairs with the corner), and the corner's record.
+    pub netlist: PathBuf,
+    pub pvt: crate::corners::Corner,
 }
 
 impl Run {
@@ -86,26 +90,28 @@ impl Run {
     }
 }
 
-fn plan(a: &BenchArgs) -> Vec<Run> {
+fn plan(a: &BenchArgs) -> Result<Vec<Run>, String> {
     let mut runs = vec![];
     let base = a.out.join(&a.view);
-    let mut push = |kind: Kind, corner: &str, temp: i32| {
+    let mut push = |kind: Kind, corner: &str, temp: i32| -> Result<(), String> {
+        let (netlist, pvt) = a.netlist_at(corner, temp)?;
         for (vbb_label, vbb) in VBB_VALUES {
             let dir = base.join(Run::folder_name(&kind, corner, temp, vbb_label));
-            runs.push(Run { kind: kind.clone(), corner: corner.into(), temp, vbb_label, vbb, dir });
+            runs.push(Run { kind: kind.clone(), corner: corner.into(), temp, vbb_label, vbb, dir, netlist: netlist.clone(), pvt: pvt.clone() });
         }
+        Ok(())
     };
     for corner in &a.corners {
         for &temp in &a.temps {
-            push(Kind::WriteRead, corner, temp);
+            push(Kind::WriteRead, corner, temp)?;
         }
     }
     if a.temps.contains(&LEAK_TEMP) {
         for corner in &a.corners {
-            push(Kind::Leak, corner, LEAK_TEMP);
+            push(Kind::Leak, corner, LEAK_TEMP)?;
         }
     }
-    runs
+    Ok(runs)
 }
 
 fn write_deck(a: &BenchArgs, dut: &ports::Dut, run: &Run) -> Result<(), String> {
@@ -123,10 +129,9 @@ fn write_deck(a: &BenchArgs, dut: &ports::Dut, run: &Run) -> Result<(), String> 
 }
 
 pub fn bench_array(a: &BenchArgs) -> Result<(), String> {
-    let dut = ports::read_array(&a.netlist, a.rows, a.cols)?;
-    let runs = plan(a);
+    let runs = plan(a)?;
     for run in &runs {
-        write_deck(a, &dut, run)?;
+        write_deck(a, &ports::read_array(&run.netlist, a.rows, a.cols)?, run)?;
     }
     println!("bench array {}x{} ({} view): {} decks, {} jobs", a.rows, a.cols, a.view, runs.len(), a.jobs);
     let started = std::time::Instant::now();

@@ -23,7 +23,6 @@
 
 use super::wave::Wave;
 
-pub const VDD: f64 = 1.2;
 
 /// Length of one operation slot, ps.
 pub const SLOT_PS: u64 = 3000;
@@ -67,8 +66,8 @@ pub struct Line {
 }
 
 impl Line {
-    fn precharged() -> Line {
-        Line { drive: Wave::new(VDD), closed: Wave::new(1.0) }
+    fn precharged(vdd: f64) -> Line {
+        Line { drive: Wave::new(vdd), closed: Wave::new(1.0) }
     }
 }
 
@@ -80,6 +79,8 @@ pub struct Stimulus {
     pub samples: Vec<Sample>,
     /// Time after the last slot, ps.
     pub end_ps: u64,
+    /// The supply the levels swing to, V.
+    pub vdd: f64,
 }
 
 pub fn slot_start(k: usize) -> u64 {
@@ -91,23 +92,24 @@ pub fn checker(row: usize, col: usize) -> bool {
     (row + col) % 2 == 0
 }
 
-fn level(bit: bool) -> f64 {
-    if bit { VDD } else { 0.0 }
+fn level(bit: bool, vdd: f64) -> f64 {
+    if bit { vdd } else { 0.0 }
 }
 
-fn word_line_pulse(wl: &mut Wave, t0: u64) {
-    wl.to(t0 + WL_ON_PS, VDD);
+fn word_line_pulse(wl: &mut Wave, t0: u64, vdd: f64) {
+    wl.to(t0 + WL_ON_PS, vdd);
     wl.to(t0 + WL_ON_PS + WL_WIDTH_PS, 0.0);
 }
 
 /// Drive each given column to its bit (BL = bit, BLB = its complement), then back to VDD.
 fn write_columns(s: &mut Stimulus, t0: u64, bits: &[Option<bool>]) {
+    let vdd = s.vdd;
     for (c, bit) in bits.iter().enumerate() {
         if let Some(b) = *bit {
-            s.bl[c].drive.to(t0, level(b));
-            s.blb[c].drive.to(t0, level(!b));
-            s.bl[c].drive.to(t0 + RESTORE_PS, VDD);
-            s.blb[c].drive.to(t0 + RESTORE_PS, VDD);
+            s.bl[c].drive.to(t0, level(b, vdd));
+            s.blb[c].drive.to(t0, level(!b, vdd));
+            s.bl[c].drive.to(t0 + RESTORE_PS, vdd);
+            s.blb[c].drive.to(t0 + RESTORE_PS, vdd);
         }
     }
 }
@@ -120,24 +122,26 @@ fn release_column(s: &mut Stimulus, t0: u64, col: usize) {
     }
 }
 
-pub fn build(ops: &[Op], rows: usize, cols: usize) -> Stimulus {
+pub fn build(ops: &[Op], rows: usize, cols: usize, vdd: f64) -> Stimulus {
     let mut s = Stimulus {
         wl: (0..rows).map(|_| Wave::new(0.0)).collect(),
-        bl: (0..cols).map(|_| Line::precharged()).collect(),
-        blb: (0..cols).map(|_| Line::precharged()).collect(),
+        bl: (0..cols).map(|_| Line::precharged(vdd)).collect(),
+        blb: (0..cols).map(|_| Line::precharged(vdd)).collect(),
         samples: vec![],
         end_ps: slot_start(ops.len()),
+        vdd,
     };
     for (k, op) in ops.iter().enumerate() {
         let t0 = slot_start(k);
+        let vdd = s.vdd;
         match op {
             Op::Write { row, bits } => {
                 write_columns(&mut s, t0, bits);
-                word_line_pulse(&mut s.wl[*row], t0);
+                word_line_pulse(&mut s.wl[*row], t0, vdd);
             }
             Op::Read { row, col, expect, what } => {
                 release_column(&mut s, t0, *col);
-                word_line_pulse(&mut s.wl[*row], t0);
+                word_line_pulse(&mut s.wl[*row], t0, vdd);
                 s.samples.push(Sample { row: *row, col: *col, expect: *expect, what, t_ps: t0 + WL_ON_PS + SENSE_AFTER_WL_PS });
             }
         }

@@ -23,8 +23,8 @@ fn ops(rows: usize, cols: usize) -> Vec<Op> {
     ops
 }
 
-fn stimulus(a: &BenchArgs) -> pattern::Stimulus {
-    pattern::build(&ops(a.rows, a.cols), a.rows, a.cols)
+fn stimulus(a: &BenchArgs, vdd: f64) -> pattern::Stimulus {
+    pattern::build(&ops(a.rows, a.cols), a.rows, a.cols, vdd)
 }
 
 /// One `meas` and one result line per read: `read <k> <row> <col> <expect> <dv volts>`.
@@ -43,7 +43,7 @@ fn measurements(samples: &[Sample]) -> String {
 }
 
 pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
-    let st = stimulus(a);
+    let st = stimulus(a, run.pvt.vdd);
     let mut s = deck::header("write-and-read pattern bench", a, run, "method=gear");
     s += &format!(
         "* Each cell: write 1, read, read again, write 0, read, read again; then checkerboard write and read.\n\
@@ -51,7 +51,7 @@ pub fn deck(a: &BenchArgs, dut: &Dut, run: &Run) -> String {
         pattern::SENSE_AFTER_WL_PS,
         a.dv_min_mv
     );
-    s += &deck::supplies(run.vbb);
+    s += &deck::supplies(run.pvt.vdd, run.vbb);
     s += &deck::dut(dut);
     s += &deck::bitlines(&st, a.col0_load_ff);
     s += &deck::word_lines(&st);
@@ -108,7 +108,7 @@ fn dv_of(lines: &[Vec<String>], k: usize) -> Option<f64> {
 /// Read the results of a finished write-and-read deck.
 pub fn result(a: &BenchArgs, run: &Run) -> Result<WrResult, String> {
     let lines = deck::read_results(&run.dir)?;
-    let st = stimulus(a);
+    let st = stimulus(a, run.pvt.vdd);
     let checks = st
         .samples
         .iter()

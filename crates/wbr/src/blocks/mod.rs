@@ -150,8 +150,11 @@ pub struct FaultSpec {
 pub struct BenchCtx {
     pub kit: &'static Kit,
     pub params: Params,
-    /// Netlist under test, absolute.
+    /// Netlist under test (pre view), absolute.
     pub netlist: PathBuf,
+    /// Post view: the folder of extracted netlists, one subfolder per extraction style
+    /// (`nom`, `hrhc`, `lrlc`), each corner simulating the style spec/corners.tsv pairs it with.
+    pub pex: Option<PathBuf>,
     /// `pre` (schematic) or `post` (extracted).
     pub view: String,
     /// Output folder, absolute.

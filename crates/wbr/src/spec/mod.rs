@@ -20,7 +20,7 @@ pub mod measure;
 mod notmet;
 mod report;
 pub mod table;
-mod tsv;
+pub mod tsv;
 
 use std::path::{Path, PathBuf};
 

@@ -12,10 +12,10 @@ pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "* cross-check hold leakage: DC operating point, {} view, {} {} C, VBB {} V", x.view, x.corner, x.temp, x.vbb);
     let _ = writeln!(s, "* written by `wbr xcheck`; run by hand with: ngspice -b {}\n", super::DECK);
-    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.corner);
+    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.section);
     let _ = writeln!(s, ".include {}", x.netlist.display());
     let _ = writeln!(s, ".temp {}\n.option gmin=1e-18 abstol=1e-16 reltol=1e-6\n", x.temp);
-    let _ = writeln!(s, "vsupply vdd 0 1.2\nvground vss 0 0\nvwell vbb 0 {}\nvlines lines 0 1.2\nvwords words 0 0", x.vbb);
+    let _ = writeln!(s, "vsupply vdd 0 {v}\nvground vss 0 0\nvwell vbb 0 {}\nvlines lines 0 {v}\nvwords words 0 0", x.vbb, v = x.vdd);
     let ports: Vec<&str> = x
         .ports
         .iter()
@@ -24,7 +24,7 @@ pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     let _ = writeln!(s, "xdut {} array", ports.join(" "));
     let mut ns = String::from(".nodeset");
     for cell in cells {
-        let (q, qb) = if (cell.row + cell.col) % 2 == 0 { (1.2, 0.0) } else { (0.0, 1.2) };
+        let (q, qb) = if (cell.row + cell.col) % 2 == 0 { (x.vdd, 0.0) } else { (0.0, x.vdd) };
         let _ = write!(ns, " v({})={q} v({})={qb}", cell.q, cell.qb);
     }
     let _ = writeln!(s, "{ns}\n.control\nset num_threads=1\nop");

@@ -63,6 +63,9 @@ pub struct XRun {
     pub temp: i32,
     pub vbb: f64,
     pub vbb_label: &'static str,
+    /// The supply, V, and the model section, from spec/corners.tsv.
+    pub vdd: f64,
+    pub section: String,
     /// Read decks: 0 = checkerboard, 1 = its inverse.
     pub pattern: usize,
     pub lib: PathBuf,
@@ -92,17 +95,19 @@ fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
 /// `wbr xcheck <block> --build DIR ...`: the block's cross-checks; output under DIR/xcheck.
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let build = {
-        let f = crate::cli::Flags::parse(&args[1.min(args.len())..], &["--set", "--netlist", "--view", "--out", "--kit", "--corners", "--temps", "--jobs", "--opt", "--build", "--fault"])?;
+        let f = crate::cli::Flags::parse(&args[1.min(args.len())..], &cli::KNOWN)?;
         PathBuf::from(f.need("--build").map_err(|e| format!("xcheck: {e} DIR (the sign-off run folder)"))?)
     };
     let (block, ctx, _) = cli::parse(args, Some(std::path::absolute(build.join("xcheck")).map_err(|e| e.to_string())?))?;
     block.xcheck(&ctx, &build)
 }
 
-fn plan(a: &BenchArgs, ports: &[String]) -> Vec<XRun> {
+fn plan(a: &BenchArgs) -> Result<Vec<XRun>, String> {
     let mut v = vec![];
     let base = a.out.join(&a.view);
-    let mut push = |kind: XKind, corner: &str, temp: i32, pattern: usize| {
+    let mut push = |kind: XKind, corner: &str, temp: i32, pattern: usize| -> Result<(), String> {
+        let (netlist, pvt) = a.netlist_at(corner, temp)?;
+        let ports = super::ports::read_array(&netlist, a.rows, a.cols)?.nodes;
         for (vbb_label, vbb) in VBB_VALUES {
             let k = if kind == XKind::Read { format!("read{pattern}") } else { "leak".into() };
             let dir = base.join(format!("{k}_{corner}_{temp}C_vbb{vbb_label}"));
@@ -113,36 +118,49 @@ fn plan(a: &BenchArgs, ports: &[String]) -> Vec<XRun> {
                 temp,
                 vbb,
                 vbb_label,
+                vdd: pvt.vdd,
+                section: pvt.section.clone(),
                 pattern,
                 lib: a.lib.clone(),
-                netlist: a.netlist.clone(),
-                ports: ports.to_vec(),
+                netlist: netlist.clone(),
+                ports: ports.clone(),
                 dir,
             });
         }
+        Ok(())
     };
     for c in &a.corners {
         for &t in &a.temps {
             for p in 0..2 {
-                push(XKind::Read, c, t, p);
+                push(XKind::Read, c, t, p)?;
             }
         }
         if a.temps.contains(&LEAK_TEMP) {
-            push(XKind::Leak, c, LEAK_TEMP, 0);
+            push(XKind::Leak, c, LEAK_TEMP, 0)?;
         }
     }
-    v
+    Ok(v)
+}
+
+/// The storage nodes of every cell in `netlist`, read once a netlist.
+fn cells_of(cache: &mut Vec<(PathBuf, Vec<nodes::Storage>)>, netlist: &Path, a: &BenchArgs) -> Result<Vec<nodes::Storage>, String> {
+    if let Some((_, c)) = cache.iter().find(|(p, _)| p == netlist) {
+        return Ok(c.clone());
+    }
+    let text = fs::read_to_string(netlist).map_err(|e| format!("cannot read {}: {e}", netlist.display()))?;
+    let c = nodes::storage(&text, a.rows, a.cols)?;
+    cache.push((netlist.to_path_buf(), c.clone()));
+    Ok(c)
 }
 
 pub fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
     let primary = measure::load(build)?;
-    let text = fs::read_to_string(&a.netlist).map_err(|e| format!("cannot read {}: {e}", a.netlist.display()))?;
-    let cells = nodes::storage(&text, a.rows, a.cols)?;
-    let dut = super::ports::read_array(&a.netlist, a.rows, a.cols)?;
-    let runs = plan(a, &dut.nodes);
+    let runs = plan(a)?;
     let _ = fs::remove_dir_all(a.out.join(&a.view));
     let dv_id = format!("array.read_dv_{}", a.view);
+    let mut cache = vec![];
     for x in &runs {
+        let cells = cells_of(&mut cache, &x.netlist, a)?;
         let deck = match x.kind {
             XKind::Read => {
                 // the level to reach: the primary's weakest read at this corner (NaN if it has none)
@@ -157,7 +175,7 @@ pub fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
     println!("xcheck array {}x{} ({} view): {} second decks, {} jobs", a.rows, a.cols, a.view, runs.len(), a.jobs);
     let dirs: Vec<PathBuf> = runs.iter().map(|x| x.dir.clone()).collect();
     let ran = super::pool::run_dirs(&dirs, DECK, a.jobs);
-    let second = collect(a, &runs, &ran, cells.len())?;
+    let second = collect(a, &runs, &ran, a.rows * a.cols)?;
     let lines = compare(&a.view, &primary, &second, &checker_worst);
     let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tratio\tlo\thi\tverdict\tnote\n");
     for l in &lines {

@@ -56,10 +56,15 @@ pub fn markdown(build: &std::path::Path, rows: &[Row], title: &str) -> Result<St
     writeln!(o, "# {title}\n").unwrap();
     writeln!(o, "Written by `wbr report` from the sign-off run; regenerate with `make -C flow signoff`.\n").unwrap();
     writeln!(o, "## Layout\n\n| check | result | limit | pass |\n|---|---|---|---|").unwrap();
-    for id in ["array.drc_magic", "array.drc_klayout", "array.lvs", "array.pins", "array.guard", "array.pex"] {
+    for id in ["array.drc_magic", "array.drc_klayout", "array.lvs", "array.pins", "array.guard"] {
         let r = row(rows, id)?;
         let v = get(&m, id, "layout");
         writeln!(o, "| {} | {} | {} | {} |", r.text, fmt(v, 0), r.op.describe(&r.unit), verdict(v.map(|_| meets(r, v)))).unwrap();
+    }
+    let r = row(rows, "array.pex")?;
+    for (dir, style) in crate::corners::rc_styles() {
+        let v = get(&m, "array.pex", &format!("rc_{dir}"));
+        writeln!(o, "| {}: {style} | {} | {} | {} |", r.text, fmt(v, 0), r.op.describe(&r.unit), verdict(v.map(|_| meets(r, v)))).unwrap();
     }
     let (wp, wq) = (row(rows, "array.wr_pre")?, row(rows, "array.wr_post")?);
     let (dvp, dvq) = (row(rows, "array.read_dv_pre")?, row(rows, "array.read_dv_post")?);
