@@ -156,19 +156,20 @@ fn write_cell(row: usize, col: usize, cols: usize, bit: bool) -> Op {
     Op::Write { row, bits }
 }
 
-/// Per cell, in row order: write 1, read, read again; write 0, read, read again.
-pub fn cell_by_cell(rows: usize, cols: usize) -> Vec<Op> {
+/// One cell: write 1, read, read again; write 0, read, read again.
+pub fn march_cell(row: usize, col: usize, cols: usize) -> Vec<Op> {
     let mut ops = vec![];
-    for row in 0..rows {
-        for col in 0..cols {
-            for (bit, first, again) in [(true, "w1 read", "w1 read again"), (false, "w0 read", "w0 read again")] {
-                ops.push(write_cell(row, col, cols, bit));
-                ops.push(Op::Read { row, col, expect: bit, what: first });
-                ops.push(Op::Read { row, col, expect: bit, what: again });
-            }
-        }
+    for (bit, first, again) in [(true, "w1 read", "w1 read again"), (false, "w0 read", "w0 read again")] {
+        ops.push(write_cell(row, col, cols, bit));
+        ops.push(Op::Read { row, col, expect: bit, what: first });
+        ops.push(Op::Read { row, col, expect: bit, what: again });
     }
     ops
+}
+
+/// Every cell in row order, marched as `march_cell`.
+pub fn cell_by_cell(rows: usize, cols: usize) -> Vec<Op> {
+    (0..rows).flat_map(|row| (0..cols).flat_map(move |col| march_cell(row, col, cols))).collect()
 }
 
 /// Write a checkerboard, a whole row per slot.

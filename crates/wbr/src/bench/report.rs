@@ -62,8 +62,7 @@ fn wr_report(a: &BenchArgs, run: &Run, ran: &Result<(), String>) -> Result<(), S
 }
 
 fn wr_check_count(a: &BenchArgs) -> usize {
-    // Four reads per cell in the cell-by-cell part, one in the checkerboard part.
-    5 * a.rows * a.cols
+    wr::check_count(a.rows, a.cols)
 }
 
 fn leak_report(a: &BenchArgs, run: &Run, ran: &Result<(), String>) -> Result<Option<LeakResult>, String> {

@@ -3,6 +3,8 @@
 //! Pattern: every cell in turn is written 1, read, read again, written 0, read, read again
 //! (other columns held precharged, so the selected row's other cells are half-selected on every
 //! access); then a checkerboard is written a row at a time and every cell read once more.
+//! Arrays of more than `FULL_PATTERN_CELLS` cells march their four corner cells and read the
+//! checkerboard back from their first and last words.
 //! Only the bit lines are observed: a read is BL - BLB at the sampling point. A check fails
 //! when the differential has the wrong sign (wrong write, or a destructive earlier read), is
 //! smaller than the table's `array.read_dv_<view>` limit (`BenchArgs::dv_min_mv`, read from
@@ -16,11 +18,35 @@ use super::pattern::{self, Op, Sample};
 use super::ports::{self, Dut};
 use super::Run;
 
-fn ops(rows: usize, cols: usize) -> Vec<Op> {
-    let mut ops = pattern::cell_by_cell(rows, cols);
-    ops.extend(pattern::checkerboard_write(rows, cols));
-    ops.extend(pattern::checkerboard_read(rows, cols));
+/// Arrays of up to this many cells are marched cell by cell and read whole; larger ones (a
+/// 16x16 deck of every cell would run for hours) march their four corner cells and read the
+/// checkerboard back from their first and last words, the cells farthest from the drivers and
+/// the straps.
+pub const FULL_PATTERN_CELLS: usize = 16;
+
+pub fn ops(rows: usize, cols: usize) -> Vec<Op> {
+    let mut ops = vec![];
+    if rows * cols <= FULL_PATTERN_CELLS {
+        ops.extend(pattern::cell_by_cell(rows, cols));
+        ops.extend(pattern::checkerboard_write(rows, cols));
+        ops.extend(pattern::checkerboard_read(rows, cols));
+    } else {
+        let mut corners = vec![(0, 0), (0, cols - 1), (rows - 1, 0), (rows - 1, cols - 1)];
+        corners.sort();
+        corners.dedup();
+        for (r, c) in corners {
+            ops.extend(pattern::march_cell(r, c, cols));
+        }
+        ops.extend(pattern::checkerboard_write(rows, cols));
+        let words = if rows > 1 { vec![0, rows - 1] } else { vec![0] };
+        ops.extend(pattern::checkerboard_read(rows, cols).into_iter().filter(|o| matches!(o, Op::Read { row, .. } if words.contains(row))));
+    }
     ops
+}
+
+/// How many reads a deck checks.
+pub fn check_count(rows: usize, cols: usize) -> usize {
+    ops(rows, cols).iter().filter(|o| matches!(o, Op::Read { .. })).count()
 }
 
 fn stimulus(a: &BenchArgs, vdd: f64) -> pattern::Stimulus {
@@ -116,4 +142,15 @@ pub fn result(a: &BenchArgs, run: &Run) -> Result<WrResult, String> {
         .map(|(k, s)| Check { row: s.row, col: s.col, what: s.what, expect: s.expect, dv_mv: dv_of(&lines, k) })
         .collect();
     Ok(WrResult { checks, min_mv: a.dv_min_mv })
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn full_pattern_on_small_arrays_corner_words_on_large_ones() {
+        assert_eq!(super::check_count(2, 2), 20, "4 reads a cell marched, one a cell of the checkerboard");
+        assert_eq!(super::check_count(1, 1), 5);
+        assert_eq!(super::check_count(16, 16), 4 * 4 + 2 * 16, "four corner cells marched, two words read");
+        assert_eq!(super::check_count(2, 9), 4 * 4 + 2 * 9);
+    }
 }
