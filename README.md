@@ -31,10 +31,16 @@ given by hand. Each step deletes its old result before it runs.
 | KLayout `sky130A_mr.drc`, feol beol offgrid floating_met | | `drc_klayout/` |
 | extraction + netgen LVS (final result exactly `Circuits match uniquely.`, no property errors, pins matched; read from `lvs.rpt` and `lvs.json` by `wbr lvs-result`) | `flow/magic_ext.tcl`, `flow/netgen_lvs.tcl` | `lvs/` |
 | guard ring: n-well over the whole band from nwell.5a outside to nwell.6 inside the deep n-well edge (exact coverage, not sampled) | `wbr guard` | `guard/` |
-| Magic RC extraction (flat, C and R) | `flow/magic_pex.tcl` | `pex/` |
+| Magic RC extraction (flat, C and R), one per extraction style that `spec/corners.tsv` pairs with a corner (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`) | `flow/magic_pex.tcl` | `pex/<nom,hrhc,lrlc>/` |
 | write-and-read pattern and hold leakage, schematic (`pre`) and extracted (`post`), tt/ss/ff x -30/27/100 C x VBB 0/-0.4 V | `wbr bench` (plain ngspice decks) | `bench/<view>/<bench>_<corner>_<temp>_vbb<v>/` |
 | cross-check: every bench figure against a second deck written another way (state by `.ic` and whole-row reads timed by `meas ... when`; leakage from a DC operating point held by `.nodeset`), at every corner, and the checker's worst corner against the second deck's own | `wbr xcheck` | `xcheck/<view>/` (`xcheck.tsv`) |
 | short report and specification check | `wbr report`, `wbr check` | `report.md`, `spec.md` |
+
+Corners live in one file, `spec/corners.tsv` (`wbr corners` prints it): each named corner's model
+section, temperature, VDD, and the extraction style its post-layout benches simulate (ss with high
+R high C, ff with low R low C, tt and the skewed sf/fs with nominal RC). A test reads back what
+the flow used from its own decks and Magic logs and holds it, and the brief's nine rows of
+`spec/table.tsv`, against the specification.
 
 The benches judge a read by the table's own limit (row `array.read_dv_<view>`, compiled in from
 `spec/table.tsv`: one source). Each step writes `measure.tsv` (`id corner value`); `wbr check` holds them against
