@@ -2,7 +2,7 @@
 //! Coordinates are integer nanometres (the GDS database unit is 1 nm).
 
 use crate::kit::Layer;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rect {
@@ -52,11 +52,117 @@ pub struct Label {
     pub y: i64,
 }
 
+/// A pin of a block: its name, the routing layer it is drawn on (its label and pin purposes
+/// come from the kit) and its shape.
+#[derive(Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// Orientation of an instance, as GDS writes it: first a reflection about the x axis (when
+/// the name has an M), then a counter-clockwise rotation, then the placement's translation.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Default)]
+pub enum Orient {
+    #[default]
+    R0,
+    R90,
+    R180,
+    R270,
+    /// Mirrored about the x axis (y -> -y).
+    MX,
+    /// Mirrored about the y axis (x -> -x): MX then R180.
+    MY,
+    /// MX then R90.
+    MXR90,
+    /// MY then R90 (MX then R270).
+    MYR90,
+}
+
+impl Orient {
+    /// (reflected about x, rotation in degrees counter-clockwise): the GDS STRANS and ANGLE.
+    pub fn gds(self) -> (bool, i32) {
+        match self {
+            Orient::R0 => (false, 0),
+            Orient::R90 => (false, 90),
+            Orient::R180 => (false, 180),
+            Orient::R270 => (false, 270),
+            Orient::MX => (true, 0),
+            Orient::MY => (true, 180),
+            Orient::MXR90 => (true, 90),
+            Orient::MYR90 => (true, 270),
+        }
+    }
+    /// The orientation GDS writes as (reflected, angle); angles other than multiples of 90
+    /// degrees have none.
+    pub fn from_gds(reflected: bool, angle: f64) -> Option<Orient> {
+        let a = angle.rem_euclid(360.0);
+        let q = (a / 90.0).round();
+        if (a - q * 90.0).abs() > 1e-9 {
+            return None;
+        }
+        let q = (q as i32) % 4;
+        [Orient::R0, Orient::R90, Orient::R180, Orient::R270, Orient::MX, Orient::MXR90, Orient::MY, Orient::MYR90]
+            .into_iter()
+            .find(|o| o.gds() == (reflected, q * 90))
+    }
+}
+
+/// An affine map of the plane that keeps the grid: x' = a x + b y + dx, y' = c x + d y + dy,
+/// (a b; c d) one of the eight rotations and reflections by multiples of 90 degrees.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Transform {
+    pub m: [[i64; 2]; 2],
+    pub dx: i64,
+    pub dy: i64,
+}
+
+impl Transform {
+    pub const IDENTITY: Transform = Transform { m: [[1, 0], [0, 1]], dx: 0, dy: 0 };
+
+    /// The placement of an instance: orientation about its origin, then translation.
+    pub fn place(o: Orient, dx: i64, dy: i64) -> Transform {
+        let (refl, angle) = o.gds();
+        let f = if refl { -1 } else { 1 };
+        // rotation (cos -sin; sin cos) times reflection diag(1, f)
+        let (c, s) = match angle {
+            0 => (1, 0),
+            90 => (0, 1),
+            180 => (-1, 0),
+            _ => (0, -1),
+        };
+        Transform { m: [[c, -s * f], [s, c * f]], dx, dy }
+    }
+    pub fn point(&self, x: i64, y: i64) -> (i64, i64) {
+        (self.m[0][0] * x + self.m[0][1] * y + self.dx, self.m[1][0] * x + self.m[1][1] * y + self.dy)
+    }
+    pub fn rect(&self, r: &Rect) -> Rect {
+        let (x0, y0) = self.point(r.x0, r.y0);
+        let (x1, y1) = self.point(r.x1, r.y1);
+        Rect::new(x0, y0, x1, y1)
+    }
+    /// `self` applied after `inner`: a shape of a sub-instance placed by `inner` inside a
+    /// cell placed by `self`.
+    pub fn then(&self, inner: &Transform) -> Transform {
+        let (a, b) = (self.m, inner.m);
+        let mut m = [[0; 2]; 2];
+        for i in 0..2 {
+            for j in 0..2 {
+                m[i][j] = a[i][0] * b[0][j] + a[i][1] * b[1][j];
+            }
+        }
+        let (dx, dy) = self.point(inner.dx, inner.dy);
+        Transform { m, dx, dy }
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Instance {
     pub cell: String,
     pub x: i64,
     pub y: i64,
+    pub orient: Orient,
 }
 
 /// One layout cell: shapes, labels and instances of other cells.
@@ -80,7 +186,15 @@ impl Cell {
         self.labels.push(Label { layer, text: text.to_string(), x, y });
     }
     pub fn place(&mut self, cell: &str, x: i64, y: i64) {
-        self.insts.push(Instance { cell: cell.to_string(), x, y });
+        self.place_oriented(cell, x, y, Orient::R0);
+    }
+    /// Place `cell` turned or mirrored by `orient` about its origin, the origin at (x, y).
+    pub fn place_oriented(&mut self, cell: &str, x: i64, y: i64, orient: Orient) {
+        self.insts.push(Instance { cell: cell.to_string(), x, y, orient });
+    }
+    /// The routing layers (of `routing`) this cell draws on itself.
+    pub fn layers_drawn(&self, routing: &[Layer]) -> Vec<Layer> {
+        routing.iter().copied().filter(|l| self.shapes.iter().any(|(s, _)| s == l)).collect()
     }
 }
 
@@ -138,9 +252,56 @@ pub fn to_gds(libname: &str, cells: &[Cell]) -> GdsLibrary {
             }));
         }
         for i in &c.insts {
-            s.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.clone(), xy: GdsPoint::new(i.x as i32, i.y as i32), ..Default::default() }));
+            let strans = match i.orient.gds() {
+                (false, 0) => None,
+                (reflected, angle) => Some(GdsStrans { reflected, angle: (angle != 0).then_some(angle as f64), ..Default::default() }),
+            };
+            s.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: i.cell.clone(), xy: GdsPoint::new(i.x as i32, i.y as i32), strans, ..Default::default() }));
         }
         lib.structs.push(s);
     }
     lib
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const ALL: [Orient; 8] = [Orient::R0, Orient::R90, Orient::R180, Orient::R270, Orient::MX, Orient::MY, Orient::MXR90, Orient::MYR90];
+
+    #[test]
+    fn orientations_map_points_as_gds_defines_them() {
+        // GDS: reflect about x first, then rotate counter-clockwise, then translate
+        let p = |o, x, y| Transform::place(o, 0, 0).point(x, y);
+        assert_eq!(p(Orient::R0, 3, 1), (3, 1));
+        assert_eq!(p(Orient::R90, 3, 1), (-1, 3));
+        assert_eq!(p(Orient::R180, 3, 1), (-3, -1));
+        assert_eq!(p(Orient::R270, 3, 1), (1, -3));
+        assert_eq!(p(Orient::MX, 3, 1), (3, -1));
+        assert_eq!(p(Orient::MY, 3, 1), (-3, 1));
+        assert_eq!(p(Orient::MXR90, 3, 1), (1, 3));
+        assert_eq!(p(Orient::MYR90, 3, 1), (-1, -3));
+        assert_eq!(Transform::place(Orient::MX, 10, 20).rect(&Rect::new(0, 0, 4, 2)), Rect::new(10, 18, 14, 20));
+        assert_eq!(Transform::place(Orient::R180, 10, 20).rect(&Rect::new(0, 0, 4, 2)), Rect::new(6, 18, 10, 20));
+    }
+
+    #[test]
+    fn gds_round_trip_and_composition() {
+        for o in ALL {
+            let (r, a) = o.gds();
+            assert_eq!(Orient::from_gds(r, a as f64), Some(o));
+            assert_eq!(Orient::from_gds(r, a as f64 + 360.0), Some(o));
+        }
+        assert_eq!(Orient::from_gds(false, 45.0), None);
+        // composing two placements equals applying them one after the other
+        for o1 in ALL {
+            for o2 in ALL {
+                let (t1, t2) = (Transform::place(o1, 7, -3), Transform::place(o2, -2, 11));
+                assert_eq!(t1.then(&t2).point(5, 8), { let (x, y) = t2.point(5, 8); t1.point(x, y) });
+            }
+        }
+        // mirrored twice is the identity
+        let mm = Transform::place(Orient::MX, 0, 0).then(&Transform::place(Orient::MX, 0, 0));
+        assert_eq!(mm, Transform::IDENTITY);
+    }
 }

@@ -1,7 +1,7 @@
 //! LEF abstract of a block: size, pins and an obstruction over the routing layers used.
 
-use crate::blocks::array::layout::Pin;
-use crate::geom::Rect;
+use crate::geom::{Cell, Pin, Rect};
+use crate::kit::Kit;
 use lef21::{LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint, LefPort, LefShape};
 
 fn d(nm: i64) -> LefDecimal {
@@ -12,22 +12,22 @@ fn rect(r: &Rect, origin: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(d(r.x0 - origin.x0), d(r.y0 - origin.y0)), LefPoint::new(d(r.x1 - origin.x0), d(r.y1 - origin.y0))))
 }
 
-/// Pin layer names of the kit's technology LEF.
-fn metal(m: u8) -> &'static str {
-    match m {
-        1 => "met1",
-        2 => "met2",
-        _ => "li1",
+/// The abstract of block `name`: its pins on their own layers (the kit names its routing
+/// layers as its technology LEF does), and one obstruction over the outline on every routing
+/// layer that any of `cells` (the block and the cells under it) draws.
+pub fn lef(k: &Kit, name: &str, cells: &[Cell], outline: &Rect, pins: &[Pin], supplies: &[&str]) -> Result<String, String> {
+    let routing = k.layers.routing();
+    for p in pins {
+        if !routing.contains(&p.layer) {
+            return Err(format!("LEF writer: pin {} is on {}, not a routing layer", p.name, p.layer.name));
+        }
     }
-}
-
-pub fn lef(name: &str, outline: &Rect, pins: &[Pin], supplies: &[&str]) -> Result<String, String> {
     let mut m = LefMacro::new(name);
     m.class = Some(LefMacroClass::Block { tp: None });
     m.origin = Some(LefPoint::new(d(0), d(0)));
     m.size = Some((d(outline.w()), d(outline.h())));
     for p in pins {
-        let geo = LefLayerGeometries { layer_name: metal(p.metal).into(), geometries: vec![rect(&p.rect, outline)], ..Default::default() };
+        let geo = LefLayerGeometries { layer_name: p.layer.name.into(), geometries: vec![rect(&p.rect, outline)], ..Default::default() };
         let mut pin = LefPin { name: p.name.clone(), ports: vec![LefPort { class: None, layers: vec![geo] }], ..Default::default() };
         pin.direction = Some(LefPinDirection::Inout);
         if supplies.contains(&p.name.as_str()) {
@@ -35,8 +35,8 @@ pub fn lef(name: &str, outline: &Rect, pins: &[Pin], supplies: &[&str]) -> Resul
         }
         m.pins.push(pin);
     }
-    for l in ["li1", "met1", "met2"] {
-        m.obs.push(LefLayerGeometries { layer_name: l.into(), geometries: vec![rect(outline, outline)], ..Default::default() });
+    for l in routing.iter().filter(|l| cells.iter().any(|c| !c.layers_drawn(&[**l]).is_empty())) {
+        m.obs.push(LefLayerGeometries { layer_name: l.name.into(), geometries: vec![rect(outline, outline)], ..Default::default() });
     }
     let mut lib = LefLibrary::new();
     lib.version = Some(LefDecimal::new(58, 1));
@@ -71,6 +71,32 @@ fn fix_macro_line(text: &str, name: &str) -> Result<String, String> {
 
 #[cfg(test)]
 mod tests {
+    use crate::geom::{Cell, Pin, Rect};
+
+    #[test]
+    fn pins_and_obstructions_on_the_layers_drawn() {
+        let k = crate::kit::lookup("sky130A").unwrap();
+        let ly = &k.layers;
+        let mut leaf = Cell::new("leaf");
+        leaf.rect(ly.li, Rect::new(0, 0, 1000, 1000));
+        let mut top = Cell::new("top");
+        top.rect(ly.met3, Rect::new(0, 0, 2000, 500));
+        top.rect(ly.met4, Rect::new(0, 600, 2000, 1100));
+        top.place("leaf", 0, 0);
+        let outline = Rect::new(0, 0, 2000, 2000);
+        let pins = [
+            Pin { name: "BOT".into(), layer: ly.met3, rect: Rect::new(0, 0, 400, 500) },
+            Pin { name: "TOP".into(), layer: ly.met4, rect: Rect::new(0, 600, 400, 1100) },
+        ];
+        let text = super::lef(k, "top", &[leaf, top], &outline, &pins, &[]).unwrap();
+        let layers: Vec<&str> = text.lines().filter_map(|l| l.trim().strip_prefix("LAYER ")).map(|l| l.trim_end_matches(" ;").trim()).collect();
+        // two pins, then the obstructions: li1 (the leaf), met3 and met4 (the top), no met1/met2
+        assert_eq!(layers, ["met3", "met4", "li1", "met3", "met4"], "{text}");
+        // a pin off the routing layers is refused
+        let bad = [Pin { name: "X".into(), layer: ly.poly, rect: outline }];
+        assert!(super::lef(k, "top", &[], &outline, &bad, &[]).is_err());
+    }
+
     #[test]
     fn macro_statement_has_no_semicolon() {
         let fixed = super::fix_macro_line("VERSION 5.8 ; \nMACRO array ; \n    CLASS BLOCK  ;\nEND array \nEND LIBRARY \n", "array").unwrap();

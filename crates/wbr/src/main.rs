@@ -78,7 +78,7 @@ fn gen_array(k: &'static kit::Kit, a: &GenArgs) -> Result<(), String> {
     let lay = array::layout::layout(k, &p);
     geom::check_grid(&lay.cells, k.grid)?;
     let gds = geom::to_gds("wellbiasram", &lay.cells);
-    let lef = lef::lef("array", &lay.outline, &lay.pins, &["VDD", "VSS", "VBB"])?;
+    let lef = lef::lef(k, "array", &lay.cells, &lay.outline, &lay.pins, &["VDD", "VSS", "VBB"])?;
 
     let mut st = views::Staging::new(&a.out)?;
     st.write("array.spice", spice.as_bytes())?;

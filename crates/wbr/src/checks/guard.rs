@@ -9,16 +9,17 @@
 //! one grid short of either rule leaves a piece one grid wide uncovered; a ring drawn exactly
 //! at the rules covers the band. The same region Magic's `nwell_missing` layer checks.
 
-use crate::geom::Rect;
+use crate::geom::{Orient, Rect, Transform};
 use crate::kit::{Kit, Layer};
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::collections::HashMap;
 
-/// Flatten a cell's shapes on one layer. Only what the check can read exactly is accepted:
-/// axis-parallel rectangles, instances placed by plain translation. Anything else on the way
-/// (a polygon, a path, an array or a rotated or mirrored instance) is refused, since reading
-/// it wrongly could hide a missing ring.
-fn flat_rects(by_name: &HashMap<&str, &GdsStruct>, cell: &str, layer: Layer, dx: i64, dy: i64, out: &mut Vec<Rect>) -> Result<(), String> {
+/// Flatten a cell's shapes on one layer into `out`, each placed by `t`. Only what the check
+/// can read exactly is accepted: axis-parallel rectangles, single instances turned by
+/// multiples of 90 degrees or mirrored (their rectangles map onto rectangles). Anything else
+/// on the way (a polygon, a path, an array, a scaled or skew-rotated instance) is refused,
+/// since reading it wrongly could hide a missing ring.
+fn flat_rects(by_name: &HashMap<&str, &GdsStruct>, cell: &str, layer: Layer, t: &Transform, out: &mut Vec<Rect>) -> Result<(), String> {
     let s = by_name.get(cell).ok_or_else(|| format!("cell '{cell}' is referenced but not in the GDS"))?;
     for e in &s.elems {
         match e {
@@ -31,16 +32,24 @@ fn flat_rects(by_name: &HashMap<&str, &GdsStruct>, cell: &str, layer: Layer, dx:
                 if !rect {
                     return Err(format!("{} in '{cell}': a polygon that is not a rectangle (the guard check reads rectangles)", layer.name));
                 }
-                out.push(Rect::new(x0 + dx, y0 + dy, x1 + dx, y1 + dy));
+                out.push(t.rect(&Rect::new(x0, y0, x1, y1)));
             }
             GdsElement::GdsPath(p) if p.layer == layer.gds && p.datatype == layer.datatype => {
                 return Err(format!("{} in '{cell}': a path (the guard check reads rectangles)", layer.name));
             }
             GdsElement::GdsStructRef(r) => {
-                if r.strans.as_ref().is_some_and(|t| t.reflected || t.angle.is_some_and(|a| a != 0.0) || t.mag.is_some_and(|m| m != 1.0)) {
-                    return Err(format!("instance of '{}' in '{cell}' is rotated, mirrored or scaled", r.name));
-                }
-                flat_rects(by_name, &r.name, layer, dx + r.xy.x as i64, dy + r.xy.y as i64, out)?;
+                let orient = match &r.strans {
+                    None => Orient::R0,
+                    Some(st) => {
+                        if st.mag.is_some_and(|m| m != 1.0) || st.abs_mag || st.abs_angle {
+                            return Err(format!("instance of '{}' in '{cell}' is scaled or placed by absolute magnification or angle", r.name));
+                        }
+                        let a = st.angle.unwrap_or(0.0);
+                        Orient::from_gds(st.reflected, a).ok_or_else(|| format!("instance of '{}' in '{cell}' is rotated by {a} degrees, not a multiple of 90", r.name))?
+                    }
+                };
+                let inner = Transform::place(orient, r.xy.x as i64, r.xy.y as i64);
+                flat_rects(by_name, &r.name, layer, &t.then(&inner), out)?;
             }
             GdsElement::GdsArrayRef(a) => return Err(format!("array of '{}' in '{cell}' (the guard check reads single instances)", a.name)),
             _ => {}
@@ -133,9 +142,9 @@ pub fn check(k: &Kit, gds: &std::path::Path, top: &str) -> Result<(bool, String)
         return Err(format!("{} has no cell '{top}'", gds.display()));
     }
     let mut dn = vec![];
-    flat_rects(&by_name, top, k.layers.dnwell, 0, 0, &mut dn)?;
+    flat_rects(&by_name, top, k.layers.dnwell, &Transform::IDENTITY, &mut dn)?;
     let mut nw = vec![];
-    flat_rects(&by_name, top, k.layers.nwell, 0, 0, &mut nw)?;
+    flat_rects(&by_name, top, k.layers.nwell, &Transform::IDENTITY, &mut nw)?;
     Ok(check_rects(k, &dn, &nw))
 }
 
@@ -226,6 +235,93 @@ mod tests {
         let (ok, msg) = check_rects(k, &[D], &nw);
         assert!(!ok);
         assert!(msg.contains("narrowest gap 5 nm"), "{msg}");
+    }
+
+    /// A GDS of the ring drawn in a leaf cell, placed in `top` through two levels of
+    /// instances with the given orientations and offsets; flattened it must give back the
+    /// ring where the transforms put it.
+    fn through_instances(outer: (Orient, i64, i64), inner: (Orient, i64, i64)) -> (Vec<Rect>, Vec<Rect>) {
+        let k = kit();
+        let mut leaf = crate::geom::Cell::new("leaf");
+        leaf.rect(k.layers.dnwell, D);
+        for r in ring(D, k.rules.nwell_5a, k.rules.nwell_6) {
+            leaf.rect(k.layers.nwell, r);
+        }
+        let mut mid = crate::geom::Cell::new("mid");
+        mid.place_oriented("leaf", inner.1, inner.2, inner.0);
+        let mut top = crate::geom::Cell::new("top");
+        top.place_oriented("mid", outer.1, outer.2, outer.0);
+        let lib = crate::geom::to_gds("t", &[leaf, mid, top]);
+        let by_name: HashMap<&str, &GdsStruct> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+        let (mut dn, mut nw) = (vec![], vec![]);
+        flat_rects(&by_name, "top", k.layers.dnwell, &Transform::IDENTITY, &mut dn).unwrap();
+        flat_rects(&by_name, "top", k.layers.nwell, &Transform::IDENTITY, &mut nw).unwrap();
+        (dn, nw)
+    }
+
+    #[test]
+    fn mirrored_and_rotated_instances_are_flattened_exactly() {
+        let k = kit();
+        // MX at (0, 50 um) then R180 at (100 um, 0): the well lands at x 80..100, y 30..50 um
+        let (dn, nw) = through_instances((Orient::R180, 100_000, 0), (Orient::MX, 0, 50_000));
+        // leaf (0..20, 0..20) -MX-> (0..20, -20..0) +(0,50) -> (0..20, 30..50)
+        // -R180-> (-20..0, -50..-30) +(100,0) -> (80..100, -50..-30)
+        assert_eq!(dn, [Rect::new(80_000, -50_000, 100_000, -30_000)]);
+        let (ok, msg) = check_rects(k, &dn, &nw);
+        assert!(ok, "{msg}");
+        // every orientation pair keeps the ring whole around its well
+        for o1 in [Orient::R0, Orient::R90, Orient::R270, Orient::MY, Orient::MXR90, Orient::MYR90] {
+            for o2 in [Orient::MX, Orient::R180, Orient::MYR90] {
+                let (dn, nw) = through_instances((o1, 3_000, -7_000), (o2, 11_000, 5_000));
+                assert_eq!((dn[0].w(), dn[0].h()), (D.w(), D.h()));
+                let (ok, msg) = check_rects(k, &dn, &nw);
+                assert!(ok, "{o1:?} {o2:?}: {msg}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_mirrored_instance_with_a_short_ring_still_fails() {
+        let k = kit();
+        let mut leaf = crate::geom::Cell::new("leaf");
+        leaf.rect(k.layers.dnwell, D);
+        let mut nw = ring(D, k.rules.nwell_5a, k.rules.nwell_6);
+        nw[3].x1 -= k.grid; // right side one grid short outside, in the leaf
+        for r in nw {
+            leaf.rect(k.layers.nwell, r);
+        }
+        let mut top = crate::geom::Cell::new("top");
+        top.place_oriented("leaf", 0, 0, Orient::MY);
+        let lib = crate::geom::to_gds("t", &[leaf, top]);
+        let by_name: HashMap<&str, &GdsStruct> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+        let (mut dn, mut nw) = (vec![], vec![]);
+        flat_rects(&by_name, "top", k.layers.dnwell, &Transform::IDENTITY, &mut dn).unwrap();
+        flat_rects(&by_name, "top", k.layers.nwell, &Transform::IDENTITY, &mut nw).unwrap();
+        let (ok, msg) = check_rects(k, &dn, &nw);
+        assert!(!ok && msg.contains("narrowest gap 5 nm"), "{msg}");
+        // the gap moved to the left side with the mirror
+        assert!(msg.contains("within (-20.400, "), "{msg}");
+    }
+
+    #[test]
+    fn scaled_or_skew_instances_are_refused() {
+        let k = kit();
+        let mut leaf = crate::geom::Cell::new("leaf");
+        leaf.rect(k.layers.dnwell, D);
+        let mut top = crate::geom::Cell::new("top");
+        top.place("leaf", 0, 0);
+        let mut lib = crate::geom::to_gds("t", &[leaf, top]);
+        for (strans, why) in [
+            (gds21::GdsStrans { angle: Some(45.0), ..Default::default() }, "45 degrees"),
+            (gds21::GdsStrans { mag: Some(2.0), ..Default::default() }, "scaled"),
+        ] {
+            if let GdsElement::GdsStructRef(r) = &mut lib.structs[1].elems[0] {
+                r.strans = Some(strans);
+            }
+            let by_name: HashMap<&str, &GdsStruct> = lib.structs.iter().map(|s| (s.name.as_str(), s)).collect();
+            let e = flat_rects(&by_name, "top", k.layers.dnwell, &Transform::IDENTITY, &mut vec![]).unwrap_err();
+            assert!(e.contains(why), "{e}");
+        }
     }
 
     #[test]

@@ -30,7 +30,14 @@ pub struct Layers {
     pub nsdm: Layer,
     pub psdm: Layer,
     pub lvtn: Layer,
+    /// Precision-resistor implants: rpm (res_high_po) and urpm (res_xhigh_po).
+    pub rpm: Layer,
+    pub urpm: Layer,
+    /// poly.res marker over the body of a poly resistor (66/13).
+    pub poly_res: Layer,
     pub li: Layer,
+    pub li_label: Layer,
+    pub li_pin: Layer,
     pub mcon: Layer,
     pub met1: Layer,
     pub met1_label: Layer,
@@ -39,6 +46,16 @@ pub struct Layers {
     pub met2: Layer,
     pub met2_label: Layer,
     pub met2_pin: Layer,
+    pub via2: Layer,
+    pub met3: Layer,
+    pub met3_label: Layer,
+    pub met3_pin: Layer,
+    /// MiM capacitor top plate (capm) over met3.
+    pub capm: Layer,
+    pub via3: Layer,
+    pub met4: Layer,
+    pub met4_label: Layer,
+    pub met4_pin: Layer,
     pub boundary: Layer,
 }
 
@@ -158,16 +175,145 @@ pub struct Rules {
     pub m2_5: i64,
     /// m2.6: met2 minimum area.
     pub m2_6: i64,
+    /// poly.9: poly resistor spacing to poly, and to diffusion or tap (no overlap).
+    pub poly_9: i64,
+    /// rpm.1a (and urpm.1a): rpm width.
+    pub rpm_1a: i64,
+    /// rpm.1b..rpm.1f: the only widths of a precision resistor, each with the number of
+    /// licon slots its terminal holds (rpm.1g..rpm.1k): (width, slots).
+    pub rpm_1b_1k: &'static [(i64, usize)],
+    /// rpm.2 (and urpm.2): rpm spacing.
+    pub rpm_2: i64,
+    /// rpm.3: rpm enclosure of the precision resistor.
+    pub rpm_3: i64,
+    /// rpm.4: psdm enclosure of the precision resistor.
+    pub rpm_4: i64,
+    /// rpm.5: npc enclosure of the precision resistor (npc.5: also at most this much).
+    pub rpm_5: i64,
+    /// rpm.6: rpm spacing to nsdm.
+    pub rpm_6: i64,
+    /// rpm.7: rpm spacing to poly.
+    pub rpm_7: i64,
+    /// licon.1b: width of a licon slot in a precision resistor terminal.
+    pub licon_1b: i64,
+    /// licon.1c: length of a licon slot in a precision resistor terminal.
+    pub licon_1c: i64,
+    /// licon.2c: spacing of two slots along their long edges.
+    pub licon_2c: i64,
+    /// via2.1a: via2 size.
+    pub via2_1a: i64,
+    /// via2.2: via2 spacing.
+    pub via2_2: i64,
+    /// via2.4: met2 enclosure of via2.
+    pub via2_4: i64,
+    /// via2.5: met2 enclosure of via2 in one direction.
+    pub via2_5: i64,
+    /// m3.1: met3 width.
+    pub m3_1: i64,
+    /// m3.2: met3 spacing.
+    pub m3_2: i64,
+    /// m3.4: met3 enclosure of via2.
+    pub m3_4: i64,
+    /// m3.6: met3 minimum area.
+    pub m3_6: i64,
+    /// via3.1: via3 size.
+    pub via3_1: i64,
+    /// via3.2: via3 spacing.
+    pub via3_2: i64,
+    /// via3.4: met3 enclosure of via3.
+    pub via3_4: i64,
+    /// via3.5: met3 enclosure of via3 in one direction.
+    pub via3_5: i64,
+    /// m4.1: met4 width.
+    pub m4_1: i64,
+    /// m4.2: met4 spacing.
+    pub m4_2: i64,
+    /// m4.3: met4 enclosure of via3.
+    pub m4_3: i64,
+    /// m4.4a: met4 minimum area.
+    pub m4_4a: i64,
+    /// capm.1: capm width.
+    pub capm_1: i64,
+    /// capm.2a: capm spacing.
+    pub capm_2a: i64,
+    /// capm.2b: spacing of capacitor bottom plates (met3 under capm, grown by capm.3).
+    pub capm_2b: i64,
+    /// capm.3: met3 enclosure of capm.
+    pub capm_3: i64,
+    /// capm.4: capm enclosure of via3.
+    pub capm_4: i64,
+    /// capm.5: capm spacing to via3 outside it.
+    pub capm_5: i64,
+    /// capm.6: largest aspect ratio (length / width) of a capm.
+    pub capm_6: i64,
+    /// capm.8: via2 spacing to capm.
+    pub capm_8: i64,
+    /// capm.11: capm spacing to met3 not under it. Magic's deck checks 1.34 um here
+    /// ("capm.11", met3 of other nets), the manual 0.5 um: the larger holds.
+    pub capm_11: i64,
+}
+
+/// A precision poly resistor type of the kit: its SPICE names and body sheet resistance.
+#[derive(Debug)]
+pub struct PrecRes {
+    /// Generic subcircuit (w and l free), e.g. sky130_fd_pr__res_high_po.
+    pub generic: &'static str,
+    /// Body sheet resistance at tt, ohm per square, as the model library sets it.
+    pub rsheet: f64,
+}
+
+impl PrecRes {
+    /// The fixed-width subcircuit of the kit for width `w` nm (sky130_fd_pr__res_high_po_0p35),
+    /// which is what Magic extracts a resistor of that width as.
+    pub fn fixed(&self, w: i64) -> String {
+        format!("{}_{}p{:02}", self.generic, w / 1000, (w % 1000) / 10)
+    }
+}
+
+/// The MiM capacitor of the kit: SPICE name and its capacitance per area and per perimeter.
+#[derive(Debug)]
+pub struct MimCap {
+    pub name: &'static str,
+    /// Area capacitance at tt, F per um^2 (camimc).
+    pub ca: f64,
+    /// Fringe capacitance at tt, F per um of perimeter (cpmimc).
+    pub cp: f64,
 }
 
 #[derive(Debug)]
 pub struct Models {
     pub nfet_lvt: &'static str,
     pub pfet_lvt: &'static str,
+    /// p+ poly resistor, about 300 ohm/sq (layers poly, rpm, psdm, npc, poly.res).
+    pub res_high_po: PrecRes,
+    /// p+ poly resistor, about 2 kohm/sq (layers poly, urpm, psdm, npc, poly.res).
+    pub res_xhigh_po: PrecRes,
+    /// MiM capacitor between met3 (bottom) and capm (top, contacted by via3 to met4).
+    pub cap_mim: MimCap,
     /// Model library, relative to the kit's root under $PDK_ROOT.
     pub lib: &'static str,
     /// Corner sections of the library.
     pub corners: &'static [&'static str],
+}
+
+impl Layers {
+    /// Label and pin purposes of a routing layer drawn in a block: (label, pin).
+    pub fn purposes(&self, drawing: Layer) -> Option<(Layer, Layer)> {
+        [
+            (self.li, self.li_label, self.li_pin),
+            (self.met1, self.met1_label, self.met1_pin),
+            (self.met2, self.met2_label, self.met2_pin),
+            (self.met3, self.met3_label, self.met3_pin),
+            (self.met4, self.met4_label, self.met4_pin),
+        ]
+        .into_iter()
+        .find(|(d, _, _)| *d == drawing)
+        .map(|(_, l, p)| (l, p))
+    }
+    /// The routing layers, bottom up (their names are those of the kit's technology LEF).
+    pub fn routing(&self) -> [Layer; 5] {
+        [self.li, self.met1, self.met2, self.met3, self.met4]
+    }
 }
 
 #[derive(Debug)]

@@ -4,7 +4,7 @@
 //! the SkyWater periphery rule manual (logic rules only: no areaid.ce, no SRAM relaxations).
 //! All lengths are in nanometres; the drawing grid is 5 nm.
 
-use super::{Kit, Layer, Layers, Models, Rules};
+use super::{Kit, Layer, Layers, MimCap, Models, PrecRes, Rules};
 
 pub const KIT: Kit = Kit {
     name: "sky130A",
@@ -20,7 +20,12 @@ pub const KIT: Kit = Kit {
         nsdm: Layer::new("nsdm", 93, 44),
         psdm: Layer::new("psdm", 94, 20),
         lvtn: Layer::new("lvtn", 125, 44),
+        rpm: Layer::new("rpm", 86, 20),
+        urpm: Layer::new("urpm", 79, 20),
+        poly_res: Layer::new("poly.res", 66, 13),
         li: Layer::new("li1", 67, 20),
+        li_label: Layer::new("li1.label", 67, 5),
+        li_pin: Layer::new("li1.pin", 67, 16),
         mcon: Layer::new("mcon", 67, 44),
         met1: Layer::new("met1", 68, 20),
         met1_label: Layer::new("met1.label", 68, 5),
@@ -29,6 +34,15 @@ pub const KIT: Kit = Kit {
         met2: Layer::new("met2", 69, 20),
         met2_label: Layer::new("met2.label", 69, 5),
         met2_pin: Layer::new("met2.pin", 69, 16),
+        via2: Layer::new("via2", 69, 44),
+        met3: Layer::new("met3", 70, 20),
+        met3_label: Layer::new("met3.label", 70, 5),
+        met3_pin: Layer::new("met3.pin", 70, 16),
+        capm: Layer::new("capm", 89, 44),
+        via3: Layer::new("via3", 70, 44),
+        met4: Layer::new("met4", 71, 20),
+        met4_label: Layer::new("met4.label", 71, 5),
+        met4_pin: Layer::new("met4.pin", 71, 16),
         boundary: Layer::new("prBoundary", 235, 4),
     },
     rules: Rules {
@@ -98,10 +112,57 @@ pub const KIT: Kit = Kit {
         m2_4: 55,
         m2_5: 85,
         m2_6: 67_600,
+        // precision poly resistors (rpm; urpm has the same numbers)
+        poly_9: 480,
+        rpm_1a: 1270,
+        rpm_1b_1k: &[(350, 1), (690, 1), (1410, 2), (2850, 4), (5730, 8)],
+        rpm_2: 840,
+        rpm_3: 200,
+        rpm_4: 110,
+        rpm_5: 95,
+        rpm_6: 200,
+        rpm_7: 200,
+        licon_1b: 190,
+        licon_1c: 2000,
+        licon_2c: 510,
+        // via2, metal 3
+        via2_1a: 200,
+        via2_2: 200,
+        via2_4: 40,
+        via2_5: 85,
+        m3_1: 300,
+        m3_2: 300,
+        m3_4: 65,
+        m3_6: 240_000,
+        // via3, metal 4
+        via3_1: 200,
+        via3_2: 200,
+        via3_4: 60,
+        via3_5: 90,
+        m4_1: 300,
+        m4_2: 300,
+        m4_3: 65,
+        m4_4a: 240_000,
+        // MiM capacitor
+        capm_1: 1000,
+        capm_2a: 840,
+        capm_2b: 1200,
+        capm_3: 140,
+        capm_4: 140,
+        capm_5: 140,
+        capm_6: 20,
+        capm_8: 140,
+        capm_11: 1340,
     },
     models: Models {
         nfet_lvt: "sky130_fd_pr__nfet_01v8_lvt",
         pfet_lvt: "sky130_fd_pr__pfet_01v8_lvt",
+        // body sheet resistances: combined/continuous/parameters_res_nom.spice
+        // (sw_sky130_fd_pr__res_high_po_rs, sw_sky130_fd_pr__res_xhigh_po_rs)
+        res_high_po: PrecRes { generic: "sky130_fd_pr__res_high_po", rsheet: 325.0 },
+        res_xhigh_po: PrecRes { generic: "sky130_fd_pr__res_xhigh_po", rsheet: 2000.0 },
+        // camimc, cpmimc: combined/rescap/res_typical__cap_typical__lin.spice
+        cap_mim: MimCap { name: "sky130_fd_pr__cap_mim_m3_1", ca: 2.00e-15, cp: 0.19e-15 },
         lib: "libs.tech/combined/sky130.lib.spice",
         corners: &["tt", "ss", "ff", "sf", "fs"],
     },

@@ -16,13 +16,7 @@ use crate::kit::Kit;
 use crate::faults::{self, Fault};
 use crate::prim::via1;
 
-/// A pin: name, layer kind (1 = met1, 2 = met2) and shape, for labels and the LEF.
-#[derive(Clone, Debug)]
-pub struct Pin {
-    pub name: String,
-    pub metal: u8,
-    pub rect: Rect,
-}
+pub use crate::geom::Pin;
 
 pub struct ArrayLayout {
     pub cells: Vec<Cell>,
@@ -114,7 +108,7 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
             top.rect(ly.met1, m1);
             via1(&mut top, k, s.cx(), y, true);
         }
-        pins.push(Pin { name: n.to_string(), metal: 2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });
+        pins.push(Pin { name: n.to_string(), layer: ly.met2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });
     }
     for row in 0..p.rows {
         let y = grid_y0 + row as i64 * f.h;
@@ -136,18 +130,18 @@ pub fn layout(k: &Kit, p: &ArrayParams) -> ArrayLayout {
             top.rect(ly.met1, Rect::new(straps[2].x1, wl.y0, straps[2].x1 + STRAP_GAP, vss.y1));
         }
         top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
-        pins.push(Pin { name: format!("WL[{row}]"), metal: 1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
+        pins.push(Pin { name: format!("WL[{row}]"), layer: ly.met1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
     }
     // bit lines down to the bottom edge
     for col in 0..p.cols {
         let x = grid_x0 + col as i64 * f.w;
         for (n, b) in [("BL", f.bl), ("BLB", f.blb)] {
             let m = top.rect(ly.met2, Rect::new(x + b.x0, outline.y0, x + b.x1, grid_y0));
-            pins.push(Pin { name: format!("{n}[{col}]"), metal: 2, rect: Rect::new(m.x0, outline.y0, m.x1, outline.y0 + STRAP_W) });
+            pins.push(Pin { name: format!("{n}[{col}]"), layer: ly.met2, rect: Rect::new(m.x0, outline.y0, m.x1, outline.y0 + STRAP_W) });
         }
     }
     for pin in &pins {
-        let (pl, ll) = if pin.metal == 1 { (ly.met1_pin, ly.met1_label) } else { (ly.met2_pin, ly.met2_label) };
+        let (ll, pl) = ly.purposes(pin.layer).expect("pins are drawn on routing layers");
         top.rect(pl, pin.rect);
         // fault no_label: BLB[0] keeps its pin shape but loses its label
         if !(p.fault == Some(Fault::NoLabel) && pin.name == "BLB[0]") {
