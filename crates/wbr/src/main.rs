@@ -56,6 +56,12 @@ fn parse_gen(args: &[String]) -> Result<GenArgs, String> {
 }
 
 fn cmd_gen(args: &[String]) -> Result<(), String> {
+    // device test cells (hidden, until the block interface registers them)
+    match args.first().map(String::as_str) {
+        Some("testres") => return blocks::testres::cmd_gen(&args[1..]),
+        Some("testcap") => return blocks::testcap::cmd_gen(&args[1..]),
+        _ => {}
+    }
     let a = parse_gen(args)?;
     let k = kit::lookup(&a.kit).map_err(|e| e.to_string())?;
     k.root()?;

@@ -121,3 +121,180 @@ pub fn via1(cell: &mut Cell, k: &Kit, cx: i64, cy: i64, horizontal: bool) -> (Re
     let m2 = if horizontal { cut.grow(r.m2_5, r.m2_4) } else { cut.grow(r.m2_4, r.m2_5) };
     (cell.rect(k.layers.met1, m1), cell.rect(k.layers.met2, m2))
 }
+
+/// The two precision poly resistors of the kit.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PrecResKind {
+    /// sky130_fd_pr__res_high_po: poly in rpm.
+    High,
+    /// sky130_fd_pr__res_xhigh_po: poly in urpm.
+    XHigh,
+}
+
+impl PrecResKind {
+    pub fn model(self, k: &Kit) -> &crate::kit::PrecRes {
+        match self {
+            PrecResKind::High => &k.models.res_high_po,
+            PrecResKind::XHigh => &k.models.res_xhigh_po,
+        }
+    }
+}
+
+/// A drawn precision resistor: where its terminals and regions are.
+#[derive(Debug, Clone)]
+pub struct PrecRes {
+    /// The body: poly under the poly.res marker, from slot edge to slot edge (L x W).
+    pub body: Rect,
+    /// The whole poly, body and both heads.
+    pub poly: Rect,
+    /// li over each head (left, right): the licon slots grown by li.5.
+    pub li: [Rect; 2],
+    /// met1 over each head's mcon row(s) (left, right).
+    pub met1: [Rect; 2],
+    /// The rpm (or urpm) implant: what other shapes keep their distance from.
+    pub implant: Rect,
+}
+
+/// Number of licon slots in a terminal of a precision resistor of width `w` (rpm.1g..k), or
+/// None when `w` is not one of the kit's widths (rpm.1b..f).
+pub fn prec_res_slots(k: &Kit, w: i64) -> Option<usize> {
+    k.rules.rpm_1b_1k.iter().find(|(ww, _)| *ww == w).map(|(_, n)| *n)
+}
+
+/// How far the rpm (or urpm) of a precision resistor reaches beyond poly `size` wide: rpm.3,
+/// or more where the rpm would be narrower than rpm.1a.
+pub fn prec_res_margin(k: &Kit, size: i64) -> i64 {
+    let r = &k.rules;
+    r.rpm_3.max(snap_up((r.rpm_1a - size + 1) / 2, k.grid))
+}
+
+/// Length of a precision resistor's poly head beyond its body: a licon slot (licon.1c) and
+/// the poly around its end (licon.8a). The poly.res marker ends at the slot's inner edge, so
+/// Magic's L (the marker's length) is the drawn body length.
+pub fn prec_res_head(k: &Kit) -> i64 {
+    k.rules.licon_1c + k.rules.licon_8a
+}
+
+/// Draw a precision resistor lying along x: body `l` long from `x0` (left end of the body,
+/// not of the head), width `w` (one of the kit's widths) from `y0`. Draws poly, the poly.res
+/// marker over the body, licon slots in both heads (licon.1b x licon.1c, licon.2c apart,
+/// licon.8a inside the poly), li over the slots (li.5), an mcon row on each slot and met1 over
+/// the rows (m1.4, m1.5), npc (rpm.5) and psdm (rpm.4) around the poly, and rpm or urpm
+/// around it (rpm.3, at least rpm.1a wide).
+pub fn prec_res(cell: &mut Cell, k: &Kit, kind: PrecResKind, x0: i64, y0: i64, w: i64, l: i64) -> PrecRes {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let n = prec_res_slots(k, w).unwrap_or_else(|| panic!("{w} nm is not a precision resistor width of the kit (rpm.1b..f)"));
+    // Magic reads the body as the poly.res marker less the slot border (licon.8a) of each
+    // terminal, and holds it to the narrowest width both ways (rpm.1b)
+    assert!(l - 2 * r.licon_8a >= r.rpm_1b_1k[0].0, "a {l} nm precision resistor is shorter than Magic's body rule allows");
+    let head = prec_res_head(k);
+    let body = Rect::new(x0, y0, x0 + l, y0 + w);
+    let poly = cell.rect(ly.poly, Rect::new(x0 - head, y0, x0 + l + head, y0 + w));
+    cell.rect(ly.poly_res, body);
+    // slots across the width, centred
+    let stack = n as i64 * r.licon_1b + (n as i64 - 1) * r.licon_2c;
+    let sy0 = y0 + snap_down((w - stack) / 2, k.grid);
+    assert!(sy0 - y0 >= r.licon_8a, "slots of a {w} nm resistor leave less than licon.8a of poly");
+    let mut li = [Rect::new(0, 0, 0, 0); 2];
+    let mut met1 = [Rect::new(0, 0, 0, 0); 2];
+    for (side, (sx0, sx1)) in [(x0 - r.licon_1c, x0), (x0 + l, x0 + l + r.licon_1c)].into_iter().enumerate() {
+        let mut rows = vec![];
+        for i in 0..n as i64 {
+            let y = sy0 + i * (r.licon_1b + r.licon_2c);
+            rows.push(cell.rect(ly.licon, Rect::new(sx0, y, sx1, y + r.licon_1b)));
+        }
+        let bb = rows.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        li[side] = cell.rect(ly.li, bb.grow(r.li_5, r.li_5));
+        // an mcon row along each slot: as many as fit with ct.2, centred
+        let m = (r.licon_1c + r.ct_2) / (r.ct_1 + r.ct_2);
+        let row_len = m * r.ct_1 + (m - 1) * r.ct_2;
+        let mx0 = sx0 + snap_down((r.licon_1c - row_len) / 2, k.grid);
+        let mut cuts = vec![];
+        for s in &rows {
+            let cy = s.cy() - r.ct_1 / 2;
+            for j in 0..m {
+                let x = mx0 + j * (r.ct_1 + r.ct_2);
+                cuts.push(cell.rect(ly.mcon, Rect::new(x, cy, x + r.ct_1, cy + r.ct_1)));
+            }
+        }
+        let cb = cuts.iter().copied().reduce(|a, b| a.union(&b)).unwrap();
+        met1[side] = cell.rect(ly.met1, cb.grow(r.m1_5, r.m1_4));
+    }
+    cell.rect(ly.npc, poly.grow(r.rpm_5, r.rpm_5));
+    cell.rect(ly.psdm, poly.grow(r.rpm_4, r.rpm_4));
+    let (mx, my) = (prec_res_margin(k, poly.w()), prec_res_margin(k, w));
+    let implant = cell.rect(if kind == PrecResKind::High { ly.rpm } else { ly.urpm }, poly.grow(mx, my));
+    PrecRes { body, poly, li, met1, implant }
+}
+
+/// A drawn MiM capacitor.
+#[derive(Debug, Clone)]
+pub struct MimCap {
+    /// The capm (top plate) rectangle: W along x, L along y.
+    pub capm: Rect,
+    /// The met3 bottom plate under it (capm.3 around the capm).
+    pub bottom: Rect,
+    /// The met4 over the via3 array that contacts the top plate.
+    pub top: Rect,
+}
+
+/// Draw a MiM capacitor (capm over met3) with its lower-left corner at (x0, y0), `w` along x
+/// and `l` along y: the met3 bottom plate around it (capm.3), a via3 array inside it (via3.1,
+/// via3.2, capm.4) and met4 over the array (m4.3).
+pub fn mim_cap(cell: &mut Cell, k: &Kit, x0: i64, y0: i64, w: i64, l: i64) -> MimCap {
+    let r = &k.rules;
+    let ly = &k.layers;
+    assert!(w >= r.capm_1 && l >= r.capm_1, "capm narrower than capm.1");
+    assert!(w.max(l) <= r.capm_6 * w.min(l), "capm longer than capm.6 times its width");
+    let capm = cell.rect(ly.capm, Rect::new(x0, y0, x0 + w, y0 + l));
+    let bottom = cell.rect(ly.met3, capm.grow(r.capm_3, r.capm_3));
+    let pitch = r.via3_1 + r.via3_2;
+    let count = |len: i64| (len - 2 * r.capm_4 + r.via3_2) / pitch;
+    let (nx, ny) = (count(w), count(l));
+    let span = |n: i64| n * r.via3_1 + (n - 1) * r.via3_2;
+    let vx0 = x0 + snap_down((w - span(nx)) / 2, k.grid);
+    let vy0 = y0 + snap_down((l - span(ny)) / 2, k.grid);
+    for i in 0..nx {
+        for j in 0..ny {
+            let (x, y) = (vx0 + i * pitch, vy0 + j * pitch);
+            cell.rect(ly.via3, Rect::new(x, y, x + r.via3_1, y + r.via3_1));
+        }
+    }
+    let arr = Rect::new(vx0, vy0, vx0 + span(nx), vy0 + span(ny));
+    let top = cell.rect(ly.met4, arr.grow(r.m4_3, r.m4_3));
+    MimCap { capm, bottom, top }
+}
+
+/// A tap ring on the substrate between `inner` and `outer`: tap with li over it, its psdm
+/// grown by nsd.5a, and licon along every side at the tap contact pitch.
+pub fn tap_ring(cell: &mut Cell, k: &Kit, inner: Rect, outer: Rect) -> [Rect; 4] {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
+        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
+        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
+        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
+    ];
+    for (i, side) in sides.iter().enumerate() {
+        cell.rect(ly.tap, *side);
+        cell.rect(ly.li, *side);
+        cell.rect(ly.psdm, side.grow(r.nsd_5a, r.nsd_5a));
+        let horizontal = i < 2;
+        let (len, c) = if horizontal { (side.w(), side.cy()) } else { (side.h(), side.cx()) };
+        let pitch = tap_contact_pitch(k);
+        let n = (len - 2 * r.licon_7 - r.licon_1) / pitch + 1;
+        let start = snap_down((len - ((n - 1) * pitch + r.licon_1)) / 2, k.grid);
+        for j in 0..n {
+            let a = start + j * pitch;
+            let cut = if horizontal {
+                Rect::new(side.x0 + a, c - r.licon_1 / 2, side.x0 + a + r.licon_1, c - r.licon_1 / 2 + r.licon_1)
+            } else {
+                Rect::new(c - r.licon_1 / 2, side.y0 + a, c - r.licon_1 / 2 + r.licon_1, side.y0 + a + r.licon_1)
+            };
+            cell.rect(ly.licon, cut);
+        }
+    }
+    sides
+}

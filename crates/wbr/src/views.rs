@@ -48,3 +48,35 @@ impl Drop for Staging {
         let _ = fs::remove_dir_all(&self.stage);
     }
 }
+
+/// Write a block's views into `out`, all or nothing: `<name>.spice` (the subcircuits, the
+/// block's own last), `<name>.gds` (its cells, checked on the grid) and `<name>.lef`.
+#[allow(clippy::too_many_arguments)]
+pub fn write_block(
+    k: &crate::kit::Kit,
+    name: &str,
+    subckts: &[crate::netlist::Subckt],
+    cells: &[crate::geom::Cell],
+    pins: &[crate::geom::Pin],
+    outline: &crate::geom::Rect,
+    supplies: &[&str],
+    out: &Path,
+) -> Result<(), String> {
+    let mut spice = format!("* {name} on {}: schematic netlist written by wbr\n", k.name);
+    for s in subckts {
+        spice.push('\n');
+        spice.push_str(&s.to_spice());
+    }
+    crate::geom::check_grid(cells, k.grid)?;
+    let gds = crate::geom::to_gds("wellbiasram", cells);
+    let lef = crate::lef::lef(k, name, cells, outline, pins, supplies)?;
+    let mut st = Staging::new(out)?;
+    st.write(&format!("{name}.spice"), spice.as_bytes())?;
+    gds.save(st.path(&format!("{name}.gds"))).map_err(|e| format!("GDS writer: {e:?}"))?;
+    st.add_written(&format!("{name}.gds"));
+    st.write(&format!("{name}.lef"), lef.as_bytes())?;
+    for f in st.commit()? {
+        println!("wrote {}", f.display());
+    }
+    Ok(())
+}

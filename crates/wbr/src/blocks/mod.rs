@@ -3,3 +3,5 @@
 
 pub mod array;
 pub mod bitcell;
+pub mod testcap;
+pub mod testres;

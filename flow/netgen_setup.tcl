@@ -1,0 +1,31 @@
+# netgen setup of the project: the kit's sky130A_setup.tcl ($env(SETUP)), then a tighter
+# tolerance on the sizes of the precision poly resistors and the MiM capacitors.
+#
+# The kit compares w and l of these devices within 1 % (`property ... tolerance {l 0.01}
+# {w 0.01}`, a relative difference). No legal MiM capacitor is narrower than 1 um (capm.1),
+# so 1 % of it is two grids or more, and a resistor longer than 0.5 um hides a one-grid (5 nm)
+# error the same way: LVS would pass a capacitor or resistor drawn one grid off. Here the
+# tolerance is 1e-4, so a one-grid error shows as a property error on any device up to 50 um;
+# both netlists give these sizes exactly (Magic reads them off the 5 nm grid, the generator
+# writes them from the same integers), so equal sizes stay equal. Transistors keep the kit's
+# 1 %.
+source $env(SETUP)
+
+# the fixed-width resistors have no w (their name carries it)
+set sizes {}
+foreach kind {high xhigh} {
+    foreach w {0p35 0p69 1p41 2p85 5p73} {
+        lappend sizes sky130_fd_pr__res_${kind}_po_$w {{l 0.0001}}
+    }
+    lappend sizes sky130_fd_pr__res_${kind}_po {{l 0.0001} {w 0.0001}}
+}
+lappend sizes sky130_fd_pr__cap_mim_m3_1 {{l 0.0001} {w 0.0001}}
+lappend sizes sky130_fd_pr__cap_mim_m3_2 {{l 0.0001} {w 0.0001}}
+
+foreach {dev tols} $sizes {
+    foreach c {1 2} {
+        if {[lsearch [set cells$c] $dev] >= 0} {
+            property "-circuit$c $dev" tolerance {*}$tols
+        }
+    }
+}
