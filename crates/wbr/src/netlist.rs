@@ -81,6 +81,8 @@ pub struct Subckt {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// Comment lines written after the .subckt line (design values of the devices).
+    pub notes: Vec<String>,
 }
 
 /// nm as um, exactly (the grid is 1 nm or coarser), without trailing zeros.
@@ -99,7 +101,11 @@ fn trim(s: String) -> String {
 
 impl Subckt {
     pub fn new(name: &str, ports: &[&str]) -> Subckt {
-        Subckt { name: name.into(), ports: ports.iter().map(|s| s.to_string()).collect(), devices: vec![] }
+        Subckt { name: name.into(), ports: ports.iter().map(|s| s.to_string()).collect(), devices: vec![], notes: vec![] }
+    }
+    /// A comment line in the subcircuit (`* text`).
+    pub fn note(&mut self, text: &str) {
+        self.notes.push(text.to_string());
     }
     pub fn dev(&mut self, d: Device) {
         self.devices.push(d);
@@ -109,6 +115,9 @@ impl Subckt {
     pub fn to_spice(&self) -> String {
         let mut o = String::new();
         writeln!(o, ".subckt {} {}", self.name, self.ports.join(" ")).unwrap();
+        for n in &self.notes {
+            writeln!(o, "* {n}").unwrap();
+        }
         for d in &self.devices {
             match d {
                 Device::Mos { name, model, d, g, s, b, w, l, sd } => {

@@ -140,8 +140,10 @@ impl PrecResKind {
     }
 }
 
-/// A drawn precision resistor: where its terminals and regions are.
+/// A drawn precision resistor: where its terminals and regions are (for the block that
+/// places it to route to and keep clear of).
 #[derive(Debug, Clone)]
+#[allow(dead_code)]
 pub struct PrecRes {
     /// The body: poly under the poly.res marker, from slot edge to slot edge (L x W).
     pub body: Rect,

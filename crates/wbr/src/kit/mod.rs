@@ -18,7 +18,9 @@ impl Layer {
     }
 }
 
+/// The kit's layers (via2 is not drawn yet: it is here for the blocks to come).
 #[derive(Debug)]
+#[allow(dead_code)]
 pub struct Layers {
     pub dnwell: Layer,
     pub nwell: Layer,

@@ -26,7 +26,7 @@ under a `RUN` given by hand. Each step deletes its old result before it runs.
 |---|---|---|
 | Magic DRC, `drc(full)` | `flow/magic_drc.tcl` | `drc_magic/` |
 | KLayout `sky130A_mr.drc`, feol beol offgrid floating_met | | `drc_klayout/` |
-| extraction + netgen LVS (final result exactly `Circuits match uniquely.`, no property errors, pins matched; read from `lvs.rpt` and `lvs.json` by `wbr lvs-result`) | `flow/magic_ext.tcl`, `flow/netgen_lvs.tcl` | `lvs/` |
+| extraction + netgen LVS (final result exactly `Circuits match uniquely.`, no property errors, pins matched; read from `lvs.rpt` and `lvs.json` by `wbr lvs-result`; the kit's `sky130A_setup.tcl` with the w/l tolerance of poly resistors and MiM capacitors tightened from 1 % to 1e-4 by `flow/netgen_setup.tcl`, so that one grid shows) | `flow/magic_ext.tcl`, `flow/netgen_lvs.tcl` | `lvs/` |
 | guard ring: n-well over the whole band from nwell.5a outside to nwell.6 inside the deep n-well edge (exact coverage, not sampled) | `wbr guard` | `guard/` |
 | Magic RC extraction (flat, C and R) | `flow/magic_pex.tcl` | `pex/` |
 | write-and-read pattern and hold leakage, schematic (`pre`) and extracted (`post`), tt/ss/ff x -30/27/100 C x VBB 0/-0.4 V | `wbr bench` (plain ngspice decks) | `bench/<view>/<bench>_<corner>_<temp>_vbb<v>/` |
@@ -48,10 +48,13 @@ writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c]
 
 - `crates/wbr/src/kit/sky130a.rs`: every number of the kit (layers, rules named as in the rule manual, models).
 - `crates/wbr/src/blocks/<block>/`: `mod.rs` (parameters, ports, sizing reasons), `schematic.rs`, `layout.rs`.
-- `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias).
+- `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias, tap rings, the
+  precision poly resistors res_high_po / res_xhigh_po, the MiM capacitor cap_mim_m3_1).
 - `crates/wbr/src/bench/`: bench decks and runner; `bench/xcheck/`: the second decks;
   `crates/wbr/src/spec/`: the checker (its just-past cases in `spec/just_past.rs`).
-- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t30` planted layout faults
+- `crates/wbr/tests/`: numbered by level: `t00` command line, `t20`/`t21` array sign-off, `t22`
+  kit devices on test cells (`blocks/testres`, `blocks/testcap`: DRC, extraction, LVS, a
+  one-grid size error caught as a property error) and the bit cell's ad/as/pd/ps against Magic, `t30` planted layout faults
   (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
   planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
   0.5x or of the wrong sign, which the cross-check must catch).
