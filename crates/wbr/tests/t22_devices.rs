@@ -106,9 +106,11 @@ fn assert_drc_clean(run: &Path, block: &str) {
     assert_eq!(common::value(run, &format!("{block}.drc_klayout")), 0.0, "{block}: KLayout DRC");
 }
 
-/// Kit devices of a netlist's subcircuit `cell`: (model, nodes, parameters), continuation
-/// lines joined.
-fn devices(text: &str, cell: &str) -> Vec<(String, Vec<String>, Vec<(String, f64)>)> {
+/// A device line: (model, nodes, parameters).
+type Dev = (String, Vec<String>, Vec<(String, f64)>);
+
+/// Kit devices of a netlist's subcircuit `cell`, continuation lines joined.
+fn devices(text: &str, cell: &str) -> Vec<Dev> {
     let mut out = vec![];
     let mut inside = false;
     let mut lines: Vec<String> = vec![];
@@ -257,7 +259,7 @@ fn capacitor_one_grid_wide_is_a_property_error() {
 /// (model, w, l, the two junctions as (area, perimeter), smaller first) of each transistor.
 type Mos = (String, f64, f64, [(f64, f64); 2]);
 
-fn mos(devs: &[(String, Vec<String>, Vec<(String, f64)>)]) -> Vec<Mos> {
+fn mos(devs: &[Dev]) -> Vec<Mos> {
     let mut v: Vec<Mos> = devs
         .iter()
         .filter(|d| d.0.contains("fet"))
