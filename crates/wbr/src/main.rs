@@ -52,7 +52,7 @@ fn cmd_gen(args: &[String]) -> Result<(), String> {
     }
     geom::check_grid(&v.cells, k.grid)?;
     let gds = geom::to_gds("wellbiasram", &v.cells);
-    let lef = lef::lef(name, &v.outline, &v.pins, &ports)?;
+    let lef = lef::lef(k, name, &v.cells, &v.outline, &v.pins, &ports)?;
 
     let mut st = views::Staging::new(&out)?;
     st.write(&format!("{name}.spice"), spice.as_bytes())?;

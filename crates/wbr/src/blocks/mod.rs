@@ -7,6 +7,8 @@
 
 pub mod array;
 pub mod bitcell;
+pub mod testcap;
+pub mod testres;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -16,7 +18,7 @@ use crate::kit::Kit;
 use crate::netlist::Subckt;
 
 /// Every block the generator knows: one line each.
-pub static REGISTRY: &[&dyn Block] = &[&array::ARRAY, &bitcell::BITCELL];
+pub static REGISTRY: &[&dyn Block] = &[&array::ARRAY, &bitcell::BITCELL, &testres::TESTRES, &testcap::TESTCAP];
 
 /// A block by name; an unknown name is an error naming it and the known ones.
 pub fn lookup(name: &str) -> Result<&'static dyn Block, String> {
@@ -99,13 +101,7 @@ impl Port {
     }
 }
 
-/// A pin shape of the layout: name, metal (1 = met1, 2 = met2) and shape.
-#[derive(Clone, Debug)]
-pub struct Pin {
-    pub name: String,
-    pub metal: u8,
-    pub rect: Rect,
-}
+pub use crate::geom::Pin;
 
 /// What a block's generator draws: the netlist (the top subcircuit last), the layout cells (the
 /// top cell last), its pins and outline.

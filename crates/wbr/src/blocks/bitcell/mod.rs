@@ -80,9 +80,10 @@ impl Block for Bitcell {
         let ly = &k.layers;
         // pins over the rails and bit lines the array abuts (the array carries its own)
         let mut pins = vec![];
-        for (n, m, r) in [("BL", 2, f.bl), ("BLB", 2, f.blb), ("WL", 1, f.wl_rail), ("VDD", 1, f.vdd_rail), ("VSS", 1, f.vss_rail), ("VBB", 1, f.vbb_rail)] {
-            cell.rect(if m == 1 { ly.met1_pin } else { ly.met2_pin }, r);
-            pins.push(Pin { name: n.into(), metal: m, rect: r });
+        for (n, layer, r) in [("BL", ly.met2, f.bl), ("BLB", ly.met2, f.blb), ("WL", ly.met1, f.wl_rail), ("VDD", ly.met1, f.vdd_rail), ("VSS", ly.met1, f.vss_rail), ("VBB", ly.met1, f.vbb_rail)] {
+            let (_, pin_layer) = ly.purposes(layer).expect("met1 and met2 have pin purposes");
+            cell.rect(pin_layer, r);
+            pins.push(Pin { name: n.into(), layer, rect: r });
         }
         // alone, the cell's n-tap stripe reaches its side edges, where the array's neighbours
         // continue the n-well: here the n-well goes on past each side by diff/tap.10

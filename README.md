@@ -74,6 +74,8 @@ judged once per block; a block's own figures are rows `<block>.<figure>_<view>` 
 - `crates/wbr/src/bench/`: bench decks and runner; `bench/xcheck/`: the second decks;
   `crates/wbr/src/spec/`: the checker (its just-past cases in `spec/just_past.rs`).
 - `crates/wbr/tests/`: numbered by level: `t00` command line, `t01` views, `t20`/`t21` array sign-off,
+  `t22` kit devices on test cells (`blocks/testres`, `blocks/testcap`: DRC, extraction, LVS, a
+  one-grid size error caught as a property error) and the bit cell's ad/as/pd/ps against Magic,
   `t23` the bit cell's sign-off, `t30` planted layout faults
   (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
   planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
