@@ -22,81 +22,18 @@ fn read(p: &Path) -> String {
     std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
 }
 
-/// Run a command in `dir`, its output into `log`; true when it exits 0.
-fn run(dir: &Path, log: &str, cmd: &mut Command) -> bool {
-    std::fs::create_dir_all(dir).unwrap();
-    let out = cmd.current_dir(dir).output().unwrap_or_else(|e| panic!("{cmd:?}: {e}"));
-    std::fs::write(dir.join(log), [out.stdout.as_slice(), out.stderr.as_slice()].concat()).unwrap();
-    out.status.success()
-}
-
-fn magic(dir: &Path, script: &str, gds: &Path, top: &str) -> bool {
-    let rc = pdk().join("libs.tech/magic/sky130A.magicrc");
-    let mut c = Command::new("magic");
-    c.args(["-dnull", "-noconsole", "-rcfile"]).arg(rc).arg(common::root().join("flow").join(script)).env("GDS", gds).env("TOP", top);
-    run(dir, "magic.log", &mut c)
-}
-
-/// Print a step's PASS/FAIL lines (from result.sh or wbr lvs-result).
-fn echo(out: &std::process::Output) {
-    for l in String::from_utf8_lossy(&out.stdout).lines() {
-        println!("    | {l}");
-    }
-}
-
-/// Generate `block` (with a planted fault, if any) into build/t22_<name>/views and run the
-/// flow's sign-off scripts on it: Magic DRC, KLayout DRC, Magic extraction with netgen LVS,
-/// the three at once (3 cores). Returns the run folder (measure.tsv files as the flow writes).
-fn flow(block: &str, args: &[&str], name: &str) -> PathBuf {
-    let dir = common::run_dir(&format!("t22_{name}"));
-    let views = dir.join("views");
-    let o = Command::new(common::wbr()).args(["gen", block]).args(args).arg("--out").arg(&views).output().unwrap();
-    assert!(o.status.success(), "wbr gen {block}: {}", String::from_utf8_lossy(&o.stderr));
-    let gds = views.join(format!("{block}.gds"));
-    let flowdir = common::root().join("flow");
-    let result = |step: &str| {
-        let o = Command::new(flowdir.join("result.sh")).args([step]).arg(&dir).arg(block).output().unwrap();
-        echo(&o);
-    };
-    std::thread::scope(|s| {
-        s.spawn(|| {
-            let d = dir.join("drc_magic");
-            magic(&d, "magic_drc.tcl", &gds, block);
-            result("drc_magic");
-        });
-        s.spawn(|| {
-            let d = dir.join("drc_klayout");
-            let mut c = Command::new("klayout");
-            c.arg("-b").arg("-r").arg(pdk().join("libs.tech/klayout/drc/sky130A_mr.drc"));
-            for (k, v) in [
-                ("input", gds.display().to_string()),
-                ("topcell", block.to_string()),
-                ("report", d.join("drc.lyrdb").display().to_string()),
-                ("feol", "1".into()),
-                ("beol", "1".into()),
-                ("offgrid", "1".into()),
-                ("floating_met", "1".into()),
-            ] {
-                c.arg("-rd").arg(format!("{k}={v}"));
-            }
-            run(&d, "klayout.log", &mut c);
-            result("drc_klayout");
-        });
-        s.spawn(|| {
-            let d = dir.join("lvs");
-            assert!(magic(&d, "magic_ext.tcl", &gds, block), "Magic extraction of {block} failed: see {}", d.join("magic.log").display());
-            let mut c = Command::new("netgen");
-            c.args(["-batch", "source"]).arg(flowdir.join("netgen_lvs.tcl"));
-            c.env("LAYOUT", format!("{block}.ext.spice"))
-                .env("SCHEM", views.join(format!("{block}.spice")))
-                .env("TOP", block)
-                .env("SETUP", pdk().join("libs.tech/netgen/sky130A_setup.tcl"))
-                .env("OUT", "lvs.rpt");
-            run(&d, "netgen.log", &mut c);
-            let o = Command::new(common::wbr()).args(["lvs-result", block, "--dir"]).arg(&d).output().unwrap();
-            echo(&o);
-        });
-    });
+/// The generic flow on `block` (make variables `vars`: a planted fault, the block's
+/// parameters) in build/<name>: views, both DRC decks, Magic extraction with netgen LVS; with
+/// `signoff`, the whole sign-off (extraction at every RC style, report, specification check),
+/// as CI's check reads it. Returns the run folder.
+fn flow(block: &str, vars: &[&str], name: &str, signoff: bool) -> PathBuf {
+    let dir = common::run_dir(name);
+    let (b, r) = (format!("BLOCK={block}"), format!("RUN={}", dir.display()));
+    let mut args: Vec<&str> = if signoff { vec!["signoff"] } else { vec!["-k", "views", "drc_magic", "drc_klayout", "lvs"] };
+    args.extend([b.as_str(), r.as_str()]);
+    args.extend(vars);
+    let (ok, out) = common::make(&args);
+    assert!(ok || !signoff, "sign-off of {block} failed:\n{out}");
     dir
 }
 
@@ -172,7 +109,7 @@ fn property_error(run: &Path) -> (String, String) {
 
 #[test]
 fn resistors_sign_off_and_extract_at_their_drawn_size() {
-    let run = flow("testres", &[], "testres");
+    let run = flow("testres", &[], "testres", true);
     assert_drc_clean(&run, "testres");
     assert_eq!(common::value(&run, "testres.lvs"), 1.0, "testres: LVS (unique match, no property errors)");
     assert_eq!(common::value(&run, "testres.pins"), 1.0);
@@ -199,7 +136,7 @@ fn resistors_sign_off_and_extract_at_their_drawn_size() {
 
 #[test]
 fn capacitor_signs_off_and_extracts_at_its_drawn_size() {
-    let run = flow("testcap", &[], "testcap");
+    let run = flow("testcap", &[], "testcap", true);
     assert_drc_clean(&run, "testcap");
     assert_eq!(common::value(&run, "testcap.lvs"), 1.0, "testcap: LVS (unique match, no property errors)");
     assert_eq!(common::value(&run, "testcap.pins"), 1.0);
@@ -234,7 +171,8 @@ fn capacitor_signs_off_and_extracts_at_its_drawn_size() {
 /// A planted size fault must pass both DRC decks (so that only LVS can catch it) and fail
 /// LVS as a property error on `param`, pins matched.
 fn planted(block: &str, fault: &str, param: &str, drawn: &str, schematic: &str) {
-    let run = flow(block, &["--fault", fault], &format!("{block}_fault-{fault}"));
+    let f = format!("FAULT={fault}");
+    let run = flow(block, &[f.as_str()], &format!("t22_{block}_fault-{fault}"), false);
     assert_drc_clean(&run, block);
     assert_eq!(common::value(&run, &format!("{block}.lvs")), 0.0, "LVS missed planted fault '{fault}'");
     assert_eq!(common::value(&run, &format!("{block}.pins")), 1.0, "pins are not what is wrong");
@@ -275,7 +213,7 @@ fn mos(devs: &[Dev]) -> Vec<Mos> {
 
 #[test]
 fn bitcell_source_drain_geometry_is_what_magic_extracts() {
-    let run = flow("array", &["--rows", "2", "--cols", "2", "--kit", "sky130A"], "array_2x2");
+    let run = flow("array", &["ROWS=2", "COLS=2"], "t22_array_2x2", false);
     assert_drc_clean(&run, "array");
     // netgen's sky130A setup deletes ad/as/pd/ps of transistors before comparing: LVS stays
     // clean whatever they are, so the comparison below is the only check of them

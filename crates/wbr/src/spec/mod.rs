@@ -489,7 +489,7 @@ leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\t
                 assert!(b == "*" || crate::blocks::lookup(b).is_ok(), "row {} names no registered block", r.id);
             }
         }
-        for (id, n) in [("*.drc_magic", 1), ("*.pex", 1), ("array.wr_post", 18), ("array.read_dv_pre", 18), ("array.leak_cell_post", 6), ("hold_leak", 3)] {
+        for (id, n) in [("*.drc_magic", 1), ("*.pex", 3), ("array.wr_post", 18), ("array.read_dv_pre", 18), ("array.leak_cell_post", 6), ("hold_leak", 3)] {
             assert_eq!(count(id), n, "{id}");
         }
         // With nothing measured, the only problems are the unlisted, unmeasured binding rows:
