@@ -101,6 +101,7 @@ fn main() -> ExitCode {
         Some("guard") => checks::guard::cmd(&args[1..]),
         Some("lvs-result") => checks::lvs::cmd(&args[1..]),
         Some("report") => blocks::array::report::cmd(&args[1..]),
+        Some("margins") => blocks::bitcell::margins::cmd(&args[1..]), // temporary: to fold into the block interface
         Some("-h") | Some("--help") => {
             println!("{USAGE}");
             Ok(())

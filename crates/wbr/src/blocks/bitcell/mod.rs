@@ -10,6 +10,7 @@
 
 pub mod layout;
 pub mod schematic;
+pub mod margins;
 
 /// Device sizes of the bit cell, nm.
 #[derive(Clone, Copy, Debug)]
