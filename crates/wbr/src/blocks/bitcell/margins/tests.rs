@@ -111,6 +111,11 @@ fn write_second_method_finds_the_known_trip() {
     let t = write::trip_second(&levels, &b).unwrap();
     println!("write trip of the step curves: {:.1} mV, expected 400", 1e3 * t);
     assert!((t - 0.4).abs() < 0.005, "{t}");
+    // a write figure off by 2x either way, or read off the wrong end of the flip, is caught
+    assert!(agree(2, 400.0, 1e3 * t));
+    for (what, v) in [("2x", 800.0), ("0.5x", 200.0), ("VDD - trip", 800.0)] {
+        assert!(!agree(2, v, 1e3 * t), "write margin {what} slipped through");
+    }
     // smooth curves: the trip moves but stays bracketed by the levels with and without the lobe
     let (levels, b) = write_levels(15.0);
     let t = write::trip_second(&levels, &b).unwrap();
