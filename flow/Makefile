@@ -15,7 +15,8 @@ BLOCK   ?= array
 KIT     ?= sky130A
 FAULT   ?=
 JOBS    ?= $(shell nproc)
-CORNERS ?= tt,ss,ff
+# CORNERS: the process corners of the benches; empty = the block's own (`wbr blocks`)
+CORNERS ?=
 TEMPS   ?= -30,27,100
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -39,7 +40,7 @@ SCHEM   := $(VIEWS)/$(BLOCK).spice
 FLOW    := $(ROOT)/flow
 STAMP   := $(RUN)/params
 PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
-BENCHFLAGS := $(SETFLAGS) --kit $(KIT) --corners $(CORNERS) --temps=$(TEMPS) --jobs $(JOBS)
+BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS)
 
 .PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:

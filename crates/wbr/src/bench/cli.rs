@@ -170,7 +170,7 @@ pub fn parse(args: &[String], out_default: Option<PathBuf>) -> Result<(&'static 
         view,
         out,
         lib,
-        corners: corners(kit, r.get("--corners").unwrap_or("tt,ss,ff"))?,
+        corners: corners(kit, r.get("--corners").unwrap_or(block.bench_corners()))?,
         temps: temps(r.get("--temps").unwrap_or("-30,27,100"))?,
         jobs,
         opts,

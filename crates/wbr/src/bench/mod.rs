@@ -27,7 +27,7 @@ mod deck;
 mod leak;
 mod limits;
 mod pattern;
-mod pool;
+pub mod pool;
 mod ports;
 mod report;
 mod wave;

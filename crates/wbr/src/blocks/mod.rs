@@ -186,6 +186,10 @@ pub trait Block: Sync {
     fn plant(&self, _k: &'static Kit, _p: &Params, name: &str, _v: &mut Views) -> Result<(), String> {
         Err(self.unknown_fault(name))
     }
+    /// The process corners its benches run at unless told others: the corners its rows name.
+    fn bench_corners(&self) -> &'static str {
+        "tt,ss,ff"
+    }
     /// Whether it has benches (and cross-checks) for the flow to run.
     fn has_benches(&self) -> bool {
         false
@@ -198,16 +202,35 @@ pub trait Block: Sync {
     fn xcheck(&self, _ctx: &BenchCtx, _build: &Path) -> Result<(), String> {
         Err(format!("block {} has no cross-checks", self.name()))
     }
-    /// Its short report, from a sign-off run folder.
+    /// Its short report, from a sign-off run folder: by default the layout checks.
     fn report(&self, build: &Path, rows: &[crate::spec::table::Row], title: &str) -> Result<String, String> {
-        let _ = (build, rows);
-        Ok(format!("# {title}\n\nNo report for block {} yet.\n", self.name()))
+        Ok(format!("# {title}\n\n{}", layout_report(build, rows, self.name())?))
     }
     /// The message for a fault the block does not know.
     fn unknown_fault(&self, name: &str) -> String {
         let known: Vec<&str> = self.faults().iter().map(|f| f.name).collect();
         format!("unknown fault '{name}' of block {} (known: {})", self.name(), if known.is_empty() { "none".into() } else { known.join(", ") })
     }
+}
+
+/// The layout section of a block's report: each check every block has (the table's template
+/// rows, as instantiated for the block) with its measured value beside its limit.
+pub fn layout_report(build: &Path, rows: &[crate::spec::table::Row], block: &str) -> Result<String, String> {
+    let m = crate::spec::measure::load(build)?;
+    let mut o = String::from("Written by `wbr report` from the sign-off run; regenerate with `make -C flow signoff`.\n\n## Layout\n\n| check | corner | result | limit | pass |\n|---|---|---|---|---|\n");
+    let prefix = format!("{block}.");
+    for r in rows.iter().filter(|r| r.id.starts_with(&prefix) && r.corners_text() == "layout" || r.id == format!("{block}.pex")) {
+        let mut mine: Vec<&crate::spec::measure::Measurement> = m.iter().filter(|x| x.id == r.id).collect();
+        mine.sort_by(|a, b| a.corner.cmp(&b.corner));
+        if mine.is_empty() {
+            o += &format!("| {} | - | not run | {} | FAIL |\n", r.text, r.op.describe(&r.unit));
+        }
+        for x in mine {
+            let ok = r.op.passes(x.value).unwrap_or(true);
+            o += &format!("| {} | {} | {} | {} | {} |\n", r.text, x.corner, x.value, r.op.describe(&r.unit), if ok { "PASS" } else { "FAIL" });
+        }
+    }
+    Ok(o)
 }
 
 #[cfg(test)]

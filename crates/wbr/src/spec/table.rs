@@ -43,6 +43,14 @@ pub struct Row {
 }
 
 impl Row {
+    /// The corners column as written (`-` when not fixed yet).
+    pub fn corners_text(&self) -> &str {
+        match &self.corners {
+            super::corners::Corners::Any => "-",
+            super::corners::Corners::Set { expr, .. } => expr,
+        }
+    }
+
     /// The measurement ids this row accepts, each with its view (`None` for a plain row).
     pub fn measure_ids(&self) -> Vec<(String, Option<String>)> {
         if self.views.is_empty() {

@@ -10,8 +10,9 @@
 
 pub mod layout;
 pub mod schematic;
+pub mod margins;
 
-use super::{Block, Dir, ParamSpec, Params, Pin, Port, Use, Views};
+use super::{BenchCtx, Block, Dir, ParamSpec, Params, Pin, Port, Use, Views};
 use crate::kit::Kit;
 
 /// Device sizes of the bit cell, nm.
@@ -73,6 +74,40 @@ impl Block for Bitcell {
             d("VSS", Dir::InOut, Use::Ground),
             d("VBB", Dir::InOut, Use::Power),
         ]
+    }
+    /// Its margins are taken at every process corner: the skewed sf and fs set the worst read
+    /// and write margins.
+    fn bench_corners(&self) -> &'static str {
+        "tt,ss,ff,sf,fs"
+    }
+    fn has_benches(&self) -> bool {
+        true
+    }
+    fn bench(&self, ctx: &BenchCtx) -> Result<(), String> {
+        if ctx.view == "post" {
+            println!("bitcell: margins are taken on the schematic cell (rows *_pre); no post-layout margins bench");
+            return Ok(());
+        }
+        margins::bench(ctx)
+    }
+    /// The layout checks, then the margins table the bench wrote.
+    fn report(&self, build: &std::path::Path, rows: &[crate::spec::table::Row], title: &str) -> Result<String, String> {
+        let mut o = format!("# {title}\n\n{}", super::layout_report(build, rows, self.name())?);
+        let md = std::fs::read_to_string(build.join("bench").join(margins::report::MD_FILE)).unwrap_or_else(|_| "# Bit-cell margins\n\nNot run.\n".into());
+        // one level down: the margins are a section of this report
+        o += "\n";
+        let md = md.replacen("# Bit-cell margins", "## Cell margins", 1);
+        // paths as seen from the repository, not this machine
+        let root = std::path::absolute(build).ok().and_then(|b| b.parent().and_then(|p| p.parent()).map(|r| format!("{}/", r.display())));
+        o += &match root {
+            Some(r) => md.replace(&r, ""),
+            None => md,
+        };
+        Ok(o)
+    }
+    fn xcheck(&self, _ctx: &BenchCtx, _build: &std::path::Path) -> Result<(), String> {
+        println!("bitcell: every margin is found by two methods inside its bench, which fails when they disagree");
+        Ok(())
     }
     fn views(&self, k: &'static Kit, p: &Params) -> Result<Views, String> {
         let bp = BitcellParams::from(p);

@@ -9,10 +9,16 @@ A temperature-adaptive p-well back-bias generator and the self-timed 16x16 6T SR
 SKY130 low-threshold devices at 1.2 V, written by a Rust generator (`wbr`) that draws its own devices
 and writes SPICE, GDS and LEF. The brief is `../shared/BRIEF.md`.
 
-Now built: the spine, a rows x cols (1..16 each) array of a drawn 6T cell in one isolated p-well
-(pin VBB) over deep n-well, with its n-well guard ring tied to VDD and a substrate tap ring tied to
-VSS, signed off end to end. The back-bias generator is not built yet: its rows stand in
-`spec/not_yet_met.tsv`.
+Now built, each a block signed off by the same flow (`wbr blocks` lists them):
+- `array`: a rows x cols (1..16 each) array of a drawn 6T cell in one isolated p-well (pin VBB)
+  over deep n-well, with its n-well guard ring tied to VDD and a substrate tap ring tied to VSS;
+  write-and-read and hold-leakage benches, pre- and post-layout, each figure cross-checked.
+- `bitcell`: the cell alone; its benches are its margins (read SNM, hold SNM, write margin at
+  5 corners x 3 temperatures x VBB 0/-0.4/-0.5 V, each by two methods).
+- `testres`, `testcap`: test cells of the kit's precision poly resistors and MiM capacitor,
+  drawn by the generator, that the detector and the pump will use.
+
+The back-bias generator is not built yet: its rows stand in `spec/not_yet_met.tsv`.
 
 ## What the commands do
 
