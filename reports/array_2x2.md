@@ -1,4 +1,4 @@
-# array 2x2: sign-off report
+# array (defaults): sign-off report
 
 Written by `wbr report` from the sign-off run; regenerate with `make -C flow signoff`.
 
@@ -11,51 +11,53 @@ Written by `wbr report` from the sign-off run; regenerate with `make -C flow sig
 | array: LVS, netgen final result 'Circuits match uniquely.', no property errors (1 = yes) | 1 | == 1 bool | PASS |
 | array: LVS pins matched (1 = yes) | 1 | == 1 bool | PASS |
 | array: deep n-well ringed by n-well all round (1 = yes) | 1 | == 1 bool | PASS |
-| array: parasitic extraction produced (1 = yes) | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes): ngspice() | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes): ngspice(hrhc) | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes): ngspice(lrlc) | 1 | == 1 bool | PASS |
 
 ## Write-and-read pattern (failed checks == 0 count; read differential >= 20 mV)
 
 | corner | VBB (V) | fails pre | fails post | min dv pre (mV) | min dv post (mV) | pass |
 |---|---|---|---|---|---|---|
-| tt_-30C | 0 | 0 | 0 | 490.7 | 374.3 | PASS |
-| tt_-30C | -0.4 | 0 | 0 | 421.7 | 322.7 | PASS |
-| tt_27C | 0 | 0 | 0 | 433.4 | 333.7 | PASS |
-| tt_27C | -0.4 | 0 | 0 | 374.2 | 288.9 | PASS |
-| tt_100C | 0 | 0 | 0 | 378.7 | 294.2 | PASS |
-| tt_100C | -0.4 | 0 | 0 | 328.8 | 256.1 | PASS |
-| ss_-30C | 0 | 0 | 0 | 383.6 | 294.5 | PASS |
-| ss_-30C | -0.4 | 0 | 0 | 326.9 | 252.0 | PASS |
-| ss_27C | 0 | 0 | 0 | 338.3 | 261.9 | PASS |
-| ss_27C | -0.4 | 0 | 0 | 290.1 | 225.3 | PASS |
-| ss_100C | 0 | 0 | 0 | 294.6 | 229.9 | PASS |
-| ss_100C | -0.4 | 0 | 0 | 254.5 | 199.2 | PASS |
-| ff_-30C | 0 | 0 | 0 | 615.1 | 467.0 | PASS |
-| ff_-30C | -0.4 | 0 | 0 | 535.7 | 407.7 | PASS |
-| ff_27C | 0 | 0 | 0 | 543.7 | 416.7 | PASS |
-| ff_27C | -0.4 | 0 | 0 | 474.8 | 364.8 | PASS |
-| ff_100C | 0 | 0 | 0 | 474.8 | 367.5 | PASS |
-| ff_100C | -0.4 | 0 | 0 | 416.2 | 322.8 | PASS |
+| tt_-30C | 0 | 0 | 0 | 485.3 | 374.3 | PASS |
+| tt_-30C | -0.4 | 0 | 0 | 417.4 | 322.7 | PASS |
+| tt_27C | 0 | 0 | 0 | 428.7 | 333.7 | PASS |
+| tt_27C | -0.4 | 0 | 0 | 370.4 | 288.9 | PASS |
+| tt_100C | 0 | 0 | 0 | 374.7 | 294.2 | PASS |
+| tt_100C | -0.4 | 0 | 0 | 325.5 | 256.1 | PASS |
+| ss_-30C | 0 | 0 | 0 | 378.7 | 273.7 | PASS |
+| ss_-30C | -0.4 | 0 | 0 | 323.1 | 234.4 | PASS |
+| ss_27C | 0 | 0 | 0 | 334.1 | 244.1 | PASS |
+| ss_27C | -0.4 | 0 | 0 | 286.7 | 210.2 | PASS |
+| ss_100C | 0 | 0 | 0 | 291.0 | 215.0 | PASS |
+| ss_100C | -0.4 | 0 | 0 | 251.6 | 186.4 | PASS |
+| ff_-30C | 0 | 0 | 0 | 609.5 | 483.2 | PASS |
+| ff_-30C | -0.4 | 0 | 0 | 531.2 | 421.4 | PASS |
+| ff_27C | 0 | 0 | 0 | 538.8 | 429.7 | PASS |
+| ff_27C | -0.4 | 0 | 0 | 470.8 | 375.7 | PASS |
+| ff_100C | 0 | 0 | 0 | 470.6 | 377.5 | PASS |
+| ff_100C | -0.4 | 0 | 0 | 412.7 | 331.4 | PASS |
 
 ## Hold leakage at 100 °C (stretch row hold_leak: ratio <= 0.5 ratio)
 
 | corner | pre, VBB 0 (pA/cell) | pre, VBB -0.4 | post, VBB 0 | post, VBB -0.4 | ratio pre | ratio post | pass |
 |---|---|---|---|---|---|---|---|
-| tt_100C | 51978 | 51947 | 51970 | 51939 | 0.999 | 0.999 | FAIL |
-| ss_100C | 4008 | 3995 | 4012 | 4000 | 0.997 | 0.997 | FAIL |
-| ff_100C | 335931 | 335832 | 335560 | 335462 | 1.000 | 1.000 | FAIL |
+| tt_100C | 51983 | 51952 | 51970 | 51939 | 0.999 | 0.999 | FAIL |
+| ss_100C | 4012 | 4000 | 4012 | 4000 | 0.997 | 0.997 | FAIL |
+| ff_100C | 335938 | 335839 | 335682 | 335584 | 1.000 | 1.000 | FAIL |
 
-At VBB = 0, at least 99.8 % of the hold leakage flows from VDD through the cell, not into the bit lines: it is the pull-up pfet_01v8_lvt's, which the p-well bias does not reach. The bias does cut the nfets' own leakage: pass-gate leakage into the bit lines falls 2.6 to 7.7 times from VBB = 0 to -0.4 V, but it is too small a part for the cell's total to move, so the stretch row hold_leak is not met by the array alone.
+At VBB = 0, at least 99.8 % of the hold leakage flows from VDD through the cell, not into the bit lines: it is the pull-up pfet_01v8_lvt's, which the p-well bias does not reach. The bias does cut the nfets' own leakage: pass-gate leakage into the bit lines falls 2.6 to 5.5 times from VBB = 0 to -0.4 V, but it is too small a part for the cell's total to move, so the stretch row hold_leak is not met by the array alone.
 
 ## P-well current in hold at 100 °C (the pump's load)
 
 | corner | VBB (V) | pre (pA/cell) | post (pA/cell) | post, 16x16 (nA) |
 |---|---|---|---|---|
-| tt_100C | 0 | 0.040 | 4.598 | 1.177 |
-| tt_100C | -0.4 | 0.080 | 8.330 | 2.132 |
-| ss_100C | 0 | 0.040 | 4.587 | 1.174 |
-| ss_100C | -0.4 | 0.080 | 8.329 | 2.132 |
-| ff_100C | 0 | 0.041 | 4.656 | 1.192 |
-| ff_100C | -0.4 | 0.080 | 8.330 | 2.132 |
+| tt_100C | 0 | 4.598 | 4.598 | 1.177 |
+| tt_100C | -0.4 | 8.329 | 8.330 | 2.132 |
+| ss_100C | 0 | 4.587 | 4.587 | 1.174 |
+| ss_100C | -0.4 | 8.329 | 8.329 | 2.132 |
+| ff_100C | 0 | 4.651 | 4.654 | 1.191 |
+| ff_100C | -0.4 | 8.329 | 8.329 | 2.132 |
 
 Positive: current the pump must sink from the p-well. Junctions only (the p-well to deep n-well diode is not in the extracted netlist).
 
@@ -63,23 +65,23 @@ Positive: current the pump must sink from the p-well. Junctions only (the p-well
 
 | figure | comparisons | ratio, smallest | ratio, largest | band | verdict |
 |---|---|---|---|---|---|
-| array.read_dv_pre | 18 | 1.009 | 1.011 | 0.9..1.1 | agree |
+| array.read_dv_pre | 18 | 1.010 | 1.012 | 0.9..1.1 | agree |
 | array.wr_pre | 18 | 1.000 | 1.000 | 1..1 | agree |
 | array.read_dv_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
 | array.leak_cell_pre | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
 | array.leak_cell_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
 | array.leak_bl_cell_pre | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
 | array.leak_bl_cell_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
-| array.ivbb_cell_pre | 6 | 0.989 | 1.003 | 0.95..1.05 | agree |
+| array.ivbb_cell_pre | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
 | array.ivbb_cell_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
 | hold_leak_pre | 3 | 1.000 | 1.000 | 0.95..1.05 | agree |
 | hold_leak_pre worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
-| array.read_dv_post | 18 | 0.986 | 0.988 | 0.9..1.1 | agree |
+| array.read_dv_post | 18 | 0.973 | 0.987 | 0.9..1.1 | agree |
 | array.wr_post | 18 | 1.000 | 1.000 | 1..1 | agree |
 | array.read_dv_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
 | array.leak_cell_post | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
 | array.leak_cell_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
-| array.leak_bl_cell_post | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
+| array.leak_bl_cell_post | 6 | 1.000 | 1.001 | 0.95..1.05 | agree |
 | array.leak_bl_cell_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |
 | array.ivbb_cell_post | 6 | 1.000 | 1.000 | 0.95..1.05 | agree |
 | array.ivbb_cell_post worst | 1 | 1.000 | 1.000 | 0.97..1 | agree |

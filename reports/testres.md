@@ -1,0 +1,15 @@
+# testres (defaults): sign-off report
+
+Written by `wbr report` from the sign-off run; regenerate with `make -C flow signoff`.
+
+## Layout
+
+| check | corner | result | limit | pass |
+|---|---|---|---|---|
+| testres: Magic DRC error boxes | layout | 0 | == 0 count | PASS |
+| testres: KLayout sky130 DRC items | layout | 0 | == 0 count | PASS |
+| testres: LVS, netgen final result 'Circuits match uniquely.', no property errors (1 = yes) | layout | 1 | == 1 bool | PASS |
+| testres: LVS pins matched (1 = yes) | layout | 1 | == 1 bool | PASS |
+| testres: parasitic extraction produced in the style asked, for each RC corner (1 = yes) | rc_hrhc | 1 | == 1 bool | PASS |
+| testres: parasitic extraction produced in the style asked, for each RC corner (1 = yes) | rc_lrlc | 1 | == 1 bool | PASS |
+| testres: parasitic extraction produced in the style asked, for each RC corner (1 = yes) | rc_nom | 1 | == 1 bool | PASS |
