@@ -268,6 +268,15 @@ pub fn mim_cap(cell: &mut Cell, k: &Kit, x0: i64, y0: i64, w: i64, l: i64) -> Mi
     MimCap { capm, bottom, top }
 }
 
+/// Each pin's shape on its layer's pin purpose and its name on the label purpose, at its centre.
+pub fn draw_pins(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
+    for pin in pins {
+        let (label, shape) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
+        cell.rect(shape, pin.rect);
+        cell.label(label, &pin.name, pin.rect.cx(), pin.rect.cy());
+    }
+}
+
 /// A tap ring on the substrate between `inner` and `outer`: tap with li over it, its psdm
 /// grown by nsd.5a, and licon along every side at the tap contact pitch.
 pub fn tap_ring(cell: &mut Cell, k: &Kit, inner: Rect, outer: Rect) -> [Rect; 4] {

@@ -95,7 +95,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
     }
     let (mut row_wells_left, mut rail_stubs, mut wls, mut vsss) = (vec![], vec![], vec![], vec![]);
 
-    substrate_ring(&mut top, k, sub_in, sub_out);
+    crate::prim::tap_ring(&mut top, k, sub_in, sub_out);
 
     let mut pins = Vec::new();
     // supply straps, from the bottom edge to the top row
@@ -142,11 +142,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
             pins.push(Pin { name: format!("{n}[{col}]"), layer: ly.met2, rect: Rect::new(m.x0, outline.y0, m.x1, outline.y0 + STRAP_W) });
         }
     }
-    for pin in &pins {
-        let (ll, pl) = ly.purposes(pin.layer).expect("pins are drawn on routing layers");
-        top.rect(pl, pin.rect);
-        top.label(ll, &pin.name, pin.rect.cx(), pin.rect.cy());
-    }
+    crate::prim::draw_pins(&mut top, k, &pins);
     top.rect(ly.boundary, outline);
     let frame = ArrayFrame {
         cell: f,
@@ -159,36 +155,4 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
         vss: vsss,
     };
     ArrayLayout { cells: vec![bit, top], pins, outline, frame }
-}
-
-/// A p-tap ring on the substrate between `inner` and `outer` (its psdm grown by nsd.5a),
-/// with li over it and contacts along every side.
-fn substrate_ring(top: &mut Cell, k: &Kit, inner: Rect, outer: Rect) {
-    let r = &k.rules;
-    let ly = &k.layers;
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
-    for (i, side) in sides.iter().enumerate() {
-        top.rect(ly.tap, *side);
-        top.rect(ly.li, *side);
-        top.rect(ly.psdm, side.grow(r.nsd_5a, r.nsd_5a));
-        let horizontal = i < 2;
-        let (len, c) = if horizontal { (side.w(), side.cy()) } else { (side.h(), side.cx()) };
-        let pitch = crate::prim::tap_contact_pitch(k);
-        let n = (len - 2 * r.licon_7 - r.licon_1) / pitch + 1;
-        let start = (len - ((n - 1) * pitch + r.licon_1)) / 2;
-        for j in 0..n {
-            let a = start + j * pitch;
-            let cut = if horizontal {
-                Rect::new(side.x0 + a, c - r.licon_1 / 2, side.x0 + a + r.licon_1, c - r.licon_1 / 2 + r.licon_1)
-            } else {
-                Rect::new(c - r.licon_1 / 2, side.y0 + a, c - r.licon_1 / 2 + r.licon_1, side.y0 + a + r.licon_1)
-            };
-            top.rect(ly.licon, cut);
-        }
-    }
 }

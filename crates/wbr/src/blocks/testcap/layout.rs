@@ -38,11 +38,7 @@ pub fn layout(k: &Kit, p: &TestcapParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
         Pin { name: "TOP".into(), layer: ly.met4, rect: Rect::new(top.x1 - PIN_LEN, top.y0, top.x1, top.y1) },
         Pin { name: "BOT".into(), layer: ly.met3, rect: Rect::new(bot.x0, bot.y0, bot.x0 + PIN_LEN, bot.y1) },
     ];
-    for pin in &pins {
-        let (label, shape) = ly.purposes(pin.layer).expect("pins are on routing layers");
-        c.rect(shape, pin.rect);
-        c.label(label, &pin.name, pin.rect.cx(), pin.rect.cy());
-    }
+    crate::prim::draw_pins(&mut c, k, &pins);
     c.rect(ly.boundary, outline);
     (vec![c], pins, outline)
 }

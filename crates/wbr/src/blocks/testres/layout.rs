@@ -65,11 +65,7 @@ pub fn layout(k: &Kit, p: &TestresParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
         // VSS on the ring's li, its bottom side at the middle
         Pin { name: "VSS".into(), layer: ly.li, rect: Rect::new(vss_x, ring[0].y0, vss_x + PIN_LEN, ring[0].y1) },
     ];
-    for pin in &pins {
-        let (label, shape) = ly.purposes(pin.layer).expect("pins are on routing layers");
-        c.rect(shape, pin.rect);
-        c.label(label, &pin.name, pin.rect.cx(), pin.rect.cy());
-    }
+    crate::prim::draw_pins(&mut c, k, &pins);
     c.rect(ly.boundary, outline);
     (vec![c], pins, outline)
 }
