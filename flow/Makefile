@@ -42,7 +42,7 @@ STAMP   := $(RUN)/params
 PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
 BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS)
 
-.PHONY: all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
+.PHONY: analyse all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
 
 # the checks that apply to the block (`wbr info BLOCK checks`: guard, osc_shield) and its
@@ -123,6 +123,10 @@ report: $(WBR)
 	@rm -f $(RUN)/report.md $(RUN)/spec.md
 	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --table $(ROOT)/spec/table.tsv --title "$(BLOCK) ($(if $(BLOCKSETS),$(BLOCKSETS),defaults)): sign-off report"
 	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
+
+# the hand analysis (wbr analyse): decks, fits, predictions and reports/hand_analysis.md's source
+analyse: $(WBR)
+	$(WBR) analyse --out $(ROOT)/build/analysis --jobs $(JOBS)
 
 clean:
 	rm -rf $(RUN)

@@ -4,6 +4,7 @@
 //! wbr gen array --set rows=2 --set cols=2 --kit sky130A --out DIR
 //! ```
 
+mod analysis;
 mod bench;
 mod blocks;
 mod checks;
@@ -13,6 +14,7 @@ mod geom;
 mod kit;
 mod lef;
 mod netlist;
+mod plot;
 mod prim;
 mod spec;
 mod views;
@@ -21,6 +23,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: wbr gen <block> [--set key=value]... [--kit KIT] [--fault NAME] --out DIR
+       wbr analyse --out DIR [--part NAME]... [--full yes]   (hand analysis as code, see src/analysis)
        wbr blocks                  (every block: parameters, checks, faults)
        wbr info <block> checks|faults|params|benches   (one word a line, for the flow)
        wbr corners [--styles]      (spec/corners.tsv; --styles: folder and Magic style a line)
@@ -141,6 +144,7 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let r = match args.first().map(|s| s.as_str()) {
         Some("gen") => cmd_gen(&args[1..]),
+        Some("analyse") => analysis::cmd(&args[1..]),
         Some("blocks") => cmd_blocks(),
         Some("info") => cmd_info(&args[1..]),
         Some("corners") => cmd_corners(&args[1..]),
