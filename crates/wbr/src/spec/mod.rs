@@ -25,7 +25,7 @@ pub mod tsv;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str =
-    "usage: wbr check --build DIR [--build DIR]... [--all-blocks] [--table spec/table.tsv] [--not-met spec/not_yet_met.tsv] [--report FILE]";
+    "usage: wbr check --build DIR [--build DIR]... [--all-blocks] [--predictions FILE] [--table spec/table.tsv] [--not-met spec/not_yet_met.tsv] [--report FILE]";
 
 /// Parsed command line of `wbr check`.
 #[derive(Debug, PartialEq)]
@@ -37,6 +37,9 @@ struct Args {
     report: Option<PathBuf>,
     /// Every registered block must be among the builds' measurements (CI's check).
     all_blocks: bool,
+    /// The hand analysis's predictions (`wbr analyse`'s predictions.tsv), printed beside the
+    /// limits, never judged.
+    predictions: Option<PathBuf>,
 }
 
 fn parse_args(args: &[String]) -> Result<Args, String> {
@@ -46,6 +49,7 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
         not_met: "spec/not_yet_met.tsv".into(),
         report: None,
         all_blocks: false,
+        predictions: None,
     };
     let mut i = 0;
     while i < args.len() {
@@ -64,6 +68,7 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
             "--table" => a.table = val.into(),
             "--not-met" => a.not_met = val.into(),
             "--report" => a.report = Some(val.into()),
+            "--predictions" => a.predictions = Some(val.into()),
             _ => return Err(format!("check: unknown flag '{flag}'\n{USAGE}")),
         }
         i += 2;
@@ -89,6 +94,40 @@ pub fn block_checks(block: &str, what: &str) -> bool {
     }
 }
 
+/// The hand analysis's prediction of each row it predicts, beside the row's limit and, for the
+/// brief's rows, the milestone's decision (spec/frozen.tsv): printed, never judged.
+fn predictions_text(rows: &[table::Row], text: &str) -> Result<String, String> {
+    let mut s = String::from("\nPredictions of the hand analysis (wbr analyse; predictions, not pass marks: only a block's bench meets a row):\n");
+    let frozen = std::fs::read_to_string("spec/frozen.tsv").unwrap_or_default();
+    for line in tsv::lines(text).into_iter().filter(|l| l.fields.first() != Some(&"id")) {
+        let f = &line.fields;
+        if f.len() < 4 {
+            return Err(format!("predictions:{}: expected id value unit part how", line.no));
+        }
+        let v: f64 = f[1].parse().map_err(|_| format!("predictions:{}: value '{}'", line.no, f[1]))?;
+        let Some(r) = rows.iter().find(|r| r.id == f[0]) else {
+            return Err(format!("predictions:{}: '{}' is not a row of the table", line.no, f[0]));
+        };
+        let verdict = match r.op.passes(v) {
+            Some(true) => "within the limit",
+            Some(false) => "PAST the limit",
+            None => "measured row",
+        };
+        let decision = tsv::lines(&frozen).into_iter().find(|l| l.fields.first() == Some(&f[0])).and_then(|l| l.fields.get(1).map(|d| d.to_string()));
+        s += &format!(
+            "  {:<12} limit {:<16} predicted {} {} ({verdict}; {}: {}){}\n",
+            r.id,
+            r.op.describe(&r.unit),
+            report::num(v),
+            f[2],
+            f[3],
+            f.get(4).unwrap_or(&""),
+            decision.map(|d| format!(" [milestone: {d}]")).unwrap_or_default()
+        );
+    }
+    Ok(s)
+}
+
 /// Entry point of `wbr check`.
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let a = parse_args(args)?;
@@ -112,6 +151,9 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
         }
     }
     print!("{}", report::text(&outcome));
+    if let Some(p) = &a.predictions {
+        print!("{}", predictions_text(&rows, &read(p, "predictions")?)?);
+    }
     if let Some(path) = &a.report {
         std::fs::write(path, report::markdown(&outcome))
             .map_err(|e| format!("check: cannot write report {}: {e}", path.display()))?;
