@@ -42,7 +42,7 @@ STAMP   := $(RUN)/params
 PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
 BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS)
 
-.PHONY: analyse all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
+.PHONY: analyse publish_analysis all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
 
 # the checks that apply to the block (`wbr info BLOCK checks`: guard, osc_shield) and its
@@ -127,6 +127,12 @@ report: $(WBR)
 # the hand analysis (wbr analyse): decks, fits, predictions and reports/hand_analysis.md's source
 analyse: $(WBR)
 	$(WBR) analyse --out $(ROOT)/build/analysis --jobs $(JOBS)
+
+# the committed report of the last analysis: reports/hand_analysis.md, its plots beside it
+publish_analysis:
+	rm -rf $(ROOT)/reports/hand_analysis && mkdir -p $(ROOT)/reports/hand_analysis
+	cd $(ROOT)/build/analysis && for f in */*.svg; do mkdir -p $(ROOT)/reports/hand_analysis/$$(dirname $$f) && cp $$f $(ROOT)/reports/hand_analysis/$$f; done
+	sed 's#](\([a-z_]*\)/\([^)]*\.svg\))#](hand_analysis/\1/\2)#g' $(ROOT)/build/analysis/hand_analysis.md > $(ROOT)/reports/hand_analysis.md
 
 clean:
 	rm -rf $(RUN)
