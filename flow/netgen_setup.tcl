@@ -7,8 +7,9 @@
 # error the same way: LVS would pass a capacitor or resistor drawn one grid off. Here the
 # tolerance is 1e-4, so a one-grid error shows as a property error on any device up to 50 um;
 # both netlists give these sizes exactly (Magic reads them off the 5 nm grid, the generator
-# writes them from the same integers), so equal sizes stay equal. Transistors keep the kit's
-# 1 %.
+# writes them from the same integers), so equal sizes stay equal. The transistors the project
+# draws get the same: 1 % of the bit cell's 0.84 um pull-down is 8.4 nm, which hid a one-grid
+# width error; their gates are rectangles on the grid, extracted exactly.
 source $env(SETUP)
 
 # the fixed-width resistors have no w (their name carries it)
@@ -21,6 +22,9 @@ foreach kind {high xhigh} {
 }
 lappend sizes sky130_fd_pr__cap_mim_m3_1 {{l 0.0001} {w 0.0001}}
 lappend sizes sky130_fd_pr__cap_mim_m3_2 {{l 0.0001} {w 0.0001}}
+foreach t {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_hvt} {
+    lappend sizes sky130_fd_pr__$t {{l 0.0001} {w 0.0001}}
+}
 
 foreach {dev tols} $sizes {
     foreach c {1 2} {

@@ -65,16 +65,28 @@ fn shorted_net_fails_lvs() {
     println!("planted fault 'short': CAUGHT by LVS ({f})");
 }
 
-#[test]
-fn width_one_grid_off_is_a_property_error() {
-    let run = run_fault("missize");
-    assert_only_lvs_fails(&run, "missize");
+/// One grid (5 nm) on a device, caught as a property error by LVS alone.
+fn one_grid_wider(fault: &str, drawn: &str, schematic: &str) {
+    let run = run_fault(fault);
+    assert_only_lvs_fails(&run, fault);
     assert_eq!(common::value(&run, "array.pins"), 1.0, "pins are not what is wrong");
     let rpt = read(&run.join("lvs/lvs.rpt"));
     assert!(rpt.contains("The following cells had property errors:"), "not reported as a property error");
     let delta = rpt.lines().find(|l| l.contains("delta=")).expect("a property line with its delta").trim().to_string();
-    assert!(delta.contains("0.425") && delta.contains("0.42"), "{delta}");
-    println!("planted fault 'missize': CAUGHT by LVS as a property error ({delta})");
+    assert!(delta.contains(drawn) && delta.contains(schematic), "{delta}");
+    println!("planted fault '{fault}': CAUGHT by LVS as a property error ({delta})");
+}
+
+#[test]
+fn width_one_grid_off_is_a_property_error() {
+    // the pass gate: 1.2 %, past even the kit's own 1 % tolerance
+    one_grid_wider("missize", "0.425", "0.42");
+}
+
+#[test]
+fn wide_device_one_grid_off_is_a_property_error() {
+    // the pull-down: 0.6 %, inside the kit's 1 %; flow/netgen_setup.tcl tightens it
+    one_grid_wider("missize_pd", "0.845", "0.84");
 }
 
 #[test]

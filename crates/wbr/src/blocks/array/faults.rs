@@ -17,10 +17,11 @@ pub const MISSIZE_DW: i64 = 5;
 /// How far short of nwell.6 / nwell.5a the guard_in / guard_out faults draw the ring, nm.
 pub const GUARD_SHORT: i64 = 5;
 
-pub static FAULTS: [FaultSpec; 8] = [
+pub static FAULTS: [FaultSpec; 9] = [
     FaultSpec { name: "poly_space", caught_by: "both DRC decks", what: "pull-down gate poly one grid inside poly.2 of the WL stripe" },
     FaultSpec { name: "short", caught_by: "LVS", what: "met1 bridge from WL[0] to the VSS rail in the strap column" },
     FaultSpec { name: "missize", caught_by: "LVS (property error)", what: "pass-gate nfets drawn one grid wider than the schematic" },
+    FaultSpec { name: "missize_pd", caught_by: "LVS (property error)", what: "pull-down nfets drawn one grid wider than the schematic (0.6 %, inside the kit's 1 %)" },
     FaultSpec { name: "open", caught_by: "LVS", what: "the top row's VSS rail cut between its strap and the cells" },
     FaultSpec { name: "no_label", caught_by: "LVS (pin mismatch)", what: "the label of pin BLB[0] dropped, its pin shape kept" },
     FaultSpec { name: "no_guard", caught_by: "guard check", what: "left side of the n-well ring over the deep n-well edge removed" },
@@ -59,9 +60,13 @@ pub fn plant(k: &Kit, p: &ArrayParams, name: &str, v: &mut Views) -> Result<(), 
             let x = f.straps[2].x1;
             v.top_cell().rect(ly.met1, Rect::new(x, f.wl[0].y0, x + STRAP_GAP, f.vss[0].y1));
         }
-        "missize" => {
+        "missize" | "missize_pd" => {
             let mut drawn = p.cell;
-            drawn.w_pg += MISSIZE_DW;
+            if name == "missize" {
+                drawn.w_pg += MISSIZE_DW;
+            } else {
+                drawn.w_pd += MISSIZE_DW;
+            }
             let lay = layout::layout(k, p, &drawn);
             (v.cells, v.pins, v.outline) = (lay.cells, lay.pins, lay.outline);
         }
