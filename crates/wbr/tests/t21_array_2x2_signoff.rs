@@ -137,12 +137,44 @@ fn brief_limit(text: &str) -> (String, String, String) {
     panic!("brief limit '{text}' not understood")
 }
 
-/// The nine rows of the brief's specification table against spec/table.tsv: op, limit, unit,
-/// kind and the brief's own text, so the table the checker holds figures against is the brief's.
+/// The milestone's decisions (spec/frozen.tsv): id -> (decision, op, limit, unit, reason).
+fn frozen() -> Vec<(String, String, String, String, String, String)> {
+    let t = std::fs::read_to_string(common::root().join("spec/frozen.tsv")).expect("spec/frozen.tsv");
+    t.lines()
+        .filter(|l| !l.starts_with('#') && !l.trim().is_empty() && !l.starts_with("id\t"))
+        .map(|l| {
+            let f: Vec<&str> = l.split('\t').collect();
+            assert_eq!(f.len(), 6, "spec/frozen.tsv: id decision op limit unit reason: {l}");
+            (f[0].into(), f[1].into(), f[2].into(), f[3].into(), f[4].into(), f[5].into())
+        })
+        .collect()
+}
+
+/// FNV-1a of the frozen rows' decisions and limits: the milestone froze these bytes.
+fn digest(rows: &[(String, String, String, String, String, String)]) -> u64 {
+    let mut h: u64 = 0xcbf29ce484222325;
+    for r in rows {
+        for b in format!("{}|{}|{}|{}|{}\n", r.0, r.1, r.2, r.3, r.4).bytes() {
+            h ^= b as u64;
+            h = h.wrapping_mul(0x100000001b3);
+        }
+    }
+    h
+}
+
+/// What the milestone froze (issue 7): a limit changed later, in spec/frozen.tsv or in
+/// spec/table.tsv, fails here.
+const FROZEN_DIGEST: u64 = 0;
+
+/// The nine rows of the brief's specification table against spec/table.tsv and the
+/// milestone: a confirmed row is the brief's limit; a revised one moves it once, by 2x at most,
+/// same operator and unit, with its reason; the table carries the frozen limit and prints the
+/// brief's figure beside it; the frozen decisions have not changed since the milestone.
 fn brief_rows_agree() {
     let brief_path = common::root().join("../shared/BRIEF.md");
     let brief = std::fs::read_to_string(&brief_path).unwrap_or_else(|e| panic!("{}: {e} (the brief sits beside the repository)", brief_path.display()));
     let table = std::fs::read_to_string(common::root().join("spec/table.tsv")).unwrap();
+    let frozen = frozen();
     let mut n = 0;
     for l in brief.lines().filter(|l| l.starts_with("| ") && !l.starts_with("| id ")) {
         let f: Vec<&str> = l.trim_matches('|').split('|').map(str::trim).collect();
@@ -153,13 +185,32 @@ fn brief_rows_agree() {
         let row = table.lines().find(|r| r.starts_with(&format!("{id}\t"))).unwrap_or_else(|| panic!("brief row {id} not in spec/table.tsv"));
         let c: Vec<&str> = row.split('\t').collect();
         let (op, lim, unit) = brief_limit(limit);
-        assert_eq!((c[2], c[3], c[4]), (op.as_str(), lim.as_str(), unit.as_str()), "{id}: table limit against the brief's '{limit}'");
+        let fz = frozen.iter().find(|r| r.0 == id).unwrap_or_else(|| panic!("brief row {id} has no milestone decision in spec/frozen.tsv"));
+        assert!(fz.5.split_whitespace().count() >= 8, "{id}: the milestone's reason is a sentence, not '{}'", fz.5);
+        assert_eq!((c[2], c[3], c[4]), (fz.2.as_str(), fz.3.as_str(), fz.4.as_str()), "{id}: spec/table.tsv's limit is not the frozen one");
+        match fz.1.as_str() {
+            "confirmed" => assert_eq!((fz.2.as_str(), fz.3.as_str(), fz.4.as_str()), (op.as_str(), lim.as_str(), unit.as_str()), "{id}: confirmed, yet not the brief's '{limit}'"),
+            "revised" => {
+                assert_eq!((fz.2.as_str(), fz.4.as_str()), (op.as_str(), unit.as_str()), "{id}: a revision keeps the brief's operator and unit");
+                let ends = |s: &str| -> Vec<f64> { s.split("..").map(|x| x.parse::<f64>().unwrap()).collect() };
+                for (a, b) in ends(&fz.3).iter().zip(ends(&lim)) {
+                    let r = (a / b).abs();
+                    assert!((0.5..=2.0).contains(&r) && a.signum() == b.signum(), "{id}: revised {} from the brief's {lim}: more than 2x", fz.3);
+                }
+                assert_ne!(fz.3, lim, "{id}: marked revised but equal to the brief");
+            }
+            d => panic!("{id}: decision '{d}' is neither confirmed nor revised"),
+        }
         assert_eq!(c[5], limit, "{id}: the brief's figure printed beside the row");
         assert_eq!(c[6], kind, "{id}: kind");
-        println!("  brief row {id:<10} {limit:<20} = table {} {} {} ({kind})", c[2], c[3], c[4]);
+        println!("  brief row {id:<10} {limit:<20} -> table {} {} {} ({kind}, {}): {}", c[2], c[3], c[4], fz.1, fz.5);
         n += 1;
     }
     assert_eq!(n, 9, "the brief's table has nine rows");
+    assert_eq!(frozen.len(), 9, "spec/frozen.tsv holds the nine brief rows and nothing else");
+    let d = digest(&frozen);
+    println!("  milestone digest {d:#018x}");
+    assert_eq!(d, FROZEN_DIGEST, "a frozen limit or decision changed after the milestone (digest {d:#018x})");
 }
 
 #[test]
