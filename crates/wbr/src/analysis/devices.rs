@@ -496,9 +496,15 @@ fn write_tsvs(c: &Ctx, ex: &[Extract], pairs: &[PairRow]) -> Result<(), String> 
             let _ = writeln!(alpha, "{d}\t{}\t{m}\t{a:.4}\t{rms:.4}\t{max:.4}\t{:.4}", e.corner, e.m());
         }
     }
-    let mut pair = format!("# PMOS pair from the diode sweeps: trips at VBB {VBB_REF} V at {T_REF} C with beta0/beta1 = r; Vo then held\ndevice\tcorner\tr\tvo_V\tj0_A_per_sq\tdVBB_dT_mV_per_C\tresidual_rms_mV\talphaP_at_j0_mV_per_C\talphaP_at_rj0_mV_per_C\tS_ratio\tfirst_order_mV_per_C\n");
+    let mut pair = format!(
+        "# PMOS pair from the diode sweeps: trips at VBB {VBB_REF} V at {T_REF} C with beta0/beta1 = r; Vo then held\ndevice\tcorner\tr\tvo_V\tj0_A_per_sq\tdVBB_dT_mV_per_C\tresidual_rms_mV\talphaP_at_j0_mV_per_C\talphaP_at_rj0_mV_per_C\tS_ratio\tfirst_order_mV_per_C\n"
+    );
     for p in pairs {
-        let _ = writeln!(pair, "{}\t{}\t{}\t{:.5}\t{:.4e}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}", DEVICES[p.dev].model, p.corner, p.r, p.vo, p.j0, p.slope, p.rms, p.alpha_j0, p.alpha_rj0, p.s_ratio, p.first);
+        let _ = writeln!(
+            pair,
+            "{}\t{}\t{}\t{:.5}\t{:.4e}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}",
+            DEVICES[p.dev].model, p.corner, p.r, p.vo, p.j0, p.slope, p.rms, p.alpha_j0, p.alpha_rj0, p.s_ratio, p.first
+        );
     }
     for (f, t) in [("vtp.tsv", vtp), ("alpha.tsv", alpha), ("pair.tsv", pair)] {
         fs::write(c.out.join(f), t).map_err(|e| format!("cannot write {f}: {e}"))?;
@@ -512,7 +518,8 @@ fn plot_file(m: &str) -> String {
 
 fn write_plots(c: &Ctx, ex: &[Extract]) -> Result<(), String> {
     for (m, what) in [(design(), format!("|Id| = {}·W/L, diode", amps_text(J_DESIGN))), (GM.to_string(), format!("max gm, |Vds| = {} mV", VDS_LIN * 1e3))] {
-        let series: Vec<plot::Series> = ex.iter().filter(|e| e.dev == LVT).map(|e| plot::Series { name: e.corner.clone(), points: e.temps.iter().zip(&e.vt[&m]).map(|(t, v)| (*t, *v)).collect() }).collect();
+        let series: Vec<plot::Series> =
+            ex.iter().filter(|e| e.dev == LVT).map(|e| plot::Series { name: e.corner.clone(), points: e.temps.iter().zip(&e.vt[&m]).map(|(t, v)| (*t, *v)).collect() }).collect();
         let svg = plot::lines(&format!("pfet_01v8_lvt W{W_UM}/L{L_UM}: |Vtp| ({what})"), "T (°C)", "|Vtp| (V)", &series);
         fs::write(c.out.join(plot_file(&m)), svg).map_err(|e| format!("cannot write plot: {e}"))?;
     }
@@ -557,7 +564,11 @@ fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow]
         J_DESIGN * WL * 1e6,
         amps_text(J_DESIGN)
     );
-    let _ = writeln!(s, "Connections: `sat` diode-connected (|Vds| = |Vgs|), n-well at the source; `well` the same with the n-well {VNW} V above the source (MP1 sharing a well at VDD with Vo ≈ VDD/2); `lin` at |Vds| = {} mV.\n", VDS_LIN * 1e3);
+    let _ = writeln!(
+        s,
+        "Connections: `sat` diode-connected (|Vds| = |Vgs|), n-well at the source; `well` the same with the n-well {VNW} V above the source (MP1 sharing a well at VDD with Vo ≈ VDD/2); `lin` at |Vds| = {} mV.\n",
+        VDS_LIN * 1e3
+    );
     let _ = writeln!(
         s,
         "Methods. **cc**: |Vtp| is the |Vgs| at which the diode-connected device carries |Id| = J·W/L, J = {} per square \
@@ -666,11 +677,7 @@ fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow]
          so γ in eqs (4)-(5) must be read as √(β0/β1)); the last five columns read eq (5) with αP by each definition, and the paper's literal \
          αP·(1 - γ), γ = r. Standard-Vt rows are in `pair.tsv` (verdict below).\n"
     );
-    let _ = writeln!(
-        s,
-        "| corner | r | Vo (V) | J0 (µA/sq) | pair dVBB/dT (mV/°C) | S ratio (√r) | first order | cc at J0 | cc {} | cc 100 nA | gm | αP(1-r) |",
-        amps_text(J_DESIGN)
-    );
+    let _ = writeln!(s, "| corner | r | Vo (V) | J0 (µA/sq) | pair dVBB/dT (mV/°C) | S ratio (√r) | first order | cc at J0 | cc {} | cc 100 nA | gm | αP(1-r) |", amps_text(J_DESIGN));
     let _ = writeln!(s, "|---|---|---|---|---|---|---|---|---|---|---|---|");
     // Relative error against the pair over the lvt rows, by reading: (sum |err|, max |err|, n).
     let names = ["first order", "cc at J0", "cc design", "cc 100 nA", "gm", "literal"];
