@@ -15,6 +15,7 @@
 //! To add a part: a module here implementing `Part`, and one line in `PARTS`.
 
 pub mod budget;
+pub mod devices;
 pub mod run;
 
 use std::fmt::Write as _;
@@ -25,7 +26,7 @@ use crate::cli::Flags;
 use crate::kit::{self, Kit};
 
 /// Every part, in the order they run (a later part may read an earlier one's TSVs).
-pub static PARTS: &[&dyn Part] = &[&budget::BUDGET];
+pub static PARTS: &[&dyn Part] = &[&devices::PART, &budget::BUDGET];
 
 /// What a part is given.
 pub struct Ctx {
