@@ -23,11 +23,14 @@ fn ticks(lo: f64, hi: f64) -> Vec<f64> {
     let raw = span / 6.0;
     let mag = 10f64.powf(raw.log10().floor());
     let step = [1.0, 2.0, 2.5, 5.0, 10.0].iter().map(|m| m * mag).find(|s| *s >= raw).unwrap_or(10.0 * mag);
-    let mut t = (lo / step).ceil() * step;
+    let (k0, k1) = ((lo / step - 1e-9).ceil() as i64, (hi / step + 1e-9).floor() as i64);
     let mut v = vec![];
-    while t <= hi + 1e-9 * span {
-        v.push(if t.abs() < 1e-12 * span { 0.0 } else { t });
-        t += step;
+    for k in k0..=k1 {
+        // a whole multiple of the step, rounded to the step's own decimals
+        let t = k as f64 * step;
+        let digits = (-step.log10().floor()).max(0.0) as i32 + 2;
+        let p = 10f64.powi(digits);
+        v.push((t * p).round() / p);
     }
     v
 }
