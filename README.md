@@ -61,6 +61,17 @@ writes `DIR/array.gds`, `DIR/array.spice` (`.subckt array WL[r].. BL[c].. BLB[c]
 naming it; an unknown kit fails with `nokit`. `wbr blocks` lists every block with its parameters,
 checks, benches and planted faults.
 
+## Hand analysis
+
+`make -C flow analyse` (or `wbr analyse --out build/analysis`) runs the first milestone as code:
+each part (`crates/wbr/src/analysis/`: devices, detector, supply_pump, bias, budget) writes plain
+ngspice decks into `build/analysis/<part>/`, runs them, fits what a designer fits by hand, and
+writes its section, TSVs, SVG plots and its predictions of the specification's rows
+(`predictions.tsv`; `wbr check --predictions` prints each beside its limit, never as a pass).
+`make -C flow publish_analysis` copies the report into `reports/hand_analysis.md`. The
+milestone's decision on each of the brief's nine rows (confirmed, or revised once by 2x at most,
+with its reason) is `spec/frozen.tsv`; a test fails if a frozen limit changes.
+
 ## Adding a block
 
 A block is a folder under `crates/wbr/src/blocks/` and one line in `REGISTRY`
