@@ -1,0 +1,217 @@
+//! The detector part's ngspice decks, plain text a designer can run by hand (`ngspice -b
+//! deck.spice` in the run folder). Every sweep writes its vectors with `wrdata` (x y pairs, one
+//! file per supply and temperature) or a line to `results.txt`, which ends with `done`.
+
+use std::fmt::Write as _;
+use std::path::Path;
+
+use super::Design;
+use crate::analysis::run::lib_line;
+
+/// Supply and temperature as the deck's file names spell them (`vo_1.2_-30.txt`).
+pub fn vname(v: f64) -> String {
+    format!("{v:.1}")
+}
+
+/// What the pair decks sweep: VBB from `vbb_hi` down to `vbb_lo` in `step`, at every
+/// temperature of `temps` for each supply of `supplies`, and at `line_temps` for `line_hi`.
+pub struct Sweep {
+    pub vbb_hi: f64,
+    pub vbb_lo: f64,
+    pub step: f64,
+    pub temps: Vec<i32>,
+    pub supplies: Vec<f64>,
+    pub line_hi: f64,
+    pub line_temps: Vec<i32>,
+}
+
+fn temps_text(t: &[i32]) -> String {
+    t.iter().map(|t| t.to_string()).collect::<Vec<_>>().join(" ")
+}
+
+/// The subcircuits: a slice of MP0 (switch + string) and a bare string (MP1, the Vt probe).
+fn subckts(d: &Design) -> String {
+    let mut s = String::new();
+    let string = |s: &mut String, model: &str, top: &str| {
+        for i in 0..d.series {
+            let a = if i == 0 { top.to_string() } else { format!("n{i}") };
+            let b = if i + 1 == d.series { "bot".to_string() } else { format!("n{}", i + 1) };
+            let _ = writeln!(s, "xu{} {b} g {a} well {model} w={} l={} m={{mm}}", i + 1, d.unit_w, d.unit_l);
+        }
+    };
+    let _ = writeln!(s, "* one slice of MP0 (base or MP0'): a switch from the n-well's supply, then {} lvt devices in series,", d.series);
+    s.push_str("* gate g at the drain end (Vo): on with sw = 0, off with sw = the supply. mm slices in parallel.\n");
+    for (name, sw) in [("slice", d.pfet_svt), ("slice_lvtsw", d.pfet)] {
+        let _ = writeln!(s, ".subckt {name} top bot g sw well mm=1");
+        let _ = writeln!(s, "xs s1 sw top well {sw} w={} l={} m={{mm}}", d.sw_w, d.sw_l);
+        string(&mut s, d.pfet, "s1");
+        s.push_str(".ends\n");
+    }
+    s.push_str("* one unit string (MP1, or the threshold probe): the same devices without the switch\n");
+    for (name, model) in [("ustr", d.pfet), ("ustr_svt", d.pfet_svt)] {
+        let _ = writeln!(s, ".subckt {name} top bot g well mm=1");
+        string(&mut s, model, "top");
+        s.push_str(".ends\n");
+    }
+    s
+}
+
+/// The 16 (or 2^bits) pairs, one a trim code, sharing VDD and VBB; MP1's n-well on its source
+/// (Vo, its own well) or on VDD (`body_vdd`, MP0's well).
+fn pairs(d: &Design, body_vdd: bool) -> String {
+    let mut s = String::new();
+    let _ = writeln!(
+        s,
+        "* code c: MP0 = {} base slices + c MP0' slices on, {} - c MP0' slices off; MP1 = {} strings, n-well on {}",
+        d.n0_base,
+        d.codes() - 1,
+        d.n1,
+        if body_vdd { "VDD" } else { "Vo" }
+    );
+    for c in 0..d.codes() {
+        let on = d.n0_base + c;
+        let off = d.codes() - 1 - c;
+        let _ = writeln!(s, "vi{c} vdd t{c} 0");
+        let _ = writeln!(s, "xon{c} t{c} vo{c} vo{c} 0 t{c} slice mm={on}");
+        if off > 0 {
+            let _ = writeln!(s, "xoff{c} t{c} vo{c} vo{c} t{c} t{c} slice mm={off}");
+        }
+        let _ = writeln!(s, "xmp1_{c} vo{c} 0 vbb {} ustr mm={}", if body_vdd { format!("t{c}") } else { format!("vo{c}") }, d.n1);
+    }
+    s
+}
+
+/// The pair at one corner: Vo of every code against VBB, at every supply and temperature.
+pub fn pair(lib: &Path, corner: &str, d: &Design, sw: &Sweep) -> String {
+    let mut s = format!("* NTD detector pair: {} trim codes, VBB swept at each supply and temperature, corner {corner}\n", d.codes());
+    let _ = writeln!(s, "{}", lib_line(lib, corner));
+    s += &subckts(d);
+    s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
+    s += &pairs(d, false);
+    let vo: String = (0..d.codes()).map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
+    let ii: String = (0..d.codes()).map(|c| format!("i(vi{c})")).collect::<Vec<_>>().join(" ");
+    s += ".control\nset num_threads=1\n";
+    let sweep = format!("dc vbb {} {} -{}\n", sw.vbb_hi, sw.vbb_lo, sw.step);
+    let _ = writeln!(s, "foreach vd {}", sw.supplies.iter().map(|v| vname(*v)).collect::<Vec<_>>().join(" "));
+    s += "alter vdd dc=$vd\n";
+    let _ = writeln!(s, "foreach t {}", temps_text(&sw.temps));
+    s += "option temp=$t\n";
+    s += &sweep;
+    let _ = writeln!(s, "wrdata vo_{{$vd}}_{{$t}}.txt {vo}");
+    let _ = writeln!(s, "wrdata i_{{$vd}}_{{$t}}.txt {ii}");
+    s += "end\nend\n";
+    let _ = writeln!(s, "alter vdd dc={}", vname(sw.line_hi));
+    let _ = writeln!(s, "foreach t {}", temps_text(&sw.line_temps));
+    s += "option temp=$t\n";
+    s += &sweep;
+    let _ = writeln!(s, "wrdata vo_{}_{{$t}}.txt {vo}", vname(sw.line_hi));
+    let _ = writeln!(s, "wrdata i_{}_{{$t}}.txt {ii}", vname(sw.line_hi));
+    s += "end\necho done >> results.txt\n.endc\n.end\n";
+    s
+}
+
+/// MP1 with its n-well on VDD (the body-effect variant), the threshold probes (an lvt and a
+/// standard-Vt unit string, diode-connected), and the MP0' switch's leakage (standard-Vt against
+/// lvt) at the supply.
+pub fn body(lib: &Path, corner: &str, d: &Design, sw: &Sweep, vo_leak: f64) -> String {
+    let mut s = format!("* NTD detector: MP1 in MP0's n-well (VDD), threshold probes and switch leakage, corner {corner}\n");
+    let _ = writeln!(s, "{}", lib_line(lib, corner));
+    s += &subckts(d);
+    s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
+    s += &pairs(d, true);
+    s += "* threshold probes: a unit string diode-connected from vus down to ug (Vsg = 1.2 - v(ug))\n";
+    s += "vus us 0 1.2\nvgu ug 0 0.6\nvsl dl ug 0\nxsl us dl dl us ustr\nvss ds ug 0\nxss us ds ds us ustr_svt\n";
+    let _ = writeln!(s, "* leakage: one slice on, one off with the standard-Vt switch, one off with an lvt switch; Vo held at {vo_leak} V");
+    let _ = writeln!(s, "vl vl 0 {vo_leak}");
+    s += "xlon vdd b1 vl 0 vdd slice\nvlon b1 vl 0\nxlsv vdd b2 vl vdd vdd slice\nvlsv b2 vl 0\nxllv vdd b3 vl vdd vdd slice_lvtsw\nvllv b3 vl 0\n";
+    let bvo: String = (0..d.codes()).map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
+    s += ".control\nset num_threads=1\n";
+    let _ = writeln!(s, "foreach t {}", temps_text(&sw.temps));
+    s += "option temp=$t\n";
+    let _ = writeln!(s, "dc vbb {} {} -{}", sw.vbb_hi, sw.vbb_lo, sw.step);
+    let _ = writeln!(s, "wrdata bvo_{{$t}}.txt {bvo}");
+    s += "dc vgu 1.2 0 -0.005\nwrdata vt_{$t}.txt i(vsl) i(vss)\nend\n";
+    let _ = writeln!(s, "foreach t {}", temps_text(&sw.line_temps));
+    s += "option temp=$t\nop\necho \"leak $t $&i(vlon) $&i(vlsv) $&i(vllv)\" >> results.txt\nend\necho done >> results.txt\n.endc\n.end\n";
+    s
+}
+
+/// One segment of each precision poly resistor (0.35 um wide, `l` um long) with `v` volts
+/// across it, at each temperature: the kit's ohms per square as its models give them.
+pub fn resistors(lib: &Path, l: f64, v: f64, temps: &[i32], xhigh: &str, high: &str) -> String {
+    let mut s = "* precision poly resistors: one segment each, current at a small voltage, every temperature (tt)\n".to_string();
+    let _ = writeln!(s, "{}", lib_line(lib, "tt"));
+    let _ = writeln!(s, "vx ax 0 {v}\nxrx ax 0 0 {xhigh} l={l}\nvh ah 0 {v}\nxrh ah 0 0 {high} l={l}");
+    s += ".control\nset num_threads=1\n";
+    let _ = writeln!(s, "foreach t {}", temps_text(temps));
+    s += "option temp=$t\nop\necho \"res $t $&i(vx) $&i(vh)\" >> results.txt\nend\necho done >> results.txt\n.endc\n.end\n";
+    s
+}
+
+/// The proposed low-current comparator: a PMOS-input pair on a mirrored tail, an NMOS mirror
+/// load, an NMOS common-source second stage on a mirrored PMOS load and an inverter. OSC_ON
+/// (out) is high when inp (Vo) is above inn (Vrout). `ib` is the bias current the generator's
+/// reference supplies (an ideal source here), mirrored 1:`tail` into the tail and 1:1 into the
+/// second stage.
+pub fn comparator_subckt(d: &Design, ib: f64, tail: usize) -> String {
+    let mut s = String::from("* comparator: OSC_ON (out) high when inp > inn\n.subckt cmp inp inn out vdd\n");
+    let _ = writeln!(s, "ib pb 0 {ib:e}");
+    let _ = writeln!(s, "xpb pb pb vdd vdd {} w=1 l=4", d.pfet);
+    let _ = writeln!(s, "xpt tl pb vdd vdd {} w=1 l=4 m={tail}", d.pfet);
+    let _ = writeln!(s, "xpa xa inp tl vdd {} w=4 l=4", d.pfet);
+    let _ = writeln!(s, "xpn xb inn tl vdd {} w=4 l=4", d.pfet);
+    let _ = writeln!(s, "xna xa xa 0 0 {} w=1 l=4", d.nfet);
+    let _ = writeln!(s, "xnb xb xa 0 0 {} w=1 l=4", d.nfet);
+    // the second stage carries ib where each load device carries tail*ib/2: same density
+    let _ = writeln!(s, "xn2 o2 xb 0 0 {} w={} l=4", d.nfet, 2.0 / tail as f64);
+    let _ = writeln!(s, "xp2 o2 pb vdd vdd {} w=1 l=4", d.pfet);
+    let _ = writeln!(s, "xni out o2 0 0 {} w=0.42 l=0.5", d.nfet);
+    let _ = writeln!(s, "xpi out o2 vdd vdd {} w=0.84 l=0.5", d.pfet);
+    s += ".ends\n";
+    s
+}
+
+/// The comparator at one corner: one copy per (supply, common mode), the input stepped
+/// `od` volts either side of the common mode; quiescent current in both states and the
+/// delay of each edge, at each temperature.
+pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, cases: &[(f64, f64)], od: f64, temps: &[i32]) -> String {
+    let mut s = format!("* comparator: quiescent current and delay at {} mV overdrive, corner {corner}\n", od * 1e3);
+    let _ = writeln!(s, "{}", lib_line(lib, corner));
+    s += &comparator_subckt(d, ib, tail);
+    for (k, (vdd, cm)) in cases.iter().enumerate() {
+        let _ = writeln!(s, "vdd{k} vdd{k} 0 {vdd}\nvn{k} inn{k} 0 {cm:.4}");
+        let _ = writeln!(s, "vp{k} inp{k} 0 pulse({:.4} {:.4} 20u 10n 10n 40u 200u)", cm - od, cm + od);
+        let _ = writeln!(s, "xc{k} inp{k} inn{k} out{k} vdd{k} cmp");
+    }
+    s += ".control\nset num_threads=1\n";
+    let _ = writeln!(s, "foreach t {}", temps_text(temps));
+    s += "option temp=$t\ntran 20n 100u\n";
+    for (k, (vdd, _)) in cases.iter().enumerate() {
+        let half = vdd / 2.0;
+        let _ = writeln!(s, "let ilo=-1\nlet ihi=-1\nlet tr=-1\nlet tf=-1");
+        let _ = writeln!(s, "meas tran ilo avg i(vdd{k}) from=15u to=19u\nmeas tran ihi avg i(vdd{k}) from=55u to=59u");
+        let _ = writeln!(s, "meas tran tr when v(out{k})={half} rise=1\nmeas tran tf when v(out{k})={half} fall=1");
+        let _ = writeln!(s, "echo \"cmp $t {k} $&ilo $&ihi $&tr $&tf\" >> results.txt");
+    }
+    s += "end\necho done >> results.txt\n.endc\n.end\n";
+    s
+}
+
+/// Mismatch: `n` copies of the comparator under the kit's mismatch models (`<corner>_mm`,
+/// fixed seed), the input swept through the common mode; each copy's trip is its offset.
+pub fn comparator_mc(lib: &Path, corner_mm: &str, d: &Design, ib: f64, tail: usize, n: usize, vdd: f64, cm: f64, span: f64, seed: u32) -> String {
+    let mut s = format!("* comparator offset: {n} copies under mismatch ({corner_mm}, seed {seed}), input swept through {cm:.4} V\n");
+    let _ = writeln!(s, "{}", lib_line(lib, corner_mm));
+    let _ = writeln!(s, ".option seed={seed}");
+    s += &comparator_subckt(d, ib, tail);
+    let _ = writeln!(s, "vdd vdd 0 {vdd}\nvn inn 0 {cm:.4}\nvp inp 0 {cm:.4}");
+    for k in 0..n {
+        let _ = writeln!(s, "xc{k} inp inn out{k} vdd cmp");
+    }
+    let outs: String = (0..n).map(|k| format!("v(out{k})")).collect::<Vec<_>>().join(" ");
+    s += ".control\nset num_threads=1\noption temp=27\n";
+    let _ = writeln!(s, "dc vp {:.4} {:.4} 0.0002", cm - span, cm + span);
+    let _ = writeln!(s, "wrdata mc.txt {outs}");
+    s += "echo done >> results.txt\n.endc\n.end\n";
+    s
+}
