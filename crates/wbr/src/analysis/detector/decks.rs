@@ -56,9 +56,9 @@ fn subckts(d: &Design) -> String {
     s
 }
 
-/// The 16 (or 2^bits) pairs, one a trim code, sharing VDD and VBB; MP1's n-well on its source
-/// (Vo, its own well) or on VDD (`body_vdd`, MP0's well).
-fn pairs(d: &Design, body_vdd: bool) -> String {
+/// The pairs of the trim codes `which`, sharing VDD and VBB; MP1's n-well on its source (Vo,
+/// its own well) or on VDD (`body_vdd`, MP0's well).
+fn pairs(d: &Design, body_vdd: bool, which: &[usize]) -> String {
     let mut s = String::new();
     let _ = writeln!(
         s,
@@ -68,7 +68,7 @@ fn pairs(d: &Design, body_vdd: bool) -> String {
         d.n1,
         if body_vdd { "VDD" } else { "Vo" }
     );
-    for c in 0..d.codes() {
+    for &c in which {
         let on = d.n0_base + c;
         let off = d.codes() - 1 - c;
         let _ = writeln!(s, "vi{c} vdd t{c} 0");
@@ -87,7 +87,7 @@ pub fn pair(lib: &Path, corner: &str, d: &Design, sw: &Sweep) -> String {
     let _ = writeln!(s, "{}", lib_line(lib, corner));
     s += &subckts(d);
     s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
-    s += &pairs(d, false);
+    s += &pairs(d, false, &(0..d.codes()).collect::<Vec<_>>());
     let vo: String = (0..d.codes()).map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
     let ii: String = (0..d.codes()).map(|c| format!("i(vi{c})")).collect::<Vec<_>>().join(" ");
     s += ".control\nset num_threads=1\n";
@@ -113,18 +113,18 @@ pub fn pair(lib: &Path, corner: &str, d: &Design, sw: &Sweep) -> String {
 /// MP1 with its n-well on VDD (the body-effect variant), the threshold probes (an lvt and a
 /// standard-Vt unit string, diode-connected), and the MP0' switch's leakage (standard-Vt against
 /// lvt) at the supply.
-pub fn body(lib: &Path, corner: &str, d: &Design, sw: &Sweep, vo_leak: f64) -> String {
+pub fn body(lib: &Path, corner: &str, d: &Design, sw: &Sweep, which: &[usize], vo_leak: f64) -> String {
     let mut s = format!("* NTD detector: MP1 in MP0's n-well (VDD), threshold probes and switch leakage, corner {corner}\n");
     let _ = writeln!(s, "{}", lib_line(lib, corner));
     s += &subckts(d);
     s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
-    s += &pairs(d, true);
+    s += &pairs(d, true, which);
     s += "* threshold probes: a unit string diode-connected from vus down to ug (Vsg = 1.2 - v(ug))\n";
     s += "vus us 0 1.2\nvgu ug 0 0.6\nvsl dl ug 0\nxsl us dl dl us ustr\nvss ds ug 0\nxss us ds ds us ustr_svt\n";
     let _ = writeln!(s, "* leakage: one slice on, one off with the standard-Vt switch, one off with an lvt switch; Vo held at {vo_leak} V");
     let _ = writeln!(s, "vl vl 0 {vo_leak}");
     s += "xlon vdd b1 vl 0 vdd slice\nvlon b1 vl 0\nxlsv vdd b2 vl vdd vdd slice\nvlsv b2 vl 0\nxllv vdd b3 vl vdd vdd slice_lvtsw\nvllv b3 vl 0\n";
-    let bvo: String = (0..d.codes()).map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
+    let bvo: String = which.iter().map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
     s += ".control\nset num_threads=1\n";
     let _ = writeln!(s, "foreach t {}", temps_text(&sw.temps));
     s += "option temp=$t\n";
@@ -174,6 +174,7 @@ pub fn comparator_subckt(d: &Design, ib: f64, tail: usize) -> String {
 /// The comparator at one corner: one copy per (supply, common mode), the input stepped
 /// `od` volts either side of the common mode; quiescent current in both states and the
 /// delay of each edge, at each temperature.
+#[allow(clippy::too_many_arguments)]
 pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, cases: &[(f64, f64)], od: f64, temps: &[i32]) -> String {
     let mut s = format!("* comparator: quiescent current and delay at {} mV overdrive, corner {corner}\n", od * 1e3);
     let _ = writeln!(s, "{}", lib_line(lib, corner));
@@ -199,6 +200,7 @@ pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, ca
 
 /// Mismatch: `n` copies of the comparator under the kit's mismatch models (`<corner>_mm`,
 /// fixed seed), the input swept through the common mode; each copy's trip is its offset.
+#[allow(clippy::too_many_arguments)]
 pub fn comparator_mc(lib: &Path, corner_mm: &str, d: &Design, ib: f64, tail: usize, n: usize, vdd: f64, cm: f64, span: f64, seed: u32) -> String {
     let mut s = format!("* comparator offset: {n} copies under mismatch ({corner_mm}, seed {seed}), input swept through {cm:.4} V\n");
     let _ = writeln!(s, "{}", lib_line(lib, corner_mm));

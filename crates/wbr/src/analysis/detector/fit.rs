@@ -119,7 +119,11 @@ pub struct Coverage {
 impl Coverage {
     /// The end nearer to failing: its code's TC is the prediction of `tc_range`.
     pub fn worst(&self) -> (&CodeTc, f64) {
-        if self.shallow_margin <= self.steep_margin { (&self.shallow, self.shallow_margin) } else { (&self.steep, self.steep_margin) }
+        if self.shallow_margin <= self.steep_margin {
+            (&self.shallow, self.shallow_margin)
+        } else {
+            (&self.steep, self.steep_margin)
+        }
     }
 }
 
@@ -167,7 +171,12 @@ pub fn coverage(tcs: &[CodeTc], lo: f64, hi: f64, margin: f64) -> Result<Coverag
             lo - margin
         ));
     }
-    Ok(Coverage { shallow, steep, shallow_margin: sm, steep_margin: dm })
+    Ok(Coverage {
+        shallow,
+        steep,
+        shallow_margin: sm,
+        steep_margin: dm,
+    })
 }
 
 /// The nearest of `n + 1` equally spaced ratios 0, 1/n, .., 1 to `k`: (tap index, ratio).

@@ -51,8 +51,8 @@ pub const TC_STEEP: f64 = -1.2;
 pub const TC_SHALLOW: f64 = -0.4;
 pub const COVER_MARGIN: f64 = 0.05;
 /// VBB sweep, V.
-const VBB_HI: f64 = 0.2;
-const VBB_LO: f64 = -0.9;
+const VBB_HI: f64 = 0.1;
+const VBB_LO: f64 = -0.8;
 /// Temperatures of the line row, °C.
 const LINE_TEMPS: [i32; 3] = [-30, 27, 100];
 /// Ladder: current of the slope string at 27 °C (sets its resistance), A; the level step the
@@ -109,6 +109,10 @@ impl Design {
     pub fn gamma(&self, code: usize) -> f64 {
         (self.n0(code) as f64 / self.n1 as f64).sqrt()
     }
+    /// The codes the body-effect variant is run at: the first, the middle and the last.
+    pub fn body_codes(&self) -> Vec<usize> {
+        vec![0, self.codes() / 2, self.codes() - 1]
+    }
 }
 
 /// The standard-Vt PMOS of the kit (the MP0' switches, and the threshold comparison).
@@ -152,7 +156,7 @@ pub struct CornerData {
     pub corner: String,
     /// (supply mV, °C) -> sweep, MP1 in its own n-well.
     pub pair: BTreeMap<(i64, i32), Tab>,
-    /// °C -> sweep at VDD, MP1 in MP0's n-well.
+    /// °C -> sweep at VDD, MP1 in MP0's n-well, codes `Design::body_codes` in that order.
     pub body: BTreeMap<i32, Tab>,
     /// °C -> square-law |Vtp| of the lvt and the standard-Vt unit string.
     pub vt: BTreeMap<i32, (f64, f64)>,
@@ -174,9 +178,10 @@ impl CornerData {
         let tb = self.tab(supply, t)?;
         fit::trip(&tb.vbb, &tb.vo[code], tap).ok_or_else(|| format!("{} code {code}: Vrout {tap:.4} V outside Vo's sweep at {supply} V, {t} °C", self.corner))
     }
-    pub fn trip_body(&self, t: i32, code: usize, tap: f64) -> Result<f64, String> {
+    /// Trip of the body-effect variant, `j`-th of `Design::body_codes`.
+    pub fn trip_body(&self, t: i32, j: usize, tap: f64) -> Result<f64, String> {
         let tb = self.body.get(&t).ok_or_else(|| format!("{}: no body sweep at {t} °C", self.corner))?;
-        fit::trip(&tb.vbb, &tb.vo[code], tap).ok_or_else(|| format!("{} code {code}: body-variant trip outside the sweep at {t} °C", self.corner))
+        fit::trip(&tb.vbb, &tb.vo[j], tap).ok_or_else(|| format!("{} body variant {j}: trip outside the sweep at {t} °C", self.corner))
     }
     /// The pair's supply current at VBB (the trip), A.
     pub fn current(&self, supply: f64, t: i32, code: usize, vbb: f64) -> Result<f64, String> {
@@ -222,7 +227,13 @@ pub fn code_runs(cd: &CornerData, d: &Design, supply: f64, level: f64, grid: &[i
         let trips: Vec<f64> = all.iter().map(|&t| cd.trip(supply, t, code, tap)).collect::<Result<_, _>>()?;
         let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
         let (tc, _) = fit::line(&xs, &ys).ok_or("no TC fit")?;
-        out.push(CodeRun { corner: cd.corner.clone(), code, tap, trips, tc: tc * 1e3 });
+        out.push(CodeRun {
+            corner: cd.corner.clone(),
+            code,
+            tap,
+            trips,
+            tc: tc * 1e3,
+        });
     }
     Ok(out)
 }
@@ -237,7 +248,13 @@ pub fn tracking(runs: &[CodeRun], nominal: &[f64], all: &[i32]) -> Vec<f64> {
 
 /// The runs' TCs as coverage input.
 pub fn tcs(runs: &[CodeRun]) -> Vec<CodeTc> {
-    runs.iter().map(|r| CodeTc { corner: r.corner.clone(), code: r.code, tc: r.tc }).collect()
+    runs.iter()
+        .map(|r| CodeTc {
+            corner: r.corner.clone(),
+            code: r.code,
+            tc: r.tc,
+        })
+        .collect()
 }
 
 fn read_tab(dir: &Path, file: &str, codes: usize, with_i: Option<&str>) -> Result<Tab, String> {
@@ -278,7 +295,7 @@ fn read_corner(corner: &str, pair_dir: &Path, body_dir: &Path, d: &Design, sw: &
     let mut body = BTreeMap::new();
     let mut vt = BTreeMap::new();
     for &t in &sw.temps {
-        body.insert(t, read_tab(body_dir, &format!("bvo_{t}.txt"), d.codes(), None)?);
+        body.insert(t, read_tab(body_dir, &format!("bvo_{t}.txt"), d.body_codes().len(), None)?);
         let rows = run::table(body_dir, &format!("vt_{t}.txt"))?;
         let vsg: Vec<f64> = rows.iter().map(|r| VDD - r[0]).collect();
         let il: Vec<f64> = rows.iter().map(|r| r[1]).collect();
@@ -290,12 +307,21 @@ fn read_corner(corner: &str, pair_dir: &Path, body_dir: &Path, d: &Design, sw: &
     let lines = run::results(body_dir)?;
     let mut leak = BTreeMap::new();
     for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("leak")) {
-        let v: Vec<f64> = l[1..].iter().map(|w| w.parse::<f64>().map_err(|_| format!("{corner}: bad leak line {l:?}"))).collect::<Result<_, _>>()?;
+        let v: Vec<f64> = l[1..]
+            .iter()
+            .map(|w| w.parse::<f64>().map_err(|_| format!("{corner}: bad leak line {l:?}")))
+            .collect::<Result<_, _>>()?;
         if v.len() == 4 {
             leak.insert(v[0].round() as i32, (v[1].abs(), v[2].abs(), v[3].abs()));
         }
     }
-    Ok(CornerData { corner: corner.to_string(), pair, body, vt, leak })
+    Ok(CornerData {
+        corner: corner.to_string(),
+        pair,
+        body,
+        vt,
+        leak,
+    })
 }
 
 /// aP of a corner, mV/°C: minus the slope of the square-law |Vtp| of the lvt unit string.
@@ -328,13 +354,21 @@ impl Part for Detector {
                 supplies.push(r);
             }
         }
-        let sw = decks::Sweep { vbb_hi: VBB_HI, vbb_lo: VBB_LO, step, temps: all.clone(), supplies, line_hi: VDD_HI, line_temps: LINE_TEMPS.to_vec() };
+        let sw = decks::Sweep {
+            vbb_hi: VBB_HI,
+            vbb_lo: VBB_LO,
+            step,
+            temps: all.clone(),
+            supplies,
+            line_hi: VDD_HI,
+            line_temps: LINE_TEMPS.to_vec(),
+        };
         let xhigh = c.kit.models.res_xhigh_po.fixed(350);
         let high = c.kit.models.res_high_po.fixed(350);
         let mut decks_1 = vec![];
         for corner in &c.corners {
             decks_1.push((format!("pair_{corner}"), decks::pair(&c.lib, corner, &d, &sw)));
-            decks_1.push((format!("body_{corner}"), decks::body(&c.lib, corner, &d, &sw, VO_LEAK)));
+            decks_1.push((format!("body_{corner}"), decks::body(&c.lib, corner, &d, &sw, &d.body_codes(), VO_LEAK)));
         }
         decks_1.push(("res".to_string(), decks::resistors(&c.lib, RES_PROBE_L, RES_PROBE_V, &LINE_TEMPS, &xhigh, &high)));
         println!("detector: {} decks (pairs, MP1 body variant and probes, resistors)", decks_1.len());
@@ -370,7 +404,10 @@ impl Part for Detector {
             cases.insert(corner.clone(), cs);
         }
         let cm_mc = a.cmp_mc_cm();
-        decks_2.push(("cmp_mc".into(), decks::comparator_mc(&c.lib, "tt_mm", &d, CMP_IB, CMP_TAIL, CMP_MC_N, VDD, cm_mc, CMP_MC_SPAN, CMP_MC_SEED)));
+        decks_2.push((
+            "cmp_mc".into(),
+            decks::comparator_mc(&c.lib, "tt_mm", &d, CMP_IB, CMP_TAIL, CMP_MC_N, VDD, cm_mc, CMP_MC_SPAN, CMP_MC_SEED),
+        ));
         println!("detector: {} comparator decks", decks_2.len());
         let dirs2 = run::run_decks(&c.out, &decks_2, c.jobs)?;
         let dir2 = |name: &str| dirs2.iter().find(|p| p.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"));

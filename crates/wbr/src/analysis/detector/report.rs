@@ -49,6 +49,14 @@ pub struct Ladder {
     pub area_high: f64,
 }
 
+/// Runs over one variable (a level, or a rail): the value, every corner's runs, their tracking
+/// errors, a line figure per run (C's shift in mV, or a rail's |dVBB/dVrail|) and the coverage.
+pub type Sweep = (f64, Vec<CodeRun>, Vec<f64>, Vec<f64>, Result<Coverage, String>);
+
+/// Pair current for the budget: (tt 27 °C, the worst corner and temperature), each (A, code),
+/// and that corner and temperature.
+type PairI<'a> = ((f64, usize), (f64, usize), &'a (String, i32));
+
 pub struct Analysis {
     pub corners: Vec<String>,
     pub grid: Vec<i32>,
@@ -65,10 +73,10 @@ pub struct Analysis {
     /// MP1 in MP0's n-well: TC per corner and code at the design level
     pub body_tc: Vec<(String, usize, f64)>,
     /// envelope: level -> (runs, tracking, line C per run, coverage)
-    pub env: Vec<(f64, Vec<CodeRun>, Vec<f64>, Vec<f64>, Result<Coverage, String>)>,
+    pub env: Vec<Sweep>,
     pub line: Vec<LineRow>,
     /// rails: (rail, runs, tracking, worst |dVBB/dVrail| per run, coverage)
-    pub rails: Vec<(f64, Vec<CodeRun>, Vec<f64>, Vec<f64>, Result<Coverage, String>)>,
+    pub rails: Vec<Sweep>,
     pub ladder: Ladder,
     /// pair current at the trip, A: (corner, code, °C) -> I
     pub ipair: BTreeMap<(String, usize, i32), f64>,
@@ -126,17 +134,19 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     for cd in data {
         runs.extend(code_runs(cd, d, VDD, LEVEL_REF, grid, all)?);
     }
-    let nominal: Vec<f64> = (0..d.codes()).map(|k| runs.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect();
+    let nominal: Vec<f64> = (0..d.codes())
+        .map(|k| runs.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN))
+        .collect();
     let track = tracking(&runs, &nominal, all);
     let cover = fit::coverage(&tcs(&runs), TC_STEEP, TC_SHALLOW, COVER_MARGIN).map_err(|e| format!("coverage at the design level ({LEVEL_REF} V, VDD {VDD} V): {e}"))?;
 
     // MP1 in MP0's n-well (VDD): the same trim, the body effect on
     let mut body_tc = vec![];
     for cd in data {
-        for k in 0..d.codes() {
+        for (j, k) in d.body_codes().into_iter().enumerate() {
             let tb = cd.body.get(&T0).ok_or("no body sweep at 27 °C")?;
-            let tap = fit::interp(&tb.vbb, &tb.vo[k], LEVEL_REF).ok_or("body: level outside the sweep")?;
-            let (xs, ys): (Vec<f64>, Vec<f64>) = grid.iter().map(|&t| Ok((t as f64, cd.trip_body(t, k, tap)?))).collect::<Result<Vec<_>, String>>()?.into_iter().unzip();
+            let tap = fit::interp(&tb.vbb, &tb.vo[j], LEVEL_REF).ok_or("body: level outside the sweep")?;
+            let (xs, ys): (Vec<f64>, Vec<f64>) = grid.iter().map(|&t| Ok((t as f64, cd.trip_body(t, j, tap)?))).collect::<Result<Vec<_>, String>>()?.into_iter().unzip();
             body_tc.push((cd.corner.clone(), k, fit::line(&xs, &ys).ok_or("no fit")?.0 * 1e3));
         }
     }
@@ -185,16 +195,21 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     // line: arrangement A (ratio tap of VDD) and C (tap = k VDD - Voff, Voff trimmed at 1.2 V)
     let line_rows = |cd: &CornerData, level: f64, arr: &'static str| -> Result<Vec<LineRow>, String> {
         let mut out = vec![];
-        for k in 0..d.codes() {
+        for (k, &(_, _, kq)) in slope.iter().enumerate() {
             let tap = cd.vo_at(VDD, T0, k, level)?;
-            let kq = slope[k].2;
             for &t in LINE_TEMPS.iter() {
                 let (lo, hi) = match arr {
                     "A" => (tap * VDD_LO / VDD, tap * VDD_HI / VDD),
                     _ => (tap + kq * (VDD_LO - VDD), tap + kq * (VDD_HI - VDD)),
                 };
                 let shift = (cd.trip(VDD_HI, t, k, hi)? - cd.trip(VDD_LO, t, k, lo)?) * 1e3;
-                out.push(LineRow { arr, corner: cd.corner.clone(), code: k, t, shift });
+                out.push(LineRow {
+                    arr,
+                    corner: cd.corner.clone(),
+                    code: k,
+                    t,
+                    shift,
+                });
             }
         }
         Ok(out)
@@ -252,9 +267,9 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     let rs = VDD / LADDER_I;
     let mut voff = vec![];
     for cd in data {
-        for k in 0..d.codes() {
+        for (k, &(_, _, kq)) in slope.iter().enumerate() {
             for &lv in LADDER_LEVELS.iter() {
-                voff.push(slope[k].2 * VDD - cd.vo_at(VDD, T0, k, lv)?);
+                voff.push(kq * VDD - cd.vo_at(VDD, T0, k, lv)?);
             }
         }
     }
@@ -271,9 +286,9 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     let no = ((vmax - ic * rth_min) / (ic * ro)).ceil() as usize + 1;
     let mut taps = vec![];
     for &lv in LADDER_LEVELS.iter() {
-        for k in 0..d.codes() {
+        for (k, &(_, _, kq)) in slope.iter().enumerate() {
             let tap = tt.vo_at(VDD, T0, k, lv)?;
-            let v = slope[k].2 * VDD - tap;
+            let v = kq * VDD - tap;
             let j = ((v - ic * rth(k)) / (ic * ro)).round() as i64;
             let got = ic * (rth(k) + j as f64 * ro);
             let g = tt.gain(VDD, T0, k, tap)?;
@@ -400,7 +415,14 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     for (corner, rows) in cmp {
         for (t, k, il, ih, tr, tf) in rows {
             let (v, m) = cases[corner][*k];
-            let _ = writeln!(cm, "{corner}\t{t}\t{v}\t{m:.4}\t{:.4}\t{:.4}\t{}\t{}", -il * 1e6, -ih * 1e6, f((tr - 20e-6) * 1e6, 3), f((tf - 60e-6) * 1e6, 3));
+            let _ = writeln!(
+                cm,
+                "{corner}\t{t}\t{v}\t{m:.4}\t{:.4}\t{:.4}\t{}\t{}",
+                -il * 1e6,
+                -ih * 1e6,
+                f((tr - 20e-6) * 1e6, 3),
+                f((tf - 60e-6) * 1e6, 3)
+            );
         }
     }
     write(c, "cmp.tsv", &cm)?;
@@ -424,9 +446,15 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     // ---- budget: every item at tt 27 °C, and at the corner and temperature where their sum is largest
     let lad_i = |t: i32| VDD / (lad.rs * a.res[&t].0 / a.res[&T0].0);
     let pair_max = |corner: &str, t: i32| -> (f64, usize) {
-        (0..codes).map(|k| (a.ipair.get(&(corner.to_string(), k, t)).copied().unwrap_or(f64::NAN), k)).fold((0.0, 0), |acc, x| if x.0 > acc.0 { x } else { acc })
+        (0..codes)
+            .map(|k| (a.ipair.get(&(corner.to_string(), k, t)).copied().unwrap_or(f64::NAN), k))
+            .fold((0.0, 0), |acc, x| if x.0 > acc.0 { x } else { acc })
     };
-    let cmp_max = |corner: &str, t: i32| -> f64 { cmp.get(corner).map(|v| v.iter().filter(|r| r.0 == t && cases[corner][r.1].0 == VDD).map(iq).fold(0.0, f64::max)).unwrap_or(f64::NAN) };
+    let cmp_max = |corner: &str, t: i32| -> f64 {
+        cmp.get(corner)
+            .map(|v| v.iter().filter(|r| r.0 == t && cases[corner][r.1].0 == VDD).map(iq).fold(0.0, f64::max))
+            .unwrap_or(f64::NAN)
+    };
     let total = |corner: &str, t: i32| pair_max(corner, t).0 + lad_i(t) + lad.ic + cmp_max(corner, t) + VREF_ALLOT;
     let mut worst = ("tt".to_string(), T0);
     for corner in &a.corners {
@@ -439,11 +467,33 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     let mut bud = String::from("item\tcorner\ttemp\tcurrent_uA\tnote\n");
     for (corner, t) in [("tt".to_string(), T0), worst.clone()] {
         let (ip, ik) = pair_max(&corner, t);
-        let _ = writeln!(bud, "detector pair\t{corner}\t{t}\t{:.4}\tMP0+MP0'+MP1 at the trip, the largest over the codes (code {ik}); VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V", ip * 1e6);
-        let _ = writeln!(bud, "detector ladder: slope string\t{corner}\t{t}\t{:.4}\tres_xhigh_po, {:.2} Mohm at 27 °C (the fet corners share the resistor model)", lad_i(t) * 1e6, lad.rs / 1e6);
-        let _ = writeln!(bud, "detector ladder: offset current Ic\t{corner}\t{t}\t{:.4}\tVref/Rref of the same resistor, constant by design", lad.ic * 1e6);
-        let _ = writeln!(bud, "detector comparator\t{corner}\t{t}\t{:.4}\tbias {:.0} nA, tail x{CMP_TAIL}, second stage x1, inverter; simulated, the larger state and common mode", cmp_max(&corner, t) * 1e6, CMP_IB * 1e9);
-        let _ = writeln!(bud, "detector offset reference (Vref + V-to-I)\t{corner}\t{t}\t{:.4}\tallotment, not simulated: the reference block to be designed", VREF_ALLOT * 1e6);
+        let _ = writeln!(
+            bud,
+            "detector pair\t{corner}\t{t}\t{:.4}\tMP0+MP0'+MP1 at the trip, the largest over the codes (code {ik}); VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V",
+            ip * 1e6
+        );
+        let _ = writeln!(
+            bud,
+            "detector ladder: slope string\t{corner}\t{t}\t{:.4}\tres_xhigh_po, {:.2} Mohm at 27 °C (the fet corners share the resistor model)",
+            lad_i(t) * 1e6,
+            lad.rs / 1e6
+        );
+        let _ = writeln!(
+            bud,
+            "detector ladder: offset current Ic\t{corner}\t{t}\t{:.4}\tVref/Rref of the same resistor, constant by design",
+            lad.ic * 1e6
+        );
+        let _ = writeln!(
+            bud,
+            "detector comparator\t{corner}\t{t}\t{:.4}\tbias {:.0} nA, tail x{CMP_TAIL}, second stage x1, inverter; simulated, the larger state and common mode",
+            cmp_max(&corner, t) * 1e6,
+            CMP_IB * 1e9
+        );
+        let _ = writeln!(
+            bud,
+            "detector offset reference (Vref + V-to-I)\t{corner}\t{t}\t{:.4}\tallotment, not simulated: the reference block to be designed",
+            VREF_ALLOT * 1e6
+        );
     }
     write(c, "budget.tsv", &bud)?;
     let ip_tt = pair_max("tt", T0);
@@ -453,26 +503,67 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     // ---- plots
     let mut ser = vec![];
     for corner in &a.corners {
-        ser.push(Series { name: corner.clone(), points: a.runs.iter().filter(|r| &r.corner == corner).map(|r| (r.code as f64, r.tc)).collect() });
+        ser.push(Series {
+            name: corner.clone(),
+            points: a.runs.iter().filter(|r| &r.corner == corner).map(|r| (r.code as f64, r.tc)).collect(),
+        });
     }
     for corner in ["tt", "sf"] {
         if let Some(al) = a.alpha.get(corner) {
-            ser.push(Series { name: format!("{corner} sq. law"), points: (0..codes).map(|k| (k as f64, al.0 * (1.0 - d.gamma(k)))).collect() });
+            ser.push(Series {
+                name: format!("{corner} sq. law"),
+                points: (0..codes).map(|k| (k as f64, al.0 * (1.0 - d.gamma(k)))).collect(),
+            });
         }
     }
-    ser.push(Series { name: "-0.4 (range)".into(), points: vec![(0.0, TC_SHALLOW), ((codes - 1) as f64, TC_SHALLOW)] });
-    ser.push(Series { name: "-1.2 (range)".into(), points: vec![(0.0, TC_STEEP), ((codes - 1) as f64, TC_STEEP)] });
-    write(c, "tc_codes.svg", &plot::lines(&format!("TC per trim code, VBB {LEVEL_REF} V at 27 °C"), "trim code", "dVBB/dT (mV/°C)", &ser))?;
-    let ser: Vec<Series> = a.runs.iter().filter(|r| r.corner == "tt").map(|r| Series { name: format!("code {}", r.code), points: a.all.iter().zip(&r.trips).map(|(t, v)| (*t as f64, *v)).collect() }).collect();
+    ser.push(Series {
+        name: "-0.4 (range)".into(),
+        points: vec![(0.0, TC_SHALLOW), ((codes - 1) as f64, TC_SHALLOW)],
+    });
+    ser.push(Series {
+        name: "-1.2 (range)".into(),
+        points: vec![(0.0, TC_STEEP), ((codes - 1) as f64, TC_STEEP)],
+    });
+    write(
+        c,
+        "tc_codes.svg",
+        &plot::lines(&format!("TC per trim code, VBB {LEVEL_REF} V at 27 °C"), "trim code", "dVBB/dT (mV/°C)", &ser),
+    )?;
+    let ser: Vec<Series> = a
+        .runs
+        .iter()
+        .filter(|r| r.corner == "tt")
+        .map(|r| Series {
+            name: format!("code {}", r.code),
+            points: a.all.iter().zip(&r.trips).map(|(t, v)| (*t as f64, *v)).collect(),
+        })
+        .collect();
     write(c, "trip_tt.svg", &plot::lines("trip VBB per code at tt (the programmed lines)", "T (°C)", "VBB (V)", &ser))?;
     let mut ser = vec![];
     for corner in &a.corners {
         ser.push(Series {
             name: format!("C {corner}"),
-            points: (0..codes).map(|k| (k as f64, a.line.iter().filter(|r| r.arr == "C" && &r.corner == corner && r.code == k).map(|r| r.shift.abs()).fold(0.0, f64::max))).collect(),
+            points: (0..codes)
+                .map(|k| {
+                    (
+                        k as f64,
+                        a.line.iter().filter(|r| r.arr == "C" && &r.corner == corner && r.code == k).map(|r| r.shift.abs()).fold(0.0, f64::max),
+                    )
+                })
+                .collect(),
         });
     }
-    ser.push(Series { name: "A tt".into(), points: (0..codes).map(|k| (k as f64, a.line.iter().filter(|r| r.arr == "A" && r.corner == "tt" && r.code == k).map(|r| r.shift.abs()).fold(0.0, f64::max))).collect() });
+    ser.push(Series {
+        name: "A tt".into(),
+        points: (0..codes)
+            .map(|k| {
+                (
+                    k as f64,
+                    a.line.iter().filter(|r| r.arr == "A" && r.corner == "tt" && r.code == k).map(|r| r.shift.abs()).fold(0.0, f64::max),
+                )
+            })
+            .collect(),
+    });
     write(c, "line.svg", &plot::lines("VBB move for VDD 1.1 -> 1.3 V (worst of -30/27/100 °C)", "trim code", "|shift| (mV)", &ser))?;
 
     // ---- predictions
@@ -513,7 +604,21 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
         },
     ];
 
-    let md = markdown(c, d, a, cases, &cmp_fail, (dmin, dmax), (mc_mean, mc_sd, mc_max, mcf.len()), cm_mc, (ip_tt, ip_w, &worst), totals, (cmp_max("tt", T0), cmp_max(&worst.0, worst.1)), (extra, no_total, area_total), secs)?;
+    let md = markdown(
+        c,
+        d,
+        a,
+        cases,
+        &cmp_fail,
+        (dmin, dmax),
+        (mc_mean, mc_sd, mc_max, mcf.len()),
+        cm_mc,
+        (ip_tt, ip_w, &worst),
+        totals,
+        (cmp_max("tt", T0), cmp_max(&worst.0, worst.1)),
+        (extra, no_total, area_total),
+        secs,
+    )?;
     Ok(PartOut { markdown: md, predictions })
 }
 
@@ -527,7 +632,7 @@ fn markdown(
     delay: (f64, f64),
     mc: (f64, f64, f64, usize),
     cm_mc: f64,
-    ip: ((f64, usize), (f64, usize), &(String, i32)),
+    ip: PairI,
     total: (f64, f64),
     icmp: (f64, f64),
     taps_mc: (usize, usize, f64),
@@ -574,27 +679,51 @@ fn markdown(
     let mut lk = String::new();
     for corner in ["fs", "ff", "tt"] {
         if let Some(x) = a.leak.get(corner).and_then(|mm| mm.get(&100)) {
-            let _ = write!(lk, "{corner} 100 °C: slice on {:.1} nA, off with the standard-Vt switch {:.3} nA, off with an lvt switch {:.2} nA; ", x.0 * 1e9, x.1 * 1e9, x.2 * 1e9);
+            let _ = write!(
+                lk,
+                "{corner} 100 °C: slice on {:.1} nA, off with the standard-Vt switch {:.3} nA, off with an lvt switch {:.2} nA; ",
+                x.0 * 1e9,
+                x.1 * 1e9,
+                x.2 * 1e9
+            );
         }
     }
-    let _ = writeln!(m, "- **Why a standard-Vt switch**: with Vo held at {VO_LEAK} V, {lk}an lvt switch would leak a fair part of a slice's current into Vo when hot at the fast-PMOS corners and bend the TC.");
+    let _ = writeln!(
+        m,
+        "- **Why a standard-Vt switch**: with Vo held at {VO_LEAK} V, {lk}an lvt switch would leak a fair part of a slice's current into Vo when hot at the fast-PMOS corners and bend the TC."
+    );
     let svt_t = a.alpha.get("tt").map(|x| x.1).unwrap_or(f64::NAN);
     let mut hr = String::new();
     let mut svt_dead = true;
     for corner in &a.corners {
         let vt = &a.data_vt[corner];
         if let (Some(x), Some(h)) = (vt.get(&-30), a.head.get(corner)) {
-            let _ = write!(hr, "{corner} lvt {:+.3} / {:+.3} V, standard {:+.3} / {:+.3} V; ", h.0 - 2.0 * x.0, h.1 - 2.0 * x.0, h.0 - 2.0 * x.1, h.1 - 2.0 * x.1);
+            let _ = write!(
+                hr,
+                "{corner} lvt {:+.3} / {:+.3} V, standard {:+.3} / {:+.3} V; ",
+                h.0 - 2.0 * x.0,
+                h.1 - 2.0 * x.0,
+                h.0 - 2.0 * x.1,
+                h.1 - 2.0 * x.1
+            );
             svt_dead &= h.0 - 2.0 * x.1 < 0.0;
         }
     }
     let _ = writeln!(
         m,
         "- **Why lvt**: the pair stacks two |Vtp| in VDD − VBB, and only what is left over is overdrive (the square law needs some). VDD − VBB − 2|Vtp| at −30 °C, mid code, at the design level / at −0.1 V (square-law |Vtp| of the unit string): {hr}\
-         {} (standard-Vt αP at tt {svt_t:.3} mV/°C would otherwise do). The slow-PMOS corner is short even with lvt at shallow levels: that is where the TC falls below the square law.",
-        if svt_dead { "a standard-Vt pair has none at any corner and would sit in weak inversion, where the TC collapses" } else { "a standard-Vt pair has little" }
+         {} (its αP, {svt_t:.3} mV/°C at tt, is not what stops it). The slow-PMOS corner is short even with lvt at shallow levels: that is where the TC falls below the square law.",
+        if svt_dead {
+            "a standard-Vt pair has none at any corner and would sit in weak inversion, where the TC collapses"
+        } else {
+            "a standard-Vt pair has little"
+        }
     );
-    let _ = writeln!(m, "- **Binary weights of identical slices**: code c switches in exactly c slices, so N0 = {} + c is monotonic by construction (no weighting error); a thermometer decoder would buy nothing.", d.n0_base);
+    let _ = writeln!(
+        m,
+        "- **Binary weights of identical slices**: code c switches in exactly c slices, so N0 = {} + c is monotonic by construction (no weighting error); a thermometer decoder would buy nothing.",
+        d.n0_base
+    );
     let _ = writeln!(
         m,
         "- **Level trim** (arrangement C, see Line): Vrout = k(code)·VDD − Voff. k is a tap of a {ns}-segment res_xhigh_po string across VDD chosen with the TC code; \
@@ -610,7 +739,12 @@ fn markdown(
         let v27 = a.data_vt[corner].get(&T0).map(|x| x.0).unwrap_or(f64::NAN);
         let _ = writeln!(m, "| {corner} | {:.3} | {:.3} | {:.3} |", al.0, al.1, v27);
     }
-    let _ = writeln!(m, "\n|Vtp| is the square-law threshold of a diode-connected unit string (tangent of sqrt(Id) at its steepest, to zero), αP minus its least-squares slope over −30..100 °C; `vt.tsv`.\n");
+    let _ = writeln!(
+        m,
+        "\n|Vtp| is the square-law threshold of a diode-connected unit string (tangent of sqrt(Id) at its steepest, to zero), αP minus its least-squares slope over −30..100 °C; `vt.tsv`. \
+         The string's {} devices share one n-well, so the lower ones carry body effect and the string's threshold sits above a single device's; it is the threshold the pair's strings see.\n",
+        d.series
+    );
 
     let _ = writeln!(m, "### TC per code (simulation / square law), VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V\n");
     let _ = write!(m, "| code | N0 | γ |");
@@ -630,7 +764,10 @@ fn markdown(
         }
         m.push('\n');
     }
-    let _ = writeln!(m, "\nmV/°C, simulation (least-squares slope of the trip VBB over −30..100 °C) / square law αP(1 − γ); `tc.tsv`. ![TC per code](detector/tc_codes.svg)\n");
+    let _ = writeln!(
+        m,
+        "\nmV/°C, simulation (least-squares slope of the trip VBB over −30..100 °C) / square law αP(1 − γ); `tc.tsv`. ![TC per code](detector/tc_codes.svg)\n"
+    );
     // where they part
     let mut part = String::new();
     for corner in &a.corners {
@@ -638,10 +775,11 @@ fn markdown(
         let (ov_c, _) = fit::span(dg.iter().map(|x| x.0));
         let (sat, _) = fit::span(dg.iter().map(|x| x.2));
         let ratio = fit::span((1..codes).map(|k| a.run_of(corner, k).tc / (a.alpha[corner].0 * (1.0 - d.gamma(k)))));
+        let inc = fit::span((1..codes).map(|k| (a.run_of(corner, k).tc - a.run_of(corner, 0).tc) / (a.alpha[corner].0 * (1.0 - d.gamma(k)))));
         let _ = write!(
             part,
-            "{corner}: sim/square law {:.2}..{:.2} (codes ≥ 1), MP0 overdrive at −30 °C down to {:.3} V, MP1 saturation margin |Vtp| + VBB at 100 °C down to {:.3} V; ",
-            ratio.0, ratio.1, ov_c, sat
+            "{corner}: sim/square law {:.2}..{:.2}, {:.2}..{:.2} once code 0's TC is taken off (codes ≥ 1), MP0 overdrive at −30 °C down to {:.3} V, MP1 saturation margin |Vtp| + VBB at 100 °C down to {:.3} V; ",
+            ratio.0, ratio.1, inc.0, inc.1, ov_c, sat
         );
     }
     let _ = writeln!(
@@ -654,7 +792,16 @@ fn markdown(
     for corner in &a.corners {
         let g = |k: usize| a.body_tc.iter().find(|x| &x.0 == corner && x.1 == k).map(|x| x.2).unwrap_or(f64::NAN);
         let o = |k: usize| a.run_of(corner, k).tc;
-        let _ = writeln!(m, "{corner} {:.3} / {:.3} / {:.3} (own well {:.3} / {:.3} / {:.3});", g(0), g(a.mid), g(codes - 1), o(0), o(a.mid), o(codes - 1));
+        let _ = writeln!(
+            m,
+            "{corner} {:.3} / {:.3} / {:.3} (own well {:.3} / {:.3} / {:.3});",
+            g(0),
+            g(a.mid),
+            g(codes - 1),
+            o(0),
+            o(a.mid),
+            o(codes - 1)
+        );
     }
     let _ = writeln!(m, "the body effect adds its own positive TC and takes overdrive, so MP1 gets its own n-well.\n");
 
@@ -694,9 +841,16 @@ fn markdown(
     let _ = writeln!(
         m,
         "\nTracking error in mV (ideal trim; the ladder adds up to half a step, {:.1} mV). Worst {:.1} mV (code {} at {}), {:.1} mV with the half step. ![trip VBB at tt](detector/trip_tt.svg)\n",
-        lad.half_step, tw.1, tw.0.code, tw.0.corner, tw.1 + lad.half_step
+        lad.half_step,
+        tw.1,
+        tw.0.code,
+        tw.0.corner,
+        tw.1 + lad.half_step
     );
-    let _ = writeln!(m, "Envelope over the level trim (VDD {VDD} V; `tc_levels.tsv`):\n\n| level at 27 °C (V) | coverage | worst tracking (mV) | worst line, C (mV) |\n|---|---|---|---|");
+    let _ = writeln!(
+        m,
+        "Envelope over the level trim (VDD {VDD} V; `tc_levels.tsv`):\n\n| level at 27 °C (V) | coverage | worst tracking (mV) | worst line, C (mV) |\n|---|---|---|---|"
+    );
     for (lv, rr, tr, ln, cvr) in &a.env {
         let wt = rr.iter().zip(tr).max_by(|x, y| x.1.total_cmp(y.1)).unwrap();
         let wl = rr.iter().zip(ln).max_by(|x, y| x.1.total_cmp(y.1)).unwrap();
@@ -704,7 +858,11 @@ fn markdown(
             Ok(cv) => format!("ok ({:.3} .. {:.3})", cv.shallow.tc, cv.steep.tc),
             Err(e) => format!("**no**: {e}"),
         };
-        let _ = writeln!(m, "| {lv} | {cov} | {:.1} ({} code {}) | {:.1} ({} code {}) |", wt.1, wt.0.corner, wt.0.code, wl.1, wl.0.corner, wl.0.code);
+        let _ = writeln!(
+            m,
+            "| {lv} | {cov} | {:.1} ({} code {}) | {:.1} ({} code {}) |",
+            wt.1, wt.0.corner, wt.0.code, wl.1, wl.0.corner, wl.0.code
+        );
     }
     m.push('\n');
 
@@ -764,7 +922,11 @@ fn markdown(
         lad.area,
         lad.area_high
     );
-    let _ = writeln!(m, "\nTaps at tt for the target levels, code {} (all codes in `ladder.tsv`):\n\n| level (V) | Vrout at 1.2 V (V) | Voff (V) | offset tap j | VBB error of the tap (mV) |\n|---|---|---|---|---|", a.mid);
+    let _ = writeln!(
+        m,
+        "\nTaps at tt for the target levels, code {} (all codes in `ladder.tsv`):\n\n| level (V) | Vrout at 1.2 V (V) | Voff (V) | offset tap j | VBB error of the tap (mV) |\n|---|---|---|---|---|",
+        a.mid
+    );
     for (lv, k, v, o, j, e) in lad.taps.iter().filter(|x| x.1 == a.mid) {
         let _ = k;
         let _ = writeln!(m, "| {lv} | {v:.4} | {o:.4} | {j} | {e:.2} |");
@@ -782,7 +944,11 @@ fn markdown(
         CMP_OD * 1e3,
         delay.0 * 1e6,
         delay.1 * 1e6,
-        if cmp_fail.is_empty() { String::new() } else { format!(" (**no decision** at {})", cmp_fail.join(", ")) },
+        if cmp_fail.is_empty() {
+            String::new()
+        } else {
+            format!(" (**no decision** at {})", cmp_fail.join(", "))
+        },
         mc.3,
         cm_mc,
         mc.0 * 1e3,
@@ -790,7 +956,11 @@ fn markdown(
         mc.2 * 1e3,
         lad.gain_max
     );
-    let _ = writeln!(m, "Common modes per corner (V): {}.\n", cases.iter().map(|(k, v)| format!("{k} {:.3}..{:.3}", v[0].1, v[1].1)).collect::<Vec<_>>().join(", "));
+    let _ = writeln!(
+        m,
+        "Common modes per corner (V): {}.\n",
+        cases.iter().map(|(k, v)| format!("{k} {:.3}..{:.3}", v[0].1, v[1].1)).collect::<Vec<_>>().join(", ")
+    );
     let ((ip_tt, kt), (ip_w, kw), (wc, wt)) = (ip.0, ip.1, ip.2);
     let _ = writeln!(
         m,
@@ -810,8 +980,17 @@ fn markdown(
 
     // line
     let _ = writeln!(m, "## Line\n");
-    let worst = |arr: &str, corner: Option<&str>| a.line.iter().filter(|r| r.arr == arr && corner.is_none_or(|x| r.corner == x)).map(|r| r.shift.abs()).fold(0.0, f64::max);
-    let _ = writeln!(m, "VBB(VDD 1.3 V) − VBB(VDD 1.1 V) at −30/27/100 °C, every code, VBB {LEVEL_REF} V at 27 °C (`line.tsv`, `rails.tsv`):\n");
+    let worst = |arr: &str, corner: Option<&str>| {
+        a.line
+            .iter()
+            .filter(|r| r.arr == arr && corner.is_none_or(|x| r.corner == x))
+            .map(|r| r.shift.abs())
+            .fold(0.0, f64::max)
+    };
+    let _ = writeln!(
+        m,
+        "VBB(VDD 1.3 V) − VBB(VDD 1.1 V) at −30/27/100 °C, every code, VBB {LEVEL_REF} V at 27 °C (`line.tsv`, `rails.tsv`):\n"
+    );
     let _ = write!(m, "| arrangement | worst line (mV) |");
     for corner in &a.corners {
         let _ = write!(m, " {corner} |");
@@ -832,7 +1011,11 @@ fn markdown(
     for (rail, rr, tr, se, cvr) in &a.rails {
         let smax = se.iter().copied().fold(0.0, f64::max);
         let eps = 0.03 / ((VDD_HI - VDD_LO) * smax);
-        let _ = write!(m, "| B: pair and ladder on a {rail} V rail | needs rail line regulation ≤ {:.3} V/V (|dVBB/dVrail| up to {smax:.2}) |", eps);
+        let _ = write!(
+            m,
+            "| B: pair and ladder on a {rail} V rail | needs rail line regulation ≤ {:.3} V/V (|dVBB/dVrail| up to {smax:.2}) |",
+            eps
+        );
         for corner in &a.corners {
             let s = rr.iter().zip(se).filter(|(r, _)| &r.corner == corner).map(|(_, s)| *s).fold(0.0, f64::max);
             let _ = write!(m, " {s:.2} V/V |");

@@ -2,7 +2,7 @@
 //! committed result (16 codes x 5 corners, `tc.tsv`).
 
 use super::fit::{self, CodeTc};
-use super::{TC_SHALLOW, TC_STEEP, COVER_MARGIN};
+use super::{COVER_MARGIN, TC_SHALLOW, TC_STEEP};
 
 const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
@@ -18,7 +18,11 @@ fn shaped(alpha: [f64; 5]) -> Vec<CodeTc> {
     for (corner, a) in CORNERS.iter().zip(alpha) {
         for code in 0..16 {
             let g = ((5 + code) as f64 / 5.0).sqrt();
-            v.push(CodeTc { corner: corner.to_string(), code, tc: a * (1.0 - g) });
+            v.push(CodeTc {
+                corner: corner.to_string(),
+                code,
+                tc: a * (1.0 - g),
+            });
         }
     }
     v
@@ -61,7 +65,11 @@ fn coverage_fails_when_the_shallow_end_is_missed_or_only_just_reached() {
     for corner in CORNERS {
         for code in 0..16 {
             let g = ((13 + code) as f64 / 5.0).sqrt();
-            tcs.push(CodeTc { corner: corner.into(), code, tc: 1.5 * (1.0 - g) });
+            tcs.push(CodeTc {
+                corner: corner.into(),
+                code,
+                tc: 1.5 * (1.0 - g),
+            });
         }
     }
     let e = fit::coverage(&tcs, TC_STEEP, TC_SHALLOW, COVER_MARGIN).unwrap_err();
