@@ -36,14 +36,15 @@ fn subckts(d: &Design) -> String {
         for i in 0..d.series {
             let a = if i == 0 { top.to_string() } else { format!("n{i}") };
             let b = if i + 1 == d.series { "bot".to_string() } else { format!("n{}", i + 1) };
-            let _ = writeln!(s, "xu{} {b} g {a} well {model} w={} l={} m={{mm}}", i + 1, d.unit_w, d.unit_l);
+            let _ = writeln!(s, "xu{} {b} g {a} well {model} w={} l={} m={{mm}} mult={{mm}}", i + 1, d.unit_w, d.unit_l);
         }
     };
     let _ = writeln!(s, "* one slice of MP0 (base or MP0'): a switch from the n-well's supply, then {} lvt devices in series,", d.series);
+    s.push_str("* (m = mm slices in parallel; the kit's mult = mm scales their mismatch under the _mm corners)\n");
     s.push_str("* gate g at the drain end (Vo): on with sw = 0, off with sw = the supply. mm slices in parallel.\n");
     for (name, sw) in [("slice", d.pfet_svt), ("slice_lvtsw", d.pfet)] {
         let _ = writeln!(s, ".subckt {name} top bot g sw well mm=1");
-        let _ = writeln!(s, "xs s1 sw top well {sw} w={} l={} m={{mm}}", d.sw_w, d.sw_l);
+        let _ = writeln!(s, "xs s1 sw top well {sw} w={} l={} m={{mm}} mult={{mm}}", d.sw_w, d.sw_l);
         string(&mut s, d.pfet, "s1");
         s.push_str(".ends\n");
     }
@@ -106,6 +107,32 @@ pub fn pair(lib: &Path, corner: &str, d: &Design, sw: &Sweep) -> String {
     s += &sweep;
     let _ = writeln!(s, "wrdata vo_{}_{{$t}}.txt {vo}", vname(sw.line_hi));
     let _ = writeln!(s, "wrdata i_{}_{{$t}}.txt {ii}", vname(sw.line_hi));
+    s += "end\necho done >> results.txt\n.endc\n.end\n";
+    s
+}
+
+/// Mismatch of the pair: `n` copies of code `code` under the kit's mismatch models (`<corner>_mm`,
+/// fixed seed), each with its own Vo, VBB swept at every temperature at VDD.
+pub fn pair_mc(lib: &Path, corner_mm: &str, d: &Design, sw: &Sweep, code: usize, n: usize, seed: u32) -> String {
+    let mut s = format!("* NTD detector pair: {n} copies of code {code} under mismatch ({corner_mm}, seed {seed})\n");
+    let _ = writeln!(s, "{}", lib_line(lib, corner_mm));
+    let _ = writeln!(s, ".option seed={seed}");
+    s += &subckts(d);
+    s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
+    let (on, off) = (d.n0(code), d.codes() - 1 - code);
+    for k in 0..n {
+        let _ = writeln!(s, "xon{k} vdd vo{k} vo{k} 0 vdd slice mm={on}");
+        if off > 0 {
+            let _ = writeln!(s, "xoff{k} vdd vo{k} vo{k} vdd vdd slice mm={off}");
+        }
+        let _ = writeln!(s, "xmp1_{k} vo{k} 0 vbb vo{k} ustr mm={}", d.n1);
+    }
+    let vo: String = (0..n).map(|k| format!("v(vo{k})")).collect::<Vec<_>>().join(" ");
+    s += ".control\nset num_threads=1\n";
+    let _ = writeln!(s, "foreach t {}", temps_text(&sw.temps));
+    s += "option temp=$t\n";
+    let _ = writeln!(s, "dc vbb {} {} -{}", sw.vbb_hi, sw.vbb_lo, sw.step);
+    let _ = writeln!(s, "wrdata mvo_{{$t}}.txt {vo}");
     s += "end\necho done >> results.txt\n.endc\n.end\n";
     s
 }

@@ -73,6 +73,9 @@ const CMP_OD: f64 = 0.01;
 const CMP_MC_N: usize = 20;
 const CMP_MC_SEED: u32 = 11;
 const CMP_MC_SPAN: f64 = 0.03;
+/// Pair mismatch: copies of the middle code under tt_mm, and the seed.
+const PAIR_MC_N: usize = 20;
+const PAIR_MC_SEED: u32 = 7;
 /// The offset reference (Vref and its V-to-I amplifier) is not designed here: its share of
 /// the idle budget is an allotment for the block that will be (A).
 const VREF_ALLOT: f64 = 150e-9;
@@ -371,7 +374,8 @@ impl Part for Detector {
             decks_1.push((format!("body_{corner}"), decks::body(&c.lib, corner, &d, &sw, &d.body_codes(), VO_LEAK)));
         }
         decks_1.push(("res".to_string(), decks::resistors(&c.lib, RES_PROBE_L, RES_PROBE_V, &LINE_TEMPS, &xhigh, &high)));
-        println!("detector: {} decks (pairs, MP1 body variant and probes, resistors)", decks_1.len());
+        decks_1.push(("pair_mc".to_string(), decks::pair_mc(&c.lib, "tt_mm", &d, &sw, d.codes() / 2, PAIR_MC_N, PAIR_MC_SEED)));
+        println!("detector: {} decks (pairs, MP1 body variant and probes, resistors, pair mismatch)", decks_1.len());
         let dirs = run::run_decks(&c.out, &decks_1, c.jobs)?;
         let dir = |name: &str| dirs.iter().find(|p| p.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"));
         let mut data = vec![];
@@ -393,7 +397,33 @@ impl Part for Detector {
             return Err("res: missing resistor lines".into());
         }
 
-        let a = report::analyse(c, &d, &data, &res, &grid, &all)?;
+        let mc_pair = {
+            let dmc = dir("pair_mc")?;
+            let mut tabs = BTreeMap::new();
+            for &t in &all {
+                tabs.insert(t, read_tab(&dmc, &format!("mvo_{t}.txt"), PAIR_MC_N, None)?);
+            }
+            let mut out = vec![];
+            for k in 0..PAIR_MC_N {
+                let t0 = &tabs[&T0];
+                let tap = fit::interp(&t0.vbb, &t0.vo[k], LEVEL_REF).ok_or("pair_mc: level outside the sweep")?;
+                let trips: Vec<f64> = all
+                    .iter()
+                    .map(|t| fit::trip(&tabs[t].vbb, &tabs[t].vo[k], tap).ok_or_else(|| format!("pair_mc copy {k}: no trip at {t} °C")))
+                    .collect::<Result<_, _>>()?;
+                let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
+                let tc = fit::line(&xs, &ys).ok_or("pair_mc: no TC fit")?.0 * 1e3;
+                out.push(CodeRun {
+                    corner: "tt_mm".into(),
+                    code: d.codes() / 2,
+                    tap,
+                    trips,
+                    tc,
+                });
+            }
+            out
+        };
+        let a = report::analyse(c, &d, &data, &res, &grid, &all, mc_pair)?;
 
         // comparator at the common modes the chosen arrangement puts on its inputs
         let mut decks_2 = vec![];

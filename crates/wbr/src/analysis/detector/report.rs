@@ -86,6 +86,9 @@ pub struct Analysis {
     pub head: BTreeMap<String, (f64, f64)>,
     pub res: BTreeMap<i32, (f64, f64)>,
     pub mid: usize,
+    /// the middle code under mismatch (tt_mm) and each copy's tracking error against tt's line
+    pub mc_pair: Vec<CodeRun>,
+    pub mc_track: Vec<f64>,
 }
 
 impl Analysis {
@@ -120,7 +123,7 @@ fn res_block_area(c: &Ctx, n: usize, l: f64) -> f64 {
     (width + 2.0 * mx) * (len + 2.0 * my)
 }
 
-pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f64, f64)>, grid: &[i32], all: &[i32]) -> Result<Analysis, String> {
+pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f64, f64)>, grid: &[i32], all: &[i32], mc_pair: Vec<CodeRun>) -> Result<Analysis, String> {
     let corners: Vec<String> = data.iter().map(|x| x.corner.clone()).collect();
     let tt = data.iter().find(|x| x.corner == "tt").ok_or("no tt corner")?;
     let mid = d.codes() / 2;
@@ -318,6 +321,8 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
         area,
         area_high,
     };
+    let mc_nom = vec![nominal[mid]; d.codes()];
+    let mc_track = tracking(&mc_pair, &mc_nom, all);
     let data_vt = data.iter().map(|x| (x.corner.clone(), x.vt.clone())).collect();
     let leak = data.iter().map(|x| (x.corner.clone(), x.leak.clone())).collect();
     Ok(Analysis {
@@ -341,6 +346,8 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
         head,
         res: res.clone(),
         mid,
+        mc_pair,
+        mc_track,
     })
 }
 
@@ -438,8 +445,18 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     let mc_mean = mcf.iter().sum::<f64>() / mcf.len().max(1) as f64;
     let mc_sd = (mcf.iter().map(|x| (x - mc_mean).powi(2)).sum::<f64>() / (mcf.len().max(2) - 1) as f64).sqrt();
     let mc_max = mcf.iter().map(|x| x.abs()).fold(0.0, f64::max);
-    // the level trim also absorbs the comparator's offset: 3 sigma more offset taps at each end
-    let extra = if mc_sd.is_finite() { (3.0 * mc_sd / (lad.ic * lad.ro)).ceil() as usize } else { 0 };
+    // pair mismatch: spread of the tap (Vo at the level, 27 °C) and of the TC
+    let stats = |v: &[f64]| {
+        let n = v.len().max(2) as f64;
+        let mean = v.iter().sum::<f64>() / v.len().max(1) as f64;
+        (mean, (v.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt())
+    };
+    let (_, tap_sd) = stats(&a.mc_pair.iter().map(|r| r.tap).collect::<Vec<_>>());
+    let (tc_mean, tc_sd) = stats(&a.mc_pair.iter().map(|r| r.tc).collect::<Vec<_>>());
+    let mc_trk = a.mc_track.iter().copied().fold(0.0, f64::max);
+    // the level trim also absorbs the comparator's and the pair's offsets: 3 sigma more offset taps at each end
+    let sd_all = (mc_sd.powi(2) + tap_sd.powi(2)).sqrt();
+    let extra = if sd_all.is_finite() { (3.0 * sd_all / (lad.ic * lad.ro)).ceil() as usize } else { 0 };
     let no_total = lad.no + 2 * extra;
     let area_total = res_block_area(c, lad.ns, lad.seg_l) + res_block_area(c, no_total, lad.ro_l);
 
@@ -586,8 +603,14 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
             value: track_worst.1 + lad.half_step,
             unit: "mV".into(),
             how: format!(
-                "largest deviation of trip VBB(T) from the programmed line (tt TC of the code, through the die's 27 °C level), every code and corner, -30..100 °C: {:.1} mV (code {} at {}) plus half a level-trim step {:.1} mV; VBB {LEVEL_REF} V at 27 °C",
-                track_worst.1, track_worst.0.code, track_worst.0.corner, lad.half_step
+                "largest deviation of trip VBB(T) from the programmed line (tt TC of the code, through the die's 27 °C level), every code and corner, -30..100 °C: {:.1} mV (code {} at {}) plus half a level-trim step {:.1} mV; VBB {LEVEL_REF} V at 27 °C; mismatch (tt_mm, {} copies of code {}) gives up to {:.1} mV at tt, not added",
+                track_worst.1,
+                track_worst.0.code,
+                track_worst.0.corner,
+                lad.half_step,
+                a.mc_pair.len(),
+                a.mid,
+                mc_trk
             ),
         },
         Prediction {
@@ -617,6 +640,7 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
         totals,
         (cmp_max("tt", T0), cmp_max(&worst.0, worst.1)),
         (extra, no_total, area_total),
+        (tap_sd, tc_mean, tc_sd, mc_trk),
         secs,
     )?;
     Ok(PartOut { markdown: md, predictions })
@@ -636,6 +660,7 @@ fn markdown(
     total: (f64, f64),
     icmp: (f64, f64),
     taps_mc: (usize, usize, f64),
+    pmc: (f64, f64, f64, f64),
     secs: f64,
 ) -> Result<String, String> {
     let codes = d.codes();
@@ -647,7 +672,7 @@ fn markdown(
         "From {} ngspice runs in {:.0} s ({} form: -30..100 °C in {} °C steps with 27 °C, VBB in {} mV steps; `detector/<deck>/deck.spice`). \
          Square law, equal currents, both n-wells on their sources: VBB = (1 + γ)·Vo − γ·VDD + (γ − 1)·|Vtp| with γ = sqrt(β0/β1), \
          so with Vo held at the tap dVBB/dT = αP·(1 − γ).\n",
-        2 * a.corners.len() + 1 + a.corners.len() + 1,
+        2 * a.corners.len() + 2 + a.corners.len() + 1,
         secs,
         if c.full { "long" } else { "short" },
         a.grid.get(1).zip(a.grid.first()).map(|(x, y)| x - y).unwrap_or(0),
@@ -847,6 +872,20 @@ fn markdown(
         tw.0.corner,
         tw.1 + lad.half_step
     );
+    let tt_mid = a.runs.iter().position(|r| r.corner == "tt" && r.code == a.mid).map(|i| a.track[i]).unwrap_or(f64::NAN);
+    let _ = writeln!(
+        m,
+        "Mismatch (the kit's tt_mm, {} copies of code {}, seed {PAIR_MC_SEED}): TC {:.3} ± {:.3} mV/°C (σ; tt without mismatch {:.3}), Vo at the level σ {:.2} mV (the trim takes it out), \
+         tracking error up to {:.1} mV against {:.1} mV without mismatch: mismatch moves the level far more than the slope, which is what the one-temperature trim is for.\n",
+        a.mc_pair.len(),
+        a.mid,
+        pmc.1,
+        pmc.2,
+        a.nominal[a.mid],
+        pmc.0 * 1e3,
+        pmc.3,
+        tt_mid
+    );
     let _ = writeln!(
         m,
         "Envelope over the level trim (VDD {VDD} V; `tc_levels.tsv`):\n\n| level at 27 °C (V) | coverage | worst tracking (mV) | worst line, C (mV) |\n|---|---|---|---|"
@@ -912,9 +951,10 @@ fn markdown(
     );
     let _ = writeln!(
         m,
-        "- The same taps also absorb the comparator's offset (σ {:.2} mV below): {} more offset segments at each end cover ±3σ. \
+        "- The same taps also absorb the comparator's offset (σ {:.2} mV below) and the pair's (σ {:.2} mV of Vo at the level): {} more offset segments at each end cover ±3σ of both. \
          Total {:.2} Mohm in {} segments; area {:.0} µm² in res_xhigh_po (segments side by side at poly.9 spacing, heads and implant margin from `kit/sky130a.rs`; {:.0} µm² without the offset's extra taps), {:.0} µm² if it were res_high_po.",
         mc.1 * 1e3,
+        pmc.0 * 1e3,
         taps_mc.0,
         (lad.rs + taps_mc.1 as f64 * lad.ro) / 1e6,
         lad.ns + taps_mc.1,
@@ -1029,6 +1069,10 @@ fn markdown(
     }
     let _ = writeln!(m);
     let lc = a.line.iter().filter(|r| r.arr == "C").max_by(|x, y| x.shift.abs().total_cmp(&y.shift.abs())).unwrap();
+    let trk_all = a.track.iter().copied().fold(0.0, f64::max) + lad.half_step;
+    let left = (30.0 - trk_all).max(0.0);
+    let span_t = a.all.iter().map(|t| (*t - T0).abs()).max().unwrap_or(1) as f64;
+    let voff_ref = lad.taps.iter().find(|x| x.1 == a.mid && (x.0 - LEVEL_REF).abs() < 1e-9).map(|x| x.3).unwrap_or(f64::NAN);
     let rail_trk: Vec<String> = a.rails.iter().map(|(r, _, tr, _, _)| format!("{r} V rail {:.1} mV", tr.iter().copied().fold(0.0, f64::max))).collect();
     let _ = writeln!(
         m,
@@ -1036,7 +1080,8 @@ fn markdown(
          A rail (B) cancels it only as well as it is regulated, and it takes headroom from the two stacked |Vtp|: tracking then grows to {} against {trk:.1} mV on VDD, the slow-PMOS corner failing first. \
          **Chosen: C.** The pair keeps all of VDD; the tap's VDD slope k(code) = dVo/dVDD of the code (tt, 27 °C, quantised to the slope string) cancels the supply term, and the offset Voff, \
          a reference quantity, sets the level. Worst line {:.1} mV (code {} at {}, {} °C) with Voff ideal; the reference must hold Voff within (30 mV − that)/gain {:.2} = {:.1} mV over VDD 1.1..1.3 V, \
-         i.e. Vref's line regulation better than {:.1} %/V, and its TC spread over corners adds gain × Voff × TC to VBB's TC. Start-up: the reference must start before OSC_ON is trusted; \
+         i.e. Vref's line regulation better than {:.1} %/V. Its TC spread over corners adds gain × Voff × TC to VBB's slope: the {:.1} mV left of vbb_track's 30 mV over the {:.0} °C from 27 °C \
+         allow {:.0} ppm/°C at Voff {:.3} V (tt, code {}, the design level). Start-up: the reference must start before OSC_ON is trusted; \
          a start-up that holds OSC_ON low until Vref is up keeps the pump off (VBB stays at 0 V, the safe side). \
          The paper's −25.5 mV/V is a comparison only: C's worst is {:.1} mV/V.\n",
         rail_trk.join(", "),
@@ -1047,6 +1092,11 @@ fn markdown(
         lad.gain_max,
         (30.0 - lc.shift.abs()).max(0.0) / lad.gain_max,
         (30.0 - lc.shift.abs()).max(0.0) / lad.gain_max / lad.voff.1 / 1e3 / (VDD_HI - VDD_LO) * 100.0,
+        left,
+        span_t,
+        left * 1e-3 / span_t / (lad.gain_max * voff_ref) * 1e6,
+        voff_ref,
+        a.mid,
         lc.shift.abs() / (VDD_HI - VDD_LO)
     );
     let _ = writeln!(m, "![line](detector/line.svg)\n");
