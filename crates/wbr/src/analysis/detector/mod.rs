@@ -58,7 +58,7 @@ const LINE_TEMPS: [i32; 3] = [-30, 27, 100];
 /// Ladder: current of the slope string at 27 °C (sets its resistance), A; the level step the
 /// offset string gives in VBB, V; the slope resolution's share of the line row, V.
 const LADDER_I: f64 = 150e-9;
-const LEVEL_STEP: f64 = 0.008;
+const LEVEL_STEP: f64 = 0.005;
 const SLOPE_LINE_SHARE: f64 = 0.002;
 /// The resistor probe: one 0.35 um segment, um long, with volts across it.
 const RES_PROBE_L: f64 = 20.0;
