@@ -1073,11 +1073,18 @@ fn markdown(
     let left = (30.0 - trk_all).max(0.0);
     let span_t = a.all.iter().map(|t| (*t - T0).abs()).max().unwrap_or(1) as f64;
     let voff_ref = lad.taps.iter().find(|x| x.1 == a.mid && (x.0 - LEVEL_REF).abs() < 1e-9).map(|x| x.3).unwrap_or(f64::NAN);
-    let rail_trk: Vec<String> = a.rails.iter().map(|(r, _, tr, _, _)| format!("{r} V rail {:.1} mV", tr.iter().copied().fold(0.0, f64::max))).collect();
+    let rail_trk: Vec<String> = a
+        .rails
+        .iter()
+        .map(|(r, rr, tr, _, _)| {
+            let w = rr.iter().zip(tr).max_by(|x, y| x.1.total_cmp(y.1)).unwrap();
+            format!("{r} V rail {:.1} mV ({} code {}; {:.1} mV with the half step)", w.1, w.0.corner, w.0.code, w.1 + lad.half_step)
+        })
+        .collect();
     let _ = writeln!(
         m,
         "The trip's supply sensitivity follows from the square law: with Vrout = k·VDD, dVBB/dVDD = (1 + γ)k − γ = (VBB − (γ − 1)|Vtp|)/VDD, negative for every level below 0 V — the ratio tap (A) cannot cancel it. \
-         A rail (B) cancels it only as well as it is regulated, and it takes headroom from the two stacked |Vtp|: tracking then grows to {} against {trk:.1} mV on VDD, the slow-PMOS corner failing first. \
+         A rail (B) cancels it only as well as it is regulated, and it takes headroom from the two stacked |Vtp|: tracking then grows to {} against {trk:.1} mV on VDD. \
          **Chosen: C.** The pair keeps all of VDD; the tap's VDD slope k(code) = dVo/dVDD of the code (tt, 27 °C, quantised to the slope string) cancels the supply term, and the offset Voff, \
          a reference quantity, sets the level. Worst line {:.1} mV (code {} at {}, {} °C) with Voff ideal; the reference must hold Voff within (30 mV − that)/gain {:.2} = {:.1} mV over VDD 1.1..1.3 V, \
          i.e. Vref's line regulation better than {:.1} %/V. Its TC spread over corners adds gain × Voff × TC to VBB's slope: the {:.1} mV left of vbb_track's 30 mV over the {:.0} °C from 27 °C \
