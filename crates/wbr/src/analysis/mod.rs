@@ -15,6 +15,7 @@
 //! To add a part: a module here implementing `Part`, and one line in `PARTS`.
 
 pub mod budget;
+pub mod detector;
 pub mod devices;
 pub mod run;
 
@@ -26,7 +27,7 @@ use crate::cli::Flags;
 use crate::kit::{self, Kit};
 
 /// Every part, in the order they run (a later part may read an earlier one's TSVs).
-pub static PARTS: &[&dyn Part] = &[&devices::PART, &budget::BUDGET];
+pub static PARTS: &[&dyn Part] = &[&devices::PART, &detector::PART, &budget::BUDGET];
 
 /// What a part is given.
 pub struct Ctx {
