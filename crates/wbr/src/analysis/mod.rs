@@ -15,6 +15,7 @@
 //! To add a part: a module here implementing `Part`, and one line in `PARTS`.
 
 pub mod run;
+pub mod supply_pump;
 
 use std::fmt::Write as _;
 use std::fs;
@@ -24,7 +25,9 @@ use crate::cli::Flags;
 use crate::kit::{self, Kit};
 
 /// Every part, in the order they run (a later part may read an earlier one's TSVs).
-pub static PARTS: &[&dyn Part] = &[];
+pub static PARTS: &[&dyn Part] = &[
+    &supply_pump::SUPPLY_PUMP,
+];
 
 /// What a part is given.
 pub struct Ctx {
