@@ -655,19 +655,26 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
         g3(cf_boost_unit * 1e15),
         g3(tf.fit.1)
     );
-    // pump-down plot
-    let pick: Vec<(&Case, &Figures)> = ["tt", "ss", "ff"]
-        .iter()
-        .filter_map(|cn| cases.iter().zip(&figs).filter(|(cs, _)| cs.corner == *cn).max_by(|a, b| a.1.t_pd.unwrap_or(f64::INFINITY).total_cmp(&b.1.t_pd.unwrap_or(f64::INFINITY))))
-        .collect();
+    // pump-down plot: the model at tt 27 °C, at tt/ss/ff's slowest temperature and at every
+    // checked case; the transistor-level runs beside it
+    let mut shown: Vec<usize> = vec![tt];
+    for cn in ["tt", "ss", "ff"] {
+        if let Some(i) = (0..cases.len()).filter(|&i| cases[i].corner == cn).max_by(|&a, &b| figs[a].t_pd.unwrap_or(f64::INFINITY).total_cmp(&figs[b].t_pd.unwrap_or(f64::INFINITY))) {
+            shown.push(i);
+        }
+    }
+    shown.extend(checks.iter().filter_map(|cs| cases.iter().position(|x| std::ptr::eq(x, *cs))));
+    let mut seen = vec![];
+    shown.retain(|i| if seen.contains(i) { false } else { seen.push(*i); true });
     let mut series = vec![];
-    for (cs, _) in &pick {
+    for &i in &shown {
+        let cs = &cases[i];
         let tr = model::pumpdown(&pump_model(cs, d.kk, d.kb, Q_BOOST), &well_model(cs, g, d.c_d, 0.0), X_PD, PD_SPEC);
         let every = (tr.len() / 200).max(1);
         series.push(Series { name: format!("{} model", cs.label()), points: tr.iter().step_by(every).map(|&(t, x)| (t * 1e6, -x)).collect() });
     }
     for (cs, r) in checks.iter().zip(pd_runs) {
-        series.push(Series { name: format!("{} ngspice", cs.label()), points: r.trace.iter().map(|&(t, v)| (t * 1e6, v)).collect() });
+        series.push(Series { name: format!("{} ngspice", cs.label()), points: r.trace.iter().map(|&(t, v)| ((t - pump::PD_START) * 1e6, v)).collect() });
     }
     write(&c.out.join("pumpdown.svg"), &plot::lines("Pump-down of the tile's well from 0 V", "t (us)", "VBB (V)", &series))?;
     let _ = writeln!(md, "![pump-down](supply_pump/pumpdown.svg)\n");
@@ -762,11 +769,10 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
     let tds: Vec<f64> = (0..=if c.full { 60 } else { 20 }).map(|i| i as f64 * if c.full { 0.025e-6 } else { 0.075e-6 }).collect();
     for (cs, f) in [(fast_c, fast), (&cases[tt], tf), (slow_c, slow)] {
         for h in [0.0, HYST] {
-            rs.push(Series { name: format!("{}, h {} mV", cs.label(), g3(h * 1e3)), points: tds.iter().map(|&td| (td * 1e6, model::ripple(f.q_keep, f.c4, cs.ring.f, td, h) * 1e3)).collect() });
+            rs.push(Series { name: format!("{}, h={:.0}", cs.label(), h * 1e3), points: tds.iter().map(|&td| (td * 1e6, model::ripple(f.q_keep, f.c4, cs.ring.f, td, h) * 1e3)).collect() });
         }
     }
-    rs.push(Series { name: format!("one pump, {}", one_c.label()), points: tds.iter().map(|&td| (td * 1e6, model::ripple(one.q_keep + one.q_boost, one.c4, one_c.ring.f, td, HYST) * 1e3)).collect() });
-    write(&c.out.join("ripple.svg"), &plot::lines("Regulated ripple against loop delay", "loop delay td (us)", "ripple (mV p-p)", &rs))?;
+    write(&c.out.join("ripple.svg"), &plot::lines("Regulated ripple against loop delay (h in mV)", "loop delay td (us)", "ripple (mV p-p)", &rs))?;
     let _ = writeln!(md, "![ripple](supply_pump/ripple.svg)\n");
     // lowest VBB
     let (rmin_c, rmin) = by(cases, &figs, |f| f.reach);

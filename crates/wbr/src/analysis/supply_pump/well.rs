@@ -133,13 +133,13 @@ pub fn nfet_junctions(k: &Kit, rows: usize, cols: usize) -> Result<(usize, f64, 
     let inst = top.devices.iter().filter(|d| matches!(d, Device::Inst { cell, .. } if cell == "bitcell")).count();
     let (mut n, mut a, mut pr) = (0, 0i64, 0i64);
     for d in &cell.devices {
-        if let Device::Mos { b, sd, .. } = d {
-            if b == "VBB" {
-                let sd = sd.ok_or("an nfet on VBB without drawn source/drain geometry")?;
-                n += 1;
-                a += sd.ad + sd.as_;
-                pr += sd.pd + sd.ps;
-            }
+        if let Device::Mos { b, sd, .. } = d
+            && b == "VBB"
+        {
+            let sd = sd.ok_or("an nfet on VBB without drawn source/drain geometry")?;
+            n += 1;
+            a += sd.ad + sd.as_;
+            pr += sd.pd + sd.ps;
         }
     }
     Ok((n * inst, (a * inst as i64) as f64 / 1e6, (pr * inst as i64) as f64 / 1e3))
