@@ -18,6 +18,7 @@ pub mod budget;
 pub mod detector;
 pub mod devices;
 pub mod run;
+pub mod supply_pump;
 
 use std::fmt::Write as _;
 use std::fs;
@@ -27,7 +28,7 @@ use crate::cli::Flags;
 use crate::kit::{self, Kit};
 
 /// Every part, in the order they run (a later part may read an earlier one's TSVs).
-pub static PARTS: &[&dyn Part] = &[&devices::PART, &detector::PART, &budget::BUDGET];
+pub static PARTS: &[&dyn Part] = &[&devices::PART, &detector::PART, &supply_pump::SUPPLY_PUMP, &budget::BUDGET];
 
 /// What a part is given.
 pub struct Ctx {
