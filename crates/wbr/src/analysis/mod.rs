@@ -46,12 +46,6 @@ pub struct Ctx {
     pub full: bool,
 }
 
-impl Ctx {
-    /// A file of an earlier part, e.g. `earlier("devices", "vtp.tsv")`.
-    pub fn earlier(&self, part: &str, file: &str) -> PathBuf {
-        self.root.join(part).join(file)
-    }
-}
 
 /// A part's prediction of a specification row (a row id of spec/table.tsv).
 #[derive(Clone, Debug)]
@@ -119,6 +113,11 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
     let mut tsv = String::from("id\tvalue\tunit\tpart\thow\n");
     for (part, x) in &preds {
         let _ = writeln!(tsv, "{}\t{}\t{}\t{part}\t{}", x.id, x.value, x.unit, x.how);
+    }
+    if !chosen.is_empty() {
+        // a partial run must not leave a report or predictions of some parts only
+        println!("(parts run alone: {} and predictions.tsv are left as they were)", root.join("hand_analysis.md").display());
+        return Ok(());
     }
     write(&root.join("predictions.tsv"), &tsv)?;
     write(&root.join("hand_analysis.md"), &report)?;

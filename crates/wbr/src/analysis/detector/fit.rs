@@ -127,6 +127,26 @@ impl Coverage {
     }
 }
 
+/// The code TC nearest each end of `lo..hi` from inside the range, at the corner where it lies
+/// farthest from its end: what a trim can set at the row's ends, the tc_range prediction (inside
+/// the range whenever the codes cover it; how far inside says how fine the code step is).
+pub fn nearest_inside(tcs: &[CodeTc], lo: f64, hi: f64) -> Option<(CodeTc, f64)> {
+    let mut corners: Vec<&str> = tcs.iter().map(|c| c.corner.as_str()).collect();
+    corners.sort();
+    corners.dedup();
+    let mut worst: Option<(CodeTc, f64)> = None;
+    for c in corners {
+        for end in [lo, hi] {
+            let best = tcs.iter().filter(|t| t.corner == c && t.tc >= lo && t.tc <= hi).min_by(|a, b| (a.tc - end).abs().total_cmp(&(b.tc - end).abs()))?;
+            let d = (best.tc - end).abs();
+            if worst.as_ref().is_none_or(|w| d > w.1) {
+                worst = Some((best.clone(), d));
+            }
+        }
+    }
+    worst
+}
+
 /// Do the codes cover `lo..hi` mV/°C (lo the steep end, e.g. -1.2; hi the shallow one, -0.4)
 /// at every corner, each end reached with at least `margin` to spare? Ok with the ends that
 /// reach least, or Err naming the corner and end that fall short.

@@ -584,19 +584,22 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     write(c, "line.svg", &plot::lines("VBB move for VDD 1.1 -> 1.3 V (worst of -30/27/100 °C)", "trim code", "|shift| (mV)", &ser))?;
 
     // ---- predictions
-    let (wend, wmargin) = a.cover.worst();
+    let (_, wmargin) = a.cover.worst();
     let track_worst = a.runs.iter().zip(&a.track).max_by(|x, y| x.1.total_cmp(y.1)).ok_or("no runs")?;
     let line_c = worst_by(a.line.iter().filter(|r| r.arr == "C"), |r| r.shift.abs()).ok_or("no line rows")?;
     let line_a = worst_by(a.line.iter().filter(|r| r.arr == "A"), |r| r.shift.abs()).ok_or("no line rows")?;
     let predictions = vec![
-        Prediction {
-            id: "tc_range".into(),
-            value: wend.tc,
-            unit: "mV/°C".into(),
-            how: format!(
-                "TC of the trim code at the end of the covered span nearest the -0.4..-1.2 range (code {} at {}, {:.3} mV/°C past its end); span at the worst corners {:.3} (code {}, {}) .. {:.3} (code {}, {}); {} codes, VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V",
-                wend.code, wend.corner, wmargin, a.cover.shallow.tc, a.cover.shallow.code, a.cover.shallow.corner, a.cover.steep.tc, a.cover.steep.code, a.cover.steep.corner, codes
-            ),
+        {
+            let (near, d) = fit::nearest_inside(&tcs(&a.runs), TC_STEEP, TC_SHALLOW).ok_or("no code TC inside the tc_range row at some corner")?;
+            Prediction {
+                id: "tc_range".into(),
+                value: near.tc,
+                unit: "mV/°C".into(),
+                how: format!(
+                    "the code TC nearest an end of -1.2..-0.4 from inside, at the corner where it lies farthest: code {} at {} ({:.3} mV/°C inside its end); the codes reach {:.3} (code {}, {}) .. {:.3} (code {}, {}) at the worst corners, {:.3} past the nearer end; {} codes, VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V",
+                    near.code, near.corner, d, a.cover.shallow.tc, a.cover.shallow.code, a.cover.shallow.corner, a.cover.steep.tc, a.cover.steep.code, a.cover.steep.corner, wmargin, codes
+                ),
+            }
         },
         Prediction {
             id: "vbb_track".into(),

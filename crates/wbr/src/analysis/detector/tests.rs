@@ -194,3 +194,15 @@ fn design_gamma_is_the_root_of_the_count_ratio() {
     assert!((d.gamma(15) - 2.0).abs() < 1e-12);
     assert!((d.gamma(4) - (9.0f64 / 5.0).sqrt()).abs() < 1e-12);
 }
+
+#[test]
+fn nearest_inside_is_the_finest_step_at_each_end() {
+    let t = |corner: &str, code: usize, tc: f64| fit::CodeTc { corner: corner.into(), code, tc };
+    let tcs = [t("tt", 0, -0.1), t("tt", 1, -0.45), t("tt", 2, -1.15), t("tt", 3, -1.5), t("ss", 0, -0.3), t("ss", 1, -0.42), t("ss", 2, -1.0), t("ss", 3, -1.3)];
+    let (near, d) = fit::nearest_inside(&tcs, -1.2, -0.4).unwrap();
+    // ss reaches only -1.0 from inside the steep end: 0.2 mV/°C, the farthest of the four
+    assert_eq!((near.corner.as_str(), near.code), ("ss", 2));
+    assert!((d - 0.2).abs() < 1e-12);
+    // a corner with no code inside the range gives none
+    assert!(fit::nearest_inside(&[t("tt", 0, -0.1), t("tt", 1, -1.5)], -1.2, -0.4).is_none());
+}
