@@ -14,6 +14,7 @@
 //!
 //! To add a part: a module here implementing `Part`, and one line in `PARTS`.
 
+pub mod bias;
 pub mod run;
 
 use std::fmt::Write as _;
@@ -24,7 +25,9 @@ use crate::cli::Flags;
 use crate::kit::{self, Kit};
 
 /// Every part, in the order they run (a later part may read an earlier one's TSVs).
-pub static PARTS: &[&dyn Part] = &[];
+pub static PARTS: &[&dyn Part] = &[
+    &bias::BIAS,
+];
 
 /// What a part is given.
 pub struct Ctx {
