@@ -2,8 +2,9 @@
 //! (`blocks::bitcell::margins::bench`, read SNM, hold SNM and write margin, each by two methods)
 //! run on each variant's cell netlist, with a model library that adds the n-well-bias wrapper.
 //!
-//! Short form: the points where the brief's cell is weakest (bitcell report): read SNM at sf and
-//! ff, 100 °C, VBB 0; write margin at fs, -30 °C, VBB -0.5 V. Long form: all 45 points.
+//! Short form: the corners where the cells are weakest (the long form over all 45 points: read
+//! SNM at sf, VBB 0; write margin at fs, VBB -0.5 V; at -30 or 100 °C as the option goes), at
+//! both temperature extremes. Long form: all 45 points.
 
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
@@ -16,13 +17,14 @@ use crate::blocks::bitcell::margins::report::TSV_FILE;
 use crate::blocks::{BenchCtx, Block, Params};
 
 /// A set of points of one bench call: name, corners, temperatures, VBBs.
-type Set = (&'static str, Vec<String>, Vec<i32>, &'static str);
+type Set = (String, Vec<String>, Vec<i32>, &'static str);
 
 fn sets(full: bool, corners: &[String]) -> Vec<Set> {
     if full {
-        vec![("all", corners.to_vec(), vec![-30, 27, 100], "0,-0.4,-0.5")]
+        // a call per corner, so the calls share the jobs evenly
+        corners.iter().map(|k| (k.clone(), vec![k.clone()], vec![-30, 27, 100], "0,-0.4,-0.5")).collect()
     } else {
-        vec![("read", vec!["sf".into(), "ff".into()], vec![100], "0"), ("write", vec!["fs".into()], vec![-30], "-0.5")]
+        vec![("read".into(), vec!["sf".into()], vec![-30, 100], "0"), ("write".into(), vec!["fs".into()], vec![-30, 100], "-0.5")]
     }
 }
 
@@ -33,6 +35,9 @@ pub struct Worst {
     pub hold: Option<(f64, String)>,
     pub write: Option<(f64, String)>,
     pub points: usize,
+    /// Figures whose two methods the bench found apart beyond its tolerance: point, figure,
+    /// primary and second, mV (the primary is used).
+    pub disagree: Vec<(String, String, f64, f64)>,
 }
 
 /// Fold the rows of a margins.tsv (`point figure primary_mV ...`) into `w`.
@@ -44,6 +49,9 @@ pub fn fold(w: &mut Worst, tsv: &str) -> Result<(), String> {
             return Err(format!("{TSV_FILE}: short line '{l}'"));
         }
         let v: f64 = f[2].parse().map_err(|_| format!("{TSV_FILE}: '{}' is not a number", f[2]))?;
+        if f.get(6) == Some(&"DISAGREE") {
+            w.disagree.push((f[0].to_string(), f[1].to_string(), v, f.get(3).and_then(|x| x.parse().ok()).unwrap_or(f64::NAN)));
+        }
         let slot = match f[1] {
             "read SNM" => &mut w.read,
             "hold SNM" => &mut w.hold,
@@ -72,7 +80,7 @@ pub fn run(c: &Ctx) -> Result<Vec<Worst>, String> {
         let net = vd.join("bitcell.spice");
         std::fs::write(&net, netlist(c, v)?).map_err(|e| format!("cannot write {}: {e}", net.display()))?;
         for s in sets(c.full, &c.corners) {
-            tasks.push((i, net.clone(), vd.join(s.0), s));
+            tasks.push((i, net.clone(), vd.join(&s.0), s));
         }
     }
     let params = Params::new("bitcell", BITCELL.params(), &[])?;
@@ -98,7 +106,13 @@ pub fn run(c: &Ctx) -> Result<Vec<Worst>, String> {
                         jobs: 1,
                         opts: vec![("vbbs".into(), vbbs.to_string())],
                     };
-                    let r = crate::blocks::bitcell::margins::bench(&ctx).and_then(|()| read(out)).and_then(|t| fold(&mut worst.lock().expect("no panic holding the lock")[*i], &t));
+                    // the bench fails when its two methods disagree, after writing its tables:
+                    // the part reports the disagreement (`Worst::disagree`) and goes on
+                    let ran = match crate::blocks::bitcell::margins::bench(&ctx) {
+                        Err(e) if e.contains("disagree") => Ok(()),
+                        r => r,
+                    };
+                    let r = ran.and_then(|()| read(out)).and_then(|t| fold(&mut worst.lock().expect("no panic holding the lock")[*i], &t));
                     if let Err(e) = r {
                         errors.lock().expect("no panic holding the lock").push(format!("margins of {}: {e}", out.display()));
                     }

@@ -108,12 +108,11 @@ pub fn write(c: &Ctx, r: &Report) -> Result<PartOut, String> {
     let _ = writeln!(
         md,
         "The brief's cell (and four options for its pull-ups) simulated in plain ngspice decks under `bias/`: hold leakage split by device at 100 °C, \
-the write time under reverse bias, the cell margins of each option (the bit cell's own margins bench), and a read cycle at tt built from its parts. \
-{} form; {:.0} s on {} jobs.\n",
-        if r.full { "Long" } else { "Short" },
-        r.secs,
-        c.jobs
+the write time under reverse bias, the cell margins of each option (the bit cell's own margins bench), and a read cycle at tt built from its parts \
+({} form).\n",
+        if r.full { "long" } else { "short" }
     );
+    println!("bias: simulated in {:.0} s on {} jobs", r.secs, c.jobs);
 
     // ---------------------------------------------------------------- leakage
     let mut tsv = String::from("corner\tvariant\tvbb_V\ttotal_pA\tpu_off_pA\tpd_off_pA\tpass_gates_pA\tnwell_pA\tother_pA\tpd_channel_pA\tpd_body_pA\tpwell_pA\n");
@@ -183,7 +182,7 @@ transistor terminal that meets a rail splits what the supplies deliver (VDD, the
 The p-well bias reaches only the nfets: from VBB = 0 to -0.4 V their part (off pull-down and pass gates) falls {} times (the pass gates alone {} times), \
 while the pull-up's current moves by a factor {}. \
 hold_leak (total at VBB -0.4 V over VBB 0): {:.3} at tt, {:.3} at the worst corner ({wc}). Even a bias that removed every nfet's leakage would leave the ratio at \
-{}: {verdict}.\n",
+{}: {verdict}. What the pump sinks from the p-well rises with the bias: {} pA per cell at VBB 0, {} pA at -0.4 V, {} pA at -0.5 V (tt; junctions into the pumped well).\n",
         span_txt((100.0 * share0.0, 100.0 * share0.1), 1),
         corners.len(),
         span_txt(ncut, 2),
@@ -191,7 +190,10 @@ hold_leak (total at VBB -0.4 V over VBB 0): {:.3} at tt, {:.3} at the worst corn
         span_txt(pumove, 4),
         r.ratio("tt", brief),
         wr,
-        span_txt(floor, 3)
+        span_txt(floor, 3),
+        sig(r.leak("tt", brief, 0.0).pwell * PA),
+        sig(r.leak("tt", brief, -0.4).pwell * PA),
+        sig(r.leak("tt", brief, -0.5).pwell * PA)
     );
     // plot: log10 pA by device against corner
     let ci = |k: &str| corners.iter().position(|x| x == k).unwrap_or(0) as f64 + 1.0;
@@ -223,7 +225,7 @@ hold_leak (total at VBB -0.4 V over VBB 0): {:.3} at tt, {:.3} at the worst corn
 the one of the largest ratio); margins (mV) are the least over the points the bit cell's margins bench ran on each option's netlist (`bias/margins/<option>/`: {}), \
 with the point; write time at fs, -30 °C, VBB -0.5 V from the write transients below (`bias/options.tsv`).\n",
         leak::TEMP,
-        if r.full { "every corner, -30/27/100 °C, VBB 0/-0.4/-0.5" } else { "read SNM at sf and ff, 100 °C, VBB 0; write margin at fs, -30 °C, VBB -0.5 V: the brief's cell's weakest points" }
+        if r.full { "every corner, -30/27/100 °C, VBB 0/-0.4/-0.5" } else { "sf at -30 and 100 °C, VBB 0, and fs at -30 and 100 °C, VBB -0.5 V: where the long form finds every option's least read SNM and write margin" }
     );
     let row_corners: Vec<String> = row_corners()?.into_iter().filter(|k| r.corners().contains(k)).collect();
     let _ = writeln!(md, "| option | tt: VBB 0 | VBB -0.4 | ratio | worst corner | VBB 0 | VBB -0.4 | ratio | ratio, worst of {} (the row's corners) | read SNM | hold SNM | write margin | write time fs -30 °C, -0.5 V (ps) |", row_corners.join(" "));
@@ -264,6 +266,12 @@ with the point; write time at fs, -30 °C, VBB -0.5 V from the write transients 
         );
     }
     save(c, "options.tsv", &otsv)?;
+    for (v, w) in VARIANTS.iter().zip(&r.worst) {
+        if !w.disagree.is_empty() {
+            let list: Vec<String> = w.disagree.iter().map(|(p, f, a, b)| format!("{f} at {p}, {a:.1} against {b:.1} mV")).collect();
+            let _ = writeln!(md, "\nThe margins bench's two methods disagreed beyond its tolerance on {}: {} (the primary figure is used above).", v.about, list.join("; "));
+        }
+    }
     // the option of the least worst-corner ratio: what is left at its worst corner
     let best = VARIANTS.iter().map(|v| (v, r.worst_ratio(v.key))).fold(None::<(&cells::Variant, (String, f64))>, |a, b| if a.as_ref().is_none_or(|a| b.1.1 < a.1.1) { Some(b) } else { a });
     if let Some((v, (wc, wr))) = best {
@@ -291,11 +299,11 @@ the off pull-down {} (its channel {}, its body into the p-well {}), the pass gat
         let sw = r.leak(&wc, nv.key, 0.0);
         let _ = writeln!(
             md,
-            "\nN-well bias ({}): the pull-ups' body at {:.1} V. What it needs: a rail {} V above VDD (a positive charge pump or a separate supply), loaded by the n-well's \
+            "\nN-well bias (option {}): the pull-ups' body at {:.1} V. What it needs: a rail {} V above VDD (a positive charge pump or a separate supply), loaded by the n-well's \
 junction current ({} pA per cell at tt, {} pA at {wc} from the pfets' body junctions in this deck; the deep n-well's own junctions come on top); and a pin of its own for \
 the array's n-wells, which run out to the n-well ring over the deep n-well that isolates the p-well, all tied to VDD today: ring and deep n-well move with it, the p-well to \
 deep n-well junction then at up to {:.1} V reverse (VBB -0.5 V). At +{} V it cuts the pull-up's leakage {:.2} times at tt, and the cell stays pull-up dominated.\n",
-            nv.about,
+            nv.key,
             VDD + nv.nw,
             nv.nw,
             sig(s.nw * PA),
@@ -338,13 +346,13 @@ deep n-well junction then at up to {:.1} V reverse (VBB -0.5 V). At +{} V it cut
         let _ = writeln!(md, "| {} | {} | {} | {} | {} | {} | {} | {} |", w.corner, w.temp, fmt_t(t[0]), fmt_t(t[1]), fmt_t(t[2]), ratio(1), ratio(2), yes.join(" / "));
         wseries.push(Series { name: format!("{} {} °C", w.corner, w.temp), points: write::VBBS.iter().zip(&t).filter_map(|(v, x)| x.map(|x| (*v, x))).collect() });
     }
-    let cold: Vec<&WriteRow> = r.writes.iter().filter(|w| w.variant == brief && w.temp == -30 && w.corner != "tt").collect();
-    let slowest = cold.iter().flat_map(|w| w.w.iter().map(move |x| (w, x))).filter_map(|(w, x)| x.t_ps.map(|t| (*w, t))).fold(None::<(&WriteRow, f64)>, |a, b| if a.is_none_or(|a| b.1 > a.1) { Some(b) } else { a });
+    let mine: Vec<&WriteRow> = r.writes.iter().filter(|w| w.variant == brief).collect();
+    let slowest = mine.iter().flat_map(|w| w.w.iter().map(move |x| (w, x))).filter_map(|(w, x)| x.t_ps.map(|t| (*w, t))).fold(None::<(&WriteRow, f64)>, |a, b| if a.is_none_or(|a| b.1 > a.1) { Some(b) } else { a });
     let all_in = r.writes.iter().filter(|w| w.variant == brief).all(|w| w.w.iter().all(|x| x.in_pulse));
     if let (Some(refr), Some((sw, st))) = (reference, slowest) {
         let _ = writeln!(
             md,
-            "\nThe slowest write of the brief's cell here: {st:.0} ps at {} {} °C ({:.2}x tt 27 °C at VBB 0, {refr:.0} ps), {:.0} % of the 1.5 ns word-line pulse. \
+            "\nThe slowest write of the brief's cell in the table: {st:.0} ps at {} {} °C ({:.2}x tt 27 °C at VBB 0, {refr:.0} ps), {:.0} % of the 1.5 ns word-line pulse. \
 {}\n",
             sw.corner,
             sw.temp,

@@ -123,3 +123,19 @@ fn precharge_settles_when_both_lines_stay_in_the_band() {
     assert_eq!(read::settle(&t, &[&blb], 1.2, 0.05, 3.0), Some(3.0));
     assert_eq!(read::settle(&t, &[&bl], 1.2, 1e-9, 0.0), None);
 }
+
+#[test]
+fn margins_fold_to_the_least_and_keep_disagreements() {
+    let tsv = "corner\tfigure\tprimary_mV\tsecond_mV\tlimit\tverdict\tmethods\n\
+sf_100C_vbb0\tread SNM\t257.3\t257.3\t>= 100 mV\tPASS\tagree\n\
+sf_100C_vbb0\twrite margin\t448.5\t448.3\t>= 100 mV\tPASS\tagree\n\
+ff_100C_vbb0\tread SNM\t270.7\t270.7\t>= 100 mV\tPASS\tagree\n\
+ff_100C_vbb0\twrite margin\t552.5\t550.2\t>= 100 mV\tPASS\tDISAGREE\n";
+    let mut w = super::margins::Worst::default();
+    super::margins::fold(&mut w, tsv).unwrap();
+    assert_eq!(w.read, Some((257.3, "sf_100C_vbb0".to_string())));
+    assert_eq!(w.write, Some((448.5, "sf_100C_vbb0".to_string())));
+    assert_eq!(w.hold, None);
+    assert_eq!(w.points, 2);
+    assert_eq!(w.disagree, [("ff_100C_vbb0".to_string(), "write margin".to_string(), 552.5, 550.2)]);
+}
