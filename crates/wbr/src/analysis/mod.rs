@@ -14,6 +14,7 @@
 //!
 //! To add a part: a module here implementing `Part`, and one line in `PARTS`.
 
+pub mod bias;
 pub mod budget;
 pub mod detector;
 pub mod devices;
@@ -28,7 +29,7 @@ use crate::cli::Flags;
 use crate::kit::{self, Kit};
 
 /// Every part, in the order they run (a later part may read an earlier one's TSVs).
-pub static PARTS: &[&dyn Part] = &[&devices::PART, &detector::PART, &supply_pump::SUPPLY_PUMP, &budget::BUDGET];
+pub static PARTS: &[&dyn Part] = &[&devices::PART, &detector::PART, &supply_pump::SUPPLY_PUMP, &bias::BIAS, &budget::BUDGET];
 
 /// What a part is given.
 pub struct Ctx {
