@@ -137,21 +137,22 @@ fn brief_limit(text: &str) -> (String, String, String) {
     panic!("brief limit '{text}' not understood")
 }
 
-/// The milestone's decisions (spec/frozen.tsv): id -> (decision, op, limit, unit, reason).
-fn frozen() -> Vec<(String, String, String, String, String, String)> {
-    let t = std::fs::read_to_string(common::root().join("spec/frozen.tsv")).expect("spec/frozen.tsv");
+type Frozen = (String, String, String, String, String, String);
+
+/// The milestone's decisions: (id, decision, op, limit, unit, reason) of spec/frozen.tsv's text.
+fn frozen_rows(t: &str) -> Vec<Frozen> {
     t.lines()
         .filter(|l| !l.starts_with('#') && !l.trim().is_empty() && !l.starts_with("id\t"))
         .map(|l| {
             let f: Vec<&str> = l.split('\t').collect();
-            assert_eq!(f.len(), 6, "spec/frozen.tsv: id decision op limit unit reason: {l}");
-            (f[0].into(), f[1].into(), f[2].into(), f[3].into(), f[4].into(), f[5].into())
+            let g = |i: usize| f.get(i).copied().unwrap_or("").to_string();
+            (g(0), g(1), g(2), g(3), g(4), g(5))
         })
         .collect()
 }
 
 /// FNV-1a of the frozen rows' decisions and limits: the milestone froze these bytes.
-fn digest(rows: &[(String, String, String, String, String, String)]) -> u64 {
+fn digest(rows: &[Frozen]) -> u64 {
     let mut h: u64 = 0xcbf29ce484222325;
     for r in rows {
         for b in format!("{}|{}|{}|{}|{}\n", r.0, r.1, r.2, r.3, r.4).bytes() {
@@ -164,53 +165,117 @@ fn digest(rows: &[(String, String, String, String, String, String)]) -> u64 {
 
 /// What the milestone froze (issue 7): a limit changed later, in spec/frozen.tsv or in
 /// spec/table.tsv, fails here.
-const FROZEN_DIGEST: u64 = 0;
+const FROZEN_DIGEST: u64 = 0x0a80_31e4_acb8_4608;
 
 /// The nine rows of the brief's specification table against spec/table.tsv and the
 /// milestone: a confirmed row is the brief's limit; a revised one moves it once, by 2x at most,
 /// same operator and unit, with its reason; the table carries the frozen limit and prints the
-/// brief's figure beside it; the frozen decisions have not changed since the milestone.
-fn brief_rows_agree() {
-    let brief_path = common::root().join("../shared/BRIEF.md");
-    let brief = std::fs::read_to_string(&brief_path).unwrap_or_else(|e| panic!("{}: {e} (the brief sits beside the repository)", brief_path.display()));
-    let table = std::fs::read_to_string(common::root().join("spec/table.tsv")).unwrap();
-    let frozen = frozen();
-    let mut n = 0;
+/// brief's figure beside it; the frozen decisions have not changed since the milestone. The
+/// lines it would print, or the first thing wrong.
+fn milestone(brief: &str, table: &str, frozen: &[Frozen]) -> Result<Vec<String>, String> {
+    let mut out = vec![];
     for l in brief.lines().filter(|l| l.starts_with("| ") && !l.starts_with("| id ")) {
         let f: Vec<&str> = l.trim_matches('|').split('|').map(str::trim).collect();
         if f.len() != 4 || !(f[3] == "binding" || f[3] == "stretch") {
             continue;
         }
         let (id, limit, kind) = (f[0], f[2], f[3]);
-        let row = table.lines().find(|r| r.starts_with(&format!("{id}\t"))).unwrap_or_else(|| panic!("brief row {id} not in spec/table.tsv"));
+        let row = table.lines().find(|r| r.starts_with(&format!("{id}\t"))).ok_or(format!("brief row {id} not in spec/table.tsv"))?;
         let c: Vec<&str> = row.split('\t').collect();
         let (op, lim, unit) = brief_limit(limit);
-        let fz = frozen.iter().find(|r| r.0 == id).unwrap_or_else(|| panic!("brief row {id} has no milestone decision in spec/frozen.tsv"));
-        assert!(fz.5.split_whitespace().count() >= 8, "{id}: the milestone's reason is a sentence, not '{}'", fz.5);
-        assert_eq!((c[2], c[3], c[4]), (fz.2.as_str(), fz.3.as_str(), fz.4.as_str()), "{id}: spec/table.tsv's limit is not the frozen one");
+        let fz = frozen.iter().find(|r| r.0 == id).ok_or(format!("brief row {id} has no milestone decision in spec/frozen.tsv"))?;
+        if fz.5.split_whitespace().count() < 8 {
+            return Err(format!("{id}: the milestone's reason is a sentence, not '{}'", fz.5));
+        }
+        if (c[2], c[3], c[4]) != (fz.2.as_str(), fz.3.as_str(), fz.4.as_str()) {
+            return Err(format!("{id}: spec/table.tsv's limit {} {} {} is not the frozen {} {} {}", c[2], c[3], c[4], fz.2, fz.3, fz.4));
+        }
         match fz.1.as_str() {
-            "confirmed" => assert_eq!((fz.2.as_str(), fz.3.as_str(), fz.4.as_str()), (op.as_str(), lim.as_str(), unit.as_str()), "{id}: confirmed, yet not the brief's '{limit}'"),
+            "confirmed" if (fz.2.as_str(), fz.3.as_str(), fz.4.as_str()) != (op.as_str(), lim.as_str(), unit.as_str()) => {
+                return Err(format!("{id}: confirmed, yet not the brief's '{limit}'"));
+            }
+            "confirmed" => {}
             "revised" => {
-                assert_eq!((fz.2.as_str(), fz.4.as_str()), (op.as_str(), unit.as_str()), "{id}: a revision keeps the brief's operator and unit");
-                let ends = |s: &str| -> Vec<f64> { s.split("..").map(|x| x.parse::<f64>().unwrap()).collect() };
+                if (fz.2.as_str(), fz.4.as_str()) != (op.as_str(), unit.as_str()) {
+                    return Err(format!("{id}: a revision keeps the brief's operator and unit"));
+                }
+                if fz.3 == lim {
+                    return Err(format!("{id}: marked revised but equal to the brief"));
+                }
+                let ends = |s: &str| -> Vec<f64> { s.split("..").map(|x| x.parse::<f64>().unwrap_or(f64::NAN)).collect() };
                 for (a, b) in ends(&fz.3).iter().zip(ends(&lim)) {
                     let r = (a / b).abs();
-                    assert!((0.5..=2.0).contains(&r) && a.signum() == b.signum(), "{id}: revised {} from the brief's {lim}: more than 2x", fz.3);
+                    if !((0.5..=2.0).contains(&r) && a.signum() == b.signum()) {
+                        return Err(format!("{id}: revised {} from the brief's {lim}: more than 2x", fz.3));
+                    }
                 }
-                assert_ne!(fz.3, lim, "{id}: marked revised but equal to the brief");
             }
-            d => panic!("{id}: decision '{d}' is neither confirmed nor revised"),
+            d => return Err(format!("{id}: decision '{d}' is neither confirmed nor revised")),
         }
-        assert_eq!(c[5], limit, "{id}: the brief's figure printed beside the row");
-        assert_eq!(c[6], kind, "{id}: kind");
-        println!("  brief row {id:<10} {limit:<20} -> table {} {} {} ({kind}, {}): {}", c[2], c[3], c[4], fz.1, fz.5);
-        n += 1;
+        if c[5] != limit {
+            return Err(format!("{id}: the table prints '{}' beside the row, not the brief's '{limit}'", c[5]));
+        }
+        if c[6] != kind {
+            return Err(format!("{id}: kind {} against the brief's {kind}", c[6]));
+        }
+        out.push(format!("  brief row {id:<10} {limit:<20} -> table {} {} {} ({kind}, {}): {}", c[2], c[3], c[4], fz.1, fz.5));
     }
-    assert_eq!(n, 9, "the brief's table has nine rows");
-    assert_eq!(frozen.len(), 9, "spec/frozen.tsv holds the nine brief rows and nothing else");
-    let d = digest(&frozen);
-    println!("  milestone digest {d:#018x}");
-    assert_eq!(d, FROZEN_DIGEST, "a frozen limit or decision changed after the milestone (digest {d:#018x})");
+    if out.len() != 9 || frozen.len() != 9 {
+        return Err(format!("the brief has nine rows, found {}; spec/frozen.tsv holds {}", out.len(), frozen.len()));
+    }
+    let d = digest(frozen);
+    if d != FROZEN_DIGEST {
+        return Err(format!("a frozen limit or decision changed after the milestone (digest {d:#018x})"));
+    }
+    Ok(out)
+}
+
+fn brief_and_table() -> (String, String, String) {
+    let brief_path = common::root().join("../shared/BRIEF.md");
+    let brief = std::fs::read_to_string(&brief_path).unwrap_or_else(|e| panic!("{}: {e} (the brief sits beside the repository)", brief_path.display()));
+    let table = std::fs::read_to_string(common::root().join("spec/table.tsv")).unwrap();
+    let frozen = std::fs::read_to_string(common::root().join("spec/frozen.tsv")).expect("spec/frozen.tsv");
+    (brief, table, frozen)
+}
+
+fn brief_rows_agree() {
+    let (brief, table, frozen) = brief_and_table();
+    match milestone(&brief, &table, &frozen_rows(&frozen)) {
+        Ok(lines) => lines.iter().for_each(|l| println!("{l}")),
+        Err(e) => panic!("{e}"),
+    }
+}
+
+/// The milestone's gates, each just past: a frozen limit moved in the table, a revision of
+/// 2.1x, a reason too short, a decision changed in both files.
+#[test]
+fn milestone_gates_catch_changes_past_their_limits() {
+    let (brief, table, frozen) = brief_and_table();
+    let rows = frozen_rows(&frozen);
+    milestone(&brief, &table, &rows).expect("the committed milestone holds");
+    let line_row = |t: &str| t.lines().find(|l| l.starts_with("line\t")).unwrap().to_string();
+    let moved = table.replace(&line_row(&table), &line_row(&table).replacen("\t<\t30\t", "\t<\t30.001\t", 1));
+    let mut revised_far = rows.clone();
+    let i = revised_far.iter().position(|r| r.0 == "line").unwrap();
+    revised_far[i].1 = "revised".into();
+    revised_far[i].3 = "63".into();
+    let table_far = table.replace(&line_row(&table), &line_row(&table).replacen("\t<\t30\t", "\t<\t63\t", 1));
+    let mut short = rows.clone();
+    short[i].5 = "because".into();
+    let mut within = rows.clone();
+    within[i].1 = "revised".into();
+    within[i].3 = "60".into();
+    let table_within = table.replace(&line_row(&table), &line_row(&table).replacen("\t<\t30\t", "\t<\t60\t", 1));
+    for (what, t, f, word) in [
+        ("line's limit moved 30 -> 30.001 in the table only", &moved, &rows, "not the frozen"),
+        ("line revised 30 -> 63 (2.1x)", &table_far, &revised_far, "more than 2x"),
+        ("line's reason cut to one word", &table, &short, "sentence"),
+        ("line revised 30 -> 60 (2x) in both files after the milestone", &table_within, &within, "changed after the milestone"),
+    ] {
+        let e = milestone(&brief, t, f).expect_err(what);
+        assert!(e.contains(word), "{what}: {e}");
+        println!("milestone just past: {what} -> CAUGHT ({e})");
+    }
 }
 
 #[test]
