@@ -454,9 +454,9 @@ back within {} mV of VDD, from above or below.",
     );
 
     // ---------------------------------------------------------------- predictions
-    let how_leak = format!("bias: brief's cell, hold current (VDD + n-well + bit lines) at VBB -0.4 V over VBB 0, 100 °C, DC operating point, worst of {} ({wc})", corners.join(" "));
+    let how_leak = format!("the brief's cell, hold current (VDD + n-well + bit lines) at VBB -0.4 V over VBB 0, 100 °C, DC operating point, worst of {} ({wc})", corners.join(" "));
     let how_read = format!(
-        "bias: tt 27 °C, WL rise + bit line to {} mV on 20 fF + max(latch sense, WL fall) + precharge, assumed periphery, worst VBB ({} V) of 0/-0.4/-0.5",
+        "tt 27 °C, WL rise + bit line to {} mV on 20 fF + max(latch sense, WL fall) + precharge, assumed periphery, worst VBB ({} V) of 0/-0.4/-0.5",
         read::TARGETS_MV[wx.target],
         read::VBBS[wx.vbb]
     );
