@@ -29,7 +29,10 @@ the checks every block has, the guard ring for blocks that own a deep n-well, an
 cross-checks of blocks that have them. The run folder's default name carries every input of the
 views (`build/array_rows-3_fault-short` for `ROWS=3 FAULT=short`, `build/array` for the defaults);
 `RUN/params` holds them too, and the views are made again whenever it changes, also under a `RUN`
-given by hand. Each step deletes its old result before it runs.
+given by hand. Each step deletes its old result before it runs. At 16x16 the layout steps take
+seconds, but the benches are long: arrays over 16 cells march only their corner cells, and still
+a pre-layout deck of the 16x16 array runs about 4 minutes and a post-layout one about 5 hours;
+CI's bench figures come from the 2x2 array, its 16x16 sign-off is the layout (`t20`).
 
 | step | tool | run folder |
 |---|---|---|
@@ -90,7 +93,8 @@ judged once per block; a block's own figures are rows `<block>.<figure>_<view>` 
 - `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias).
 - `crates/wbr/src/bench/`: bench decks and runner; `bench/xcheck/`: the second decks;
   `crates/wbr/src/spec/`: the checker (its just-past cases in `spec/just_past.rs`).
-- `crates/wbr/tests/`: numbered by level: `t00` command line, `t01` views, `t20`/`t21` array sign-off,
+- `crates/wbr/tests/`: numbered by level: `t00` command line, `t01` views, `t10` the hand analysis, `t20` the array's layout at 4x4 and
+  16x16, `t21` the 2x2 array's sign-off with benches,
   `t22` kit devices on test cells (`blocks/testres`, `blocks/testcap`: DRC, extraction, LVS, a
   one-grid size error caught as a property error) and the bit cell's ad/as/pd/ps against Magic,
   `t23` the bit cell's sign-off, `t30` planted layout faults
