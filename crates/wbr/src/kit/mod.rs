@@ -286,6 +286,11 @@ pub struct MimCap {
 pub struct Models {
     pub nfet_lvt: &'static str,
     pub pfet_lvt: &'static str,
+    /// Standard-Vt devices (the detector's trim switches, the pump's clock logic).
+    pub nfet_svt: &'static str,
+    pub pfet_svt: &'static str,
+    /// The p-well to deep n-well junction (area and perimeter), a diode model of the library.
+    pub diode_pw2dn: &'static str,
     /// p+ poly resistor, about 300 ohm/sq (layers poly, rpm, psdm, npc, poly.res).
     pub res_high_po: PrecRes,
     /// p+ poly resistor, about 2 kohm/sq (layers poly, urpm, psdm, npc, poly.res).

@@ -157,6 +157,9 @@ pub const KIT: Kit = Kit {
     models: Models {
         nfet_lvt: "sky130_fd_pr__nfet_01v8_lvt",
         pfet_lvt: "sky130_fd_pr__pfet_01v8_lvt",
+        nfet_svt: "sky130_fd_pr__nfet_01v8",
+        pfet_svt: "sky130_fd_pr__pfet_01v8",
+        diode_pw2dn: "sky130_fd_pr__model__parasitic__diode_pw2dn",
         // body sheet resistances: combined/continuous/parameters_res_nom.spice
         // (sw_sky130_fd_pr__res_high_po_rs, sw_sky130_fd_pr__res_xhigh_po_rs)
         res_high_po: PrecRes { generic: "sky130_fd_pr__res_high_po", rsheet: 325.0 },
