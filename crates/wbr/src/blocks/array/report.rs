@@ -13,11 +13,14 @@ fn fmt(v: Option<f64>, digits: usize) -> String {
     v.map(|v| format!("{v:.digits$}")).unwrap_or_else(|| "-".into())
 }
 
-/// Order corner labels as a designer reads them: tt, ss, ff; cold to hot; VBB 0 first.
+/// Order corner labels as a designer reads them: processes in spec/corners.tsv's order (tt, ss,
+/// ff, ...); cold to hot; VBB 0 first.
 fn corner_key(c: &str) -> (usize, i64, i64) {
     let mut it = c.split('_');
     let first = it.next();
-    let proc_ = ["tt", "ss", "ff", "sf", "fs"].iter().position(|p| Some(*p) == first).unwrap_or(9);
+    let mut sections: Vec<String> = crate::corners::all().into_iter().map(|c| c.section).collect();
+    sections.dedup();
+    let proc_ = sections.iter().position(|p| Some(p.as_str()) == first).unwrap_or(sections.len());
     let temp = it.next().and_then(|t| t.trim_end_matches('C').parse().ok()).unwrap_or(0);
     let vbb = it.next().and_then(|v| v.trim_start_matches("vbb").parse::<f64>().ok()).map(|v| (-v * 1000.0) as i64).unwrap_or(0);
     (proc_, temp, vbb)
@@ -52,20 +55,8 @@ fn corners_of(m: &[Measurement], id: &str) -> Vec<String> {
 /// Markdown report of a sign-off run folder, every figure held against `rows`.
 pub fn markdown(build: &std::path::Path, rows: &[Row], title: &str) -> Result<String, String> {
     let m = measure::load(build)?;
-    let mut o = String::new();
-    writeln!(o, "# {title}\n").unwrap();
-    writeln!(o, "Written by `wbr report` from the sign-off run; regenerate with `make -C flow signoff`.\n").unwrap();
-    writeln!(o, "## Layout\n\n| check | result | limit | pass |\n|---|---|---|---|").unwrap();
-    for id in ["array.drc_magic", "array.drc_klayout", "array.lvs", "array.pins", "array.guard"] {
-        let r = row(rows, id)?;
-        let v = get(&m, id, "layout");
-        writeln!(o, "| {} | {} | {} | {} |", r.text, fmt(v, 0), r.op.describe(&r.unit), verdict(v.map(|_| meets(r, v)))).unwrap();
-    }
-    let r = row(rows, "array.pex")?;
-    for (dir, style) in crate::corners::rc_styles() {
-        let v = get(&m, "array.pex", &format!("rc_{dir}"));
-        writeln!(o, "| {}: {style} | {} | {} | {} |", r.text, fmt(v, 0), r.op.describe(&r.unit), verdict(v.map(|_| meets(r, v)))).unwrap();
-    }
+    // the layout checks every block has, as every block reports them
+    let mut o = format!("# {title}\n\n{}", crate::blocks::layout_report(build, rows, "array")?);
     let (wp, wq) = (row(rows, "array.wr_pre")?, row(rows, "array.wr_post")?);
     let (dvp, dvq) = (row(rows, "array.read_dv_pre")?, row(rows, "array.read_dv_post")?);
     writeln!(o, "\n## Write-and-read pattern (failed checks {}; read differential {})\n", wp.op.describe(&wp.unit), dvp.op.describe(&dvp.unit)).unwrap();
@@ -77,7 +68,7 @@ pub fn markdown(build: &std::path::Path, rows: &[Row], title: &str) -> Result<St
         writeln!(o, "| {corner} | {vbb} | {} | {} | {} | {} | {} |", fmt(v(wp), 0), fmt(v(wq), 0), fmt(v(dvp), 1), fmt(v(dvq), 1), verdict(Some(ok))).unwrap();
     }
     let hl = row(rows, "hold_leak")?;
-    writeln!(o, "\n## Hold leakage at 100 °C (stretch row hold_leak: ratio {})\n", hl.op.describe(&hl.unit)).unwrap();
+    writeln!(o, "\n## Hold leakage at {} °C (stretch row hold_leak: ratio {})\n", crate::bench::LEAK_TEMP, hl.op.describe(&hl.unit)).unwrap();
     writeln!(o, "| corner | pre, VBB 0 (pA/cell) | pre, VBB -0.4 | post, VBB 0 | post, VBB -0.4 | ratio pre | ratio post | pass |\n|---|---|---|---|---|---|---|---|").unwrap();
     for c in corners_of(&m, "hold_leak_pre") {
         let l = |id: &str, v: &str| fmt(get(&m, id, &format!("{c}_vbb{v}")), 0);
@@ -141,12 +132,13 @@ fn leak_prose(o: &mut String, m: &[Measurement]) {
 
 /// The p-well current in hold: the back-bias pump's load.
 fn well_current(o: &mut String, m: &[Measurement]) {
-    writeln!(o, "\n## P-well current in hold at 100 °C (the pump's load)\n").unwrap();
-    writeln!(o, "| corner | VBB (V) | pre (pA/cell) | post (pA/cell) | post, 16x16 (nA) |\n|---|---|---|---|---|").unwrap();
+    writeln!(o, "\n## P-well current in hold at {} °C (the pump's load)\n", crate::bench::LEAK_TEMP).unwrap();
+    let n = super::MAX_DIM;
+    writeln!(o, "| corner | VBB (V) | pre (pA/cell) | post (pA/cell) | post, {n}x{n} (nA) |\n|---|---|---|---|---|").unwrap();
     for c in corners_of(m, "array.ivbb_cell_pre") {
         let (pre, post) = (get(m, "array.ivbb_cell_pre", &c), get(m, "array.ivbb_cell_post", &c));
         let (corner, vbb) = c.split_once("_vbb").unwrap_or((&c, "?"));
-        writeln!(o, "| {corner} | {vbb} | {} | {} | {} |", fmt(pre, 3), fmt(post, 3), fmt(post.map(|p| p * 256.0 / 1000.0), 3)).unwrap();
+        writeln!(o, "| {corner} | {vbb} | {} | {} | {} |", fmt(pre, 3), fmt(post, 3), fmt(post.map(|p| p * (super::MAX_DIM * super::MAX_DIM) as f64 / 1000.0), 3)).unwrap();
     }
     writeln!(
         o,
