@@ -54,8 +54,8 @@ signoff: views
 	else echo "(block $(BLOCK) has no benches)"; fi
 	@$(MAKE) --no-print-directory report
 
-# the binary's sources (the tests' files are not among them)
-$(WBR): $(shell find $(ROOT)/crates -name tests -prune -o \( -name '*.rs' -o -name Cargo.toml \) -print) $(ROOT)/Cargo.lock $(ROOT)/spec/table.tsv
+# the binary's sources (the tests' files are not among them), and the spec files it compiles in
+$(WBR): $(shell find $(ROOT)/crates -name tests -prune -o \( -name '*.rs' -o -name Cargo.toml \) -print) $(ROOT)/Cargo.lock $(ROOT)/spec/table.tsv $(ROOT)/spec/corners.tsv
 	cd $(ROOT) && cargo build --release --quiet
 
 # the views' inputs besides the binary, one a line, rewritten only when they differ
