@@ -25,7 +25,7 @@ pub mod tsv;
 use std::path::{Path, PathBuf};
 
 const USAGE: &str =
-    "usage: wbr check --build DIR [--build DIR]... [--all-blocks] [--predictions FILE] [--table spec/table.tsv] [--not-met spec/not_yet_met.tsv] [--report FILE]";
+    "usage: wbr check --build DIR [--build DIR]... [--all-blocks] [--predictions FILE] [--frozen spec/frozen.tsv] [--table spec/table.tsv] [--not-met spec/not_yet_met.tsv] [--report FILE]";
 
 /// Parsed command line of `wbr check`.
 #[derive(Debug, PartialEq)]
@@ -40,6 +40,8 @@ struct Args {
     /// The hand analysis's predictions (`wbr analyse`'s predictions.tsv), printed beside the
     /// limits, never judged.
     predictions: Option<PathBuf>,
+    /// The milestone's decisions, printed beside the predictions.
+    frozen: PathBuf,
 }
 
 fn parse_args(args: &[String]) -> Result<Args, String> {
@@ -50,6 +52,7 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
         report: None,
         all_blocks: false,
         predictions: None,
+        frozen: "spec/frozen.tsv".into(),
     };
     let mut i = 0;
     while i < args.len() {
@@ -69,6 +72,7 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
             "--not-met" => a.not_met = val.into(),
             "--report" => a.report = Some(val.into()),
             "--predictions" => a.predictions = Some(val.into()),
+            "--frozen" => a.frozen = val.into(),
             _ => return Err(format!("check: unknown flag '{flag}'\n{USAGE}")),
         }
         i += 2;
@@ -81,6 +85,15 @@ fn parse_args(args: &[String]) -> Result<Args, String> {
 
 fn read(path: &Path, what: &str) -> Result<String, String> {
     std::fs::read_to_string(path).map_err(|e| format!("check: cannot read {what} {}: {e}", path.display()))
+}
+
+/// With `--all-blocks`: each registered block that has no measurement in the builds checked.
+fn blocks_missing(registered: &[&str], present: &[String]) -> Vec<String> {
+    registered
+        .iter()
+        .filter(|b| !present.iter().any(|p| p == *b))
+        .map(|b| format!("block '{b}' has no measurements in the builds checked (--all-blocks)"))
+        .collect()
 }
 
 /// Whether check `what` (a template row's figure, e.g. `guard`) applies to `block`: the
@@ -96,9 +109,8 @@ pub fn block_checks(block: &str, what: &str) -> bool {
 
 /// The hand analysis's prediction of each row it predicts, beside the row's limit and, for the
 /// brief's rows, the milestone's decision (spec/frozen.tsv): printed, never judged.
-fn predictions_text(rows: &[table::Row], text: &str) -> Result<String, String> {
+fn predictions_text(rows: &[table::Row], text: &str, frozen: &str) -> Result<String, String> {
     let mut s = String::from("\nPredictions of the hand analysis (wbr analyse; predictions, not pass marks: only a block's bench meets a row):\n");
-    let frozen = std::fs::read_to_string("spec/frozen.tsv").unwrap_or_default();
     for line in tsv::lines(text).into_iter().filter(|l| l.fields.first() != Some(&"id")) {
         let f = &line.fields;
         if f.len() < 4 {
@@ -146,13 +158,12 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
     );
     let mut outcome = eval::evaluate(&rows, &meas, &list);
     if a.all_blocks {
-        for b in crate::blocks::REGISTRY.iter().map(|b| b.name()).filter(|b| !present.iter().any(|p| p == b)) {
-            outcome.problems.push(format!("block '{b}' has no measurements in the builds checked (--all-blocks)"));
-        }
+        let registered: Vec<&str> = crate::blocks::REGISTRY.iter().map(|b| b.name()).collect();
+        outcome.problems.extend(blocks_missing(&registered, &present));
     }
     print!("{}", report::text(&outcome));
     if let Some(p) = &a.predictions {
-        print!("{}", predictions_text(&rows, &read(p, "predictions")?)?);
+        print!("{}", predictions_text(&rows, &read(p, "predictions")?, &read(&a.frozen, "milestone decisions")?)?);
     }
     if let Some(path) = &a.report {
         std::fs::write(path, report::markdown(&outcome))
@@ -554,6 +565,28 @@ leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\t
         assert_eq!(status(&o, "gen_area", None), Status::Fail);
         assert!(o.problems.is_empty(), "a stretch row gates nothing: {:?}", o.problems);
         println!("just past: a measured row at NaN -> FAIL (stretch): CAUGHT");
+    }
+
+
+    #[test]
+    fn all_blocks_needs_every_registered_block() {
+        let present = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        assert!(blocks_missing(&["array", "bitcell"], &present(&["array", "bitcell"])).is_empty());
+        let p = blocks_missing(&["array", "bitcell"], &present(&["array"]));
+        assert_eq!(p.len(), 1, "{p:?}");
+        assert!(p[0].contains("'bitcell'"));
+        println!("just past: --all-blocks with one block's run absent -> problem: CAUGHT");
+    }
+
+    #[test]
+    fn predictions_print_beside_the_limit_and_name_the_milestone() {
+        let rows = table::parse(TABLE, "table").unwrap();
+        let frozen = "id\tdecision\top\tlimit\tunit\treason\nline\tconfirmed\t<\t30\tmV\tbecause\n";
+        let t = predictions_text(&rows, "id\tvalue\tunit\tpart\thow\nline\t29.9\tmV\tdetector\tx\nvbb_track\t30.1\tmV\tdetector\ty\n", frozen).unwrap();
+        assert!(t.contains("predicted 29.9 mV (within the limit") && t.contains("[milestone: confirmed]"), "{t}");
+        assert!(t.contains("predicted 30.1 mV (PAST the limit"), "just past the limit is shown as past: {t}");
+        let e = predictions_text(&rows, "lien\t1\tmV\tx\ty\n", frozen).unwrap_err();
+        assert!(e.contains("'lien'"), "{e}");
     }
 
 }
