@@ -1,7 +1,7 @@
 //! Planted faults of the array: deliberate errors that CI draws and that the sign-off checks
-//! must catch, each just past the limit of its check (one grid, 5 nm, where a rule has a
-//! number). They edit views drawn as usual, using where the layout says it drew things
-//! (`ArrayFrame`): the drawing code itself knows nothing of them.
+//! must catch, each just past the limit of its check (one grid of the kit, 5 nm on sky130A,
+//! where a rule has a number). They edit views drawn as usual, using where the layout says it
+//! drew things (`ArrayFrame`): the drawing code itself knows nothing of them.
 
 use super::ArrayParams;
 use super::layout::{self, STRAP_GAP};
@@ -9,17 +9,10 @@ use crate::blocks::{FaultSpec, Views};
 use crate::geom::{Cell, Rect};
 use crate::kit::{Kit, Layer};
 
-/// How far the poly_space fault draws inside poly.2, nm: one grid.
-pub const POLY_SPACE_CUT: i64 = 5;
-/// How much wider than the schematic the missize fault draws the pass gates, nm: one grid
-/// (420 -> 425 nm, 1.2 % against netgen's 1 % width tolerance in sky130A_setup.tcl).
-pub const MISSIZE_DW: i64 = 5;
-/// How far short of nwell.6 / nwell.5a the guard_in / guard_out faults draw the ring, nm.
-pub const GUARD_SHORT: i64 = 5;
-
 pub static FAULTS: [FaultSpec; 9] = [
     FaultSpec { name: "poly_space", caught_by: "both DRC decks", what: "pull-down gate poly one grid inside poly.2 of the WL stripe" },
     FaultSpec { name: "short", caught_by: "LVS", what: "met1 bridge from WL[0] to the VSS rail in the strap column" },
+    // 420 -> 425 nm: 1.2 %, past even netgen's 1 % width tolerance in sky130A_setup.tcl
     FaultSpec { name: "missize", caught_by: "LVS (property error)", what: "pass-gate nfets drawn one grid wider than the schematic" },
     FaultSpec { name: "missize_pd", caught_by: "LVS (property error)", what: "pull-down nfets drawn one grid wider than the schematic (0.6 %, inside the kit's 1 %)" },
     FaultSpec { name: "open", caught_by: "LVS", what: "the top row's VSS rail cut between its strap and the cells" },
@@ -49,12 +42,14 @@ fn replace(cell: &mut Cell, layer: Layer, old: Rect, new: Option<Rect>) -> Resul
 pub fn plant(k: &Kit, p: &ArrayParams, name: &str, v: &mut Views) -> Result<(), Option<String>> {
     let ly = &k.layers;
     let r = &k.rules;
+    // one grid: how far past its rule, or off its schematic size, each fault draws
+    let g = k.grid;
     let f = layout::layout(k, p, &p.cell).frame;
     match name {
         "poly_space" => {
             let (g0, wl) = (f.cell.pd_gate0, f.cell.wl_rail);
             let bit = v.cell("bitcell").ok_or(Some("fault: no bitcell cell".to_string()))?;
-            bit.rect(ly.poly, Rect::new(g0.x0, wl.y1 + r.poly_2 - POLY_SPACE_CUT, g0.x1, g0.y0));
+            bit.rect(ly.poly, Rect::new(g0.x0, wl.y1 + r.poly_2 - g, g0.x1, g0.y0));
         }
         "short" => {
             let x = f.straps[2].x1;
@@ -63,9 +58,9 @@ pub fn plant(k: &Kit, p: &ArrayParams, name: &str, v: &mut Views) -> Result<(), 
         "missize" | "missize_pd" => {
             let mut drawn = p.cell;
             if name == "missize" {
-                drawn.w_pg += MISSIZE_DW;
+                drawn.w_pg += g;
             } else {
-                drawn.w_pd += MISSIZE_DW;
+                drawn.w_pd += g;
             }
             let lay = layout::layout(k, p, &drawn);
             (v.cells, v.pins, v.outline) = (lay.cells, lay.pins, lay.outline);
@@ -86,7 +81,7 @@ pub fn plant(k: &Kit, p: &ArrayParams, name: &str, v: &mut Views) -> Result<(), 
         "guard_in" => {
             // the left side ends one grid short of nwell.6 inside the deep n-well edge; the rows'
             // n-wells still reach it
-            let x1 = f.dnwell.x0 + r.nwell_6 - GUARD_SHORT;
+            let x1 = f.dnwell.x0 + r.nwell_6 - g;
             let old = f.ring[2];
             let top = v.top_cell();
             replace(top, ly.nwell, old, Some(Rect::new(old.x0, old.y0, x1, old.y1)))?;
@@ -96,7 +91,7 @@ pub fn plant(k: &Kit, p: &ArrayParams, name: &str, v: &mut Views) -> Result<(), 
         }
         "guard_out" => {
             let old = f.ring[3];
-            replace(v.top_cell(), ly.nwell, old, Some(Rect::new(old.x0, old.y0, old.x1 - GUARD_SHORT, old.y1)))?;
+            replace(v.top_cell(), ly.nwell, old, Some(Rect::new(old.x0, old.y0, old.x1 - g, old.y1)))?;
         }
         _ => return Err(None),
     }

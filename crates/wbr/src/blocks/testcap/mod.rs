@@ -40,9 +40,6 @@ static PARAMS: [ParamSpec; 2] = [
     ParamSpec { name: "l", default: 4000, min: 1000, max: 30_000, help: "capm length along y, nm" },
 ];
 
-/// One grid (5 nm): how much wider than the schematic the c0_wide fault draws the capm.
-pub const WIDE_DW: i64 = 5;
-
 static FAULTS: [FaultSpec; 1] = [FaultSpec { name: "c0_wide", caught_by: "LVS (property error)", what: "C0's capm drawn one grid wider than the schematic's W" }];
 
 /// The MiM capacitor test cell as a block.
@@ -72,9 +69,9 @@ impl Block for Testcap {
     }
     fn plant(&self, k: &'static Kit, p: &Params, name: &str, v: &mut Views) -> Result<(), String> {
         match name {
-            // the layout drawn one grid wider; the schematic keeps its W
+            // the layout drawn one grid of the kit wider; the schematic keeps its W
             "c0_wide" => {
-                let drawn = TestcapParams { w: p.get("w") + WIDE_DW, l: p.get("l") };
+                let drawn = TestcapParams { w: p.get("w") + k.grid, l: p.get("l") };
                 (v.cells, v.pins, v.outline) = layout::layout(k, &drawn);
                 Ok(())
             }

@@ -51,9 +51,6 @@ static PARAMS: [ParamSpec; 4] = [
     ParamSpec { name: "l_r1", default: 3500, min: 510, max: 100_000, help: "R1 body length, nm" },
 ];
 
-/// One grid (5 nm): how much longer than the schematic the r0_long fault draws R0.
-pub const LONG_DL: i64 = 5;
-
 static FAULTS: [FaultSpec; 1] = [FaultSpec { name: "r0_long", caught_by: "LVS (property error)", what: "R0's body drawn one grid longer than the schematic's L" }];
 
 fn params_of(p: &Params) -> TestresParams {
@@ -93,10 +90,10 @@ impl Block for Testres {
     }
     fn plant(&self, k: &'static Kit, p: &Params, name: &str, v: &mut Views) -> Result<(), String> {
         match name {
-            // the layout drawn one grid longer; the schematic keeps its L
+            // the layout drawn one grid of the kit longer; the schematic keeps its L
             "r0_long" => {
                 let mut drawn = params_of(p);
-                drawn.l_r0 += LONG_DL;
+                drawn.l_r0 += k.grid;
                 (v.cells, v.pins, v.outline) = layout::layout(k, &drawn);
                 Ok(())
             }
