@@ -71,6 +71,12 @@ pub fn tap_contact_pitch(k: &Kit) -> i64 {
     5 * r.licon_1 + r.licon_2.max(r.ct_2)
 }
 
+/// Width of a tap stripe or of a side of a tap ring: one contact with licon.7 of tap on
+/// either side of it.
+pub fn tap_width(k: &Kit) -> i64 {
+    k.rules.licon_1 + 2 * k.rules.licon_7
+}
+
 pub fn snap_down(v: i64, grid: i64) -> i64 {
     v.div_euclid(grid) * grid
 }
@@ -277,8 +283,8 @@ pub fn draw_pins(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
     }
 }
 
-/// A tap ring on the substrate between `inner` and `outer`: tap with li over it, its psdm
-/// grown by nsd.5a, and licon along every side at the tap contact pitch.
+/// A tap ring on the substrate between `inner` and `outer` (`tap_width` apart): tap with li
+/// over it, its psdm grown by nsd.5a, and licon along every side at the tap contact pitch.
 pub fn tap_ring(cell: &mut Cell, k: &Kit, inner: Rect, outer: Rect) -> [Rect; 4] {
     let r = &k.rules;
     let ly = &k.layers;

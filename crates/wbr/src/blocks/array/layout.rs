@@ -14,7 +14,7 @@ use crate::blocks::Pin;
 use crate::blocks::bitcell::{self, BitcellParams, layout::BitcellFrame};
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
-use crate::prim::via1;
+use crate::prim::{mcon, via1};
 
 pub struct ArrayLayout {
     pub cells: Vec<Cell>,
@@ -71,7 +71,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
     assert!(DNWELL_ENCLOSURE >= r.nwell_6, "deep n-well must enclose the p-well by nwell.6");
     let nw_outer = dnwell.grow(r.nwell_5a, r.nwell_5a);
     // substrate tap ring around it all, tied to VSS: clear of the n-well (diff/tap.11)
-    let tap_w = r.licon_1 + 2 * r.licon_7;
+    let tap_w = crate::prim::tap_width(k);
     let sub_in = nw_outer.grow(r.difftap_11 + r.nsd_5a, r.difftap_11 + r.nsd_5a);
     let sub_out = sub_in.grow(tap_w, tap_w);
     let outline = sub_out.grow(r.nsd_5a, r.nsd_5a);
@@ -107,9 +107,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
         if *n == "VSS" {
             // the substrate ring's li joins the VSS strap where the strap crosses it
             let y = (sub_in.y0 + sub_out.y0) / 2;
-            top.rect(ly.mcon, Rect::centred(s.cx(), y, r.ct_1, r.ct_1));
-            let m1 = Rect::centred(s.cx(), y, r.ct_1, r.ct_1).grow(r.m1_5, r.m1_4);
-            top.rect(ly.met1, m1);
+            mcon(&mut top, k, s.cx(), y, true);
             via1(&mut top, k, s.cx(), y, true);
         }
         pins.push(Pin { name: n.to_string(), layer: ly.met2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });

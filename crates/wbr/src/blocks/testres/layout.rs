@@ -14,7 +14,7 @@
 use super::TestresParams;
 use crate::geom::{Cell, Pin, Rect};
 use crate::kit::Kit;
-use crate::prim::{prec_res, prec_res_head, prec_res_margin, snap_down, tap_ring, PrecResKind};
+use crate::prim::{prec_res, prec_res_head, prec_res_margin, snap_down, tap_ring, tap_width, PrecResKind};
 
 /// Length of the pin shapes at the cell edge, nm (a layout choice).
 const PIN_LEN: i64 = 400;
@@ -28,7 +28,7 @@ pub fn layout(k: &Kit, p: &TestresParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
     // psdm spacing (nsd.2 = nsd.1) between its psdm (nsd.5a around the tap) and theirs (rpm.4
     // around the poly)
     let gap = (r.poly_9 - r.rpm_3).max(r.nsd_1 + r.nsd_5a - (r.rpm_3 - r.rpm_4));
-    let tap_w = r.licon_1 + 2 * r.licon_7;
+    let tap_w = tap_width(k);
     let edge = r.nsd_5a + tap_w + gap; // from the cell edge to the nearest rpm
     let head = prec_res_head(k);
 
