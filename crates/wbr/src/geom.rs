@@ -42,6 +42,18 @@ impl Rect {
     pub fn union(&self, o: &Rect) -> Rect {
         Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
     }
+    /// Its first `len` from the left edge (a pin at the left end of a wire).
+    pub fn left(&self, len: i64) -> Rect {
+        Rect::new(self.x0, self.y0, self.x0 + len, self.y1)
+    }
+    /// Its last `len` to the right edge.
+    pub fn right(&self, len: i64) -> Rect {
+        Rect::new(self.x1 - len, self.y0, self.x1, self.y1)
+    }
+    /// Its first `len` from the bottom edge.
+    pub fn bottom(&self, len: i64) -> Rect {
+        Rect::new(self.x0, self.y0, self.x1, self.y0 + len)
+    }
 }
 
 #[derive(Clone, Debug)]

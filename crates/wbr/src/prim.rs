@@ -274,6 +274,16 @@ pub fn mim_cap(cell: &mut Cell, k: &Kit, x0: i64, y0: i64, w: i64, l: i64) -> Mi
     MimCap { capm, bottom, top }
 }
 
+/// Length of a block's pin shape along the wire it ends at the cell edge, nm (a layout choice
+/// shared by every block: room for a router's via on it).
+pub const EDGE_PIN_LEN: i64 = 400;
+
+/// Close a block's top cell: its pins (`draw_pins`) and its outline on the boundary layer.
+pub fn finish(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin], outline: Rect) {
+    draw_pins(cell, k, pins);
+    cell.rect(k.layers.boundary, outline);
+}
+
 /// Each pin's shape on its layer's pin purpose and its name on the label purpose, at its centre.
 pub fn draw_pins(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
     for pin in pins {

@@ -14,7 +14,7 @@ use crate::blocks::Pin;
 use crate::blocks::bitcell::{self, BitcellParams, layout::BitcellFrame};
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
-use crate::prim::{mcon, via1};
+use crate::prim::{finish, mcon, via1, EDGE_PIN_LEN};
 
 pub struct ArrayLayout {
     pub cells: Vec<Cell>,
@@ -110,7 +110,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
             mcon(&mut top, k, s.cx(), y, true);
             via1(&mut top, k, s.cx(), y, true);
         }
-        pins.push(Pin { name: n.to_string(), layer: ly.met2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });
+        pins.push(Pin { name: n.to_string(), layer: ly.met2, rect: s.bottom(EDGE_PIN_LEN) });
     }
     for row in 0..p.rows {
         let y = grid_y0 + row as i64 * f.h;
@@ -129,19 +129,18 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
         let wl = f.wl_rail.shift(0, y);
         wls.push(wl);
         vsss.push(f.vss_rail.shift(0, y));
-        top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
-        pins.push(Pin { name: format!("WL[{row}]"), layer: ly.met1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
+        let run = top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
+        pins.push(Pin { name: format!("WL[{row}]"), layer: ly.met1, rect: run.left(EDGE_PIN_LEN) });
     }
     // bit lines down to the bottom edge
     for col in 0..p.cols {
         let x = grid_x0 + col as i64 * f.w;
         for (n, b) in [("BL", f.bl), ("BLB", f.blb)] {
             let m = top.rect(ly.met2, Rect::new(x + b.x0, outline.y0, x + b.x1, grid_y0));
-            pins.push(Pin { name: format!("{n}[{col}]"), layer: ly.met2, rect: Rect::new(m.x0, outline.y0, m.x1, outline.y0 + STRAP_W) });
+            pins.push(Pin { name: format!("{n}[{col}]"), layer: ly.met2, rect: m.bottom(EDGE_PIN_LEN) });
         }
     }
-    crate::prim::draw_pins(&mut top, k, &pins);
-    top.rect(ly.boundary, outline);
+    finish(&mut top, k, &pins, outline);
     let frame = ArrayFrame {
         cell: f,
         dnwell,

@@ -13,12 +13,11 @@
 use super::TestcapParams;
 use crate::geom::{Cell, Pin, Rect};
 use crate::kit::Kit;
-use crate::prim::mim_cap;
+use crate::prim::{finish, mim_cap, EDGE_PIN_LEN};
 
-/// Width and length of the pin strips at the cell edge, nm (a layout choice: wide enough
-/// for m3.6 / m4.4a with room).
+/// Width of the pin strips at the cell edge, nm (a layout choice: wide enough for m3.6 /
+/// m4.4a with room).
 const PIN_W: i64 = 800;
-const PIN_LEN: i64 = 400;
 
 pub fn layout(k: &Kit, p: &TestcapParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let r = &k.rules;
@@ -35,10 +34,9 @@ pub fn layout(k: &Kit, p: &TestcapParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let bot = c.rect(ly.met3, Rect::new(outline.x0, cy - PIN_W / 2, cap.bottom.x0 + PIN_W, cy - PIN_W / 2 + PIN_W));
     let top = c.rect(ly.met4, Rect::new(cap.top.x1 - PIN_W, cy - PIN_W / 2, outline.x1, cy - PIN_W / 2 + PIN_W));
     let pins = vec![
-        Pin { name: "TOP".into(), layer: ly.met4, rect: Rect::new(top.x1 - PIN_LEN, top.y0, top.x1, top.y1) },
-        Pin { name: "BOT".into(), layer: ly.met3, rect: Rect::new(bot.x0, bot.y0, bot.x0 + PIN_LEN, bot.y1) },
+        Pin { name: "TOP".into(), layer: ly.met4, rect: top.right(EDGE_PIN_LEN) },
+        Pin { name: "BOT".into(), layer: ly.met3, rect: bot.left(EDGE_PIN_LEN) },
     ];
-    crate::prim::draw_pins(&mut c, k, &pins);
-    c.rect(ly.boundary, outline);
+    finish(&mut c, k, &pins, outline);
     (vec![c], pins, outline)
 }

@@ -14,10 +14,7 @@
 use super::TestresParams;
 use crate::geom::{Cell, Pin, Rect};
 use crate::kit::Kit;
-use crate::prim::{prec_res, prec_res_head, prec_res_margin, snap_down, tap_ring, tap_width, PrecResKind};
-
-/// Length of the pin shapes at the cell edge, nm (a layout choice).
-const PIN_LEN: i64 = 400;
+use crate::prim::{finish, prec_res, prec_res_head, prec_res_margin, snap_down, tap_ring, tap_width, PrecResKind, EDGE_PIN_LEN};
 
 pub fn layout(k: &Kit, p: &TestresParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let r = &k.rules;
@@ -57,15 +54,14 @@ pub fn layout(k: &Kit, p: &TestresParams) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let a_run = c.rect(ly.met1, Rect::new(outline.x0, r0.met1[0].y0, r0.met1[0].x1, r0.met1[0].y1));
     let b_run = c.rect(ly.met1, Rect::new(outline.x0, r1.met1[0].y0, r1.met1[0].x1, r1.met1[0].y1));
 
-    let vss_x = snap_down(ring[0].cx() - PIN_LEN / 2, k.grid);
+    let vss_x = snap_down(ring[0].cx() - EDGE_PIN_LEN / 2, k.grid);
     let pins = vec![
-        Pin { name: "A".into(), layer: ly.met1, rect: Rect::new(a_run.x0, a_run.y0, a_run.x0 + PIN_LEN, a_run.y1) },
-        Pin { name: "M".into(), layer: ly.met1, rect: Rect::new(m_run.x1 - PIN_LEN, m_run.y0, m_run.x1, m_run.y1) },
-        Pin { name: "B".into(), layer: ly.met1, rect: Rect::new(b_run.x0, b_run.y0, b_run.x0 + PIN_LEN, b_run.y1) },
+        Pin { name: "A".into(), layer: ly.met1, rect: a_run.left(EDGE_PIN_LEN) },
+        Pin { name: "M".into(), layer: ly.met1, rect: m_run.right(EDGE_PIN_LEN) },
+        Pin { name: "B".into(), layer: ly.met1, rect: b_run.left(EDGE_PIN_LEN) },
         // VSS on the ring's li, its bottom side at the middle
-        Pin { name: "VSS".into(), layer: ly.li, rect: Rect::new(vss_x, ring[0].y0, vss_x + PIN_LEN, ring[0].y1) },
+        Pin { name: "VSS".into(), layer: ly.li, rect: Rect::new(vss_x, ring[0].y0, vss_x + EDGE_PIN_LEN, ring[0].y1) },
     ];
-    crate::prim::draw_pins(&mut c, k, &pins);
-    c.rect(ly.boundary, outline);
+    finish(&mut c, k, &pins, outline);
     (vec![c], pins, outline)
 }
