@@ -77,7 +77,7 @@ impl Block for Testres {
     fn views(&self, k: &'static Kit, p: &Params) -> Result<Views, String> {
         let tp = params_of(p);
         for w in [tp.w_r0, tp.w_r1] {
-            if !k.rules.rpm_1b_1k.iter().any(|(kw, _)| *kw == w) {
+            if crate::prim::prec_res_slots(k, w).is_none() {
                 let known: Vec<String> = k.rules.rpm_1b_1k.iter().map(|(kw, _)| kw.to_string()).collect();
                 return Err(format!("bad value: resistor width {w} nm is not one of the kit's ({} nm)", known.join(", ")));
             }
