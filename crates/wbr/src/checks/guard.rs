@@ -223,7 +223,7 @@ mod tests {
         // the old check sampled every 100 nm and would miss this one-grid square
         let k = kit();
         let (o, i) = (D.grow(k.rules.nwell_5a, k.rules.nwell_5a), D.grow(-k.rules.nwell_6, -k.rules.nwell_6));
-        let x = 7_003_i64 / 5 * 5;
+        let x = 7_003 / k.grid * k.grid;
         let nw = vec![
             Rect::new(o.x0, o.y0, x, i.y0),
             Rect::new(x + k.grid, o.y0, o.x1, i.y0),
@@ -329,6 +329,8 @@ mod tests {
         let k = kit();
         assert!(!check_rects(k, &[], &[]).0);
         let d2 = D.shift(D.w(), 0);
-        assert!(!check_rects(k, &[D, d2], &ring(D.union(&d2), 400, 1030)).0);
+        // refused as touching, not for the ring missing between them
+        let (ok, msg) = check_rects(k, &[D, d2], &ring(D.union(&d2), k.rules.nwell_5a, k.rules.nwell_6));
+        assert!(!ok && msg.contains("rectangles touch"), "{msg}");
     }
 }
