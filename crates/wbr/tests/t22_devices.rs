@@ -168,11 +168,15 @@ fn capacitor_signs_off_and_extracts_at_its_drawn_size() {
     assert!((c_ext - c_sch).abs() <= 1e-6 * c_sch, "C0: {c_ext} vs {c_sch}");
 }
 
-/// A planted size fault must pass both DRC decks (so that only LVS can catch it) and fail
-/// LVS as a property error on `param`, pins matched.
-fn planted(block: &str, fault: &str, param: &str, drawn: &str, schematic: &str) {
+/// A planted size fault, on the block drawn with parameters `sets` (make variables), must
+/// pass both DRC decks (so that only LVS can catch it) and fail LVS as a property error on
+/// `param`, pins matched.
+fn planted(block: &str, fault: &str, sets: &[&str], param: &str, drawn: &str, schematic: &str) {
     let f = format!("FAULT={fault}");
-    let run = flow(block, &[f.as_str()], &format!("t22_{block}_fault-{fault}"), false);
+    let mut vars = vec![f.as_str()];
+    vars.extend(sets);
+    let name: String = sets.iter().map(|s| format!("_{}", s.to_lowercase().replace('=', "-"))).collect();
+    let run = flow(block, &vars, &format!("t22_{block}{name}_fault-{fault}"), false);
     assert_drc_clean(&run, block);
     assert_eq!(common::value(&run, &format!("{block}.lvs")), 0.0, "LVS missed planted fault '{fault}'");
     assert_eq!(common::value(&run, &format!("{block}.pins")), 1.0, "pins are not what is wrong");
@@ -185,13 +189,20 @@ fn planted(block: &str, fault: &str, param: &str, drawn: &str, schematic: &str) 
 #[test]
 fn resistor_one_grid_long_is_a_property_error() {
     // R0 is 14.1 um long: 5 nm is 0.035 %, inside the kit's own 1 % (flow/netgen_setup.tcl)
-    planted("testres", "r0_long", "l", "14.105", "14.1");
+    planted("testres", "r0_long", &[], "l", "14.105", "14.1");
 }
 
 #[test]
 fn capacitor_one_grid_wide_is_a_property_error() {
     // C0 is 6 um wide: 5 nm is 0.083 %
-    planted("testcap", "c0_wide", "w", "6.005", "6");
+    planted("testcap", "c0_wide", &[], "w", "6.005", "6");
+}
+
+#[test]
+fn longest_resistor_one_grid_long_is_a_property_error() {
+    // R0 at the longest l_r0 the block takes, 100 um: 5 nm is 5e-5, past the setup's 1e-5
+    // (its former 1e-4 passed this one)
+    planted("testres", "r0_long", &["L_R0=100000"], "l", "100.005", "100");
 }
 
 /// (model, w, l, the two junctions as (area, perimeter), smaller first) of each transistor.
