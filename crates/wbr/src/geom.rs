@@ -42,6 +42,17 @@ impl Rect {
     pub fn union(&self, o: &Rect) -> Rect {
         Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
     }
+    /// The four sides of the ring between `self` (inside) and `outer`: bottom and top the
+    /// full width of `outer`, left and right between them.
+    pub fn ring_sides(&self, outer: &Rect) -> [Rect; 4] {
+        let (i, o) = (self, outer);
+        [
+            Rect::new(o.x0, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, i.y0, i.x0, i.y1),
+            Rect::new(i.x1, i.y0, o.x1, i.y1),
+        ]
+    }
     /// Its first `len` from the left edge (a pin at the left end of a wire).
     pub fn left(&self, len: i64) -> Rect {
         Rect::new(self.x0, self.y0, self.x0 + len, self.y1)

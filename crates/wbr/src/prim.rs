@@ -298,12 +298,7 @@ pub fn draw_pins(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
 pub fn tap_ring(cell: &mut Cell, k: &Kit, inner: Rect, outer: Rect) -> [Rect; 4] {
     let r = &k.rules;
     let ly = &k.layers;
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
+    let sides = inner.ring_sides(&outer);
     for (i, side) in sides.iter().enumerate() {
         cell.rect(ly.tap, *side);
         cell.rect(ly.li, *side);

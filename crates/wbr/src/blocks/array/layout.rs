@@ -84,12 +84,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
 
     // deep n-well and the n-well ring overlapping its edge (nwell.5a outside, nwell.6 inside)
     top.rect(ly.dnwell, dnwell);
-    let ring = [
-        Rect::new(nw_outer.x0, nw_outer.y0, nw_outer.x1, inner.y0),
-        Rect::new(nw_outer.x0, inner.y1, nw_outer.x1, nw_outer.y1),
-        Rect::new(nw_outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, nw_outer.x1, inner.y1),
-    ];
+    let ring = inner.ring_sides(&nw_outer);
     for side in ring {
         top.rect(ly.nwell, side);
     }
