@@ -286,9 +286,23 @@ pub fn finish(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin], outline: Rect
 
 /// Each pin's shape on its layer's pin purpose and its name on the label purpose, at its centre.
 pub fn draw_pins(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
+    draw_pin_shapes(cell, k, pins);
+    draw_pin_labels(cell, k, pins);
+}
+
+/// Each pin's shape on its layer's pin purpose.
+pub fn draw_pin_shapes(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
     for pin in pins {
-        let (label, shape) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
+        let (_, shape) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
         cell.rect(shape, pin.rect);
+    }
+}
+
+/// Each pin's name on its layer's label purpose, at its centre (alone: a net name for
+/// extraction where the cell carries no pin).
+pub fn draw_pin_labels(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
+    for pin in pins {
+        let (label, _) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
         cell.label(label, &pin.name, pin.rect.cx(), pin.rect.cy());
     }
 }

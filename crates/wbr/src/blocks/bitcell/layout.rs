@@ -15,7 +15,7 @@
 //! joins its neighbour's. BL and BLB are met2 columns over the pass-gate outer contacts.
 
 use super::BitcellParams;
-use crate::geom::{Cell, Rect};
+use crate::geom::{Cell, Pin, Rect};
 use crate::kit::Kit;
 use crate::prim::{self, li_over_column, mcon, npc_around, place_strip, poly_contact, snap_up, via1};
 
@@ -38,6 +38,18 @@ pub struct BitcellFrame {
     pub nwell: Rect,
     /// Gate of MPD0/MPU0 (the left inverter's poly, over the n row).
     pub pd_gate0: Rect,
+}
+
+impl BitcellFrame {
+    /// The cell's ports on the bit lines (met2) and rails (met1) the array abuts, in netlist
+    /// order: what the cell labels for extraction and, alone, draws as its pins.
+    pub fn pins(&self, k: &Kit) -> Vec<Pin> {
+        let ly = &k.layers;
+        [("BL", ly.met2, self.bl), ("BLB", ly.met2, self.blb), ("WL", ly.met1, self.wl_rail), ("VDD", ly.met1, self.vdd_rail), ("VSS", ly.met1, self.vss_rail), ("VBB", ly.met1, self.vbb_rail)]
+            .into_iter()
+            .map(|(n, layer, rect)| Pin { name: n.into(), layer, rect })
+            .collect()
+    }
 }
 
 pub fn layout(k: &Kit, p: &BitcellParams) -> (Cell, BitcellFrame) {
@@ -197,9 +209,7 @@ pub fn layout(k: &Kit, p: &BitcellParams) -> (Cell, BitcellFrame) {
         pd_gate0: g0,
     };
     // net names for hierarchical extraction (labels only: the array carries the pins)
-    for (n, l, rr) in [("BL", ly.met2_label, bl), ("BLB", ly.met2_label, blb), ("WL", ly.met1_label, wl), ("VDD", ly.met1_label, ntap), ("VSS", ly.met1_label, vss), ("VBB", ly.met1_label, ptap)] {
-        c.label(l, n, rr.cx(), rr.cy());
-    }
+    prim::draw_pin_labels(&mut c, k, &frame.pins(k));
     c.rect(ly.boundary, Rect::new(0, 0, w, h));
     (c, frame)
 }

@@ -12,7 +12,7 @@ pub mod layout;
 pub mod schematic;
 pub mod margins;
 
-use super::{BenchCtx, Block, Dir, ParamSpec, Params, Pin, Port, Use, Views};
+use super::{BenchCtx, Block, Dir, ParamSpec, Params, Port, Use, Views};
 use crate::kit::Kit;
 
 /// Device sizes of the bit cell, nm.
@@ -113,13 +113,10 @@ impl Block for Bitcell {
         let bp = BitcellParams::from(p);
         let (mut cell, f) = layout::layout(k, &bp);
         let ly = &k.layers;
-        // pins over the rails and bit lines the array abuts (the array carries its own)
-        let mut pins = vec![];
-        for (n, layer, r) in [("BL", ly.met2, f.bl), ("BLB", ly.met2, f.blb), ("WL", ly.met1, f.wl_rail), ("VDD", ly.met1, f.vdd_rail), ("VSS", ly.met1, f.vss_rail), ("VBB", ly.met1, f.vbb_rail)] {
-            let (_, pin_layer) = ly.purposes(layer).expect("met1 and met2 have pin purposes");
-            cell.rect(pin_layer, r);
-            pins.push(Pin { name: n.into(), layer, rect: r });
-        }
+        // pins over the rails and bit lines the array abuts (the array carries its own); the
+        // layout has labelled them already
+        let pins = f.pins(k);
+        crate::prim::draw_pin_shapes(&mut cell, k, &pins);
         // alone, the cell's n-tap stripe reaches its side edges, where the array's neighbours
         // continue the n-well: here the n-well goes on past each side by diff/tap.10
         let e = k.rules.difftap_10;
