@@ -71,6 +71,12 @@ pub fn tap_contact_pitch(k: &Kit) -> i64 {
     5 * r.licon_1 + r.licon_2.max(r.ct_2)
 }
 
+/// Width of a tap stripe or of a side of a tap ring: one contact with licon.7 of tap on
+/// either side of it.
+pub fn tap_width(k: &Kit) -> i64 {
+    k.rules.licon_1 + 2 * k.rules.licon_7
+}
+
 pub fn snap_down(v: i64, grid: i64) -> i64 {
     v.div_euclid(grid) * grid
 }
@@ -268,26 +274,45 @@ pub fn mim_cap(cell: &mut Cell, k: &Kit, x0: i64, y0: i64, w: i64, l: i64) -> Mi
     MimCap { capm, bottom, top }
 }
 
+/// Length of a block's pin shape along the wire it ends at the cell edge, nm (a layout choice
+/// shared by every block: room for a router's via on it).
+pub const EDGE_PIN_LEN: i64 = 400;
+
+/// Close a block's top cell: its pins (`draw_pins`) and its outline on the boundary layer.
+pub fn finish(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin], outline: Rect) {
+    draw_pins(cell, k, pins);
+    cell.rect(k.layers.boundary, outline);
+}
+
 /// Each pin's shape on its layer's pin purpose and its name on the label purpose, at its centre.
 pub fn draw_pins(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
+    draw_pin_shapes(cell, k, pins);
+    draw_pin_labels(cell, k, pins);
+}
+
+/// Each pin's shape on its layer's pin purpose.
+pub fn draw_pin_shapes(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
     for pin in pins {
-        let (label, shape) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
+        let (_, shape) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
         cell.rect(shape, pin.rect);
+    }
+}
+
+/// Each pin's name on its layer's label purpose, at its centre (alone: a net name for
+/// extraction where the cell carries no pin).
+pub fn draw_pin_labels(cell: &mut Cell, k: &Kit, pins: &[crate::geom::Pin]) {
+    for pin in pins {
+        let (label, _) = k.layers.purposes(pin.layer).expect("pins are drawn on routing layers");
         cell.label(label, &pin.name, pin.rect.cx(), pin.rect.cy());
     }
 }
 
-/// A tap ring on the substrate between `inner` and `outer`: tap with li over it, its psdm
-/// grown by nsd.5a, and licon along every side at the tap contact pitch.
+/// A tap ring on the substrate between `inner` and `outer` (`tap_width` apart): tap with li
+/// over it, its psdm grown by nsd.5a, and licon along every side at the tap contact pitch.
 pub fn tap_ring(cell: &mut Cell, k: &Kit, inner: Rect, outer: Rect) -> [Rect; 4] {
     let r = &k.rules;
     let ly = &k.layers;
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
+    let sides = inner.ring_sides(&outer);
     for (i, side) in sides.iter().enumerate() {
         cell.rect(ly.tap, *side);
         cell.rect(ly.li, *side);

@@ -14,7 +14,7 @@ use crate::blocks::Pin;
 use crate::blocks::bitcell::{self, BitcellParams, layout::BitcellFrame};
 use crate::geom::{Cell, Rect};
 use crate::kit::Kit;
-use crate::prim::via1;
+use crate::prim::{finish, mcon, via1, EDGE_PIN_LEN};
 
 pub struct ArrayLayout {
     pub cells: Vec<Cell>,
@@ -71,7 +71,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
     assert!(DNWELL_ENCLOSURE >= r.nwell_6, "deep n-well must enclose the p-well by nwell.6");
     let nw_outer = dnwell.grow(r.nwell_5a, r.nwell_5a);
     // substrate tap ring around it all, tied to VSS: clear of the n-well (diff/tap.11)
-    let tap_w = r.licon_1 + 2 * r.licon_7;
+    let tap_w = crate::prim::tap_width(k);
     let sub_in = nw_outer.grow(r.difftap_11 + r.nsd_5a, r.difftap_11 + r.nsd_5a);
     let sub_out = sub_in.grow(tap_w, tap_w);
     let outline = sub_out.grow(r.nsd_5a, r.nsd_5a);
@@ -84,12 +84,7 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
 
     // deep n-well and the n-well ring overlapping its edge (nwell.5a outside, nwell.6 inside)
     top.rect(ly.dnwell, dnwell);
-    let ring = [
-        Rect::new(nw_outer.x0, nw_outer.y0, nw_outer.x1, inner.y0),
-        Rect::new(nw_outer.x0, inner.y1, nw_outer.x1, nw_outer.y1),
-        Rect::new(nw_outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, nw_outer.x1, inner.y1),
-    ];
+    let ring = inner.ring_sides(&nw_outer);
     for side in ring {
         top.rect(ly.nwell, side);
     }
@@ -107,12 +102,10 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
         if *n == "VSS" {
             // the substrate ring's li joins the VSS strap where the strap crosses it
             let y = (sub_in.y0 + sub_out.y0) / 2;
-            top.rect(ly.mcon, Rect::centred(s.cx(), y, r.ct_1, r.ct_1));
-            let m1 = Rect::centred(s.cx(), y, r.ct_1, r.ct_1).grow(r.m1_5, r.m1_4);
-            top.rect(ly.met1, m1);
+            mcon(&mut top, k, s.cx(), y, true);
             via1(&mut top, k, s.cx(), y, true);
         }
-        pins.push(Pin { name: n.to_string(), layer: ly.met2, rect: Rect::new(s.x0, outline.y0, s.x1, outline.y0 + STRAP_W) });
+        pins.push(Pin { name: n.to_string(), layer: ly.met2, rect: s.bottom(EDGE_PIN_LEN) });
     }
     for row in 0..p.rows {
         let y = grid_y0 + row as i64 * f.h;
@@ -131,19 +124,18 @@ pub fn layout(k: &Kit, p: &ArrayParams, cell: &BitcellParams) -> ArrayLayout {
         let wl = f.wl_rail.shift(0, y);
         wls.push(wl);
         vsss.push(f.vss_rail.shift(0, y));
-        top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
-        pins.push(Pin { name: format!("WL[{row}]"), layer: ly.met1, rect: Rect::new(outline.x0, wl.y0, outline.x0 + STRAP_W, wl.y1) });
+        let run = top.rect(ly.met1, Rect::new(outline.x0, wl.y0, grid_x0, wl.y1));
+        pins.push(Pin { name: format!("WL[{row}]"), layer: ly.met1, rect: run.left(EDGE_PIN_LEN) });
     }
     // bit lines down to the bottom edge
     for col in 0..p.cols {
         let x = grid_x0 + col as i64 * f.w;
         for (n, b) in [("BL", f.bl), ("BLB", f.blb)] {
             let m = top.rect(ly.met2, Rect::new(x + b.x0, outline.y0, x + b.x1, grid_y0));
-            pins.push(Pin { name: format!("{n}[{col}]"), layer: ly.met2, rect: Rect::new(m.x0, outline.y0, m.x1, outline.y0 + STRAP_W) });
+            pins.push(Pin { name: format!("{n}[{col}]"), layer: ly.met2, rect: m.bottom(EDGE_PIN_LEN) });
         }
     }
-    crate::prim::draw_pins(&mut top, k, &pins);
-    top.rect(ly.boundary, outline);
+    finish(&mut top, k, &pins, outline);
     let frame = ArrayFrame {
         cell: f,
         dnwell,
