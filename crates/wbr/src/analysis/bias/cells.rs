@@ -35,11 +35,6 @@ pub const VARIANTS: [Variant; 5] = [
     Variant { key: "nw03", about: "n-well bias: lvt pull-ups' body at VDD + 0.3 V", svt: false, l_pu: 350, nw: 0.3 },
 ];
 
-/// The kit's standard-Vt pfet of the low-Vt one's family (sky130: pfet_01v8 beside pfet_01v8_lvt).
-pub fn svt_model(k: &Kit) -> Result<String, String> {
-    k.models.pfet_lvt.strip_suffix("_lvt").map(String::from).ok_or_else(|| format!("kit {}: no standard-Vt pfet beside {}", k.name, k.models.pfet_lvt))
-}
-
 /// The wrapper subcircuit of an n-well-biased pull-up: the kit's lvt pfet with a source of `nw`
 /// volts between its body terminal and the pfet's own body, so a cell line that ties the body
 /// to VDD puts the n-well at VDD + nw.
@@ -75,7 +70,7 @@ pub fn subckt(k: &Kit, v: &Variant, name: &str) -> Result<Subckt, String> {
     let mut s = schematic(k, &BitcellParams::default());
     s.name = name.to_string();
     let model = if v.svt {
-        svt_model(k)?
+        k.models.pfet_svt.to_string()
     } else if v.nw != 0.0 {
         nw_model(v)
     } else {

@@ -388,7 +388,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
          with the body on its own source. The tile's well adds {} columns (the replica column and one dummy column; an \
          assumption until the periphery is drawn: the brief puts the replica cells in this well, decoders, sense amplifiers \
          and write drivers sit outside it); the pump's transfer nfets sit in it too, their junctions counted with the pump.\n",
-        well::PW2DN,
+        c.kit.models.diode_pw2dn,
         well::TILE_EXTRA_COLS
     );
     let _ = writeln!(md, "| well | p-well area (um²) | perimeter (um) | strips | cells | nfets on VBB | their S/D area (um²) | S/D perimeter (um) |");

@@ -36,11 +36,6 @@ use crate::kit::Kit;
 use crate::netlist::{Device, Junction, SdGeom, Subckt};
 use crate::prim;
 
-/// Standard-Vt transistors for the clock logic (low leakage). The kit file lists only the lvt
-/// devices, so their names live here.
-pub const STD_N: &str = "sky130_fd_pr__nfet_01v8";
-pub const STD_P: &str = "sky130_fd_pr__pfet_01v8";
-
 /// Flying capacitor width, and each unit's length, nm.
 pub const CF_W: i64 = 3000;
 pub const CF_L_BOOST: i64 = 3000;
@@ -97,17 +92,19 @@ fn mos(kit: &Kit, name: &str, model: &str, d: &str, g: &str, s: &str, b: &str, w
 
 #[allow(clippy::too_many_arguments)]
 fn inv(kit: &Kit, s: &mut Subckt, name: &str, a: &str, y: &str, wn: i64, wp: i64, l: i64) {
-    s.dev(mos(kit, &format!("{name}P"), STD_P, y, a, "VDD", "VDD", wp, l));
-    s.dev(mos(kit, &format!("{name}N"), STD_N, y, a, "0", "0", wn, l));
+    let (n, p) = (kit.models.nfet_svt, kit.models.pfet_svt);
+    s.dev(mos(kit, &format!("{name}P"), p, y, a, "VDD", "VDD", wp, l));
+    s.dev(mos(kit, &format!("{name}N"), n, y, a, "0", "0", wn, l));
 }
 
 fn nor(kit: &Kit, s: &mut Subckt, name: &str, a: &str, b: &str, y: &str) {
     let (wn, wp, l) = LOGIC;
+    let (n, p) = (kit.models.nfet_svt, kit.models.pfet_svt);
     let m = format!("{name}M");
-    s.dev(mos(kit, &format!("{name}PA"), STD_P, &m, a, "VDD", "VDD", wp, l));
-    s.dev(mos(kit, &format!("{name}PB"), STD_P, y, b, &m, "VDD", wp, l));
-    s.dev(mos(kit, &format!("{name}NA"), STD_N, y, a, "0", "0", wn, l));
-    s.dev(mos(kit, &format!("{name}NB"), STD_N, y, b, "0", "0", wn, l));
+    s.dev(mos(kit, &format!("{name}PA"), p, &m, a, "VDD", "VDD", wp, l));
+    s.dev(mos(kit, &format!("{name}PB"), p, y, b, &m, "VDD", wp, l));
+    s.dev(mos(kit, &format!("{name}NA"), n, y, a, "0", "0", wn, l));
+    s.dev(mos(kit, &format!("{name}NB"), n, y, b, "0", "0", wn, l));
 }
 
 /// Which stage.
@@ -414,14 +411,15 @@ pub fn pumpdown_deck(kit: &Kit, lib: &str, corner: &str, temp: i32, vdd: f64, kk
     s.push('\n');
     s += &stage(kit, "boost", Kind::Cross, CF_L_BOOST, kb).to_spice();
     let (wn, wp, l) = LOGIC;
+    let (std_n, std_p) = (kit.models.nfet_svt, kit.models.pfet_svt);
     let _ = writeln!(s, "\n*** VDD on; OSC_ON rises at {PD_START:e} s (the operating point before it is the stopped state, VBB held at 0 by .ic)");
     let _ = writeln!(s, "Vdd vdd 0 {vdd}\nVon on 0 pwl(0 0 {PD_START:e} 0 {:e} {vdd})", PD_START + 1e-9);
     let _ = writeln!(s, "Xr on x vdd ring\nXk x vbb vbb vdd keeper\nXb xg vbb vbb vdd boost");
     let _ = writeln!(s, "*** the boost's clock gate: xg = NAND(BOOST_EN, !x); BOOST_EN steps up after {BOOST_AFTER} ring cycles (the counter)");
     let _ = writeln!(s, "Ven ben 0 pwl(0 0 {t_boost:e} 0 {:e} {vdd})", t_boost + 1e-9);
-    let _ = writeln!(s, "XgiP xb x vdd vdd {STD_P} w={} l={}\nXgiN xb x 0 0 {STD_N} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wn as f64 / 1e3, l as f64 / 1e3);
-    let _ = writeln!(s, "XgaP xg ben vdd vdd {STD_P} w={} l={}\nXgbP xg xb vdd vdd {STD_P} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wp as f64 / 1e3, l as f64 / 1e3);
-    let _ = writeln!(s, "XgaN xg ben gm 0 {STD_N} w={} l={}\nXgbN gm xb 0 0 {STD_N} w={} l={}", 2.0 * wn as f64 / 1e3, l as f64 / 1e3, 2.0 * wn as f64 / 1e3, l as f64 / 1e3);
+    let _ = writeln!(s, "XgiP xb x vdd vdd {std_p} w={} l={}\nXgiN xb x 0 0 {std_n} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wn as f64 / 1e3, l as f64 / 1e3);
+    let _ = writeln!(s, "XgaP xg ben vdd vdd {std_p} w={} l={}\nXgbP xg xb vdd vdd {std_p} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wp as f64 / 1e3, l as f64 / 1e3);
+    let _ = writeln!(s, "XgaN xg ben gm 0 {std_n} w={} l={}\nXgbN gm xb 0 0 {std_n} w={} l={}", 2.0 * wn as f64 / 1e3, l as f64 / 1e3, 2.0 * wn as f64 / 1e3, l as f64 / 1e3);
     let _ = writeln!(s, "*** the tile's well, linear (from the well runs: mean capacitance over 0..-0.4 V, leakage at -0.4 V): the");
     let _ = writeln!(s, "*** p-well junction to the deep n-well (on VDD), the cells' nfet junctions to ground, the leakage, the decap");
     let _ = writeln!(s, "Cdnw vbb vdd {:e}\nCcells vbb 0 {:e}\nIleak 0 vbb {:e}", load.c_dnw, load.c_cells, load.i_leak);

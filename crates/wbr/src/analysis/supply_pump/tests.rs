@@ -145,7 +145,7 @@ fn decks_carry_the_drawn_well_and_the_three_stages() {
     assert_eq!(g.tile_cells, 2 * (2 + well::TILE_EXTRA_COLS));
     let d = well::deck(k, ".lib /lib.spice ss", "ss", &g, 1.2);
     assert!(d.contains(".lib /lib.spice ss\n") && d.contains(".option gmin=1e-18"));
-    assert!(d.contains(&format!("{} area={:.6} perim={:.6}", well::PW2DN, g.array.area, g.array.perim)));
+    assert!(d.contains(&format!("{} area={:.6} perim={:.6}", k.models.diode_pw2dn, g.array.area, g.array.perim)));
     assert!(d.contains(".subckt bitcell ") && d.contains("foreach t -30 27 100"));
     let s = pump::stage_deck(k, ".lib /lib.spice tt", "tt", 1.2, false);
     for (name, _, _) in pump::STAGES {

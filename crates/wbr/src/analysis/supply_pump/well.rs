@@ -13,11 +13,6 @@ use crate::geom::{Cell, Rect, Transform};
 use crate::kit::{Kit, Layer};
 use crate::netlist::Device;
 
-/// The kit's p-well to deep-n-well junction (combined/continuous/models_diodes.spice): anode
-/// the p-well, cathode the deep n-well; `area` in um^2, `perim` in um. The kit file names no
-/// parasitic diodes, so its name lives here.
-pub const PW2DN: &str = "sky130_fd_pr__model__parasitic__diode_pw2dn";
-
 /// Temperatures of the well and pump runs, °C.
 pub const TEMPS: [i32; 3] = [-30, 27, 100];
 
@@ -193,6 +188,9 @@ pub fn deck(k: &Kit, lib: &str, corner: &str, g: &Geometry, vdd: f64) -> String 
     s += &bitcell_spice(k);
     let _ = writeln!(s, "\n*** supplies: VDD on the deep n-well, the pull-ups and both bit lines; word line low (hold)");
     let _ = writeln!(s, "Vdd vdd 0 {vdd}\nVwl wl 0 0\n");
+    // the kit's p-well to deep-n-well junction: anode the p-well, cathode the deep n-well;
+    // `area` in um^2, `perim` in um
+    let pw2dn = k.models.diode_pw2dn;
     let _ = writeln!(s, "*** p-well (anode) to deep n-well (cathode). The diode's current and its AC current are read at its");
     let _ = writeln!(s, "*** own DNW source: the model's tiny series resistance leaves the VBB source's branch current unresolved.");
     for (name, r) in [("a", g.array), ("t", g.tile)] {
@@ -200,7 +198,7 @@ pub fn deck(k: &Kit, lib: &str, corner: &str, g: &Geometry, vdd: f64) -> String 
         let _ = writeln!(s, "* {what}: area {} um2, perimeter {} um", num(r.area), num(r.perim));
         for (i, x) in DEPTHS.iter().enumerate() {
             let _ = writeln!(s, "Vn{name}{i} n{name}{i} 0 dc {vdd} ac 1\nVp{name}{i} p{name}{i} 0 {}", -x);
-            let _ = writeln!(s, "Xd{name}{i} p{name}{i} n{name}{i} {PW2DN} area={} perim={}", num(r.area), num(r.perim));
+            let _ = writeln!(s, "Xd{name}{i} p{name}{i} n{name}{i} {pw2dn} area={} perim={}", num(r.area), num(r.perim));
         }
     }
     let _ = writeln!(s, "\n*** one bit cell in hold (Q = 1, WL low, BL = BLB = VDD), body on its own VBB source (AC 1 V for C)");
