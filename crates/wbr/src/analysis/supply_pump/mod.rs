@@ -194,11 +194,9 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
         let wr = well::parse(&res(&format!("well_{corner}"))?).map_err(|e| format!("well_{corner}: {e}"))?;
         let sr = pump::parse_stage(&res(&format!("stage_{corner}"))?).map_err(|e| format!("stage_{corner}: {e}"))?;
         let rr = pump::parse_ring(&res(&format!("ring_{corner}"))?).map_err(|e| format!("ring_{corner}: {e}"))?;
-        for ((w, s), r) in wr.into_iter().zip(sr).zip(rr) {
-            if w.temp != s.temp || w.temp != r.temp {
-                return Err(format!("{corner}: the well, stage and ring runs disagree on temperatures"));
-            }
-            cases.push(Case { corner: corner.clone(), temp: w.temp, well: w, stage: s, ring: r });
+        // each parser returns one run per well::TEMPS, in that order (a missing one is its error)
+        for (((w, s), r), temp) in wr.into_iter().zip(sr).zip(rr).zip(well::TEMPS) {
+            cases.push(Case { corner: corner.clone(), temp, well: w, stage: s, ring: r });
         }
     }
     let kick = res("kick")?;

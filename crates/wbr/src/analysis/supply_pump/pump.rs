@@ -286,7 +286,6 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
 /// One stage run: per well level (VBB) the columns above.
 #[derive(Clone, Debug, Default)]
 pub struct StageRun {
-    pub temp: i32,
     pub levels: Vec<(f64, [f64; COLS])>,
     /// Stopped at VBB = -0.4 V, keeper then boost: (current into the well, current from VDD), A.
     pub stopped: [(f64, f64); 2],
@@ -305,12 +304,13 @@ fn nums(l: &[String], at: usize) -> Result<Vec<f64>, String> {
     l[at..].iter().map(|w| w.parse::<f64>().map_err(|_| format!("'{}': '{w}' is not a number (a measurement failed)", l.join(" ")))).collect()
 }
 
+/// The stage runs of one corner, one per `well::TEMPS`, in that order.
 pub fn parse_stage(lines: &[Vec<String>]) -> Result<Vec<StageRun>, String> {
     super::well::TEMPS
         .iter()
         .map(|&t| {
             let ts = t.to_string();
-            let mut r = StageRun { temp: t, ..Default::default() };
+            let mut r = StageRun::default();
             for l in lines.iter().filter(|l| l.len() == 3 + COLS && l[0] == "stage" && l[1] == ts) {
                 let v = nums(l, 2)?;
                 r.levels.push((v[0], v[1..].try_into().map_err(|_| "short stage line")?));
@@ -356,12 +356,12 @@ pub fn ring_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64) -> String {
 /// One ring run: frequency (Hz), running and gated-off VDD current (A).
 #[derive(Clone, Debug, Default)]
 pub struct RingRun {
-    pub temp: i32,
     pub f: f64,
     pub i_run: f64,
     pub i_off: f64,
 }
 
+/// The ring runs of one corner, one per `well::TEMPS`, in that order.
 pub fn parse_ring(lines: &[Vec<String>]) -> Result<Vec<RingRun>, String> {
     super::well::TEMPS
         .iter()
@@ -370,7 +370,7 @@ pub fn parse_ring(lines: &[Vec<String>]) -> Result<Vec<RingRun>, String> {
             let find = |key: &str, n: usize| lines.iter().find(|l| l.len() == n && l[0] == key && l[1] == ts).ok_or_else(|| format!("no '{key} {t}' line"));
             let off = nums(find("off", 3)?, 2)?;
             let run = nums(find("run", 4)?, 2)?;
-            Ok(RingRun { temp: t, f: run[0], i_run: run[1], i_off: off[0] })
+            Ok(RingRun { f: run[0], i_run: run[1], i_off: off[0] })
         })
         .collect()
 }

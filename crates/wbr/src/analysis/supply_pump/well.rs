@@ -230,7 +230,6 @@ pub fn deck(k: &Kit, lib: &str, corner: &str, g: &Geometry, vdd: f64) -> String 
 /// One corner's well numbers at one temperature, each per depth (DEPTHS): F and A.
 #[derive(Clone, Debug, Default)]
 pub struct WellRun {
-    pub temp: i32,
     pub c_array_diode: [f64; 2],
     pub c_tile_diode: [f64; 2],
     pub c_cell: [f64; 2],
@@ -265,7 +264,6 @@ pub fn parse(lines: &[Vec<String>]) -> Result<Vec<WellRun>, String> {
             };
             let (l, c) = (row("leak")?, row("cap")?);
             Ok(WellRun {
-                temp: t,
                 i_array_diode: [l[0], l[1]],
                 i_tile_diode: [l[2], l[3]],
                 i_cell: [l[4], l[5]],
