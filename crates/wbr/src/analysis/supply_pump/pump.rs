@@ -32,6 +32,7 @@
 
 use std::fmt::Write as _;
 
+use crate::analysis::run::{DECK, RESULTS as R};
 use crate::kit::Kit;
 use crate::netlist::{Device, Junction, SdGeom, Subckt};
 use crate::prim;
@@ -194,10 +195,21 @@ pub fn ring_load(kit: &Kit) -> Subckt {
     s
 }
 
-fn header(s: &mut String, what: &str, lib: &str) {
+/// The head of every deck of this part: what it is, how to run it by hand, the library line.
+pub(super) fn header(s: &mut String, what: &str, lib: &str) {
     let _ = writeln!(s, "* supply_pump: {what}");
-    let _ = writeln!(s, "* written by `wbr analyse --part supply_pump`; run by hand with: ngspice -b deck.spice\n");
+    let _ = writeln!(s, "* written by `wbr analyse --part supply_pump`; run by hand with: ngspice -b {DECK}\n");
     let _ = writeln!(s, "{lib}");
+}
+
+/// The start of a deck's `.control` block: one ngspice thread, the results file begun.
+pub(super) fn control_start(s: &mut String) {
+    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of {DECK}\" > {R}");
+}
+
+/// The end of a deck's `.control` block: `done` marks a complete results file (`run::results`).
+pub(super) fn control_end(s: &mut String) {
+    let _ = writeln!(s, "echo \"done\" >> {R}\nquit\n.endc\n.end");
 }
 
 /// The stage deck's stages: name, kind, unit Cf length.
@@ -249,7 +261,7 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
     let _ = writeln!(s, "\n*** results: `stage T VBB`, then per stage (keeper, boost, boost_open, boost_diode) the charge out of the");
     let _ = writeln!(s, "*** well and from VDD per cycle (C), then per cross stage (keeper, boost) the largest VBB - A and VBB - B and");
     let _ = writeln!(s, "*** the highest A (V); `stopped T`: keeper then boost, current into the well and from VDD (A)");
-    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    control_start(&mut s);
     let _ = writeln!(s, "foreach t {}\n  option temp=$t", super::well::TEMPS.map(|t| t.to_string()).join(" "));
     let n = STAGES.len();
     // the stopped state first, from a fresh operating point (after a transient ngspice starts
@@ -258,7 +270,7 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
         let _ = writeln!(s, "  alter vw{u} dc=-0.4\n  alter vp{u} dc=-0.4");
     }
     let _ = writeln!(s, "  op\n  let sw1 = i(vw1) + i(vp1)\n  let sd1 = -i(vdd1)\n  let sw2 = i(vw2) + i(vp2)\n  let sd2 = -i(vdd2)");
-    let _ = writeln!(s, "  echo \"stopped $t $&sw1 $&sd1 $&sw2 $&sd2\" >> results.txt");
+    let _ = writeln!(s, "  echo \"stopped $t $&sw1 $&sd1 $&sw2 $&sd2\" >> {R}");
     let _ = writeln!(s, "  foreach v {}", lv.join(" "));
     for u in 1..=n {
         let _ = writeln!(s, "    alter vw{u} dc=$v\n    alter vp{u} dc=$v");
@@ -277,9 +289,10 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
         let _ = writeln!(s, "    meas tran ip{u} avg i(vp{u}) {win}\n    let qp{u} = -ip{u}/{F0:e}");
         out.push(format!("$&fwa{u} $&fwb{u} $&am{u} $&qp{u}"));
     }
-    let _ = writeln!(s, "    echo \"stage $t $v {}\" >> results.txt", out.join(" "));
+    let _ = writeln!(s, "    echo \"stage $t $v {}\" >> {R}", out.join(" "));
     let _ = writeln!(s, "  end");
-    let _ = writeln!(s, "end\necho \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "end");
+    control_end(&mut s);
     s
 }
 
@@ -342,14 +355,15 @@ pub fn ring_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64) -> String {
     let half = vdd / 2.0;
     let _ = writeln!(s, "\n*** results: `off T` the ring's VDD current gated off (A); `run T` frequency (Hz) and average VDD current");
     let _ = writeln!(s, "*** running (A), over the 3rd to 7th rising edge of the ring's output");
-    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    control_start(&mut s);
     let _ = writeln!(s, "foreach t {}\n  option temp=$t", super::well::TEMPS.map(|t| t.to_string()).join(" "));
-    let _ = writeln!(s, "  op\n  let ro = -i(vdd)\n  echo \"off $t $&ro\" >> results.txt");
+    let _ = writeln!(s, "  op\n  let ro = -i(vdd)\n  echo \"off $t $&ro\" >> {R}");
     let _ = writeln!(s, "  tran 1n 1.6u");
     let _ = writeln!(s, "  meas tran t1 when v(x)={half} rise=3\n  meas tran t2 when v(x)={half} rise=7\n  let f = 4/(t2-t1)");
     let _ = writeln!(s, "  meas tran ir avg i(vdd) from=$&t1 to=$&t2\n  let ir = -ir");
-    let _ = writeln!(s, "  echo \"run $t $&f $&ir\" >> results.txt");
-    let _ = writeln!(s, "end\necho \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "  echo \"run $t $&f $&ir\" >> {R}");
+    let _ = writeln!(s, "end");
+    control_end(&mut s);
     s
 }
 
@@ -427,12 +441,13 @@ pub fn pumpdown_deck(kit: &Kit, lib: &str, corner: &str, temp: i32, vdd: f64, kk
         let _ = writeln!(s, "Xcd vbb 0 {} w={} l={}", kit.models.cap_mim.name, load.decap.0 as f64 / 1e3, load.decap.1 as f64 / 1e3);
     }
     let _ = writeln!(s, "\n*** results: highest VBB (V), time VBB reaches -0.4 V (s), VDD charge to then (C); `vbb t v` samples");
-    let _ = writeln!(s, ".ic v(vbb)=0\n.control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    let _ = writeln!(s, ".ic v(vbb)=0");
+    control_start(&mut s);
     let _ = writeln!(s, "tran 1n {t_end:e}");
     let _ = writeln!(s, "meas tran vmax max v(vbb)\nmeas tran tpd when v(vbb)=-0.4 fall=1\nmeas tran qdd integ i(vdd) from=0 to=$&tpd\nlet qdd = -qdd");
-    let _ = writeln!(s, "echo \"vmax $&vmax\" >> results.txt\necho \"tpd $&tpd\" >> results.txt\necho \"qdd $&qdd\" >> results.txt");
-    let _ = writeln!(s, "let ts = 0\nwhile ts le {t_end:e}\n  meas tran vs find v(vbb) at=$&ts\n  echo \"vbb $&ts $&vs\" >> results.txt\n  let ts = ts + {PD_SAMPLE:e}\nend");
-    let _ = writeln!(s, "echo \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "echo \"vmax $&vmax\" >> {R}\necho \"tpd $&tpd\" >> {R}\necho \"qdd $&qdd\" >> {R}");
+    let _ = writeln!(s, "let ts = 0\nwhile ts le {t_end:e}\n  meas tran vs find v(vbb) at=$&ts\n  echo \"vbb $&ts $&vs\" >> {R}\n  let ts = ts + {PD_SAMPLE:e}\nend");
+    control_end(&mut s);
     s
 }
 

@@ -7,6 +7,8 @@
 
 use std::fmt::Write as _;
 
+use super::pump::{control_end, control_start, header};
+use crate::analysis::run::RESULTS as R;
 use crate::blocks::array::{ArrayParams, layout, schematic};
 use crate::blocks::bitcell;
 use crate::geom::{Cell, Rect, Transform};
@@ -178,10 +180,11 @@ fn num(v: f64) -> String {
 /// (leakage) and a 1 MHz AC point (capacitance).
 pub fn deck(k: &Kit, lib: &str, corner: &str, g: &Geometry, vdd: f64) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "* supply_pump well load, corner {corner}: the p-well to deep-n-well junction of the {}x{} array", g.rows, g.cols);
-    let _ = writeln!(s, "* and of the tile's well, and one bit cell's nfet junctions, at VBB = 0 and -0.4 V, VDD = {vdd} V.");
-    let _ = writeln!(s, "* written by `wbr analyse --part supply_pump`; run by hand with: ngspice -b deck.spice\n");
-    let _ = writeln!(s, "{lib}");
+    let what = format!(
+        "well load, corner {corner}: the p-well to deep-n-well junction of the {}x{} array\n* and of the tile's well, and one bit cell's nfet junctions, at VBB = 0 and -0.4 V, VDD = {vdd} V.",
+        g.rows, g.cols
+    );
+    header(&mut s, &what, lib);
     let _ = writeln!(s, "* leakage is pA: ngspice's default gmin (1e-12 S across every junction) would swamp it");
     let _ = writeln!(s, ".option gmin=1e-18\n.temp 27\n");
     let _ = writeln!(s, "*** the bit cell, as the array's schematic writes it (drawn ad/as/pd/ps)");
@@ -208,7 +211,7 @@ pub fn deck(k: &Kit, lib: &str, corner: &str, g: &Geometry, vdd: f64) -> String 
     let _ = writeln!(s, ".nodeset {}", (0..DEPTHS.len()).map(|i| format!("v(xc{i}.q)={vdd} v(xc{i}.qb)=0")).collect::<Vec<_>>().join(" "));
     let _ = writeln!(s, "\n*** results: per temperature, `leak T` then `cap T`, each: array diode, tile diode, cell, at VBB 0 then -0.4");
     let _ = writeln!(s, "*** (leakage: current into the well, A; capacitance: F, from the 1 MHz AC current)");
-    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    control_start(&mut s);
     let _ = writeln!(s, "foreach t {}", TEMPS.map(|t| t.to_string()).join(" "));
     let _ = writeln!(s, "  option temp=$t\n  op");
     let ids = ["na0", "na1", "nt0", "nt1", "c0", "c1"];
@@ -217,13 +220,14 @@ pub fn deck(k: &Kit, lib: &str, corner: &str, g: &Geometry, vdd: f64) -> String 
         let e = if id.starts_with('n') { format!("-i(v{id})") } else { format!("i(v{id})") };
         let _ = writeln!(s, "  let l{j} = {e}");
     }
-    let _ = writeln!(s, "  echo \"leak $t {}\" >> results.txt", (0..ids.len()).map(|j| format!("$&l{j}")).collect::<Vec<_>>().join(" "));
+    let _ = writeln!(s, "  echo \"leak $t {}\" >> {R}", (0..ids.len()).map(|j| format!("$&l{j}")).collect::<Vec<_>>().join(" "));
     let _ = writeln!(s, "  ac lin 1 1e6 1e6");
     for (j, id) in ids.iter().enumerate() {
         let _ = writeln!(s, "  let k{j} = -imag(i(v{id}))/(2*pi*1e6)");
     }
-    let _ = writeln!(s, "  echo \"cap $t {}\" >> results.txt", (0..ids.len()).map(|j| format!("$&k{j}")).collect::<Vec<_>>().join(" "));
-    let _ = writeln!(s, "end\necho \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "  echo \"cap $t {}\" >> {R}", (0..ids.len()).map(|j| format!("$&k{j}")).collect::<Vec<_>>().join(" "));
+    let _ = writeln!(s, "end");
+    control_end(&mut s);
     s
 }
 
@@ -281,9 +285,8 @@ pub fn parse(lines: &[Vec<String>]) -> Result<Vec<WellRun>, String> {
 /// MiM's capacitance from the kit's model.
 pub fn kick_deck(k: &Kit, lib: &str, vdd: f64, cf_w: i64, cf_l: i64) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "* supply_pump: charge into the well from a bit line's swing and a word line's edge; MiM capacitance");
-    let _ = writeln!(s, "* written by `wbr analyse --part supply_pump`; run by hand with: ngspice -b deck.spice\n");
-    let _ = writeln!(s, "{lib}\n.temp 27\n");
+    header(&mut s, "charge into the well from a bit line's swing and a word line's edge; MiM capacitance", lib);
+    let _ = writeln!(s, ".temp 27\n");
     s += &bitcell_spice(k);
     let _ = writeln!(s, "\nVdd vdd 0 {vdd}\nVw0 w0 0 0");
     let _ = writeln!(s, "* cell A: BL falls to 0 at 2 ns (0.5 ns edge) and returns at 12 ns; WL low; body on its own source at -0.4 V");
@@ -295,13 +298,13 @@ pub fn kick_deck(k: &Kit, lib: &str, vdd: f64, cf_w: i64, cf_l: i64) -> String {
     let _ = writeln!(s, "* MiM capacitors from the kit's model: the flying capacitor and a 10 x 10 um plate");
     let _ = writeln!(s, "Vm1 m1 0 dc 0 ac 1\nXm1 m1 0 {m} w={} l={}", cf_w as f64 / 1e3, cf_l as f64 / 1e3);
     let _ = writeln!(s, "Vm2 m2 0 dc 0 ac 1\nXm2 m2 0 {m} w=10 l=10");
-    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    control_start(&mut s);
     let _ = writeln!(s, "tran 5p 20n");
     let _ = writeln!(s, "* charge into each cell's body source over the falling BL edge and over the rising WL edge, C");
     let _ = writeln!(s, "meas tran qbl integ i(vba) from=1.5n to=11n\nmeas tran qwl integ i(vbb) from=1.5n to=11n");
-    let _ = writeln!(s, "echo \"kick $&qbl $&qwl\" >> results.txt");
+    let _ = writeln!(s, "echo \"kick $&qbl $&qwl\" >> {R}");
     let _ = writeln!(s, "ac lin 1 1e6 1e6\nlet cf = -imag(i(vm1))/(2*pi*1e6)\nlet c100 = -imag(i(vm2))/(2*pi*1e6)");
-    let _ = writeln!(s, "echo \"mim $&cf $&c100\" >> results.txt");
-    let _ = writeln!(s, "echo \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "echo \"mim $&cf $&c100\" >> {R}");
+    control_end(&mut s);
     s
 }
