@@ -61,6 +61,10 @@ pub const HYST: f64 = 2e-3;
 pub const RIPPLE_SPEC: f64 = 20e-3;
 /// VBB must stay above this (the brief: between 0 and about -0.5 V), as a depth, V.
 pub const X_FLOOR: f64 = 0.5;
+/// The transistor-level pump-down must come within this fraction of the charge model's time:
+/// the model sizes the boost, and the design target (0.6 of the row) leaves 0.4 for the
+/// extracted view and the loop; a model off by more than a quarter of that no longer sizes it.
+pub const MODEL_TOL: f64 = 0.1;
 
 pub struct SupplyPump;
 pub static SUPPLY_PUMP: SupplyPump = SupplyPump;
@@ -153,6 +157,23 @@ fn opt_us(t: Option<f64>) -> String {
 
 fn write(p: &Path, text: &str) -> Result<(), String> {
     fs::write(p, text).map_err(|e| format!("cannot write {}: {e}", p.display()))
+}
+
+/// The ngspice check of the sized pump against the charge model that sized it: the
+/// transistor-level time to -0.4 V (from OSC_ON rising) within MODEL_TOL of the model's.
+pub fn model_agrees(case: &str, model: Option<f64>, ngspice: Option<f64>) -> Result<(), String> {
+    let (Some(m), Some(n)) = (model, ngspice) else {
+        return Err(format!("{case}: pump-down to -{X_PD} V: charge model {} us, ngspice {} us: one of them never gets there", opt_us(model), opt_us(ngspice)));
+    };
+    if (n - m).abs() > MODEL_TOL * m {
+        return Err(format!(
+            "{case}: pump-down to -{X_PD} V: ngspice {} us against the charge model's {} us, beyond {} % (the model sized the pump)",
+            g3(n * 1e6),
+            g3(m * 1e6),
+            g3(100.0 * MODEL_TOL)
+        ));
+    }
+    Ok(())
 }
 
 /// Solve increasing `f(k) <= target` for the smallest k in [lo, hi] (f falls with k).
@@ -261,7 +282,12 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
     for (dir, (name, _)) in pd_dirs.iter().zip(&pd_decks) {
         pd_runs.push(pump::parse_pumpdown(&run::results(dir)?).map_err(|e| format!("{name}: {e}"))?);
     }
-    report(c, &g, &cases, &d, (q_bl, q_wl, q_write, mv[0]), &checks, &pd_runs)
+    let out = report(c, &g, &cases, &d, (q_bl, q_wl, q_write, mv[0]), &checks, &pd_runs)?;
+    // after the report's files are written, so that a disagreement can be read in them
+    for (cs, r) in checks.iter().zip(&pd_runs) {
+        model_agrees(&cs.label(), t_of(cs), r.t_pd.map(|t| t - pump::PD_START))?;
+    }
+    Ok(out)
 }
 
 /// Per case: the derived figures.

@@ -166,3 +166,18 @@ fn decks_carry_the_drawn_well_and_the_three_stages() {
     assert!(big.contains("XD4N CLK Q2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 "), "{big}");
     assert!(big.contains("XD3N Q2 P2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "), "{big}");
 }
+
+#[test]
+fn the_ngspice_pump_down_must_agree_with_the_charge_model() {
+    use super::{MODEL_TOL, model_agrees};
+    let m = 10e-6;
+    assert!(model_agrees("tt 27 °C", Some(m), Some(m)).is_ok());
+    // just inside the tolerance either way, and just past it
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 + MODEL_TOL) * 0.999)).is_ok());
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 - MODEL_TOL) * 1.001)).is_ok());
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 + MODEL_TOL) * 1.001)).unwrap_err().contains("beyond 10"));
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 - MODEL_TOL) * 0.999)).is_err());
+    // either one never reaching -0.4 V fails
+    assert!(model_agrees("x", Some(m), None).unwrap_err().contains("never"));
+    assert!(model_agrees("x", None, Some(m)).is_err());
+}
