@@ -5,6 +5,7 @@ use std::fmt::Write as _;
 use std::fs;
 
 use super::{Ctx, Part, PartOut, Prediction};
+use crate::spec::tsv;
 
 /// The paper's static current, uA: a comparison, never a pass mark.
 const PAPER_UA: f64 = 0.83;
@@ -26,16 +27,13 @@ pub struct Item {
 /// Parse a part's budget.tsv (a header line `item...` allowed).
 pub fn parse(part: &str, text: &str) -> Result<Vec<Item>, String> {
     let mut v = vec![];
-    for (n, l) in text.lines().enumerate() {
-        if l.trim().is_empty() || l.starts_with('#') || l.starts_with("item\t") {
-            continue;
-        }
-        let f: Vec<&str> = l.split('\t').collect();
+    for l in tsv::lines(text).into_iter().filter(|l| l.fields.first() != Some(&"item")) {
+        let (n, f) = (l.no, &l.fields);
         if f.len() < 4 {
-            return Err(format!("{part}/budget.tsv:{}: expected item corner temp current_uA [note]", n + 1));
+            return Err(format!("{part}/budget.tsv:{n}: expected item corner temp current_uA [note]"));
         }
-        let temp = f[2].trim().parse().map_err(|_| format!("{part}/budget.tsv:{}: temperature '{}'", n + 1, f[2]))?;
-        let ua = f[3].trim().parse().map_err(|_| format!("{part}/budget.tsv:{}: current '{}'", n + 1, f[3]))?;
+        let temp = f[2].parse().map_err(|_| format!("{part}/budget.tsv:{n}: temperature '{}'", f[2]))?;
+        let ua = f[3].parse().map_err(|_| format!("{part}/budget.tsv:{n}: current '{}'", f[3]))?;
         v.push(Item { part: part.into(), item: f[0].into(), corner: f[1].into(), temp, ua, note: f.get(4).unwrap_or(&"").to_string() });
     }
     Ok(v)
