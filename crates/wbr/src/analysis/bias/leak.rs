@@ -18,7 +18,7 @@ use crate::kit::Kit;
 
 pub const TEMP: i32 = 100;
 /// VBB of every cell of the deck, volts (each value a cell of its own).
-pub const VBBS: [f64; 3] = [0.0, -0.4, -0.5];
+pub use super::VBBS;
 
 /// Rails of a cell, in the order of their sources. `nw` is the pull-ups' body (VDD, or VDD +
 /// the variant's n-well bias).

@@ -23,6 +23,12 @@ use crate::blocks::{Block, Params};
 
 /// The brief's supply, volts.
 pub const VDD: f64 = 1.2;
+/// The p-well biases every deck of the part runs at, volts: none, the pump's regulated level,
+/// and the deepest the brief allows (each deck's cells, columns and tables are one per value).
+pub const VBBS: [f64; 3] = [0.0, -0.4, -0.5];
+/// Each bit line's load in the write and read decks, fF: a 16-row column, as the array bench's
+/// (bench::deck::BITLINE_CAP_FF).
+pub const C_BL_FF: u32 = 20;
 
 pub struct Bias;
 pub static BIAS: Bias = Bias;

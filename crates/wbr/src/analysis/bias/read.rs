@@ -32,10 +32,11 @@ use crate::kit::Kit;
 
 pub const TEMP: i32 = 27;
 pub const CORNER: &str = "tt";
-pub const VBBS: [f64; 3] = [0.0, -0.4, -0.5];
+/// One column a VBB.
+pub use super::VBBS;
 /// Sense amplifier offset plus margin: the bit-line differential at which SAE fires, mV.
 pub const TARGETS_MV: [f64; 2] = [50.0, 100.0];
-pub const C_BL_FF: u32 = 20;
+pub use super::C_BL_FF;
 pub const ROWS: usize = 16;
 pub const DRV_WP: f64 = 4.0;
 pub const DRV_WN: f64 = 2.0;

@@ -14,7 +14,8 @@ use super::VDD;
 use crate::analysis::run;
 use crate::kit::Kit;
 
-pub const VBBS: [f64; 3] = [0.0, -0.4, -0.5];
+/// A held cell and a pulsed one a VBB.
+pub use super::VBBS;
 /// Word line starts to rise, ps (50 ps edge).
 const WL_START_PS: u64 = 200;
 const EDGE_PS: u64 = 50;
@@ -24,7 +25,7 @@ pub const WL_PULSE_PS: u64 = 1500;
 pub const STOP_PS: u64 = 8000;
 /// The bit-line driver's resistance (the array bench's switch, `ron`), ohm; the bit-line load, fF.
 pub const R_DRV: u32 = 100;
-pub const C_BL_FF: u32 = 20;
+pub use super::C_BL_FF;
 
 /// The word line's 50 % point, ps.
 pub fn wl50_ps() -> f64 {
