@@ -98,9 +98,7 @@ impl Case {
 
 /// What the sizing decided.
 struct Design {
-    /// Keeper and boost scales (their Cf lengths over the units').
-    kk: f64,
-    kb: f64,
+    /// Keeper's and boost's flying capacitor lengths, nm (their scales are these over the units').
     cf_keep_l: i64,
     cf_boost_l: i64,
     /// Decap, F, and its MiM plate side, nm.
@@ -114,12 +112,19 @@ struct Design {
 }
 
 impl Design {
+    /// Keeper and boost scales: their Cf lengths over the units'.
+    fn kk(&self) -> f64 {
+        self.cf_keep_l as f64 / pump::CF_L_KEEP as f64
+    }
+    fn kb(&self) -> f64 {
+        self.cf_boost_l as f64 / pump::CF_L_BOOST as f64
+    }
     fn cf(&self, l: i64) -> f64 {
         self.ca * (pump::CF_W as f64 / 1e3 + self.dw) * (l as f64 / 1e3 + self.dw)
     }
     /// Leakage the stopped pump adds to the well at -0.4 V, A.
     fn stop_leak(&self, cs: &Case) -> f64 {
-        self.kk * cs.stage.stopped[0].0 + self.kb * cs.stage.stopped[1].0
+        self.kk() * cs.stage.stopped[0].0 + self.kb() * cs.stage.stopped[1].0
     }
 }
 
@@ -247,15 +252,13 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
     let cf_keep_l = pump::cf_len(pump::CF_L_KEEP, kk0);
     let kk = cf_keep_l as f64 / pump::CF_L_KEEP as f64;
     // ---- sizing 3: the boost from the slowest pump-down
-    let mut d = Design { kk, kb: 1.0, cf_keep_l, cf_boost_l: pump::CF_L_BOOST, c_d, decap_side, ca, dw, r_unit_max };
     // while pumping down the stopped pump's leakage is not there: the well's own only
     let worst = |kb: f64| cases.iter().map(|cs| t_pd_of(&pump_model(cs, kk, kb, Q_BOOST), &well_model(cs, &g, c_d, 0.0)).unwrap_or(f64::INFINITY)).fold(0.0, f64::max);
     let kb0 = solve_falling(worst, PD_DESIGN, 0.05, 50.0).ok_or_else(|| format!("no boost up to 50x its unit pumps the well down in {} us", PD_DESIGN * 1e6))?;
-    d.cf_boost_l = pump::cf_len(pump::CF_L_BOOST, kb0);
-    d.kb = d.cf_boost_l as f64 / pump::CF_L_BOOST as f64;
+    let d = Design { cf_keep_l, cf_boost_l: pump::cf_len(pump::CF_L_BOOST, kb0), c_d, decap_side, ca, dw, r_unit_max };
 
     // ---- phase 2: transistor-level pump-down, tt 27 °C and the slowest case
-    let t_of = |cs: &Case| t_pd_of(&pump_model(cs, d.kk, d.kb, Q_BOOST), &well_model(cs, &g, d.c_d, 0.0));
+    let t_of = |cs: &Case| t_pd_of(&pump_model(cs, d.kk(), d.kb(), Q_BOOST), &well_model(cs, &g, d.c_d, 0.0));
     let slowest = cases.iter().max_by(|a, b| t_of(a).unwrap_or(f64::INFINITY).total_cmp(&t_of(b).unwrap_or(f64::INFINITY))).ok_or("no cases")?;
     let tt27 = cases.iter().find(|cs| cs.corner == "tt" && cs.temp == 27).ok_or("no tt 27 °C case")?;
     let mut checks: Vec<&Case> = vec![tt27];
@@ -275,7 +278,7 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
         let t_end = (1.5 * t_of(cs).unwrap_or(PD_SPEC)).clamp(4e-6, 1.5 * PD_SPEC);
         let t_end = (t_end / pump::PD_SAMPLE).ceil() * pump::PD_SAMPLE;
         let t_boost = pump::PD_START + pump::BOOST_AFTER as f64 / cs.ring.f;
-        pd_decks.push((format!("pumpdown_{}_{}", cs.corner, cs.temp), pump::pumpdown_deck(k, &lib(&cs.corner), &cs.corner, cs.temp, VDD, d.kk, d.kb, t_boost, &load, t_end)));
+        pd_decks.push((format!("pumpdown_{}_{}", cs.corner, cs.temp), pump::pumpdown_deck(k, &lib(&cs.corner), &cs.corner, cs.temp, VDD, d.kk(), d.kb(), t_boost, &load, t_end)));
     }
     let pd_dirs = run::run_decks(&c.out, &pd_decks, c.jobs)?;
     let mut pd_runs: Vec<PumpdownRun> = vec![];
@@ -330,7 +333,7 @@ fn figures(cs: &Case, g: &Geometry, d: &Design) -> Figures {
     let stop = d.stop_leak(cs);
     let w = well_model(cs, g, d.c_d, 0.0);
     let w_reg = well_model(cs, g, d.c_d, stop);
-    let p = pump_model(cs, d.kk, d.kb, Q_BOOST);
+    let p = pump_model(cs, d.kk(), d.kb(), Q_BOOST);
     let f = p.f;
     let q_keep = p.q(X_PD);
     let q_boost = p.q_boost(X_PD);
@@ -354,8 +357,8 @@ fn figures(cs: &Case, g: &Geometry, d: &Design) -> Figures {
     let s_l = i_load / c4;
     Figures {
         t_pd: t_pd_of(&p, &w),
-        t_open: t_pd_of(&pump_model(cs, d.kk, d.kb, Q_OPEN), &w),
-        t_diode: t_pd_of(&Pump::single(scaled_curve(cs, Q_DIODE, d.kb), f), &w),
+        t_open: t_pd_of(&pump_model(cs, d.kk(), d.kb(), Q_OPEN), &w),
+        t_diode: t_pd_of(&Pump::single(scaled_curve(cs, Q_DIODE, d.kb()), f), &w),
         reach: model::reach(&p, &w_reg, 1.2),
         diode_ratio: model::interp(&cs.stage.curve(Q_DIODE), X_PD) / model::interp(&cs.stage.curve(Q_BOOST), X_PD),
         q_keep,
@@ -372,8 +375,8 @@ fn figures(cs: &Case, g: &Geometry, d: &Design) -> Figures {
         junction_share,
         junction_share_deep,
         q0_min,
-        eff_keep: q_keep / qdd(QDD_KEEP, d.kk),
-        eff_boost: q_boost / qdd(QDD_BOOST, d.kb),
+        eff_keep: q_keep / qdd(QDD_KEEP, d.kk()),
+        eff_boost: q_boost / qdd(QDD_BOOST, d.kb()),
         i_load,
         duty: i_load / p.current(X_PD),
         // OSC_ON's pulse in regulation: the delay, the keeper's pull through h and the
@@ -587,14 +590,14 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
         g3(TD * 1e6),
         g3(HYST * 1e3),
         g3(d.r_unit_max * 1e3),
-        g3(d.kk),
+        g3(d.kk()),
         g3(pump::CF_W as f64 / 1e3),
         g3(d.cf_keep_l as f64 / 1e3),
         g3(d.cf(d.cf_keep_l) * 1e15),
         pump::BOOST_AFTER,
         g3(PD_DESIGN * 1e6),
         g3(PD_SPEC * 1e6),
-        g3(d.kb),
+        g3(d.kb()),
         g3(pump::CF_W as f64 / 1e3),
         g3(d.cf_boost_l as f64 / 1e3),
         g3(d.cf(d.cf_boost_l) * 1e15),
@@ -615,7 +618,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             cs.temp,
             g3(cs.ring.f / 1e6),
             g3(f.q_keep * 1e15),
-            g3(d.kb * model::interp(&qb, 0.0) * 1e15),
+            g3(d.kb() * model::interp(&qb, 0.0) * 1e15),
             g3(f.q_boost * 1e15),
             g3(f.eff_keep),
             g3(f.eff_boost),
@@ -645,8 +648,8 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             f.a_max,
             f.junction_share,
             f.junction_share_deep,
-            d.kk,
-            d.kb,
+            d.kk(),
+            d.kb(),
             f.c4 * 1e12,
             us(f.t_pd),
             f.step * 1e3,
@@ -693,7 +696,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
     let mut series = vec![];
     for &i in &shown {
         let cs = &cases[i];
-        let tr = model::pumpdown(&pump_model(cs, d.kk, d.kb, Q_BOOST), &well_model(cs, g, d.c_d, 0.0), X_PD, PD_SPEC);
+        let tr = model::pumpdown(&pump_model(cs, d.kk(), d.kb(), Q_BOOST), &well_model(cs, g, d.c_d, 0.0), X_PD, PD_SPEC);
         let every = (tr.len() / 200).max(1);
         series.push(Series { name: format!("{} model", cs.label()), points: tr.iter().step_by(every).map(|&(t, x)| (t * 1e6, -x)).collect() });
     }
@@ -843,13 +846,13 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
         let (cs, f) = (&cases[i], &figs[i]);
         let well_leak = cs.well.i_tile(g, 1);
         let refill = f.i_load / f.eff_keep;
-        let stopped = d.kk * cs.stage.stopped[0].1 + d.kb * cs.stage.stopped[1].1;
+        let stopped = d.kk() * cs.stage.stopped[0].1 + d.kb() * cs.stage.stopped[1].1;
         let osc_off = cs.ring.i_off;
         let osc_duty = f.duty * cs.ring.i_run;
         let items = [
             ("well_junction_leak", well_leak, format!("tile well at VBB -0.4 V: pw2dn {} pA + {} cells x {} pA, from VDD into the well (the array's current; the load the pump carries)", g3(cs.well.i_tile_diode[1] * 1e12), g.tile_cells, g3(cs.well.i_cell[1] * 1e12))),
             ("pump_refill", refill, format!("VDD charge to pump the load out: I_load {} nA (incl. the stopped pump's {} nA) / keeper Q/Q_dd {}", g3(f.i_load * 1e9), g3(d.stop_leak(cs) * 1e9), g3(f.eff_keep))),
-            ("pump_stopped", stopped, format!("keeper (k {}) and boost (k {}) stopped, clock logic included, from VDD at VBB -0.4 V", g3(d.kk), g3(d.kb))),
+            ("pump_stopped", stopped, format!("keeper (k {}) and boost (k {}) stopped, clock logic included, from VDD at VBB -0.4 V", g3(d.kk()), g3(d.kb()))),
             ("osc_gated_off", osc_off, format!("gated ring ({} lvt stages, L {} um), OSC_ON low", pump::RING_STAGES, g3(pump::RING.2 as f64 / 1e3))),
             ("osc_refill_duty", osc_duty, format!("ring running ({} uA) x duty {}", g3(cs.ring.i_run * 1e6), g3(f.duty))),
         ];
@@ -878,8 +881,8 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             unit: "us".into(),
             how: format!(
                 "charge model: unit stages' Q(VBB) (ngspice) x keeper k {} + boost k {} (after {} cycles) at the ring's f (ngspice), into the tile well C(V) (ngspice) + {} pF decap and its leakage; worst {}; ngspice check of the sized pump at tt 27 and there",
-                g3(d.kk),
-                g3(d.kb),
+                g3(d.kk()),
+                g3(d.kb()),
                 pump::BOOST_AFTER,
                 g3(d.c_d * 1e12),
                 slow_c.label()
