@@ -84,9 +84,8 @@ impl Part for Bias {
         // the options' margins
         println!("bias: the margins bench on each variant");
         let worst = margins::run(c)?;
-        let r = report::Report { leaks, lcells, writes, a, tb, b, worst, wire_ff, full: c.full, secs: 0.0 };
         let secs = started.elapsed().as_secs_f64();
-        report::write(c, &report::Report { secs, ..r })
+        report::write(c, &report::Report { leaks, lcells, writes, a, tb, b, worst, wire_ff, full: c.full, secs })
     }
 }
 
