@@ -181,6 +181,20 @@ pub fn model_agrees(case: &str, model: Option<f64>, ngspice: Option<f64>) -> Res
     Ok(())
 }
 
+/// The ripple figure is the keeper's alone: in regulation OSC_ON's pulse must end before the
+/// counter lets the boost join (`t_on` against the counter's `window`, s).
+pub fn boost_stays_out(case: &str, t_on: f64, window: f64) -> Result<(), String> {
+    if t_on < window {
+        return Ok(());
+    }
+    Err(format!(
+        "{case}: in regulation OSC_ON stays high {} us, not less than the {} ring cycles ({} us) after which the boost joins: the ripple would be the boost's too",
+        g3(t_on * 1e6),
+        pump::BOOST_AFTER,
+        g3(window * 1e6)
+    ))
+}
+
 /// Solve increasing `f(k) <= target` for the smallest k in [lo, hi] (f falls with k).
 fn solve_falling(f: impl Fn(f64) -> f64, target: f64, lo: f64, hi: f64) -> Option<f64> {
     if f(hi) > target {
@@ -901,5 +915,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             ),
         },
     ];
+    // the ripple prediction holds only while the boost stays out of regulation (every file is written)
+    boost_stays_out(&tight_c.label(), tight.t_on, tight.window)?;
     Ok(PartOut { markdown: md, predictions })
 }

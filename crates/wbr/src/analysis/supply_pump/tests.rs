@@ -181,3 +181,12 @@ fn the_ngspice_pump_down_must_agree_with_the_charge_model() {
     assert!(model_agrees("x", Some(m), None).unwrap_err().contains("never"));
     assert!(model_agrees("x", None, Some(m)).is_err());
 }
+
+#[test]
+fn the_boost_must_stay_out_of_regulation() {
+    use super::boost_stays_out;
+    let window = 2.0e-6;
+    assert!(boost_stays_out("ff -30 °C", 0.999 * window, window).is_ok());
+    assert!(boost_stays_out("ff -30 °C", window, window).unwrap_err().contains("boost joins"));
+    assert!(boost_stays_out("ff -30 °C", 1.001 * window, window).is_err());
+}
