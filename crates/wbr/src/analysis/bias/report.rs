@@ -11,6 +11,7 @@ use super::write::{self, Write1};
 use super::{VDD, predictions};
 use crate::analysis::{Ctx, PartOut};
 use crate::plot::{self, Series};
+use crate::spec::table::Row;
 
 /// The writes of one variant at one corner and temperature, one per `write::VBBS`.
 pub struct WriteRow {
@@ -47,10 +48,15 @@ pub fn sig(x: f64) -> String {
 const PA: f64 = 1e12;
 const TABLE: &str = include_str!("../../../../../spec/table.tsv");
 
+/// The table's row hold_leak: its limit and its corners.
+fn hold_leak_row() -> Result<Row, String> {
+    let rows = crate::spec::table::parse(TABLE, "spec/table.tsv")?;
+    rows.into_iter().find(|r| r.id == "hold_leak").ok_or_else(|| "spec/table.tsv has no row hold_leak".to_string())
+}
+
 /// The process corners at which the table's row hold_leak is measured (its labels `<corner>_100C`).
 pub fn row_corners() -> Result<Vec<String>, String> {
-    let rows = crate::spec::table::parse(TABLE, "spec/table.tsv")?;
-    let row = rows.iter().find(|r| r.id == "hold_leak").ok_or("spec/table.tsv has no row hold_leak")?;
+    let row = hold_leak_row()?;
     let mut v: Vec<String> = vec![];
     if let crate::spec::corners::Corners::Set { labels, .. } = &row.corners {
         for l in labels {
@@ -169,12 +175,16 @@ transistor terminal that meets a rail splits what the supplies deliver (VDD, the
         (s4.total - s4.pd_off - s4.pg) / s0.total
     });
     let (wc, wr) = r.worst_ratio(brief);
-    let verdict = if floor.0 > 0.5 {
-        "with this cell the stretch row hold_leak (<= 0.5) cannot be met by p-well bias at any corner; it needs the pull-up's leakage cut (below)"
-    } else if floor.1 > 0.5 {
-        "with this cell p-well bias alone cannot meet the stretch row hold_leak (<= 0.5) at every corner"
+    // the floor against the row's own limit (spec/table.tsv), not a copy of it
+    let row = hold_leak_row()?;
+    let limit = row.op.describe(&row.unit);
+    let meets = |x: f64| row.op.passes(x) == Some(true);
+    let verdict = if !meets(floor.0) {
+        format!("with this cell the stretch row hold_leak ({limit}) cannot be met by p-well bias at any corner; it needs the pull-up's leakage cut (below)")
+    } else if !meets(floor.1) {
+        format!("with this cell p-well bias alone cannot meet the stretch row hold_leak ({limit}) at every corner")
     } else {
-        "p-well bias could meet the stretch row hold_leak (<= 0.5) only if it cut the nfets' part far enough"
+        format!("p-well bias could meet the stretch row hold_leak ({limit}) only if it cut the nfets' part far enough")
     };
     let _ = writeln!(
         md,
@@ -464,3 +474,4 @@ back within {} mV of VDD, from above or below.",
     let _ = writeln!(md, "Predictions: hold_leak {:.3} (ratio; the brief's cell, worst corner {wc}); read_cycle {:.2} ns (tt).\n", wr, cycle_ps / 1e3);
     Ok(PartOut { markdown: md, predictions: p })
 }
+
