@@ -472,6 +472,16 @@ back within {} mV of VDD, from above or below.",
     );
     let p = predictions((wr, &how_leak), (cycle_ps / 1e3, &how_read));
     let _ = writeln!(md, "Predictions: hold_leak {:.3} (ratio; the brief's cell, worst corner {wc}); read_cycle {:.2} ns (tt).\n", wr, cycle_ps / 1e3);
+    // the read_cycle prediction is the time of a read that worked (every file is written)
+    reads_right(&r.tb, &r.b)?;
     Ok(PartOut { markdown: md, predictions: p })
 }
 
+/// Every column of deck B read its cell right and kept it: else the cycle it times is not a read.
+pub fn reads_right(tb: &[TimingB], b: &[PartsB]) -> Result<(), String> {
+    let wrong: Vec<String> = tb.iter().zip(b).filter(|(_, b)| !b.ok).map(|(x, _)| format!("VBB {} V, SAE at {} mV", read::VBBS[x.vbb], read::TARGETS_MV[x.target])).collect();
+    if wrong.is_empty() {
+        return Ok(());
+    }
+    Err(format!("read deck B: the column read wrong or its cell flipped at {}: no read cycle to predict", wrong.join("; ")))
+}

@@ -139,3 +139,13 @@ ff_100C_vbb0\twrite margin\t552.5\t550.2\t>= 100 mV\tPASS\tDISAGREE\n";
     assert_eq!(w.points, 2);
     assert_eq!(w.disagree, [("ff_100C_vbb0".to_string(), "write margin".to_string(), 552.5, 550.2)]);
 }
+
+#[test]
+fn a_read_cycle_needs_every_column_read_right() {
+    use super::report::reads_right;
+    let tb = vec![read::TimingB { vbb: 0, target: 0, sae: 500.0, pre: 700.0 }, read::TimingB { vbb: 2, target: 1, sae: 600.0, pre: 800.0 }];
+    let good = read::PartsB { dv_at_sae: 0.05, lift: 0.01, swing: 0.1, pre: 200.0, ok: true };
+    assert!(reads_right(&tb, &[good, good]).is_ok());
+    let e = reads_right(&tb, &[good, read::PartsB { ok: false, ..good }]).unwrap_err();
+    assert!(e.contains("VBB -0.5 V, SAE at 100 mV") && !e.contains("VBB 0 V"), "{e}");
+}
