@@ -61,6 +61,10 @@ pub const HYST: f64 = 2e-3;
 pub const RIPPLE_SPEC: f64 = 20e-3;
 /// VBB must stay above this (the brief: between 0 and about -0.5 V), as a depth, V.
 pub const X_FLOOR: f64 = 0.5;
+/// The transistor-level pump-down must come within this fraction of the charge model's time:
+/// the model sizes the boost, and the design target (0.6 of the row) leaves 0.4 for the
+/// extracted view and the loop; a model off by more than a quarter of that no longer sizes it.
+pub const MODEL_TOL: f64 = 0.1;
 
 pub struct SupplyPump;
 pub static SUPPLY_PUMP: SupplyPump = SupplyPump;
@@ -94,9 +98,7 @@ impl Case {
 
 /// What the sizing decided.
 struct Design {
-    /// Keeper and boost scales (their Cf lengths over the units').
-    kk: f64,
-    kb: f64,
+    /// Keeper's and boost's flying capacitor lengths, nm (their scales are these over the units').
     cf_keep_l: i64,
     cf_boost_l: i64,
     /// Decap, F, and its MiM plate side, nm.
@@ -110,12 +112,19 @@ struct Design {
 }
 
 impl Design {
+    /// Keeper and boost scales: their Cf lengths over the units'.
+    fn kk(&self) -> f64 {
+        self.cf_keep_l as f64 / pump::CF_L_KEEP as f64
+    }
+    fn kb(&self) -> f64 {
+        self.cf_boost_l as f64 / pump::CF_L_BOOST as f64
+    }
     fn cf(&self, l: i64) -> f64 {
         self.ca * (pump::CF_W as f64 / 1e3 + self.dw) * (l as f64 / 1e3 + self.dw)
     }
     /// Leakage the stopped pump adds to the well at -0.4 V, A.
     fn stop_leak(&self, cs: &Case) -> f64 {
-        self.kk * cs.stage.stopped[0].0 + self.kb * cs.stage.stopped[1].0
+        self.kk() * cs.stage.stopped[0].0 + self.kb() * cs.stage.stopped[1].0
     }
 }
 
@@ -153,6 +162,37 @@ fn opt_us(t: Option<f64>) -> String {
 
 fn write(p: &Path, text: &str) -> Result<(), String> {
     fs::write(p, text).map_err(|e| format!("cannot write {}: {e}", p.display()))
+}
+
+/// The ngspice check of the sized pump against the charge model that sized it: the
+/// transistor-level time to -0.4 V (from OSC_ON rising) within MODEL_TOL of the model's.
+pub fn model_agrees(case: &str, model: Option<f64>, ngspice: Option<f64>) -> Result<(), String> {
+    let (Some(m), Some(n)) = (model, ngspice) else {
+        return Err(format!("{case}: pump-down to -{X_PD} V: charge model {} us, ngspice {} us: one of them never gets there", opt_us(model), opt_us(ngspice)));
+    };
+    if (n - m).abs() > MODEL_TOL * m {
+        return Err(format!(
+            "{case}: pump-down to -{X_PD} V: ngspice {} us against the charge model's {} us, beyond {} % (the model sized the pump)",
+            g3(n * 1e6),
+            g3(m * 1e6),
+            g3(100.0 * MODEL_TOL)
+        ));
+    }
+    Ok(())
+}
+
+/// The ripple figure is the keeper's alone: in regulation OSC_ON's pulse must end before the
+/// counter lets the boost join (`t_on` against the counter's `window`, s).
+pub fn boost_stays_out(case: &str, t_on: f64, window: f64) -> Result<(), String> {
+    if t_on < window {
+        return Ok(());
+    }
+    Err(format!(
+        "{case}: in regulation OSC_ON stays high {} us, not less than the {} ring cycles ({} us) after which the boost joins: the ripple would be the boost's too",
+        g3(t_on * 1e6),
+        pump::BOOST_AFTER,
+        g3(window * 1e6)
+    ))
 }
 
 /// Solve increasing `f(k) <= target` for the smallest k in [lo, hi] (f falls with k).
@@ -194,11 +234,9 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
         let wr = well::parse(&res(&format!("well_{corner}"))?).map_err(|e| format!("well_{corner}: {e}"))?;
         let sr = pump::parse_stage(&res(&format!("stage_{corner}"))?).map_err(|e| format!("stage_{corner}: {e}"))?;
         let rr = pump::parse_ring(&res(&format!("ring_{corner}"))?).map_err(|e| format!("ring_{corner}: {e}"))?;
-        for ((w, s), r) in wr.into_iter().zip(sr).zip(rr) {
-            if w.temp != s.temp || w.temp != r.temp {
-                return Err(format!("{corner}: the well, stage and ring runs disagree on temperatures"));
-            }
-            cases.push(Case { corner: corner.clone(), temp: w.temp, well: w, stage: s, ring: r });
+        // each parser returns one run per well::TEMPS, in that order (a missing one is its error)
+        for (((w, s), r), temp) in wr.into_iter().zip(sr).zip(rr).zip(well::TEMPS) {
+            cases.push(Case { corner: corner.clone(), temp, well: w, stage: s, ring: r });
         }
     }
     let kick = res("kick")?;
@@ -228,15 +266,13 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
     let cf_keep_l = pump::cf_len(pump::CF_L_KEEP, kk0);
     let kk = cf_keep_l as f64 / pump::CF_L_KEEP as f64;
     // ---- sizing 3: the boost from the slowest pump-down
-    let mut d = Design { kk, kb: 1.0, cf_keep_l, cf_boost_l: pump::CF_L_BOOST, c_d, decap_side, ca, dw, r_unit_max };
     // while pumping down the stopped pump's leakage is not there: the well's own only
     let worst = |kb: f64| cases.iter().map(|cs| t_pd_of(&pump_model(cs, kk, kb, Q_BOOST), &well_model(cs, &g, c_d, 0.0)).unwrap_or(f64::INFINITY)).fold(0.0, f64::max);
     let kb0 = solve_falling(worst, PD_DESIGN, 0.05, 50.0).ok_or_else(|| format!("no boost up to 50x its unit pumps the well down in {} us", PD_DESIGN * 1e6))?;
-    d.cf_boost_l = pump::cf_len(pump::CF_L_BOOST, kb0);
-    d.kb = d.cf_boost_l as f64 / pump::CF_L_BOOST as f64;
+    let d = Design { cf_keep_l, cf_boost_l: pump::cf_len(pump::CF_L_BOOST, kb0), c_d, decap_side, ca, dw, r_unit_max };
 
     // ---- phase 2: transistor-level pump-down, tt 27 °C and the slowest case
-    let t_of = |cs: &Case| t_pd_of(&pump_model(cs, d.kk, d.kb, Q_BOOST), &well_model(cs, &g, d.c_d, 0.0));
+    let t_of = |cs: &Case| t_pd_of(&pump_model(cs, d.kk(), d.kb(), Q_BOOST), &well_model(cs, &g, d.c_d, 0.0));
     let slowest = cases.iter().max_by(|a, b| t_of(a).unwrap_or(f64::INFINITY).total_cmp(&t_of(b).unwrap_or(f64::INFINITY))).ok_or("no cases")?;
     let tt27 = cases.iter().find(|cs| cs.corner == "tt" && cs.temp == 27).ok_or("no tt 27 °C case")?;
     let mut checks: Vec<&Case> = vec![tt27];
@@ -256,14 +292,19 @@ fn run_part(c: &Ctx) -> Result<PartOut, String> {
         let t_end = (1.5 * t_of(cs).unwrap_or(PD_SPEC)).clamp(4e-6, 1.5 * PD_SPEC);
         let t_end = (t_end / pump::PD_SAMPLE).ceil() * pump::PD_SAMPLE;
         let t_boost = pump::PD_START + pump::BOOST_AFTER as f64 / cs.ring.f;
-        pd_decks.push((format!("pumpdown_{}_{}", cs.corner, cs.temp), pump::pumpdown_deck(k, &lib(&cs.corner), &cs.corner, cs.temp, VDD, d.kk, d.kb, t_boost, &load, t_end)));
+        pd_decks.push((format!("pumpdown_{}_{}", cs.corner, cs.temp), pump::pumpdown_deck(k, &lib(&cs.corner), &cs.corner, cs.temp, VDD, d.kk(), d.kb(), t_boost, &load, t_end)));
     }
     let pd_dirs = run::run_decks(&c.out, &pd_decks, c.jobs)?;
     let mut pd_runs: Vec<PumpdownRun> = vec![];
     for (dir, (name, _)) in pd_dirs.iter().zip(&pd_decks) {
         pd_runs.push(pump::parse_pumpdown(&run::results(dir)?).map_err(|e| format!("{name}: {e}"))?);
     }
-    report(c, &g, &cases, &d, (q_bl, q_wl, q_write, mv[0]), &checks, &pd_runs)
+    let out = report(c, &g, &cases, &d, (q_bl, q_wl, q_write, mv[0]), &checks, &pd_runs)?;
+    // after the report's files are written, so that a disagreement can be read in them
+    for (cs, r) in checks.iter().zip(&pd_runs) {
+        model_agrees(&cs.label(), t_of(cs), r.t_pd.map(|t| t - pump::PD_START))?;
+    }
+    Ok(out)
 }
 
 /// Per case: the derived figures.
@@ -306,7 +347,7 @@ fn figures(cs: &Case, g: &Geometry, d: &Design) -> Figures {
     let stop = d.stop_leak(cs);
     let w = well_model(cs, g, d.c_d, 0.0);
     let w_reg = well_model(cs, g, d.c_d, stop);
-    let p = pump_model(cs, d.kk, d.kb, Q_BOOST);
+    let p = pump_model(cs, d.kk(), d.kb(), Q_BOOST);
     let f = p.f;
     let q_keep = p.q(X_PD);
     let q_boost = p.q_boost(X_PD);
@@ -330,8 +371,8 @@ fn figures(cs: &Case, g: &Geometry, d: &Design) -> Figures {
     let s_l = i_load / c4;
     Figures {
         t_pd: t_pd_of(&p, &w),
-        t_open: t_pd_of(&pump_model(cs, d.kk, d.kb, Q_OPEN), &w),
-        t_diode: t_pd_of(&Pump::single(scaled_curve(cs, Q_DIODE, d.kb), f), &w),
+        t_open: t_pd_of(&pump_model(cs, d.kk(), d.kb(), Q_OPEN), &w),
+        t_diode: t_pd_of(&Pump::single(scaled_curve(cs, Q_DIODE, d.kb()), f), &w),
         reach: model::reach(&p, &w_reg, 1.2),
         diode_ratio: model::interp(&cs.stage.curve(Q_DIODE), X_PD) / model::interp(&cs.stage.curve(Q_BOOST), X_PD),
         q_keep,
@@ -348,8 +389,8 @@ fn figures(cs: &Case, g: &Geometry, d: &Design) -> Figures {
         junction_share,
         junction_share_deep,
         q0_min,
-        eff_keep: q_keep / qdd(QDD_KEEP, d.kk),
-        eff_boost: q_boost / qdd(QDD_BOOST, d.kb),
+        eff_keep: q_keep / qdd(QDD_KEEP, d.kk()),
+        eff_boost: q_boost / qdd(QDD_BOOST, d.kb()),
         i_load,
         duty: i_load / p.current(X_PD),
         // OSC_ON's pulse in regulation: the delay, the keeper's pull through h and the
@@ -388,7 +429,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
          with the body on its own source. The tile's well adds {} columns (the replica column and one dummy column; an \
          assumption until the periphery is drawn: the brief puts the replica cells in this well, decoders, sense amplifiers \
          and write drivers sit outside it); the pump's transfer nfets sit in it too, their junctions counted with the pump.\n",
-        well::PW2DN,
+        c.kit.models.diode_pw2dn,
         well::TILE_EXTRA_COLS
     );
     let _ = writeln!(md, "| well | p-well area (um²) | perimeter (um) | strips | cells | nfets on VBB | their S/D area (um²) | S/D perimeter (um) |");
@@ -563,14 +604,14 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
         g3(TD * 1e6),
         g3(HYST * 1e3),
         g3(d.r_unit_max * 1e3),
-        g3(d.kk),
+        g3(d.kk()),
         g3(pump::CF_W as f64 / 1e3),
         g3(d.cf_keep_l as f64 / 1e3),
         g3(d.cf(d.cf_keep_l) * 1e15),
         pump::BOOST_AFTER,
         g3(PD_DESIGN * 1e6),
         g3(PD_SPEC * 1e6),
-        g3(d.kb),
+        g3(d.kb()),
         g3(pump::CF_W as f64 / 1e3),
         g3(d.cf_boost_l as f64 / 1e3),
         g3(d.cf(d.cf_boost_l) * 1e15),
@@ -591,7 +632,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             cs.temp,
             g3(cs.ring.f / 1e6),
             g3(f.q_keep * 1e15),
-            g3(d.kb * model::interp(&qb, 0.0) * 1e15),
+            g3(d.kb() * model::interp(&qb, 0.0) * 1e15),
             g3(f.q_boost * 1e15),
             g3(f.eff_keep),
             g3(f.eff_boost),
@@ -621,8 +662,8 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             f.a_max,
             f.junction_share,
             f.junction_share_deep,
-            d.kk,
-            d.kb,
+            d.kk(),
+            d.kb(),
             f.c4 * 1e12,
             us(f.t_pd),
             f.step * 1e3,
@@ -669,7 +710,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
     let mut series = vec![];
     for &i in &shown {
         let cs = &cases[i];
-        let tr = model::pumpdown(&pump_model(cs, d.kk, d.kb, Q_BOOST), &well_model(cs, g, d.c_d, 0.0), X_PD, PD_SPEC);
+        let tr = model::pumpdown(&pump_model(cs, d.kk(), d.kb(), Q_BOOST), &well_model(cs, g, d.c_d, 0.0), X_PD, PD_SPEC);
         let every = (tr.len() / 200).max(1);
         series.push(Series { name: format!("{} model", cs.label()), points: tr.iter().step_by(every).map(|&(t, x)| (t * 1e6, -x)).collect() });
     }
@@ -819,13 +860,13 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
         let (cs, f) = (&cases[i], &figs[i]);
         let well_leak = cs.well.i_tile(g, 1);
         let refill = f.i_load / f.eff_keep;
-        let stopped = d.kk * cs.stage.stopped[0].1 + d.kb * cs.stage.stopped[1].1;
+        let stopped = d.kk() * cs.stage.stopped[0].1 + d.kb() * cs.stage.stopped[1].1;
         let osc_off = cs.ring.i_off;
         let osc_duty = f.duty * cs.ring.i_run;
         let items = [
             ("well_junction_leak", well_leak, format!("tile well at VBB -0.4 V: pw2dn {} pA + {} cells x {} pA, from VDD into the well (the array's current; the load the pump carries)", g3(cs.well.i_tile_diode[1] * 1e12), g.tile_cells, g3(cs.well.i_cell[1] * 1e12))),
             ("pump_refill", refill, format!("VDD charge to pump the load out: I_load {} nA (incl. the stopped pump's {} nA) / keeper Q/Q_dd {}", g3(f.i_load * 1e9), g3(d.stop_leak(cs) * 1e9), g3(f.eff_keep))),
-            ("pump_stopped", stopped, format!("keeper (k {}) and boost (k {}) stopped, clock logic included, from VDD at VBB -0.4 V", g3(d.kk), g3(d.kb))),
+            ("pump_stopped", stopped, format!("keeper (k {}) and boost (k {}) stopped, clock logic included, from VDD at VBB -0.4 V", g3(d.kk()), g3(d.kb()))),
             ("osc_gated_off", osc_off, format!("gated ring ({} lvt stages, L {} um), OSC_ON low", pump::RING_STAGES, g3(pump::RING.2 as f64 / 1e3))),
             ("osc_refill_duty", osc_duty, format!("ring running ({} uA) x duty {}", g3(cs.ring.i_run * 1e6), g3(f.duty))),
         ];
@@ -854,8 +895,8 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             unit: "us".into(),
             how: format!(
                 "charge model: unit stages' Q(VBB) (ngspice) x keeper k {} + boost k {} (after {} cycles) at the ring's f (ngspice), into the tile well C(V) (ngspice) + {} pF decap and its leakage; worst {}; ngspice check of the sized pump at tt 27 and there",
-                g3(d.kk),
-                g3(d.kb),
+                g3(d.kk()),
+                g3(d.kb()),
                 pump::BOOST_AFTER,
                 g3(d.c_d * 1e12),
                 slow_c.label()
@@ -874,5 +915,7 @@ fn report(c: &Ctx, g: &Geometry, cases: &[Case], d: &Design, kick: (f64, f64, f6
             ),
         },
     ];
+    // the ripple prediction holds only while the boost stays out of regulation (every file is written)
+    boost_stays_out(&tight_c.label(), tight.t_on, tight.window)?;
     Ok(PartOut { markdown: md, predictions })
 }

@@ -32,14 +32,10 @@
 
 use std::fmt::Write as _;
 
+use crate::analysis::run::{DECK, RESULTS as R};
 use crate::kit::Kit;
 use crate::netlist::{Device, Junction, SdGeom, Subckt};
 use crate::prim;
-
-/// Standard-Vt transistors for the clock logic (low leakage). The kit file lists only the lvt
-/// devices, so their names live here.
-pub const STD_N: &str = "sky130_fd_pr__nfet_01v8";
-pub const STD_P: &str = "sky130_fd_pr__pfet_01v8";
 
 /// Flying capacitor width, and each unit's length, nm.
 pub const CF_W: i64 = 3000;
@@ -97,17 +93,19 @@ fn mos(kit: &Kit, name: &str, model: &str, d: &str, g: &str, s: &str, b: &str, w
 
 #[allow(clippy::too_many_arguments)]
 fn inv(kit: &Kit, s: &mut Subckt, name: &str, a: &str, y: &str, wn: i64, wp: i64, l: i64) {
-    s.dev(mos(kit, &format!("{name}P"), STD_P, y, a, "VDD", "VDD", wp, l));
-    s.dev(mos(kit, &format!("{name}N"), STD_N, y, a, "0", "0", wn, l));
+    let (n, p) = (kit.models.nfet_svt, kit.models.pfet_svt);
+    s.dev(mos(kit, &format!("{name}P"), p, y, a, "VDD", "VDD", wp, l));
+    s.dev(mos(kit, &format!("{name}N"), n, y, a, "0", "0", wn, l));
 }
 
 fn nor(kit: &Kit, s: &mut Subckt, name: &str, a: &str, b: &str, y: &str) {
     let (wn, wp, l) = LOGIC;
+    let (n, p) = (kit.models.nfet_svt, kit.models.pfet_svt);
     let m = format!("{name}M");
-    s.dev(mos(kit, &format!("{name}PA"), STD_P, &m, a, "VDD", "VDD", wp, l));
-    s.dev(mos(kit, &format!("{name}PB"), STD_P, y, b, &m, "VDD", wp, l));
-    s.dev(mos(kit, &format!("{name}NA"), STD_N, y, a, "0", "0", wn, l));
-    s.dev(mos(kit, &format!("{name}NB"), STD_N, y, b, "0", "0", wn, l));
+    s.dev(mos(kit, &format!("{name}PA"), p, &m, a, "VDD", "VDD", wp, l));
+    s.dev(mos(kit, &format!("{name}PB"), p, y, b, &m, "VDD", wp, l));
+    s.dev(mos(kit, &format!("{name}NA"), n, y, a, "0", "0", wn, l));
+    s.dev(mos(kit, &format!("{name}NB"), n, y, b, "0", "0", wn, l));
 }
 
 /// Which stage.
@@ -197,10 +195,21 @@ pub fn ring_load(kit: &Kit) -> Subckt {
     s
 }
 
-fn header(s: &mut String, what: &str, lib: &str) {
+/// The head of every deck of this part: what it is, how to run it by hand, the library line.
+pub(super) fn header(s: &mut String, what: &str, lib: &str) {
     let _ = writeln!(s, "* supply_pump: {what}");
-    let _ = writeln!(s, "* written by `wbr analyse --part supply_pump`; run by hand with: ngspice -b deck.spice\n");
+    let _ = writeln!(s, "* written by `wbr analyse --part supply_pump`; run by hand with: ngspice -b {DECK}\n");
     let _ = writeln!(s, "{lib}");
+}
+
+/// The start of a deck's `.control` block: one ngspice thread, the results file begun.
+pub(super) fn control_start(s: &mut String) {
+    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of {DECK}\" > {R}");
+}
+
+/// The end of a deck's `.control` block: `done` marks a complete results file (`run::results`).
+pub(super) fn control_end(s: &mut String) {
+    let _ = writeln!(s, "echo \"done\" >> {R}\nquit\n.endc\n.end");
 }
 
 /// The stage deck's stages: name, kind, unit Cf length.
@@ -252,7 +261,7 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
     let _ = writeln!(s, "\n*** results: `stage T VBB`, then per stage (keeper, boost, boost_open, boost_diode) the charge out of the");
     let _ = writeln!(s, "*** well and from VDD per cycle (C), then per cross stage (keeper, boost) the largest VBB - A and VBB - B and");
     let _ = writeln!(s, "*** the highest A (V); `stopped T`: keeper then boost, current into the well and from VDD (A)");
-    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    control_start(&mut s);
     let _ = writeln!(s, "foreach t {}\n  option temp=$t", super::well::TEMPS.map(|t| t.to_string()).join(" "));
     let n = STAGES.len();
     // the stopped state first, from a fresh operating point (after a transient ngspice starts
@@ -261,7 +270,7 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
         let _ = writeln!(s, "  alter vw{u} dc=-0.4\n  alter vp{u} dc=-0.4");
     }
     let _ = writeln!(s, "  op\n  let sw1 = i(vw1) + i(vp1)\n  let sd1 = -i(vdd1)\n  let sw2 = i(vw2) + i(vp2)\n  let sd2 = -i(vdd2)");
-    let _ = writeln!(s, "  echo \"stopped $t $&sw1 $&sd1 $&sw2 $&sd2\" >> results.txt");
+    let _ = writeln!(s, "  echo \"stopped $t $&sw1 $&sd1 $&sw2 $&sd2\" >> {R}");
     let _ = writeln!(s, "  foreach v {}", lv.join(" "));
     for u in 1..=n {
         let _ = writeln!(s, "    alter vw{u} dc=$v\n    alter vp{u} dc=$v");
@@ -280,16 +289,16 @@ pub fn stage_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64, full: bool) -> S
         let _ = writeln!(s, "    meas tran ip{u} avg i(vp{u}) {win}\n    let qp{u} = -ip{u}/{F0:e}");
         out.push(format!("$&fwa{u} $&fwb{u} $&am{u} $&qp{u}"));
     }
-    let _ = writeln!(s, "    echo \"stage $t $v {}\" >> results.txt", out.join(" "));
+    let _ = writeln!(s, "    echo \"stage $t $v {}\" >> {R}", out.join(" "));
     let _ = writeln!(s, "  end");
-    let _ = writeln!(s, "end\necho \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "end");
+    control_end(&mut s);
     s
 }
 
 /// One stage run: per well level (VBB) the columns above.
 #[derive(Clone, Debug, Default)]
 pub struct StageRun {
-    pub temp: i32,
     pub levels: Vec<(f64, [f64; COLS])>,
     /// Stopped at VBB = -0.4 V, keeper then boost: (current into the well, current from VDD), A.
     pub stopped: [(f64, f64); 2],
@@ -308,12 +317,13 @@ fn nums(l: &[String], at: usize) -> Result<Vec<f64>, String> {
     l[at..].iter().map(|w| w.parse::<f64>().map_err(|_| format!("'{}': '{w}' is not a number (a measurement failed)", l.join(" ")))).collect()
 }
 
+/// The stage runs of one corner, one per `well::TEMPS`, in that order.
 pub fn parse_stage(lines: &[Vec<String>]) -> Result<Vec<StageRun>, String> {
     super::well::TEMPS
         .iter()
         .map(|&t| {
             let ts = t.to_string();
-            let mut r = StageRun { temp: t, ..Default::default() };
+            let mut r = StageRun::default();
             for l in lines.iter().filter(|l| l.len() == 3 + COLS && l[0] == "stage" && l[1] == ts) {
                 let v = nums(l, 2)?;
                 r.levels.push((v[0], v[1..].try_into().map_err(|_| "short stage line")?));
@@ -345,26 +355,27 @@ pub fn ring_deck(kit: &Kit, lib: &str, corner: &str, vdd: f64) -> String {
     let half = vdd / 2.0;
     let _ = writeln!(s, "\n*** results: `off T` the ring's VDD current gated off (A); `run T` frequency (Hz) and average VDD current");
     let _ = writeln!(s, "*** running (A), over the 3rd to 7th rising edge of the ring's output");
-    let _ = writeln!(s, ".control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    control_start(&mut s);
     let _ = writeln!(s, "foreach t {}\n  option temp=$t", super::well::TEMPS.map(|t| t.to_string()).join(" "));
-    let _ = writeln!(s, "  op\n  let ro = -i(vdd)\n  echo \"off $t $&ro\" >> results.txt");
+    let _ = writeln!(s, "  op\n  let ro = -i(vdd)\n  echo \"off $t $&ro\" >> {R}");
     let _ = writeln!(s, "  tran 1n 1.6u");
     let _ = writeln!(s, "  meas tran t1 when v(x)={half} rise=3\n  meas tran t2 when v(x)={half} rise=7\n  let f = 4/(t2-t1)");
     let _ = writeln!(s, "  meas tran ir avg i(vdd) from=$&t1 to=$&t2\n  let ir = -ir");
-    let _ = writeln!(s, "  echo \"run $t $&f $&ir\" >> results.txt");
-    let _ = writeln!(s, "end\necho \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "  echo \"run $t $&f $&ir\" >> {R}");
+    let _ = writeln!(s, "end");
+    control_end(&mut s);
     s
 }
 
 /// One ring run: frequency (Hz), running and gated-off VDD current (A).
 #[derive(Clone, Debug, Default)]
 pub struct RingRun {
-    pub temp: i32,
     pub f: f64,
     pub i_run: f64,
     pub i_off: f64,
 }
 
+/// The ring runs of one corner, one per `well::TEMPS`, in that order.
 pub fn parse_ring(lines: &[Vec<String>]) -> Result<Vec<RingRun>, String> {
     super::well::TEMPS
         .iter()
@@ -373,7 +384,7 @@ pub fn parse_ring(lines: &[Vec<String>]) -> Result<Vec<RingRun>, String> {
             let find = |key: &str, n: usize| lines.iter().find(|l| l.len() == n && l[0] == key && l[1] == ts).ok_or_else(|| format!("no '{key} {t}' line"));
             let off = nums(find("off", 3)?, 2)?;
             let run = nums(find("run", 4)?, 2)?;
-            Ok(RingRun { temp: t, f: run[0], i_run: run[1], i_off: off[0] })
+            Ok(RingRun { f: run[0], i_run: run[1], i_off: off[0] })
         })
         .collect()
 }
@@ -414,14 +425,15 @@ pub fn pumpdown_deck(kit: &Kit, lib: &str, corner: &str, temp: i32, vdd: f64, kk
     s.push('\n');
     s += &stage(kit, "boost", Kind::Cross, CF_L_BOOST, kb).to_spice();
     let (wn, wp, l) = LOGIC;
+    let (std_n, std_p) = (kit.models.nfet_svt, kit.models.pfet_svt);
     let _ = writeln!(s, "\n*** VDD on; OSC_ON rises at {PD_START:e} s (the operating point before it is the stopped state, VBB held at 0 by .ic)");
     let _ = writeln!(s, "Vdd vdd 0 {vdd}\nVon on 0 pwl(0 0 {PD_START:e} 0 {:e} {vdd})", PD_START + 1e-9);
     let _ = writeln!(s, "Xr on x vdd ring\nXk x vbb vbb vdd keeper\nXb xg vbb vbb vdd boost");
     let _ = writeln!(s, "*** the boost's clock gate: xg = NAND(BOOST_EN, !x); BOOST_EN steps up after {BOOST_AFTER} ring cycles (the counter)");
     let _ = writeln!(s, "Ven ben 0 pwl(0 0 {t_boost:e} 0 {:e} {vdd})", t_boost + 1e-9);
-    let _ = writeln!(s, "XgiP xb x vdd vdd {STD_P} w={} l={}\nXgiN xb x 0 0 {STD_N} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wn as f64 / 1e3, l as f64 / 1e3);
-    let _ = writeln!(s, "XgaP xg ben vdd vdd {STD_P} w={} l={}\nXgbP xg xb vdd vdd {STD_P} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wp as f64 / 1e3, l as f64 / 1e3);
-    let _ = writeln!(s, "XgaN xg ben gm 0 {STD_N} w={} l={}\nXgbN gm xb 0 0 {STD_N} w={} l={}", 2.0 * wn as f64 / 1e3, l as f64 / 1e3, 2.0 * wn as f64 / 1e3, l as f64 / 1e3);
+    let _ = writeln!(s, "XgiP xb x vdd vdd {std_p} w={} l={}\nXgiN xb x 0 0 {std_n} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wn as f64 / 1e3, l as f64 / 1e3);
+    let _ = writeln!(s, "XgaP xg ben vdd vdd {std_p} w={} l={}\nXgbP xg xb vdd vdd {std_p} w={} l={}", wp as f64 / 1e3, l as f64 / 1e3, wp as f64 / 1e3, l as f64 / 1e3);
+    let _ = writeln!(s, "XgaN xg ben gm 0 {std_n} w={} l={}\nXgbN gm xb 0 0 {std_n} w={} l={}", 2.0 * wn as f64 / 1e3, l as f64 / 1e3, 2.0 * wn as f64 / 1e3, l as f64 / 1e3);
     let _ = writeln!(s, "*** the tile's well, linear (from the well runs: mean capacitance over 0..-0.4 V, leakage at -0.4 V): the");
     let _ = writeln!(s, "*** p-well junction to the deep n-well (on VDD), the cells' nfet junctions to ground, the leakage, the decap");
     let _ = writeln!(s, "Cdnw vbb vdd {:e}\nCcells vbb 0 {:e}\nIleak 0 vbb {:e}", load.c_dnw, load.c_cells, load.i_leak);
@@ -429,12 +441,13 @@ pub fn pumpdown_deck(kit: &Kit, lib: &str, corner: &str, temp: i32, vdd: f64, kk
         let _ = writeln!(s, "Xcd vbb 0 {} w={} l={}", kit.models.cap_mim.name, load.decap.0 as f64 / 1e3, load.decap.1 as f64 / 1e3);
     }
     let _ = writeln!(s, "\n*** results: highest VBB (V), time VBB reaches -0.4 V (s), VDD charge to then (C); `vbb t v` samples");
-    let _ = writeln!(s, ".ic v(vbb)=0\n.control\nset num_threads=1\necho \"# results of deck.spice\" > results.txt");
+    let _ = writeln!(s, ".ic v(vbb)=0");
+    control_start(&mut s);
     let _ = writeln!(s, "tran 1n {t_end:e}");
     let _ = writeln!(s, "meas tran vmax max v(vbb)\nmeas tran tpd when v(vbb)=-0.4 fall=1\nmeas tran qdd integ i(vdd) from=0 to=$&tpd\nlet qdd = -qdd");
-    let _ = writeln!(s, "echo \"vmax $&vmax\" >> results.txt\necho \"tpd $&tpd\" >> results.txt\necho \"qdd $&qdd\" >> results.txt");
-    let _ = writeln!(s, "let ts = 0\nwhile ts le {t_end:e}\n  meas tran vs find v(vbb) at=$&ts\n  echo \"vbb $&ts $&vs\" >> results.txt\n  let ts = ts + {PD_SAMPLE:e}\nend");
-    let _ = writeln!(s, "echo \"done\" >> results.txt\nquit\n.endc\n.end");
+    let _ = writeln!(s, "echo \"vmax $&vmax\" >> {R}\necho \"tpd $&tpd\" >> {R}\necho \"qdd $&qdd\" >> {R}");
+    let _ = writeln!(s, "let ts = 0\nwhile ts le {t_end:e}\n  meas tran vs find v(vbb) at=$&ts\n  echo \"vbb $&ts $&vs\" >> {R}\n  let ts = ts + {PD_SAMPLE:e}\nend");
+    control_end(&mut s);
     s
 }
 

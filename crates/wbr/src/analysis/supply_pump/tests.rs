@@ -145,7 +145,7 @@ fn decks_carry_the_drawn_well_and_the_three_stages() {
     assert_eq!(g.tile_cells, 2 * (2 + well::TILE_EXTRA_COLS));
     let d = well::deck(k, ".lib /lib.spice ss", "ss", &g, 1.2);
     assert!(d.contains(".lib /lib.spice ss\n") && d.contains(".option gmin=1e-18"));
-    assert!(d.contains(&format!("{} area={:.6} perim={:.6}", well::PW2DN, g.array.area, g.array.perim)));
+    assert!(d.contains(&format!("{} area={:.6} perim={:.6}", k.models.diode_pw2dn, g.array.area, g.array.perim)));
     assert!(d.contains(".subckt bitcell ") && d.contains("foreach t -30 27 100"));
     let s = pump::stage_deck(k, ".lib /lib.spice tt", "tt", 1.2, false);
     for (name, _, _) in pump::STAGES {
@@ -165,4 +165,28 @@ fn decks_carry_the_drawn_well_and_the_three_stages() {
     assert!(big.contains("XMNA A B VBB PW sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 "), "{big}");
     assert!(big.contains("XD4N CLK Q2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 "), "{big}");
     assert!(big.contains("XD3N Q2 P2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "), "{big}");
+}
+
+#[test]
+fn the_ngspice_pump_down_must_agree_with_the_charge_model() {
+    use super::{MODEL_TOL, model_agrees};
+    let m = 10e-6;
+    assert!(model_agrees("tt 27 °C", Some(m), Some(m)).is_ok());
+    // just inside the tolerance either way, and just past it
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 + MODEL_TOL) * 0.999)).is_ok());
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 - MODEL_TOL) * 1.001)).is_ok());
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 + MODEL_TOL) * 1.001)).unwrap_err().contains("beyond 10"));
+    assert!(model_agrees("x", Some(m), Some(m * (1.0 - MODEL_TOL) * 0.999)).is_err());
+    // either one never reaching -0.4 V fails
+    assert!(model_agrees("x", Some(m), None).unwrap_err().contains("never"));
+    assert!(model_agrees("x", None, Some(m)).is_err());
+}
+
+#[test]
+fn the_boost_must_stay_out_of_regulation() {
+    use super::boost_stays_out;
+    let window = 2.0e-6;
+    assert!(boost_stays_out("ff -30 °C", 0.999 * window, window).is_ok());
+    assert!(boost_stays_out("ff -30 °C", window, window).unwrap_err().contains("boost joins"));
+    assert!(boost_stays_out("ff -30 °C", 1.001 * window, window).is_err());
 }
