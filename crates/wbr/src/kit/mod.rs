@@ -286,16 +286,10 @@ pub struct MimCap {
 pub struct Models {
     pub nfet_lvt: &'static str,
     pub pfet_lvt: &'static str,
-    /// Standard-Vt devices (the detector's trim switches, the pump's clock logic). Not read
-    /// yet: the analysis still spells these names itself (analysis/supply_pump/pump.rs STD_N,
-    /// STD_P; analysis/detector/mod.rs PFET_SVT) and is to take them from here.
-    #[allow(dead_code)]
+    /// Standard-Vt devices (the detector's trim switches, the pump's clock logic).
     pub nfet_svt: &'static str,
-    #[allow(dead_code)]
     pub pfet_svt: &'static str,
     /// The p-well to deep n-well junction (area and perimeter), a diode model of the library.
-    /// Not read yet: analysis/supply_pump/well.rs PW2DN is to take it from here.
-    #[allow(dead_code)]
     pub diode_pw2dn: &'static str,
     /// p+ poly resistor, about 300 ohm/sq (layers poly, rpm, psdm, npc, poly.res).
     pub res_high_po: PrecRes,
