@@ -23,6 +23,7 @@ use std::path::Path;
 
 use super::run;
 use super::{Ctx, Part, PartOut};
+use crate::kit::Models;
 use crate::plot;
 
 pub struct Devices;
@@ -30,14 +31,24 @@ pub struct Devices;
 /// The part, for `PARTS`.
 pub static PART: Devices = Devices;
 
-/// A device under test: its kit model (without the `sky130_fd_pr__` prefix; the kit's
-/// subcircuit holds an M card of the same name, which `showmod` reads) and a tag for node names.
+/// A device under test: its kit model (the kit's subcircuit holds an M card of the same name,
+/// which `showmod` reads) and a tag for node names.
 struct Device {
     model: &'static str,
     tag: &'static str,
 }
 
-const DEVICES: [Device; 2] = [Device { model: "pfet_01v8_lvt", tag: "lvt" }, Device { model: "pfet_01v8", tag: "svt" }];
+impl Device {
+    /// The model without its library prefix (`pfet_01v8_lvt`), as the tables name it.
+    fn name(&self) -> &'static str {
+        self.model.rsplit("__").next().unwrap_or(self.model)
+    }
+}
+
+/// The devices under test, indexed by `LVT` and `SVT`: the kit's low- and standard-Vt PMOS.
+fn devices(m: &Models) -> [Device; 2] {
+    [Device { model: m.pfet_lvt, tag: "lvt" }, Device { model: m.pfet_svt, tag: "svt" }]
+}
 const LVT: usize = 0;
 const SVT: usize = 1;
 
@@ -105,7 +116,7 @@ fn temps(full: bool) -> Vec<f64> {
 }
 
 /// The deck of one corner.
-fn deck(lib: &Path, corner: &str, temps: &[f64], step: f64) -> String {
+fn deck(devs: &[Device], lib: &Path, corner: &str, temps: &[f64], step: f64) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "* devices: long-channel PMOS |Vtp|(T), corner {corner}");
     let _ = writeln!(s, "* written by `wbr analyse --part devices`; run by hand with: ngspice -b {}", run::DECK);
@@ -113,19 +124,19 @@ fn deck(lib: &Path, corner: &str, temps: &[f64], step: f64) -> String {
     let _ = writeln!(s, "{}\n", run::lib_line(lib, corner));
     let _ = writeln!(s, "* gate; drain of the linear-region devices; n-well of the `well` devices");
     let _ = writeln!(s, "vg g 0 0\nvdl dl 0 -{VDS_LIN}\nvnw nw 0 {VNW}\n");
-    for (k, d) in DEVICES.iter().enumerate() {
+    for (k, d) in devs.iter().enumerate() {
         let t = d.tag;
         let m = d.model;
-        let _ = writeln!(s, "* sky130_fd_pr__{m} W = {W_UM} L = {L_UM}: sat = diode, n-well at source; well = diode, n-well {VNW} V above source; lin = |Vds| {VDS_LIN} V");
+        let _ = writeln!(s, "* {m} W = {W_UM} L = {L_UM}: sat = diode, n-well at source; well = diode, n-well {VNW} V above source; lin = |Vds| {VDS_LIN} V");
         let _ = writeln!(s, "* each drain through a 0 V ammeter v{t}_<connection>");
-        let _ = writeln!(s, "v{t}_sat g {t}_sat 0\nx{t}_sat {t}_sat g 0 0 sky130_fd_pr__{m} w={W_UM} l={L_UM}");
-        let _ = writeln!(s, "v{t}_well g {t}_well 0\nx{t}_well {t}_well g 0 nw sky130_fd_pr__{m} w={W_UM} l={L_UM}");
-        let _ = writeln!(s, "v{t}_lin dl {t}_lin 0\nx{t}_lin {t}_lin g 0 0 sky130_fd_pr__{m} w={W_UM} l={L_UM}");
+        let _ = writeln!(s, "v{t}_sat g {t}_sat 0\nx{t}_sat {t}_sat g 0 0 {m} w={W_UM} l={L_UM}");
+        let _ = writeln!(s, "v{t}_well g {t}_well 0\nx{t}_well {t}_well g 0 nw {m} w={W_UM} l={L_UM}");
+        let _ = writeln!(s, "v{t}_lin dl {t}_lin 0\nx{t}_lin {t}_lin g 0 0 {m} w={W_UM} l={L_UM}");
         let _ = writeln!(s, "* idle copy with a short name, so `showmod` prints the model bin in full");
-        let _ = writeln!(s, "xp{} 0 0 0 0 sky130_fd_pr__{m} w={W_UM} l={L_UM}\n", k + 1);
+        let _ = writeln!(s, "xp{} 0 0 0 0 {m} w={W_UM} l={L_UM}\n", k + 1);
     }
     let list: Vec<String> = temps.iter().map(|t| format!("{t}")).collect();
-    let cols: Vec<String> = DEVICES.iter().flat_map(|d| CONNS.iter().map(move |c| format!("i(v{}_{c})", d.tag))).collect();
+    let cols: Vec<String> = devs.iter().flat_map(|d| CONNS.iter().map(move |c| format!("i(v{}_{c})", d.tag))).collect();
     let _ = writeln!(s, ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames");
     let _ = writeln!(s, "echo \"# results of {}: the temperatures of sweep_<T>.txt\" > {}", run::DECK, run::RESULTS);
     let _ = writeln!(s, "foreach t {}", list.join(" "));
@@ -133,8 +144,8 @@ fn deck(lib: &Path, corner: &str, temps: &[f64], step: f64) -> String {
     let _ = writeln!(s, "  dc vg 0 -{VG_MAX} -{step}");
     let _ = writeln!(s, "  wrdata sweep_{{$t}}.txt {}", cols.join(" "));
     let _ = writeln!(s, "end");
-    for (k, d) in DEVICES.iter().enumerate() {
-        let _ = writeln!(s, "showmod m.xp{}.msky130_fd_pr__{} : lmin lmax wmin wmax", k + 1, d.model);
+    for (k, d) in devs.iter().enumerate() {
+        let _ = writeln!(s, "showmod m.xp{}.m{} : lmin lmax wmin wmax", k + 1, d.model);
     }
     let _ = writeln!(s, "echo \"temps {}\" >> {}", list.join(" "), run::RESULTS);
     let _ = writeln!(s, "echo \"done\" >> {}\nquit\n.endc\n.end", run::RESULTS);
@@ -350,6 +361,8 @@ pub fn pair_vo(v: &[f64], i: &[f64], vbb: f64, r: f64) -> Option<f64> {
 struct Extract {
     corner: String,
     dev: usize,
+    /// The device's model, as the tables name it.
+    model: &'static str,
     temps: Vec<f64>,
     /// Method name -> |Vtp| a temperature.
     vt: BTreeMap<String, Vec<f64>>,
@@ -382,17 +395,17 @@ impl Extract {
     }
 }
 
-fn extract(dir: &Path, corner: &str, dev: usize) -> Result<Extract, String> {
+fn extract(dir: &Path, corner: &str, dev: usize, d: &Device) -> Result<Extract, String> {
     let lines = run::results(dir)?;
     let temps = run::values(&lines, "temps").ok_or_else(|| format!("{}: no temps line", dir.display()))?;
-    let tag = DEVICES[dev].tag;
+    let (tag, model) = (d.tag, d.name());
     let mut vt: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     let mut gm = vec![];
     let mut gm_at = vec![];
     let mut sat = vec![];
     for &t in &temps {
         let s = read_sweep(&dir.join(format!("sweep_{t}.txt")))?;
-        let what = |m: &str| format!("{corner} {} {t} °C: {m}", DEVICES[dev].model);
+        let what = |m: &str| format!("{corner} {model} {t} °C: {m}");
         for j in J_SET {
             let x = cc_vt(&s.v, s.i(tag, "sat")?, j * WL).ok_or_else(|| what(&format!("|Id| never reaches {j:e}·W/L")))?;
             vt.entry(cc_name("sat", j)).or_default().push(x);
@@ -405,12 +418,13 @@ fn extract(dir: &Path, corner: &str, dev: usize) -> Result<Extract, String> {
         gm_at.push(g.v);
         sat.push((s.v.clone(), s.i(tag, "sat")?.to_vec()));
     }
-    Ok(Extract { corner: corner.to_string(), dev, temps, vt, gm, gm_at, sat })
+    Ok(Extract { corner: corner.to_string(), dev, model, temps, vt, gm, gm_at, sat })
 }
 
 /// One row of the pair check.
 struct PairRow {
     dev: usize,
+    model: &'static str,
     corner: String,
     r: f64,
     vo: f64,
@@ -430,7 +444,7 @@ struct PairRow {
 
 fn pair_check(e: &Extract, r: f64) -> Result<PairRow, String> {
     let (v, i) = e.sat_at(T_REF);
-    let err = || format!("pair check {} {} r {r}: no trip at {VBB_REF} V", e.corner, DEVICES[e.dev].model);
+    let err = || format!("pair check {} {} r {r}: no trip at {VBB_REF} V", e.corner, e.model);
     let vo = pair_vo(v, i, VBB_REF, r).ok_or_else(err)?;
     let j0 = current_at(v, i, VDD - vo).ok_or_else(err)? / WL;
     let vbb: Option<Vec<f64>> = e.sat.iter().map(|(v, i)| pair_vbb(v, i, vo, r)).collect();
@@ -439,7 +453,7 @@ fn pair_check(e: &Extract, r: f64) -> Result<PairRow, String> {
     let alpha_rj0 = e.alpha_at_density(r * j0).ok_or_else(err)?;
     let s_ratio = log_slope(v, i, r * j0 * WL).ok_or_else(err)? / log_slope(v, i, j0 * WL).ok_or_else(err)?;
     let first = pair_tc(alpha_j0, alpha_rj0, 1.0, s_ratio);
-    Ok(PairRow { dev: e.dev, corner: e.corner.clone(), r, vo, j0, slope: f.slope * 1e3, rms: f.rms * 1e3, alpha_j0, alpha_rj0, s_ratio, first })
+    Ok(PairRow { dev: e.dev, model: e.model, corner: e.corner.clone(), r, vo, j0, slope: f.slope * 1e3, rms: f.rms * 1e3, alpha_j0, alpha_rj0, s_ratio, first })
 }
 
 impl Part for Devices {
@@ -455,12 +469,13 @@ impl Part for Devices {
             return Err(format!("the temperature grid lacks the pair check's {T_REF} °C"));
         }
         let step = if c.full { 0.001 } else { 0.002 };
-        let decks: Vec<(String, String)> = c.corners.iter().map(|k| (k.clone(), deck(&c.lib, k, &temps, step))).collect();
+        let devs = devices(&c.kit.models);
+        let decks: Vec<(String, String)> = c.corners.iter().map(|k| (k.clone(), deck(&devs, &c.lib, k, &temps, step))).collect();
         let dirs = run::run_decks(&c.out, &decks, c.jobs)?;
         let mut ex: Vec<Extract> = vec![];
-        for dev in 0..DEVICES.len() {
+        for (dev, dv) in devs.iter().enumerate() {
             for (k, d) in c.corners.iter().zip(&dirs) {
-                ex.push(extract(d, k, dev)?);
+                ex.push(extract(d, k, dev, dv)?);
             }
         }
         let bins = read_bins(&dirs[0].join(crate::bench::pool::LOG_FILE));
@@ -487,7 +502,7 @@ fn write_tsvs(c: &Ctx, ex: &[Extract], pairs: &[PairRow]) -> Result<(), String> 
     let mut vtp = String::from("device\tcorner\ttemp\tmethod\tvtp_V\n");
     let mut alpha = String::from("device\tcorner\tmethod\talphaP_mV_per_C\tresidual_rms_mV\tresidual_max_mV\tmobility_m\n");
     for e in ex {
-        let d = DEVICES[e.dev].model;
+        let d = e.model;
         for m in methods() {
             for (k, t) in e.temps.iter().enumerate() {
                 let _ = writeln!(vtp, "{d}\t{}\t{t}\t{m}\t{:.5}", e.corner, e.vt[&m][k]);
@@ -503,7 +518,7 @@ fn write_tsvs(c: &Ctx, ex: &[Extract], pairs: &[PairRow]) -> Result<(), String> 
         let _ = writeln!(
             pair,
             "{}\t{}\t{}\t{:.5}\t{:.4e}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}\t{:.4}",
-            DEVICES[p.dev].model, p.corner, p.r, p.vo, p.j0, p.slope, p.rms, p.alpha_j0, p.alpha_rj0, p.s_ratio, p.first
+            p.model, p.corner, p.r, p.vo, p.j0, p.slope, p.rms, p.alpha_j0, p.alpha_rj0, p.s_ratio, p.first
         );
     }
     for (f, t) in [("vtp.tsv", vtp), ("alpha.tsv", alpha), ("pair.tsv", pair)] {
@@ -550,9 +565,9 @@ fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow]
         step * 1e3
     );
     let mut bl = vec![];
-    for (k, d) in DEVICES.iter().enumerate() {
+    for (k, d) in devices(&c.kit.models).iter().enumerate() {
         if let Some((_, name, b)) = bins.iter().find(|(p, ..)| *p == format!("xp{}", k + 1)) {
-            bl.push(format!("{} → `{name}` (L {}–{} µm, W {}–{} µm)", d.model, b[0] * 1e6, b[1] * 1e6, b[2] * 1e6, b[3] * 1e6));
+            bl.push(format!("{} → `{name}` (L {}–{} µm, W {}–{} µm)", d.name(), b[0] * 1e6, b[1] * 1e6, b[2] * 1e6, b[3] * 1e6));
         }
     }
     let _ = writeln!(
@@ -591,7 +606,7 @@ fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow]
         let _ = writeln!(
             s,
             "| {} | {} | {:.3} / {:.3} | {a:.2} | {r:.2} / {x:.2} | {:.3} / {:.3} | {ag:.2} | {rg:.2} / {xg:.2} | {:.2} |",
-            DEVICES[e.dev].model,
+            e.model,
             e.corner,
             e.at(&cc, t0),
             e.at(&cc, t1),
@@ -629,7 +644,7 @@ fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow]
     }
     let _ = writeln!(s, "{hdr} gm |\n{bar}---|");
     for e in ex {
-        let mut row = format!("| {} | {} |", DEVICES[e.dev].model, e.corner);
+        let mut row = format!("| {} | {} |", e.model, e.corner);
         for j in J_SET {
             let m = cc_name("sat", j);
             let _ = write!(row, " {:.2} ({:.3}) |", e.alpha(&m).0, e.at(&m, T_REF));
@@ -803,7 +818,7 @@ fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow]
             let _ = writeln!(
                 s,
                 "| {} | {}, {t} °C | {:.3} | {:.3} | {:.3} | {:.3} / {:.3} | {:.2e} / {:.2e} |",
-                DEVICES[e.dev].model,
+                e.model,
                 e.corner,
                 e.at(&cc, t),
                 e.at(GM, t),
@@ -1009,7 +1024,7 @@ mod tests {
 
     #[test]
     fn deck_sweeps_every_temperature_and_device() {
-        let d = deck(Path::new("/pdk/sky130.lib.spice"), "ss", &temps(false), 0.002);
+        let d = deck(&devices(&crate::kit::lookup("sky130A").unwrap().models), Path::new("/pdk/sky130.lib.spice"), "ss", &temps(false), 0.002);
         assert!(d.contains(".lib /pdk/sky130.lib.spice ss") && d.contains("set num_threads=1"));
         assert!(d.contains("foreach t -30 -20 -10 0 10 20 30 40 50 60 70 80 90 100"));
         assert!(d.contains("sky130_fd_pr__pfet_01v8_lvt w=2 l=6") && d.contains("sky130_fd_pr__pfet_01v8 w=2 l=6"));

@@ -27,6 +27,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use super::{Ctx, Part, PartOut, Prediction, run};
+use crate::kit::Models;
 use fit::CodeTc;
 
 /// The brief's supply and the line row's ends, V.
@@ -118,10 +119,9 @@ impl Design {
     }
 }
 
-/// The standard-Vt PMOS of the kit (the MP0' switches, and the threshold comparison).
-pub const PFET_SVT: &str = "sky130_fd_pr__pfet_01v8";
-
-fn design(c: &Ctx) -> Design {
+/// The pair as drawn, with the kit's devices: lvt strings, standard-Vt MP0' switches (and the
+/// threshold comparison).
+fn design(m: &Models) -> Design {
     Design {
         unit_w: 0.5,
         unit_l: 16.0,
@@ -131,9 +131,9 @@ fn design(c: &Ctx) -> Design {
         bits: 4,
         sw_w: 0.5,
         sw_l: 0.6,
-        pfet: c.kit.models.pfet_lvt,
-        nfet: c.kit.models.nfet_lvt,
-        pfet_svt: PFET_SVT,
+        pfet: m.pfet_lvt,
+        nfet: m.nfet_lvt,
+        pfet_svt: m.pfet_svt,
     }
 }
 
@@ -348,7 +348,7 @@ impl Part for Detector {
     }
     fn run(&self, c: &Ctx) -> Result<PartOut, String> {
         let started = std::time::Instant::now();
-        let d = design(c);
+        let d = design(&c.kit.models);
         let (grid, all) = temps(c.full);
         let step = if c.full { 0.002 } else { 0.005 };
         let mut supplies = vec![VDD, VDD_LO];

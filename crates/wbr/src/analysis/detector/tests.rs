@@ -175,19 +175,7 @@ fn nearest_ratio_rounds_to_the_string() {
 
 #[test]
 fn design_gamma_is_the_root_of_the_count_ratio() {
-    let d = super::Design {
-        unit_w: 0.5,
-        unit_l: 16.0,
-        series: 5,
-        n1: 5,
-        n0_base: 5,
-        bits: 4,
-        sw_w: 0.5,
-        sw_l: 0.6,
-        pfet: "p",
-        nfet: "n",
-        pfet_svt: "s",
-    };
+    let d = super::design(&crate::kit::lookup("sky130A").unwrap().models);
     assert_eq!(d.codes(), 16);
     assert_eq!(d.gamma(0), 1.0);
     assert_eq!(d.n0(15), 20);
