@@ -21,6 +21,7 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::Path;
 
+use super::detector::fit::{self, span};
 use super::run;
 use super::{Ctx, Part, PartOut};
 use crate::kit::Models;
@@ -220,21 +221,11 @@ pub struct Line {
     pub max: f64,
 }
 
-/// Least-squares straight line through (x, y); None for fewer than two distinct x.
+/// Least-squares straight line through (x, y) (the detector's `fit::line`) with its residuals;
+/// None for fewer than two distinct x.
 pub fn linfit(x: &[f64], y: &[f64]) -> Option<Line> {
     let n = x.len().min(y.len());
-    if n < 2 {
-        return None;
-    }
-    let mx = x[..n].iter().sum::<f64>() / n as f64;
-    let my = y[..n].iter().sum::<f64>() / n as f64;
-    let sxx: f64 = x[..n].iter().map(|a| (a - mx).powi(2)).sum();
-    if sxx <= 0.0 || !sxx.is_finite() {
-        return None;
-    }
-    let sxy: f64 = x[..n].iter().zip(&y[..n]).map(|(a, b)| (a - mx) * (b - my)).sum();
-    let slope = sxy / sxx;
-    let intercept = my - slope * mx;
+    let (slope, intercept) = fit::line(&x[..n], &y[..n])?;
     let r: Vec<f64> = x[..n].iter().zip(&y[..n]).map(|(a, b)| b - (slope * a + intercept)).collect();
     let rms = (r.iter().map(|e| e * e).sum::<f64>() / n as f64).sqrt();
     let max = r.iter().fold(0.0f64, |m, e| m.max(e.abs()));
@@ -543,11 +534,6 @@ fn write_plots(c: &Ctx, ex: &[Extract]) -> Result<(), String> {
 
 fn find<'a>(ex: &'a [Extract], dev: usize, corner: &str) -> &'a Extract {
     ex.iter().find(|e| e.dev == dev && e.corner == corner).expect("every device at every corner")
-}
-
-/// (min, max) of an iterator of numbers.
-fn span(it: impl Iterator<Item = f64>) -> (f64, f64) {
-    it.fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), x| (a.min(x), b.max(x)))
 }
 
 fn markdown(c: &Ctx, temps: &[f64], step: f64, ex: &[Extract], pairs: &[PairRow], bins: &[(String, String, [f64; 4])]) -> Result<String, String> {
