@@ -221,6 +221,20 @@ pub fn temps(full: bool) -> (Vec<i32>, Vec<i32>) {
     (grid, all)
 }
 
+/// A code's run from its trips at the temperatures `all`: the TC is the least-squares slope
+/// over those of `grid`.
+pub fn code_run(corner: &str, code: usize, tap: f64, trips: Vec<f64>, grid: &[i32], all: &[i32]) -> Result<CodeRun, String> {
+    let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
+    let (tc, _) = fit::line(&xs, &ys).ok_or_else(|| format!("{corner} code {code}: no TC fit"))?;
+    Ok(CodeRun {
+        corner: corner.to_string(),
+        code,
+        tap,
+        trips,
+        tc: tc * 1e3,
+    })
+}
+
 /// Runs of every code at `level`, supply `supply`, at one corner (the ideal trim: Vrout is Vo
 /// at VBB = level, 27 °C).
 pub fn code_runs(cd: &CornerData, d: &Design, supply: f64, level: f64, grid: &[i32], all: &[i32]) -> Result<Vec<CodeRun>, String> {
@@ -228,17 +242,19 @@ pub fn code_runs(cd: &CornerData, d: &Design, supply: f64, level: f64, grid: &[i
     for code in 0..d.codes() {
         let tap = cd.vo_at(supply, T0, code, level)?;
         let trips: Vec<f64> = all.iter().map(|&t| cd.trip(supply, t, code, tap)).collect::<Result<_, _>>()?;
-        let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
-        let (tc, _) = fit::line(&xs, &ys).ok_or("no TC fit")?;
-        out.push(CodeRun {
-            corner: cd.corner.clone(),
-            code,
-            tap,
-            trips,
-            tc: tc * 1e3,
-        });
+        out.push(code_run(&cd.corner, code, tap, trips, grid, all)?);
     }
     Ok(out)
+}
+
+/// The run of `code` at `corner` among `runs`.
+pub fn run_of<'a>(runs: &'a [CodeRun], corner: &str, code: usize) -> &'a CodeRun {
+    runs.iter().find(|r| r.corner == corner && r.code == code).expect("a run of every code at every corner")
+}
+
+/// The programmed line's slope of each of `codes` codes: its TC at tt, mV/°C (NaN without a tt run).
+pub fn nominal_tc(runs: &[CodeRun], codes: usize) -> Vec<f64> {
+    (0..codes).map(|k| runs.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect()
 }
 
 /// Tracking error of each run against the programmed line (nominal TC = tt's of the code, the
@@ -411,15 +427,7 @@ impl Part for Detector {
                     .iter()
                     .map(|t| fit::trip(&tabs[t].vbb, &tabs[t].vo[k], tap).ok_or_else(|| format!("pair_mc copy {k}: no trip at {t} °C")))
                     .collect::<Result<_, _>>()?;
-                let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
-                let tc = fit::line(&xs, &ys).ok_or("pair_mc: no TC fit")?.0 * 1e3;
-                out.push(CodeRun {
-                    corner: "tt_mm".into(),
-                    code: d.codes() / 2,
-                    tap,
-                    trips,
-                    tc,
-                });
+                out.push(code_run("tt_mm", d.codes() / 2, tap, trips, &grid, &all)?);
             }
             out
         };

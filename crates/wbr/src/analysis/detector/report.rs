@@ -93,7 +93,7 @@ pub struct Analysis {
 
 impl Analysis {
     fn run_of(&self, corner: &str, code: usize) -> &CodeRun {
-        self.runs.iter().find(|r| r.corner == corner && r.code == code).expect("run")
+        run_of(&self.runs, corner, code)
     }
     /// Comparator cases at a corner: the lowest and highest Vrout over the codes at the design
     /// level, at VDD and at VDD_LO (Vrout = tap + k (VDD - 1.2)).
@@ -137,9 +137,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     for cd in data {
         runs.extend(code_runs(cd, d, VDD, LEVEL_REF, grid, all)?);
     }
-    let nominal: Vec<f64> = (0..d.codes())
-        .map(|k| runs.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN))
-        .collect();
+    let nominal = nominal_tc(&runs, d.codes());
     let track = tracking(&runs, &nominal, all);
     let cover = fit::coverage(&tcs(&runs), TC_STEEP, TC_SHALLOW, COVER_MARGIN).map_err(|e| format!("coverage at the design level ({LEVEL_REF} V, VDD {VDD} V): {e}"))?;
 
@@ -161,7 +159,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     for cd in data {
         let mut dg = vec![];
         for k in 0..d.codes() {
-            let r = runs.iter().find(|r| r.corner == cd.corner && r.code == k).unwrap();
+            let r = run_of(&runs, &cd.corner, k);
             for (t, v) in all.iter().zip(&r.trips) {
                 ipair.insert((cd.corner.clone(), k, *t), cd.current(VDD, *t, k, *v)?);
             }
@@ -170,7 +168,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
             dg.push((VDD - r.tap - vt(-30), VDD - r.tap - vt(100), vt(100) + trip_at(100)));
         }
         diag.insert(cd.corner.clone(), dg);
-        let r = runs.iter().find(|r| r.corner == cd.corner && r.code == mid).unwrap();
+        let r = run_of(&runs, &cd.corner, mid);
         let tap01 = cd.vo_at(VDD, T0, mid, -0.1)?;
         let v01 = cd.trip(VDD, -30, mid, tap01)?;
         head.insert(cd.corner.clone(), (VDD - r.trips[0], VDD - v01));
@@ -181,7 +179,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
         let mut g: f64 = 0.0;
         for cd in data {
             for k in 0..d.codes() {
-                let r = runs.iter().find(|r| r.corner == cd.corner && r.code == k).unwrap();
+                let r = run_of(&runs, &cd.corner, k);
                 g = g.max(cd.gain(VDD, T0, k, r.tap)?);
             }
         }
@@ -235,8 +233,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
                 ln.push(rows.iter().filter(|r| r.code == k).map(|r| r.shift.abs()).fold(0.0, f64::max));
             }
         }
-        let nom: Vec<f64> = (0..d.codes()).map(|k| rr.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect();
-        let tr = tracking(&rr, &nom, all);
+        let tr = tracking(&rr, &nominal_tc(&rr, d.codes()), all);
         let cv = fit::coverage(&tcs(&rr), TC_STEEP, TC_SHALLOW, COVER_MARGIN);
         env.push((lv, rr, tr, ln, cv));
     }
@@ -259,8 +256,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
             }
             rr.extend(runs_r);
         }
-        let nom: Vec<f64> = (0..d.codes()).map(|k| rr.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect();
-        let tr = tracking(&rr, &nom, all);
+        let tr = tracking(&rr, &nominal_tc(&rr, d.codes()), all);
         let cv = fit::coverage(&tcs(&rr), TC_STEEP, TC_SHALLOW, COVER_MARGIN);
         rails.push((rail, rr, tr, sens, cv));
     }
