@@ -355,6 +355,18 @@ fn f(x: f64, n: usize) -> String {
     if x.is_finite() { format!("{x:.n$}") } else { "-".into() }
 }
 
+/// A markdown table's heading and rule: the `lead` columns, one a corner, then the `tail` ones.
+fn table_head(m: &mut String, lead: &[&str], corners: &[String], tail: &[&str]) {
+    let cols: Vec<&str> = lead.iter().copied().chain(corners.iter().map(String::as_str)).chain(tail.iter().copied()).collect();
+    m.push('|');
+    for c in &cols {
+        let _ = write!(m, " {c} |");
+    }
+    m.push_str("\n|");
+    m.push_str(&"---|".repeat(cols.len()));
+    m.push('\n');
+}
+
 fn worst_by<'a, T>(it: impl Iterator<Item = &'a T>, key: impl Fn(&T) -> f64) -> Option<&'a T>
 where
     T: 'a,
@@ -771,15 +783,7 @@ fn markdown(
     );
 
     let _ = writeln!(m, "### TC per code (simulation / square law), VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V\n");
-    let _ = write!(m, "| code | N0 | γ |");
-    for corner in &a.corners {
-        let _ = write!(m, " {corner} |");
-    }
-    let _ = write!(m, "\n|---|---|---|");
-    for _ in &a.corners {
-        let _ = write!(m, "---|");
-    }
-    m.push('\n');
+    table_head(&mut m, &["code", "N0", "γ"], &a.corners, &[]);
     for k in 0..codes {
         let _ = write!(m, "| {k} | {} | {:.3} |", d.n0(k), d.gamma(k));
         for corner in &a.corners {
@@ -844,15 +848,7 @@ fn markdown(
         m,
         "**Programmed line**: VBB_prog(T) = VBB_trim + TC_nom(code)·(T − 27 °C), where VBB_trim is the level a one-temperature trim sets per die at 27 °C (the offset tap nearest the target, the paper's fuse after test) and TC_nom(code) is the code's tt least-squares slope over −30..100 °C at that level (`tc.tsv`, `tc_levels.tsv`); vbb_track is the largest deviation of VBB(T) from it over −30..100 °C.\n"
     );
-    let _ = write!(m, "| code | TC_nom (mV/°C) |");
-    for corner in &a.corners {
-        let _ = write!(m, " {corner} |");
-    }
-    let _ = write!(m, "\n|---|---|");
-    for _ in &a.corners {
-        let _ = write!(m, "---|");
-    }
-    m.push('\n');
+    table_head(&mut m, &["code", "TC_nom (mV/°C)"], &a.corners, &[]);
     for k in 0..codes {
         let _ = write!(m, "| {k} | {:.3} |", a.nominal[k]);
         for corner in &a.corners {
@@ -1030,15 +1026,7 @@ fn markdown(
         m,
         "VBB(VDD 1.3 V) − VBB(VDD 1.1 V) at −30/27/100 °C, every code, VBB {LEVEL_REF} V at 27 °C (`line.tsv`, `rails.tsv`):\n"
     );
-    let _ = write!(m, "| arrangement | worst line (mV) |");
-    for corner in &a.corners {
-        let _ = write!(m, " {corner} |");
-    }
-    let _ = write!(m, " worst tracking (mV) | coverage |\n|---|---|");
-    for _ in &a.corners {
-        let _ = write!(m, "---|");
-    }
-    let _ = writeln!(m, "---|---|");
+    table_head(&mut m, &["arrangement", "worst line (mV)"], &a.corners, &["worst tracking (mV)", "coverage"]);
     let trk = a.track.iter().copied().fold(0.0, f64::max);
     for (arr, name) in [("A", "A: pair and ratio ladder on VDD"), ("C", "C: pair on VDD, Vrout = k(code)·VDD − Voff")] {
         let _ = write!(m, "| {name} | {:.1} |", worst(arr, None));
