@@ -5,8 +5,8 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use super::Design;
-use crate::analysis::run::lib_line;
+use super::{Design, VDD};
+use crate::analysis::run::{RESULTS, lib_line};
 
 /// Supply and temperature as the deck's file names spell them (`vo_1.2_-30.txt`).
 pub fn vname(v: f64) -> String {
@@ -23,6 +23,19 @@ pub struct Sweep {
     pub supplies: Vec<f64>,
     pub line_hi: f64,
     pub line_temps: Vec<i32>,
+}
+
+/// The `.control` block's opening: one thread a deck (the pool runs decks side by side).
+const CONTROL: &str = ".control\nset num_threads=1\n";
+
+/// The control block's end: `done` closes the results file (`run::results` wants it).
+fn done() -> String {
+    format!("echo done >> {RESULTS}\n.endc\n.end\n")
+}
+
+/// The pair decks' sources: VDD (altered by the control block) and VBB (swept).
+fn sources() -> String {
+    format!("vdd vdd 0 {VDD}\nvbb vbb 0 0\n")
 }
 
 fn temps_text(t: &[i32]) -> String {
@@ -87,11 +100,11 @@ pub fn pair(lib: &Path, corner: &str, d: &Design, sw: &Sweep) -> String {
     let mut s = format!("* NTD detector pair: {} trim codes, VBB swept at each supply and temperature, corner {corner}\n", d.codes());
     let _ = writeln!(s, "{}", lib_line(lib, corner));
     s += &subckts(d);
-    s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
+    s += &sources();
     s += &pairs(d, false, &(0..d.codes()).collect::<Vec<_>>());
     let vo: String = (0..d.codes()).map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
     let ii: String = (0..d.codes()).map(|c| format!("i(vi{c})")).collect::<Vec<_>>().join(" ");
-    s += ".control\nset num_threads=1\n";
+    s += CONTROL;
     let sweep = format!("dc vbb {} {} -{}\n", sw.vbb_hi, sw.vbb_lo, sw.step);
     let _ = writeln!(s, "foreach vd {}", sw.supplies.iter().map(|v| vname(*v)).collect::<Vec<_>>().join(" "));
     s += "alter vdd dc=$vd\n";
@@ -107,7 +120,8 @@ pub fn pair(lib: &Path, corner: &str, d: &Design, sw: &Sweep) -> String {
     s += &sweep;
     let _ = writeln!(s, "wrdata vo_{}_{{$t}}.txt {vo}", vname(sw.line_hi));
     let _ = writeln!(s, "wrdata i_{}_{{$t}}.txt {ii}", vname(sw.line_hi));
-    s += "end\necho done >> results.txt\n.endc\n.end\n";
+    s += "end\n";
+    s += &done();
     s
 }
 
@@ -118,7 +132,7 @@ pub fn pair_mc(lib: &Path, corner_mm: &str, d: &Design, sw: &Sweep, code: usize,
     let _ = writeln!(s, "{}", lib_line(lib, corner_mm));
     let _ = writeln!(s, ".option seed={seed}");
     s += &subckts(d);
-    s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
+    s += &sources();
     let (on, off) = (d.n0(code), d.codes() - 1 - code);
     for k in 0..n {
         let _ = writeln!(s, "xon{k} vdd vo{k} vo{k} 0 vdd slice mm={on}");
@@ -128,12 +142,13 @@ pub fn pair_mc(lib: &Path, corner_mm: &str, d: &Design, sw: &Sweep, code: usize,
         let _ = writeln!(s, "xmp1_{k} vo{k} 0 vbb vo{k} ustr mm={}", d.n1);
     }
     let vo: String = (0..n).map(|k| format!("v(vo{k})")).collect::<Vec<_>>().join(" ");
-    s += ".control\nset num_threads=1\n";
+    s += CONTROL;
     let _ = writeln!(s, "foreach t {}", temps_text(&sw.temps));
     s += "option temp=$t\n";
     let _ = writeln!(s, "dc vbb {} {} -{}", sw.vbb_hi, sw.vbb_lo, sw.step);
     let _ = writeln!(s, "wrdata mvo_{{$t}}.txt {vo}");
-    s += "end\necho done >> results.txt\n.endc\n.end\n";
+    s += "end\n";
+    s += &done();
     s
 }
 
@@ -144,22 +159,23 @@ pub fn body(lib: &Path, corner: &str, d: &Design, sw: &Sweep, which: &[usize], v
     let mut s = format!("* NTD detector: MP1 in MP0's n-well (VDD), threshold probes and switch leakage, corner {corner}\n");
     let _ = writeln!(s, "{}", lib_line(lib, corner));
     s += &subckts(d);
-    s += "vdd vdd 0 1.2\nvbb vbb 0 0\n";
+    s += &sources();
     s += &pairs(d, true, which);
-    s += "* threshold probes: a unit string diode-connected from vus down to ug (Vsg = 1.2 - v(ug))\n";
-    s += "vus us 0 1.2\nvgu ug 0 0.6\nvsl dl ug 0\nxsl us dl dl us ustr\nvss ds ug 0\nxss us ds ds us ustr_svt\n";
+    let _ = writeln!(s, "* threshold probes: a unit string diode-connected from vus down to ug (Vsg = {VDD} - v(ug))");
+    let _ = write!(s, "vus us 0 {VDD}\nvgu ug 0 0.6\nvsl dl ug 0\nxsl us dl dl us ustr\nvss ds ug 0\nxss us ds ds us ustr_svt\n");
     let _ = writeln!(s, "* leakage: one slice on, one off with the standard-Vt switch, one off with an lvt switch; Vo held at {vo_leak} V");
     let _ = writeln!(s, "vl vl 0 {vo_leak}");
     s += "xlon vdd b1 vl 0 vdd slice\nvlon b1 vl 0\nxlsv vdd b2 vl vdd vdd slice\nvlsv b2 vl 0\nxllv vdd b3 vl vdd vdd slice_lvtsw\nvllv b3 vl 0\n";
     let bvo: String = which.iter().map(|c| format!("v(vo{c})")).collect::<Vec<_>>().join(" ");
-    s += ".control\nset num_threads=1\n";
+    s += CONTROL;
     let _ = writeln!(s, "foreach t {}", temps_text(&sw.temps));
     s += "option temp=$t\n";
     let _ = writeln!(s, "dc vbb {} {} -{}", sw.vbb_hi, sw.vbb_lo, sw.step);
     let _ = writeln!(s, "wrdata bvo_{{$t}}.txt {bvo}");
-    s += "dc vgu 1.2 0 -0.005\nwrdata vt_{$t}.txt i(vsl) i(vss)\nend\n";
+    let _ = writeln!(s, "dc vgu {VDD} 0 -0.005\nwrdata vt_{{$t}}.txt i(vsl) i(vss)\nend");
     let _ = writeln!(s, "foreach t {}", temps_text(&sw.line_temps));
-    s += "option temp=$t\nop\necho \"leak $t $&i(vlon) $&i(vlsv) $&i(vllv)\" >> results.txt\nend\necho done >> results.txt\n.endc\n.end\n";
+    let _ = writeln!(s, "option temp=$t\nop\necho \"leak $t $&i(vlon) $&i(vlsv) $&i(vllv)\" >> {RESULTS}\nend");
+    s += &done();
     s
 }
 
@@ -169,9 +185,10 @@ pub fn resistors(lib: &Path, l: f64, v: f64, temps: &[i32], xhigh: &str, high: &
     let mut s = "* precision poly resistors: one segment each, current at a small voltage, every temperature (tt)\n".to_string();
     let _ = writeln!(s, "{}", lib_line(lib, "tt"));
     let _ = writeln!(s, "vx ax 0 {v}\nxrx ax 0 0 {xhigh} l={l}\nvh ah 0 {v}\nxrh ah 0 0 {high} l={l}");
-    s += ".control\nset num_threads=1\n";
+    s += CONTROL;
     let _ = writeln!(s, "foreach t {}", temps_text(temps));
-    s += "option temp=$t\nop\necho \"res $t $&i(vx) $&i(vh)\" >> results.txt\nend\necho done >> results.txt\n.endc\n.end\n";
+    let _ = writeln!(s, "option temp=$t\nop\necho \"res $t $&i(vx) $&i(vh)\" >> {RESULTS}\nend");
+    s += &done();
     s
 }
 
@@ -211,7 +228,7 @@ pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, ca
         let _ = writeln!(s, "vp{k} inp{k} 0 pulse({:.4} {:.4} 20u 10n 10n 40u 200u)", cm - od, cm + od);
         let _ = writeln!(s, "xc{k} inp{k} inn{k} out{k} vdd{k} cmp");
     }
-    s += ".control\nset num_threads=1\n";
+    s += CONTROL;
     let _ = writeln!(s, "foreach t {}", temps_text(temps));
     s += "option temp=$t\ntran 20n 100u\n";
     for (k, (vdd, _)) in cases.iter().enumerate() {
@@ -219,9 +236,10 @@ pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, ca
         let _ = writeln!(s, "let ilo=-1\nlet ihi=-1\nlet tr=-1\nlet tf=-1");
         let _ = writeln!(s, "meas tran ilo avg i(vdd{k}) from=15u to=19u\nmeas tran ihi avg i(vdd{k}) from=55u to=59u");
         let _ = writeln!(s, "meas tran tr when v(out{k})={half} rise=1\nmeas tran tf when v(out{k})={half} fall=1");
-        let _ = writeln!(s, "echo \"cmp $t {k} $&ilo $&ihi $&tr $&tf\" >> results.txt");
+        let _ = writeln!(s, "echo \"cmp $t {k} $&ilo $&ihi $&tr $&tf\" >> {RESULTS}");
     }
-    s += "end\necho done >> results.txt\n.endc\n.end\n";
+    s += "end\n";
+    s += &done();
     s
 }
 
@@ -238,9 +256,10 @@ pub fn comparator_mc(lib: &Path, corner_mm: &str, d: &Design, ib: f64, tail: usi
         let _ = writeln!(s, "xc{k} inp inn out{k} vdd cmp");
     }
     let outs: String = (0..n).map(|k| format!("v(out{k})")).collect::<Vec<_>>().join(" ");
-    s += ".control\nset num_threads=1\noption temp=27\n";
+    s += CONTROL;
+    s += "option temp=27\n";
     let _ = writeln!(s, "dc vp {:.4} {:.4} 0.0002", cm - span, cm + span);
     let _ = writeln!(s, "wrdata mc.txt {outs}");
-    s += "echo done >> results.txt\n.endc\n.end\n";
+    s += &done();
     s
 }
