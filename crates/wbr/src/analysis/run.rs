@@ -44,8 +44,13 @@ pub fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
 
 /// The numbers after `key` on its result line.
 pub fn values(lines: &[Vec<String>], key: &str) -> Option<Vec<f64>> {
-    let l = lines.iter().find(|l| l.first().map(String::as_str) == Some(key))?;
-    l[1..].iter().map(|w| w.parse::<f64>().ok()).collect()
+    rows(lines, key).next()?.iter().map(|w| w.parse::<f64>().ok()).collect()
+}
+
+/// The words after `key` on every result line it starts, in order (a deck that echoes one
+/// line a temperature or a case).
+pub fn rows<'a>(lines: &'a [Vec<String>], key: &'a str) -> impl Iterator<Item = &'a [String]> {
+    lines.iter().filter(move |l| l.first().map(String::as_str) == Some(key)).map(|l| &l[1..])
 }
 
 /// A vector a deck printed with `wrdata`-style lines `x y` into `file` (ngspice's `wrdata`
@@ -53,4 +58,21 @@ pub fn values(lines: &[Vec<String>], key: &str) -> Option<Vec<f64>> {
 pub fn table(dir: &Path, file: &str) -> Result<Vec<Vec<f64>>, String> {
     let text = fs::read_to_string(dir.join(file)).map_err(|e| format!("{}: {e}", dir.join(file).display()))?;
     Ok(text.lines().filter_map(|l| l.split_whitespace().map(|w| w.parse::<f64>().ok()).collect::<Option<Vec<f64>>>()).filter(|v| !v.is_empty()).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn rows_and_values_read_the_lines_of_a_key() {
+        let lines: Vec<Vec<String>> = ["leak -30 1e-9 2e-9", "res 27 1 2", "leak 100 3e-9 x", "done"].iter().map(|l| l.split_whitespace().map(String::from).collect()).collect();
+        let leak: Vec<&[String]> = rows(&lines, "leak").collect();
+        assert_eq!(leak.len(), 2);
+        assert_eq!(leak[1], ["100", "3e-9", "x"]);
+        assert_eq!(values(&lines, "leak"), Some(vec![-30.0, 1e-9, 2e-9]));
+        assert_eq!(values(&lines, "res"), Some(vec![27.0, 1.0, 2.0]));
+        assert_eq!(values(&lines, "cmp"), None);
+        assert_eq!(rows(&lines, "cmp").count(), 0);
+    }
 }

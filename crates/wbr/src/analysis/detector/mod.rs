@@ -325,8 +325,8 @@ fn read_corner(corner: &str, pair_dir: &Path, body_dir: &Path, d: &Design, sw: &
     }
     let lines = run::results(body_dir)?;
     let mut leak = BTreeMap::new();
-    for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("leak")) {
-        let v: Vec<f64> = l[1..]
+    for l in run::rows(&lines, "leak") {
+        let v: Vec<f64> = l
             .iter()
             .map(|w| w.parse::<f64>().map_err(|_| format!("{corner}: bad leak line {l:?}")))
             .collect::<Result<_, _>>()?;
@@ -401,8 +401,8 @@ impl Part for Detector {
         let res = {
             let lines = run::results(&dir("res")?)?;
             let mut m = BTreeMap::new();
-            for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("res")) {
-                let v: Vec<f64> = l[1..].iter().filter_map(|w| w.parse().ok()).collect();
+            for l in run::rows(&lines, "res") {
+                let v: Vec<f64> = l.iter().filter_map(|w| w.parse().ok()).collect();
                 if v.len() == 3 {
                     m.insert(v[0].round() as i32, (RES_PROBE_V / v[1].abs(), RES_PROBE_V / v[2].abs()));
                 }
@@ -453,8 +453,8 @@ impl Part for Detector {
         for corner in &c.corners {
             let lines = run::results(&dir2(&format!("cmp_{corner}"))?)?;
             let mut rows = vec![];
-            for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("cmp")) {
-                let v: Vec<f64> = l[1..].iter().map(|w| w.parse::<f64>().unwrap_or(f64::NAN)).collect();
+            for l in run::rows(&lines, "cmp") {
+                let v: Vec<f64> = l.iter().map(|w| w.parse::<f64>().unwrap_or(f64::NAN)).collect();
                 if v.len() == 6 {
                     rows.push((v[0].round() as i32, v[1] as usize, v[2], v[3], v[4], v[5]));
                 }
