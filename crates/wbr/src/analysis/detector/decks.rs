@@ -5,7 +5,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
-use super::{Design, VDD};
+use super::{Comparator, Design, VDD};
 use crate::analysis::run::{RESULTS, lib_line};
 
 /// Supply and temperature as the deck's file names spell them (`vo_1.2_-30.txt`).
@@ -194,10 +194,11 @@ pub fn resistors(lib: &Path, l: f64, v: f64, temps: &[i32], xhigh: &str, high: &
 
 /// The proposed low-current comparator: a PMOS-input pair on a mirrored tail, an NMOS mirror
 /// load, an NMOS common-source second stage on a mirrored PMOS load and an inverter. OSC_ON
-/// (out) is high when inp (Vo) is above inn (Vrout). `ib` is the bias current the generator's
-/// reference supplies (an ideal source here), mirrored 1:`tail` into the tail and 1:1 into the
-/// second stage.
-pub fn comparator_subckt(d: &Design, ib: f64, tail: usize) -> String {
+/// (out) is high when inp (Vo) is above inn (Vrout). `cmp.ib` is the bias current the
+/// generator's reference supplies (an ideal source here), mirrored 1:`cmp.tail` into the tail and
+/// 1:1 into the second stage.
+pub fn comparator_subckt(d: &Design, cmp: &Comparator) -> String {
+    let (ib, tail) = (cmp.ib, cmp.tail);
     let mut s = String::from("* comparator: OSC_ON (out) high when inp > inn\n.subckt cmp inp inn out vdd\n");
     let _ = writeln!(s, "ib pb 0 {ib:e}");
     let _ = writeln!(s, "xpb pb pb vdd vdd {} w=1 l=4", d.pfet);
@@ -216,13 +217,13 @@ pub fn comparator_subckt(d: &Design, ib: f64, tail: usize) -> String {
 }
 
 /// The comparator at one corner: one copy per (supply, common mode), the input stepped
-/// `od` volts either side of the common mode; quiescent current in both states and the
+/// `cmp.od` volts either side of the common mode; quiescent current in both states and the
 /// delay of each edge, at each temperature.
-#[allow(clippy::too_many_arguments)]
-pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, cases: &[(f64, f64)], od: f64, temps: &[i32]) -> String {
+pub fn comparator(lib: &Path, corner: &str, d: &Design, cmp: &Comparator, cases: &[(f64, f64)], temps: &[i32]) -> String {
+    let od = cmp.od;
     let mut s = format!("* comparator: quiescent current and delay at {} mV overdrive, corner {corner}\n", od * 1e3);
     let _ = writeln!(s, "{}", lib_line(lib, corner));
-    s += &comparator_subckt(d, ib, tail);
+    s += &comparator_subckt(d, cmp);
     for (k, (vdd, cm)) in cases.iter().enumerate() {
         let _ = writeln!(s, "vdd{k} vdd{k} 0 {vdd}\nvn{k} inn{k} 0 {cm:.4}");
         let _ = writeln!(s, "vp{k} inp{k} 0 pulse({:.4} {:.4} 20u 10n 10n 40u 200u)", cm - od, cm + od);
@@ -243,14 +244,15 @@ pub fn comparator(lib: &Path, corner: &str, d: &Design, ib: f64, tail: usize, ca
     s
 }
 
-/// Mismatch: `n` copies of the comparator under the kit's mismatch models (`<corner>_mm`,
-/// fixed seed), the input swept through the common mode; each copy's trip is its offset.
-#[allow(clippy::too_many_arguments)]
-pub fn comparator_mc(lib: &Path, corner_mm: &str, d: &Design, ib: f64, tail: usize, n: usize, vdd: f64, cm: f64, span: f64, seed: u32) -> String {
+/// Mismatch: `cmp.mc_n` copies of the comparator under the kit's mismatch models
+/// (`<corner>_mm`, fixed seed), the input swept `cmp.mc_span` either side of the common mode;
+/// each copy's trip is its offset.
+pub fn comparator_mc(lib: &Path, corner_mm: &str, d: &Design, cmp: &Comparator, vdd: f64, cm: f64) -> String {
+    let (n, span, seed) = (cmp.mc_n, cmp.mc_span, cmp.mc_seed);
     let mut s = format!("* comparator offset: {n} copies under mismatch ({corner_mm}, seed {seed}), input swept through {cm:.4} V\n");
     let _ = writeln!(s, "{}", lib_line(lib, corner_mm));
     let _ = writeln!(s, ".option seed={seed}");
-    s += &comparator_subckt(d, ib, tail);
+    s += &comparator_subckt(d, cmp);
     let _ = writeln!(s, "vdd vdd 0 {vdd}\nvn inn 0 {cm:.4}\nvp inp 0 {cm:.4}");
     for k in 0..n {
         let _ = writeln!(s, "xc{k} inp inn out{k} vdd cmp");

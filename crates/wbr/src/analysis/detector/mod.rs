@@ -66,14 +66,28 @@ const RES_PROBE_L: f64 = 20.0;
 const RES_PROBE_V: f64 = 0.1;
 /// Vo held in the switch-leakage check, V.
 const VO_LEAK: f64 = 0.5;
-/// Comparator: bias current, tail mirror ratio, overdrive of the delay test, Monte Carlo copies
-/// and seed, input span of the offset sweep.
-const CMP_IB: f64 = 50e-9;
-const CMP_TAIL: usize = 2;
-const CMP_OD: f64 = 0.01;
-const CMP_MC_N: usize = 20;
-const CMP_MC_SEED: u32 = 11;
-const CMP_MC_SPAN: f64 = 0.03;
+/// The proposed comparator and its benches.
+pub struct Comparator {
+    /// Bias current from the generator's reference, A.
+    pub ib: f64,
+    /// Tail mirror ratio.
+    pub tail: usize,
+    /// Input overdrive of the delay test, V.
+    pub od: f64,
+    /// Monte Carlo copies and seed of the offset bench, and its input span either side, V.
+    pub mc_n: usize,
+    pub mc_seed: u32,
+    pub mc_span: f64,
+}
+
+const CMP: Comparator = Comparator {
+    ib: 50e-9,
+    tail: 2,
+    od: 0.01,
+    mc_n: 20,
+    mc_seed: 11,
+    mc_span: 0.03,
+};
 /// Pair mismatch: copies of the middle code under tt_mm, and the seed.
 const PAIR_MC_N: usize = 20;
 const PAIR_MC_SEED: u32 = 7;
@@ -438,13 +452,13 @@ impl Part for Detector {
         let mut cases: BTreeMap<String, Vec<Case>> = BTreeMap::new();
         for corner in &c.corners {
             let cs = a.cmp_cases(corner);
-            decks_2.push((format!("cmp_{corner}"), decks::comparator(&c.lib, corner, &d, CMP_IB, CMP_TAIL, &cs, CMP_OD, &LINE_TEMPS)));
+            decks_2.push((format!("cmp_{corner}"), decks::comparator(&c.lib, corner, &d, &CMP, &cs, &LINE_TEMPS)));
             cases.insert(corner.clone(), cs);
         }
         let cm_mc = a.cmp_mc_cm();
         decks_2.push((
             "cmp_mc".into(),
-            decks::comparator_mc(&c.lib, "tt_mm", &d, CMP_IB, CMP_TAIL, CMP_MC_N, VDD, cm_mc, CMP_MC_SPAN, CMP_MC_SEED),
+            decks::comparator_mc(&c.lib, "tt_mm", &d, &CMP, VDD, cm_mc),
         ));
         println!("detector: {} comparator decks", decks_2.len());
         let dirs2 = run::run_decks(&c.out, &decks_2, c.jobs)?;
@@ -466,7 +480,7 @@ impl Part for Detector {
             let rows = run::table(&dmc, "mc.txt")?;
             let vin: Vec<f64> = rows.iter().map(|r| r[0]).collect();
             let mut offs = vec![];
-            for k in 0..CMP_MC_N {
+            for k in 0..CMP.mc_n {
                 let out: Vec<f64> = rows.iter().map(|r| r.get(2 * k + 1).copied().unwrap_or(f64::NAN)).collect();
                 // OSC_ON rises through VDD/2 as inp passes inn
                 let t = fit::trip(&vin, &out, VDD / 2.0);

@@ -510,9 +510,10 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
         );
         let _ = writeln!(
             bud,
-            "detector comparator\t{corner}\t{t}\t{:.4}\tbias {:.0} nA, tail x{CMP_TAIL}, second stage x1, inverter; simulated, the larger state and common mode",
+            "detector comparator\t{corner}\t{t}\t{:.4}\tbias {:.0} nA, tail x{}, second stage x1, inverter; simulated, the larger state and common mode",
             cmp_max(&corner, t) * 1e6,
-            CMP_IB * 1e9
+            CMP.ib * 1e9,
+            CMP.tail
         );
         let _ = writeln!(
             bud,
@@ -972,11 +973,12 @@ fn markdown(
     let _ = writeln!(m, "### Comparator (proposed) and idle budget\n");
     let _ = writeln!(
         m,
-        "PMOS-input pair (lvt 4/4 µm) on a ×{CMP_TAIL} mirrored tail from a {:.0} nA bias, NMOS mirror load (4 µm), NMOS common-source second stage on a ×1 PMOS load, inverter; OSC_ON high while Vo > Vrout. \
+        "PMOS-input pair (lvt 4/4 µm) on a ×{} mirrored tail from a {:.0} nA bias, NMOS mirror load (4 µm), NMOS common-source second stage on a ×1 PMOS load, inverter; OSC_ON high while Vo > Vrout. \
          Simulated at every corner, −30/27/100 °C, VDD 1.2 and 1.1 V, at the lowest and highest Vrout of the codes (`cmp.tsv`): delay at ±{:.0} mV overdrive {:.2}..{:.2} µs{}. \
-         Offset under the kit's mismatch models (tt_mm, {} copies, seed {CMP_MC_SEED}, Vrout {:.3} V): mean {:.2} mV, σ {:.2} mV, largest {:.2} mV; referred to VBB × the tap gain ({:.2}), and trimmed out at 27 °C with the level.\n",
-        CMP_IB * 1e9,
-        CMP_OD * 1e3,
+         Offset under the kit's mismatch models (tt_mm, {} copies, seed {}, Vrout {:.3} V): mean {:.2} mV, σ {:.2} mV, largest {:.2} mV; referred to VBB × the tap gain ({:.2}), and trimmed out at 27 °C with the level.\n",
+        CMP.tail,
+        CMP.ib * 1e9,
+        CMP.od * 1e3,
         delay.0 * 1e6,
         delay.1 * 1e6,
         if cmp_fail.is_empty() {
@@ -985,6 +987,7 @@ fn markdown(
             format!(" (**no decision** at {})", cmp_fail.join(", "))
         },
         mc.3,
+        CMP.mc_seed,
         cm_mc,
         mc.0 * 1e3,
         mc.1 * 1e3,
