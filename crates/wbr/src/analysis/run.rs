@@ -32,6 +32,11 @@ pub fn run_decks(out: &Path, decks: &[(String, String)], jobs: usize) -> Result<
     Ok(dirs)
 }
 
+/// The run folder called `name` among those `run_decks` returned.
+pub fn dir(dirs: &[PathBuf], name: &str) -> Result<PathBuf, String> {
+    dirs.iter().find(|d| d.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"))
+}
+
 /// The result lines of a finished deck, as words; an error unless it reached `done`.
 pub fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
     let text = fs::read_to_string(dir.join(RESULTS)).map_err(|_| format!("{}: no {RESULTS} (see ngspice.log)", dir.display()))?;

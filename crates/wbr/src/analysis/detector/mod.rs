@@ -407,7 +407,7 @@ impl Part for Detector {
         decks_1.push(("pair_mc".to_string(), decks::pair_mc(&c.lib, "tt_mm", &d, &sw, d.codes() / 2, PAIR_MC_N, PAIR_MC_SEED)));
         println!("detector: {} decks (pairs, MP1 body variant and probes, resistors, pair mismatch)", decks_1.len());
         let dirs = run::run_decks(&c.out, &decks_1, c.jobs)?;
-        let dir = |name: &str| dirs.iter().find(|p| p.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"));
+        let dir = |name: &str| run::dir(&dirs, name);
         let mut data = vec![];
         for corner in &c.corners {
             data.push(read_corner(corner, &dir(&format!("pair_{corner}"))?, &dir(&format!("body_{corner}"))?, &d, &sw)?);
@@ -462,7 +462,7 @@ impl Part for Detector {
         ));
         println!("detector: {} comparator decks", decks_2.len());
         let dirs2 = run::run_decks(&c.out, &decks_2, c.jobs)?;
-        let dir2 = |name: &str| dirs2.iter().find(|p| p.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"));
+        let dir2 = |name: &str| run::dir(&dirs2, name);
         let mut cmp: BTreeMap<String, Vec<CmpRow>> = BTreeMap::new();
         for corner in &c.corners {
             let lines = run::results(&dir2(&format!("cmp_{corner}"))?)?;
