@@ -61,7 +61,9 @@ const LINE_TEMPS: [i32; 3] = [-30, 27, 100];
 const LADDER_I: f64 = 150e-9;
 const LEVEL_STEP: f64 = 0.005;
 const SLOPE_LINE_SHARE: f64 = 0.002;
-/// The resistor probe: one 0.35 um segment, um long, with volts across it.
+/// Width of the ladder's poly resistors (the kit's fixed-width 0.35 um devices), nm.
+const RES_W_NM: i64 = 350;
+/// The resistor probe: one segment RES_W_NM wide, um long, with volts across it.
 const RES_PROBE_L: f64 = 20.0;
 const RES_PROBE_V: f64 = 0.1;
 /// Vo held in the switch-leakage check, V.
@@ -396,8 +398,8 @@ impl Part for Detector {
             line_hi: VDD_HI,
             line_temps: LINE_TEMPS.to_vec(),
         };
-        let xhigh = c.kit.models.res_xhigh_po.fixed(350);
-        let high = c.kit.models.res_high_po.fixed(350);
+        let xhigh = c.kit.models.res_xhigh_po.fixed(RES_W_NM);
+        let high = c.kit.models.res_high_po.fixed(RES_W_NM);
         let mut decks_1 = vec![];
         for corner in &c.corners {
             decks_1.push((format!("pair_{corner}"), decks::pair(&c.lib, corner, &d, &sw)));

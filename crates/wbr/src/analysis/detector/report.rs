@@ -109,11 +109,11 @@ impl Analysis {
     }
 }
 
-/// Area of `n` equal resistor segments `l` um long, 0.35 um wide, side by side in one implant
+/// Area of `n` equal resistor segments `l` um long, RES_W_NM wide, side by side in one implant
 /// region: poly.9 apart, heads (licon.1c + licon.8a) at both ends, implant margin around.
 fn res_block_area(c: &Ctx, n: usize, l: f64) -> f64 {
     let r = &c.kit.rules;
-    let w = 0.35;
+    let w = RES_W_NM as f64 / 1000.0;
     let sp = r.poly_9 as f64 / 1000.0;
     let head = prim::prec_res_head(c.kit) as f64 / 1000.0;
     let width = n as f64 * w + (n as f64 - 1.0) * sp;
