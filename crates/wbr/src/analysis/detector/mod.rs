@@ -315,17 +315,12 @@ fn read_tab(dir: &Path, file: &str, codes: usize, with_i: Option<&str>) -> Resul
 
 fn read_corner(corner: &str, pair_dir: &Path, body_dir: &Path, d: &Design, sw: &decks::Sweep) -> Result<CornerData, String> {
     let mut pair = BTreeMap::new();
-    for &s in &sw.supplies {
-        for &t in &sw.temps {
-            let f = format!("vo_{}_{t}.txt", decks::vname(s));
-            let fi = format!("i_{}_{t}.txt", decks::vname(s));
-            pair.insert((mv(s), t), read_tab(pair_dir, &f, d.codes(), Some(&fi))?);
-        }
-    }
-    for &t in &sw.line_temps {
-        let f = format!("vo_{}_{t}.txt", decks::vname(sw.line_hi));
-        let fi = format!("i_{}_{t}.txt", decks::vname(sw.line_hi));
-        pair.insert((mv(sw.line_hi), t), read_tab(pair_dir, &f, d.codes(), Some(&fi))?);
+    // every supply at every temperature, and the line row's high end at its temperatures
+    let swept = sw.supplies.iter().flat_map(|&s| sw.temps.iter().map(move |&t| (s, t))).chain(sw.line_temps.iter().map(|&t| (sw.line_hi, t)));
+    for (s, t) in swept {
+        let f = format!("vo_{}_{t}.txt", decks::vname(s));
+        let fi = format!("i_{}_{t}.txt", decks::vname(s));
+        pair.insert((mv(s), t), read_tab(pair_dir, &f, d.codes(), Some(&fi))?);
     }
     let mut body = BTreeMap::new();
     let mut vt = BTreeMap::new();
