@@ -209,3 +209,10 @@ pub fn nearest_ratio(k: f64, n: usize) -> (usize, f64) {
 pub fn span(it: impl IntoIterator<Item = f64>) -> (f64, f64) {
     it.into_iter().filter(|x| x.is_finite()).fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), x| (a.min(x), b.max(x)))
 }
+
+/// Mean and sample standard deviation (n - 1) of Monte Carlo copies; a single copy has σ 0.
+pub fn mean_sd(v: &[f64]) -> (f64, f64) {
+    let mean = v.iter().sum::<f64>() / v.len().max(1) as f64;
+    let n = v.len().max(2) as f64;
+    (mean, (v.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt())
+}

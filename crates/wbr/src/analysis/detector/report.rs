@@ -450,17 +450,11 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     let delays: Vec<f64> = all_cmp.iter().filter(|(_, r)| cmp_ok(r)).flat_map(|(_, r)| [r.4 - 20e-6, r.5 - 60e-6]).collect();
     let (dmin, dmax) = fit::span(delays.iter().copied());
     let mcf: Vec<f64> = mc.iter().copied().filter(|x| x.is_finite()).collect();
-    let mc_mean = mcf.iter().sum::<f64>() / mcf.len().max(1) as f64;
-    let mc_sd = (mcf.iter().map(|x| (x - mc_mean).powi(2)).sum::<f64>() / (mcf.len().max(2) - 1) as f64).sqrt();
+    let (mc_mean, mc_sd) = fit::mean_sd(&mcf);
     let mc_max = mcf.iter().map(|x| x.abs()).fold(0.0, f64::max);
     // pair mismatch: spread of the tap (Vo at the level, 27 °C) and of the TC
-    let stats = |v: &[f64]| {
-        let n = v.len().max(2) as f64;
-        let mean = v.iter().sum::<f64>() / v.len().max(1) as f64;
-        (mean, (v.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt())
-    };
-    let (_, tap_sd) = stats(&a.mc_pair.iter().map(|r| r.tap).collect::<Vec<_>>());
-    let (tc_mean, tc_sd) = stats(&a.mc_pair.iter().map(|r| r.tc).collect::<Vec<_>>());
+    let (_, tap_sd) = fit::mean_sd(&a.mc_pair.iter().map(|r| r.tap).collect::<Vec<_>>());
+    let (tc_mean, tc_sd) = fit::mean_sd(&a.mc_pair.iter().map(|r| r.tc).collect::<Vec<_>>());
     let mc_trk = a.mc_track.iter().copied().fold(0.0, f64::max);
     // the level trim also absorbs the comparator's and the pair's offsets: 3 sigma more offset taps at each end
     let sd_all = (mc_sd.powi(2) + tap_sd.powi(2)).sqrt();

@@ -194,3 +194,11 @@ fn nearest_inside_is_the_finest_step_at_each_end() {
     // a corner with no code inside the range gives none
     assert!(fit::nearest_inside(&[t("tt", 0, -0.1), t("tt", 1, -1.5)], -1.2, -0.4).is_none());
 }
+
+#[test]
+fn mean_sd_is_the_sample_deviation() {
+    let (m, sd) = fit::mean_sd(&[1.0, 2.0, 3.0, 4.0]);
+    assert_eq!(m, 2.5);
+    assert!((sd - (5.0f64 / 3.0).sqrt()).abs() < 1e-15);
+    assert_eq!(fit::mean_sd(&[2.0]), (2.0, 0.0));
+}
