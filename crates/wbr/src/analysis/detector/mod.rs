@@ -27,6 +27,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use super::{Ctx, Part, PartOut, Prediction, run};
+use crate::kit::Models;
 use fit::CodeTc;
 
 /// The brief's supply and the line row's ends, V.
@@ -60,19 +61,35 @@ const LINE_TEMPS: [i32; 3] = [-30, 27, 100];
 const LADDER_I: f64 = 150e-9;
 const LEVEL_STEP: f64 = 0.005;
 const SLOPE_LINE_SHARE: f64 = 0.002;
-/// The resistor probe: one 0.35 um segment, um long, with volts across it.
+/// Width of the ladder's poly resistors (the kit's fixed-width 0.35 um devices), nm.
+const RES_W_NM: i64 = 350;
+/// The resistor probe: one segment RES_W_NM wide, um long, with volts across it.
 const RES_PROBE_L: f64 = 20.0;
 const RES_PROBE_V: f64 = 0.1;
 /// Vo held in the switch-leakage check, V.
 const VO_LEAK: f64 = 0.5;
-/// Comparator: bias current, tail mirror ratio, overdrive of the delay test, Monte Carlo copies
-/// and seed, input span of the offset sweep.
-const CMP_IB: f64 = 50e-9;
-const CMP_TAIL: usize = 2;
-const CMP_OD: f64 = 0.01;
-const CMP_MC_N: usize = 20;
-const CMP_MC_SEED: u32 = 11;
-const CMP_MC_SPAN: f64 = 0.03;
+/// The proposed comparator and its benches.
+pub struct Comparator {
+    /// Bias current from the generator's reference, A.
+    pub ib: f64,
+    /// Tail mirror ratio.
+    pub tail: usize,
+    /// Input overdrive of the delay test, V.
+    pub od: f64,
+    /// Monte Carlo copies and seed of the offset bench, and its input span either side, V.
+    pub mc_n: usize,
+    pub mc_seed: u32,
+    pub mc_span: f64,
+}
+
+const CMP: Comparator = Comparator {
+    ib: 50e-9,
+    tail: 2,
+    od: 0.01,
+    mc_n: 20,
+    mc_seed: 11,
+    mc_span: 0.03,
+};
 /// Pair mismatch: copies of the middle code under tt_mm, and the seed.
 const PAIR_MC_N: usize = 20;
 const PAIR_MC_SEED: u32 = 7;
@@ -118,10 +135,9 @@ impl Design {
     }
 }
 
-/// The standard-Vt PMOS of the kit (the MP0' switches, and the threshold comparison).
-pub const PFET_SVT: &str = "sky130_fd_pr__pfet_01v8";
-
-fn design(c: &Ctx) -> Design {
+/// The pair as drawn, with the kit's devices: lvt strings, standard-Vt MP0' switches (and the
+/// threshold comparison).
+fn design(m: &Models) -> Design {
     Design {
         unit_w: 0.5,
         unit_l: 16.0,
@@ -131,9 +147,9 @@ fn design(c: &Ctx) -> Design {
         bits: 4,
         sw_w: 0.5,
         sw_l: 0.6,
-        pfet: c.kit.models.pfet_lvt,
-        nfet: c.kit.models.nfet_lvt,
-        pfet_svt: PFET_SVT,
+        pfet: m.pfet_lvt,
+        nfet: m.nfet_lvt,
+        pfet_svt: m.pfet_svt,
     }
 }
 
@@ -221,6 +237,20 @@ pub fn temps(full: bool) -> (Vec<i32>, Vec<i32>) {
     (grid, all)
 }
 
+/// A code's run from its trips at the temperatures `all`: the TC is the least-squares slope
+/// over those of `grid`.
+pub fn code_run(corner: &str, code: usize, tap: f64, trips: Vec<f64>, grid: &[i32], all: &[i32]) -> Result<CodeRun, String> {
+    let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
+    let (tc, _) = fit::line(&xs, &ys).ok_or_else(|| format!("{corner} code {code}: no TC fit"))?;
+    Ok(CodeRun {
+        corner: corner.to_string(),
+        code,
+        tap,
+        trips,
+        tc: tc * 1e3,
+    })
+}
+
 /// Runs of every code at `level`, supply `supply`, at one corner (the ideal trim: Vrout is Vo
 /// at VBB = level, 27 °C).
 pub fn code_runs(cd: &CornerData, d: &Design, supply: f64, level: f64, grid: &[i32], all: &[i32]) -> Result<Vec<CodeRun>, String> {
@@ -228,17 +258,19 @@ pub fn code_runs(cd: &CornerData, d: &Design, supply: f64, level: f64, grid: &[i
     for code in 0..d.codes() {
         let tap = cd.vo_at(supply, T0, code, level)?;
         let trips: Vec<f64> = all.iter().map(|&t| cd.trip(supply, t, code, tap)).collect::<Result<_, _>>()?;
-        let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
-        let (tc, _) = fit::line(&xs, &ys).ok_or("no TC fit")?;
-        out.push(CodeRun {
-            corner: cd.corner.clone(),
-            code,
-            tap,
-            trips,
-            tc: tc * 1e3,
-        });
+        out.push(code_run(&cd.corner, code, tap, trips, grid, all)?);
     }
     Ok(out)
+}
+
+/// The run of `code` at `corner` among `runs`.
+pub fn run_of<'a>(runs: &'a [CodeRun], corner: &str, code: usize) -> &'a CodeRun {
+    runs.iter().find(|r| r.corner == corner && r.code == code).expect("a run of every code at every corner")
+}
+
+/// The programmed line's slope of each of `codes` codes: its TC at tt, mV/°C (NaN without a tt run).
+pub fn nominal_tc(runs: &[CodeRun], codes: usize) -> Vec<f64> {
+    (0..codes).map(|k| runs.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect()
 }
 
 /// Tracking error of each run against the programmed line (nominal TC = tt's of the code, the
@@ -283,17 +315,12 @@ fn read_tab(dir: &Path, file: &str, codes: usize, with_i: Option<&str>) -> Resul
 
 fn read_corner(corner: &str, pair_dir: &Path, body_dir: &Path, d: &Design, sw: &decks::Sweep) -> Result<CornerData, String> {
     let mut pair = BTreeMap::new();
-    for &s in &sw.supplies {
-        for &t in &sw.temps {
-            let f = format!("vo_{}_{t}.txt", decks::vname(s));
-            let fi = format!("i_{}_{t}.txt", decks::vname(s));
-            pair.insert((mv(s), t), read_tab(pair_dir, &f, d.codes(), Some(&fi))?);
-        }
-    }
-    for &t in &sw.line_temps {
-        let f = format!("vo_{}_{t}.txt", decks::vname(sw.line_hi));
-        let fi = format!("i_{}_{t}.txt", decks::vname(sw.line_hi));
-        pair.insert((mv(sw.line_hi), t), read_tab(pair_dir, &f, d.codes(), Some(&fi))?);
+    // every supply at every temperature, and the line row's high end at its temperatures
+    let swept = sw.supplies.iter().flat_map(|&s| sw.temps.iter().map(move |&t| (s, t))).chain(sw.line_temps.iter().map(|&t| (sw.line_hi, t)));
+    for (s, t) in swept {
+        let f = format!("vo_{}_{t}.txt", decks::vname(s));
+        let fi = format!("i_{}_{t}.txt", decks::vname(s));
+        pair.insert((mv(s), t), read_tab(pair_dir, &f, d.codes(), Some(&fi))?);
     }
     let mut body = BTreeMap::new();
     let mut vt = BTreeMap::new();
@@ -309,8 +336,8 @@ fn read_corner(corner: &str, pair_dir: &Path, body_dir: &Path, d: &Design, sw: &
     }
     let lines = run::results(body_dir)?;
     let mut leak = BTreeMap::new();
-    for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("leak")) {
-        let v: Vec<f64> = l[1..]
+    for l in run::rows(&lines, "leak") {
+        let v: Vec<f64> = l
             .iter()
             .map(|w| w.parse::<f64>().map_err(|_| format!("{corner}: bad leak line {l:?}")))
             .collect::<Result<_, _>>()?;
@@ -348,7 +375,7 @@ impl Part for Detector {
     }
     fn run(&self, c: &Ctx) -> Result<PartOut, String> {
         let started = std::time::Instant::now();
-        let d = design(c);
+        let d = design(&c.kit.models);
         let (grid, all) = temps(c.full);
         let step = if c.full { 0.002 } else { 0.005 };
         let mut supplies = vec![VDD, VDD_LO];
@@ -366,8 +393,8 @@ impl Part for Detector {
             line_hi: VDD_HI,
             line_temps: LINE_TEMPS.to_vec(),
         };
-        let xhigh = c.kit.models.res_xhigh_po.fixed(350);
-        let high = c.kit.models.res_high_po.fixed(350);
+        let xhigh = c.kit.models.res_xhigh_po.fixed(RES_W_NM);
+        let high = c.kit.models.res_high_po.fixed(RES_W_NM);
         let mut decks_1 = vec![];
         for corner in &c.corners {
             decks_1.push((format!("pair_{corner}"), decks::pair(&c.lib, corner, &d, &sw)));
@@ -377,7 +404,7 @@ impl Part for Detector {
         decks_1.push(("pair_mc".to_string(), decks::pair_mc(&c.lib, "tt_mm", &d, &sw, d.codes() / 2, PAIR_MC_N, PAIR_MC_SEED)));
         println!("detector: {} decks (pairs, MP1 body variant and probes, resistors, pair mismatch)", decks_1.len());
         let dirs = run::run_decks(&c.out, &decks_1, c.jobs)?;
-        let dir = |name: &str| dirs.iter().find(|p| p.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"));
+        let dir = |name: &str| run::dir(&dirs, name);
         let mut data = vec![];
         for corner in &c.corners {
             data.push(read_corner(corner, &dir(&format!("pair_{corner}"))?, &dir(&format!("body_{corner}"))?, &d, &sw)?);
@@ -385,8 +412,8 @@ impl Part for Detector {
         let res = {
             let lines = run::results(&dir("res")?)?;
             let mut m = BTreeMap::new();
-            for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("res")) {
-                let v: Vec<f64> = l[1..].iter().filter_map(|w| w.parse().ok()).collect();
+            for l in run::rows(&lines, "res") {
+                let v: Vec<f64> = l.iter().filter_map(|w| w.parse().ok()).collect();
                 if v.len() == 3 {
                     m.insert(v[0].round() as i32, (RES_PROBE_V / v[1].abs(), RES_PROBE_V / v[2].abs()));
                 }
@@ -411,15 +438,7 @@ impl Part for Detector {
                     .iter()
                     .map(|t| fit::trip(&tabs[t].vbb, &tabs[t].vo[k], tap).ok_or_else(|| format!("pair_mc copy {k}: no trip at {t} °C")))
                     .collect::<Result<_, _>>()?;
-                let (xs, ys): (Vec<f64>, Vec<f64>) = all.iter().zip(&trips).filter(|(t, _)| grid.contains(t)).map(|(t, v)| (*t as f64, *v)).unzip();
-                let tc = fit::line(&xs, &ys).ok_or("pair_mc: no TC fit")?.0 * 1e3;
-                out.push(CodeRun {
-                    corner: "tt_mm".into(),
-                    code: d.codes() / 2,
-                    tap,
-                    trips,
-                    tc,
-                });
+                out.push(code_run("tt_mm", d.codes() / 2, tap, trips, &grid, &all)?);
             }
             out
         };
@@ -430,23 +449,23 @@ impl Part for Detector {
         let mut cases: BTreeMap<String, Vec<Case>> = BTreeMap::new();
         for corner in &c.corners {
             let cs = a.cmp_cases(corner);
-            decks_2.push((format!("cmp_{corner}"), decks::comparator(&c.lib, corner, &d, CMP_IB, CMP_TAIL, &cs, CMP_OD, &LINE_TEMPS)));
+            decks_2.push((format!("cmp_{corner}"), decks::comparator(&c.lib, corner, &d, &CMP, &cs, &LINE_TEMPS)));
             cases.insert(corner.clone(), cs);
         }
         let cm_mc = a.cmp_mc_cm();
         decks_2.push((
             "cmp_mc".into(),
-            decks::comparator_mc(&c.lib, "tt_mm", &d, CMP_IB, CMP_TAIL, CMP_MC_N, VDD, cm_mc, CMP_MC_SPAN, CMP_MC_SEED),
+            decks::comparator_mc(&c.lib, "tt_mm", &d, &CMP, VDD, cm_mc),
         ));
         println!("detector: {} comparator decks", decks_2.len());
         let dirs2 = run::run_decks(&c.out, &decks_2, c.jobs)?;
-        let dir2 = |name: &str| dirs2.iter().find(|p| p.file_name().is_some_and(|f| f == name)).cloned().ok_or_else(|| format!("no run folder {name}"));
+        let dir2 = |name: &str| run::dir(&dirs2, name);
         let mut cmp: BTreeMap<String, Vec<CmpRow>> = BTreeMap::new();
         for corner in &c.corners {
             let lines = run::results(&dir2(&format!("cmp_{corner}"))?)?;
             let mut rows = vec![];
-            for l in lines.iter().filter(|l| l.first().map(String::as_str) == Some("cmp")) {
-                let v: Vec<f64> = l[1..].iter().map(|w| w.parse::<f64>().unwrap_or(f64::NAN)).collect();
+            for l in run::rows(&lines, "cmp") {
+                let v: Vec<f64> = l.iter().map(|w| w.parse::<f64>().unwrap_or(f64::NAN)).collect();
                 if v.len() == 6 {
                     rows.push((v[0].round() as i32, v[1] as usize, v[2], v[3], v[4], v[5]));
                 }
@@ -458,7 +477,7 @@ impl Part for Detector {
             let rows = run::table(&dmc, "mc.txt")?;
             let vin: Vec<f64> = rows.iter().map(|r| r[0]).collect();
             let mut offs = vec![];
-            for k in 0..CMP_MC_N {
+            for k in 0..CMP.mc_n {
                 let out: Vec<f64> = rows.iter().map(|r| r.get(2 * k + 1).copied().unwrap_or(f64::NAN)).collect();
                 // OSC_ON rises through VDD/2 as inp passes inn
                 let t = fit::trip(&vin, &out, VDD / 2.0);

@@ -93,7 +93,7 @@ pub struct Analysis {
 
 impl Analysis {
     fn run_of(&self, corner: &str, code: usize) -> &CodeRun {
-        self.runs.iter().find(|r| r.corner == corner && r.code == code).expect("run")
+        run_of(&self.runs, corner, code)
     }
     /// Comparator cases at a corner: the lowest and highest Vrout over the codes at the design
     /// level, at VDD and at VDD_LO (Vrout = tap + k (VDD - 1.2)).
@@ -109,11 +109,11 @@ impl Analysis {
     }
 }
 
-/// Area of `n` equal resistor segments `l` um long, 0.35 um wide, side by side in one implant
+/// Area of `n` equal resistor segments `l` um long, RES_W_NM wide, side by side in one implant
 /// region: poly.9 apart, heads (licon.1c + licon.8a) at both ends, implant margin around.
 fn res_block_area(c: &Ctx, n: usize, l: f64) -> f64 {
     let r = &c.kit.rules;
-    let w = 0.35;
+    let w = RES_W_NM as f64 / 1000.0;
     let sp = r.poly_9 as f64 / 1000.0;
     let head = prim::prec_res_head(c.kit) as f64 / 1000.0;
     let width = n as f64 * w + (n as f64 - 1.0) * sp;
@@ -137,9 +137,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     for cd in data {
         runs.extend(code_runs(cd, d, VDD, LEVEL_REF, grid, all)?);
     }
-    let nominal: Vec<f64> = (0..d.codes())
-        .map(|k| runs.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN))
-        .collect();
+    let nominal = nominal_tc(&runs, d.codes());
     let track = tracking(&runs, &nominal, all);
     let cover = fit::coverage(&tcs(&runs), TC_STEEP, TC_SHALLOW, COVER_MARGIN).map_err(|e| format!("coverage at the design level ({LEVEL_REF} V, VDD {VDD} V): {e}"))?;
 
@@ -161,7 +159,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
     for cd in data {
         let mut dg = vec![];
         for k in 0..d.codes() {
-            let r = runs.iter().find(|r| r.corner == cd.corner && r.code == k).unwrap();
+            let r = run_of(&runs, &cd.corner, k);
             for (t, v) in all.iter().zip(&r.trips) {
                 ipair.insert((cd.corner.clone(), k, *t), cd.current(VDD, *t, k, *v)?);
             }
@@ -170,7 +168,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
             dg.push((VDD - r.tap - vt(-30), VDD - r.tap - vt(100), vt(100) + trip_at(100)));
         }
         diag.insert(cd.corner.clone(), dg);
-        let r = runs.iter().find(|r| r.corner == cd.corner && r.code == mid).unwrap();
+        let r = run_of(&runs, &cd.corner, mid);
         let tap01 = cd.vo_at(VDD, T0, mid, -0.1)?;
         let v01 = cd.trip(VDD, -30, mid, tap01)?;
         head.insert(cd.corner.clone(), (VDD - r.trips[0], VDD - v01));
@@ -181,7 +179,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
         let mut g: f64 = 0.0;
         for cd in data {
             for k in 0..d.codes() {
-                let r = runs.iter().find(|r| r.corner == cd.corner && r.code == k).unwrap();
+                let r = run_of(&runs, &cd.corner, k);
                 g = g.max(cd.gain(VDD, T0, k, r.tap)?);
             }
         }
@@ -235,8 +233,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
                 ln.push(rows.iter().filter(|r| r.code == k).map(|r| r.shift.abs()).fold(0.0, f64::max));
             }
         }
-        let nom: Vec<f64> = (0..d.codes()).map(|k| rr.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect();
-        let tr = tracking(&rr, &nom, all);
+        let tr = tracking(&rr, &nominal_tc(&rr, d.codes()), all);
         let cv = fit::coverage(&tcs(&rr), TC_STEEP, TC_SHALLOW, COVER_MARGIN);
         env.push((lv, rr, tr, ln, cv));
     }
@@ -259,8 +256,7 @@ pub fn analyse(c: &Ctx, d: &Design, data: &[CornerData], res: &BTreeMap<i32, (f6
             }
             rr.extend(runs_r);
         }
-        let nom: Vec<f64> = (0..d.codes()).map(|k| rr.iter().find(|r| r.corner == "tt" && r.code == k).map(|r| r.tc).unwrap_or(f64::NAN)).collect();
-        let tr = tracking(&rr, &nom, all);
+        let tr = tracking(&rr, &nominal_tc(&rr, d.codes()), all);
         let cv = fit::coverage(&tcs(&rr), TC_STEEP, TC_SHALLOW, COVER_MARGIN);
         rails.push((rail, rr, tr, sens, cv));
     }
@@ -359,6 +355,18 @@ fn f(x: f64, n: usize) -> String {
     if x.is_finite() { format!("{x:.n$}") } else { "-".into() }
 }
 
+/// A markdown table's heading and rule: the `lead` columns, one a corner, then the `tail` ones.
+fn table_head(m: &mut String, lead: &[&str], corners: &[String], tail: &[&str]) {
+    let cols: Vec<&str> = lead.iter().copied().chain(corners.iter().map(String::as_str)).chain(tail.iter().copied()).collect();
+    m.push('|');
+    for c in &cols {
+        let _ = write!(m, " {c} |");
+    }
+    m.push_str("\n|");
+    m.push_str(&"---|".repeat(cols.len()));
+    m.push('\n');
+}
+
 fn worst_by<'a, T>(it: impl Iterator<Item = &'a T>, key: impl Fn(&T) -> f64) -> Option<&'a T>
 where
     T: 'a,
@@ -442,17 +450,11 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
     let delays: Vec<f64> = all_cmp.iter().filter(|(_, r)| cmp_ok(r)).flat_map(|(_, r)| [r.4 - 20e-6, r.5 - 60e-6]).collect();
     let (dmin, dmax) = fit::span(delays.iter().copied());
     let mcf: Vec<f64> = mc.iter().copied().filter(|x| x.is_finite()).collect();
-    let mc_mean = mcf.iter().sum::<f64>() / mcf.len().max(1) as f64;
-    let mc_sd = (mcf.iter().map(|x| (x - mc_mean).powi(2)).sum::<f64>() / (mcf.len().max(2) - 1) as f64).sqrt();
+    let (mc_mean, mc_sd) = fit::mean_sd(&mcf);
     let mc_max = mcf.iter().map(|x| x.abs()).fold(0.0, f64::max);
     // pair mismatch: spread of the tap (Vo at the level, 27 °C) and of the TC
-    let stats = |v: &[f64]| {
-        let n = v.len().max(2) as f64;
-        let mean = v.iter().sum::<f64>() / v.len().max(1) as f64;
-        (mean, (v.iter().map(|x| (x - mean).powi(2)).sum::<f64>() / (n - 1.0)).sqrt())
-    };
-    let (_, tap_sd) = stats(&a.mc_pair.iter().map(|r| r.tap).collect::<Vec<_>>());
-    let (tc_mean, tc_sd) = stats(&a.mc_pair.iter().map(|r| r.tc).collect::<Vec<_>>());
+    let (_, tap_sd) = fit::mean_sd(&a.mc_pair.iter().map(|r| r.tap).collect::<Vec<_>>());
+    let (tc_mean, tc_sd) = fit::mean_sd(&a.mc_pair.iter().map(|r| r.tc).collect::<Vec<_>>());
     let mc_trk = a.mc_track.iter().copied().fold(0.0, f64::max);
     // the level trim also absorbs the comparator's and the pair's offsets: 3 sigma more offset taps at each end
     let sd_all = (mc_sd.powi(2) + tap_sd.powi(2)).sqrt();
@@ -502,9 +504,10 @@ pub fn finish(c: &Ctx, d: &Design, a: &Analysis, cases: &BTreeMap<String, Vec<(f
         );
         let _ = writeln!(
             bud,
-            "detector comparator\t{corner}\t{t}\t{:.4}\tbias {:.0} nA, tail x{CMP_TAIL}, second stage x1, inverter; simulated, the larger state and common mode",
+            "detector comparator\t{corner}\t{t}\t{:.4}\tbias {:.0} nA, tail x{}, second stage x1, inverter; simulated, the larger state and common mode",
             cmp_max(&corner, t) * 1e6,
-            CMP_IB * 1e9
+            CMP.ib * 1e9,
+            CMP.tail
         );
         let _ = writeln!(
             bud,
@@ -775,15 +778,7 @@ fn markdown(
     );
 
     let _ = writeln!(m, "### TC per code (simulation / square law), VBB {LEVEL_REF} V at 27 °C, VDD {VDD} V\n");
-    let _ = write!(m, "| code | N0 | γ |");
-    for corner in &a.corners {
-        let _ = write!(m, " {corner} |");
-    }
-    let _ = write!(m, "\n|---|---|---|");
-    for _ in &a.corners {
-        let _ = write!(m, "---|");
-    }
-    m.push('\n');
+    table_head(&mut m, &["code", "N0", "γ"], &a.corners, &[]);
     for k in 0..codes {
         let _ = write!(m, "| {k} | {} | {:.3} |", d.n0(k), d.gamma(k));
         for corner in &a.corners {
@@ -848,15 +843,7 @@ fn markdown(
         m,
         "**Programmed line**: VBB_prog(T) = VBB_trim + TC_nom(code)·(T − 27 °C), where VBB_trim is the level a one-temperature trim sets per die at 27 °C (the offset tap nearest the target, the paper's fuse after test) and TC_nom(code) is the code's tt least-squares slope over −30..100 °C at that level (`tc.tsv`, `tc_levels.tsv`); vbb_track is the largest deviation of VBB(T) from it over −30..100 °C.\n"
     );
-    let _ = write!(m, "| code | TC_nom (mV/°C) |");
-    for corner in &a.corners {
-        let _ = write!(m, " {corner} |");
-    }
-    let _ = write!(m, "\n|---|---|");
-    for _ in &a.corners {
-        let _ = write!(m, "---|");
-    }
-    m.push('\n');
+    table_head(&mut m, &["code", "TC_nom (mV/°C)"], &a.corners, &[]);
     for k in 0..codes {
         let _ = write!(m, "| {k} | {:.3} |", a.nominal[k]);
         for corner in &a.corners {
@@ -980,11 +967,12 @@ fn markdown(
     let _ = writeln!(m, "### Comparator (proposed) and idle budget\n");
     let _ = writeln!(
         m,
-        "PMOS-input pair (lvt 4/4 µm) on a ×{CMP_TAIL} mirrored tail from a {:.0} nA bias, NMOS mirror load (4 µm), NMOS common-source second stage on a ×1 PMOS load, inverter; OSC_ON high while Vo > Vrout. \
+        "PMOS-input pair (lvt 4/4 µm) on a ×{} mirrored tail from a {:.0} nA bias, NMOS mirror load (4 µm), NMOS common-source second stage on a ×1 PMOS load, inverter; OSC_ON high while Vo > Vrout. \
          Simulated at every corner, −30/27/100 °C, VDD 1.2 and 1.1 V, at the lowest and highest Vrout of the codes (`cmp.tsv`): delay at ±{:.0} mV overdrive {:.2}..{:.2} µs{}. \
-         Offset under the kit's mismatch models (tt_mm, {} copies, seed {CMP_MC_SEED}, Vrout {:.3} V): mean {:.2} mV, σ {:.2} mV, largest {:.2} mV; referred to VBB × the tap gain ({:.2}), and trimmed out at 27 °C with the level.\n",
-        CMP_IB * 1e9,
-        CMP_OD * 1e3,
+         Offset under the kit's mismatch models (tt_mm, {} copies, seed {}, Vrout {:.3} V): mean {:.2} mV, σ {:.2} mV, largest {:.2} mV; referred to VBB × the tap gain ({:.2}), and trimmed out at 27 °C with the level.\n",
+        CMP.tail,
+        CMP.ib * 1e9,
+        CMP.od * 1e3,
         delay.0 * 1e6,
         delay.1 * 1e6,
         if cmp_fail.is_empty() {
@@ -993,6 +981,7 @@ fn markdown(
             format!(" (**no decision** at {})", cmp_fail.join(", "))
         },
         mc.3,
+        CMP.mc_seed,
         cm_mc,
         mc.0 * 1e3,
         mc.1 * 1e3,
@@ -1034,15 +1023,7 @@ fn markdown(
         m,
         "VBB(VDD 1.3 V) − VBB(VDD 1.1 V) at −30/27/100 °C, every code, VBB {LEVEL_REF} V at 27 °C (`line.tsv`, `rails.tsv`):\n"
     );
-    let _ = write!(m, "| arrangement | worst line (mV) |");
-    for corner in &a.corners {
-        let _ = write!(m, " {corner} |");
-    }
-    let _ = write!(m, " worst tracking (mV) | coverage |\n|---|---|");
-    for _ in &a.corners {
-        let _ = write!(m, "---|");
-    }
-    let _ = writeln!(m, "---|---|");
+    table_head(&mut m, &["arrangement", "worst line (mV)"], &a.corners, &["worst tracking (mV)", "coverage"]);
     let trk = a.track.iter().copied().fold(0.0, f64::max);
     for (arr, name) in [("A", "A: pair and ratio ladder on VDD"), ("C", "C: pair on VDD, Vrout = k(code)·VDD − Voff")] {
         let _ = write!(m, "| {name} | {:.1} |", worst(arr, None));

@@ -175,19 +175,7 @@ fn nearest_ratio_rounds_to_the_string() {
 
 #[test]
 fn design_gamma_is_the_root_of_the_count_ratio() {
-    let d = super::Design {
-        unit_w: 0.5,
-        unit_l: 16.0,
-        series: 5,
-        n1: 5,
-        n0_base: 5,
-        bits: 4,
-        sw_w: 0.5,
-        sw_l: 0.6,
-        pfet: "p",
-        nfet: "n",
-        pfet_svt: "s",
-    };
+    let d = super::design(&crate::kit::lookup("sky130A").unwrap().models);
     assert_eq!(d.codes(), 16);
     assert_eq!(d.gamma(0), 1.0);
     assert_eq!(d.n0(15), 20);
@@ -205,4 +193,12 @@ fn nearest_inside_is_the_finest_step_at_each_end() {
     assert!((d - 0.2).abs() < 1e-12);
     // a corner with no code inside the range gives none
     assert!(fit::nearest_inside(&[t("tt", 0, -0.1), t("tt", 1, -1.5)], -1.2, -0.4).is_none());
+}
+
+#[test]
+fn mean_sd_is_the_sample_deviation() {
+    let (m, sd) = fit::mean_sd(&[1.0, 2.0, 3.0, 4.0]);
+    assert_eq!(m, 2.5);
+    assert!((sd - (5.0f64 / 3.0).sqrt()).abs() < 1e-15);
+    assert_eq!(fit::mean_sd(&[2.0]), (2.0, 0.0));
 }
