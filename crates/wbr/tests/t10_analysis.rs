@@ -1,7 +1,10 @@
 //! Level 1: the hand analysis (`wbr analyse`), its short form: every part runs its decks and
 //! fits, prints its section, and writes its predictions of the specification's rows; the
-//! parts' own checks (the trim codes covering the TC range at every corner, the two methods of
-//! each figure agreeing) fail the run when they do not hold.
+//! parts' own checks fail the run when they do not hold: the trim codes covering the TC range
+//! at every corner, the pump-down of the transistor-level pump agreeing with the charge model,
+//! the boost staying out of regulation, every read of the read-cycle deck right. (The
+//! detector's simulated against square-law TC and the devices' first-order pair form are
+//! printed side by side, not held: they part by design where the pair leaves strong inversion.)
 
 mod common;
 use std::process::Command;
