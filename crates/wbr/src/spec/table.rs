@@ -196,6 +196,20 @@ impl Op {
     }
 }
 
+/// The committed specification table, compiled in: the one copy every bench and analysis that
+/// judges by a limit reads (`wbr check` reads the file named on its command line).
+const COMMITTED: &str = include_str!("../../../../spec/table.tsv");
+
+/// Every row of the committed table.
+pub fn committed() -> Result<Vec<Row>, String> {
+    parse(COMMITTED, "spec/table.tsv")
+}
+
+/// The committed table's row `id`.
+pub fn committed_row(id: &str) -> Result<Row, String> {
+    committed()?.into_iter().find(|r| r.id == id).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"))
+}
+
 /// The blocks whose measurements are present (the prefix of every `<block>.<figure>` id), sorted.
 pub fn blocks_of(meas: &[super::measure::Measurement]) -> Vec<String> {
     let mut b: Vec<String> = meas.iter().filter_map(|m| m.id.split_once('.').map(|(b, _)| b.to_string())).collect();

@@ -46,12 +46,9 @@ pub fn sig(x: f64) -> String {
 }
 
 const PA: f64 = 1e12;
-const TABLE: &str = include_str!("../../../../../spec/table.tsv");
-
 /// The table's row hold_leak: its limit and its corners.
 fn hold_leak_row() -> Result<Row, String> {
-    let rows = crate::spec::table::parse(TABLE, "spec/table.tsv")?;
-    rows.into_iter().find(|r| r.id == "hold_leak").ok_or_else(|| "spec/table.tsv has no row hold_leak".to_string())
+    crate::spec::table::committed_row("hold_leak")
 }
 
 /// The process corners at which the table's row hold_leak is measured (its labels `<corner>_100C`).
