@@ -18,6 +18,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::cell::{Binding, Cell};
+use crate::corners::Corner;
 
 pub const DECK_FILE: &str = "margins.spice";
 pub const RESULTS_FILE: &str = "results.txt";
@@ -25,8 +26,6 @@ pub const BUTTERFLY_FILE: &str = "butterfly.txt";
 pub const WRITE_FILE: &str = "write.txt";
 pub const LEVELS_FILE: &str = "levels.txt";
 
-/// The supply, volts (the brief's VDD).
-pub const VDD: f64 = 1.2;
 /// Step of the butterfly input and of the write bit line, volts.
 pub const STEP: f64 = 0.001;
 /// Grid of the second write method: half-cell 0's input and its bit line, volts. Together about
@@ -34,16 +33,16 @@ pub const STEP: f64 = 0.001;
 pub const LEVEL_IN_STEP: f64 = 0.01;
 pub const LEVEL_BL_STEP: f64 = 0.02;
 
-/// Number of points of a sweep from 0 to VDD by `step`.
-pub fn points(step: f64) -> usize {
-    (VDD / step).round() as usize + 1
+/// Number of points of a sweep from 0 to `vdd` by `step`.
+pub fn points(vdd: f64, step: f64) -> usize {
+    (vdd / step).round() as usize + 1
 }
 
 /// One point of the run.
 #[derive(Clone, Debug)]
 pub struct Point {
-    pub corner: String,
-    pub temp: i32,
+    /// The corner's record in spec/corners.tsv: model section, temperature and supply.
+    pub pvt: Corner,
     /// VBB as written in the label (`-0.4`) and its value.
     pub vbb_label: String,
     pub vbb: f64,
@@ -52,14 +51,15 @@ pub struct Point {
 impl Point {
     /// The corner label of measure.tsv, e.g. `sf_-30C_vbb-0.5`.
     pub fn label(&self) -> String {
-        format!("{}_{}C_vbb{}", self.corner, self.temp, self.vbb_label)
+        format!("{}_vbb{}", self.pvt.name, self.vbb_label)
     }
 }
 
 /// The deck text. `lib` is the model library, `netlist` the file the cell came from.
 pub fn deck(cell: &Cell, p: &Point, lib: &Path, netlist: &Path) -> String {
+    let (section, temp, vdd) = (&p.pvt.section, p.pvt.temp, p.pvt.vdd);
     let mut s = String::new();
-    let _ = writeln!(s, "* bit-cell margins: hold and read SNM (butterflies), write trip; corner {}, {} C, VBB = {} V", p.corner, p.temp, p.vbb);
+    let _ = writeln!(s, "* bit-cell margins: hold and read SNM (butterflies), write trip; corner {section}, {temp} C, VBB = {} V", p.vbb);
     let _ = writeln!(s, "* written by `wbr bench bitcell`; run by hand with: ngspice -b {DECK_FILE}");
     let _ = writeln!(s, "* cell under test: .subckt {} of {}, as found there:", cell.name, netlist.display());
     for l in cell.source.lines() {
@@ -67,12 +67,12 @@ pub fn deck(cell: &Cell, p: &Point, lib: &Path, netlist: &Path) -> String {
     }
     let _ = writeln!(s, "* half-cell 0 (drives {}): {}", cell.q, cell.half_names(0).join(" "));
     let _ = writeln!(s, "* half-cell 1 (drives {}): {}\n", cell.qb, cell.half_names(1).join(" "));
-    let _ = writeln!(s, "*** models ({} corner)\n.lib {} {}\n", p.corner, lib.display(), p.corner);
-    let _ = writeln!(s, ".temp {}\n", p.temp);
+    let _ = writeln!(s, "*** models ({section} corner)\n.lib {} {section}\n", lib.display());
+    let _ = writeln!(s, ".temp {temp}\n");
     let _ = writeln!(
         s,
-        "*** ideal sources\nVdd vdd 0 {VDD}\nVss vss 0 0\nVbb vbb 0 {}\nVwlon wlon 0 {VDD}\nVwloff wloff 0 0\nVpre pre 0 {VDD}\n\
-Vin in 0 0\nVblw blw 0 {VDD}\nVblx blx 0 {VDD}\n",
+        "*** ideal sources\nVdd vdd 0 {vdd}\nVss vss 0 0\nVbb vbb 0 {}\nVwlon wlon 0 {vdd}\nVwloff wloff 0 0\nVpre pre 0 {vdd}\n\
+Vin in 0 0\nVblw blw 0 {vdd}\nVblx blx 0 {vdd}\n",
         p.vbb
     );
     let half = |s: &mut String, title: &str, wl: &str, bl: &str, out: &str| {
@@ -91,16 +91,16 @@ Vin in 0 0\nVblw blw 0 {VDD}\nVblx blx 0 {VDD}\n",
     let _ = writeln!(s, "*** write: the whole cell holding 1 on Q, WL = VDD, BLB = VDD, BL on `blw`");
     let w = Binding { ports: ["blw", "pre", "wlon", "vdd", "vss", "vbb"], q: "w_q", qb: "w_qb", prefix: "w" };
     s.push_str(&cell.instantiate(&cell.all(), &w));
-    let _ = writeln!(s, ".nodeset v(w_q)={VDD} v(w_qb)=0\n");
+    let _ = writeln!(s, ".nodeset v(w_q)={vdd} v(w_qb)=0\n");
     let _ = writeln!(s, "*** second write method: half-cell 0 alone, WL = VDD, BL on `blx`, input on `in`");
     let x = Binding { ports: ["blx", "pre", "wlon", "vdd", "vss", "vbb"], q: "x_q", qb: "in", prefix: "x" };
     s.push_str(&cell.instantiate(&cell.half[0], &x));
     let _ = writeln!(s, "\n*** sweeps; results to {BUTTERFLY_FILE}, {WRITE_FILE}, {LEVELS_FILE}, then `done` to {RESULTS_FILE}");
     let _ = writeln!(s, ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames");
     let _ = writeln!(s, "echo \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
-    let _ = writeln!(s, "dc Vin 0 {VDD} {STEP}\nwrdata {BUTTERFLY_FILE} v(hold_q) v(hold_qb) v(read_q) v(read_qb)");
-    let _ = writeln!(s, "dc Vblw {VDD} 0 -{STEP}\nwrdata {WRITE_FILE} v(w_q) v(w_qb)");
-    let _ = writeln!(s, "dc Vin 0 {VDD} {LEVEL_IN_STEP} Vblx 0 {VDD} {LEVEL_BL_STEP}\nwrdata {LEVELS_FILE} v(x_q)");
+    let _ = writeln!(s, "dc Vin 0 {vdd} {STEP}\nwrdata {BUTTERFLY_FILE} v(hold_q) v(hold_qb) v(read_q) v(read_qb)");
+    let _ = writeln!(s, "dc Vblw {vdd} 0 -{STEP}\nwrdata {WRITE_FILE} v(w_q) v(w_qb)");
+    let _ = writeln!(s, "dc Vin 0 {vdd} {LEVEL_IN_STEP} Vblx 0 {vdd} {LEVEL_BL_STEP}\nwrdata {LEVELS_FILE} v(x_q)");
     let _ = writeln!(s, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
     s
 }

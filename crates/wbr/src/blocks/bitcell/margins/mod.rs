@@ -117,8 +117,9 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     let mut points = vec![];
     for c in &ctx.corners {
         for &t in &ctx.temps {
+            let pvt = crate::corners::find(c, t)?;
             for (label, v) in &vbbs {
-                points.push(Point { corner: c.clone(), temp: t, vbb_label: label.clone(), vbb: *v });
+                points.push(Point { pvt: pvt.clone(), vbb_label: label.clone(), vbb: *v });
             }
         }
     }
@@ -157,7 +158,7 @@ fn margins(a: &Args) -> Result<(), String> {
     println!("simulated in {:.1} s", started.elapsed().as_secs_f64());
     let mut out: Vec<report::Outcome> = vec![];
     for ((p, dir), r) in a.points.iter().zip(&dirs).zip(ran) {
-        let got = r.and_then(|()| results::curves(dir)).and_then(|c| Ok((results::figures(&c)?, c)));
+        let got = r.and_then(|()| results::curves(dir, p.pvt.vdd)).and_then(|c| Ok((results::figures(&c)?, c)));
         out.push((p.clone(), got.map_err(|e| format!("{}: {e}", dir.display()))));
     }
     report::write(&a.out, &a.netlist, &limits, &out)

@@ -7,7 +7,7 @@ use std::fs;
 use std::path::Path;
 
 use super::curve::{Butterfly, Lobes};
-use super::deck::{Point, VDD};
+use super::deck::Point;
 use super::results::{Curves, Figures};
 use super::{FIGURES, agree};
 use crate::spec::table::Op;
@@ -52,11 +52,11 @@ primary method and by the second, independent one; the limit is the table's row.
                     let _ = writeln!(measure, "{id}\t{label}\tNaN");
                 }
                 let _ = writeln!(text, "{label:<20}not measured: {e}");
-                let _ = writeln!(md, "| {} | {} | {} | not measured: {e} |||||||||", p.corner, p.temp, p.vbb_label);
+                let _ = writeln!(md, "| {} | {} | {} | not measured: {e} |||||||||", p.pvt.section, p.pvt.temp, p.vbb_label);
             }
             Ok((f, _)) => {
                 let _ = write!(text, "{label:<20}");
-                let _ = write!(md, "| {} | {} | {} |", p.corner, p.temp, p.vbb_label);
+                let _ = write!(md, "| {} | {} | {} |", p.pvt.section, p.pvt.temp, p.vbb_label);
                 for k in 0..3 {
                     let (a, b) = f.mv(k);
                     let v = verdict(&limits[k], a);
@@ -100,7 +100,7 @@ primary method and by the second, independent one; the limit is the table's row.
     if let Some((p, Ok((f, c)))) = worst_read {
         let label = p.label();
         let name = format!("butterfly_{label}.svg");
-        fs::write(dir.join(&name), svg(&c.read, &c.hold, &f.read[0], &p.label())).map_err(|e| format!("cannot write {name}: {e}"))?;
+        fs::write(dir.join(&name), svg(&c.read, &c.hold, &f.read[0], &p.label(), p.pvt.vdd)).map_err(|e| format!("cannot write {name}: {e}"))?;
         let _ = writeln!(md, "Read butterfly at the worst read-SNM point, {label} (hold curves grey, each lobe's largest square):\n\n![butterfly]({name})");
         let _ = writeln!(text, "butterfly of the worst read SNM: {}", dir.join(&name).display());
     }
@@ -119,11 +119,12 @@ primary method and by the second, independent one; the limit is the table's row.
     Ok(())
 }
 
-/// A small SVG of a butterfly: the read curves, the hold curves in grey, and each lobe's square.
-pub fn svg(read: &Butterfly, hold: &Butterfly, lobes: &Lobes, label: &str) -> String {
+/// A small SVG of a butterfly: the read curves, the hold curves in grey, and each lobe's square;
+/// both axes 0 to the supply `vdd`.
+pub fn svg(read: &Butterfly, hold: &Butterfly, lobes: &Lobes, label: &str, vdd: f64) -> String {
     let (size, pad) = (320.0, 40.0);
-    let px = |x: f64| pad + x / VDD * size;
-    let py = |y: f64| pad + size - y / VDD * size;
+    let px = |x: f64| pad + x / vdd * size;
+    let py = |y: f64| pad + size - y / vdd * size;
     let path = |pts: &[(f64, f64)], style: &str| {
         let d: String = pts.iter().enumerate().map(|(i, &(x, y))| format!("{}{:.1},{:.1} ", if i == 0 { "M" } else { "L" }, px(x), py(y))).collect();
         format!("<path d=\"{}\" fill=\"none\" {style}/>\n", d.trim_end())
@@ -144,13 +145,14 @@ pub fn svg(read: &Butterfly, hold: &Butterfly, lobes: &Lobes, label: &str) -> St
                 "<rect x=\"{:.1}\" y=\"{:.1}\" width=\"{:.1}\" height=\"{:.1}\" fill=\"#2a2\" fill-opacity=\"0.2\" stroke=\"#2a2\"/>",
                 px(x),
                 py(y + side),
-                side / VDD * size,
-                side / VDD * size
+                side / vdd * size,
+                side / vdd * size
             );
             let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\">{:.0} mV</text>", px(x) + 2.0, py(y + side) - 3.0, side * 1e3);
         }
     }
-    for i in 0..=6 {
+    // axis labels every 0.2 V
+    for i in 0..=(vdd / 0.2).round() as usize {
         let v = i as f64 * 0.2;
         let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"middle\">{v:.1}</text>", px(v), pad + size + 14.0);
         let _ = writeln!(s, "<text x=\"{:.1}\" y=\"{:.1}\" text-anchor=\"end\">{v:.1}</text>", pad - 4.0, py(v) + 4.0);

@@ -4,7 +4,7 @@
 use std::path::Path;
 
 use super::curve::{Butterfly, Lobes, Vtc};
-use super::deck::{self, LEVEL_BL_STEP, LEVEL_IN_STEP, STEP, VDD};
+use super::deck::{self, LEVEL_BL_STEP, LEVEL_IN_STEP, STEP};
 use super::{seevinck, square, write};
 
 /// A `wrdata` table: column names and columns.
@@ -48,13 +48,13 @@ pub struct Curves {
     pub levels: Vec<(f64, Vtc)>,
 }
 
-/// Read the curves of a finished deck in `dir`.
-pub fn curves(dir: &Path) -> Result<Curves, String> {
+/// Read the curves of a finished deck in `dir`, swept to the point's supply `vdd`.
+pub fn curves(dir: &Path, vdd: f64) -> Result<Curves, String> {
     let done = std::fs::read_to_string(dir.join(deck::RESULTS_FILE)).unwrap_or_default();
     if done.lines().last() != Some("done") {
         return Err(format!("{} is incomplete: the deck stopped early (see ngspice.log)", deck::RESULTS_FILE));
     }
-    let n = deck::points(STEP);
+    let n = deck::points(vdd, STEP);
     let b = table(dir, deck::BUTTERFLY_FILE, &["v(hold_q)", "v(hold_qb)", "v(read_q)", "v(read_qb)"], n)?;
     let s = &b.cols[0];
     let vtc = |c: usize| Vtc::new(s.clone(), b.cols[c].clone()).map_err(|e| format!("{}, {}: {e}", deck::BUTTERFLY_FILE, b.names[c]));
@@ -62,13 +62,13 @@ pub fn curves(dir: &Path) -> Result<Curves, String> {
     let read = Butterfly { a: vtc(3)?, b: vtc(4)? };
     let w = table(dir, deck::WRITE_FILE, &["v(w_q)", "v(w_qb)"], n)?;
     let write = [w.cols[0].clone(), w.cols[1].clone(), w.cols[2].clone()];
-    let (ni, nb) = (deck::points(LEVEL_IN_STEP), deck::points(LEVEL_BL_STEP));
+    let (ni, nb) = (deck::points(vdd, LEVEL_IN_STEP), deck::points(vdd, LEVEL_BL_STEP));
     let l = table(dir, deck::LEVELS_FILE, &["v(x_q)"], ni * nb)?;
     let mut levels = vec![];
     for k in 0..nb {
         let r = k * ni..(k + 1) * ni;
         let a = Vtc::new(l.cols[0][r.clone()].to_vec(), l.cols[1][r].to_vec()).map_err(|e| format!("{}, level {k}: {e}", deck::LEVELS_FILE))?;
-        levels.push(((k as f64 * LEVEL_BL_STEP).min(VDD), a));
+        levels.push(((k as f64 * LEVEL_BL_STEP).min(vdd), a));
     }
     Ok(Curves { hold, read, write, levels })
 }

@@ -150,7 +150,7 @@ XMPU0 Q QB VDD VDD pf w=0.42 l=0.35\nXMPD0 Q QB VSS VBB nf w=0.84 l=0.35 ad=0.2\
 XMPU1 QB Q VDD VDD pf w=0.42 l=0.35\nXMPD1 QB Q VSS VBB nf w=0.84 l=0.35\n\
 XMPG0 BL WL Q VBB nf w=0.42 l=0.35\nXMPG1 BLB WL QB VBB nf w=0.42 l=0.35\n.ends\n";
     let c = cell::read(net, "bitcell").unwrap();
-    let p = Point { corner: "sf".into(), temp: -30, vbb_label: "-0.5".into(), vbb: -0.5 };
+    let p = Point { pvt: crate::corners::find("sf", -30).unwrap(), vbb_label: "-0.5".into(), vbb: -0.5 };
     assert_eq!(p.label(), "sf_-30C_vbb-0.5");
     let d = deck::deck(&c, &p, std::path::Path::new("/lib.spice"), std::path::Path::new("/net.spice"));
     assert!(d.contains(".lib /lib.spice sf\n") && d.contains(".temp -30\n") && d.contains("Vbb vbb 0 -0.5\n"));
