@@ -73,7 +73,9 @@ impl LeakResult {
     }
 }
 
-fn current(lines: &[Vec<String>], name: &str) -> Result<f64, String> {
+/// The `current <name> <amps>` result line's value (the cross-check's operating point writes
+/// the same lines).
+pub(super) fn current(lines: &[Vec<String>], name: &str) -> Result<f64, String> {
     let line = lines.iter().find(|l| l.len() >= 2 && l[0] == "current" && l[1] == name);
     deck::value(line.and_then(|l| l.get(2))).ok_or_else(|| format!("current {name} was not measured"))
 }

@@ -23,7 +23,7 @@
 //! - `report`  measure.tsv and the printed summary
 
 pub mod cli;
-mod deck;
+pub(crate) mod deck;
 mod leak;
 mod limits;
 mod pattern;

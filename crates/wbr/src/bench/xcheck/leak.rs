@@ -5,6 +5,8 @@
 use std::fmt::Write;
 use std::path::Path;
 
+use super::super::deck::control_end;
+use super::super::leak::current;
 use super::nodes::Storage;
 use super::XRun;
 
@@ -36,8 +38,7 @@ pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     for cell in cells {
         let _ = writeln!(s, "let q_{r}_{c} = v({}) - v({})\necho \"state {r} {c} $&q_{r}_{c}\" >> {}", cell.q, cell.qb, super::RESULTS, r = cell.row, c = cell.col);
     }
-    let _ = writeln!(s, "echo \"done\" >> {}\nquit\n.endc\n.end", super::RESULTS);
-    s
+    s + &control_end()
 }
 
 /// Per-cell figures of the operating point, pA (currents drawn from the 1.2 V supply and bit
@@ -53,13 +54,7 @@ pub struct Leak {
 
 pub fn result(dir: &Path, cells: usize) -> Result<Leak, String> {
     let lines = super::results(dir)?;
-    let cur = |name: &str| -> Result<f64, String> {
-        lines
-            .iter()
-            .find(|l| l.len() >= 3 && l[0] == "current" && l[1] == name)
-            .and_then(|l| l[2].parse::<f64>().ok())
-            .ok_or_else(|| format!("{}: current {name} not measured", dir.display()))
-    };
+    let cur = |name: &str| current(&lines, name).map_err(|e| format!("{}: {e}", dir.display()));
     let n = cells as f64;
     let (vdd, bl, vbb) = (cur("vdd")?, cur("lines")?, cur("vbb")?);
     let wrong_state = lines

@@ -30,7 +30,8 @@ use super::{LEAK_TEMP, VBB_VALUES};
 use crate::spec::measure::{self, Measurement};
 
 pub const DECK: &str = "xcheck.spice";
-pub const RESULTS: &str = "results.txt";
+/// The results file, written and read as the primary bench's (`deck::read_results`).
+pub use super::deck::RESULTS_FILE as RESULTS;
 
 /// Read figures agree when the second deck reaches the primary's differential within this
 /// fraction of the sampling delay. A read differential grows about linearly over the first few
@@ -82,14 +83,9 @@ impl XRun {
     }
 }
 
-/// Result lines of a finished deck; error unless it reached `done`.
+/// Result lines of a finished deck (the primary bench's reader); error unless it reached `done`.
 fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
-    let text = fs::read_to_string(dir.join(RESULTS)).map_err(|_| format!("{}: no {RESULTS}, the deck did not run", dir.display()))?;
-    let lines: Vec<Vec<String>> = text.lines().filter(|l| !l.starts_with('#')).map(|l| l.split_whitespace().map(String::from).collect()).collect();
-    if lines.last().and_then(|l| l.first()).map(String::as_str) != Some("done") {
-        return Err(format!("{}: {RESULTS} is incomplete (see ngspice.log)", dir.display()));
-    }
-    Ok(lines)
+    super::deck::read_results(dir).map_err(|e| format!("{}: {e}", dir.display()))
 }
 
 /// `wbr xcheck <block> --build DIR ...`: the block's cross-checks; output under DIR/xcheck.

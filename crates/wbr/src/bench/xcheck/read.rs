@@ -12,6 +12,7 @@
 use std::fmt::Write;
 use std::path::Path;
 
+use super::super::deck::control_end;
 use super::nodes::Storage;
 use super::XRun;
 
@@ -84,8 +85,7 @@ pub fn deck(x: &XRun, cells: &[Storage], rows: usize, cols: usize, level_mv: f64
             let _ = writeln!(s, "echo \"{name} {r} {c} {td} $&{name}_{r}_{c}\" >> {}", super::RESULTS);
         }
     }
-    let _ = writeln!(s, "echo \"done\" >> {}\nquit\n.endc\n.end", super::RESULTS);
-    s
+    s + &control_end()
 }
 
 /// One read of the second deck: times from word-line start, ps (None: the level was never reached).

@@ -21,7 +21,8 @@ use super::cell::{Binding, Cell};
 use crate::corners::Corner;
 
 pub const DECK_FILE: &str = "margins.spice";
-pub const RESULTS_FILE: &str = "results.txt";
+/// `done` marks a finished deck, as in every bench (`bench::deck::read_results` reads it).
+pub use crate::bench::deck::RESULTS_FILE;
 pub const BUTTERFLY_FILE: &str = "butterfly.txt";
 pub const WRITE_FILE: &str = "write.txt";
 pub const LEVELS_FILE: &str = "levels.txt";
@@ -101,6 +102,5 @@ Vin in 0 0\nVblw blw 0 {vdd}\nVblx blx 0 {vdd}\n",
     let _ = writeln!(s, "dc Vin 0 {vdd} {STEP}\nwrdata {BUTTERFLY_FILE} v(hold_q) v(hold_qb) v(read_q) v(read_qb)");
     let _ = writeln!(s, "dc Vblw {vdd} 0 -{STEP}\nwrdata {WRITE_FILE} v(w_q) v(w_qb)");
     let _ = writeln!(s, "dc Vin 0 {vdd} {LEVEL_IN_STEP} Vblx 0 {vdd} {LEVEL_BL_STEP}\nwrdata {LEVELS_FILE} v(x_q)");
-    let _ = writeln!(s, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
-    s
+    s + &crate::bench::deck::control_end()
 }

@@ -50,10 +50,7 @@ pub struct Curves {
 
 /// Read the curves of a finished deck in `dir`, swept to the point's supply `vdd`.
 pub fn curves(dir: &Path, vdd: f64) -> Result<Curves, String> {
-    let done = std::fs::read_to_string(dir.join(deck::RESULTS_FILE)).unwrap_or_default();
-    if done.lines().last() != Some("done") {
-        return Err(format!("{} is incomplete: the deck stopped early (see ngspice.log)", deck::RESULTS_FILE));
-    }
+    crate::bench::deck::read_results(dir)?;
     let n = deck::points(vdd, STEP);
     let b = table(dir, deck::BUTTERFLY_FILE, &["v(hold_q)", "v(hold_qb)", "v(read_q)", "v(read_qb)"], n)?;
     let s = &b.cols[0];
