@@ -22,7 +22,7 @@ pub const BITLINE_CAP_FF: u32 = 20;
 pub fn header(title: &str, a: &BenchArgs, run: &Run, options: &str) -> String {
     let mut s = String::new();
     let _ = writeln!(s, "* {title}");
-    let _ = writeln!(s, "* array {}x{}, {} view, corner {}, {} C, VBB = {} V", a.rows, a.cols, a.view, run.corner, run.temp, run.vbb_label);
+    let _ = writeln!(s, "* array {}x{}, {} view, corner {}, {} C, VBB = {} V", a.rows, a.cols, a.view, run.pvt.section, run.pvt.temp, run.vbb_label);
     let _ = writeln!(s, "* written by `wbr bench array`; run by hand with: ngspice -b {DECK_FILE}\n");
     let c = &run.pvt;
     let _ = writeln!(s, "* corner {} (spec/corners.tsv): model section {}, {} C, VDD {} V, extraction style {}", c.name, c.section, c.temp, c.vdd, if a.view == "post" { c.rc.as_str() } else { "none (schematic)" });

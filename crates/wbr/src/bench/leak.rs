@@ -1,7 +1,7 @@
 //! The hold-leakage bench: write a checkerboard, then hold (all word lines low, every bit line
 //! held at VDD by its source) and average the supply currents over a window after settling.
 //!
-//! Leakage per cell is the current the array draws from 1.2 V: the VDD pin plus the bit lines
+//! Leakage per cell is the current the array draws from VDD: the VDD pin plus the bit lines
 //! held at VDD (pass-gate leakage into the cells' 0 nodes), divided by rows x cols.
 
 use super::cli::BenchArgs;
@@ -67,7 +67,7 @@ pub struct LeakResult {
 }
 
 impl LeakResult {
-    /// Hold leakage per cell from 1.2 V, pA.
+    /// Hold leakage per cell from VDD, pA.
     pub fn cell_pa(&self) -> f64 {
         self.vdd_pa + self.bitlines_pa
     }

@@ -65,28 +65,34 @@ pub enum Kind {
 #[derive(Clone, Debug)]
 pub struct Run {
     pub kind: Kind,
-    pub corner: String,
-    pub temp: i32,
     pub vbb_label: &'static str,
     pub vbb: f64,
     pub dir: PathBuf,
     /// The netlist this deck simulates (for the post view, the extraction in the style
-    /// spec/corners.tsv pairs with the corner), and the corner's record.
+    /// spec/corners.tsv pairs with the corner), and the corner's record (model section,
+    /// temperature, supply).
     pub netlist: PathBuf,
     pub pvt: crate::corners::Corner,
+}
+
+/// Corner label as written into measure.tsv, e.g. `ss_-30C_vbb-0.4`: the corner's name in
+/// spec/corners.tsv and the VBB label.
+pub fn label(pvt: &crate::corners::Corner, vbb_label: &str) -> String {
+    format!("{}_vbb{vbb_label}", pvt.name)
 }
 
 impl Run {
     /// Corner label as written into measure.tsv, e.g. `ss_-30C_vbb-0.4`.
     pub fn label(&self) -> String {
-        format!("{}_{}C_vbb{}", self.corner, self.temp, self.vbb_label)
+        label(&self.pvt, self.vbb_label)
     }
-    pub fn folder_name(kind: &Kind, corner: &str, temp: i32, vbb_label: &str) -> String {
-        let k = match kind {
+    /// The run folder's name: the deck's kind and the corner label.
+    pub fn folder_name(&self) -> String {
+        let k = match self.kind {
             Kind::WriteRead => "wr",
             Kind::Leak => "leak",
         };
-        format!("{k}_{corner}_{temp}C_vbb{vbb_label}")
+        format!("{k}_{}", self.label())
     }
 }
 
@@ -96,8 +102,9 @@ fn plan(a: &BenchArgs) -> Result<Vec<Run>, String> {
     let mut push = |kind: Kind, corner: &str, temp: i32| -> Result<(), String> {
         let (netlist, pvt) = a.netlist_at(corner, temp)?;
         for (vbb_label, vbb) in VBB_VALUES {
-            let dir = base.join(Run::folder_name(&kind, corner, temp, vbb_label));
-            runs.push(Run { kind: kind.clone(), corner: corner.into(), temp, vbb_label, vbb, dir, netlist: netlist.clone(), pvt: pvt.clone() });
+            let mut run = Run { kind: kind.clone(), vbb_label, vbb, dir: PathBuf::new(), netlist: netlist.clone(), pvt: pvt.clone() };
+            run.dir = base.join(run.folder_name());
+            runs.push(run);
         }
         Ok(())
     };

@@ -89,7 +89,7 @@ fn leak_report(a: &BenchArgs, run: &Run, ran: &Result<(), String>) -> Result<Opt
 
 /// hold_leak = leak(VBB = -0.4) / leak(VBB = 0), appended to the VBB = -0.4 folder's measure.tsv.
 fn ratio_report(a: &BenchArgs, runs: &[Run], leaks: &[Option<f64>]) -> Result<(), String> {
-    let find = |corner: &str, vbb: &str| runs.iter().position(|r| matches!(r.kind, Kind::Leak) && r.corner == corner && r.vbb_label == vbb);
+    let find = |corner: &str, vbb: &str| runs.iter().position(|r| matches!(r.kind, Kind::Leak) && r.pvt.section == *corner && r.vbb_label == vbb);
     for corner in &a.corners {
         let (Some(i0), Some(i4)) = (find(corner, "0"), find(corner, "-0.4")) else { continue };
         let ratio = match (leaks[i0], leaks[i4]) {

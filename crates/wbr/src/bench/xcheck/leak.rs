@@ -1,5 +1,5 @@
 //! Second hold-leakage deck: a DC operating point with the checkerboard held by `.nodeset` on
-//! every storage node, all word lines on one 0 V source and all bit lines on one 1.2 V source,
+//! every storage node, all word lines on one 0 V source and all bit lines on one source at VDD,
 //! against the primary bench's transient average after a written checkerboard.
 
 use std::fmt::Write;
@@ -12,12 +12,12 @@ use super::XRun;
 
 pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     let mut s = String::new();
-    let _ = writeln!(s, "* cross-check hold leakage: DC operating point, {} view, {} {} C, VBB {} V", x.view, x.corner, x.temp, x.vbb);
+    let _ = writeln!(s, "* cross-check hold leakage: DC operating point, {} view, {} {} C, VBB {} V", x.view, x.pvt.section, x.pvt.temp, x.vbb);
     let _ = writeln!(s, "* written by `wbr xcheck`; run by hand with: ngspice -b {}\n", super::DECK);
-    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.section);
+    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.pvt.section);
     let _ = writeln!(s, ".include {}", x.netlist.display());
-    let _ = writeln!(s, ".temp {}\n.option gmin=1e-18 abstol=1e-16 reltol=1e-6\n", x.temp);
-    let _ = writeln!(s, "vsupply vdd 0 {v}\nvground vss 0 0\nvwell vbb 0 {}\nvlines lines 0 {v}\nvwords words 0 0", x.vbb, v = x.vdd);
+    let _ = writeln!(s, ".temp {}\n.option gmin=1e-18 abstol=1e-16 reltol=1e-6\n", x.pvt.temp);
+    let _ = writeln!(s, "vsupply vdd 0 {v}\nvground vss 0 0\nvwell vbb 0 {}\nvlines lines 0 {v}\nvwords words 0 0", x.vbb, v = x.pvt.vdd);
     let ports: Vec<&str> = x
         .ports
         .iter()
@@ -26,7 +26,7 @@ pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     let _ = writeln!(s, "xdut {} array", ports.join(" "));
     let mut ns = String::from(".nodeset");
     for cell in cells {
-        let (q, qb) = if (cell.row + cell.col) % 2 == 0 { (x.vdd, 0.0) } else { (0.0, x.vdd) };
+        let (q, qb) = if (cell.row + cell.col) % 2 == 0 { (x.pvt.vdd, 0.0) } else { (0.0, x.pvt.vdd) };
         let _ = write!(ns, " v({})={q} v({})={qb}", cell.q, cell.qb);
     }
     let _ = writeln!(s, "{ns}\n.control\nset num_threads=1\nop");
@@ -41,7 +41,7 @@ pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     s + &control_end()
 }
 
-/// Per-cell figures of the operating point, pA (currents drawn from the 1.2 V supply and bit
+/// Per-cell figures of the operating point, pA (currents drawn from the supply and the bit
 /// lines; the well current as ngspice reports it, into the VBB source's + terminal).
 #[derive(Clone, Debug)]
 pub struct Leak {
@@ -52,19 +52,22 @@ pub struct Leak {
     pub wrong_state: usize,
 }
 
-pub fn result(dir: &Path, cells: usize) -> Result<Leak, String> {
+/// The figures of a finished deck over `cells` cells; a cell holds its bit when Q - QB is past
+/// half the supply `vdd` the right way.
+pub fn result(dir: &Path, cells: usize, vdd: f64) -> Result<Leak, String> {
     let lines = super::results(dir)?;
     let cur = |name: &str| current(&lines, name).map_err(|e| format!("{}: {e}", dir.display()));
     let n = cells as f64;
-    let (vdd, bl, vbb) = (cur("vdd")?, cur("lines")?, cur("vbb")?);
+    let (i_vdd, bl, vbb) = (cur("vdd")?, cur("lines")?, cur("vbb")?);
+    let half = vdd / 2.0;
     let wrong_state = lines
         .iter()
         .filter(|l| l.len() >= 4 && l[0] == "state")
         .filter(|l| {
             let (r, c) = (l[1].parse::<usize>().unwrap_or(0), l[2].parse::<usize>().unwrap_or(0));
             let v = l[3].parse::<f64>().unwrap_or(0.0);
-            (v > 0.6) != ((r + c) % 2 == 0) || v.abs() < 0.6
+            (v > half) != ((r + c) % 2 == 0) || v.abs() < half
         })
         .count();
-    Ok(Leak { cell_pa: -(vdd + bl) / n * 1e12, bl_pa: -bl / n * 1e12, vbb_pa: vbb / n * 1e12, wrong_state })
+    Ok(Leak { cell_pa: -(i_vdd + bl) / n * 1e12, bl_pa: -bl / n * 1e12, vbb_pa: vbb / n * 1e12, wrong_state })
 }

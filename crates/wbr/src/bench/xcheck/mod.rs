@@ -60,13 +60,10 @@ pub enum XKind {
 pub struct XRun {
     pub kind: XKind,
     pub view: String,
-    pub corner: String,
-    pub temp: i32,
     pub vbb: f64,
     pub vbb_label: &'static str,
-    /// The supply, V, and the model section, from spec/corners.tsv.
-    pub vdd: f64,
-    pub section: String,
+    /// The corner's record in spec/corners.tsv: model section, temperature, supply.
+    pub pvt: crate::corners::Corner,
     /// Read decks: 0 = checkerboard, 1 = its inverse.
     pub pattern: usize,
     pub lib: PathBuf,
@@ -79,7 +76,7 @@ pub struct XRun {
 impl XRun {
     /// The primary bench's corner label (`tt_27C_vbb0`).
     pub fn label(&self) -> String {
-        format!("{}_{}C_vbb{}", self.corner, self.temp, self.vbb_label)
+        super::label(&self.pvt, self.vbb_label)
     }
 }
 
@@ -106,16 +103,13 @@ fn plan(a: &BenchArgs) -> Result<Vec<XRun>, String> {
         let ports = super::ports::read_array(&netlist, a.rows, a.cols)?.nodes;
         for (vbb_label, vbb) in VBB_VALUES {
             let k = if kind == XKind::Read { format!("read{pattern}") } else { "leak".into() };
-            let dir = base.join(format!("{k}_{corner}_{temp}C_vbb{vbb_label}"));
+            let dir = base.join(format!("{k}_{}", super::label(&pvt, vbb_label)));
             v.push(XRun {
                 kind: kind.clone(),
                 view: a.view.clone(),
-                corner: corner.into(),
-                temp,
                 vbb,
                 vbb_label,
-                vdd: pvt.vdd,
-                section: pvt.section.clone(),
+                pvt: pvt.clone(),
                 pattern,
                 lib: a.lib.clone(),
                 netlist: netlist.clone(),
@@ -209,7 +203,7 @@ fn collect(a: &BenchArgs, runs: &[XRun], ran: &[Result<(), String>], cells: usiz
                     None => s.reads.push((x.label(), reads)),
                 }
             }
-            XKind::Leak => s.leaks.push((x.label(), leak::result(&x.dir, cells)?)),
+            XKind::Leak => s.leaks.push((x.label(), leak::result(&x.dir, cells, x.pvt.vdd)?)),
         }
     }
     let _ = a;

@@ -43,12 +43,12 @@ fn wl_start(row: usize) -> u64 {
 pub fn deck(x: &XRun, cells: &[Storage], rows: usize, cols: usize, level_mv: f64, thr_mv: f64, load_ff: u32) -> String {
     let p = x.pattern;
     let mut s = String::new();
-    let _ = writeln!(s, "* cross-check read deck (pattern {p}: {}), {} view, {} {} C, VBB {} V", if p == 0 { "checkerboard" } else { "inverse checkerboard" }, x.view, x.corner, x.temp, x.vbb);
+    let _ = writeln!(s, "* cross-check read deck (pattern {p}: {}), {} view, {} {} C, VBB {} V", if p == 0 { "checkerboard" } else { "inverse checkerboard" }, x.view, x.pvt.section, x.pvt.temp, x.vbb);
     let _ = writeln!(s, "* written by `wbr xcheck`; run by hand with: ngspice -b {}\n", super::DECK);
-    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.section);
+    let _ = writeln!(s, ".lib {} {}", x.lib.display(), x.pvt.section);
     let _ = writeln!(s, ".include {}", x.netlist.display());
-    let _ = writeln!(s, ".temp {}\n.option method=gear\n", x.temp);
-    let _ = writeln!(s, "vsupply vdd 0 {v}\nvground vss 0 0\nvwell vbb 0 {}\nvpre pre 0 {v}", x.vbb, v = x.vdd);
+    let _ = writeln!(s, ".temp {}\n.option method=gear\n", x.pvt.temp);
+    let _ = writeln!(s, "vsupply vdd 0 {v}\nvground vss 0 0\nvwell vbb 0 {}\nvpre pre 0 {v}", x.vbb, v = x.pvt.vdd);
     let end = SETTLE_PS + rows as u64 * SLOT_PS;
     // one global precharge: closed (1) except from each slot start to PCH_BACK
     let mut pch = format!("0p 1");
@@ -63,12 +63,12 @@ pub fn deck(x: &XRun, cells: &[Storage], rows: usize, cols: usize, level_mv: f64
         }
     }
     for r in 0..rows {
-        let _ = writeln!(s, "vwl{r} wl{r} 0 pulse(0 {} {}p {EDGE_PS}p {EDGE_PS}p {}p 1)", x.vdd, wl_start(r), WL_WIDTH_PS - EDGE_PS);
+        let _ = writeln!(s, "vwl{r} wl{r} 0 pulse(0 {} {}p {EDGE_PS}p {EDGE_PS}p {}p 1)", x.pvt.vdd, wl_start(r), WL_WIDTH_PS - EDGE_PS);
     }
     let _ = writeln!(s, "xdut {} array", x.ports.join(" "));
     let mut ic = String::from(".ic");
     for cell in cells {
-        let (q, qb) = if bit(p, cell.row, cell.col) { (x.vdd, 0.0) } else { (0.0, x.vdd) };
+        let (q, qb) = if bit(p, cell.row, cell.col) { (x.pvt.vdd, 0.0) } else { (0.0, x.pvt.vdd) };
         let _ = write!(ic, " v({})={q} v({})={qb}", cell.q, cell.qb);
     }
     let _ = writeln!(s, "{ic}\n.control\nset num_threads=1\ntran 5p {end}p");
