@@ -7,6 +7,7 @@ use std::path::Path;
 
 use super::super::deck::control_end;
 use super::super::leak::current;
+use super::super::pattern::checker;
 use super::nodes::Storage;
 use super::XRun;
 
@@ -26,7 +27,7 @@ pub fn deck(x: &XRun, cells: &[Storage]) -> String {
     let _ = writeln!(s, "xdut {} array", ports.join(" "));
     let mut ns = String::from(".nodeset");
     for cell in cells {
-        let (q, qb) = if (cell.row + cell.col) % 2 == 0 { (x.pvt.vdd, 0.0) } else { (0.0, x.pvt.vdd) };
+        let (q, qb) = if checker(cell.row, cell.col) { (x.pvt.vdd, 0.0) } else { (0.0, x.pvt.vdd) };
         let _ = write!(ns, " v({})={q} v({})={qb}", cell.q, cell.qb);
     }
     let _ = writeln!(s, "{ns}\n.control\nset num_threads=1\nop");
@@ -66,7 +67,7 @@ pub fn result(dir: &Path, cells: usize, vdd: f64) -> Result<Leak, String> {
         .filter(|l| {
             let (r, c) = (l[1].parse::<usize>().unwrap_or(0), l[2].parse::<usize>().unwrap_or(0));
             let v = l[3].parse::<f64>().unwrap_or(0.0);
-            (v > half) != ((r + c) % 2 == 0) || v.abs() < half
+            (v > half) != checker(r, c) || v.abs() < half
         })
         .count();
     Ok(Leak { cell_pa: -(i_vdd + bl) / n * 1e12, bl_pa: -bl / n * 1e12, vbb_pa: vbb / n * 1e12, wrong_state })

@@ -13,6 +13,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::super::deck::control_end;
+use super::super::pattern::checker;
 use super::nodes::Storage;
 use super::XRun;
 
@@ -24,14 +25,14 @@ const SLOT_PS: u64 = 2000;
 const WL_AT_PS: u64 = 200;
 const WL_WIDTH_PS: u64 = 1000;
 const PCH_BACK_PS: u64 = 1400;
-/// Word-line and precharge edges, ps (the same slew as the primary bench's drivers).
-const EDGE_PS: u64 = 50;
+// Word-line and precharge edges, ps: the same slew as the primary bench's drivers.
+use super::super::wave::EDGE_PS;
 /// A fixed level whose reach time ranks the corners, mV.
 pub const FIX_MV: f64 = 100.0;
 
-/// Bit of cell (row, col) in pattern `p` (0 = checkerboard, 1 = its inverse).
+/// Bit of cell (row, col) in pattern `p` (0 = the primary bench's checkerboard, 1 = its inverse).
 pub fn bit(p: usize, row: usize, col: usize) -> bool {
-    ((row + col) % 2 == 0) != (p == 1)
+    checker(row, col) != (p == 1)
 }
 
 fn wl_start(row: usize) -> u64 {
