@@ -61,9 +61,12 @@ pub fn result(dir: &Path, cells: usize, vdd: f64) -> Result<Leak, String> {
     let n = cells as f64;
     let (i_vdd, bl, vbb) = (cur("vdd")?, cur("lines")?, cur("vbb")?);
     let half = vdd / 2.0;
-    let wrong_state = lines
+    let states: Vec<&Vec<String>> = lines.iter().filter(|l| l.len() >= 4 && l[0] == "state").collect();
+    if states.len() != cells {
+        return Err(format!("{}: the state of {} cells reported, expected {cells}", dir.display(), states.len()));
+    }
+    let wrong_state = states
         .iter()
-        .filter(|l| l.len() >= 4 && l[0] == "state")
         .filter(|l| {
             let (r, c) = (l[1].parse::<usize>().unwrap_or(0), l[2].parse::<usize>().unwrap_or(0));
             let v = l[3].parse::<f64>().unwrap_or(0.0);
@@ -71,4 +74,26 @@ pub fn result(dir: &Path, cells: usize, vdd: f64) -> Result<Leak, String> {
         })
         .count();
     Ok(Leak { cell_pa: -(i_vdd + bl) / n * 1e12, bl_pa: -bl / n * 1e12, vbb_pa: vbb / n * 1e12, wrong_state })
+}
+
+#[cfg(test)]
+mod tests {
+    /// Every cell's state is read, and a cell past half the supply the wrong way is counted.
+    #[test]
+    fn every_cells_state_is_read() {
+        let dir = std::env::temp_dir().join(format!("wbr_xcheck_leak_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let file = dir.join(super::super::RESULTS);
+        let head = "# results\ncurrent vdd -1e-12\ncurrent lines -1e-13\ncurrent vbb 1e-14\n";
+        std::fs::write(&file, format!("{head}state 0 0 1.2\nstate 0 1 -1.2\ndone\n")).unwrap();
+        let l = super::result(&dir, 2, 1.2).unwrap();
+        assert_eq!(l.wrong_state, 0);
+        assert!((l.cell_pa - 0.55).abs() < 1e-9 && (l.bl_pa - 0.05).abs() < 1e-9, "{l:?}");
+        std::fs::write(&file, format!("{head}state 0 0 1.2\nstate 0 1 0.7\ndone\n")).unwrap();
+        assert_eq!(super::result(&dir, 2, 1.2).unwrap().wrong_state, 1, "cell (0, 1) holds 1, the checkerboard 0");
+        std::fs::write(&file, format!("{head}state 0 0 1.2\ndone\n")).unwrap();
+        let e = super::result(&dir, 2, 1.2).unwrap_err();
+        assert!(e.contains("the state of 1 cells reported, expected 2"), "{e}");
+        let _ = std::fs::remove_dir_all(&dir);
+    }
 }

@@ -296,7 +296,8 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second, worst: &Wor
         // failed reads: a read that does not reach the table's limit by the sampling delay
         let fails2 = reads.iter().filter(|r| r.thr_ps.is_none_or(|t| t > sense)).count();
         let fails1 = get(&wr_id, label);
-        let agree = (fails1 == 0.0) == (fails2 == 0);
+        // a primary count that is missing (NaN) agrees with nothing
+        let agree = fails1.is_finite() && (fails1 == 0.0) == (fails2 == 0);
         out.push(Line::new(&wr_id, label, fails1, fails2 as f64, if agree { 1.0 } else { f64::NAN }, (1.0, 1.0), format!("failed reads: primary {fails1}, second deck {fails2} of {}", reads.len())));
     }
     if let Some((w, _)) = worst(primary, &dv_id) {
@@ -409,6 +410,14 @@ mod tests {
         planted("primary reports a failed read the second deck does not see", |p, _| p.iter_mut().filter(|x| x.id == "array.wr_pre" && x.corner == "ss_100C_vbb0").for_each(|x| x.value = 1.0), "array.wr_pre ss_100C_vbb0");
         planted("a read the second deck never completes (swapped sense)", |_, s| s.reads[0].1[3].reach_ps = None, "array.read_dv_pre tt_100C_vbb0");
         planted("a read 11 % late, just past the 10 % band", |_, s| s.reads[2].1[0].reach_ps = Some(333.0), "array.read_dv_pre ss_100C_vbb0");
+        planted(
+            "primary's failed-read count missing where the second deck fails a read",
+            |p, s| {
+                p.retain(|x| !(x.id == "array.wr_pre" && x.corner == "ss_100C_vbb0"));
+                s.reads[2].1[0].thr_ps = None;
+            },
+            "array.wr_pre ss_100C_vbb0",
+        );
     }
 
     #[test]
