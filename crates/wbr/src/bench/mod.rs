@@ -28,7 +28,7 @@ mod leak;
 mod limits;
 mod pattern;
 pub mod pool;
-mod ports;
+pub(crate) mod ports;
 mod report;
 mod wave;
 mod wr;

@@ -23,28 +23,47 @@ pub fn blb(c: usize) -> String {
     format!("blb{c}")
 }
 
+/// The logical lines of a SPICE text: `+` continuations joined to their line, comment lines
+/// (`*`) and blank lines dropped, and an end-of-line comment (a word starting with `$` or `;`)
+/// cut off. Every netlist reader of the benches reads through this (the array's ports here, the
+/// cells' storage nodes in `xcheck::nodes`, the bit cell in `blocks::bitcell::margins::cell`).
+pub fn logical_lines(text: &str) -> Vec<String> {
+    let mut out: Vec<String> = vec![];
+    for l in text.lines() {
+        let t = uncommented(l).trim();
+        if let Some(rest) = t.strip_prefix('+') {
+            if let Some(last) = out.last_mut() {
+                last.push(' ');
+                last.push_str(rest.trim());
+            }
+        } else if !t.is_empty() && !t.starts_with('*') {
+            out.push(t.to_string());
+        }
+    }
+    out
+}
+
+/// A line without its end-of-line comment: from the first word that starts with `$` or `;`.
+fn uncommented(line: &str) -> &str {
+    let mut prev_space = true;
+    for (i, ch) in line.char_indices() {
+        if prev_space && (ch == '$' || ch == ';') {
+            return &line[..i];
+        }
+        prev_space = ch.is_whitespace();
+    }
+    line
+}
+
 /// The `.subckt array` line with its continuation lines, as words.
 fn subckt_words(text: &str) -> Option<Vec<String>> {
-    let mut lines = text.lines();
-    while let Some(line) = lines.next() {
+    logical_lines(text).into_iter().find_map(|line| {
         let mut w = line.split_whitespace();
         let is_array = matches!((w.next(), w.next()), (Some(a), Some(b))
             if a.eq_ignore_ascii_case(".subckt") && b.eq_ignore_ascii_case("array"));
-        if !is_array {
-            continue;
-        }
-        let mut words: Vec<String> = w.map(String::from).collect();
-        for more in lines.by_ref() {
-            match more.trim_start().strip_prefix('+') {
-                Some(rest) => words.extend(rest.split_whitespace().map(String::from)),
-                None => break,
-            }
-        }
         // Parameters (name=value) are not ports.
-        words.retain(|w| !w.contains('='));
-        return Some(words);
-    }
-    None
+        is_array.then(|| w.filter(|w| !w.contains('=')).map(String::from).collect())
+    })
 }
 
 /// Bench node for an array port name, or None if the name is not an array port.
@@ -116,6 +135,13 @@ mod tests {
         let nodes: Vec<String> = w.iter().map(|p| node_for(p, 2, 2).unwrap()).collect();
         assert_eq!(nodes, ["vdd", "vss", "vbb", "wl0", "wl1", "bl0", "blb0", "bl1", "blb1"]);
         check_complete(&nodes, 2, 2, Path::new("x")).unwrap();
+    }
+
+    #[test]
+    fn logical_lines_join_continuations_and_drop_comments() {
+        let text = "* title\n.subckt array VDD VSS $ supplies\n* a comment between\n+ VBB ; the well\n\nX1 a$b c m\n";
+        assert_eq!(logical_lines(text), [".subckt array VDD VSS VBB", "X1 a$b c m"]);
+        assert_eq!(subckt_words(text).unwrap(), ["VDD", "VSS", "VBB"]);
     }
 
     #[test]

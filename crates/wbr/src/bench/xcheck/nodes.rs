@@ -26,18 +26,7 @@ struct Sub {
 
 /// Subcircuits of a netlist, by lower-case name.
 fn subckts(text: &str) -> HashMap<String, Sub> {
-    let mut joined: Vec<String> = vec![];
-    for l in text.lines() {
-        let t = l.trim();
-        if let Some(rest) = t.strip_prefix('+') {
-            if let Some(last) = joined.last_mut() {
-                last.push(' ');
-                last.push_str(rest);
-            }
-        } else if !t.is_empty() && !t.starts_with('*') {
-            joined.push(t.to_string());
-        }
-    }
+    let joined = super::super::ports::logical_lines(text);
     let mut out = HashMap::new();
     let mut cur: Option<(String, Sub)> = None;
     for l in joined {

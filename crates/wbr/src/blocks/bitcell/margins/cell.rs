@@ -53,28 +53,9 @@ fn eq(a: &str, b: &str) -> bool {
     a.eq_ignore_ascii_case(b)
 }
 
-/// Lines of a SPICE text with `+` continuations joined, comments and blank lines dropped.
-fn joined(text: &str) -> Vec<String> {
-    let mut out: Vec<String> = vec![];
-    for l in text.lines() {
-        let t = l.trim();
-        if let Some(rest) = t.strip_prefix('+') {
-            if let Some(last) = out.last_mut() {
-                last.push(' ');
-                last.push_str(rest.trim());
-            }
-        } else if !t.is_empty() && !t.starts_with('*') {
-            // an end-of-line comment ($ or ;) is not part of the line
-            let t = t.split(['$', ';']).next().unwrap_or("").trim_end();
-            out.push(t.to_string());
-        }
-    }
-    out
-}
-
 /// Read subcircuit `name` from a netlist's text.
 pub fn read(text: &str, name: &str) -> Result<Cell, String> {
-    let lines = joined(text);
+    let lines = crate::bench::ports::logical_lines(text);
     let start = lines
         .iter()
         .position(|l| {
