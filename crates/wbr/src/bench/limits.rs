@@ -10,11 +10,14 @@ pub fn rows() -> Result<Vec<table::Row>, String> {
     table::parse(TABLE, "spec/table.tsv")
 }
 
+/// The limit of table row `id`.
+pub fn op(id: &str) -> Result<Op, String> {
+    rows()?.iter().find(|r| r.id == id).map(|r| r.op).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"))
+}
+
 /// The `>=` limit of table row `id`, in the row's unit.
 fn at_least(id: &str) -> Result<f64, String> {
-    let rows = rows()?;
-    let row = rows.iter().find(|r| r.id == id).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"))?;
-    match row.op {
+    match op(id)? {
         Op::Ge(l) => Ok(l),
         other => Err(format!("spec/table.tsv row '{id}' is {other:?}, the bench expects a '>=' limit")),
     }

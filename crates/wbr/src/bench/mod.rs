@@ -25,7 +25,7 @@
 pub mod cli;
 pub(crate) mod deck;
 mod leak;
-mod limits;
+pub(crate) mod limits;
 mod pattern;
 pub mod pool;
 pub(crate) mod ports;

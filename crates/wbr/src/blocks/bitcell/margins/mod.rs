@@ -33,7 +33,7 @@ use std::fs;
 use std::path::PathBuf;
 
 use crate::blocks::BenchCtx;
-use crate::spec::table::{self, Op};
+use crate::spec::table::Op;
 
 pub use deck::Point;
 pub use results::Figures;
@@ -73,12 +73,10 @@ pub fn agree(k: usize, primary_mv: f64, second_mv: f64) -> bool {
     (primary_mv - second_mv).abs() <= tol
 }
 
-const TABLE: &str = include_str!("../../../../../../spec/table.tsv");
-
-/// The table's limit of each figure (the rows this command measures).
+/// The table's limit of each figure (the rows this command measures), read as every bench reads
+/// its limits (`bench::limits`, spec/table.tsv compiled in).
 pub fn limits() -> Result<[Op; 3], String> {
-    let rows = table::parse(TABLE, "spec/table.tsv")?;
-    let op = |id: &str| rows.iter().find(|r| r.id == id).map(|r| r.op).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"));
+    let op = crate::bench::limits::op;
     Ok([op(FIGURES[0].0)?, op(FIGURES[1].0)?, op(FIGURES[2].0)?])
 }
 
