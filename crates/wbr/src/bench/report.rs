@@ -91,7 +91,8 @@ fn leak_report(a: &BenchArgs, run: &Run, ran: &Result<(), String>) -> Result<Opt
 fn ratio_report(a: &BenchArgs, runs: &[Run], leaks: &[Option<f64>]) -> Result<(), String> {
     let find = |corner: &str, vbb: &str| runs.iter().position(|r| matches!(r.kind, Kind::Leak) && r.pvt.section == *corner && r.vbb_label == vbb);
     for corner in &a.corners {
-        let (Some(i0), Some(i4)) = (find(corner, "0"), find(corner, "-0.4")) else { continue };
+        let ((at0, _), (at4, _)) = (super::VBB_VALUES[0], super::VBB_VALUES[1]);
+        let (Some(i0), Some(i4)) = (find(corner, at0), find(corner, at4)) else { continue };
         let ratio = match (leaks[i0], leaks[i4]) {
             (Some(l0), Some(l4)) if l0 > 0.0 => Some(l4 / l0),
             _ => None,
@@ -101,7 +102,7 @@ fn ratio_report(a: &BenchArgs, runs: &[Run], leaks: &[Option<f64>]) -> Result<()
         let path = runs[i4].dir.join(MEASURE_FILE);
         let old = fs::read_to_string(&path).unwrap_or_default();
         write_file(&runs[i4].dir, MEASURE_FILE, &(old + &line))?;
-        println!("  hold_leak {label:<18} {}x  (VBB -0.4 V vs 0 V)", fmt_opt(ratio, 3));
+        println!("  hold_leak {label:<18} {}x  (VBB {at4} V vs {at0} V)", fmt_opt(ratio, 3));
     }
     Ok(())
 }

@@ -323,8 +323,9 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second, worst: &Wor
         .leaks
         .iter()
         .filter_map(|(c, l)| {
-            let base = c.strip_suffix("_vbb-0.4")?;
-            let l0 = second.leaks.iter().find(|(x, _)| *x == format!("{base}_vbb0"))?.1.cell_pa;
+            let ((v0, _), (v4, _)) = (VBB_VALUES[0], VBB_VALUES[1]);
+            let base = c.strip_suffix(&format!("_vbb{v4}"))?;
+            let l0 = second.leaks.iter().find(|(x, _)| *x == format!("{base}_vbb{v0}"))?.1.cell_pa;
             Some((base.to_string(), l.cell_pa / l0))
         })
         .collect();
