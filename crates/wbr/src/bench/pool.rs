@@ -36,8 +36,7 @@ pub fn run_all(runs: &[Run], jobs: usize) -> Vec<Result<(), String>> {
 }
 
 /// Run the deck named `deck` in each folder on `jobs` threads, printing progress (k of n).
-pub fn run_dirs(dirs: &[PathBuf], deck: &str, jobs: usize) -> Vec<Result<(), String>> {
-    let runs = dirs;
+pub fn run_dirs(runs: &[PathBuf], deck: &str, jobs: usize) -> Vec<Result<(), String>> {
     let done = AtomicUsize::new(0);
     let next = AtomicUsize::new(0);
     let outcomes: Mutex<Vec<Option<Result<(), String>>>> = Mutex::new(vec![None; runs.len()]);

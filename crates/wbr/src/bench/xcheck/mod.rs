@@ -165,7 +165,7 @@ pub fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
     println!("xcheck array {}x{} ({} view): {} second decks, {} jobs", a.rows, a.cols, a.view, runs.len(), a.jobs);
     let dirs: Vec<PathBuf> = runs.iter().map(|x| x.dir.clone()).collect();
     let ran = super::pool::run_dirs(&dirs, DECK, a.jobs);
-    let second = collect(a, &runs, &ran, a.rows * a.cols)?;
+    let second = collect(&runs, &ran, a.rows * a.cols)?;
     let lines = compare(&a.view, &primary, &second, &checker_worst);
     let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tratio\tlo\thi\tverdict\tnote\n");
     for l in &lines {
@@ -191,7 +191,7 @@ pub struct Second {
     pub leaks: Vec<(String, leak::Leak)>,
 }
 
-fn collect(a: &BenchArgs, runs: &[XRun], ran: &[Result<(), String>], cells: usize) -> Result<Second, String> {
+fn collect(runs: &[XRun], ran: &[Result<(), String>], cells: usize) -> Result<Second, String> {
     let mut s = Second::default();
     for (x, r) in runs.iter().zip(ran) {
         r.clone().map_err(|e| format!("{}: {e}", x.dir.display()))?;
@@ -206,7 +206,6 @@ fn collect(a: &BenchArgs, runs: &[XRun], ran: &[Result<(), String>], cells: usiz
             XKind::Leak => s.leaks.push((x.label(), leak::result(&x.dir, cells, x.pvt.vdd)?)),
         }
     }
-    let _ = a;
     Ok(s)
 }
 

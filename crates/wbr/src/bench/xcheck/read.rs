@@ -52,7 +52,7 @@ pub fn deck(x: &XRun, cells: &[Storage], rows: usize, cols: usize, level_mv: f64
     let _ = writeln!(s, "vsupply vdd 0 {v}\nvground vss 0 0\nvwell vbb 0 {}\nvpre pre 0 {v}", x.vbb, v = x.pvt.vdd);
     let end = SETTLE_PS + rows as u64 * SLOT_PS;
     // one global precharge: closed (1) except from each slot start to PCH_BACK
-    let mut pch = format!("0p 1");
+    let mut pch = String::from("0p 1");
     for r in 0..rows {
         let t = SETTLE_PS + r as u64 * SLOT_PS;
         let _ = write!(pch, " {t}p 1 {}p 0 {}p 0 {}p 1", t + EDGE_PS, t + PCH_BACK_PS, t + PCH_BACK_PS + EDGE_PS);

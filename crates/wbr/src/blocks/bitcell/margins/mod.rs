@@ -51,7 +51,7 @@ pub const SNM_TOL_MV: f64 = 0.5;
 /// drawn cell they differed by 0.7 mV at most.
 pub const WRITE_TOL_MV: f64 = 2.0;
 
-/// The measured figures: id, name, accessor of (primary, second) in volts.
+/// The measured figures: measure.tsv id and name (`Figures::mv` gives their values).
 pub const FIGURES: [(&str, &str); 3] =
     [("bitcell.read_snm_pre", "read SNM"), ("bitcell.hold_snm_pre", "hold SNM"), ("bitcell.write_margin_pre", "write margin")];
 
