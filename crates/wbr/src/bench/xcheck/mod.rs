@@ -30,7 +30,8 @@ use super::{LEAK_TEMP, VBB_VALUES};
 use crate::spec::measure::{self, Measurement};
 
 pub const DECK: &str = "xcheck.spice";
-pub const RESULTS: &str = "results.txt";
+/// The results file, written and read as the primary bench's (`deck::read_results`).
+pub use super::deck::RESULTS_FILE as RESULTS;
 
 /// Read figures agree when the second deck reaches the primary's differential within this
 /// fraction of the sampling delay. A read differential grows about linearly over the first few
@@ -59,13 +60,10 @@ pub enum XKind {
 pub struct XRun {
     pub kind: XKind,
     pub view: String,
-    pub corner: String,
-    pub temp: i32,
     pub vbb: f64,
     pub vbb_label: &'static str,
-    /// The supply, V, and the model section, from spec/corners.tsv.
-    pub vdd: f64,
-    pub section: String,
+    /// The corner's record in spec/corners.tsv: model section, temperature, supply.
+    pub pvt: crate::corners::Corner,
     /// Read decks: 0 = checkerboard, 1 = its inverse.
     pub pattern: usize,
     pub lib: PathBuf,
@@ -78,18 +76,13 @@ pub struct XRun {
 impl XRun {
     /// The primary bench's corner label (`tt_27C_vbb0`).
     pub fn label(&self) -> String {
-        format!("{}_{}C_vbb{}", self.corner, self.temp, self.vbb_label)
+        super::label(&self.pvt, self.vbb_label)
     }
 }
 
-/// Result lines of a finished deck; error unless it reached `done`.
+/// Result lines of a finished deck (the primary bench's reader); error unless it reached `done`.
 fn results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
-    let text = fs::read_to_string(dir.join(RESULTS)).map_err(|_| format!("{}: no {RESULTS}, the deck did not run", dir.display()))?;
-    let lines: Vec<Vec<String>> = text.lines().filter(|l| !l.starts_with('#')).map(|l| l.split_whitespace().map(String::from).collect()).collect();
-    if lines.last().and_then(|l| l.first()).map(String::as_str) != Some("done") {
-        return Err(format!("{}: {RESULTS} is incomplete (see ngspice.log)", dir.display()));
-    }
-    Ok(lines)
+    super::deck::read_results(dir).map_err(|e| format!("{}: {e}", dir.display()))
 }
 
 /// `wbr xcheck <block> --build DIR ...`: the block's cross-checks; output under DIR/xcheck.
@@ -110,16 +103,13 @@ fn plan(a: &BenchArgs) -> Result<Vec<XRun>, String> {
         let ports = super::ports::read_array(&netlist, a.rows, a.cols)?.nodes;
         for (vbb_label, vbb) in VBB_VALUES {
             let k = if kind == XKind::Read { format!("read{pattern}") } else { "leak".into() };
-            let dir = base.join(format!("{k}_{corner}_{temp}C_vbb{vbb_label}"));
+            let dir = base.join(format!("{k}_{}", super::label(&pvt, vbb_label)));
             v.push(XRun {
                 kind: kind.clone(),
                 view: a.view.clone(),
-                corner: corner.into(),
-                temp,
                 vbb,
                 vbb_label,
-                vdd: pvt.vdd,
-                section: pvt.section.clone(),
+                pvt: pvt.clone(),
                 pattern,
                 lib: a.lib.clone(),
                 netlist: netlist.clone(),
@@ -175,7 +165,7 @@ pub fn run(a: &BenchArgs, build: &Path) -> Result<(), String> {
     println!("xcheck array {}x{} ({} view): {} second decks, {} jobs", a.rows, a.cols, a.view, runs.len(), a.jobs);
     let dirs: Vec<PathBuf> = runs.iter().map(|x| x.dir.clone()).collect();
     let ran = super::pool::run_dirs(&dirs, DECK, a.jobs);
-    let second = collect(a, &runs, &ran, a.rows * a.cols)?;
+    let second = collect(&runs, &ran, a.rows * a.cols)?;
     let lines = compare(&a.view, &primary, &second, &checker_worst);
     let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tratio\tlo\thi\tverdict\tnote\n");
     for l in &lines {
@@ -201,7 +191,7 @@ pub struct Second {
     pub leaks: Vec<(String, leak::Leak)>,
 }
 
-fn collect(a: &BenchArgs, runs: &[XRun], ran: &[Result<(), String>], cells: usize) -> Result<Second, String> {
+fn collect(runs: &[XRun], ran: &[Result<(), String>], cells: usize) -> Result<Second, String> {
     let mut s = Second::default();
     for (x, r) in runs.iter().zip(ran) {
         r.clone().map_err(|e| format!("{}: {e}", x.dir.display()))?;
@@ -213,10 +203,9 @@ fn collect(a: &BenchArgs, runs: &[XRun], ran: &[Result<(), String>], cells: usiz
                     None => s.reads.push((x.label(), reads)),
                 }
             }
-            XKind::Leak => s.leaks.push((x.label(), leak::result(&x.dir, cells)?)),
+            XKind::Leak => s.leaks.push((x.label(), leak::result(&x.dir, cells, x.pvt.vdd)?)),
         }
     }
-    let _ = a;
     Ok(s)
 }
 
@@ -306,7 +295,8 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second, worst: &Wor
         // failed reads: a read that does not reach the table's limit by the sampling delay
         let fails2 = reads.iter().filter(|r| r.thr_ps.is_none_or(|t| t > sense)).count();
         let fails1 = get(&wr_id, label);
-        let agree = (fails1 == 0.0) == (fails2 == 0);
+        // a primary count that is missing (NaN) agrees with nothing
+        let agree = fails1.is_finite() && (fails1 == 0.0) == (fails2 == 0);
         out.push(Line::new(&wr_id, label, fails1, fails2 as f64, if agree { 1.0 } else { f64::NAN }, (1.0, 1.0), format!("failed reads: primary {fails1}, second deck {fails2} of {}", reads.len())));
     }
     if let Some((w, _)) = worst(primary, &dv_id) {
@@ -332,8 +322,9 @@ pub fn compare(view: &str, primary: &[Measurement], second: &Second, worst: &Wor
         .leaks
         .iter()
         .filter_map(|(c, l)| {
-            let base = c.strip_suffix("_vbb-0.4")?;
-            let l0 = second.leaks.iter().find(|(x, _)| *x == format!("{base}_vbb0"))?.1.cell_pa;
+            let ((v0, _), (v4, _)) = (VBB_VALUES[0], VBB_VALUES[1]);
+            let base = c.strip_suffix(&format!("_vbb{v4}"))?;
+            let l0 = second.leaks.iter().find(|(x, _)| *x == format!("{base}_vbb{v0}"))?.1.cell_pa;
             Some((base.to_string(), l.cell_pa / l0))
         })
         .collect();
@@ -419,6 +410,14 @@ mod tests {
         planted("primary reports a failed read the second deck does not see", |p, _| p.iter_mut().filter(|x| x.id == "array.wr_pre" && x.corner == "ss_100C_vbb0").for_each(|x| x.value = 1.0), "array.wr_pre ss_100C_vbb0");
         planted("a read the second deck never completes (swapped sense)", |_, s| s.reads[0].1[3].reach_ps = None, "array.read_dv_pre tt_100C_vbb0");
         planted("a read 11 % late, just past the 10 % band", |_, s| s.reads[2].1[0].reach_ps = Some(333.0), "array.read_dv_pre ss_100C_vbb0");
+        planted(
+            "primary's failed-read count missing where the second deck fails a read",
+            |p, s| {
+                p.retain(|x| !(x.id == "array.wr_pre" && x.corner == "ss_100C_vbb0"));
+                s.reads[2].1[0].thr_ps = None;
+            },
+            "array.wr_pre ss_100C_vbb0",
+        );
     }
 
     #[test]

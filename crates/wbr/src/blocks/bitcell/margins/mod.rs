@@ -33,7 +33,7 @@ use std::fs;
 use std::path::PathBuf;
 
 use crate::blocks::BenchCtx;
-use crate::spec::table::{self, Op};
+use crate::spec::table::Op;
 
 pub use deck::Point;
 pub use results::Figures;
@@ -51,7 +51,7 @@ pub const SNM_TOL_MV: f64 = 0.5;
 /// drawn cell they differed by 0.7 mV at most.
 pub const WRITE_TOL_MV: f64 = 2.0;
 
-/// The measured figures: id, name, accessor of (primary, second) in volts.
+/// The measured figures: measure.tsv id and name (`Figures::mv` gives their values).
 pub const FIGURES: [(&str, &str); 3] =
     [("bitcell.read_snm_pre", "read SNM"), ("bitcell.hold_snm_pre", "hold SNM"), ("bitcell.write_margin_pre", "write margin")];
 
@@ -73,12 +73,10 @@ pub fn agree(k: usize, primary_mv: f64, second_mv: f64) -> bool {
     (primary_mv - second_mv).abs() <= tol
 }
 
-const TABLE: &str = include_str!("../../../../../../spec/table.tsv");
-
-/// The table's limit of each figure (the rows this command measures).
+/// The table's limit of each figure (the rows this command measures), read as every bench reads
+/// its limits (`bench::limits`, spec/table.tsv compiled in).
 pub fn limits() -> Result<[Op; 3], String> {
-    let rows = table::parse(TABLE, "spec/table.tsv")?;
-    let op = |id: &str| rows.iter().find(|r| r.id == id).map(|r| r.op).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"));
+    let op = crate::bench::limits::op;
     Ok([op(FIGURES[0].0)?, op(FIGURES[1].0)?, op(FIGURES[2].0)?])
 }
 
@@ -117,8 +115,9 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     let mut points = vec![];
     for c in &ctx.corners {
         for &t in &ctx.temps {
+            let pvt = crate::corners::find(c, t)?;
             for (label, v) in &vbbs {
-                points.push(Point { corner: c.clone(), temp: t, vbb_label: label.clone(), vbb: *v });
+                points.push(Point { pvt: pvt.clone(), vbb_label: label.clone(), vbb: *v });
             }
         }
     }
@@ -157,7 +156,7 @@ fn margins(a: &Args) -> Result<(), String> {
     println!("simulated in {:.1} s", started.elapsed().as_secs_f64());
     let mut out: Vec<report::Outcome> = vec![];
     for ((p, dir), r) in a.points.iter().zip(&dirs).zip(ran) {
-        let got = r.and_then(|()| results::curves(dir)).and_then(|c| Ok((results::figures(&c)?, c)));
+        let got = r.and_then(|()| results::curves(dir, p.pvt.vdd)).and_then(|c| Ok((results::figures(&c)?, c)));
         out.push((p.clone(), got.map_err(|e| format!("{}: {e}", dir.display()))));
     }
     report::write(&a.out, &a.netlist, &limits, &out)
