@@ -3,16 +3,14 @@
 
 use crate::spec::table::{self, Op};
 
-const TABLE: &str = include_str!("../../../../spec/table.tsv");
-
 /// Every row of the table.
 pub fn rows() -> Result<Vec<table::Row>, String> {
-    table::parse(TABLE, "spec/table.tsv")
+    table::committed()
 }
 
 /// The limit of table row `id`.
 pub fn op(id: &str) -> Result<Op, String> {
-    rows()?.iter().find(|r| r.id == id).map(|r| r.op).ok_or_else(|| format!("spec/table.tsv has no row '{id}'"))
+    table::committed_row(id).map(|r| r.op)
 }
 
 /// The `>=` limit of table row `id`, in the row's unit.
