@@ -36,11 +36,7 @@ fn bench(dir: &Path, netlist: &Path, extra: &[&str]) -> (bool, String) {
 
 /// The table's read-differential limit, from the committed table (the bench reads the same row).
 fn read_limit_mv() -> f64 {
-    let t = std::fs::read_to_string(common::root().join("spec/table.tsv")).unwrap();
-    let row = t.lines().find(|l| l.starts_with("array.read_dv_pre\t")).expect("table row array.read_dv_pre");
-    let f: Vec<&str> = row.split('\t').collect();
-    assert_eq!(f[2], ">=", "array.read_dv_pre is a >= row");
-    f[3].parse().unwrap()
+    common::at_least("array.read_dv_pre")
 }
 
 #[test]

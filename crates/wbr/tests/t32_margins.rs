@@ -33,10 +33,7 @@ fn views(dir: &Path) -> PathBuf {
 
 /// The `>=` limit of a table row.
 fn limit(id: &str) -> f64 {
-    let t = std::fs::read_to_string(common::root().join("spec/table.tsv")).unwrap();
-    let f: Vec<String> = t.lines().find(|l| l.starts_with(&format!("{id}\t"))).unwrap_or_else(|| panic!("table row {id}")).split('\t').map(String::from).collect();
-    assert_eq!(f[2], ">=", "{id} is a >= row");
-    f[3].parse().unwrap()
+    common::at_least(id)
 }
 
 fn margins(netlist: &Path, out: &Path, points: &[&str]) -> (bool, String) {

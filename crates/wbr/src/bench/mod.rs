@@ -1,8 +1,8 @@
 //! Benches: ngspice decks written per run folder, run in parallel, results to measure.tsv.
 //!
 //! ```text
-//! wbr bench array --rows R --cols C --netlist PATH --view pre|post --out DIR
-//!                 [--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N]
+//! wbr bench array [--set rows=R --set cols=C] --view pre --netlist PATH | --view post --pex DIR
+//!                 --out DIR [--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N]
 //! ```
 //!
 //! For every corner x temperature x VBB in {0, -0.4} V one write-and-read deck is written to

@@ -68,3 +68,11 @@ pub fn run_dir(name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&d);
     d
 }
+
+/// The `>=` limit of row `id` of the committed spec/table.tsv (the tests plant faults just past it).
+pub fn at_least(id: &str) -> f64 {
+    let t = std::fs::read_to_string(root().join("spec/table.tsv")).unwrap();
+    let f: Vec<&str> = t.lines().find(|l| l.starts_with(&format!("{id}\t"))).unwrap_or_else(|| panic!("table row {id}")).split('\t').collect();
+    assert_eq!(f[2], ">=", "{id} is a >= row");
+    f[3].parse().unwrap()
+}

@@ -1,7 +1,7 @@
 //! Independent cross-checks of every figure the array bench reports.
 //!
 //! ```text
-//! wbr xcheck array --build DIR --rows R --cols C --netlist PATH --view pre|post
+//! wbr xcheck array --build DIR [--set rows=R --set cols=C] --view pre --netlist PATH | --view post --pex DIR
 //!                  [--kit sky130A] [--corners tt,ss,ff] [--temps -30,27,100] [--jobs N]
 //! ```
 //!
