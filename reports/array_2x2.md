@@ -4,16 +4,16 @@ Written by `wbr report` from the sign-off run; regenerate with `make -C flow sig
 
 ## Layout
 
-| check | result | limit | pass |
-|---|---|---|---|
-| array: Magic DRC error boxes | 0 | == 0 count | PASS |
-| array: KLayout sky130 DRC items | 0 | == 0 count | PASS |
-| array: LVS, netgen final result 'Circuits match uniquely.', no property errors (1 = yes) | 1 | == 1 bool | PASS |
-| array: LVS pins matched (1 = yes) | 1 | == 1 bool | PASS |
-| array: deep n-well ringed by n-well all round (1 = yes) | 1 | == 1 bool | PASS |
-| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes): ngspice() | 1 | == 1 bool | PASS |
-| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes): ngspice(hrhc) | 1 | == 1 bool | PASS |
-| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes): ngspice(lrlc) | 1 | == 1 bool | PASS |
+| check | corner | result | limit | pass |
+|---|---|---|---|---|
+| array: Magic DRC error boxes | layout | 0 | == 0 count | PASS |
+| array: KLayout sky130 DRC items | layout | 0 | == 0 count | PASS |
+| array: LVS, netgen final result 'Circuits match uniquely.', no property errors (1 = yes) | layout | 1 | == 1 bool | PASS |
+| array: LVS pins matched (1 = yes) | layout | 1 | == 1 bool | PASS |
+| array: deep n-well ringed by n-well all round (1 = yes) | layout | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes) | rc_hrhc | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes) | rc_lrlc | 1 | == 1 bool | PASS |
+| array: parasitic extraction produced in the style asked, for each RC corner (1 = yes) | rc_nom | 1 | == 1 bool | PASS |
 
 ## Write-and-read pattern (failed checks == 0 count; read differential >= 20 mV)
 

@@ -83,7 +83,7 @@ Files: `devices/vtp.tsv` (device corner temp method vtp_V), `devices/alpha.tsv`,
 
 ## NTD level detector
 
-From 18 ngspice runs in 32 s (short form: -30..100 °C in 10 °C steps with 27 °C, VBB in 5 mV steps; `detector/<deck>/deck.spice`). Square law, equal currents, both n-wells on their sources: VBB = (1 + γ)·Vo − γ·VDD + (γ − 1)·|Vtp| with γ = sqrt(β0/β1), so with Vo held at the tap dVBB/dT = αP·(1 − γ).
+From 18 ngspice runs in 33 s (short form: -30..100 °C in 10 °C steps with 27 °C, VBB in 5 mV steps; `detector/<deck>/deck.spice`). Square law, equal currents, both n-wells on their sources: VBB = (1 + γ)·Vo − γ·VDD + (γ − 1)·|Vtp| with γ = sqrt(β0/β1), so with Vo held at the tap dVBB/dT = αP·(1 − γ).
 
 ### Architecture
 
@@ -359,7 +359,7 @@ One DC operating point per corner (`bias/leak_<corner>/deck.spice`, `gmin` 1e-18
 | fs | -0.4 | 564404 | 564398 | 3.57 | 2.31 | 0.177 | 0.432 | 100.0 % | 8.33 |
 | fs | -0.5 | 564387 | 564382 | 3.22 | 2.19 | 0.177 | -0.217 | 100.0 % | 8.33 |
 
-At VBB = 0 the off pull-up MPU1 (pfet_01v8_lvt, L 0.35 um, in the n-well at VDD) carries 89.0 to 100.0 % of the cell's hold current over the 5 corners. The p-well bias reaches only the nfets: from VBB = 0 to -0.4 V their part (off pull-down and pass gates) falls 2.57 to 5.89 times (the pass gates alone 2.02 to 5.91 times), while the pull-up's current moves by a factor 0.9999 to 1.0000. hold_leak (total at VBB -0.4 V over VBB 0): 0.999 at tt, 1.000 at the worst corner (fs). Even a bias that removed every nfet's leakage would leave the ratio at 0.890 to 1.000: with this cell the stretch row hold_leak (<= 0.5) cannot be met by p-well bias at any corner; it needs the pull-up's leakage cut (below). What the pump sinks from the p-well rises with the bias: 4.60 pA per cell at VBB 0, 8.33 pA at -0.4 V, 8.33 pA at -0.5 V (tt; junctions into the pumped well).
+At VBB = 0 the off pull-up MPU1 (pfet_01v8_lvt, L 0.35 um, in the n-well at VDD) carries 89.0 to 100.0 % of the cell's hold current over the 5 corners. The p-well bias reaches only the nfets: from VBB = 0 to -0.4 V their part (off pull-down and pass gates) falls 2.57 to 5.89 times (the pass gates alone 2.02 to 5.91 times), while the pull-up's current moves by a factor 0.9999 to 1.0000. hold_leak (total at VBB -0.4 V over VBB 0): 0.999 at tt, 1.000 at the worst corner (fs). Even a bias that removed every nfet's leakage would leave the ratio at 0.890 to 1.000: with this cell the stretch row hold_leak (<= 0.5 ratio) cannot be met by p-well bias at any corner; it needs the pull-up's leakage cut (below). What the pump sinks from the p-well rises with the bias: 4.60 pA per cell at VBB 0, 8.33 pA at -0.4 V, 8.33 pA at -0.5 V (tt; junctions into the pumped well).
 
 ![hold leakage by device against corner](hand_analysis/bias/leak_by_device.svg)
 
