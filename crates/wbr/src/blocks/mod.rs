@@ -7,6 +7,7 @@
 
 pub mod array;
 pub mod bitcell;
+pub mod detector;
 pub mod testcap;
 pub mod testres;
 
@@ -18,7 +19,16 @@ use crate::kit::Kit;
 use crate::netlist::Subckt;
 
 /// Every block the generator knows: one line each.
-pub static REGISTRY: &[&dyn Block] = &[&array::ARRAY, &bitcell::BITCELL, &testres::TESTRES, &testcap::TESTCAP];
+pub static REGISTRY: &[&dyn Block] = &[
+    &array::ARRAY,
+    &bitcell::BITCELL,
+    &testres::TESTRES,
+    &testcap::TESTCAP,
+    &detector::DETECTOR,
+    &detector::pair::PAIR,
+    &detector::ladder::LADDER,
+    &detector::cmp::CMP,
+];
 
 /// A block by name; an unknown name is an error naming it and the known ones.
 pub fn lookup(name: &str) -> Result<&'static dyn Block, String> {
