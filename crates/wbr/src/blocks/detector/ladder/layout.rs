@@ -1,12 +1,518 @@
-//! Layout of det_ladder (to be drawn).
+//! Layout of det_ladder: the level ladder, its LVL trim switches and the hysteresis switch.
+//!
+//! ```text
+//!   VDD rail (met1) ==========================================================
+//!   +--------------------------- p-tap ring (VSS) --------------------------+
+//!   |  RD1  (dummy)                                                         |
+//!   |  RT ... RM ... (one piece a row, joined in series by met1 links   VR -+-> (met2)
+//!   |  ...  at the left and right heads alternately: a serpentine)          |
+//!   |  RL6 RL5 RL4 RL3 pieces                L7 ==[RH]== H                   |
+//!   |  RD0  (dummy)                      |  |  |  |  | tracks (met2)        |
+//!   |  RL2 (16 um)  .                    |  |  |  |  |       tap [strip] ---+-> OSC_ON
+//!   |       RL1 (8 um)  .   (a staircase)|  |  |  |  |        |   [nfets] ---+-> LVL[6..0]
+//!   |                 RL0 (4 um)         '--'--'--'--'------- |   [ 8   ] ---+->  (met1)
+//!   +-----------------------------------------------------------------------+
+//!   VSS rail (met1) ==========================================================
+//! ```
+//!
+//! Every 32 um piece is one row of a regular array of identical parallel resistors
+//! (res_xhigh_po 0.35 um), a dummy piece at either end; the shorter LVL segments sit below it
+//! as a staircase (each piece's left head under the one above's right head), the hysteresis
+//! piece RH beside the array between its two nodes. The eight switches (MLVL0..6, MH) are
+//! one vertical strip of nfets in series, since their segments are in series: its
+//! source/drain contacts are, bottom to top, VSS, L1 .. L7, H, each joined by a met2 track
+//! to its node in the ladder; a p-tap stripe runs beside it. Gates go out on met1 to the
+//! right edge (LVL[0] lowest, OSC_ON above LVL[6]), VR comes down on met2 beside them.
 
 use crate::blocks::detector::design::Design;
-use crate::geom::{Cell, Pin, Rect};
-use crate::kit::Kit;
+use crate::geom::{Cell, Orient, Pin, Rect, Transform};
+use crate::kit::{Kit, Layer};
+use crate::prim::{
+    finish, li_over_column, mcon, npc_around, place_strip, poly_contact, prec_res, prec_res_margin, snap_down, snap_up, tap_contact_pitch,
+    tap_ring, tap_width, via1, PrecRes, PrecResKind, EDGE_PIN_LEN,
+};
 
-pub fn layout(k: &Kit, _d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+/// One resistor of the schematic: its name, its upper node (towards VDD), its lower node
+/// and its body length.
+#[derive(Clone, Debug)]
+struct Seg {
+    name: String,
+    hi: String,
+    lo: String,
+    l: i64,
+}
+
+/// The ladder's resistors as the schematic chains them, sorted for drawing.
+struct Pieces {
+    /// The pieces of `piece_l`, bottom (nearest VSS) to top (VDD).
+    long: Vec<Seg>,
+    /// The shorter LVL segments, top (the highest bit among them) to bottom (VSS).
+    short: Vec<Seg>,
+    /// The hysteresis segment RH.
+    hyst: Seg,
+}
+
+/// The node name below LVL bit i's segment (L0 is VSS), as the schematic names it.
+fn lname(i: usize) -> String {
+    if i == 0 {
+        "VSS".to_string()
+    } else {
+        format!("L{i}")
+    }
+}
+
+/// The schematic's chain, top to bottom, with its device and node names.
+fn pieces(d: &Design) -> Pieces {
+    let mut top_down: Vec<Seg> = vec![];
+    let mut chain = |name: &str, from: &str, to: &str, lens: &[i64]| {
+        for (p, l) in lens.iter().enumerate() {
+            let hi = if p == 0 { from.to_string() } else { format!("{name}_n{p}") };
+            let lo = if p + 1 == lens.len() { to.to_string() } else { format!("{name}_n{}", p + 1) };
+            let dev = if lens.len() == 1 { name.to_string() } else { format!("{name}_{p}") };
+            top_down.push(Seg { name: dev, hi, lo, l: *l });
+        }
+    };
+    let bits = d.lvl_bits;
+    chain("RT", "VDD", "VR", &vec![d.piece_l; d.n_top]);
+    chain("RM", "VR", "H", &vec![d.piece_l; d.n_mid]);
+    chain("RH", "H", &lname(bits), &[d.hyst_l]);
+    for i in (0..bits).rev() {
+        chain(&format!("RL{i}"), &lname(i + 1), &lname(i), &d.lvl_segment(i));
+    }
+    let hyst = top_down.iter().find(|s| s.name == "RH").cloned().expect("RH in the chain");
+    let long: Vec<Seg> = top_down.iter().rev().filter(|s| s.l == d.piece_l && s.name != "RH").cloned().collect();
+    let short: Vec<Seg> = top_down.iter().filter(|s| s.l < d.piece_l && s.name != "RH").cloned().collect();
+    Pieces { long, short, hyst }
+}
+
+/// Where the drawn resistors are.
+struct Array {
+    /// Row pitch of the array, nm.
+    pitch: i64,
+    /// The array's rows by index: row 0 the lower dummy, rows 1..=n the long pieces
+    /// bottom up, row n + 1 the upper dummy.
+    rows: Vec<PrecRes>,
+    /// The staircase of short pieces, top down: row -1, -2, ...
+    stairs: Vec<PrecRes>,
+    /// RH, beside the array.
+    hyst: PrecRes,
+    /// All resistors of the array and the staircase (for the implants and the ring).
+    bbox_poly: Rect,
+}
+
+impl Array {
+    /// y of the middle of the gap between row j and row j + 1 (j may be negative).
+    fn gap_y(&self, j: i64, w: i64) -> i64 {
+        j * self.pitch + w + (self.pitch - w) / 2
+    }
+}
+
+/// Row pitch: the resistors poly.2 apart, and their head li (licon.1b + 2 li.5) li.3 apart.
+fn row_pitch(k: &Kit, w: i64) -> i64 {
+    let r = &k.rules;
+    snap_up((w + r.poly_2).max(r.licon_1b + 2 * r.li_5 + r.li_3), k.grid)
+}
+
+/// Draw the array (dummies at both ends), the staircase of short pieces below it, and RH
+/// at row `hyst_row` with its left head's pad centred on `x_l7` (the L7 track).
+fn place_pieces(c: &mut Cell, k: &Kit, d: &Design, pc: &Pieces, hyst_row: i64, x_l7: i64) -> Array {
+    let r = &k.rules;
+    let w = d.res_w;
+    let pitch = row_pitch(k, w);
+    let kind = PrecResKind::XHigh;
+    let n = pc.long.len() as i64;
+    let rows: Vec<PrecRes> = (0..=n + 1).map(|j| prec_res(c, k, kind, 0, j * pitch, w, d.piece_l)).collect();
+    // the staircase: each piece's left head under the right head of the one above
+    let head = crate::prim::prec_res_head(k);
+    let mut x = 0;
+    let mut stairs = vec![];
+    for (i, s) in pc.short.iter().enumerate() {
+        stairs.push(prec_res(c, k, kind, x, -(i as i64 + 1) * pitch, w, s.l));
+        x += s.l + head;
+    }
+    // RH: left head's mcon row centred on x_l7 (the pad is the slot grown evenly)
+    let x0_rh = x_l7 + r.licon_1c / 2;
+    let hyst = prec_res(c, k, kind, x0_rh, hyst_row * pitch, w, pc.hyst.l);
+    let bbox_poly = rows.iter().chain(stairs.iter()).map(|p| p.poly).reduce(|a, b| a.union(&b)).unwrap();
+    // one implant of each kind over the array and the staircase: neighbouring resistors' own
+    // npc (rpm.5) and psdm (rpm.4) would sit closer than npc.2 / nsd.2 otherwise
+    let ly = &k.layers;
+    c.rect(ly.npc, bbox_poly.grow(r.rpm_5, r.rpm_5));
+    c.rect(ly.psdm, bbox_poly.grow(r.rpm_4, r.rpm_4));
+    let (mx, my) = (prec_res_margin(k, bbox_poly.w()), prec_res_margin(k, w));
+    c.rect(ly.urpm, bbox_poly.grow(mx, my));
+    Array { pitch, rows, stairs, hyst, bbox_poly }
+}
+
+/// met1 joining two head pads one above the other (same x extent).
+fn link(c: &mut Cell, k: &Kit, a: Rect, b: Rect) -> Rect {
+    c.rect(k.layers.met1, Rect::new(a.x0.max(b.x0), a.y0.min(b.y0), a.x1.min(b.x1), a.y1.max(b.y1)))
+}
+
+/// Join the array's rows in series (row j's upper end to row j + 1's lower end, at the left
+/// for even j, at the right for odd j: row 1 runs left to right) wherever the schematic
+/// chains them, and the staircase's pieces likewise. Returns the links, by the node they carry.
+fn link_series(c: &mut Cell, k: &Kit, pc: &Pieces, a: &Array) -> Vec<(String, Rect)> {
+    let mut links = vec![];
+    for j in 1..pc.long.len() {
+        let (lo, hi) = (&pc.long[j - 1], &pc.long[j]);
+        if lo.hi != hi.lo {
+            continue; // RH's two ends: H and L<bits>, joined beside the array
+        }
+        let side = j % 2; // row j ends at the right when j is odd
+        links.push((lo.hi.clone(), link(c, k, a.rows[j].met1[side], a.rows[j + 1].met1[side])));
+    }
+    for i in 1..pc.short.len() {
+        assert_eq!(pc.short[i - 1].lo, pc.short[i].hi, "the short segments are in series");
+        links.push((pc.short[i].hi.clone(), link(c, k, a.stairs[i - 1].met1[1], a.stairs[i].met1[0])));
+    }
+    links
+}
+
+/// Where a switch node leaves the ladder.
+enum Tap {
+    /// A head pad or a link at the right heads: met1 straight out to the right.
+    Pad(Rect),
+    /// A link inside the staircase: a via on it, met2 along the gap between the rows.
+    Gap(Rect),
+    /// The staircase's top: the lower end of row 1 and the top stair's left head (met2
+    /// between them, past the dummy's head), met2 out along the gap above the dummy at `y`.
+    Stair { up: Rect, down: Rect, y: i64 },
+}
+
+impl Tap {
+    fn y(&self) -> i64 {
+        match self {
+            Tap::Pad(r) | Tap::Gap(r) => r.cy(),
+            Tap::Stair { y, .. } => *y,
+        }
+    }
+}
+
+/// The switch strip as drawn.
+struct Switches {
+    /// met1 pads over the source/drain contact rows, bottom to top.
+    sd: Vec<Rect>,
+    /// met1 pads over the gate contacts, bottom to top.
+    gates: Vec<Rect>,
+    /// Everything of the strip (diffusion, poly, implants, npc).
+    bbox: Rect,
+    /// The diffusion.
+    diff: Rect,
+    /// x extent of the p-tap stripe beside it (drawn by the caller, down into the ring).
+    tap_x: (i64, i64),
+    /// The li joining the lowest source/drain (VSS) to the stripe.
+    vss_li: Rect,
+}
+
+/// The strip drawn lying along x with its lower-left corner at the origin (gates up the
+/// page, gate contacts below, the tap stripe's place above): place_strip's frame. Returns
+/// the drawing and, in that frame, the S/D and gate pads and where the stripe goes.
+fn switch_strip(k: &Kit, d: &Design, ngates: usize) -> (Cell, Vec<Rect>, Vec<Rect>, i64, Rect) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let mut t = Cell::new("det_ladder_sw");
+    let s = place_strip(&mut t, k, 0, 0, d.lsw_w, ngates, d.lsw_l);
+    let w = d.lsw_w;
+    // gate contacts licon.14 below the diffusion, the poly licon.8a around them
+    let cy0 = -(r.licon_14 + r.licon_1);
+    let mut cuts = vec![];
+    let mut gates = vec![];
+    for g in &s.gates {
+        t.rect(ly.poly, Rect::new(g.x0, cy0 - r.licon_8a, g.x1, g.y1 + r.poly_8));
+        let (cut, _) = poly_contact(&mut t, k, g.cx() - r.licon_1 / 2, cy0, true);
+        cuts.push(cut);
+        gates.push(mcon(&mut t, k, cut.cx(), cut.cy(), false));
+    }
+    npc_around(&mut t, k, &cuts);
+    let mut sd = vec![];
+    for i in 0..s.columns.len() {
+        let col = s.column(i);
+        let li = li_over_column(&mut t, k, col);
+        // the lowest (VSS) joins the tap stripe on li alone
+        sd.push(if i == 0 { li } else { mcon(&mut t, k, col.cx(), col.cy(), false) });
+    }
+    // the tap stripe's place: diff/tap.3 beyond the diffusion; nsdm up to the stripe's psdm
+    let t0 = w + r.difftap_3;
+    t.rect(ly.nsdm, Rect::new(s.diff.x0 - r.nsd_5a, s.diff.y0 - r.nsd_5a, s.diff.x1 + r.nsd_5a, t0 - r.nsd_5a));
+    t.rect(ly.lvtn, s.diff.grow(r.lvtn_4b, r.lvtn_4b));
+    // the lowest S/D (VSS) joined to the stripe on li
+    let c0 = s.column(0);
+    let vss_li = t.rect(ly.li, Rect::new(c0.x0, c0.y0, c0.x1, t0 + tap_width(k) / 2));
+    (t, sd, gates, t0, vss_li)
+}
+
+/// Place the strip upright (turned a quarter: its gate contacts to the right, its stripe
+/// to the left) with the stripe's left edge at `x_tap` and its first S/D at `y_first`.
+fn place_switches(c: &mut Cell, k: &Kit, d: &Design, ngates: usize, x_tap: i64, dy: i64) -> Switches {
+    let (t, sd, gates, t0, vss_li) = switch_strip(k, d, ngates);
+    let tw = tap_width(k);
+    let dx = x_tap + tw + t0;
+    let tr = Transform::place(Orient::R90, dx, dy);
+    let mut bbox: Option<Rect> = None;
+    let mut diff = Rect::new(0, 0, 0, 0);
+    for (l, r) in &t.shapes {
+        let g = c.rect(*l, tr.rect(r));
+        bbox = Some(bbox.map_or(g, |b| b.union(&g)));
+        if *l == k.layers.diff {
+            diff = g;
+        }
+    }
+    Switches {
+        sd: sd.iter().map(|r| tr.rect(r)).collect(),
+        gates: gates.iter().map(|r| tr.rect(r)).collect(),
+        bbox: bbox.unwrap(),
+        diff,
+        tap_x: (x_tap, x_tap + tw),
+        vss_li: tr.rect(&vss_li),
+    }
+}
+
+/// The first S/D row's y in the strip's own frame, and the pitch of its rows.
+fn strip_rows(k: &Kit, d: &Design, ngates: usize) -> Vec<i64> {
+    let (_, sd, _, _, _) = switch_strip(k, d, ngates);
+    sd.iter().map(|r| r.cx()).collect()
+}
+
+/// A horizontal wire `w` wide from x0 to x1 at y, squared off half its width past both ends
+/// (so that wires meeting at a corner leave no notch).
+fn hline(c: &mut Cell, l: Layer, x0: i64, x1: i64, y: i64, w: i64) -> Rect {
+    c.rect(l, Rect::new(x0.min(x1) - w / 2, y - w / 2, x0.max(x1) - w / 2 + w, y - w / 2 + w))
+}
+
+/// A vertical wire, as `hline`.
+fn vline(c: &mut Cell, l: Layer, x: i64, y0: i64, y1: i64, w: i64) -> Rect {
+    c.rect(l, Rect::new(x - w / 2, y0.min(y1) - w / 2, x - w / 2 + w, y0.max(y1) - w / 2 + w))
+}
+
+/// A met2 track from y down to the strip's row at ys, as wide as the via's met2 pad there
+/// (a short track leaves no notch beside the via), and the via onto the strip's met1.
+fn down_track(c: &mut Cell, k: &Kit, x: i64, y: i64, ys: i64) {
+    let r = &k.rules;
+    vline(c, k.layers.met2, x, y, ys, r.via_1a + 2 * r.m2_4);
+    via1(c, k, x, ys, false);
+}
+
+/// mcons along the middle of a tap side at the tap contact pitch (joining its li to met1).
+fn mcon_row(c: &mut Cell, k: &Kit, side: Rect) {
+    let r = &k.rules;
+    let pitch = tap_contact_pitch(k);
+    let n = (side.w() - 2 * r.licon_7 - r.ct_1) / pitch + 1;
+    let x0 = side.x0 + snap_down((side.w() - ((n - 1) * pitch + r.ct_1)) / 2, k.grid);
+    let y = side.cy() - r.ct_1 / 2;
+    for i in 0..n {
+        let x = x0 + i * pitch;
+        c.rect(k.layers.mcon, Rect::new(x, y, x + r.ct_1, y + r.ct_1));
+    }
+}
+
+fn shift(c: &mut Cell, dx: i64, dy: i64) {
+    for (_, r) in c.shapes.iter_mut() {
+        *r = r.shift(dx, dy);
+    }
+    for l in c.labels.iter_mut() {
+        l.x += dx;
+        l.y += dy;
+    }
+}
+
+pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let g = k.grid;
     let mut c = Cell::new("det_ladder");
-    let outline = Rect::new(0, 0, 10_000, 10_000);
-    c.rect(k.layers.boundary, outline);
-    (vec![c], vec![], outline)
+    let pc = pieces(d);
+    let w = d.res_w;
+    let bits = d.lvl_bits;
+    let n = pc.long.len();
+    let pitch = row_pitch(k, w);
+    let head = crate::prim::prec_res_head(k);
+
+    // ---- nodes the switches need, in the strip's order bottom to top: VSS, L1 .. L<bits>, H
+    let sw_nodes: Vec<String> = (0..=bits).map(lname).chain(std::iter::once("H".to_string())).collect();
+    // the rows: row j (1..=n) holds long[j - 1]; its lower end is at the left for odd j
+    let row_of = |node: &str, upper: bool| -> Option<usize> {
+        pc.long.iter().position(|s| if upper { s.hi == node } else { s.lo == node }).map(|i| i + 1)
+    };
+    let row_l_top = row_of(&lname(bits), true).expect("L<bits> ends a long piece");
+    let row_h = row_of("H", false).expect("H starts a long piece");
+    assert_eq!(row_h, row_l_top + 1, "RH's nodes in neighbouring rows");
+    assert!(row_l_top % 2 == 1 && row_h % 2 == 0, "L<bits> and H at the right heads");
+
+    // ---- tracks: one met2 track a switch node (L1 .. L<bits>, H), right of the resistors;
+    // RH sits between the last two (its heads on the L<bits> and H tracks)
+    let tp = 500; // track pitch: a via's met2 pad (via.1a + 2 m2.5) and m2.2, rounded up
+    let pad_x1 = (d.piece_l + head).max(pc.short.iter().map(|s| s.l + head).sum::<i64>());
+    let x_first = snap_up(pad_x1 + tp, g);
+    let mut xt: Vec<i64> = (0..bits - 1).map(|i| x_first + i as i64 * tp).collect();
+    // L<bits>: RH's urpm rpm.2 from the array's, RH's left pad centred on the track
+    let urpm_right = pad_x1 + prec_res_margin(k, pad_x1);
+    let x_lt = (x_first + (bits as i64 - 1) * tp).max(urpm_right + r.rpm_2 + r.rpm_3 + head - r.licon_1c / 2);
+    let x_lt = snap_up(x_lt, g);
+    xt.push(x_lt);
+
+    let a = place_pieces(&mut c, k, d, &pc, row_l_top as i64, x_lt);
+    let links = link_series(&mut c, k, &pc, &a);
+    let x_h = a.hyst.met1[1].cx();
+    xt.push(x_h);
+
+    // ---- where each switch node is reached in the ladder
+    let link_of = |node: &str| links.iter().find(|(nm, _)| nm == node).map(|(_, r)| *r);
+    let taps: Vec<Tap> = sw_nodes[1..]
+        .iter()
+        .map(|node| {
+            if node == "H" {
+                Tap::Pad(a.rows[row_h].met1[1])
+            } else if *node == lname(bits) {
+                Tap::Pad(a.rows[row_l_top].met1[1])
+            } else if pc.short.first().map(|s| &s.hi == node).unwrap_or(false) {
+                // the top of the staircase is also the lower end of row 1, at the left
+                assert_eq!(pc.long[0].lo, *node, "the staircase hangs from row 1");
+                Tap::Stair { up: a.rows[1].met1[0], down: a.stairs[0].met1[0], y: a.gap_y(0, w) }
+            } else {
+                let l = link_of(node).unwrap_or_else(|| panic!("node {node} has no link"));
+                if pc.short.iter().any(|s| &s.hi == node) {
+                    Tap::Gap(l)
+                } else {
+                    Tap::Pad(l)
+                }
+            }
+        })
+        .collect();
+    for i in 1..taps.len() {
+        assert!(taps[i].y() - taps[i - 1].y() >= pitch, "switch nodes' taps rise with the strip");
+    }
+
+    // ---- the strip: each S/D row at or below its node's tap (tracks run up from the strip)
+    let ngates = bits + 1;
+    let rows_local = strip_rows(k, d, ngates);
+    let dy = snap_down((1..=bits + 1).map(|i| taps[i - 1].y() - rows_local[i]).min().unwrap(), g);
+    let x_vr = snap_up(a.hyst.implant.x1.max(x_h + tp), g);
+    let x_tap = x_vr + tp;
+    let sw = place_switches(&mut c, k, d, ngates, x_tap, dy);
+
+    // ---- routes: ladder node -> track -> strip
+    let (m1, m2) = (ly.met1, ly.met2);
+    let wire2 = r.m2_1;
+    let wire1 = r.ct_1 + 2 * r.m1_4;
+    for (i, (&x, tap)) in xt.iter().zip(taps.iter()).enumerate() {
+        let sd = sw.sd[i + 1];
+        let (y, ys) = (tap.y(), sd.cy());
+        match *tap {
+            Tap::Pad(from) => {
+                // met1 all the way: out of the pad, down the track, into the strip (every
+                // other met1 crossing the track does so below the strip's row or above the tap)
+                hline(&mut c, m1, from.cx(), x, y, wire1);
+                vline(&mut c, m1, x, y, ys, wire1);
+            }
+            Tap::Gap(from) => {
+                via1(&mut c, k, from.cx(), y, true);
+                hline(&mut c, m2, from.cx(), x, y, wire2);
+                down_track(&mut c, k, x, y, ys);
+            }
+            Tap::Stair { up, down, y } => {
+                via1(&mut c, k, up.cx(), up.cy(), true);
+                via1(&mut c, k, down.cx(), down.cy(), true);
+                // as wide as the vias' met2 pads: no notch where the gap line leaves it
+                vline(&mut c, m2, up.cx(), down.cy(), up.cy(), r.via_1a + 2 * r.m2_5);
+                hline(&mut c, m2, up.cx(), x, y, wire2);
+                down_track(&mut c, k, x, y, ys);
+            }
+        }
+        hline(&mut c, m1, x, sd.cx(), ys, wire1);
+    }
+    // RH: its left pad on the L<bits> track, its right pad on the H track (both met1)
+
+    // ---- VR: the link below RT, met2 along the gap to the right, down beside the strip
+    let vr_link = link_of("VR").expect("VR at a link");
+    let vr_y = vr_link.cy();
+    via1(&mut c, k, vr_link.cx(), vr_y, true);
+    hline(&mut c, m2, vr_link.cx(), x_vr, vr_y, wire2);
+    let vr_pin_y = sw.sd[bits + 1].cy() + (sw.sd[bits + 1].cy() - sw.sd[bits].cy());
+    let vr_pin_y = vr_pin_y.max(sw.bbox.y1 + r.m2_2 + 2 * wire2);
+    vline(&mut c, m2, x_vr, vr_y, vr_pin_y, wire2);
+
+    // ---- the p-tap ring around it all (poly.9 and psdm spacing from the resistors, diff/tap.3
+    // and the implants' enclosures from the strip)
+    let gap = (r.poly_9 - r.rpm_3).max(r.nsd_1 + r.nsd_5a - (r.rpm_3 - r.rpm_4));
+    let res_imp = a.bbox_poly.grow(prec_res_margin(k, a.bbox_poly.w()), prec_res_margin(k, w));
+    let sw_gap = r.difftap_3.max(2 * r.nsd_5a);
+    let inner = Rect::new(
+        res_imp.x0 - gap,
+        (res_imp.y0 - gap).min(sw.diff.y0 - sw_gap),
+        sw.bbox.x1 + r.npc_2,
+        res_imp.y1 + gap,
+    );
+    let inner = Rect::new(snap_down(inner.x0, g), snap_down(inner.y0, g), snap_up(inner.x1, g), snap_up(inner.y1, g));
+    let tw = tap_width(k);
+    let outer = inner.grow(tw, tw);
+    let ring = tap_ring(&mut c, k, inner, outer);
+    // the strip's tap stripe, from the ring's bottom side up along the strip
+    let stripe = Rect::new(sw.tap_x.0, outer.y0, sw.tap_x.1, sw.diff.y1);
+    c.rect(ly.tap, stripe);
+    c.rect(ly.li, stripe);
+    c.rect(ly.psdm, stripe.grow(r.nsd_5a, r.nsd_5a));
+    {
+        let pitch_t = tap_contact_pitch(k);
+        let mut y = inner.y0 + r.licon_7;
+        while y + r.licon_1 + r.licon_7 <= stripe.y1 {
+            let cx = stripe.cx() - r.licon_1 / 2;
+            c.rect(ly.licon, Rect::new(cx, y, cx + r.licon_1, y + r.licon_1));
+            y += pitch_t;
+        }
+    }
+    let _ = sw.vss_li;
+
+    // ---- outline, rails
+    let edge = r.nsd_5a;
+    let rail_h = snap_up(tw + edge, 2 * g);
+    let vdd_y0 = outer.y1 + r.m1_2 + edge;
+    let outline = Rect::new(outer.x0 - edge, outer.y0 - edge, outer.x1 + edge, vdd_y0 + rail_h);
+    let vss_rail = c.rect(m1, Rect::new(outline.x0, outline.y0, outline.x1, ring[0].y1));
+    mcon_row(&mut c, k, ring[0]);
+    let vdd_rail = c.rect(m1, Rect::new(outline.x0, vdd_y0, outline.x1, outline.y1));
+    // VDD: the top of RT, up to the rail on met2
+    let vdd_pad = a.rows[n].met1[(n % 2) as usize];
+    via1(&mut c, k, vdd_pad.cx(), vdd_pad.cy(), true);
+    vline(&mut c, m2, vdd_pad.cx(), vdd_pad.cy(), vdd_rail.cy(), wire2);
+    via1(&mut c, k, vdd_pad.cx(), vdd_rail.cy(), true);
+
+    // ---- dummies (and the staircase's VSS end) on the ring
+    let (d0, d1) = (&a.rows[0], &a.rows[n + 1]);
+    // lower dummy: left head to the ring's left side, right head down to the VSS rail
+    let lp = d0.met1[0];
+    hline(&mut c, m1, ring[2].cx(), lp.cx(), lp.cy(), wire1);
+    mcon(&mut c, k, ring[2].cx(), lp.cy(), true);
+    let rp = d0.met1[1];
+    vline(&mut c, m1, rp.cx(), rp.cy(), ring[0].y1, wire1);
+    let last = a.stairs.last().unwrap().met1[1];
+    assert!(last.x0 < rp.cx() && rp.cx() < last.x1, "the staircase's VSS head under the dummy's");
+    // upper dummy: both heads up to the ring's top side
+    for p in d1.met1 {
+        vline(&mut c, m1, p.cx(), p.cy(), ring[1].cy(), wire1);
+        mcon(&mut c, k, p.cx(), ring[1].cy(), false);
+    }
+
+    // ---- pins: gates out to the right edge on met1, VR on met2 above them
+    let mut pins = vec![];
+    for (i, gp) in sw.gates.iter().enumerate() {
+        let wire = hline(&mut c, m1, gp.x0, outline.x1, gp.cy(), wire1);
+        let name = if i == bits { "OSC_ON".to_string() } else { crate::blocks::detector::schematic::lvl(i) };
+        pins.push(Pin { name, layer: m1, rect: wire.right(EDGE_PIN_LEN) });
+    }
+    let vr_w = 2 * wire2;
+    let vr_out = hline(&mut c, m2, x_vr - wire2 / 2, outline.x1, vr_pin_y, vr_w);
+    pins.push(Pin { name: "VR".into(), layer: m2, rect: vr_out.right(EDGE_PIN_LEN) });
+    pins.push(Pin { name: "VDD".into(), layer: m1, rect: vdd_rail });
+    pins.push(Pin { name: "VSS".into(), layer: m1, rect: vss_rail });
+
+    // ---- the origin at the lower-left corner
+    let (sx, sy) = (-outline.x0, -outline.y0);
+    shift(&mut c, sx, sy);
+    for p in pins.iter_mut() {
+        p.rect = p.rect.shift(sx, sy);
+    }
+    let outline = outline.shift(sx, sy);
+    finish(&mut c, k, &pins, outline);
+    (vec![c], pins, outline)
 }
