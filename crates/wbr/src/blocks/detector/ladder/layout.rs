@@ -496,12 +496,12 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     // ---- pins: gates out to the right edge on met1, VR on met2 above them
     let mut pins = vec![];
     for (i, gp) in sw.gates.iter().enumerate() {
-        let wire = hline(&mut c, m1, gp.x0, outline.x1, gp.cy(), wire1);
+        let wire = c.rect(m1, Rect::new(gp.x0, gp.cy() - wire1 / 2, outline.x1, gp.cy() - wire1 / 2 + wire1));
         let name = if i == bits { "OSC_ON".to_string() } else { crate::blocks::detector::schematic::lvl(i) };
         pins.push(Pin { name, layer: m1, rect: wire.right(EDGE_PIN_LEN) });
     }
     let vr_w = 2 * wire2;
-    let vr_out = hline(&mut c, m2, x_vr - wire2 / 2, outline.x1, vr_pin_y, vr_w);
+    let vr_out = c.rect(m2, Rect::new(x_vr - wire2 / 2, vr_pin_y - vr_w / 2, outline.x1, vr_pin_y - vr_w / 2 + vr_w));
     pins.push(Pin { name: "VR".into(), layer: m2, rect: vr_out.right(EDGE_PIN_LEN) });
     pins.push(Pin { name: "VDD".into(), layer: m1, rect: vdd_rail });
     pins.push(Pin { name: "VSS".into(), layer: m1, rect: vss_rail });
@@ -515,4 +515,33 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let outline = outline.shift(sx, sy);
     finish(&mut c, k, &pins, outline);
     (vec![c], pins, outline)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::blocks::detector::schematic;
+
+    #[test]
+    fn shapes_inside_pins_on_the_edge_named_as_the_ports() {
+        let k = &crate::kit::sky130a::KIT;
+        let d = Design::default();
+        let (cells, pins, outline) = layout(k, &d);
+        assert_eq!((outline.x0, outline.y0), (0, 0));
+        let top = cells.last().unwrap();
+        assert_eq!(top.name, "det_ladder");
+        crate::geom::check_grid(&cells, k.grid).unwrap();
+        for (l, r) in &top.shapes {
+            assert!(r.x0 >= 0 && r.y0 >= 0 && r.x1 <= outline.x1 && r.y1 <= outline.y1, "{} {:?} outside {:?}", l.name, r, outline);
+        }
+        for p in &pins {
+            let on_edge = p.rect.x0 == 0 || p.rect.y0 == 0 || p.rect.x1 == outline.x1 || p.rect.y1 == outline.y1;
+            assert!(on_edge, "pin {} {:?} not at the edge", p.name, p.rect);
+        }
+        let mut got: Vec<String> = pins.iter().map(|p| p.name.clone()).collect();
+        let mut want = schematic::ladder_ports(&d);
+        got.sort();
+        want.sort();
+        assert_eq!(got, want);
+    }
 }
