@@ -94,8 +94,6 @@ struct Array {
     rows: Vec<PrecRes>,
     /// The staircase of short pieces, top down: row -1, -2, ...
     stairs: Vec<PrecRes>,
-    /// RH, beside the array.
-    hyst: PrecRes,
     /// All resistors of the array and the staircase (for the implants and the ring).
     bbox_poly: Rect,
 }
@@ -113,9 +111,8 @@ fn row_pitch(k: &Kit, w: i64) -> i64 {
     snap_up((w + r.poly_2).max(r.licon_1b + 2 * r.li_5 + r.li_3), k.grid)
 }
 
-/// Draw the array (dummies at both ends), the staircase of short pieces below it, and RH
-/// at row `hyst_row` with its left head's pad centred on `x_l7` (the L7 track).
-fn place_pieces(c: &mut Cell, k: &Kit, d: &Design, pc: &Pieces, hyst_row: i64, x_l7: i64) -> Array {
+/// Draw the array (dummies at both ends) and the staircase of short pieces below it.
+fn place_pieces(c: &mut Cell, k: &Kit, d: &Design, pc: &Pieces) -> Array {
     let r = &k.rules;
     let w = d.res_w;
     let pitch = row_pitch(k, w);
@@ -130,9 +127,6 @@ fn place_pieces(c: &mut Cell, k: &Kit, d: &Design, pc: &Pieces, hyst_row: i64, x
         stairs.push(prec_res(c, k, kind, x, -(i as i64 + 1) * pitch, w, s.l));
         x += s.l + head;
     }
-    // RH: left head's mcon row centred on x_l7 (the pad is the slot grown evenly)
-    let x0_rh = x_l7 + r.licon_1c / 2;
-    let hyst = prec_res(c, k, kind, x0_rh, hyst_row * pitch, w, pc.hyst.l);
     let bbox_poly = rows.iter().chain(stairs.iter()).map(|p| p.poly).reduce(|a, b| a.union(&b)).unwrap();
     // one implant of each kind over the array and the staircase: neighbouring resistors' own
     // npc (rpm.5) and psdm (rpm.4) would sit closer than npc.2 / nsd.2 otherwise
@@ -141,7 +135,21 @@ fn place_pieces(c: &mut Cell, k: &Kit, d: &Design, pc: &Pieces, hyst_row: i64, x
     c.rect(ly.psdm, bbox_poly.grow(r.rpm_4, r.rpm_4));
     let (mx, my) = (prec_res_margin(k, bbox_poly.w()), prec_res_margin(k, w));
     c.rect(ly.urpm, bbox_poly.grow(mx, my));
-    Array { pitch, rows, stairs, hyst, bbox_poly }
+    Array { pitch, rows, stairs, bbox_poly }
+}
+
+/// RH beside the array in row `row`, its left head's pad (the slot grown evenly) centred on
+/// `x_left` (the L<bits> track; see `hyst_min_x`).
+fn place_hyst(c: &mut Cell, k: &Kit, d: &Design, pc: &Pieces, row: i64, pitch: i64, x_left: i64) -> PrecRes {
+    let x0 = x_left + k.rules.licon_1c / 2;
+    prec_res(c, k, PrecResKind::XHigh, x0, row * pitch, d.res_w, pc.hyst.l)
+}
+
+/// The smallest x of RH's left pad centre that keeps RH's urpm rpm.2 from `array_urpm`.
+fn hyst_min_x(k: &Kit, array_urpm: &Rect) -> i64 {
+    let r = &k.rules;
+    // urpm (rpm.3) | poly head (licon.8a + licon.1c) : pad centre at half the slot
+    snap_up(array_urpm.x1 + r.rpm_2 + r.rpm_3 + r.licon_8a + r.licon_1c / 2, k.grid)
 }
 
 /// met1 joining two head pads one above the other (same x extent).
@@ -326,7 +334,6 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let bits = d.lvl_bits;
     let n = pc.long.len();
     let pitch = row_pitch(k, w);
-    let head = crate::prim::prec_res_head(k);
 
     // ---- nodes the switches need, in the strip's order bottom to top: VSS, L1 .. L<bits>, H
     let sw_nodes: Vec<String> = (0..=bits).map(lname).chain(std::iter::once("H".to_string())).collect();
@@ -339,21 +346,23 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     assert_eq!(row_h, row_l_top + 1, "RH's nodes in neighbouring rows");
     assert!(row_l_top % 2 == 1 && row_h % 2 == 0, "L<bits> and H at the right heads");
 
-    // ---- tracks: one met2 track a switch node (L1 .. L<bits>, H), right of the resistors;
-    // RH sits between the last two (its heads on the L<bits> and H tracks)
-    let tp = 500; // track pitch: a via's met2 pad (via.1a + 2 m2.5) and m2.2, rounded up
-    let pad_x1 = (d.piece_l + head).max(pc.short.iter().map(|s| s.l + head).sum::<i64>());
-    let x_first = snap_up(pad_x1 + tp, g);
-    let mut xt: Vec<i64> = (0..bits - 1).map(|i| x_first + i as i64 * tp).collect();
-    // L<bits>: RH's urpm rpm.2 from the array's, RH's left pad centred on the track
-    let urpm_right = pad_x1 + prec_res_margin(k, pad_x1);
-    let x_lt = (x_first + (bits as i64 - 1) * tp).max(urpm_right + r.rpm_2 + r.rpm_3 + head - r.licon_1c / 2);
-    let x_lt = snap_up(x_lt, g);
-    xt.push(x_lt);
-
-    let a = place_pieces(&mut c, k, d, &pc, row_l_top as i64, x_lt);
+    let a = place_pieces(&mut c, k, d, &pc);
     let links = link_series(&mut c, k, &pc, &a);
-    let x_h = a.hyst.met1[1].cx();
+    let array_urpm = a.bbox_poly.grow(prec_res_margin(k, a.bbox_poly.w()), prec_res_margin(k, w));
+
+    // ---- tracks: one a switch node (L1 .. L<bits>, H), right of the resistors, a via's
+    // met2 pad (or a met1 wire) and a spacing apart; RH sits between the last two, its heads
+    // on the L<bits> and H tracks
+    let (m1, m2) = (ly.met1, ly.met2);
+    let wire1 = r.ct_1 + 2 * r.m1_4; // an mcon's met1 pad across
+    let wire2 = r.m2_1;
+    let tp = snap_up((r.via_1a + 2 * r.m2_4).max(wire1) + r.m2_2.max(r.m1_2), g);
+    let x_first = snap_up(a.bbox_poly.x1 + tp, g);
+    let mut xt: Vec<i64> = (0..bits - 1).map(|i| x_first + i as i64 * tp).collect();
+    let x_lt = (x_first + (bits as i64 - 1) * tp).max(hyst_min_x(k, &array_urpm));
+    xt.push(x_lt);
+    let rh = place_hyst(&mut c, k, d, &pc, row_l_top as i64, pitch, x_lt);
+    let x_h = rh.met1[1].cx();
     xt.push(x_h);
 
     // ---- where each switch node is reached in the ladder
@@ -387,14 +396,11 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let ngates = bits + 1;
     let rows_local = strip_rows(k, d, ngates);
     let dy = snap_down((1..=bits + 1).map(|i| taps[i - 1].y() - rows_local[i]).min().unwrap(), g);
-    let x_vr = snap_up(a.hyst.implant.x1.max(x_h + tp), g);
+    let x_vr = snap_up(rh.implant.x1.max(x_h + tp), g);
     let x_tap = x_vr + tp;
     let sw = place_switches(&mut c, k, d, ngates, x_tap, dy);
 
     // ---- routes: ladder node -> track -> strip
-    let (m1, m2) = (ly.met1, ly.met2);
-    let wire2 = r.m2_1;
-    let wire1 = r.ct_1 + 2 * r.m1_4;
     for (i, (&x, tap)) in xt.iter().zip(taps.iter()).enumerate() {
         let sd = sw.sd[i + 1];
         let (y, ys) = (tap.y(), sd.cy());
@@ -435,7 +441,7 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     // ---- the p-tap ring around it all (poly.9 and psdm spacing from the resistors, diff/tap.3
     // and the implants' enclosures from the strip)
     let gap = (r.poly_9 - r.rpm_3).max(r.nsd_1 + r.nsd_5a - (r.rpm_3 - r.rpm_4));
-    let res_imp = a.bbox_poly.grow(prec_res_margin(k, a.bbox_poly.w()), prec_res_margin(k, w));
+    let res_imp = array_urpm;
     let sw_gap = r.difftap_3.max(2 * r.nsd_5a);
     let inner = Rect::new(
         res_imp.x0 - gap,
