@@ -396,9 +396,12 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let ngates = bits + 1;
     let rows_local = strip_rows(k, d, ngates);
     let dy = snap_down((1..=bits + 1).map(|i| taps[i - 1].y() - rows_local[i]).min().unwrap(), g);
-    let x_vr = snap_up(rh.implant.x1.max(x_h + tp), g);
-    let x_tap = x_vr + tp;
+    // the strip under RH, between the L<bits> and H tracks (its H row reaches right to the H
+    // track above the gates' wires), its tap stripe half a track right of the L<bits> track
+    let x_tap = snap_up(x_lt + tp / 2, g);
     let sw = place_switches(&mut c, k, d, ngates, x_tap, dy);
+    assert!(sw.bbox.x1 + tp / 2 <= x_h, "the strip fits between the L<bits> and H tracks");
+    let x_vr = snap_up(rh.implant.x1.max(x_h + tp), g);
 
     // ---- routes: ladder node -> track -> strip
     for (i, (&x, tap)) in xt.iter().zip(taps.iter()).enumerate() {
@@ -446,7 +449,7 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let inner = Rect::new(
         res_imp.x0 - gap,
         (res_imp.y0 - gap).min(sw.diff.y0 - sw_gap),
-        sw.bbox.x1 + r.npc_2,
+        (sw.bbox.x1 + r.npc_2).max(rh.implant.x1 + gap).max(x_vr + tp),
         res_imp.y1 + gap,
     );
     let inner = Rect::new(snap_down(inner.x0, g), snap_down(inner.y0, g), snap_up(inner.x1, g), snap_up(inner.y1, g));
