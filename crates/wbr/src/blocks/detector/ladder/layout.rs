@@ -1,28 +1,32 @@
 //! Layout of det_ladder: the level ladder, its LVL trim switches and the hysteresis switch.
 //!
 //! ```text
-//!   VDD rail (met1) ==========================================================
-//!   +--------------------------- p-tap ring (VSS) --------------------------+
-//!   |  RD1  (dummy)                                                         |
-//!   |  RT ... RM ... (one piece a row, joined in series by met1 links   VR -+-> (met2)
-//!   |  ...  at the left and right heads alternately: a serpentine)          |
-//!   |  RL6 RL5 RL4 RL3 pieces                L7 ==[RH]== H                   |
-//!   |  RD0  (dummy)                      |  |  |  |  | tracks (met2)        |
-//!   |  RL2 (16 um)  .                    |  |  |  |  |       tap [strip] ---+-> OSC_ON
-//!   |       RL1 (8 um)  .   (a staircase)|  |  |  |  |        |   [nfets] ---+-> LVL[6..0]
-//!   |                 RL0 (4 um)         '--'--'--'--'------- |   [ 8   ] ---+->  (met1)
-//!   +-----------------------------------------------------------------------+
-//!   VSS rail (met1) ==========================================================
+//!   VDD rail (met1) ===============================================================
+//!   +------------------------------ p-tap ring (VSS) -----------------------------+
+//!   | RD1 (dummy)                                                                 |
+//!   | RT_0 .. RT_28   one 32 um piece a row, in series by met1 links at the   VDD  |
+//!   | RM_0 .. RM_12   left and right heads in turn (a serpentine)                 |
+//!   |  VR <- link at the left, met2 along the gap between two rows ------------+  |
+//!   | RL6_*, RL5_*, RL4_*, RL3                  L7 ==[ RH ]== H                |  |
+//!   | RD0 (dummy)                     tracks |  |  |  |       |                '--+-> VR (met2)
+//!   | RL2 (16 um)                     L1..L7 |  |  |  | [tap|8 nfets]-> OSC_ON  |
+//!   |      RL1 (8 um)   a staircase          |  |  |  '-[   |strip  ]-> LVL[6]  |
+//!   |            RL0 (4 um)                  '--'--'----[   |       ]-> ...     |  (met1)
+//!   +-----------------------------------------------------------------------------+
+//!   VSS rail (met1) ===============================================================
 //! ```
 //!
-//! Every 32 um piece is one row of a regular array of identical parallel resistors
-//! (res_xhigh_po 0.35 um), a dummy piece at either end; the shorter LVL segments sit below it
-//! as a staircase (each piece's left head under the one above's right head), the hysteresis
-//! piece RH beside the array between its two nodes. The eight switches (MLVL0..6, MH) are
-//! one vertical strip of nfets in series, since their segments are in series: its
-//! source/drain contacts are, bottom to top, VSS, L1 .. L7, H, each joined by a met2 track
-//! to its node in the ladder; a p-tap stripe runs beside it. Gates go out on met1 to the
-//! right edge (LVL[0] lowest, OSC_ON above LVL[6]), VR comes down on met2 beside them.
+//! Every 32 um piece (RT, RM and the long LVL segments, 57) is one row of a regular array
+//! of identical parallel res_xhigh_po 0.35 um resistors, a dummy piece (RD0, RD1) at either
+//! end, joined in series at their heads. The shorter LVL segments hang below the lower dummy
+//! as a staircase (each piece's left head under the right head of the one above); RH sits
+//! beside the array between the L7 and H heads. The eight switches (MLVL0..6, MH) are one
+//! upright strip of nfets in series, as their segments are: its source/drain rows are,
+//! bottom to top, VSS, L1 .. L7, H, each joined along its own track (met1 from a head at the
+//! right, met2 from one inside the staircase) to its node; a p-tap stripe runs beside it
+//! into the ring. Gates go out on met1 to the right edge (LVL[0] lowest, OSC_ON above
+//! LVL[6]), VR comes down on met2 right of RH to just above OSC_ON. Every resistor's L is
+//! its poly.res marker's length (`prim::prec_res`), so Magic extracts the drawn L.
 
 use crate::blocks::detector::design::Design;
 use crate::geom::{Cell, Orient, Pin, Rect, Transform};
@@ -199,7 +203,8 @@ impl Tap {
 
 /// The switch strip as drawn.
 struct Switches {
-    /// met1 pads over the source/drain contact rows, bottom to top.
+    /// Over each source/drain contact row, bottom to top: its met1 pad (the lowest, VSS, has
+    /// only li, joined to the tap stripe).
     sd: Vec<Rect>,
     /// met1 pads over the gate contacts, bottom to top.
     gates: Vec<Rect>,
@@ -207,21 +212,25 @@ struct Switches {
     bbox: Rect,
     /// The diffusion.
     diff: Rect,
-    /// x extent of the p-tap stripe beside it (drawn by the caller, down into the ring).
+    /// x extent of the p-tap stripe beside it (drawn with the ring, down into its bottom side).
     tap_x: (i64, i64),
-    /// The li joining the lowest source/drain (VSS) to the stripe.
-    vss_li: Rect,
 }
 
-/// The strip drawn lying along x with its lower-left corner at the origin (gates up the
-/// page, gate contacts below, the tap stripe's place above): place_strip's frame. Returns
-/// the drawing and, in that frame, the S/D and gate pads and where the stripe goes.
-fn switch_strip(k: &Kit, d: &Design, ngates: usize) -> (Cell, Vec<Rect>, Vec<Rect>, i64, Rect) {
+/// The strip in place_strip's frame: lying along x from the origin, gates up the page,
+/// their contacts below, the tap stripe's place above at `t0`.
+struct LocalStrip {
+    cell: Cell,
+    sd: Vec<Rect>,
+    gates: Vec<Rect>,
+    t0: i64,
+}
+
+/// Draw the strip of `ngates` nfets (lsw_w / lsw_l, lvt) in series in its own frame.
+fn switch_strip(k: &Kit, d: &Design, ngates: usize) -> LocalStrip {
     let r = &k.rules;
     let ly = &k.layers;
     let mut t = Cell::new("det_ladder_sw");
     let s = place_strip(&mut t, k, 0, 0, d.lsw_w, ngates, d.lsw_l);
-    let w = d.lsw_w;
     // gate contacts licon.14 below the diffusion, the poly licon.8a around them
     let cy0 = -(r.licon_14 + r.licon_1);
     let mut cuts = vec![];
@@ -233,53 +242,51 @@ fn switch_strip(k: &Kit, d: &Design, ngates: usize) -> (Cell, Vec<Rect>, Vec<Rec
         gates.push(mcon(&mut t, k, cut.cx(), cut.cy(), false));
     }
     npc_around(&mut t, k, &cuts);
+    // the tap stripe's place: diff/tap.3 beyond the diffusion; nsdm up to the stripe's psdm
+    let t0 = d.lsw_w + r.difftap_3;
     let mut sd = vec![];
     for i in 0..s.columns.len() {
         let col = s.column(i);
         let li = li_over_column(&mut t, k, col);
-        // the lowest (VSS) joins the tap stripe on li alone
-        sd.push(if i == 0 { li } else { mcon(&mut t, k, col.cx(), col.cy(), false) });
+        sd.push(if i == 0 {
+            // the lowest (VSS) joins the stripe on li
+            t.rect(ly.li, Rect::new(li.x0, li.y0, li.x1, t0 + tap_width(k) / 2))
+        } else {
+            mcon(&mut t, k, col.cx(), col.cy(), false)
+        });
     }
-    // the tap stripe's place: diff/tap.3 beyond the diffusion; nsdm up to the stripe's psdm
-    let t0 = w + r.difftap_3;
     t.rect(ly.nsdm, Rect::new(s.diff.x0 - r.nsd_5a, s.diff.y0 - r.nsd_5a, s.diff.x1 + r.nsd_5a, t0 - r.nsd_5a));
     t.rect(ly.lvtn, s.diff.grow(r.lvtn_4b, r.lvtn_4b));
-    // the lowest S/D (VSS) joined to the stripe on li
-    let c0 = s.column(0);
-    let vss_li = t.rect(ly.li, Rect::new(c0.x0, c0.y0, c0.x1, t0 + tap_width(k) / 2));
-    (t, sd, gates, t0, vss_li)
+    LocalStrip { cell: t, sd, gates, t0 }
 }
 
-/// Place the strip upright (turned a quarter: its gate contacts to the right, its stripe
-/// to the left) with the stripe's left edge at `x_tap` and its first S/D at `y_first`.
+/// Place the strip upright (turned a quarter: its gate contacts to the right, its stripe to
+/// the left) with the stripe's left edge at `x_tap` and its frame's origin at height `dy`.
 fn place_switches(c: &mut Cell, k: &Kit, d: &Design, ngates: usize, x_tap: i64, dy: i64) -> Switches {
-    let (t, sd, gates, t0, vss_li) = switch_strip(k, d, ngates);
+    let s = switch_strip(k, d, ngates);
     let tw = tap_width(k);
-    let dx = x_tap + tw + t0;
-    let tr = Transform::place(Orient::R90, dx, dy);
+    let tr = Transform::place(Orient::R90, x_tap + tw + s.t0, dy);
     let mut bbox: Option<Rect> = None;
-    let mut diff = Rect::new(0, 0, 0, 0);
-    for (l, r) in &t.shapes {
+    let mut diff = None;
+    for (l, r) in &s.cell.shapes {
         let g = c.rect(*l, tr.rect(r));
         bbox = Some(bbox.map_or(g, |b| b.union(&g)));
         if *l == k.layers.diff {
-            diff = g;
+            diff = Some(g);
         }
     }
     Switches {
-        sd: sd.iter().map(|r| tr.rect(r)).collect(),
-        gates: gates.iter().map(|r| tr.rect(r)).collect(),
+        sd: s.sd.iter().map(|r| tr.rect(r)).collect(),
+        gates: s.gates.iter().map(|r| tr.rect(r)).collect(),
         bbox: bbox.unwrap(),
-        diff,
+        diff: diff.unwrap(),
         tap_x: (x_tap, x_tap + tw),
-        vss_li: tr.rect(&vss_li),
     }
 }
 
-/// The first S/D row's y in the strip's own frame, and the pitch of its rows.
+/// The S/D rows' heights in the strip's frame (turned upright: its x along the strip).
 fn strip_rows(k: &Kit, d: &Design, ngates: usize) -> Vec<i64> {
-    let (_, sd, _, _, _) = switch_strip(k, d, ngates);
-    sd.iter().map(|r| r.cx()).collect()
+    switch_strip(k, d, ngates).sd.iter().map(|r| r.cx()).collect()
 }
 
 /// A horizontal wire `w` wide from x0 to x1 at y, squared off half its width past both ends
@@ -324,56 +331,23 @@ fn shift(c: &mut Cell, dx: i64, dy: i64) {
     }
 }
 
-pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
-    let r = &k.rules;
-    let ly = &k.layers;
-    let g = k.grid;
-    let mut c = Cell::new("det_ladder");
-    let pc = pieces(d);
-    let w = d.res_w;
-    let bits = d.lvl_bits;
-    let n = pc.long.len();
-    let pitch = row_pitch(k, w);
+/// Wire widths: met1 as an mcon's pad across (ct.1 + 2 m1.4), met2 at m2.1.
+fn wires(k: &Kit) -> (i64, i64) {
+    (k.rules.ct_1 + 2 * k.rules.m1_4, k.rules.m2_1)
+}
 
-    // ---- nodes the switches need, in the strip's order bottom to top: VSS, L1 .. L<bits>, H
-    let sw_nodes: Vec<String> = (0..=bits).map(lname).chain(std::iter::once("H".to_string())).collect();
-    // the rows: row j (1..=n) holds long[j - 1]; its lower end is at the left for odd j
-    let row_of = |node: &str, upper: bool| -> Option<usize> {
-        pc.long.iter().position(|s| if upper { s.hi == node } else { s.lo == node }).map(|i| i + 1)
-    };
-    let row_l_top = row_of(&lname(bits), true).expect("L<bits> ends a long piece");
-    let row_h = row_of("H", false).expect("H starts a long piece");
-    assert_eq!(row_h, row_l_top + 1, "RH's nodes in neighbouring rows");
-    assert!(row_l_top % 2 == 1 && row_h % 2 == 0, "L<bits> and H at the right heads");
-
-    let a = place_pieces(&mut c, k, d, &pc);
-    let links = link_series(&mut c, k, &pc, &a);
-    let array_urpm = a.bbox_poly.grow(prec_res_margin(k, a.bbox_poly.w()), prec_res_margin(k, w));
-
-    // ---- tracks: one a switch node (L1 .. L<bits>, H), right of the resistors, a via's
-    // met2 pad (or a met1 wire) and a spacing apart; RH sits between the last two, its heads
-    // on the L<bits> and H tracks
-    let (m1, m2) = (ly.met1, ly.met2);
-    let wire1 = r.ct_1 + 2 * r.m1_4; // an mcon's met1 pad across
-    let wire2 = r.m2_1;
-    let tp = snap_up((r.via_1a + 2 * r.m2_4).max(wire1) + r.m2_2.max(r.m1_2), g);
-    let x_first = snap_up(a.bbox_poly.x1 + tp, g);
-    let mut xt: Vec<i64> = (0..bits - 1).map(|i| x_first + i as i64 * tp).collect();
-    let x_lt = (x_first + (bits as i64 - 1) * tp).max(hyst_min_x(k, &array_urpm));
-    xt.push(x_lt);
-    let rh = place_hyst(&mut c, k, d, &pc, row_l_top as i64, pitch, x_lt);
-    let x_h = rh.met1[1].cx();
-    xt.push(x_h);
-
-    // ---- where each switch node is reached in the ladder
+/// Where each switch node above VSS (L1 .. L<bits>, H, bottom to top) leaves the ladder.
+fn switch_taps(pc: &Pieces, a: &Array, links: &[(String, Rect)], bits: usize, rows: (usize, usize), w: i64) -> Vec<Tap> {
+    let (row_lt, row_h) = rows;
     let link_of = |node: &str| links.iter().find(|(nm, _)| nm == node).map(|(_, r)| *r);
-    let taps: Vec<Tap> = sw_nodes[1..]
+    let nodes: Vec<String> = (1..=bits).map(lname).chain(std::iter::once("H".to_string())).collect();
+    nodes
         .iter()
         .map(|node| {
             if node == "H" {
                 Tap::Pad(a.rows[row_h].met1[1])
             } else if *node == lname(bits) {
-                Tap::Pad(a.rows[row_l_top].met1[1])
+                Tap::Pad(a.rows[row_lt].met1[1])
             } else if pc.short.first().map(|s| &s.hi == node).unwrap_or(false) {
                 // the top of the staircase is also the lower end of row 1, at the left
                 assert_eq!(pc.long[0].lo, *node, "the staircase hangs from row 1");
@@ -387,122 +361,183 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
                 }
             }
         })
-        .collect();
-    for i in 1..taps.len() {
-        assert!(taps[i].y() - taps[i - 1].y() >= pitch, "switch nodes' taps rise with the strip");
-    }
+        .collect()
+}
 
-    // ---- the strip: each S/D row at or below its node's tap (tracks run up from the strip)
-    let ngates = bits + 1;
-    let rows_local = strip_rows(k, d, ngates);
-    let dy = snap_down((1..=bits + 1).map(|i| taps[i - 1].y() - rows_local[i]).min().unwrap(), g);
-    // the strip under RH, between the L<bits> and H tracks (its H row reaches right to the H
-    // track above the gates' wires), its tap stripe half a track right of the L<bits> track
-    let x_tap = snap_up(x_lt + tp / 2, g);
-    let sw = place_switches(&mut c, k, d, ngates, x_tap, dy);
-    assert!(sw.bbox.x1 + tp / 2 <= x_h, "the strip fits between the L<bits> and H tracks");
-    let x_vr = snap_up(rh.implant.x1.max(x_h + tp), g);
-
-    // ---- routes: ladder node -> track -> strip
+/// Join each tap to its S/D row of the strip down its track at `xt[i]`. The taps rise
+/// from node to node and so do the strip's rows (each at or below its tap) and the tracks
+/// (left to right): a met2 wire out of a tap ends left of every track that reaches its
+/// height, and a met1 wire out of a tap or into the strip meets none of another node.
+fn route_nodes(c: &mut Cell, k: &Kit, xt: &[i64], taps: &[Tap], sw: &Switches) {
+    let r = &k.rules;
+    let (m1, m2) = (k.layers.met1, k.layers.met2);
+    let (wire1, wire2) = wires(k);
     for (i, (&x, tap)) in xt.iter().zip(taps.iter()).enumerate() {
         let sd = sw.sd[i + 1];
         let (y, ys) = (tap.y(), sd.cy());
+        assert!(ys <= y, "the strip's row {} under its tap", i + 1);
         match *tap {
             Tap::Pad(from) => {
-                // met1 all the way: out of the pad, down the track, into the strip (every
-                // other met1 crossing the track does so below the strip's row or above the tap)
-                hline(&mut c, m1, from.cx(), x, y, wire1);
-                vline(&mut c, m1, x, y, ys, wire1);
+                // met1 all the way: out of the pad, down the track, into the strip
+                hline(c, m1, from.cx(), x, y, wire1);
+                vline(c, m1, x, y, ys, wire1);
             }
             Tap::Gap(from) => {
-                via1(&mut c, k, from.cx(), y, true);
-                hline(&mut c, m2, from.cx(), x, y, wire2);
-                down_track(&mut c, k, x, y, ys);
+                via1(c, k, from.cx(), y, true);
+                hline(c, m2, from.cx(), x, y, wire2);
+                down_track(c, k, x, y, ys);
             }
             Tap::Stair { up, down, y } => {
-                via1(&mut c, k, up.cx(), up.cy(), true);
-                via1(&mut c, k, down.cx(), down.cy(), true);
+                via1(c, k, up.cx(), up.cy(), true);
+                via1(c, k, down.cx(), down.cy(), true);
                 // as wide as the vias' met2 pads: no notch where the gap line leaves it
-                vline(&mut c, m2, up.cx(), down.cy(), up.cy(), r.via_1a + 2 * r.m2_5);
-                hline(&mut c, m2, up.cx(), x, y, wire2);
-                down_track(&mut c, k, x, y, ys);
+                vline(c, m2, up.cx(), down.cy(), up.cy(), r.via_1a + 2 * r.m2_5);
+                hline(c, m2, up.cx(), x, y, wire2);
+                down_track(c, k, x, y, ys);
             }
         }
-        hline(&mut c, m1, x, sd.cx(), ys, wire1);
+        hline(c, m1, x, sd.cx(), ys, wire1);
     }
-    // RH: its left pad on the L<bits> track, its right pad on the H track (both met1)
+}
 
-    // ---- VR: the link below RT, met2 along the gap to the right, down beside the strip
-    let vr_link = link_of("VR").expect("VR at a link");
-    let vr_y = vr_link.cy();
-    via1(&mut c, k, vr_link.cx(), vr_y, true);
-    hline(&mut c, m2, vr_link.cx(), x_vr, vr_y, wire2);
-    let vr_pin_y = sw.sd[bits + 1].cy() + (sw.sd[bits + 1].cy() - sw.sd[bits].cy());
-    let vr_pin_y = vr_pin_y.max(sw.bbox.y1 + r.m2_2 + 2 * wire2);
-    vline(&mut c, m2, x_vr, vr_y, vr_pin_y, wire2);
+/// VR: a via on its link, met2 along the gap between the rows out to `x`, down to `y_pin`.
+fn route_vr(c: &mut Cell, k: &Kit, vr_link: Rect, x: i64, y_pin: i64) {
+    let (_, wire2) = wires(k);
+    via1(c, k, vr_link.cx(), vr_link.cy(), true);
+    hline(c, k.layers.met2, vr_link.cx(), x, vr_link.cy(), wire2);
+    vline(c, k.layers.met2, x, vr_link.cy(), y_pin, wire2);
+}
 
-    // ---- the p-tap ring around it all (poly.9 and psdm spacing from the resistors, diff/tap.3
-    // and the implants' enclosures from the strip)
-    let gap = (r.poly_9 - r.rpm_3).max(r.nsd_1 + r.nsd_5a - (r.rpm_3 - r.rpm_4));
-    let res_imp = array_urpm;
-    let sw_gap = r.difftap_3.max(2 * r.nsd_5a);
-    let inner = Rect::new(
-        res_imp.x0 - gap,
-        (res_imp.y0 - gap).min(sw.diff.y0 - sw_gap),
-        (sw.bbox.x1 + r.npc_2).max(rh.implant.x1 + gap).max(x_vr + tp),
-        res_imp.y1 + gap,
-    );
-    let inner = Rect::new(snap_down(inner.x0, g), snap_down(inner.y0, g), snap_up(inner.x1, g), snap_up(inner.y1, g));
+/// The p-tap ring around `inner` and the strip's tap stripe from the ring's bottom side up
+/// along the strip. Returns the ring's sides (bottom, top, left, right) and its outer edge.
+fn place_taps(c: &mut Cell, k: &Kit, inner: Rect, sw: &Switches) -> ([Rect; 4], Rect) {
+    let r = &k.rules;
+    let ly = &k.layers;
     let tw = tap_width(k);
     let outer = inner.grow(tw, tw);
-    let ring = tap_ring(&mut c, k, inner, outer);
-    // the strip's tap stripe, from the ring's bottom side up along the strip
+    let ring = tap_ring(c, k, inner, outer);
     let stripe = Rect::new(sw.tap_x.0, outer.y0, sw.tap_x.1, sw.diff.y1);
     c.rect(ly.tap, stripe);
     c.rect(ly.li, stripe);
     c.rect(ly.psdm, stripe.grow(r.nsd_5a, r.nsd_5a));
-    {
-        let pitch_t = tap_contact_pitch(k);
-        let mut y = inner.y0 + r.licon_7;
-        while y + r.licon_1 + r.licon_7 <= stripe.y1 {
-            let cx = stripe.cx() - r.licon_1 / 2;
-            c.rect(ly.licon, Rect::new(cx, y, cx + r.licon_1, y + r.licon_1));
-            y += pitch_t;
-        }
+    let pitch = tap_contact_pitch(k);
+    let cx = stripe.cx() - r.licon_1 / 2;
+    let mut y = inner.y0 + r.licon_7;
+    while y + r.licon_1 + r.licon_7 <= stripe.y1 {
+        c.rect(ly.licon, Rect::new(cx, y, cx + r.licon_1, y + r.licon_1));
+        y += pitch;
     }
-    let _ = sw.vss_li;
+    (ring, outer)
+}
 
-    // ---- outline, rails
+/// The dummies' heads on VSS: the lower one's left head to the ring's left side, its right
+/// head down (through the staircase's VSS head) to the ring's bottom side under the VSS
+/// rail; the upper one's heads up to the ring's top side.
+fn tie_dummies(c: &mut Cell, k: &Kit, a: &Array, ring: &[Rect; 4]) {
+    let m1 = k.layers.met1;
+    let (wire1, _) = wires(k);
+    let (d0, d1) = (&a.rows[0], a.rows.last().unwrap());
+    let lp = d0.met1[0];
+    hline(c, m1, ring[2].cx(), lp.cx(), lp.cy(), wire1);
+    mcon(c, k, ring[2].cx(), lp.cy(), true);
+    let rp = d0.met1[1];
+    vline(c, m1, rp.cx(), rp.cy(), ring[0].y1, wire1);
+    let last = a.stairs.last().unwrap().met1[1];
+    assert!(last.x0 < rp.cx() && rp.cx() < last.x1, "the staircase's VSS head under the dummy's");
+    for p in d1.met1 {
+        vline(c, m1, p.cx(), p.cy(), ring[1].cy(), wire1);
+        mcon(c, k, p.cx(), ring[1].cy(), false);
+    }
+}
+
+pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let g = k.grid;
+    let (m1, m2) = (ly.met1, ly.met2);
+    let (wire1, wire2) = wires(k);
+    let mut c = Cell::new("det_ladder");
+    let pc = pieces(d);
+    let w = d.res_w;
+    let bits = d.lvl_bits;
+    let pitch = row_pitch(k, w);
+
+    // ---- the resistors: row j (1..=n) holds long[j - 1], its lower end at the left for odd j
+    let row_of = |node: &str, upper: bool| -> Option<usize> {
+        pc.long.iter().position(|s| if upper { s.hi == node } else { s.lo == node }).map(|i| i + 1)
+    };
+    let row_lt = row_of(&lname(bits), true).expect("L<bits> ends a long piece");
+    let row_h = row_of("H", false).expect("H starts a long piece");
+    assert_eq!(row_h, row_lt + 1, "RH's nodes in neighbouring rows");
+    assert!(row_lt % 2 == 1 && row_h % 2 == 0, "L<bits> and H at the right heads");
+    let a = place_pieces(&mut c, k, d, &pc);
+    let links = link_series(&mut c, k, &pc, &a);
+    let array_urpm = a.bbox_poly.grow(prec_res_margin(k, a.bbox_poly.w()), prec_res_margin(k, w));
+
+    // ---- tracks: one a switch node (L1 .. L<bits>, H), right of the resistors, a via's
+    // met2 pad (or a met1 wire) and a spacing apart; RH between the last two, its heads'
+    // pads on them
+    let tp = snap_up((r.via_1a + 2 * r.m2_4).max(wire1) + r.m2_2.max(r.m1_2), g);
+    let x_first = snap_up(a.bbox_poly.x1 + tp, g);
+    let mut xt: Vec<i64> = (0..bits - 1).map(|i| x_first + i as i64 * tp).collect();
+    let x_lt = (x_first + (bits as i64 - 1) * tp).max(hyst_min_x(k, &array_urpm));
+    xt.push(x_lt);
+    let rh = place_hyst(&mut c, k, d, &pc, row_lt as i64, pitch, x_lt);
+    let x_h = rh.met1[1].cx();
+    xt.push(x_h);
+
+    // ---- the switches: each S/D row at or below its node's tap (tracks run up from the
+    // strip); the strip under RH between the L<bits> and H tracks (its H row reaches right
+    // to the H track above the gates' wires), its tap stripe half a track right of L<bits>
+    let taps = switch_taps(&pc, &a, &links, bits, (row_lt, row_h), w);
+    for i in 1..taps.len() {
+        assert!(taps[i].y() - taps[i - 1].y() >= pitch, "switch nodes' taps rise with the strip");
+    }
+    let ngates = bits + 1;
+    let rows_local = strip_rows(k, d, ngates);
+    let dy = snap_down((0..taps.len()).map(|i| taps[i].y() - rows_local[i + 1]).min().unwrap(), g);
+    let sw = place_switches(&mut c, k, d, ngates, snap_up(x_lt + tp / 2, g), dy);
+    assert!(sw.bbox.x1 + tp / 2 <= x_h, "the strip fits between the L<bits> and H tracks");
+    route_nodes(&mut c, k, &xt, &taps, &sw);
+
+    // ---- VR: out along the gap under RT's first piece, down right of RH to a row's pitch
+    // above the strip's H row, beside OSC_ON
+    let x_vr = snap_up(rh.implant.x1.max(x_h + tp), g);
+    let (h_row, l_row) = (sw.sd[bits + 1].cy(), sw.sd[bits].cy());
+    let vr_pin_y = (2 * h_row - l_row).max(sw.bbox.y1 + r.m2_2 + 2 * wire2);
+    let vr_link = links.iter().find(|(nm, _)| nm == "VR").map(|(_, r)| *r).expect("VR at a link");
+    route_vr(&mut c, k, vr_link, x_vr, vr_pin_y);
+
+    // ---- the p-tap ring around it all: poly.9 and psdm spacing from the resistors' urpm
+    // (as testres), diff/tap.3 and the implants' enclosures from the strip
+    let gap = (r.poly_9 - r.rpm_3).max(r.nsd_1 + r.nsd_5a - (r.rpm_3 - r.rpm_4));
+    let sw_gap = r.difftap_3.max(2 * r.nsd_5a);
+    let inner = Rect::new(
+        snap_down(array_urpm.x0 - gap, g),
+        snap_down((array_urpm.y0 - gap).min(sw.diff.y0 - sw_gap), g),
+        snap_up((sw.bbox.x1 + r.npc_2).max(rh.implant.x1 + gap).max(x_vr + tp), g),
+        snap_up(array_urpm.y1 + gap, g),
+    );
+    let (ring, outer) = place_taps(&mut c, k, inner, &sw);
+    tie_dummies(&mut c, k, &a, &ring);
+
+    // ---- rails: VSS on the ring's bottom side, VDD above its top side, both full width
     let edge = r.nsd_5a;
-    let rail_h = snap_up(tw + edge, 2 * g);
+    let rail_h = snap_up(tap_width(k) + edge, 2 * g);
     let vdd_y0 = outer.y1 + r.m1_2 + edge;
     let outline = Rect::new(outer.x0 - edge, outer.y0 - edge, outer.x1 + edge, vdd_y0 + rail_h);
     let vss_rail = c.rect(m1, Rect::new(outline.x0, outline.y0, outline.x1, ring[0].y1));
     mcon_row(&mut c, k, ring[0]);
     let vdd_rail = c.rect(m1, Rect::new(outline.x0, vdd_y0, outline.x1, outline.y1));
-    // VDD: the top of RT, up to the rail on met2
-    let vdd_pad = a.rows[n].met1[(n % 2) as usize];
+    // VDD: the top of RT up to the rail on met2, past the upper dummy
+    let n = pc.long.len();
+    let vdd_pad = a.rows[n].met1[n % 2];
     via1(&mut c, k, vdd_pad.cx(), vdd_pad.cy(), true);
     vline(&mut c, m2, vdd_pad.cx(), vdd_pad.cy(), vdd_rail.cy(), wire2);
     via1(&mut c, k, vdd_pad.cx(), vdd_rail.cy(), true);
 
-    // ---- dummies (and the staircase's VSS end) on the ring
-    let (d0, d1) = (&a.rows[0], &a.rows[n + 1]);
-    // lower dummy: left head to the ring's left side, right head down to the VSS rail
-    let lp = d0.met1[0];
-    hline(&mut c, m1, ring[2].cx(), lp.cx(), lp.cy(), wire1);
-    mcon(&mut c, k, ring[2].cx(), lp.cy(), true);
-    let rp = d0.met1[1];
-    vline(&mut c, m1, rp.cx(), rp.cy(), ring[0].y1, wire1);
-    let last = a.stairs.last().unwrap().met1[1];
-    assert!(last.x0 < rp.cx() && rp.cx() < last.x1, "the staircase's VSS head under the dummy's");
-    // upper dummy: both heads up to the ring's top side
-    for p in d1.met1 {
-        vline(&mut c, m1, p.cx(), p.cy(), ring[1].cy(), wire1);
-        mcon(&mut c, k, p.cx(), ring[1].cy(), false);
-    }
-
-    // ---- pins: gates out to the right edge on met1, VR on met2 above them
+    // ---- pins: gates out to the right edge on met1 (LVL[0] lowest, OSC_ON on MH), VR on
+    // met2 above them
     let mut pins = vec![];
     for (i, gp) in sw.gates.iter().enumerate() {
         let wire = c.rect(m1, Rect::new(gp.x0, gp.cy() - wire1 / 2, outline.x1, gp.cy() - wire1 / 2 + wire1));
