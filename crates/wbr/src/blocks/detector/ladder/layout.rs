@@ -29,8 +29,10 @@
 //! its poly.res marker's length (`prim::prec_res`), so Magic extracts the drawn L.
 
 use crate::blocks::detector::design::Design;
+use crate::blocks::detector::schematic;
 use crate::geom::{Cell, Orient, Pin, Rect, Transform};
 use crate::kit::{Kit, Layer};
+use crate::netlist::Device;
 use crate::prim::{
     finish, li_over_column, mcon, npc_around, place_strip, poly_contact, prec_res, prec_res_margin, snap_down, snap_up, tap_contact_pitch,
     tap_ring, tap_width, via1, PrecRes, PrecResKind, EDGE_PIN_LEN,
@@ -65,27 +67,26 @@ fn lname(i: usize) -> String {
     }
 }
 
-/// The schematic's chain, top to bottom, with its device and node names.
-fn pieces(d: &Design) -> Pieces {
-    let mut top_down: Vec<Seg> = vec![];
-    let mut chain = |name: &str, from: &str, to: &str, lens: &[i64]| {
-        for (p, l) in lens.iter().enumerate() {
-            let hi = if p == 0 { from.to_string() } else { format!("{name}_n{p}") };
-            let lo = if p + 1 == lens.len() { to.to_string() } else { format!("{name}_n{}", p + 1) };
-            let dev = if lens.len() == 1 { name.to_string() } else { format!("{name}_{p}") };
-            top_down.push(Seg { name: dev, hi, lo, l: *l });
-        }
-    };
-    let bits = d.lvl_bits;
-    chain("RT", "VDD", "VR", &vec![d.piece_l; d.n_top]);
-    chain("RM", "VR", "H", &vec![d.piece_l; d.n_mid]);
-    chain("RH", "H", &lname(bits), &[d.hyst_l]);
-    for i in (0..bits).rev() {
-        chain(&format!("RL{i}"), &lname(i + 1), &lname(i), &d.lvl_segment(i));
+/// The schematic's resistors (`schematic::ladder`, which lists them from VDD down), the
+/// dummies left out: what the layout draws and names its nodes by.
+fn pieces(k: &Kit, d: &Design) -> Pieces {
+    let top_down: Vec<Seg> = schematic::ladder(k, d)
+        .devices
+        .iter()
+        .filter_map(|dev| match dev {
+            Device::Res { name, r0, r1, l, .. } if !(r0 == "VSS" && r1 == "VSS") => {
+                Some(Seg { name: name.clone(), hi: r0.clone(), lo: r1.clone(), l: *l })
+            }
+            _ => None,
+        })
+        .collect();
+    for p in top_down.windows(2) {
+        assert_eq!(p[0].lo, p[1].hi, "the ladder is one chain from VDD to VSS");
     }
     let hyst = top_down.iter().find(|s| s.name == "RH").cloned().expect("RH in the chain");
     let long: Vec<Seg> = top_down.iter().rev().filter(|s| s.l == d.piece_l && s.name != "RH").cloned().collect();
     let short: Vec<Seg> = top_down.iter().filter(|s| s.l < d.piece_l && s.name != "RH").cloned().collect();
+    assert_eq!(long.len() + short.len() + 1, top_down.len(), "every piece at most piece_l long");
     Pieces { long, short, hyst }
 }
 
@@ -457,7 +458,7 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let (m1, m2) = (ly.met1, ly.met2);
     let (wire1, wire2) = wires(k);
     let mut c = Cell::new("det_ladder");
-    let pc = pieces(d);
+    let pc = pieces(k, d);
     let w = d.res_w;
     let bits = d.lvl_bits;
     let pitch = row_pitch(k, w);
@@ -541,7 +542,7 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let mut pins = vec![];
     for (i, gp) in sw.gates.iter().enumerate() {
         let wire = c.rect(m1, Rect::new(gp.x0, gp.cy() - wire1 / 2, outline.x1, gp.cy() - wire1 / 2 + wire1));
-        let name = if i == bits { "OSC_ON".to_string() } else { crate::blocks::detector::schematic::lvl(i) };
+        let name = if i == bits { "OSC_ON".to_string() } else { schematic::lvl(i) };
         pins.push(Pin { name, layer: m1, rect: wire.right(EDGE_PIN_LEN) });
     }
     let vr_w = 2 * wire2;
@@ -564,7 +565,6 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::blocks::detector::schematic;
 
     #[test]
     fn shapes_inside_pins_on_the_edge_named_as_the_ports() {
