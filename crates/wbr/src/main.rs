@@ -16,6 +16,7 @@ mod lef;
 mod netlist;
 mod plot;
 mod prim;
+mod route;
 mod spec;
 mod views;
 
