@@ -105,8 +105,10 @@ guard: $(GDS)
 	@rm -rf $(RUN)/guard
 	$(WBR) guard $(BLOCK) --gds $(GDS) --out $(RUN)/guard
 
-osc_shield:
-	@echo "FAIL  OSC_ON shield check: not built yet (block $(BLOCK) asks for it)"; exit 1
+# OSC_ON routed between grounded shields (wbr osc_shield: read from the GDS, exact geometry)
+osc_shield: $(GDS)
+	@rm -rf $(RUN)/osc_shield
+	$(WBR) osc_shield $(BLOCK) --gds $(GDS) --out $(RUN)/osc_shield
 
 bench: $(SCHEM)
 	@rm -rf $(RUN)/bench

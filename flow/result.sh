@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Turn one sign-off step's tool output into measure.tsv and a pass/fail line.
-# (LVS is read by `wbr lvs-result`, the guard ring by `wbr guard`.)
+# (LVS is read by `wbr lvs-result`, the guard ring by `wbr guard`, the OSC_ON shield by
+# `wbr osc_shield`.)
 # usage: result.sh STEP RUN BLOCK
 set -euo pipefail
 step=$1 run=$2 block=$3

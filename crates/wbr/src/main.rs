@@ -32,6 +32,7 @@ const USAGE: &str = "usage: wbr gen <block> [--set key=value]... [--kit KIT] [--
        wbr check --build DIR ...   (hold measurements against the specification table)
        wbr report <block> --build DIR --out FILE   (the block's short report)
        wbr guard <block> --gds FILE --out DIR      (deep n-well guard-ring check)
+       wbr osc_shield <block> --gds FILE --out DIR (OSC_ON between grounded shields check)
        wbr lvs-result <block> --dir DIR            (netgen's verdict to measure.tsv)";
 
 /// `wbr gen`: the block's views, all or nothing.
@@ -152,6 +153,7 @@ fn main() -> ExitCode {
         Some("xcheck") => bench::xcheck::cmd(&args[1..]),
         Some("check") => spec::cmd(&args[1..]),
         Some("guard") => checks::guard::cmd(&args[1..]),
+        Some("osc_shield") => checks::osc_shield::cmd(&args[1..]),
         Some("lvs-result") => checks::lvs::cmd(&args[1..]),
         Some("report") => cmd_report(&args[1..]),
         Some("-h") | Some("--help") => {

@@ -1,4 +1,6 @@
 //! Layout checks beyond the DRC decks.
 
+pub mod flat;
 pub mod guard;
+pub mod osc_shield;
 pub mod lvs;

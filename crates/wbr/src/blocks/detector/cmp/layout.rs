@@ -17,7 +17,8 @@
 //! XB drop straight down in li (the pair's outer columns to MNA's drain, its middle column to
 //! MNB's). Every lvt device sits under one lvtn rectangle; the standard-Vt inverter stands
 //! right of it, its two devices on one vertical gate. Pins: VO and VR on met1 at the left
-//! edge, OSC_ON on met1 at the right edge, VDD and VSS on the met1 rails at the left edge.
+//! edge, OSC_ON on met1 at the right edge between two VSS shield wires (strapped down the
+//! right edge to the VSS rail), VDD and VSS on the met1 rails at the left edge.
 
 use crate::blocks::detector::design::Design;
 use crate::geom::{Cell, Pin, Rect};
@@ -211,6 +212,15 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let y_osc = mpi.diff.cy();
     mcon(&mut c, k, pd.cx(), y_osc, true);
     let osc_run = c.rect(ly.met1, Rect::new(pd.cx() - r.ct_1 / 2 - r.m1_5, y_osc - m1h / 2, w, y_osc + m1h / 2));
+    // its shield: met1 on VSS below and above it to the edge (m1.2 away), joined round its
+    // inner end and strapped down the right edge to the VSS rail; the detector's top carries
+    // all three on (checks/osc_shield.rs)
+    let sg = r.m1_2;
+    let sh_x0 = osc_run.x0 - sg - m1h;
+    let sh_lo = c.rect(ly.met1, Rect::new(sh_x0, osc_run.y0 - sg - m1h, w, osc_run.y0 - sg));
+    let sh_hi = c.rect(ly.met1, Rect::new(sh_x0, osc_run.y1 + sg, w, osc_run.y1 + sg + m1h));
+    c.rect(ly.met1, Rect::new(sh_x0, sh_lo.y0, osc_run.x0 - sg, sh_hi.y1));
+    c.rect(ly.met1, Rect::new(w - m1h, vss_rail.y0, w, sh_lo.y1));
 
     // ---- VR and VO: their gate contacts out to the left edge on met1
     mcon(&mut c, k, vr_cut.cx(), vr_cut.cy(), true);
