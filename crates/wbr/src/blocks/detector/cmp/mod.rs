@@ -4,7 +4,7 @@ pub mod layout;
 
 use super::design::Design;
 use super::schematic;
-use crate::blocks::{Block, ParamSpec, Params, Port, Views};
+use crate::blocks::{Block, Checks, ParamSpec, Params, Port, Views};
 use crate::kit::Kit;
 
 pub struct Cmp;
@@ -27,5 +27,9 @@ impl Block for Cmp {
         let d = Design::default();
         let (cells, pins, outline) = layout::layout(k, &d);
         Ok(Views { subckts: vec![schematic::cmp(k, &d)], cells, pins, outline })
+    }
+    /// Its OSC_ON pin leaves between two VSS shield wires, which the detector's top carries on.
+    fn checks(&self) -> Checks {
+        Checks { guard: false, osc_shield: true }
     }
 }
