@@ -23,7 +23,7 @@ export PDK_ROOT
 
 # The block's parameters: every NAME=value on the command line that is not one of the flow's
 # own variables (ROWS=16 sets the block's parameter rows; `wbr blocks` lists them), and SET.
-FLOWVARS  := BLOCK RUN KIT FAULT JOBS CORNERS TEMPS PDK_ROOT SET
+FLOWVARS  := BLOCK RUN KIT FAULT JOBS CORNERS TEMPS PDK_ROOT SET BENCHOPTS
 BLOCKSETS := $(sort $(shell echo '$(filter-out $(addsuffix =%,$(FLOWVARS)),$(MAKEOVERRIDES)) $(SET)' | tr A-Z a-z))
 SETFLAGS  := $(foreach s,$(BLOCKSETS),--set $(s))
 empty   :=
@@ -40,7 +40,9 @@ SCHEM   := $(VIEWS)/$(BLOCK).spice
 FLOW    := $(ROOT)/flow
 STAMP   := $(RUN)/params
 PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
-BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS)
+# BENCHOPTS: the block's bench options, key=value separated by spaces (`--opt`)
+BENCHOPTS ?=
+BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS) $(foreach o,$(BENCHOPTS),--opt $(o))
 
 .PHONY: analyse publish_analysis all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
