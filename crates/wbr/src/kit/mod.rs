@@ -135,6 +135,10 @@ pub struct Rules {
     pub nsd_5a: i64,
     /// psd.5b / nsd.5b: implant spacing to opposite-type diffusion.
     pub psd_5b: i64,
+    /// lvtn.3a: lvtn spacing to a gate outside it.
+    pub lvtn_3a: i64,
+    /// lvtn.3b: lvtn spacing to a pfet gate outside it, in its source/drain direction.
+    pub lvtn_3b: i64,
     /// lvtn.4b: lvtn enclosure of a gate.
     pub lvtn_4b: i64,
     /// li.1: local interconnect width.

@@ -86,6 +86,8 @@ pub const KIT: Kit = Kit {
         nsd_1: 380,
         nsd_5a: 125,
         psd_5b: 130,
+        lvtn_3a: 180,
+        lvtn_3b: 235,
         lvtn_4b: 180,
         // local interconnect
         li_1: 170,
