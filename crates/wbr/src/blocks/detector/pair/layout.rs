@@ -88,9 +88,8 @@ fn half_order(d: &Design, upper: bool) -> Vec<Role> {
     items.into_iter().map(|(_, _, r)| r.unwrap_or_else(|| odd_it.next().unwrap())).collect()
 }
 
-/// A drawn string: its diffusion and the contact columns at its two ends.
+/// A drawn string: the contact columns at its two ends.
 struct Str {
-    diff: Rect,
     left: Rect,
     right: Rect,
 }
@@ -113,7 +112,7 @@ fn place_string(c: &mut Cell, k: &Kit, x0: i64, x1: i64, y0: i64, w: i64) -> Str
     };
     let left = col(x0 + r.licon_5a);
     let right = col(x1 - r.licon_5a - con);
-    Str { diff, left, right }
+    Str { left, right }
 }
 
 /// Poly contacts in one row (licon from y0 up) along the gate stripes `gates` (x ranges),
@@ -247,12 +246,70 @@ fn place_inverter(c: &mut Cell, k: &Kit, d: &Design, nx: i64, px: i64, y0: i64, 
     Inv { input, out }
 }
 
-pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+/// Every position of the cell, worked out before anything is drawn (x = 0 at the MP0 strings'
+/// left end, y = 0 at the top of the lower n-tap; the cell is moved to the origin at the end).
+struct Plan {
+    /// String width and the gap between strings.
+    w: i64,
+    gap: i64,
+    /// A poly contact next to a string: its distance from the diffusion, and how far the
+    /// poly holding it reaches beyond the diffusion.
+    c_off: i64,
+    reach: i64,
+    /// The switch gate (x range) and its centre; the lvt gates (x ranges).
+    sw: (i64, i64),
+    sw_cx: i64,
+    gates: Vec<(i64, i64)>,
+    /// Right end of every string; left end of MP1's and MD1's.
+    xr: i64,
+    x_mp1: i64,
+    mp1_nw_x0: i64,
+    /// MP0's well's left column (x range).
+    col: (i64, i64),
+    /// The inverters: nfet and pfet left edges, their n-tap and p-tap (x ranges).
+    nx: i64,
+    px: i64,
+    ntap_inv: (i64, i64),
+    ptap_inv: (i64, i64),
+    /// Cell edges (left, right).
+    le: i64,
+    re: i64,
+    /// Contact column centres of the strings' left and right ends.
+    lc_cx: i64,
+    rc_cx: i64,
+    /// met1 VO bar and met2 VDD bar (x ranges), met2 bus centres.
+    vo_bar: (i64, i64),
+    vdd_bar: (i64, i64),
+    tcb_bus: Vec<i64>,
+    vss_bus: i64,
+    /// MP0's halves, from MP1 outwards: switch roles and bottom edges.
+    lower: Vec<Role>,
+    upper: Vec<Role>,
+    y_lower: Vec<i64>,
+    y_upper: Vec<i64>,
+    /// Dummies' bottom edges (MD0 below, above; MD1 below, above) and MP1's strings'.
+    y_md0: (i64, i64),
+    y_md1: (i64, i64),
+    y_mp1: Vec<i64>,
+    /// n-wells: the lower half's (y range), MP1's, the upper half's.
+    nw_lower: (i64, i64),
+    nw_mp1: (i64, i64),
+    nw_upper: (i64, i64),
+    /// Tap stripes: MP0's (VDD) below and above, MP1's (VO) below and above, the p-tap under
+    /// the VSS rail.
+    ntap_b: Rect,
+    ntap_t: Rect,
+    ntap_lo: Rect,
+    ntap_hi: Rect,
+    ptap_t: Rect,
+    rail_b: Rect,
+    rail_t: Rect,
+}
+
+fn plan(k: &Kit, d: &Design) -> Plan {
     let r = &k.rules;
-    let ly = &k.layers;
     let g = k.grid;
     let con = r.licon_1;
-    let mut c = Cell::new("det_pair");
     let w = d.unit_w;
     let tapw = tap_width(k);
     let end = sd_end(k);
@@ -266,23 +323,21 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let gap = snap_up(reach + r.poly_2 + r.poly_8, 2 * g);
     let pitch = w + gap;
 
-    // ---- x plan (x = 0 at the MP0 strings' left end)
+    // ---- x plan
     let sw = (end, end + d.sw_l);
-    let sw_cx = (sw.0 + sw.1) / 2;
     // switch gate to the first lvt gate: lvtn.3b + lvtn.4b with the lvtn edge between
     let gx = sw.1 + (r.lvtn_3b + r.lvtn_4b).max(r.poly_2);
     let gates: Vec<(i64, i64)> = (0..d.series as i64).map(|i| (gx + i * (d.unit_l + r.poly_2), gx + i * (d.unit_l + r.poly_2) + d.unit_l)).collect();
-    let glast = gates[gates.len() - 1].1;
-    let xr = glast + end; // every string's right end
-    let x_mp1 = gx - end; // MP1's (and MD1's) left end
+    let xr = gates[gates.len() - 1].1 + end;
+    let x_mp1 = gx - end;
     let mp1_nw_x0 = x_mp1 - r.difftap_8;
-    // MP0's well: its left column ends nwell.2a short of MP1's well
+    // MP0's well's left column ends nwell.2a short of MP1's well; in it, right to left, the
+    // inverters' n-tap and pfets; then the well's edge, the nfets, input contacts and p-tap
     let col_x1 = mp1_nw_x0 - r.nwell_2a;
-    // the inverters, right to left: n-tap, pfet, the well's edge, nfet, input contact, p-tap
     let ntap_x1 = col_x1 - r.difftap_10;
     let ntap_x0 = ntap_x1 - tapw;
     let px = ntap_x0 - r.difftap_3 - d.inv_wp;
-    let col_x0 = px - r.difftap_8; // MP0's well's left edge
+    let col_x0 = px - r.difftap_8;
     let nx = col_x0 - r.difftap_9 - d.inv_wn;
     let ptap_x1 = nx - r.licon_14 - con - r.li_5 - r.li_3;
     let ptap_x0 = ptap_x1 - tapw;
@@ -292,218 +347,326 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     // met2: the VDD bar over the left contacts, the buses left of it (TCB<n-1> .. TCB0, VSS)
     let lc_cx = r.licon_5a + con / 2;
     let vdd_bar = (lc_cx - VDD_BAR_W / 2, lc_cx + VDD_BAR_W / 2);
-    let bus_c = |i: usize| vdd_bar.0 - r.m2_2.max(BUS_PITCH - BUS_W) - BUS_W / 2 - (ngroups - 1 - i) as i64 * BUS_PITCH;
-    let tcb_bus: Vec<i64> = (0..ngroups).map(bus_c).collect();
+    let tcb_bus: Vec<i64> =
+        (0..ngroups).map(|i| vdd_bar.0 - r.m2_2.max(BUS_PITCH - BUS_W) - BUS_W / 2 - (ngroups - 1 - i) as i64 * BUS_PITCH).collect();
     let vss_bus = tcb_bus[0] - BUS_PITCH;
-    let rc_cx = xr - r.licon_5a - con / 2;
 
-    // ---- y plan, bottom up (y = 0 at the top of the lower n-tap)
+    // ---- y plan, bottom up
     let ntap_b = Rect::new(col_x0 + r.difftap_10, -tapw, xr, 0);
-    let y_md0b = ntap_b.y1 + r.difftap_3;
-    let lower: Vec<Role> = half_order(d, false);
-    let upper: Vec<Role> = half_order(d, true);
+    let md0_lo = ntap_b.y1 + r.difftap_3;
+    let (lower, upper) = (half_order(d, false), half_order(d, true));
     let nh = lower.len() as i64;
-    // position j (0 = next to MP1) of the lower half, bottom edge
-    let y_low = |j: usize| y_md0b + (nh - j as i64) * pitch;
-    let dl = y_low(0) + w; // the lower half's top (inner) edge
-    let nw_b_y1 = dl + r.difftap_8;
-    let mp1_nw_y0 = nw_b_y1 + r.nwell_2a;
+    let y_lower: Vec<i64> = (0..nh).map(|j| md0_lo + (nh - j) * pitch).collect();
+    let nw_lower = (ntap_b.y0 - r.difftap_10, y_lower[0] + w + r.difftap_8);
+    let mp1_nw_y0 = nw_lower.1 + r.nwell_2a;
     let ntap_lo = Rect::new(x_mp1, mp1_nw_y0 + r.difftap_10, xr, mp1_nw_y0 + r.difftap_10 + tapw);
-    let y_md1b = ntap_lo.y1 + r.difftap_3;
-    let y_mp1 = |i: usize| y_md1b + (i as i64 + 1) * pitch;
-    let y_md1t = y_md1b + (d.n1 as i64 + 1) * pitch;
-    let ntap_hi = Rect::new(x_mp1, y_md1t + w + r.difftap_3, xr, y_md1t + w + r.difftap_3 + tapw);
-    let mp1_nw_y1 = ntap_hi.y1 + r.difftap_10;
-    let nw_t_y0 = mp1_nw_y1 + r.nwell_2a;
-    let dt = nw_t_y0 + r.difftap_8; // the upper half's bottom (inner) edge
-    let y_up = |j: usize| dt + j as i64 * pitch;
-    let y_md0t = y_up(upper.len());
-    let ntap_t = Rect::new(col_x0 + r.difftap_10, y_md0t + w + r.difftap_3, xr, y_md0t + w + r.difftap_3 + tapw);
-    let nw_t_y1 = ntap_t.y1 + r.difftap_10;
-    let ptap_t = Rect::new(le + r.nsd_5a, nw_t_y1 + r.difftap_11, re - r.nsd_5a, nw_t_y1 + r.difftap_11 + tapw);
+    let md1_lo = ntap_lo.y1 + r.difftap_3;
+    let y_mp1: Vec<i64> = (0..d.n1 as i64).map(|i| md1_lo + (i + 1) * pitch).collect();
+    let md1_hi = md1_lo + (d.n1 as i64 + 1) * pitch;
+    let ntap_hi = Rect::new(x_mp1, md1_hi + w + r.difftap_3, xr, md1_hi + w + r.difftap_3 + tapw);
+    let nw_mp1 = (mp1_nw_y0, ntap_hi.y1 + r.difftap_10);
+    let nw_t_y0 = nw_mp1.1 + r.nwell_2a;
+    let dt = nw_t_y0 + r.difftap_8;
+    let y_upper: Vec<i64> = (0..upper.len() as i64).map(|j| dt + j * pitch).collect();
+    let md0_hi = dt + upper.len() as i64 * pitch;
+    let ntap_t = Rect::new(col_x0 + r.difftap_10, md0_hi + w + r.difftap_3, xr, md0_hi + w + r.difftap_3 + tapw);
+    let nw_upper = (nw_t_y0, ntap_t.y1 + r.difftap_10);
+    let ptap_t = Rect::new(le + r.nsd_5a, nw_upper.1 + r.difftap_11, re - r.nsd_5a, nw_upper.1 + r.difftap_11 + tapw);
     let rail_b = Rect::new(le, ntap_b.y1 - RAIL_W, re, ntap_b.y1);
     let rail_t = Rect::new(le, ptap_t.y0, re, ptap_t.y0 + RAIL_W);
-
-    // ---- wells and threshold implant
-    let nw_b_y0 = ntap_b.y0 - r.difftap_10;
-    c.rect(ly.nwell, Rect::new(col_x0, nw_b_y0, xr + r.difftap_8, nw_b_y1));
-    c.rect(ly.nwell, Rect::new(col_x0, nw_t_y0, xr + r.difftap_8, nw_t_y1));
-    c.rect(ly.nwell, Rect::new(col_x0, nw_b_y0, col_x1, nw_t_y1));
-    c.rect(ly.nwell, Rect::new(mp1_nw_x0, mp1_nw_y0, xr + r.difftap_8, mp1_nw_y1));
-    let lv_x = (gx - r.lvtn_4b, glast + r.lvtn_4b);
-    for (y0, y1) in [(y_md0b, dl), (y_md1b, y_md1t + w), (dt, y_md0t + w)] {
-        c.rect(ly.lvtn, Rect::new(lv_x.0, y0 - r.lvtn_4b, lv_x.1, y1 + r.lvtn_4b));
+    Plan {
+        w,
+        gap,
+        c_off,
+        reach,
+        sw,
+        sw_cx: (sw.0 + sw.1) / 2,
+        gates,
+        xr,
+        x_mp1,
+        mp1_nw_x0,
+        col: (col_x0, col_x1),
+        nx,
+        px,
+        ntap_inv: (ntap_x0, ntap_x1),
+        ptap_inv: (ptap_x0, ptap_x1),
+        le,
+        re,
+        lc_cx,
+        rc_cx: xr - r.licon_5a - con / 2,
+        vo_bar,
+        vdd_bar,
+        tcb_bus,
+        vss_bus,
+        lower,
+        upper,
+        y_lower,
+        y_upper,
+        y_md0: (md0_lo, md0_hi),
+        y_md1: (md1_lo, md1_hi),
+        y_mp1,
+        nw_lower,
+        nw_mp1,
+        nw_upper,
+        ntap_b,
+        ntap_t,
+        ntap_lo,
+        ntap_hi,
+        ptap_t,
+        rail_b,
+        rail_t,
     }
+}
 
-    // ---- taps and rails
-    for t in [ntap_b, ntap_t] {
-        let cuts = tap_stripe(&mut c, k, t, true);
-        mcons(&mut c, k, &cuts);
-    }
-    c.rect(ly.met1, rail_b);
-    c.rect(ly.met1, ntap_t);
-    let cuts = tap_stripe(&mut c, k, ptap_t, false);
-    mcons(&mut c, k, &cuts);
-    c.rect(ly.met1, rail_t);
-    for t in [ntap_lo, ntap_hi] {
-        tap_stripe(&mut c, k, t, true);
-        c.rect(ly.mcon, Rect::centred(rc_cx, t.cy(), r.ct_1, r.ct_1));
-    }
+/// Where the nets' met1 runs meet their bars and buses, gathered while the rows are drawn.
+struct Taps {
+    /// Centres of the right contacts on the VO bar.
+    vo: Vec<i64>,
+    /// Via heights on each bus: TCB0 .. TCB<n-1>, then VSS.
+    bus: Vec<Vec<i64>>,
+    /// Via heights on the VDD bar.
+    vdd: Vec<i64>,
+}
 
-    // ---- the strings
-    let mut vo_ys = vec![]; // right-contact centres on the VO bar
-    let mut bus_vias: Vec<Vec<i64>> = vec![vec![]; ngroups + 1]; // TCB0.., VSS last
-    let mut vdd_vias = vec![rail_b.cy(), ntap_t.cy()];
-    // MP0 halves: (roles, y of position j, +1 when the outer side is up)
-    for (roles, upper_half) in [(&lower, false), (&upper, true)] {
-        let ys: Vec<i64> = (0..roles.len()).map(|j| if upper_half { y_up(j) } else { y_low(j) }).collect();
-        for (j, role) in roles.iter().enumerate() {
-            let y = ys[j];
-            let s = place_string(&mut c, k, 0, xr, y, w);
-            // switch gate, its contact in the gap on the outer side
-            let (py0, py1, cy0) = if upper_half { (y - r.poly_8, y + w + reach, y + w + c_off) } else { (y - reach, y + w + r.poly_8, y - c_off - con) };
-            c.rect(ly.poly, Rect::new(sw.0, py0, sw.1, py1));
-            let cut = c.rect(ly.licon, Rect::new(sw_cx - con / 2, cy0, sw_cx - con / 2 + con, cy0 + con));
-            c.rect(ly.li, cut.grow(0, r.li_5));
-            npc_around(&mut c, k, &[cut]);
-            let bus = match role {
-                Role::Base => ngroups,
-                Role::Trim(gi) => *gi,
-            };
-            let bx = if bus == ngroups { vss_bus } else { tcb_bus[bus] };
-            stub(&mut c, k, bx - r.via_1a / 2 - r.via_5a, sw_cx + con / 2 + r.m1_5, cut.cy(), Some(sw_cx));
-            via_to_bus(&mut c, k, bx, cut.cy());
-            bus_vias[bus].push(cut.cy());
-            // VDD: the left contact up to the VDD bar
-            c.rect(ly.mcon, Rect::centred(s.left.cx(), s.left.cy(), r.ct_1, r.ct_1));
-            let vc = c.rect(ly.via, Rect::centred(s.left.cx(), s.left.cy(), r.via_1a, r.via_1a));
-            c.rect(ly.met1, vc.grow(r.via_4a, r.via_5a));
-            // VO: the right contact on the VO bar
-            c.rect(ly.mcon, Rect::centred(s.right.cx(), s.right.cy(), r.ct_1, r.ct_1));
-            vo_ys.push(s.right.cy());
-        }
-        // lvt gates of the half: stripes from the outermost string's end cap to the VO
-        // contacts beyond the innermost one
-        let (inner, outer) = (ys[0], ys[ys.len() - 1]);
-        let (py0, py1, cy0) = if upper_half { (inner - reach, outer + w + r.poly_8, inner - c_off - con) } else { (outer - r.poly_8, inner + w + reach, inner + w + c_off) };
-        for &(a, b) in &gates {
-            c.rect(ly.poly, Rect::new(a, py0, b, py1));
-        }
-        let (cuts, li) = stripe_contacts(&mut c, k, &gates, cy0);
-        mcons(&mut c, k, &cuts);
-        c.rect(ly.met1, Rect::new(li.x0, li.y0 - r.m1_4, vo_bar.0 + r.m1_1, li.y1 + r.m1_4));
+/// The n-wells (MP0's: two halves and the column joining them at the left; MP1's) and lvtn
+/// over each row of lvt gates (lvtn.4b around them).
+fn draw_wells(c: &mut Cell, k: &Kit, p: &Plan) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let x1 = p.xr + r.difftap_8;
+    c.rect(ly.nwell, Rect::new(p.col.0, p.nw_lower.0, x1, p.nw_lower.1));
+    c.rect(ly.nwell, Rect::new(p.col.0, p.nw_upper.0, x1, p.nw_upper.1));
+    c.rect(ly.nwell, Rect::new(p.col.0, p.nw_lower.0, p.col.1, p.nw_upper.1));
+    c.rect(ly.nwell, Rect::new(p.mp1_nw_x0, p.nw_mp1.0, x1, p.nw_mp1.1));
+    let lv = (p.gates[0].0 - r.lvtn_4b, p.gates[p.gates.len() - 1].1 + r.lvtn_4b);
+    let rows = [(p.y_md0.0, p.y_lower[0] + p.w), (p.y_md1.0, p.y_md1.1 + p.w), (p.y_upper[0], p.y_md0.1 + p.w)];
+    for (y0, y1) in rows {
+        c.rect(ly.lvtn, Rect::new(lv.0, y0 - r.lvtn_4b, lv.1, y1 + r.lvtn_4b));
     }
+}
 
-    // dummies: gates, both ends and their tap joined in li (MD0 to VDD, MD1 to VO)
-    // (y, outer side up, tap, string's left end)
-    let dummies = [(y_md0b, false, ntap_b, 0), (y_md0t, true, ntap_t, 0), (y_md1b, false, ntap_lo, x_mp1), (y_md1t, true, ntap_hi, x_mp1)];
+/// The tap stripes and the supply rails: VDD on the lower n-tap, VDD met1 on the upper one,
+/// VSS on the p-tap above it; MP1's n-taps (VO) reach the VO bar through one mcon each.
+fn draw_taps_and_rails(c: &mut Cell, k: &Kit, p: &Plan) {
+    let ly = &k.layers;
+    for t in [p.ntap_b, p.ntap_t] {
+        let cuts = tap_stripe(c, k, t, true);
+        mcons(c, k, &cuts);
+    }
+    c.rect(ly.met1, p.rail_b);
+    c.rect(ly.met1, p.ntap_t);
+    let cuts = tap_stripe(c, k, p.ptap_t, false);
+    mcons(c, k, &cuts);
+    c.rect(ly.met1, p.rail_t);
+    for t in [p.ntap_lo, p.ntap_hi] {
+        tap_stripe(c, k, t, true);
+        c.rect(ly.mcon, Rect::centred(p.rc_cx, t.cy(), k.rules.ct_1, k.rules.ct_1));
+    }
+}
+
+/// The lvt gates of a row: one poly stripe per gate from y0 to y1.
+fn route_gates(c: &mut Cell, k: &Kit, gates: &[(i64, i64)], y0: i64, y1: i64) {
+    for &(a, b) in gates {
+        c.rect(k.layers.poly, Rect::new(a, y0, b, y1));
+    }
+}
+
+/// One half of MP0 / MP0': each string with its switch (gate contact in the gap on the
+/// half's outer side, met1 to its bus), its left end on the VDD bar and its right end on the
+/// VO bar; the half's gate stripes, contacted beyond its inner string and joined to the VO bar.
+fn place_half(c: &mut Cell, k: &Kit, d: &Design, p: &Plan, upper: bool, t: &mut Taps) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let con = r.licon_1;
+    let w = p.w;
+    let ngroups = d.trim_groups.len();
+    let (roles, ys) = if upper { (&p.upper, &p.y_upper) } else { (&p.lower, &p.y_lower) };
+    for (role, &y) in roles.iter().zip(ys) {
+        let s = place_string(c, k, 0, p.xr, y, w);
+        let (py0, py1, cy0) = if upper { (y - r.poly_8, y + w + p.reach, y + w + p.c_off) } else { (y - p.reach, y + w + r.poly_8, y - p.c_off - con) };
+        c.rect(ly.poly, Rect::new(p.sw.0, py0, p.sw.1, py1));
+        let cut = c.rect(ly.licon, Rect::new(p.sw_cx - con / 2, cy0, p.sw_cx - con / 2 + con, cy0 + con));
+        c.rect(ly.li, cut.grow(0, r.li_5));
+        npc_around(c, k, &[cut]);
+        let bus = match role {
+            Role::Base => ngroups,
+            Role::Trim(gi) => *gi,
+        };
+        let bx = if bus == ngroups { p.vss_bus } else { p.tcb_bus[bus] };
+        stub(c, k, bx - r.via_1a / 2 - r.via_5a, p.sw_cx + con / 2 + r.m1_5, cut.cy(), Some(p.sw_cx));
+        via_to_bus(c, k, bx, cut.cy());
+        t.bus[bus].push(cut.cy());
+        // VDD: the left contact up to the VDD bar
+        c.rect(ly.mcon, Rect::centred(s.left.cx(), s.left.cy(), r.ct_1, r.ct_1));
+        let vc = c.rect(ly.via, Rect::centred(s.left.cx(), s.left.cy(), r.via_1a, r.via_1a));
+        c.rect(ly.met1, vc.grow(r.via_4a, r.via_5a));
+        // VO: the right contact on the VO bar
+        c.rect(ly.mcon, Rect::centred(s.right.cx(), s.right.cy(), r.ct_1, r.ct_1));
+        t.vo.push(s.right.cy());
+    }
+    // gate stripes from the outermost string's end cap to the VO contacts beyond the innermost
+    let (inner, outer) = (ys[0], ys[ys.len() - 1]);
+    let (py0, py1, cy0) = if upper { (inner - p.reach, outer + w + r.poly_8, inner - p.c_off - con) } else { (outer - r.poly_8, inner + w + p.reach, inner + w + p.c_off) };
+    route_gates(c, k, &p.gates, py0, py1);
+    let (cuts, li) = stripe_contacts(c, k, &p.gates, cy0);
+    mcons(c, k, &cuts);
+    c.rect(ly.met1, Rect::new(li.x0, li.y0 - r.m1_4, p.vo_bar.0 + r.m1_1, li.y1 + r.m1_4));
+}
+
+/// The dummy strings: gates contacted on their inner side, the gate row, both ends and the
+/// well's tap on the outer side joined in li (MD0 to VDD, MD1 to VO).
+fn place_dummies(c: &mut Cell, k: &Kit, p: &Plan) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let con = r.licon_1;
+    let w = p.w;
+    // (bottom edge, outer side up, tap, left end)
+    let dummies = [(p.y_md0.0, false, p.ntap_b, 0), (p.y_md0.1, true, p.ntap_t, 0), (p.y_md1.0, false, p.ntap_lo, p.x_mp1), (p.y_md1.1, true, p.ntap_hi, p.x_mp1)];
     for (y, up, tap, x0) in dummies {
-        let s = place_string(&mut c, k, x0, xr, y, w);
-        let (py0, py1, cy0) = if up { (y - reach, y + w + r.poly_8, y - c_off - con) } else { (y - r.poly_8, y + w + reach, y + w + c_off) };
-        for &(a, b) in &gates {
-            c.rect(ly.poly, Rect::new(a, py0, b, py1));
-        }
-        let (_, li) = stripe_contacts(&mut c, k, &gates, cy0);
-        // gate row over to the right column, which runs through the right contact to the tap
+        let s = place_string(c, k, x0, p.xr, y, w);
+        let (py0, py1, cy0) = if up { (y - p.reach, y + w + r.poly_8, y - p.c_off - con) } else { (y - r.poly_8, y + w + p.reach, y + w + p.c_off) };
+        route_gates(c, k, &p.gates, py0, py1);
+        let (_, li) = stripe_contacts(c, k, &p.gates, cy0);
         c.rect(ly.li, Rect::new(li.x0, li.y0, s.right.x1, li.y1));
         c.rect(ly.li, Rect::new(s.right.x0, tap.y0.min(li.y0), s.right.x1, tap.y1.max(li.y1)));
         c.rect(ly.li, Rect::new(s.left.x0, tap.y0.min(s.left.y0), s.left.x1, tap.y1.max(s.left.y1)));
-        if x0 == x_mp1 {
+        if x0 == p.x_mp1 {
             c.rect(ly.mcon, Rect::centred(s.right.cx(), s.right.cy(), r.ct_1, r.ct_1));
         }
     }
+}
 
-    // MP1: strings from VSS (left) to VO (right), gates on VBB
-    let mut mp1_left = vec![];
-    for i in 0..d.n1 {
-        let s = place_string(&mut c, k, x_mp1, xr, y_mp1(i), w);
+/// MP1: strings from VSS (left) to VO (right), gates on VBB. The left contacts are joined in
+/// li and reach VSS by a met1 run at the middle string (from the inverters' p-tap through the
+/// VSS bus); the gates are contacted in the two gaps about the middle string, joined right of
+/// the strings and taken out on met2 over the VO bar. Returns the VBB run.
+fn place_mp1(c: &mut Cell, k: &Kit, d: &Design, p: &Plan, t: &mut Taps) -> Rect {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let con = r.licon_1;
+    let w = p.w;
+    let ngroups = d.trim_groups.len();
+    let mut left = vec![];
+    for &y in &p.y_mp1 {
+        let s = place_string(c, k, p.x_mp1, p.xr, y, w);
         c.rect(ly.mcon, Rect::centred(s.right.cx(), s.right.cy(), r.ct_1, r.ct_1));
-        vo_ys.push(s.right.cy());
-        mp1_left.push(s.left);
+        t.vo.push(s.right.cy());
+        left.push(s.left);
     }
-    for &(a, b) in &gates {
-        c.rect(ly.poly, Rect::new(a, y_mp1(0) - r.poly_8, b, y_mp1(d.n1 - 1) + w + r.poly_8));
-    }
-    // VSS: the left contacts joined in li; met1 from the inverters' p-tap through the VSS bus
+    route_gates(c, k, &p.gates, p.y_mp1[0] - r.poly_8, p.y_mp1[d.n1 - 1] + w + r.poly_8);
     let mid = d.n1 / 2;
-    let y_vss = mp1_left[mid].cy();
-    let l0 = mp1_left[0];
-    c.rect(ly.li, Rect::new(l0.x0, l0.y0 - r.li_5, l0.x1, mp1_left[d.n1 - 1].y1 + r.li_5));
-    let ptap_cx = (ptap_x0 + ptap_x1) / 2;
-    stub(&mut c, k, ptap_x0, l0.x1 + r.m1_5, y_vss, Some(l0.cx()));
+    let y_vss = left[mid].cy();
+    let l0 = left[0];
+    c.rect(ly.li, Rect::new(l0.x0, l0.y0 - r.li_5, l0.x1, left[d.n1 - 1].y1 + r.li_5));
+    let ptap_cx = (p.ptap_inv.0 + p.ptap_inv.1) / 2;
+    stub(c, k, p.ptap_inv.0, l0.x1 + r.m1_5, y_vss, Some(l0.cx()));
     c.rect(ly.mcon, Rect::centred(ptap_cx, y_vss, r.ct_1, r.ct_1));
-    via_to_bus(&mut c, k, vss_bus, y_vss);
-    bus_vias[ngroups].push(y_vss);
-    // VBB: contacts in the two gaps about the middle string, joined at the right, out on met2
-    let vbb_rows: Vec<i64> = [mid - 1, mid].iter().map(|&i| y_mp1(i) + w + snap_down((gap - con) / 2, g)).collect();
-    let joiner_x1 = vo_bar.0 - r.m1_2;
+    via_to_bus(c, k, p.vss_bus, y_vss);
+    t.bus[ngroups].push(y_vss);
+    let rows: Vec<i64> = [mid - 1, mid].iter().map(|&i| p.y_mp1[i] + w + snap_down((p.gap - con) / 2, k.grid)).collect();
+    let joiner_x1 = p.vo_bar.0 - r.m1_2;
     let joiner_x0 = joiner_x1 - BUS_W;
-    let mut vbb_m1 = vec![];
-    for &cy0 in &vbb_rows {
-        let (cuts, li) = stripe_contacts(&mut c, k, &gates, cy0);
-        mcons(&mut c, k, &cuts);
-        vbb_m1.push(c.rect(ly.met1, Rect::new(li.x0, li.y0 - r.m1_4, joiner_x1, li.y1 + r.m1_4)));
+    let mut m1 = vec![];
+    for &cy0 in &rows {
+        let (cuts, li) = stripe_contacts(c, k, &p.gates, cy0);
+        mcons(c, k, &cuts);
+        m1.push(c.rect(ly.met1, Rect::new(li.x0, li.y0 - r.m1_4, joiner_x1, li.y1 + r.m1_4)));
     }
-    c.rect(ly.met1, Rect::new(joiner_x0, vbb_m1[0].y0, joiner_x1, vbb_m1[1].y1));
-    let vbb_y = (vbb_m1[0].y1 + vbb_m1[1].y0) / 2;
-    let jcx = (joiner_x0 + joiner_x1) / 2;
-    let vcut = c.rect(ly.via, Rect::centred(jcx, vbb_y, r.via_1a, r.via_1a));
+    c.rect(ly.met1, Rect::new(joiner_x0, m1[0].y0, joiner_x1, m1[1].y1));
+    let vbb_y = (m1[0].y1 + m1[1].y0) / 2;
+    let vcut = c.rect(ly.via, Rect::centred((joiner_x0 + joiner_x1) / 2, vbb_y, r.via_1a, r.via_1a));
     c.rect(ly.met1, vcut.grow(r.via_4a, r.via_5a));
-    let vbb_run = c.rect(ly.met2, Rect::new(vcut.x0 - r.m2_5, vbb_y - PIN_W / 2, re, vbb_y - PIN_W / 2 + PIN_W));
+    c.rect(ly.met2, Rect::new(vcut.x0 - r.m2_5, vbb_y - PIN_W / 2, p.re, vbb_y - PIN_W / 2 + PIN_W))
+}
 
-    // VO bar over every VO right contact, out to the right edge in the gap below MP1's VBB rows
-    let vo_lo = vo_ys.iter().min().unwrap() - con / 2 - r.m1_5;
-    let vo_hi = vo_ys.iter().max().unwrap() + con / 2 + r.m1_5;
-    c.rect(ly.met1, Rect::new(vo_bar.0, vo_lo, vo_bar.1, vo_hi));
-    let vo_y = y_mp1(0) + w + gap / 2;
-    let vo_run = c.rect(ly.met1, Rect::new(vo_bar.0, vo_y - PIN_W / 2, re, vo_y - PIN_W / 2 + PIN_W));
+/// The VO bar over every VO right contact, and its run to the right edge in the gap between
+/// MP1's first two strings. Returns the run.
+fn route_vo(c: &mut Cell, k: &Kit, p: &Plan, t: &Taps) -> Rect {
+    let r = &k.rules;
+    let lo = t.vo.iter().min().unwrap() - r.licon_1 / 2 - r.m1_5;
+    let hi = t.vo.iter().max().unwrap() + r.licon_1 / 2 + r.m1_5;
+    c.rect(k.layers.met1, Rect::new(p.vo_bar.0, lo, p.vo_bar.1, hi));
+    let y = p.y_mp1[0] + p.w + p.gap / 2;
+    c.rect(k.layers.met1, Rect::new(p.vo_bar.0, y - PIN_W / 2, p.re, y - PIN_W / 2 + PIN_W))
+}
 
-    // ---- TC inverters, left of the buses, above the lower half
-    let band = 2 * end + d.inv_l + r.difftap_3;
-    let inv_y0 = dl + INV_ABOVE;
-    let y_vdd = y_mp1(mid + 1) + w / 2;
-    let ntap_inv = Rect::new(ntap_x0, inv_y0, ntap_x1, y_vdd + STUB_H / 2);
-    let ptap_inv = Rect::new(ptap_x0, inv_y0, ptap_x1, y_vss + STUB_H / 2);
-    tap_stripe(&mut c, k, ntap_inv, true);
-    tap_stripe(&mut c, k, ptap_inv, false);
-    let mut tc_runs = vec![];
+/// The TC inverters, one band each from the lower half's VO gate row up, between their taps
+/// (p-tap left, n-tap right, both li stripes up to the VSS and VDD runs); TC[g] on met1 to
+/// the left edge, TCB<g> on met1 to its bus. Returns the TC runs.
+fn place_inverters(c: &mut Cell, k: &Kit, d: &Design, p: &Plan, t: &mut Taps) -> Vec<Rect> {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let con = r.licon_1;
+    let ngroups = d.trim_groups.len();
+    let band = 2 * sd_end(k) + d.inv_l + r.difftap_3;
+    let inv_y0 = p.y_lower[0] + p.w + INV_ABOVE;
+    let mid = d.n1 / 2;
+    let y_vss = p.y_mp1[mid] + p.w / 2;
+    let y_vdd = p.y_mp1[mid + 1] + p.w / 2;
+    tap_stripe(c, k, Rect::new(p.ntap_inv.0, inv_y0, p.ntap_inv.1, y_vdd + STUB_H / 2), true);
+    tap_stripe(c, k, Rect::new(p.ptap_inv.0, inv_y0, p.ptap_inv.1, y_vss + STUB_H / 2), false);
+    let mut runs = vec![];
     for gi in 0..ngroups {
         let y0 = inv_y0 + gi as i64 * band;
-        let inv = place_inverter(&mut c, k, d, nx, px, y0, ptap_x1, ntap_x0);
+        let inv = place_inverter(c, k, d, p.nx, p.px, y0, p.ptap_inv.1, p.ntap_inv.0);
         let cy = inv.input.cy();
         assert!(cy + STUB_H / 2 + r.m1_2 <= y_vss - STUB_H / 2, "the inverters stay below the VSS run");
-        tc_runs.push(stub(&mut c, k, le, inv.input.x1 + r.m1_5, cy, Some(inv.input.cx())));
-        stub(&mut c, k, inv.out.x0 - r.m1_5, tcb_bus[gi] + r.via_1a / 2 + r.via_5a, cy, Some(inv.out.cx()));
-        via_to_bus(&mut c, k, tcb_bus[gi], cy);
-        bus_vias[gi].push(cy);
+        runs.push(stub(c, k, p.le, inv.input.x1 + r.m1_5, cy, Some(inv.input.cx())));
+        stub(c, k, inv.out.x0 - r.m1_5, p.tcb_bus[gi] + r.via_1a / 2 + r.via_5a, cy, Some(inv.out.cx()));
+        via_to_bus(c, k, p.tcb_bus[gi], cy);
+        t.bus[gi].push(cy);
     }
     let inv_top = inv_y0 + ngroups as i64 * band - r.difftap_3;
-    c.rect(ly.nsdm, Rect::new(nx, inv_y0, nx + d.inv_wn, inv_top).grow(r.nsd_5a, r.nsd_5a));
-    c.rect(ly.psdm, Rect::new(px, inv_y0, px + d.inv_wp, inv_top).grow(r.nsd_5a, r.nsd_5a));
+    c.rect(ly.nsdm, Rect::new(p.nx, inv_y0, p.nx + d.inv_wn, inv_top).grow(r.nsd_5a, r.nsd_5a));
+    c.rect(ly.psdm, Rect::new(p.px, inv_y0, p.px + d.inv_wp, inv_top).grow(r.nsd_5a, r.nsd_5a));
     // VDD from the inverters' n-tap to the VDD bar
-    stub(&mut c, k, (ntap_x0 + ntap_x1) / 2 - con / 2 - r.m1_5, vdd_bar.1, y_vdd, Some((ntap_x0 + ntap_x1) / 2));
-    vdd_vias.push(y_vdd);
+    let ncx = (p.ntap_inv.0 + p.ntap_inv.1) / 2;
+    stub(c, k, ncx - con / 2 - r.m1_5, p.vdd_bar.1, y_vdd, Some(ncx));
+    t.vdd.push(y_vdd);
+    runs
+}
 
-    // ---- met2: VDD bar, buses
-    for &y in &vdd_vias {
-        via_to_bus(&mut c, k, lc_cx, y);
+/// met2: the VDD bar from the lower rail to the upper n-tap, the VSS bus up to the VSS rail,
+/// each TCB bus over its vias.
+fn route_buses(c: &mut Cell, k: &Kit, d: &Design, p: &Plan, t: &mut Taps) {
+    let r = &k.rules;
+    let ly = &k.layers;
+    let ngroups = d.trim_groups.len();
+    for &y in &t.vdd {
+        via_to_bus(c, k, p.lc_cx, y);
     }
     let span = |v: &[i64]| (v.iter().min().unwrap() - r.via_1a / 2 - r.m2_5, v.iter().max().unwrap() + r.via_1a / 2 + r.m2_5);
-    let (a, b) = span(&vdd_vias);
-    c.rect(ly.met2, Rect::new(vdd_bar.0, a, vdd_bar.1, b));
-    via_to_bus(&mut c, k, vss_bus, rail_t.cy());
-    bus_vias[ngroups].push(rail_t.cy());
-    for (i, ys) in bus_vias.iter().enumerate() {
-        let x = if i == ngroups { vss_bus } else { tcb_bus[i] };
+    let (a, b) = span(&t.vdd);
+    c.rect(ly.met2, Rect::new(p.vdd_bar.0, a, p.vdd_bar.1, b));
+    via_to_bus(c, k, p.vss_bus, p.rail_t.cy());
+    t.bus[ngroups].push(p.rail_t.cy());
+    for (i, ys) in t.bus.iter().enumerate() {
+        let x = if i == ngroups { p.vss_bus } else { p.tcb_bus[i] };
         let (a, b) = span(ys);
         c.rect(ly.met2, Rect::new(x - BUS_W / 2, a, x + BUS_W / 2, b));
     }
+}
 
-    // ---- pins, outline; the origin moved to the outline's lower-left corner
-    let outline = Rect::new(le, rail_b.y0, re, rail_t.y1);
+pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+    let ly = &k.layers;
+    let p = plan(k, d);
+    let mut c = Cell::new("det_pair");
+    let mut t = Taps { vo: vec![], bus: vec![vec![]; d.trim_groups.len() + 1], vdd: vec![p.rail_b.cy(), p.ntap_t.cy()] };
+    draw_wells(&mut c, k, &p);
+    draw_taps_and_rails(&mut c, k, &p);
+    place_half(&mut c, k, d, &p, false, &mut t);
+    place_half(&mut c, k, d, &p, true, &mut t);
+    place_dummies(&mut c, k, &p);
+    let vbb_run = place_mp1(&mut c, k, d, &p, &mut t);
+    let vo_run = route_vo(&mut c, k, &p, &t);
+    let tc_runs = place_inverters(&mut c, k, d, &p, &mut t);
+    route_buses(&mut c, k, d, &p, &mut t);
+
+    // pins in the schematic's port order; the outline's lower-left corner moved to the origin
+    let outline = Rect::new(p.le, p.rail_b.y0, p.re, p.rail_t.y1);
     let mut pins = vec![
-        Pin { name: "VDD".into(), layer: ly.met1, rect: rail_b },
-        Pin { name: "VSS".into(), layer: ly.met1, rect: rail_t },
+        Pin { name: "VDD".into(), layer: ly.met1, rect: p.rail_b },
+        Pin { name: "VSS".into(), layer: ly.met1, rect: p.rail_t },
         Pin { name: "VBB".into(), layer: ly.met2, rect: vbb_run.right(EDGE_PIN_LEN) },
         Pin { name: "VO".into(), layer: ly.met1, rect: vo_run.right(EDGE_PIN_LEN) },
     ];
@@ -514,8 +677,8 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     for (_, s) in c.shapes.iter_mut() {
         *s = s.shift(dx, dy);
     }
-    for p in pins.iter_mut() {
-        p.rect = p.rect.shift(dx, dy);
+    for pin in pins.iter_mut() {
+        pin.rect = pin.rect.shift(dx, dy);
     }
     let outline = outline.shift(dx, dy);
     finish(&mut c, k, &pins, outline);
