@@ -69,7 +69,7 @@ fn half_order(d: &Design, upper: bool) -> Vec<Role> {
     let groups: Vec<(Role, usize)> =
         std::iter::once((Role::Base, d.n0_base)).chain(d.trim_groups.iter().enumerate().map(|(g, &n)| (Role::Trim(g), n))).collect();
     let odd: Vec<Role> = groups.iter().filter(|(_, n)| n % 2 == 1).map(|(r, _)| *r).collect();
-    assert!(odd.len() % 2 == 0, "the odd strings pair up across the halves");
+    assert!(odd.len().is_multiple_of(2), "the odd strings pair up across the halves");
     let mine: Vec<Role> = odd.iter().enumerate().filter(|(i, _)| (i % 2 == 1) == upper).map(|(_, r)| *r).collect();
     // (key, order, slot): key = (2i + 1) / (2n) compared as fractions
     let mut items: Vec<((i64, i64), usize, Option<Role>)> = vec![];
@@ -189,8 +189,9 @@ fn stub(c: &mut Cell, k: &Kit, x0: i64, x1: i64, cy: i64, mcon_x: Option<i64>) -
 /// One TC inverter: a horizontal gate (L along y) across an nfet (left, on the substrate) and
 /// a pfet (right, in the n-well); the nfet's source at the bottom, the pfet's at the top, so
 /// the output joins the nfet's drain (top) and the pfet's (bottom) through an li column
-/// between them. Returned: the input contact, the output column, the source li runs (nfet to
-/// the left, pfet to the right) for the taps to join.
+/// between them; the sources run in li into the taps beside them (the nfet's left into the
+/// p-tap, the pfet's right into the n-tap). What the caller routes: the input contact and the
+/// output column.
 struct Inv {
     input: Rect,
     out: Rect,
