@@ -71,6 +71,11 @@ impl Metal {
     }
 }
 
+/// The grid point nearest `v` (a centre computed from a rectangle of odd size lands there).
+pub fn on_grid(k: &Kit, v: i64) -> i64 {
+    (v + k.grid.div_euclid(2)).div_euclid(k.grid) * k.grid
+}
+
 /// The cut between `lower` and the metal above it: (cut layer, cut size, lower enclosure all
 /// round, lower enclosure at two opposite sides, upper enclosure all round, upper at two sides).
 fn cut(k: &Kit, lower: Metal) -> (Layer, i64, i64, i64, i64, i64) {
@@ -114,6 +119,7 @@ fn pad(k: &Kit, m: Metal, core: Rect, horizontal: bool) -> Rect {
 /// with its larger enclosure along x when `horizontal`, else along y, and min area).
 /// Returns (lower pad, upper pad).
 pub fn via(cell: &mut Cell, k: &Kit, cx: i64, cy: i64, lower: Metal, horizontal: bool) -> (Rect, Rect) {
+    let (cx, cy) = (on_grid(k, cx), on_grid(k, cy));
     let (layer, size, lo_all, lo_two, up_all, up_two) = cut(k, lower);
     let c = cell.rect(layer, Rect::centred(cx, cy, size, size));
     let grow = |all: i64, two: i64| if horizontal { c.grow(two, all) } else { c.grow(all, two) };
@@ -150,14 +156,16 @@ pub fn stack(cell: &mut Cell, k: &Kit, cx: i64, cy: i64, from: Metal, to: Metal,
 
 /// A horizontal wire of `m` from x0 to x1 centred on y, `w` wide (at least the min width).
 pub fn hwire(cell: &mut Cell, k: &Kit, m: Metal, x0: i64, x1: i64, y: i64, w: i64) -> Rect {
-    let w = w.max(m.width(k));
+    let w = snap_up(w.max(m.width(k)), k.grid);
+    let (x0, x1, y) = (on_grid(k, x0), on_grid(k, x1), on_grid(k, y));
     let h0 = y - snap_up(w / 2, k.grid);
     cell.rect(m.layer(k), Rect::new(x0.min(x1), h0, x0.max(x1), h0 + w))
 }
 
 /// A vertical wire of `m` from y0 to y1 centred on x, `w` wide (at least the min width).
 pub fn vwire(cell: &mut Cell, k: &Kit, m: Metal, x: i64, y0: i64, y1: i64, w: i64) -> Rect {
-    let w = w.max(m.width(k));
+    let w = snap_up(w.max(m.width(k)), k.grid);
+    let (x, y0, y1) = (on_grid(k, x), on_grid(k, y0), on_grid(k, y1));
     let v0 = x - snap_up(w / 2, k.grid);
     cell.rect(m.layer(k), Rect::new(v0, y0.min(y1), v0 + w, y0.max(y1)))
 }
