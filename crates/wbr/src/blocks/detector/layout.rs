@@ -38,6 +38,9 @@ const OSC_W: i64 = 400;
 /// Gap between OSC_ON's wire and each shield: met3 spacing (m3.2) plus 50 nm, inside the
 /// shield check's reach (m3.2 + its margin), nm.
 const SHIELD_GAP_OVER_M3_2: i64 = 50;
+/// Width of the shields' wrap at the left end of OSC_ON: wider than the VSS stack's met3 pad
+/// on it (via2 200 nm + 2 m3.4), nm.
+const WRAP_W: i64 = 400;
 /// Height of VR's climb in the margin above OSC_ON, clear of the upper shield, nm.
 const VR_CLIMB: i64 = 2000;
 
@@ -140,9 +143,10 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let y_vr4 = y_osc + VR_CLIMB;
     vwire(&mut c, k, m2, mx[1], lvr.cy(), y_vr4, w2);
     stack(&mut c, k, mx[1], y_vr4, m2, Metal::M4, true);
-    hwire(&mut c, k, Metal::M4, s[4], mx[1], y_vr4, Metal::M4.width(k));
+    let w4 = Metal::M4.width(k);
+    hwire(&mut c, k, Metal::M4, s[4] - w4 / 2, mx[1], y_vr4, w4);
     let cvr = cmp.pin("VR");
-    vwire(&mut c, k, Metal::M4, s[4], cvr.cy(), y_vr4, Metal::M4.width(k));
+    vwire(&mut c, k, Metal::M4, s[4], cvr.cy(), y_vr4 + w4 / 2, w4);
     stack(&mut c, k, s[4], cvr.cy(), m1, Metal::M4, true);
     hwire(&mut c, k, m1, s[4], cvr.x1, cvr.cy(), cvr.h());
 
@@ -171,9 +175,11 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     // the shields: met3 on VSS above and below, wrapped round the wire's left end at b0
     let gap = k.rules.m3_2 + SHIELD_GAP_OVER_M3_2;
     let sw = Metal::M3.width(k);
-    let lo = hwire(&mut c, k, Metal::M3, b[0] - sw / 2, edge, osc.y0 - gap - sw / 2, sw);
-    let hi = hwire(&mut c, k, Metal::M3, b[0] - sw / 2, edge, osc.y1 + gap + sw / 2, sw);
-    let wrap = c.rect(ly.met3, Rect::new(b[0] - sw / 2, lo.y0, b[0] - sw / 2 + sw, hi.y1));
+    // the wrap as wide as the VSS stack's met3 pad on it (no notch beside the pad)
+    let ww = WRAP_W;
+    let lo = hwire(&mut c, k, Metal::M3, b[0] - ww / 2, edge, osc.y0 - gap - sw / 2, sw);
+    let hi = hwire(&mut c, k, Metal::M3, b[0] - ww / 2, edge, osc.y1 + gap + sw / 2, sw);
+    let wrap = c.rect(ly.met3, Rect::new(b[0] - ww / 2, lo.y0, b[0] + ww / 2, hi.y1));
     assert!(wrap.x1 + gap <= osc.x0, "the wrap keeps m3.2 from OSC_ON's end");
     // the wrap down to the VSS column (met2) at b0, which runs from the comparator's rail to the
     // ladder's past it
