@@ -65,13 +65,34 @@ fn place(top: &mut Cell, all: &mut Vec<Cell>, part: (Vec<Cell>, Vec<Pin>, Rect),
     Placed { pins, outline: outline.shift(x, y) }
 }
 
+/// Where the top drew what its planted faults edit (top cell coordinates).
+#[derive(Debug, Clone)]
+pub struct Frame {
+    /// VO's met1 link from the pair's pin to gap A's VO column.
+    pub vo_link: Rect,
+    /// OSC_ON's met3 wire and the shield above it.
+    pub osc: Rect,
+    pub shield_hi: Rect,
+    /// Where the comparator and the pair sit.
+    pub cmp_at: (i64, i64),
+    pub pair_at: (i64, i64),
+    pub ladder_at: (i64, i64),
+}
+
 pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+    let (cells, pins, outline, _) = layout_framed(k, d, d, d);
+    (cells, pins, outline)
+}
+
+/// The top with each part drawn from its own design values (a planted fault draws one part
+/// off the schematic's sizes), and where things are.
+pub fn layout_framed(k: &Kit, d: &Design, d_pair: &Design, d_cmp: &Design) -> (Vec<Cell>, Vec<Pin>, Rect, Frame) {
     let ly = &k.layers;
     let g = k.grid;
     let mut cells = vec![];
     let mut c = Cell::new("detector");
 
-    let (pair, cmp, ladder) = (super::pair::layout::layout(k, d), super::cmp::layout::layout(k, d), super::ladder::layout::layout(k, d));
+    let (pair, cmp, ladder) = (super::pair::layout::layout(k, d_pair), super::cmp::layout::layout(k, d_cmp), super::ladder::layout::layout(k, d));
     let pin_y = |part: &(Vec<Cell>, Vec<Pin>, Rect), name: &str| part.1.iter().find(|p| p.name == name).map(|p| p.rect.cy()).expect("pin");
     // the comparator's OSC_ON on the ladder's: one straight met3 wire between them
     let y_osc = pin_y(&ladder, "OSC_ON");
@@ -103,7 +124,7 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     // comparator's VO and in on met1
     let vo = pair.pin("VO");
     let cvo = cmp.pin("VO");
-    hwire(&mut c, k, m1, vo.x0, s[1] + w1, vo.cy(), vo.h());
+    let vo_link = hwire(&mut c, k, m1, vo.x0, s[1] + w1, vo.cy(), vo.h());
     stack(&mut c, k, s[1], vo.cy(), m1, m2, true);
     let vo_col = vwire(&mut c, k, m2, s[1], 0, vo.cy().max(cvo.cy()), w2);
     stack(&mut c, k, s[1], cvo.cy(), m1, m2, true);
@@ -204,5 +225,6 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     all.sort_by_key(|p| order.iter().position(|n| *n == p.name).expect("a port"));
     finish(&mut c, k, &all, outline);
     cells.push(c);
-    (cells, all, outline)
+    let frame = Frame { vo_link, osc, shield_hi: hi, cmp_at: (cmp_x, cmp_y), pair_at: (0, 0), ladder_at: (ladder_x, 0) };
+    (cells, all, outline, frame)
 }

@@ -18,12 +18,13 @@
 
 pub mod cmp;
 pub mod design;
+pub mod faults;
 pub mod ladder;
 pub mod layout;
 pub mod pair;
 pub mod schematic;
 
-use super::{Block, Checks, Dir, ParamSpec, Params, Port, Use, Views};
+use super::{Block, Checks, Dir, FaultSpec, ParamSpec, Params, Port, Use, Views};
 use crate::kit::Kit;
 use design::Design;
 
@@ -74,6 +75,12 @@ impl Block for Detector {
     }
     fn checks(&self) -> Checks {
         Checks { guard: false, osc_shield: true }
+    }
+    fn faults(&self) -> &'static [FaultSpec] {
+        &faults::FAULTS
+    }
+    fn plant(&self, k: &'static Kit, _p: &Params, name: &str, v: &mut Views) -> Result<(), String> {
+        faults::plant(k, name, v).map_err(|e| e.unwrap_or_else(|| self.unknown_fault(name)))
     }
     fn bench_corners(&self) -> &'static str {
         "tt,ss,ff,sf,fs"

@@ -686,6 +686,35 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     (vec![c], pins, outline)
 }
 
+/// Where the switches of MP0' group `group` can be welded on (the planted fault "MP0' welded
+/// on"): for each of its strings, a contact in the switch's drain (between the switch gate and
+/// the first lvt gate, licon.11 from both) and the li joining it to the string's source contact
+/// (VDD) over the switch gate, in det_pair's coordinates (as `layout` returns them).
+pub fn weld_sites(k: &Kit, d: &Design, group: usize) -> Vec<(Rect, Rect)> {
+    let r = &k.rules;
+    let p = plan(k, d);
+    let con = r.licon_1;
+    let outline = Rect::new(p.le, p.rail_b.y0, p.re, p.rail_t.y1);
+    let (dx, dy) = (-outline.x0, -outline.y0);
+    let cx = (p.sw.1 + p.gates[0].0) / 2;
+    let mut out = vec![];
+    for (roles, ys) in [(&p.lower, &p.y_lower), (&p.upper, &p.y_upper)] {
+        for (role, &y) in roles.iter().zip(ys) {
+            if *role != Role::Trim(group) {
+                continue;
+            }
+            // the same contact stack place_string puts in the string's end columns
+            let n = ((p.w - 2 * r.licon_5a + r.licon_2) / (con + r.licon_2)).max(1);
+            let stack = n * con + (n - 1) * r.licon_2;
+            let cy0 = y + snap_down((p.w - stack) / 2, k.grid);
+            let cut = Rect::new(snap_down(cx - con / 2, k.grid), cy0, snap_down(cx - con / 2, k.grid) + con, cy0 + stack);
+            let li = Rect::new(r.licon_5a, cy0 - r.li_5, cut.x1, cy0 + stack + r.li_5);
+            out.push((cut.shift(dx, dy), li.shift(dx, dy)));
+        }
+    }
+    out
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
