@@ -1,5 +1,6 @@
 # netgen setup of the project: the kit's sky130A_setup.tcl ($env(SETUP)), then a tighter
-# tolerance on the sizes of the precision poly resistors and the MiM capacitors.
+# tolerance on the sizes of the precision poly resistors and the MiM capacitors, and the
+# resistors compared piece by piece.
 #
 # The kit compares w and l of these devices within 1 % (`property ... tolerance {l 0.01}
 # {w 0.01}`, a relative difference). No legal MiM capacitor is narrower than 1 um (capm.1),
@@ -34,6 +35,20 @@ foreach {dev tols} $sizes {
     foreach c {1 2} {
         if {[lsearch [set cells$c] $dev] >= 0} {
             property "-circuit$c $dev" tolerance {*}$tols
+        }
+    }
+}
+
+# precision resistors compared one by one, never merged in series first: merged, the detector's
+# ladder compares RT as one 928 um resistor, where a piece drawn one grid long hides inside the
+# tolerance above (and the ratio of its pieces is what the ladder is)
+foreach kind {high xhigh} {
+    foreach w {0p35 0p69 1p41 2p85 5p73 {}} {
+        set dev [string trimright sky130_fd_pr__res_${kind}_po_$w _]
+        foreach c {1 2} {
+            if {[lsearch [set cells$c] $dev] >= 0} {
+                property "-circuit$c $dev" series disable
+            }
         }
     }
 }
