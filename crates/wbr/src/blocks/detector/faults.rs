@@ -42,7 +42,18 @@ pub fn plant(k: &Kit, name: &str, v: &mut Views) -> Result<(), Option<String>> {
                 pair.rect(ly.li, li);
             }
         }
-        "tap_short" => return Err(Some("fault: tap_short not drawn yet".into())),
+        "tap_short" => {
+            // VR's link and RM_n2's sit at the same heads, two rows apart: met1 between them
+            let (.., links) = super::ladder::layout::layout_with_links(k, &d);
+            let at = |n: &str| links.iter().find(|(m, _)| m == n).map(|(_, r)| *r).ok_or(Some(format!("fault: no ladder link {n}")));
+            let (vr, n2) = (at("VR")?, at("RM_n2")?);
+            let (x0, x1) = (vr.x0.max(n2.x0), vr.x1.min(n2.x1));
+            if x0 >= x1 {
+                return Err(Some("fault: VR's and RM_n2's links are not at the same heads".into()));
+            }
+            let ladder = v.cell("det_ladder").ok_or(Some("fault: no det_ladder cell".to_string()))?;
+            ladder.rect(ly.met1, Rect::new(x0, vr.y0.min(n2.y0), x1, vr.y1.max(n2.y1)));
+        }
         "m3_space" => {
             let (osc, hi) = (f.osc, f.shield_hi);
             v.top_cell().rect(ly.met3, Rect::new(hi.x0 + 2000, osc.y1 + k.rules.m3_2 - g, hi.x0 + 4000, hi.y0));

@@ -452,6 +452,13 @@ fn tie_dummies(c: &mut Cell, k: &Kit, a: &Array, ring: &[Rect; 4]) {
 }
 
 pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
+    let (cells, pins, outline, _) = layout_with_links(k, d);
+    (cells, pins, outline)
+}
+
+/// The layout and its series links by the node each carries (det_ladder's coordinates): where
+/// the planted fault "a ladder tap shorted" bridges two of them.
+pub fn layout_with_links(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect, Vec<(String, Rect)>) {
     let r = &k.rules;
     let ly = &k.layers;
     let g = k.grid;
@@ -559,7 +566,8 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     }
     let outline = outline.shift(sx, sy);
     finish(&mut c, k, &pins, outline);
-    (vec![c], pins, outline)
+    let links = links.into_iter().map(|(n, r)| (n, r.shift(sx, sy))).collect();
+    (vec![c], pins, outline, links)
 }
 
 #[cfg(test)]
