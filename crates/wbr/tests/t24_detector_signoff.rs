@@ -40,3 +40,57 @@ fn detector_signoff() {
     layout_clean(&run, "detector");
     assert_eq!(common::value(&run, "detector.osc_shield"), 1.0, "OSC_ON shield");
 }
+
+/// The layout checks on a faulty detector: (run folder, flow output).
+fn layout_fault(fault: &str) -> PathBuf {
+    let run = common::run_dir(&format!("detector_fault_{fault}"));
+    println!("planted fault '{fault}':");
+    let (ok, out) = common::make(&["-k", "drc_magic", "drc_klayout", "lvs", "osc_shield", "BLOCK=detector", &format!("FAULT={fault}"), &format!("RUN={}", run.display())]);
+    assert!(ok || out.contains("FAIL"), "the flow itself must run for fault {fault}:\n{out}");
+    run
+}
+
+fn read(p: &std::path::Path) -> String {
+    std::fs::read_to_string(p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+}
+
+/// LVS faults reach LVS through a layout both DRC decks and the shield check pass.
+fn only_lvs_fails(run: &std::path::Path, fault: &str) {
+    assert_eq!(common::value(run, "detector.drc_magic"), 0.0, "'{fault}' should itself be Magic DRC clean");
+    assert_eq!(common::value(run, "detector.drc_klayout"), 0.0, "'{fault}' should itself be KLayout DRC clean");
+    assert_eq!(common::value(run, "detector.osc_shield"), 1.0, "'{fault}' keeps the shield");
+    assert_eq!(common::value(run, "detector.lvs"), 0.0, "LVS missed fault '{fault}'");
+}
+
+#[test]
+fn detector_layout_faults_are_caught() {
+    // one grid inside m3.2: both decks, as met3 spacing and nothing else
+    let run = layout_fault("m3_space");
+    let (m, kl) = (common::value(&run, "detector.drc_magic"), common::value(&run, "detector.drc_klayout"));
+    assert!(m > 0.0 && kl > 0.0, "DRC missed the met3 spacing cut (Magic {m}, KLayout {kl})");
+    let magic = read(&run.join("drc_magic/drc_magic.rpt"));
+    assert!(magic.lines().filter(|l| l.contains(" :: ")).all(|l| l.contains("(met3.2)")), "Magic flags other rules:\n{magic}");
+    let lyrdb = read(&run.join("drc_klayout/drc.lyrdb"));
+    assert_eq!(lyrdb.matches("<category>'m3.2'</category>").count() as f64, kl, "KLayout flags other rules");
+    assert_eq!(common::value(&run, "detector.lvs"), 1.0, "the cut changes no connectivity");
+    println!("planted fault 'm3_space': CAUGHT by both DRC decks (Magic {m} met3.2 boxes, KLayout {kl} m3.2 items)");
+
+    // one grid wider load nfets: a property error, not a topology one
+    let run = layout_fault("missize");
+    only_lvs_fails(&run, "missize");
+    let rpt = read(&run.join("lvs/lvs.rpt"));
+    assert!(rpt.contains("property errors") || rpt.contains("Property errors"), "missize must show as a property error");
+    println!("planted fault 'missize': CAUGHT by LVS as a property error (MNA, MNB, MN2 at 1.005 um)");
+
+    // VO opened between the pair and the comparator
+    let run = layout_fault("open");
+    only_lvs_fails(&run, "open");
+    println!("planted fault 'open': CAUGHT by LVS");
+
+    // the figure faults are LVS errors too (the bench below is what must catch them)
+    for f in ["mp0p_weld", "tap_short"] {
+        let run = layout_fault(f);
+        only_lvs_fails(&run, f);
+        println!("planted fault '{f}': also an LVS error (DRC clean); its figure is held below");
+    }
+}

@@ -8,6 +8,7 @@
 pub mod array;
 pub mod bitcell;
 pub mod detector;
+pub mod report;
 pub mod testcap;
 pub mod testres;
 
