@@ -44,7 +44,7 @@ PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
 BENCHOPTS ?=
 BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS) $(foreach o,$(BENCHOPTS),--opt $(o))
 
-.PHONY: analyse publish_analysis all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
+.PHONY: analyse publish_analysis publish all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
 
 # the checks that apply to the block (`wbr info BLOCK checks`: guard, osc_shield) and its
@@ -124,9 +124,18 @@ xcheck: $(SCHEM)
 	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --pex $(RUN)/pex --view post
 
 report: $(WBR)
-	@rm -f $(RUN)/report.md $(RUN)/spec.md
+	@rm -rf $(RUN)/report.md $(RUN)/spec.md $(RUN)/report && mkdir -p $(RUN)/report
 	$(WBR) report $(BLOCK) --build $(RUN) --out $(RUN)/report.md --table $(ROOT)/spec/table.tsv --title "$(BLOCK) ($(if $(BLOCKSETS),$(BLOCKSETS),defaults)): sign-off report"
+	klayout -b -r $(FLOW)/layout_png.py -rd gds=$(GDS) -rd top=$(BLOCK) -rd out=$(RUN)/report/layout.png > $(RUN)/report/layout_png.log 2>&1
 	cd $(ROOT) && $(WBR) check --build $(RUN) --report $(RUN)/spec.md
+
+# the committed report of a sign-off run: reports/<run folder's name>.md, its plots and layout
+# picture in reports/<block>/
+PUBLISH ?= $(notdir $(RUN))
+publish:
+	test -s $(RUN)/report.md
+	cp $(RUN)/report.md $(ROOT)/reports/$(PUBLISH).md
+	rm -rf $(ROOT)/reports/$(BLOCK) && mkdir -p $(ROOT)/reports/$(BLOCK) && cp $(RUN)/report/*.svg $(RUN)/report/*.png $(ROOT)/reports/$(BLOCK)/ 2>/dev/null || true
 
 # the hand analysis (wbr analyse): decks, fits, predictions and reports/hand_analysis.md's source
 analyse: $(WBR)

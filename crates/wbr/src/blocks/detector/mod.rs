@@ -22,6 +22,7 @@ pub mod faults;
 pub mod ladder;
 pub mod layout;
 pub mod pair;
+pub mod report;
 pub mod schematic;
 
 use super::{Block, Checks, Dir, FaultSpec, ParamSpec, Params, Port, Use, Views};
@@ -84,5 +85,8 @@ impl Block for Detector {
     }
     fn bench_corners(&self) -> &'static str {
         "tt,ss,ff,sf,fs"
+    }
+    fn report(&self, build: &std::path::Path, rows: &[crate::spec::table::Row], title: &str) -> Result<String, String> {
+        report::markdown(build, rows, title)
     }
 }
