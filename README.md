@@ -17,8 +17,16 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   5 corners x 3 temperatures x VBB 0/-0.4/-0.5 V, each by two methods).
 - `testres`, `testcap`: test cells of the kit's precision poly resistors and MiM capacitor,
   drawn by the generator, that the detector and the pump will use.
+- `detector`: the NTD level detector (the paper's Fig. 7): the lvt PMOS pair with its MP0' slope
+  trim (TC[3:0]), the level ladder (LVL[6:0]) and the low-current comparator driving OSC_ON, whose
+  route leaves between grounded shields (the `osc_shield` check). Its parts `det_pair`,
+  `det_ladder` and `det_cmp` are blocks signed off alone too. Benches before and after extraction:
+  each die trimmed at 27 °C, the trip VBB against temperature for all 16 TC codes at 5 corners,
+  line, idle, the comparator, 40 mismatch runs; each figure cross-checked by a second deck;
+  `reports/detector.md`.
 
-The back-bias generator is not built yet: its rows stand in `spec/not_yet_met.tsv`.
+The pump (gated ring oscillator, charge pump, guard ring) is not built yet; its rows, and those
+the detector misses, stand in `spec/not_yet_met.tsv` with their reasons.
 
 ## What the commands do
 
@@ -91,14 +99,20 @@ judged once per block; a block's own figures are rows `<block>.<figure>_<view>` 
 
 - `crates/wbr/src/kit/sky130a.rs`: every number of the kit (layers, rules named as in the rule manual, models).
 - `crates/wbr/src/blocks/<block>/`: `mod.rs` (parameters, ports, sizing reasons), `schematic.rs`, `layout.rs`.
-- `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias).
+- `crates/wbr/src/prim.rs`: drawing verbs (diffusion strips, contacts, vias); `route.rs`: a
+  block top's routing verbs (via stacks, wires).
+- `crates/wbr/src/blocks/report.rs`: the pieces every block's report shares; `make -C flow
+  publish BLOCK=x RUN=...` copies a sign-off run's report to `reports/` with its plots and layout
+  picture (`flow/layout_png.py`).
 - `crates/wbr/src/bench/`: bench decks and runner; `bench/xcheck/`: the second decks;
   `crates/wbr/src/spec/`: the checker (its just-past cases in `spec/just_past.rs`).
 - `crates/wbr/tests/`: numbered by level: `t00` command line, `t01` views, `t10` the hand analysis, `t20` the array's layout at 4x4 and
   16x16, `t21` the 2x2 array's sign-off with benches,
   `t22` kit devices on test cells (`blocks/testres`, `blocks/testcap`: DRC, extraction, LVS, a
   one-grid size error caught as a property error) and the bit cell's ad/as/pd/ps against Magic,
-  `t23` the bit cell's sign-off, `t30` planted layout faults
+  `t23` the bit cell's sign-off, `t24` the detector's (its parts, benches before and after
+  extraction, cross-checks, and its planted faults, the two figure faults caught by the
+  post-layout bench), `t30` planted layout faults
   (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
   planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
   0.5x or of the wrong sign, which the cross-check must catch).
