@@ -59,7 +59,8 @@ pub(crate) fn span(vals: impl Iterator<Item = f64>) -> Option<(f64, f64)> {
 
 /// The second decks' verdicts (`wbr xcheck`): for each figure, the ratio at the checker's worst
 /// corner and the spread over every corner.
-pub(crate) fn cross_checks(o: &mut String, build: &std::path::Path) -> Result<(), String> {
+/// `note`: what the ratios mean for this block's figures, printed under the table.
+pub(crate) fn cross_checks(o: &mut String, build: &std::path::Path, note: &str) -> Result<(), String> {
     writeln!(o, "\n## Cross-checks: every figure against a second deck written another way\n").unwrap();
     writeln!(o, "| figure | comparisons | ratio, smallest | ratio, largest | band | verdict |\n|---|---|---|---|---|---|").unwrap();
     for view in ["pre", "post"] {
@@ -83,14 +84,7 @@ pub(crate) fn cross_checks(o: &mut String, build: &std::path::Path) -> Result<()
             writeln!(o, "| {fig} | {} | {lo} | {hi} | {}..{} | {} |", mine.len(), mine[0][5], mine[0][6], if ok { "agree" } else { "DISAGREE" }).unwrap();
         }
     }
-    writeln!(
-        o,
-        "\nRead figures: the time at which the second deck's differential reaches the primary's \
-         weakest one, over the primary's sampling delay. Leakage figures: DC operating point over \
-         transient average. A `worst` line holds the corner the checker reports as worst against the \
-         second deck's own worst."
-    )
-    .unwrap();
+    writeln!(o, "\n{note}").unwrap();
     Ok(())
 }
 

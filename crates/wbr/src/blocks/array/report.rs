@@ -42,7 +42,14 @@ pub fn markdown(build: &std::path::Path, rows: &[Row], title: &str) -> Result<St
     }
     leak_prose(&mut o, &m);
     well_current(&mut o, &m);
-    cross_checks(&mut o, build)?;
+    cross_checks(
+        &mut o,
+        build,
+        "Read figures: the time at which the second deck's differential reaches the primary's \
+         weakest one, over the primary's sampling delay. Leakage figures: DC operating point over \
+         transient average. A `worst` line holds the corner the checker reports as worst against the \
+         second deck's own worst.",
+    )?;
     Ok(o)
 }
 

@@ -107,7 +107,13 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
     tc_per_code(&mut o, build, &out, &d);
     line_table(&mut o, build);
     monte_carlo(&mut o, &m, build);
-    cross_checks(&mut o, build)?;
+    cross_checks(
+        &mut o,
+        build,
+        "Trip, TC and line: the second deck's trips from slow VBB ramps with the comparator switching, \
+         against the primary's DC sweeps. Idle: the supply current held at the regulating point another \
+         way. A `worst` line holds the corner the checker reports as worst against the second deck's own.",
+    )?;
     if let Some((c, v)) = worst(&m, "line_post") {
         writeln!(
             o,
