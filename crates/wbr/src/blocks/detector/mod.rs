@@ -16,6 +16,7 @@
 //! by 1-2 mV/C), so the detector is built with the ratio tap and the line row stands in
 //! spec/not_yet_met.tsv with its measured value until a reference is designed.
 
+pub mod bench;
 pub mod cmp;
 pub mod design;
 pub mod ladder;
@@ -77,5 +78,12 @@ impl Block for Detector {
     }
     fn bench_corners(&self) -> &'static str {
         "tt,ss,ff,sf,fs"
+    }
+    fn has_benches(&self) -> bool {
+        true
+    }
+    /// Trim and trip, line, idle, comparator, and (schematic) Monte Carlo: see `bench`.
+    fn bench(&self, ctx: &super::BenchCtx) -> Result<(), String> {
+        bench::bench(ctx)
     }
 }

@@ -1,0 +1,127 @@
+//! The comparator deck: one corner, one temperature, TC_NOM at its trimmed LVL code (from the
+//! trim-and-trip deck). Thresholds: VBB swept down (OSC_ON falls: the trip) and up (OSC_ON
+//! rises) in 1 mV steps; hysteresis = up - down; offset = VO - VR at the last point before the
+//! downward edge (VR as the comparator sees it while OSC_ON is high). Delays: VBB stepped from
+//! trip + 10 mV to trip - 10 mV (10 ns edges) and back, to OSC_ON at VDD/2, both edges; a
+//! second crossing within the step's window is chatter, reported beside the delay. Schematic
+//! view only: the comparator alone (`det_cmp`) on its own ideal supply, VO and VR forced at the
+//! pair's idle operating point, its supply current at leakage-level gmin.
+//!
+//! Results lines: `dn <V>`, `up <V>`, `offset <V>`, `fall <s> <second s>`, `rise <s> <second s>`,
+//! `icmp <uA>`.
+
+use std::fmt::Write;
+
+use super::deck::{self, Setup, echo};
+use super::dut::{self, Dut};
+
+/// VBB overdrive of the delay step, V, either side of the trip.
+pub const STEP_V: f64 = 0.010;
+/// Window of the threshold sweeps around the trip (from the 1 mV sweeps of the trim-and-trip
+/// deck, within 0.5 mV), V, and their step, mV: the hysteresis is 1-2 mV.
+const WINDOW: f64 = 0.006;
+const STEP_MV: f64 = 0.1;
+/// Delay step times, us: down at T1, back up at T2, end at T3; 10 ns edges.
+pub const T1_US: f64 = 2.0;
+pub const T2_US: f64 = 42.0;
+pub const T3_US: f64 = 82.0;
+const EDGE_NS: f64 = 10.0;
+/// Largest transient step, ns.
+const TSTEP_NS: f64 = 50.0;
+
+/// The comparator alone: its part of the schematic and the forced inputs.
+pub struct Alone<'a> {
+    pub cmp: &'a Dut,
+    pub vo: f64,
+    pub vr: f64,
+}
+
+/// VBB waveform of the delay step around trip `t` (V).
+pub fn vbb_pwl(t: f64) -> String {
+    let (hi, lo) = (t + STEP_V, t - STEP_V);
+    let e = EDGE_NS / 1e3;
+    format!("pwl(0 {hi:.4} {T1_US}u {hi:.4} {}u {lo:.4} {T2_US}u {lo:.4} {}u {hi:.4})", T1_US + e, T2_US + e)
+}
+
+pub fn deck(s: &Setup, d: &Dut, trip: f64, alone: Option<Alone>) -> String {
+    let mut o = deck::header(s);
+    o += &deck::circuit(s, d);
+    if let Some(a) = &alone {
+        let _ = writeln!(o, "*** the comparator alone on its own supply, VO and VR forced at the pair's idle point");
+        let _ = writeln!(o, "Vddc vddc 0 {}\nVvo vo_f 0 {:.6}\nVvr vr_f 0 {:.6}", s.vdd, a.vo, a.vr);
+        o += &a.cmp.instance("Xcmp");
+        o.push('\n');
+    }
+    let half = s.vdd / 2.0;
+    let osc = dut::OSC;
+    o += &deck::control_start();
+    let names: Vec<String> = ["dn", "at", "vd", "off", "up", "d1", "d2", "e1", "e2", "icmp"].iter().map(|v| v.to_string()).collect();
+    deck::declare(&mut o, &names);
+    let (a, b) = (trip + WINDOW, trip - WINDOW);
+    let st = STEP_MV / 1e3;
+    let _ = writeln!(o, "* ---- thresholds: VBB down, then up, {STEP_MV} mV steps");
+    let _ = writeln!(o, "dc vbb {a:.5} {b:.5} -{st}");
+    let _ = writeln!(o, "let dn = 1\nmeas dc dn when v({osc}) = {half} fall=1");
+    echo(&mut o, "dn $&dn");
+    let _ = writeln!(o, "* offset: VO - VR at the last point before the edge (the edge lies mid-step)");
+    let _ = writeln!(o, "let at = dn + {}\nlet vd = v(vo) - v(vr)\nlet off = 1\nmeas dc off find vd at=$&at", st / 2.0);
+    echo(&mut o, "offset $&off");
+    let _ = writeln!(o, "dc vbb {b:.5} {a:.5} {st}");
+    let _ = writeln!(o, "let up = 1\nmeas dc up when v({osc}) = {half} rise=1");
+    echo(&mut o, "up $&up");
+    let _ = writeln!(o, "* ---- delays: VBB {} mV either side of the trip", STEP_V * 1e3);
+    let _ = writeln!(o, "tran {TSTEP_NS}n {T3_US}u");
+    for (edge, t0, t1) in [("fall", T1_US, T2_US), ("rise", T2_US, T3_US)] {
+        let _ = writeln!(o, "let d1 = 1\nlet d2 = 1");
+        let _ = writeln!(o, "meas tran d1 when v({osc}) = {half} {edge}=1 td={t0}u");
+        let _ = writeln!(o, "meas tran d2 when v({osc}) = {half} {edge}=2 td={t0}u");
+        let _ = writeln!(o, "let e1 = d1 - {t0}e-6\nlet e2 = d2 - {t0}e-6");
+        // a second edge only counts inside its own window
+        let _ = writeln!(o, "if d2 > {t1}e-6\n  let e2 = 1\nend");
+        echo(&mut o, &format!("{edge} $&e1 $&e2"));
+    }
+    if alone.is_some() {
+        let _ = writeln!(o, "* ---- the comparator alone at leakage-level gmin");
+        let _ = writeln!(o, "option gmin=1e-18\nop\nlet icmp = -1e6*vddc#branch");
+        echo(&mut o, "icmp $&icmp");
+    }
+    o += &deck::control_end();
+    o
+}
+
+/// What a comparator deck found (NaN: not measured).
+#[derive(Clone, Debug)]
+pub struct Found {
+    pub dn: f64,
+    pub up: f64,
+    pub offset: f64,
+    /// Delays, s, and a second crossing (chatter) if any.
+    pub fall: (f64, Option<f64>),
+    pub rise: (f64, Option<f64>),
+    pub icmp_ua: f64,
+}
+
+pub fn read(dir: &std::path::Path) -> Result<Found, String> {
+    let lines = crate::bench::deck::read_results(dir)?;
+    let get = |key: &str, k: usize| -> f64 {
+        lines.iter().find(|l| l[0] == key).and_then(|l| crate::bench::deck::value(l.get(k))).filter(|v| *v < 0.5).unwrap_or(f64::NAN)
+    };
+    let second = |key: &str| Some(get(key, 2)).filter(|v| v.is_finite());
+    let icmp = lines.iter().find(|l| l[0] == "icmp").and_then(|l| crate::bench::deck::value(l.get(1))).unwrap_or(f64::NAN);
+    Ok(Found {
+        dn: get("dn", 1),
+        up: get("up", 1),
+        offset: get("offset", 1),
+        fall: (get("fall", 1), second("fall")),
+        rise: (get("rise", 1), second("rise")),
+        icmp_ua: icmp,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn step_waveform() {
+        assert_eq!(super::vbb_pwl(-0.4), "pwl(0 -0.3900 2u -0.3900 2.01u -0.4100 42u -0.4100 42.01u -0.3900)");
+    }
+}
