@@ -152,9 +152,13 @@ impl Design {
 }
 
 /// The design's nominal codes: the TC code whose slope is nearest the paper's -0.85 mV/C at
-/// tt, and the LVL code that puts the tt 27 C trip nearest -0.4 V at that TC code (from the
-/// level bench; `detector.level_tt` holds the untrimmed level there, and a ladder fault moves it).
+/// tt, and the LVL code that puts the tt 27 C trip nearest -0.4 V at that TC code.
+/// LVL_NOM is the trim-and-trip bench's (`wbr bench detector`, trip_tt_tc6): on the schematic at
+/// tt 27 C, TC code 6, LVL 82 trips at -0.3955 V, 83 at -0.3995 V, 84 at -0.4045 V, so 83
+/// (LVL 64, the earlier guess, trips at -0.3205 V). `detector.level_tt` holds the untrimmed
+/// level at LVL_NOM there, which a shorted ladder tap moves; the same bench measures TC code 6 at
+/// -0.80 mV/C and code 7 at -0.89 mV/C.
 pub const TC_NOM: usize = 6;
-pub const LVL_NOM: usize = 64;
+pub const LVL_NOM: usize = 83;
 /// The design level, V.
 pub const VBB_TARGET: f64 = -0.4;

@@ -7,7 +7,8 @@
 //! view only: the comparator alone (`det_cmp`) on its own ideal supply, VO and VR forced at the
 //! pair's idle operating point, its supply current at leakage-level gmin.
 //!
-//! Results lines: `dn <V>`, `up <V>`, `offset <V>`, `fall <s> <second s>`, `rise <s> <second s>`,
+//! Results lines: `dn <V>`, `up <V>`, `offset <V>`, `vr0 <V>` (VR before the step: a transient
+//! started on a spurious operating point shows here), `fall <s> <second s>`, `rise <s> <second s>`,
 //! `icmp <uA>`.
 
 use std::fmt::Write;
@@ -55,7 +56,7 @@ pub fn deck(s: &Setup, d: &Dut, trip: f64, alone: Option<Alone>) -> String {
     let half = s.vdd / 2.0;
     let osc = dut::OSC;
     o += &deck::control_start();
-    let names: Vec<String> = ["dn", "at", "vd", "off", "up", "d1", "d2", "e1", "e2", "icmp"].iter().map(|v| v.to_string()).collect();
+    let names: Vec<String> = ["dn", "at", "vd", "off", "up", "d1", "d2", "e1", "e2", "icmp", "vr0"].iter().map(|v| v.to_string()).collect();
     deck::declare(&mut o, &names);
     let (a, b) = (trip + WINDOW, trip - WINDOW);
     let st = STEP_MV / 1e3;
@@ -71,6 +72,9 @@ pub fn deck(s: &Setup, d: &Dut, trip: f64, alone: Option<Alone>) -> String {
     echo(&mut o, "up $&up");
     let _ = writeln!(o, "* ---- delays: VBB {} mV either side of the trip", STEP_V * 1e3);
     let _ = writeln!(o, "tran {TSTEP_NS}n {T3_US}u");
+    // the tap just before the step: a start from a spurious operating point shows here
+    let _ = writeln!(o, "let vr0 = 0\nmeas tran vr0 find v(vr) at={}u", T1_US * 0.95);
+    echo(&mut o, "vr0 $&vr0");
     for (edge, t0, t1) in [("fall", T1_US, T2_US), ("rise", T2_US, T3_US)] {
         let _ = writeln!(o, "let d1 = 1\nlet d2 = 1");
         let _ = writeln!(o, "meas tran d1 when v({osc}) = {half} {edge}=1 td={t0}u");
@@ -107,13 +111,17 @@ pub fn read(dir: &std::path::Path) -> Result<Found, String> {
         lines.iter().find(|l| l[0] == key).and_then(|l| crate::bench::deck::value(l.get(k))).filter(|v| *v < 0.5).unwrap_or(f64::NAN)
     };
     let second = |key: &str| Some(get(key, 2)).filter(|v| v.is_finite());
+    // delays from a transient that started on a spurious operating point are no delays
+    let vr0 = lines.iter().find(|l| l[0] == "vr0").and_then(|l| crate::bench::deck::value(l.get(1))).unwrap_or(f64::NAN);
+    let sound = vr0 >= super::deck::VR_SANE;
+    let edge = |key: &str| if sound { (get(key, 1), second(key)) } else { (f64::NAN, None) };
     let icmp = lines.iter().find(|l| l[0] == "icmp").and_then(|l| crate::bench::deck::value(l.get(1))).unwrap_or(f64::NAN);
     Ok(Found {
         dn: get("dn", 1),
         up: get("up", 1),
         offset: get("offset", 1),
-        fall: (get("fall", 1), second("fall")),
-        rise: (get("rise", 1), second("rise")),
+        fall: edge("fall"),
+        rise: edge("rise"),
         icmp_ua: icmp,
     })
 }

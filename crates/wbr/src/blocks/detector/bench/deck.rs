@@ -112,7 +112,7 @@ pub fn declare(o: &mut String, names: &[String]) {
 }
 
 /// Variables `sweep_trip` and `set_lvl` use.
-pub const SWEEP_VARS: [&str; 5] = ["sa", "sb", "trip", "b", "v"];
+pub const SWEEP_VARS: [&str; 6] = ["sa", "sb", "trip", "b", "v", "nn"];
 
 /// End of the control block: `done` marks a complete results file.
 pub fn control_end() -> String {
@@ -152,14 +152,25 @@ pub fn sweep_trip(o: &mut String, var: &str, from: &str, to: &str, vdd: f64) {
     let _ = writeln!(o, "dc vbb $&sa $&sb -0.001");
     let _ = writeln!(o, "let trip = 1");
     let _ = writeln!(o, "meas dc trip when v({}) = {half} fall=1", dut::OSC);
-    // a sweep that left the ladder on a spurious solution (its tap far below any code's) is no sweep
-    let _ = writeln!(o, "if vecmin(v(vr)) < {VR_SANE}\n  let trip = 1\nend");
+    sane(o, "", "sa");
     let _ = writeln!(o, "if trip > 0.5");
     let _ = writeln!(o, "  dc vbb {} {} -0.001", WIDE.0, WIDE.1);
     let _ = writeln!(o, "  meas dc trip when v({}) = {half} fall=1", dut::OSC);
-    let _ = writeln!(o, "  if vecmin(v(vr)) < {VR_SANE}\n    let trip = 1\n  end");
+    sane(o, "  ", "0");
     let _ = writeln!(o, "end");
     let _ = writeln!(o, "let {var} = trip");
+}
+
+/// Reject a sweep's trip (set it to 1) unless the sweep is sound: the first point's operating
+/// point is solved from nothing and sometimes lands on a spurious solution (the ladder's lower
+/// nodes negative, VR -0.03..-0.12 V, with OSC_ON high; seen at ff -20 C and tt -30 C), from
+/// which the second point recovers. So: no point after the first with VR below `VR_SANE` (a
+/// sweep that stays on a spurious solution), and no edge in the first step (one that the
+/// spurious first point would fake). `start` is the sweep's first VBB.
+fn sane(o: &mut String, ind: &str, start: &str) {
+    let _ = writeln!(o, "{ind}let nn = length(v(vr)) - 1");
+    let _ = writeln!(o, "{ind}if vecmin(v(vr)[1,$&nn]) < {VR_SANE}\n{ind}  let trip = 1\n{ind}end");
+    let _ = writeln!(o, "{ind}if trip > {start} - 0.0012\n{ind}  let trip = 1\n{ind}end");
 }
 
 /// Control variable name of the trip at `t` C: `tr_27`, `tr_m30`.

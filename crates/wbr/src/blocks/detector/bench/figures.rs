@@ -159,7 +159,11 @@ impl Figures {
                     let lvl = fd.lvl.map(|l| l.to_string()).unwrap_or("-".into());
                     let i = fd.idle_at(t);
                     // an idle point with OSC_ON high (or a missing trip) is no idle point
-                    let ua = i.filter(|i| i.osc < super::VDD / 2.0 && fd.trip_at(t).is_finite()).map(|i| i.ua).unwrap_or(f64::NAN);
+                    // (nor one on a spurious operating point: VR far below any code's)
+                    let ua = i
+                        .filter(|i| i.osc < super::VDD / 2.0 && i.vr >= super::deck::VR_SANE && fd.trip_at(t).is_finite())
+                        .map(|i| i.ua)
+                        .unwrap_or(f64::NAN);
                     if let Some(i) = i {
                         let _ = writeln!(tsv, "{corner}\t{code}\t{lvl}\t{t}\t{}\t{}\t{}\t{}\t{}", f(i.vbb, 4), f(i.ua, 4), f(i.osc, 3), f(i.vo, 4), f(i.vr, 4));
                     }
