@@ -56,19 +56,17 @@ pub fn deck(s: &Setup, d: &Dut, trip: f64, alone: Option<Alone>) -> String {
     let half = s.vdd / 2.0;
     let osc = dut::OSC;
     o += &deck::control_start();
-    let names: Vec<String> = ["dn", "at", "vd", "off", "up", "d1", "d2", "e1", "e2", "icmp", "vr0"].iter().map(|v| v.to_string()).collect();
+    let names: Vec<String> = deck::SWEEP_VARS.iter().chain(["dn", "at", "off", "up", "d1", "d2", "e1", "e2", "icmp", "vr0"].iter()).map(|v| v.to_string()).collect();
     deck::declare(&mut o, &names);
     let (a, b) = (trip + WINDOW, trip - WINDOW);
     let st = STEP_MV / 1e3;
     let _ = writeln!(o, "* ---- thresholds: VBB down, then up, {STEP_MV} mV steps");
-    let _ = writeln!(o, "dc vbb {a:.5} {b:.5} -{st}");
-    let _ = writeln!(o, "let dn = 1\nmeas dc dn when v({osc}) = {half} fall=1");
+    deck::sweep_edge(&mut o, "dn", &format!("{a:.5}"), &format!("{b:.5}"), st, deck::Dir::Down, s.vdd, false);
     echo(&mut o, "dn $&dn");
     let _ = writeln!(o, "* offset: VO - VR at the last point before the edge (the edge lies mid-step)");
-    let _ = writeln!(o, "let at = dn + {}\nlet vd = v(vo) - v(vr)\nlet off = 1\nmeas dc off find vd at=$&at", st / 2.0);
+    let _ = writeln!(o, "let at = dn + {}\nlet off = 1\nmeas dc vox find v(vo) at=$&at\nmeas dc vrx find v(vr) at=$&at\nlet off = vox - vrx", st / 2.0);
     echo(&mut o, "offset $&off");
-    let _ = writeln!(o, "dc vbb {b:.5} {a:.5} {st}");
-    let _ = writeln!(o, "let up = 1\nmeas dc up when v({osc}) = {half} rise=1");
+    deck::sweep_edge(&mut o, "up", &format!("{b:.5}"), &format!("{a:.5}"), st, deck::Dir::Up, s.vdd, false);
     echo(&mut o, "up $&up");
     let _ = writeln!(o, "* ---- delays: VBB {} mV either side of the trip", STEP_V * 1e3);
     let _ = writeln!(o, "tran {TSTEP_NS}n {T3_US}u");
@@ -128,8 +126,23 @@ pub fn read(dir: &std::path::Path) -> Result<Found, String> {
 
 #[cfg(test)]
 mod tests {
+    use super::*;
+    use crate::blocks::detector::bench::trip::tests::{declared_before_use, dut, setup};
+    use std::path::Path;
+
     #[test]
     fn step_waveform() {
-        assert_eq!(super::vbb_pwl(-0.4), "pwl(0 -0.3900 2u -0.3900 2.01u -0.4100 42u -0.4100 42.01u -0.3900)");
+        assert_eq!(vbb_pwl(-0.4), "pwl(0 -0.3900 2u -0.3900 2.01u -0.4100 42u -0.4100 42.01u -0.3900)");
+    }
+
+    #[test]
+    fn deck_declares_its_variables() {
+        let (lib, net) = (Path::new("/k/lib"), Path::new("/n/detector.spice"));
+        let cmp = Dut { name: "det_cmp".into(), nodes: ["vddc", "vss", "vo_f", "vr_f", "osc_c"].iter().map(|s| s.to_string()).collect() };
+        let text = deck(&setup(lib, net), &dut(), -0.4, Some(Alone { cmp: &cmp, vo: 0.46, vr: 0.47 }));
+        declared_before_use(&text);
+        assert!(text.contains("Xcmp vddc vss vo_f vr_f osc_c det_cmp") && text.contains("Vvo vo_f 0 0.460000"));
+        assert!(text.contains("let sa = -0.39400 + ka*0.00007") && text.contains("dc vbb $&sa $&sb -0.0001"), "{text}");
+        assert!(text.contains("let sa = -0.40600 + ka*-0.00007") && text.contains("dc vbb $&sa $&sb 0.0001"));
     }
 }

@@ -112,7 +112,7 @@ pub fn declare(o: &mut String, names: &[String]) {
 }
 
 /// Variables `sweep_trip` and `set_lvl` use.
-pub const SWEEP_VARS: [&str; 6] = ["sa", "sb", "trip", "b", "v", "nn"];
+pub const SWEEP_VARS: [&str; 8] = ["sa", "sb", "trip", "b", "v", "nn", "ka", "gm"];
 
 /// End of the control block: `done` marks a complete results file.
 pub fn control_end() -> String {
@@ -143,34 +143,78 @@ pub fn set_supply(o: &mut String, vdd: f64, tc: usize) {
     set_lvl(o);
 }
 
-/// Sweep VBB downward from `from` to `to` (control expressions, V) and leave the trip (V) in
-/// control variable `var`; if OSC_ON does not fall inside the window, sweep the wide window.
-/// A trip still not found leaves `var` = 1 (no trip is positive).
-pub fn sweep_trip(o: &mut String, var: &str, from: &str, to: &str, vdd: f64) {
+/// Which way a sweep goes and which edge of OSC_ON it looks for.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Dir {
+    /// VBB downward, OSC_ON falling: the trip.
+    Down,
+    /// VBB upward, OSC_ON rising.
+    Up,
+}
+
+/// Sweep VBB from `from` to `to` (control expressions, V) in steps of `step` (V, positive) and
+/// leave the VBB of OSC_ON's edge through VDD/2 in control variable `var`. A sweep that is not
+/// sound (see `sane`) is run again from a start moved by 0.7 steps and at the next of `GMINS`
+/// (another Newton path to the first operating point), `RETRIES` attempts in all, then, if
+/// `wide` is set, over the wide window twice the same way; gmin is 1e-12 again afterwards. An edge still not found leaves `var` = 1 (no edge is at a positive VBB).
+pub fn sweep_edge(o: &mut String, var: &str, from: &str, to: &str, step: f64, dir: Dir, vdd: f64, wide: bool) {
     let half = vdd / 2.0;
-    let _ = writeln!(o, "let sa = {from}\nlet sb = {to}");
-    let _ = writeln!(o, "dc vbb $&sa $&sb -0.001");
-    let _ = writeln!(o, "let trip = 1");
-    let _ = writeln!(o, "meas dc trip when v({}) = {half} fall=1", dut::OSC);
-    sane(o, "", "sa");
-    let _ = writeln!(o, "if trip > 0.5");
-    let _ = writeln!(o, "  dc vbb {} {} -0.001", WIDE.0, WIDE.1);
-    let _ = writeln!(o, "  meas dc trip when v({}) = {half} fall=1", dut::OSC);
-    sane(o, "  ", "0");
-    let _ = writeln!(o, "end");
+    let (sign, edge) = match dir {
+        Dir::Down => (-1.0, "fall"),
+        Dir::Up => (1.0, "rise"),
+    };
+    let shift = -sign * 0.7 * step;
+    let tries = if wide { RETRIES + 2 } else { RETRIES };
+    let _ = writeln!(o, "let ka = 0\nlet trip = 1\nwhile ka < {tries}");
+    if wide {
+        let _ = writeln!(o, "  if ka < {RETRIES}\n    let sa = {from} + ka*{shift}\n    let sb = {to}\n  else");
+        let _ = writeln!(o, "    let sa = {} + (ka - {RETRIES})*{shift}\n    let sb = {}\n  end", WIDE.0, WIDE.1);
+    } else {
+        let _ = writeln!(o, "  let sa = {from} + ka*{shift}\n  let sb = {to}");
+    }
+    let _ = writeln!(o, "  let gm = {}", GMINS[0]);
+    for (k, g) in GMINS.iter().enumerate().skip(1) {
+        let _ = writeln!(o, "  if ka eq {k}\n    let gm = {g}\n  end");
+    }
+    if wide {
+        for (k, g) in GMINS.iter().enumerate().take(2) {
+            let _ = writeln!(o, "  if ka eq {}\n    let gm = {g}\n  end", RETRIES + k);
+        }
+    }
+    let _ = writeln!(o, "  option gmin=$&gm");
+    let _ = writeln!(o, "  dc vbb $&sa $&sb {}", sign * step);
+    let _ = writeln!(o, "  let trip = 1\n  meas dc trip when v({}) = {half} {edge}=1", dut::OSC);
+    sane(o, "  ", "sa", -sign);
+    let _ = writeln!(o, "  if trip < 0.5\n    break\n  end\n  let ka = ka + 1\nend");
+    let _ = writeln!(o, "option gmin={}", GMINS[0]);
     let _ = writeln!(o, "let {var} = trip");
 }
 
-/// Reject a sweep's trip (set it to 1) unless the sweep is sound: the first point's operating
-/// point is solved from nothing and sometimes lands on a spurious solution (the ladder's lower
-/// nodes negative, VR -0.03..-0.12 V, with OSC_ON high; seen at ff -20 C and tt -30 C), from
-/// which the second point recovers. So: no point after the first with VR below `VR_SANE` (a
-/// sweep that stays on a spurious solution), and no edge in the first step (one that the
-/// spurious first point would fake). `start` is the sweep's first VBB.
-fn sane(o: &mut String, ind: &str, start: &str) {
+/// Sound-sweep attempts before the wide window.
+pub const RETRIES: usize = 3;
+/// gmin of each attempt, S (the wide window's attempts take the first two again). The spurious
+/// solution is where Newton's path from the nodeset leads, which the start VBB hardly moves but
+/// gmin does: a Monte Carlo sweep (tt_mm seed 30, LVL 85) stuck at 1e-12, 1e-11 and 1e-13 and was
+/// sound at 3e-12 and 3e-13. Against the ladder's 100 nA, 3 pS at 0.5 V is 15 ppm.
+pub const GMINS: [f64; 3] = [1e-12, 3e-13, 3e-12];
+
+/// Sweep VBB downward from `from` to `to` in 1 mV steps for the trip (see `sweep_edge`), the
+/// wide window behind it.
+pub fn sweep_trip(o: &mut String, var: &str, from: &str, to: &str, vdd: f64) {
+    sweep_edge(o, var, from, to, 0.001, Dir::Down, vdd, true);
+}
+
+/// Reject an edge (set `trip` to 1) unless the sweep is sound: the first point's operating
+/// point is solved from nothing and now and then lands on a spurious solution of the kit's
+/// voltage-dependent poly resistors (the ladder's lower nodes negative, VR -0.03..-0.12 V, OSC_ON
+/// high; seen at ff -20 C, tt -30 C and in Monte Carlo runs), which the following points mostly
+/// leave and sometimes keep. So: no point after the first with VR below `VR_SANE`, and no edge
+/// within 1.2 mV of the start (one that a spurious first point would fake). `start` is the
+/// sweep's first VBB; `d` is +1 for a downward sweep, -1 for an upward one.
+fn sane(o: &mut String, ind: &str, start: &str, d: f64) {
     let _ = writeln!(o, "{ind}let nn = length(v(vr)) - 1");
     let _ = writeln!(o, "{ind}if vecmin(v(vr)[1,$&nn]) < {VR_SANE}\n{ind}  let trip = 1\n{ind}end");
-    let _ = writeln!(o, "{ind}if trip > {start} - 0.0012\n{ind}  let trip = 1\n{ind}end");
+    let _ = writeln!(o, "{ind}if ({start} - trip)*({d}) < 0.0012\n{ind}  let trip = 1\n{ind}end");
 }
 
 /// Control variable name of the trip at `t` C: `tr_27`, `tr_m30`.

@@ -132,9 +132,13 @@ fn idle(o: &mut String, temps: &[i32]) {
     let _ = writeln!(o, "option gmin=1e-18");
     for &t in temps {
         let _ = writeln!(o, "option temp = {t}");
-        let _ = writeln!(o, "let vb = {} - {IDLE_PAST_V}", tvar(t));
-        let _ = writeln!(o, "alter vbb dc = $&vb\nop");
-        let _ = writeln!(o, "let idd = -1e6*vdd#branch\nlet vosc = v({})\nlet vop = v(vo)\nlet vrp = v(vr)", dut::OSC);
+        // an operating point on the spurious solution (VR far below any code's) is solved again
+        // from another VBB 0.2 mV deeper (another Newton path)
+        let _ = writeln!(o, "let ka = 0\nwhile ka < 3");
+        let _ = writeln!(o, "  let vb = {} - {IDLE_PAST_V} - ka*0.0002", tvar(t));
+        let _ = writeln!(o, "  alter vbb dc = $&vb\n  op");
+        let _ = writeln!(o, "  let idd = -1e6*vdd#branch\n  let vosc = v({})\n  let vop = v(vo)\n  let vrp = v(vr)", dut::OSC);
+        let _ = writeln!(o, "  if vrp >= {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE);
         echo(o, &format!("idle {t} $&vb $&idd $&vosc $&vop $&vrp"));
     }
 }
@@ -228,4 +232,63 @@ pub fn read(dir: &std::path::Path) -> Result<Found, String> {
         return Err("the level trim found no trip (see ngspice.log)".into());
     }
     Ok(f)
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+    use std::path::Path;
+
+    /// Every `let` target of a deck's control block is declared before its first analysis (a
+    /// vector made after it is lost to the next analysis' plot: the trim once read an undefined
+    /// trip and swept the wide window for every temperature).
+    pub fn declared_before_use(text: &str) {
+        let control: Vec<&str> = text[text.find(".control").expect("a control block")..].lines().collect();
+        let analysis = |l: &&str| ["dc ", "tran ", "op"].iter().any(|a| l.trim().starts_with(a));
+        let first = control.iter().position(|l| analysis(l)).expect("an analysis");
+        let let_target = |l: &str| l.trim().strip_prefix("let ").and_then(|l| l.split_whitespace().next()).map(String::from);
+        let declared: Vec<String> = control[..first].iter().filter_map(|l| let_target(l)).collect();
+        for l in &control[first..] {
+            if let Some(name) = let_target(l) {
+                assert!(declared.contains(&name), "'{name}' is assigned but not declared before the first analysis");
+            }
+        }
+    }
+
+    pub fn setup<'a>(lib: &'a Path, net: &'a Path) -> Setup<'a> {
+        Setup { title: "t".into(), section: "tt".into(), lib, netlist: net, view: "pre", temp: 27, vdd: 1.2, tc: 6, lvl: LVL_NOM, vbb: "0".into(), seed: Some(3) }
+    }
+
+    pub fn dut() -> Dut {
+        let mut nodes: Vec<String> = ["vdd", "vss", "vbb"].iter().map(|s| s.to_string()).collect();
+        nodes.extend((0..4).map(dut::tc));
+        nodes.extend((0..7).map(dut::lvl));
+        nodes.extend(["osc", "vo", "vr"].iter().map(|s| s.to_string()));
+        Dut { name: "detector".into(), nodes }
+    }
+
+    #[test]
+    fn deck_declares_its_variables_and_reads_back() {
+        let (lib, net) = (Path::new("/k/sky130.lib.spice"), Path::new("/n/detector.spice"));
+        let p = Plan { temps: vec![-30, 0, 27, 100], line_temps: vec![-30, 27], line_vdds: vec![1.1, 1.3], idle_temps: vec![27] };
+        let text = deck(&setup(lib, net), &dut(), &p);
+        declared_before_use(&text);
+        for want in [".lib /k/sky130.lib.spice tt", ".option seed=3", "Vtc1 tc1 0 1.2", "Vtc0 tc0 0 0", "set num_threads=1", "option gmin=1e-18", "let tr_m30 = 0"] {
+            assert!(text.contains(want), "deck lacks '{want}'");
+        }
+        // the line sweeps' windows follow the supply
+        assert!(text.contains("let sa = tr_m30 + 0.0720"), "{}", &text[text.find("line: ").unwrap()..][..400]);
+        let dir = std::env::temp_dir().join(format!("wbr_det_trip_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let res = "# r\ntrim 83 -0.3995\ntrimmed 83 -0.3995 -0.3995\ntrip 27 -0.3995\ntrip -30 1\nline 27 1.1 -0.358\nidle 27 -0.4095 0.31 1e-10 0.46 0.47\ndone\n";
+        std::fs::write(dir.join(crate::bench::deck::RESULTS_FILE), res).unwrap();
+        let f = read(&dir).unwrap();
+        assert_eq!((f.lvl, f.steps.len()), (Some(83), 1));
+        assert!(f.trip_at(-30).is_nan(), "the not-found marker is no trip");
+        assert_eq!(f.line_at(27, 1.1), -0.358);
+        assert_eq!(f.idle_at(27).unwrap().vr, 0.47);
+        std::fs::write(dir.join(crate::bench::deck::RESULTS_FILE), "trimmed -1 1 1\ndone\n").unwrap();
+        assert!(read(&dir).is_err());
+        let _ = std::fs::remove_dir_all(&dir);
+    }
 }
