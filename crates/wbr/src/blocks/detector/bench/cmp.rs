@@ -27,6 +27,8 @@ pub const T1_US: f64 = 2.0;
 pub const T2_US: f64 = 42.0;
 pub const T3_US: f64 = 82.0;
 const EDGE_NS: f64 = 10.0;
+/// Attempts at a transient that starts on a sound operating point.
+const TRAN_TRIES: usize = 4;
 /// Largest transient step, ns.
 const TSTEP_NS: f64 = 50.0;
 
@@ -69,9 +71,17 @@ pub fn deck(s: &Setup, d: &Dut, trip: f64, alone: Option<Alone>) -> String {
     deck::sweep_edge(&mut o, "up", &format!("{b:.5}"), &format!("{a:.5}"), st, deck::Dir::Up, s.vdd, false);
     echo(&mut o, "up $&up");
     let _ = writeln!(o, "* ---- delays: VBB {} mV either side of the trip", STEP_V * 1e3);
-    let _ = writeln!(o, "tran {TSTEP_NS}n {T3_US}u");
-    // the tap just before the step: a start from a spurious operating point shows here
-    let _ = writeln!(o, "let vr0 = 0\nmeas tran vr0 find v(vr) at={}u", T1_US * 0.95);
+    // the tap just before the step: a start from a spurious operating point shows here, and the
+    // transient is run again at the next gmin
+    let _ = writeln!(o, "let ka = 0\nwhile ka < {}", TRAN_TRIES);
+    let _ = writeln!(o, "  let gm = {:e}", deck::GMINS[0]);
+    for (k, g) in deck::GMINS.iter().enumerate().take(TRAN_TRIES).skip(1) {
+        let _ = writeln!(o, "  if ka eq {k}\n    let gm = {g:e}\n  end");
+    }
+    let _ = writeln!(o, "  option gmin=$&gm\n  tran {TSTEP_NS}n {T3_US}u");
+    let _ = writeln!(o, "  let vr0 = 0\n  meas tran vr0 find v(vr) at={}u", T1_US * 0.95);
+    let _ = writeln!(o, "  if vr0 >= {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE);
+    let _ = writeln!(o, "option gmin={:e}", deck::GMINS[0]);
     echo(&mut o, "vr0 $&vr0");
     for (edge, t0, t1) in [("fall", T1_US, T2_US), ("rise", T2_US, T3_US)] {
         let _ = writeln!(o, "let d1 = 1\nlet d2 = 1");

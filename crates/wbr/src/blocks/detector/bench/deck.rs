@@ -172,13 +172,13 @@ pub fn sweep_edge(o: &mut String, var: &str, from: &str, to: &str, step: f64, di
     } else {
         let _ = writeln!(o, "  let sa = {from} + ka*{shift}\n  let sb = {to}");
     }
-    let _ = writeln!(o, "  let gm = {}", GMINS[0]);
+    let _ = writeln!(o, "  let gm = {:e}", GMINS[0]);
     for (k, g) in GMINS.iter().enumerate().skip(1) {
-        let _ = writeln!(o, "  if ka eq {k}\n    let gm = {g}\n  end");
+        let _ = writeln!(o, "  if ka eq {k}\n    let gm = {g:e}\n  end");
     }
     if wide {
         for (k, g) in GMINS.iter().enumerate().take(2) {
-            let _ = writeln!(o, "  if ka eq {}\n    let gm = {g}\n  end", RETRIES + k);
+            let _ = writeln!(o, "  if ka eq {}\n    let gm = {g:e}\n  end", RETRIES + k);
         }
     }
     let _ = writeln!(o, "  option gmin=$&gm");
@@ -186,17 +186,19 @@ pub fn sweep_edge(o: &mut String, var: &str, from: &str, to: &str, step: f64, di
     let _ = writeln!(o, "  let trip = 1\n  meas dc trip when v({}) = {half} {edge}=1", dut::OSC);
     sane(o, "  ", "sa", -sign);
     let _ = writeln!(o, "  if trip < 0.5\n    break\n  end\n  let ka = ka + 1\nend");
-    let _ = writeln!(o, "option gmin={}", GMINS[0]);
+    let _ = writeln!(o, "option gmin={:e}", GMINS[0]);
     let _ = writeln!(o, "let {var} = trip");
 }
 
 /// Sound-sweep attempts before the wide window.
-pub const RETRIES: usize = 3;
+pub const RETRIES: usize = GMINS.len();
 /// gmin of each attempt, S (the wide window's attempts take the first two again). The spurious
 /// solution is where Newton's path from the nodeset leads, which the start VBB hardly moves but
-/// gmin does: a Monte Carlo sweep (tt_mm seed 30, LVL 85) stuck at 1e-12, 1e-11 and 1e-13 and was
-/// sound at 3e-12 and 3e-13. Against the ladder's 100 nA, 3 pS at 0.5 V is 15 ppm.
-pub const GMINS: [f64; 3] = [1e-12, 3e-13, 3e-12];
+/// gmin (and the temperature) does, chaotically: a Monte Carlo sweep (tt_mm seed 30, LVL 85,
+/// 27 C) stuck at 1e-12, 1e-11, 1e-13 and was sound at 3e-12, 3e-13; another (seed 21, 0 C) stuck
+/// at 1e-12, 3e-13, 3e-12, 1e-13, 5e-12, 1.5e-12, 2e-12 and was sound at 1e-11, 2e-11, 5e-13,
+/// 7e-13. Against the ladder's 100 nA, 20 pS at 0.5 V is 0.01 %.
+pub const GMINS: [f64; 8] = [1e-12, 3e-13, 3e-12, 1e-11, 7e-13, 2e-11, 5e-13, 2e-12];
 
 /// Sweep VBB downward from `from` to `to` in 1 mV steps for the trip (see `sweep_edge`), the
 /// wide window behind it.

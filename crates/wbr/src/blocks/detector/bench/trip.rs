@@ -26,6 +26,8 @@ const COARSE_MV: f64 = 5.0;
 pub const LINE_SLOPE: f64 = -0.42;
 /// The idle point: VBB this far past the trip (deeper), where OSC_ON is low and the pump idles.
 pub const IDLE_PAST_V: f64 = 0.010;
+/// Attempts at a sound idle operating point.
+const IDLE_TRIES: usize = 6;
 /// The slope the first temperature step assumes, V/C (the paper's -0.85 mV/C).
 const TC_GUESS: f64 = -0.00085;
 /// Steps of the trim before it gives up (7 would do for bisection alone).
@@ -43,9 +45,9 @@ pub struct Plan {
 }
 
 /// Control variables of the trim, the temperatures, the line and the idle point.
-const VARS: [&str; 25] = [
+const VARS: [&str; 26] = [
     "target", "vh", "lvl", "lo", "hi", "tlo", "thi", "lprev", "tprev", "untrimmed", "fail", "iter", "w0", "w1", "t", "sl", "nxt", "best", "c", "tl",
-    "vb", "idd", "vosc", "vop", "vrp",
+    "vb", "idd", "vosc", "vop", "vrp", "tk",
 ];
 
 /// The trim loop at 27 C.
@@ -133,9 +135,10 @@ fn idle(o: &mut String, temps: &[i32]) {
     for &t in temps {
         let _ = writeln!(o, "option temp = {t}");
         // an operating point on the spurious solution (VR far below any code's) is solved again
-        // from another VBB 0.2 mV deeper (another Newton path)
-        let _ = writeln!(o, "let ka = 0\nwhile ka < 3");
-        let _ = writeln!(o, "  let vb = {} - {IDLE_PAST_V} - ka*0.0002", tvar(t));
+        // 0.1 mV deeper and 0.01 C warmer (another Newton path; gmin stays at 1e-18)
+        let _ = writeln!(o, "let ka = 0\nwhile ka < {IDLE_TRIES}");
+        let _ = writeln!(o, "  let vb = {} - {IDLE_PAST_V} - ka*0.0001", tvar(t));
+        let _ = writeln!(o, "  let tk = {t} + ka*0.01\n  option temp = $&tk");
         let _ = writeln!(o, "  alter vbb dc = $&vb\n  op");
         let _ = writeln!(o, "  let idd = -1e6*vdd#branch\n  let vosc = v({})\n  let vop = v(vo)\n  let vrp = v(vr)", dut::OSC);
         let _ = writeln!(o, "  if vrp >= {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE);
