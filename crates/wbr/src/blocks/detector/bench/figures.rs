@@ -62,6 +62,9 @@ impl Figures {
         let mut tc_tsv = String::from("corner\tcode\tlvl\tuntrimmed_V\ttrip27_V\ttc_mV_per_C\ttc_nom_mV_per_C\ttrack_mV\n");
         let mut meas = String::new();
         println!("trim and trip ({v}): TC of each code, mV/C (LVL code trimmed at 27 C)");
+        if tc_nom.iter().all(|x| x.is_nan()) {
+            println!("  NOTE: no tt trips: vbb_track (and the Monte Carlo tracking) need each code's TC at tt, so they read nan");
+        }
         for corner in &self.corners {
             let (mut tcs, mut tracks) = (vec![], vec![]);
             let mut row = format!("  {corner:<3}");

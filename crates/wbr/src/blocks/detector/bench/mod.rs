@@ -115,6 +115,10 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     fs::create_dir_all(&base).map_err(|e| format!("cannot create {}: {e}", base.display()))?;
     let design = Design::default();
     let codes = design.codes();
+    // the decks drive 4 TC and 7 LVL bits
+    if design.lvl_codes() != deck::LVL_MAX + 1 || codes != 1 << deck::TC_BITS {
+        return Err(format!("bench detector: the decks drive {} TC and {} LVL bits; the design has {codes} TC and {} LVL codes", deck::TC_BITS, deck::LVL_BITS, design.lvl_codes()));
+    }
     let trip_temps = union(&TRIP_TEMPS, &ctx.temps);
     let plan = trip::Plan { temps: trip_temps.clone(), line_temps: ctx.temps.clone(), line_vdds: LINE_VDDS.to_vec(), idle_temps: ctx.temps.clone() };
     let steps = 2;
