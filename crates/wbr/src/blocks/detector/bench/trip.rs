@@ -13,10 +13,12 @@ use super::deck::{self, LVL_MAX, Setup, echo, set_lvl, set_supply, sweep_trip, t
 use super::dut::{self, Dut};
 use crate::blocks::detector::design::{LVL_NOM, VBB_TARGET};
 
-/// Half-width of the window around a predicted trip, V (a neighbour 10 C away moves it by at
-/// most 15 mV; the trim's secant lands within a code step or two).
+/// Half-width of the window around the target for the trim's steps after the first (the
+/// secant lands within a code step or two, 3-7 mV each) and around a line trip predicted by
+/// `LINE_SLOPE`, V.
 const NARROW: f64 = 0.03;
-/// Half-width of the window around the trip predicted from the neighbouring temperature, V.
+/// Half-width of the window around the trip predicted from the neighbouring temperature, V (a
+/// neighbour 10 C away moves it by at most 17 mV, and the prediction follows the slope so far).
 const NEAR: f64 = 0.02;
 /// The first trim sweep (LVL_NOM, any corner, any TC code), V, in coarse steps (mV).
 const FIRST: (f64, f64) = (-0.1, -0.75);
@@ -24,7 +26,8 @@ const COARSE_MV: f64 = 5.0;
 /// The trip's move with the supply at the ratio tap, V/V (tt: -0.42): the line sweeps' windows
 /// are centred on the 1.2 V trip moved by this, `NARROW` either side.
 pub const LINE_SLOPE: f64 = -0.42;
-/// The idle point: VBB this far past the trip (deeper), where OSC_ON is low and the pump idles.
+/// The idle point: VBB this far past the trip, on its deep side, where OSC_ON is low and the
+/// pump idles (the regulating state; on the shallow side OSC_ON is high and the pump runs).
 pub const IDLE_PAST_V: f64 = 0.010;
 /// Attempts at a sound idle operating point.
 const IDLE_TRIES: usize = 6;
