@@ -151,8 +151,10 @@ impl Design {
     }
 }
 
-/// The design's nominal codes: the TC code whose slope is nearest the paper's -0.85 mV/C at
-/// tt, and the LVL code that puts the tt 27 C trip nearest -0.4 V at that TC code.
+/// The design's nominal codes: the TC code whose slope at tt is nearest the middle of the
+/// tc_range row (-0.8 mV/C, halfway between -0.4 and -1.2: the most trim left either way; the
+/// paper's -0.85 lies between codes 6 and 7), and the LVL code that puts the tt 27 C trip
+/// nearest -0.4 V at that TC code.
 /// LVL_NOM is the trim-and-trip bench's (`wbr bench detector`, trip_tt_tc6): on the schematic at
 /// tt 27 C, TC code 6, LVL 82 trips at -0.3955 V, 83 at -0.3995 V, 84 at -0.4045 V, so 83
 /// (LVL 64, the earlier guess, trips at -0.3205 V). `detector.level_tt` holds the untrimmed
