@@ -94,3 +94,50 @@ fn detector_layout_faults_are_caught() {
         println!("planted fault '{f}': also an LVS error (DRC clean); its figure is held below");
     }
 }
+
+/// A row's limit from the committed spec/table.tsv: (op, limit text).
+fn table_limit(id: &str) -> (String, String) {
+    let t = read(&common::root().join("spec/table.tsv"));
+    let f: Vec<String> = t.lines().find(|l| l.starts_with(&format!("{id}\t"))).unwrap_or_else(|| panic!("table row {id}")).split('\t').map(String::from).collect();
+    (f[2].clone(), f[3].clone())
+}
+
+/// The extracted views of a faulty detector and its post-layout bench at tt.
+fn figure_fault(fault: &str) -> PathBuf {
+    let run = common::run_dir(&format!("detector_fault_{fault}_bench"));
+    println!("planted fault '{fault}': extracted, post-layout bench at tt");
+    let (ok, out) = common::make(&["views", "pex", "BLOCK=detector", &format!("FAULT={fault}"), &format!("RUN={}", run.display())]);
+    assert!(ok, "extraction of fault {fault}:\n{out}");
+    let st = std::process::Command::new(common::wbr())
+        .args(["bench", "detector", "--view", "post", "--corners", "tt", "--jobs", &common::jobs()])
+        .arg("--pex")
+        .arg(run.join("pex"))
+        .arg("--out")
+        .arg(run.join("bench"))
+        .status()
+        .expect("wbr bench runs");
+    assert!(st.success(), "the bench itself must run on fault {fault}");
+    run
+}
+
+#[test]
+fn mp0p_welded_on_is_caught_by_tc_range() {
+    let run = figure_fault("mp0p_weld");
+    let (op, lim) = table_limit("tc_range");
+    assert_eq!(op, "range");
+    let (lo, hi) = lim.split_once("..").map(|(a, b)| (a.parse::<f64>().unwrap(), b.parse::<f64>().unwrap())).unwrap();
+    let v = common::measures(&run).into_iter().find(|(i, c, _)| i == "tc_range_post" && c == "tt").expect("tc_range_post at tt").2;
+    assert!(!(lo..=hi).contains(&v), "tc_range missed MP0' welded on: coverage point {v} inside {lo}..{hi}");
+    println!("planted fault 'mp0p_weld': CAUGHT by tc_range (coverage point {v:.3} mV/°C outside {lo}..{hi}: the shallow codes are gone)");
+}
+
+#[test]
+fn ladder_tap_short_is_caught_by_the_level() {
+    let run = figure_fault("tap_short");
+    let (op, lim) = table_limit("detector.level_tt_post");
+    assert_eq!(op, "<=");
+    let lim: f64 = lim.parse().unwrap();
+    let v = common::value(&run, "detector.level_tt_post");
+    assert!(v > lim, "detector.level_tt missed the shorted ladder tap: {v} mV within {lim} mV");
+    println!("planted fault 'tap_short': CAUGHT by detector.level_tt ({v:.1} mV off -0.4 V, limit {lim} mV)");
+}
