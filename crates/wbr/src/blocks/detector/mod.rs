@@ -22,6 +22,7 @@ pub mod ladder;
 pub mod layout;
 pub mod pair;
 pub mod schematic;
+pub mod xcheck;
 
 use super::{Block, Checks, Dir, ParamSpec, Params, Port, Use, Views};
 use crate::kit::Kit;
@@ -77,5 +78,8 @@ impl Block for Detector {
     }
     fn bench_corners(&self) -> &'static str {
         "tt,ss,ff,sf,fs"
+    }
+    fn xcheck(&self, ctx: &super::BenchCtx, build: &std::path::Path) -> Result<(), String> {
+        xcheck::run(ctx, build)
     }
 }
