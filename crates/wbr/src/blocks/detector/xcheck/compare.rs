@@ -5,7 +5,7 @@ use std::fmt::Write;
 use super::super::design::TC_NOM;
 use super::figures::{self, coverage, coverage_margin};
 use super::primary::Primary;
-use super::{codes, Second, LINE_VDD};
+use super::{codes, Second, LINE_CODES, LINE_VDD};
 use crate::spec::measure::Measurement;
 
 /// Trips agree within this, mV. The primary reads a DC sweep with `meas ... when`, which
@@ -156,15 +156,14 @@ pub fn track(s: &Second, corner: &str) -> Option<f64> {
     worst
 }
 
-/// The second deck's line at `corner`, `temp`, mV: the largest over its codes.
+/// The second deck's line at `corner`, `temp`, mV: the largest over the line codes.
 pub fn line(s: &Second, corner: &str, temp: i32) -> Option<f64> {
-    codes().into_iter().map(|c| Some(figures::line(s.trip(corner, temp, c, LINE_VDD[0])?, s.trip(corner, temp, c, LINE_VDD[1])?))).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
+    LINE_CODES.into_iter().map(|c| Some(figures::line(s.trip(corner, temp, c, LINE_VDD[0])?, s.trip(corner, temp, c, LINE_VDD[1])?))).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
 }
 
 /// The second deck's idle current at `corner`, `temp`, uA: the larger of codes 0 and 15.
 pub fn idle(s: &Second, corner: &str, temp: i32) -> Option<f64> {
-    let c = codes();
-    [c[0], c[c.len() - 1]].iter().map(|&k| s.at(corner, temp, k, 1.2)?.r.i_late.map(|i| -i * 1e6)).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
+    LINE_CODES.iter().map(|&k| s.at(corner, temp, k, 1.2)?.r.idle.map(|i| -i * 1e6)).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
 }
 
 /// The DUT of the step-and-triangle run at `corner` (TC_NOM, 27 C, VDD 1.2 V).
@@ -240,15 +239,25 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
             let i2 = idle(s, c, t).unwrap_or(f64::NAN);
             out.push(Line::ratio(&di_id, &l, p.get(&di_id, &l), i2, IDLE_TOL, "uA"));
             out.push(Line::ratio(&gi_id, &l, p.get(&gi_id, &l), i2 + IDLE_ALLOT_UA, IDLE_TOL, "uA"));
-            // the hold must have settled and kept OSC_ON high
-            if let Some(pt) = s.at(c, t, codes()[0], 1.2) {
-                let (a, b, h) = (pt.r.i_late, pt.r.i_early, pt.r.osc_hold);
+            // where idle is read, the hold must have settled and kept OSC_ON high
+            for k in LINE_CODES {
+                let Some(pt) = s.at(c, t, k, 1.2) else { continue };
+                let (a, b, h) = (pt.r.idle, pt.r.idle_early, pt.r.osc_idle);
                 let drift = match (a, b) {
                     (Some(a), Some(b)) => ((a - b) / a).abs(),
                     _ => f64::NAN,
                 };
                 let high = h.is_some_and(|h| h > 0.8 * pt.dut.vdd);
-                out.push(Line::new("idle_hold", &l, f64::NAN, drift, "check", if high { drift } else { f64::NAN }, (0.0, IDLE_TOL / 4.0), format!("I(VDD) moved {:.2} % between the last two 100 us of the hold; OSC_ON high: {high}", drift * 100.0)));
+                out.push(Line::new(
+                    "idle_point",
+                    &format!("{l} code {k}"),
+                    f64::NAN,
+                    drift,
+                    "check",
+                    if high { drift } else { f64::NAN },
+                    (0.0, IDLE_TOL / 4.0),
+                    format!("I(VDD) moved {:.2} % between the last two 100 us of the hold; OSC_ON high: {high}", drift * 100.0),
+                ));
             }
         }
     }
@@ -338,8 +347,8 @@ pub fn second_tsv(s: &Second) -> String {
             f(r.trip, 1.0),
             f(r.vo, 1.0),
             f(r.vr, 1.0),
-            f(r.i_late, -1e6),
-            f(r.i_early, -1e6),
+            f(r.idle, -1e6),
+            f(r.idle_early, -1e6),
             f(r.delay_fall, 1e6),
             f(r.delay_rise, 1e6),
             f(r.th_down, 1.0),
@@ -432,15 +441,15 @@ mod tests {
                             vr: Some(0.5004),
                             osc_win_top: Some(vdd),
                             osc_win_bottom: Some(0.0),
-                            i_late: Some(-idle_of(c, code, t) * 1.01e-6),
-                            i_early: Some(-idle_of(c, code, t) * 1.011e-6),
-                            osc_hold: Some(vdd),
+                            idle: Some(-idle_of(c, code, t) * 1.01e-6),
+                            idle_early: Some(-idle_of(c, code, t) * 1.011e-6),
+                            osc_idle: Some(vdd),
                             ..Default::default()
                         };
                         if code == TC_NOM && t == 27 && vdd == 1.2 {
                             (r.delay_fall, r.delay_rise, r.th_down, r.th_up) = (Some(31e-6), Some(44e-6), Some(trip - 0.0002), Some(trip + 0.0021));
                         }
-                        s.points.push(Point { corner: c.into(), temp: t, dut: Dut { code, lvl: lvl_of(code), vdd }, level: false, r });
+                        s.points.push(Point { corner: c.into(), temp: t, dut: Dut { code, lvl: lvl_of(code), vdd, idle_vbb: None }, level: false, r });
                     }
                 }
             }
@@ -451,7 +460,7 @@ mod tests {
         p.meas.push(m("detector.cmp_offset_pre", "tt_27C", -0.2));
         p.meas.push(m("detector.level_tt_pre", "tt_27C", 79.5));
         let r = DutResult { trip: Some(-0.3203), ..s.at("tt", 27, TC_NOM, 1.2).unwrap().r.clone() };
-        s.points.push(Point { corner: "tt".into(), temp: 27, dut: Dut { code: TC_NOM, lvl: 64, vdd: 1.2 }, level: true, r });
+        s.points.push(Point { corner: "tt".into(), temp: 27, dut: Dut { code: TC_NOM, lvl: 64, vdd: 1.2, idle_vbb: None }, level: true, r });
         (p, s)
     }
 
@@ -469,7 +478,7 @@ mod tests {
         assert!(disagree(&lines).is_empty(), "{:?}", disagree(&lines));
         let worst: Vec<&str> = lines.iter().filter(|l| l.figure.ends_with("worst")).map(|l| l.figure.as_str()).collect();
         assert_eq!(worst, ["tc_range_pre worst", "vbb_track_pre worst", "line_pre worst", "idle_pre worst"]);
-        for f in ["osc_sense", "trip", "trim", "tc", "tc_range_pre", "vbb_track_pre", "line_pre", "detector.idle_pre", "idle_pre", "idle_hold", "detector.level_tt_pre", "detector.hyst_pre", "detector.delay_fall_pre", "detector.delay_rise_pre", "detector.cmp_offset_pre"] {
+        for f in ["osc_sense", "trip", "trim", "tc", "tc_range_pre", "vbb_track_pre", "line_pre", "detector.idle_pre", "idle_pre", "idle_point", "detector.level_tt_pre", "detector.hyst_pre", "detector.delay_fall_pre", "detector.delay_rise_pre", "detector.cmp_offset_pre"] {
             assert!(lines.iter().any(|l| l.figure == f), "a comparison of {f}");
         }
     }
@@ -533,7 +542,8 @@ mod tests {
         );
         planted("a trim that misses -0.4 V by two LVL steps", |_, s| s.points.iter_mut().filter(|x| x.corner == "ss" && x.temp == 27 && x.dut.code == 0).for_each(|x| x.r.trip = Some(-0.409)), "trim ss_27C code 0");
         planted("a primary figure missing", |p, _| p.meas.retain(|x| !(x.id == "line_pre" && x.corner == "ss_27C")), "line_pre ss_27C");
-        planted("a hold that had not settled", |_, s| s.points.iter_mut().filter(|x| x.corner == "tt" && x.temp == 100).for_each(|x| x.r.i_early = x.r.i_late.map(|i| i * 0.9)), "idle_hold tt_100C");
+        planted("idle read where the current is still moving", |_, s| s.points.iter_mut().filter(|x| x.corner == "tt" && x.temp == 100).for_each(|x| x.r.idle_early = x.r.idle.map(|i| i * 0.9)), "idle_point tt_100C code 0");
+        planted("idle read with OSC_ON low", |_, s| s.points.iter_mut().filter(|x| x.corner == "ss" && x.temp == -30).for_each(|x| x.r.osc_idle = Some(0.0)), "idle_point ss_-30C code 15");
     }
 
     #[test]

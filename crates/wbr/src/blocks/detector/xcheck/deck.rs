@@ -2,18 +2,25 @@
 //! in it driven by its own VBB source, and four transients in one `.control` block, each
 //! source's waveform set by `alter` from what the run before measured:
 //!
+//! Every run first holds its level for 300 us after the power-up.
+//!
 //! 1. coarse: VBB from 0 to -0.7 V in 1 ms. OSC_ON must be high at VBB = 0 and low at -0.7 V
 //!    (the sense), and its falling crossing of VDD/2 gives a coarse trip (late by the ramp's
 //!    lag, a few mV).
-//! 2. fine: VBB from the coarse trip + `WIN_ABOVE` down to the coarse trip - `WIN_BELOW` in 2 ms
-//!    (about 0.012 mV/us). OSC_ON must be high at the start and low at the end; its falling
+//! 2. idle and fine: VBB held at the idle level (the primary's trimmed trip + 10 mV, from
+//!    trip.tsv) for 300 us, I(VDD) averaged over the last 100 us of the hold and over the 100 us
+//!    before (their difference shows the hold has settled), OSC_ON high there; then from the
+//!    coarse trip + `WIN_ABOVE` down to the coarse trip - `WIN_BELOW` in 1.6 ms (0.0125 mV/us:
+//!    late by 0.3 mV at tt 27 C against a 0.1 mV-step DC sweep). OSC_ON must be high at the start and low at the end; its falling
 //!    crossing gives the trip, VBB read at that time (`find v(vbb) at=`, so the ramp's own
 //!    start delay is in the number), and VO - VR there.
-//! 3. idle: VBB from 0 to the trip + 10 mV, held; I(VDD) averaged over the last 100 us of the
-//!    hold, and over the 100 us before (their difference shows the hold has settled).
-//! 4. step and triangle (only where a DUT is named for it): VBB held at the trip + 10 mV, a
+//! 3. step and triangle (a deck of its own, `tri_deck`, for one DUT, from the trip run 2
+//!    found): VBB held at the trip + 10 mV, a
 //!    step to the trip - 10 mV (fall delay), a step back (rise delay), then a slow triangle
 //!    down and up across the trip (the downward and upward thresholds: hysteresis).
+//!
+//! Every run powers the detectors up from 0 V (`uic`, VDD ramped over 5 us) rather than
+//! starting from a DC operating point.
 //!
 //! Every result is echoed to `results.txt` by DUT index; a measurement ngspice could not make
 //! is echoed as text that does not parse, and reads back as `None`.
@@ -27,34 +34,45 @@ pub const DECK: &str = "xcheck.spice";
 pub const RESULTS: &str = "results.txt";
 
 /// Run 1: the coarse ramp, s.
-const R1_START: f64 = 50e-6;
+/// Every run holds its first level this long after the power-up before anything is measured:
+/// at -30 C the comparator's nA currents take some 100 us to bring OSC_ON up at VDD 1.1 V.
+const HOLD: f64 = 300e-6;
+const R1_START: f64 = HOLD;
 const R1_RAMP: f64 = 1e-3;
-const R1_END: f64 = 1.15e-3;
+const R1_END: f64 = R1_START + R1_RAMP + 100e-6;
 const R1_BOTTOM: f64 = -0.7;
 /// Run 2: the fine window, V: from the coarse trip + WIN_ABOVE to the coarse trip - WIN_BELOW.
-/// The coarse crossing is late (deeper) by the fast ramp's lag, 4 mV at tt 27 C: the window
-/// reaches 20 mV above it and 5 mV below. A lag beyond 20 mV leaves OSC_ON low at the window's
+/// The coarse crossing is late (deeper) by the fast ramp's lag, 2-4.5 mV at tt 27 C: the window
+/// reaches 15 mV above it and 5 mV below. A lag beyond 15 mV leaves OSC_ON low at the window's
 /// start, which the sense check reports.
-pub const WIN_ABOVE: f64 = 0.020;
+pub const WIN_ABOVE: f64 = 0.015;
 pub const WIN_BELOW: f64 = 0.005;
-const R2_START: f64 = 100e-6;
-const R2_RAMP: f64 = 2e-3;
-const R2_END: f64 = 2.2e-3;
-/// Run 3: the hold, s: VBB moves from 0 to the hold level over 20..70 us.
-const R3_END: f64 = 400e-6;
-/// Idle: I(VDD) averaged over the last 100 us (and the 100 us before, for settling).
+/// Run 2: held at the idle level (or the window's top) to HOLD, moved to the window's top by
+/// R2_TOP, held there to R2_START, then the ramp.
+const R2_TOP: f64 = HOLD + 10e-6;
+const R2_START: f64 = HOLD + 100e-6;
+const R2_RAMP: f64 = 1.6e-3;
+const R2_END: f64 = R2_START + R2_RAMP + 50e-6;
+/// Idle: I(VDD) averaged over the last 100 us of the hold, and over the 100 us before (their
+/// difference shows the hold has settled), s.
 const IDLE_WIN: f64 = 100e-6;
 /// The hold level above the trip, V (the primary's: trimmed trip + 10 mV).
 pub const IDLE_ABOVE: f64 = 0.010;
 /// Run 4: the step size either way from the trip, V, and the timing, s.
 pub const STEP: f64 = 0.010;
-const R4_FALL: f64 = 200e-6;
-const R4_RISE: f64 = 700e-6;
+const R4_FALL: f64 = HOLD;
+const R4_RISE: f64 = R4_FALL + 500e-6;
 const R4_EDGE: f64 = 100e-9;
-const R4_TRI: f64 = 1.2e-3;
+const R4_TRI: f64 = R4_RISE + 500e-6;
 const R4_TRI_RAMP: f64 = 1.5e-3;
 const R4_TRI_HOLD: f64 = 200e-6;
 const R4_END: f64 = R4_TRI + 2.0 * R4_TRI_RAMP + R4_TRI_HOLD + 100e-6;
+/// Every run starts from all nodes at 0 V (`uic`) and ramps VDD up over this, s: the ladder's
+/// resistors are nonlinear (their resistance falls with the voltage across them, and goes
+/// negative far outside the supply), and a DC operating point found from scratch can settle on
+/// a state with VR outside the supply (seen at tt -30 C, VDD 1.1 V); a power-up from 0 V
+/// reaches the real one.
+const POWER_UP: f64 = 5e-6;
 /// Points every VBB waveform has (ngspice alters a PWL source's points in place).
 const PWL_POINTS: usize = 10;
 
@@ -65,6 +83,9 @@ pub struct Dut {
     pub code: usize,
     pub lvl: usize,
     pub vdd: f64,
+    /// VBB held at the start of run 2, where the idle current is read (the primary's trimmed
+    /// trip + 10 mV), V; None: no idle figure, the hold is at the window's top.
+    pub idle_vbb: Option<f64>,
 }
 
 /// One deck: a corner, the netlist it simulates, its DUTs.
@@ -77,8 +98,6 @@ pub struct XDeck {
     /// Port names of `.subckt detector`, in its order.
     pub ports: Vec<String>,
     pub duts: Vec<Dut>,
-    /// The DUT run 4 steps and sweeps, if any.
-    pub tri: Option<usize>,
     pub dir: PathBuf,
 }
 
@@ -150,7 +169,7 @@ fn pwl(points: &[(f64, String)]) -> String {
 }
 
 fn num(v: f64) -> String {
-    format!("{v}")
+    format!("{v:.7}")
 }
 
 /// Run 1's waveform: 0 V, then the ramp to -0.7 V.
@@ -158,11 +177,12 @@ fn coarse_wave() -> String {
     pwl(&[(0.0, num(0.0)), (R1_START, num(0.0)), (R1_START + R1_RAMP, num(R1_BOTTOM)), (R1_END, num(R1_BOTTOM))])
 }
 
-pub fn deck(x: &XDeck) -> Result<String, String> {
+/// Title, models, netlist, temperature, options, and each DUT with its supply, its logic-high
+/// source (both powered up from 0 V) and its VBB source (`vbb_wave` text).
+fn head(x: &XDeck, what: &str, vbb_wave: &dyn Fn(usize) -> String) -> Result<String, String> {
     let c = &x.pvt;
     let mut o = String::new();
-    let _ = writeln!(o, "* detector cross-check, {} view, corner {} (model section {}, {} C): slow VBB ramps (trip, line, sense),", x.view, c.name, c.section, c.temp);
-    let _ = writeln!(o, "* a held VBB (idle current), steps and a triangle across the trip (delays, hysteresis)");
+    let _ = writeln!(o, "* detector cross-check, {} view, corner {} (model section {}, {} C): {what}", x.view, c.name, c.section, c.temp);
     let _ = writeln!(o, "* written by `wbr xcheck detector`; run by hand with: ngspice -b {DECK}\n");
     let _ = writeln!(o, ".lib {} {}", x.lib.display(), c.section);
     let _ = writeln!(o, ".include {}", x.netlist.display());
@@ -170,82 +190,100 @@ pub fn deck(x: &XDeck) -> Result<String, String> {
     let _ = writeln!(o, ".option gmin=1e-18 method=gear\n");
     let _ = writeln!(o, "vground vss 0 0");
     for (k, d) in x.duts.iter().enumerate() {
-        let _ = writeln!(o, "* DUT {k}: TC code {}, LVL code {}, VDD {} V{}", d.code, d.lvl, d.vdd, if x.tri == Some(k) { " (steps and triangle)" } else { "" });
-        let _ = writeln!(o, "vdd{k} vdd{k} 0 {}\nvhi{k} hi{k} 0 {}", d.vdd, d.vdd);
-        let _ = writeln!(o, "vbb{k} vbb{k} 0 pwl({})", coarse_wave());
+        let _ = writeln!(o, "* DUT {k}: TC code {}, LVL code {}, VDD {} V", d.code, d.lvl, d.vdd);
+        let _ = writeln!(o, "vdd{k} vdd{k} 0 pwl(0 0 {} {v})\nvhi{k} hi{k} 0 pwl(0 0 {} {v})", s(POWER_UP), s(POWER_UP), v = d.vdd);
+        let _ = writeln!(o, "vbb{k} vbb{k} 0 pwl({})", vbb_wave(k));
         let nodes: Vec<String> = x.ports.iter().map(|p| node(p, k, d.code, d.lvl)).collect::<Result<_, _>>()?;
         let _ = writeln!(o, "x{k} {} detector", nodes.join(" "));
     }
     let _ = writeln!(o, "\n.control\nset num_threads=1\necho \"# results of {DECK}\" > {RESULTS}");
-    let echo = |o: &mut String, text: String| {
-        let _ = writeln!(o, "echo \"{text}\" >> {RESULTS}");
-    };
+    Ok(o)
+}
+
+/// One result line: `<name> <dut> <value>` (a value ngspice could not measure echoes as
+/// nothing, and reads back as `None`).
+fn echo(o: &mut String, name: &str, k: usize, vec: &str) {
+    let _ = writeln!(o, "echo \"{name} {k} $&{vec}\" >> {RESULTS}");
+}
+
+/// `meas` of the first crossing of OSC_ON through VDD/2 (`dir`: fall or rise) after `td`, and
+/// of VBB there.
+fn crossing(o: &mut String, k: usize, vdd: f64, dir: &str, td: f64, t: &str, v: &str) {
+    let _ = writeln!(o, "meas tran {t} when v(osc{k})={} {dir}=1 td={}\nmeas tran {v} find v(vbb{k}) at={t}", vdd / 2.0, s(td));
+}
+
+/// The main deck: runs 1 to 3 for every DUT.
+pub fn deck(x: &XDeck) -> Result<String, String> {
+    let mut o = head(x, "slow VBB ramps (trip, line, sense) and a held VBB (idle current)", &|_| coarse_wave())?;
     let alter = |o: &mut String, k: usize, pts: &[(f64, String)]| {
         let _ = writeln!(o, "alter @vbb{k}[pwl] = [ {} ]", pwl(pts));
     };
     // run 1: coarse ramp and the sense
-    let _ = writeln!(o, "* run 1: coarse ramp 0 to {R1_BOTTOM} V");
-    let _ = writeln!(o, "tran 1u {} 0 2u", s(R1_END));
+    let _ = writeln!(o, "* run 1: held at 0 V, then a coarse ramp to {R1_BOTTOM} V");
+    let _ = writeln!(o, "tran 1u {} 0 10u uic", s(R1_END));
     for (k, d) in x.duts.iter().enumerate() {
-        let h = d.vdd / 2.0;
-        let _ = writeln!(o, "meas tran ct{k} when v(osc{k})={h} fall=1\nmeas tran cv{k} find v(vbb{k}) at=ct{k}");
+        crossing(&mut o, k, d.vdd, "fall", R1_START, &format!("ct{k}"), &format!("cv{k}"));
         let _ = writeln!(o, "meas tran ch{k} find v(osc{k}) at={}\nmeas tran cl{k} find v(osc{k}) at={}", s(R1_START - 10e-6), s(R1_END - 10e-6));
-        echo(&mut o, format!("coarse {k} $&cv{k} $&ch{k} $&cl{k}"));
+        for (n, v) in [("coarse", "cv"), ("osc_at_0", "ch"), ("osc_at_bottom", "cl")] {
+            echo(&mut o, n, k, &format!("{v}{k}"));
+        }
         let _ = writeln!(o, "let wa{k} = cv{k} + {WIN_ABOVE}\nlet wb{k} = cv{k} - {WIN_BELOW}");
         let (a, b) = (format!("$&wa{k}"), format!("$&wb{k}"));
-        alter(&mut o, k, &[(0.0, a.clone()), (R2_START, a), (R2_START + R2_RAMP, b.clone()), (R2_END, b)]);
+        let h = d.idle_vbb.map_or(a.clone(), num);
+        alter(&mut o, k, &[(0.0, h.clone()), (HOLD, h), (R2_TOP, a.clone()), (R2_START, a), (R2_START + R2_RAMP, b.clone()), (R2_END, b)]);
     }
-    // run 2: fine window
-    let _ = writeln!(o, "* run 2: fine ramp, {} mV above the coarse trip to {} mV below", WIN_ABOVE * 1e3, WIN_BELOW * 1e3);
-    let _ = writeln!(o, "tran 1u {} 0 4u", s(R2_END));
+    // run 2: idle hold, then the fine window
+    let _ = writeln!(o, "* run 2: held at the idle level, then a fine ramp {} mV above the coarse trip to {} mV below", WIN_ABOVE * 1e3, WIN_BELOW * 1e3);
+    let _ = writeln!(o, "tran 1u {} 0 10u uic", s(R2_END));
     for (k, d) in x.duts.iter().enumerate() {
-        let h = d.vdd / 2.0;
-        let _ = writeln!(o, "meas tran ft{k} when v(osc{k})={h} fall=1\nmeas tran fv{k} find v(vbb{k}) at=ft{k}");
+        crossing(&mut o, k, d.vdd, "fall", R2_TOP, &format!("ft{k}"), &format!("fv{k}"));
         let _ = writeln!(o, "meas tran fo{k} find v(vo{k}) at=ft{k}\nmeas tran fr{k} find v(vr{k}) at=ft{k}");
         let _ = writeln!(o, "meas tran fh{k} find v(osc{k}) at={}\nmeas tran fl{k} find v(osc{k}) at={}", s(R2_START - 10e-6), s(R2_END - 10e-6));
-        echo(&mut o, format!("fine {k} $&fv{k} $&fo{k} $&fr{k} $&fh{k} $&fl{k}"));
-        let _ = writeln!(o, "let ia{k} = fv{k} + {IDLE_ABOVE}");
-        let a = format!("$&ia{k}");
-        alter(&mut o, k, &[(0.0, num(0.0)), (20e-6, num(0.0)), (70e-6, a.clone()), (R3_END, a)]);
+        for (n, v) in [("trip", "fv"), ("vo", "fo"), ("vr", "fr"), ("osc_win_top", "fh"), ("osc_win_bottom", "fl")] {
+            echo(&mut o, n, k, &format!("{v}{k}"));
+        }
+        if d.idle_vbb.is_some() {
+            let _ = writeln!(o, "meas tran il{k} avg i(vdd{k}) from={} to={}", s(HOLD - IDLE_WIN), s(HOLD));
+            let _ = writeln!(o, "meas tran ie{k} avg i(vdd{k}) from={} to={}", s(HOLD - 2.0 * IDLE_WIN), s(HOLD - IDLE_WIN));
+            let _ = writeln!(o, "meas tran ih{k} find v(osc{k}) at={}", s(HOLD - 1e-6));
+            for (n, v) in [("idle", "il"), ("idle_early", "ie"), ("osc_idle", "ih")] {
+                echo(&mut o, n, k, &format!("{v}{k}"));
+            }
+        }
     }
-    // run 3: hold above the trip
-    let _ = writeln!(o, "* run 3: VBB held {} mV above the trip; I(VDD) averaged", IDLE_ABOVE * 1e3);
-    let _ = writeln!(o, "tran 1u {} 0 5u", s(R3_END));
-    for k in 0..x.duts.len() {
-        let _ = writeln!(o, "meas tran il{k} avg i(vdd{k}) from={} to={}", s(R3_END - IDLE_WIN), s(R3_END));
-        let _ = writeln!(o, "meas tran ie{k} avg i(vdd{k}) from={} to={}", s(R3_END - 2.0 * IDLE_WIN), s(R3_END - IDLE_WIN));
-        let _ = writeln!(o, "meas tran ih{k} find v(osc{k}) at={}", s(R3_END - 1e-6));
-        echo(&mut o, format!("idle {k} $&il{k} $&ie{k} $&ih{k}"));
-    }
-    // run 4: steps and triangle
-    if let Some(k) = x.tri {
-        let h = x.duts[k].vdd / 2.0;
-        let _ = writeln!(o, "* run 4: DUT {k} steps {} mV either side of the trip, then a triangle across it", STEP * 1e3);
-        let _ = writeln!(o, "let sa = fv{k} + {STEP}\nlet sb = fv{k} - {STEP}");
-        let (a, b) = ("$&sa".to_string(), "$&sb".to_string());
-        let t2 = R4_TRI + R4_TRI_RAMP;
-        alter(
-            &mut o,
-            k,
-            &[
-                (0.0, a.clone()),
-                (R4_FALL, a.clone()),
-                (R4_FALL + R4_EDGE, b.clone()),
-                (R4_RISE, b.clone()),
-                (R4_RISE + R4_EDGE, a.clone()),
-                (R4_TRI, a.clone()),
-                (t2, b.clone()),
-                (t2 + R4_TRI_HOLD, b),
-                (t2 + R4_TRI_HOLD + R4_TRI_RAMP, a.clone()),
-                (R4_END, a),
-            ],
-        );
-        let _ = writeln!(o, "tran 0.1u {} 0 4u", s(R4_END));
-        let _ = writeln!(o, "meas tran tf when v(osc{k})={h} fall=1\nmeas tran tr when v(osc{k})={h} rise=1");
-        let _ = writeln!(o, "let df = tf - {}\nlet dr = tr - {}", s(R4_FALL + R4_EDGE / 2.0), s(R4_RISE + R4_EDGE / 2.0));
-        let _ = writeln!(o, "meas tran tdn when v(osc{k})={h} fall=2\nmeas tran tup when v(osc{k})={h} rise=2");
-        let _ = writeln!(o, "meas tran vdn find v(vbb{k}) at=tdn\nmeas tran vup find v(vbb{k}) at=tup");
-        echo(&mut o, format!("tri {k} $&df $&dr $&vdn $&vup"));
+    let _ = writeln!(o, "echo \"done\" >> {RESULTS}\nquit\n.endc\n.end");
+    Ok(o)
+}
+
+/// The step-and-triangle deck (run 4) of one DUT whose trip the main deck found at `trip` V:
+/// held `STEP` above it, a step to `STEP` below (fall delay), a step back (rise delay), then a
+/// slow triangle down and up across it (the downward and upward thresholds).
+pub fn tri_deck(x: &XDeck, trip: f64) -> Result<String, String> {
+    let (a, b) = (num(trip + STEP), num(trip - STEP));
+    let t2 = R4_TRI + R4_TRI_RAMP;
+    let wave = pwl(&[
+        (0.0, a.clone()),
+        (R4_FALL, a.clone()),
+        (R4_FALL + R4_EDGE, b.clone()),
+        (R4_RISE, b.clone()),
+        (R4_RISE + R4_EDGE, a.clone()),
+        (R4_TRI, a.clone()),
+        (t2, b.clone()),
+        (t2 + R4_TRI_HOLD, b),
+        (t2 + R4_TRI_HOLD + R4_TRI_RAMP, a.clone()),
+        (R4_END, a),
+    ]);
+    let mut o = head(x, &format!("VBB steps {} mV either side of the trip ({trip:.6} V, the main deck's), then a slow triangle across it", STEP * 1e3), &|_| wave.clone())?;
+    let _ = writeln!(o, "tran 0.1u {} 0 5u uic", s(R4_END));
+    for (k, d) in x.duts.iter().enumerate() {
+        crossing(&mut o, k, d.vdd, "fall", R4_FALL, &format!("tf{k}"), &format!("xf{k}"));
+        crossing(&mut o, k, d.vdd, "rise", R4_RISE, &format!("tr{k}"), &format!("xr{k}"));
+        let _ = writeln!(o, "let df{k} = tf{k} - {}\nlet dr{k} = tr{k} - {}", s(R4_FALL + R4_EDGE / 2.0), s(R4_RISE + R4_EDGE / 2.0));
+        crossing(&mut o, k, d.vdd, "fall", R4_TRI, &format!("td{k}"), &format!("vd{k}"));
+        crossing(&mut o, k, d.vdd, "rise", t2, &format!("tu{k}"), &format!("vu{k}"));
+        for (n, v) in [("delay_fall", "df"), ("delay_rise", "dr"), ("th_down", "vd"), ("th_up", "vu")] {
+            echo(&mut o, n, k, &format!("{v}{k}"));
+        }
     }
     let _ = writeln!(o, "echo \"done\" >> {RESULTS}\nquit\n.endc\n.end");
     Ok(o)
@@ -265,11 +303,11 @@ pub struct DutResult {
     pub vr: Option<f64>,
     pub osc_win_top: Option<f64>,
     pub osc_win_bottom: Option<f64>,
-    /// Run 3: I(VDD) as ngspice reports it (negative: drawn from the supply), late and early
-    /// window, and OSC_ON at the end of the hold.
-    pub i_late: Option<f64>,
-    pub i_early: Option<f64>,
-    pub osc_hold: Option<f64>,
+    /// I(VDD) as ngspice reports it (negative: drawn from the supply) held at the trip + 10 mV:
+    /// the last 100 us of the hold and the 100 us before, and OSC_ON at the end of the hold.
+    pub idle: Option<f64>,
+    pub idle_early: Option<f64>,
+    pub osc_idle: Option<f64>,
     /// Run 4: fall and rise delay, s; the downward and upward thresholds, V.
     pub delay_fall: Option<f64>,
     pub delay_rise: Option<f64>,
@@ -281,8 +319,7 @@ fn val(w: Option<&String>) -> Option<f64> {
     w.and_then(|w| w.parse::<f64>().ok()).filter(|v| v.is_finite())
 }
 
-/// Parse a finished deck's results for `n` DUTs. Later runs of a DUT whose run before failed
-/// are dropped: their waveform was never set from a measured level.
+/// Parse a finished deck's results for `n` DUTs.
 pub fn parse(text: &str, n: usize) -> Result<Vec<DutResult>, String> {
     let lines: Vec<Vec<String>> = text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#')).map(|l| l.split_whitespace().map(String::from).collect()).collect();
     if lines.last().map(|l| l[0].as_str()) != Some("done") {
@@ -291,26 +328,41 @@ pub fn parse(text: &str, n: usize) -> Result<Vec<DutResult>, String> {
     let mut r = vec![DutResult::default(); n];
     for l in &lines {
         let Some(k) = l.get(1).and_then(|k| k.parse::<usize>().ok()).filter(|k| *k < n) else { continue };
-        let v = |i: usize| val(l.get(i));
+        let v = val(l.get(2));
         let d = &mut r[k];
-        match l[0].as_str() {
-            "coarse" => (d.coarse, d.osc_at_0, d.osc_at_bottom) = (v(2), v(3), v(4)),
-            "fine" => (d.trip, d.vo, d.vr, d.osc_win_top, d.osc_win_bottom) = (v(2), v(3), v(4), v(5), v(6)),
-            "idle" => (d.i_late, d.i_early, d.osc_hold) = (v(2), v(3), v(4)),
-            "tri" => (d.delay_fall, d.delay_rise, d.th_down, d.th_up) = (v(2), v(3), v(4), v(5)),
-            _ => {}
-        }
+        let slot = match l[0].as_str() {
+            "coarse" => &mut d.coarse,
+            "osc_at_0" => &mut d.osc_at_0,
+            "osc_at_bottom" => &mut d.osc_at_bottom,
+            "trip" => &mut d.trip,
+            "vo" => &mut d.vo,
+            "vr" => &mut d.vr,
+            "osc_win_top" => &mut d.osc_win_top,
+            "osc_win_bottom" => &mut d.osc_win_bottom,
+            "idle" => &mut d.idle,
+            "idle_early" => &mut d.idle_early,
+            "osc_idle" => &mut d.osc_idle,
+            "delay_fall" => &mut d.delay_fall,
+            "delay_rise" => &mut d.delay_rise,
+            "th_down" => &mut d.th_down,
+            "th_up" => &mut d.th_up,
+            _ => continue,
+        };
+        *slot = v;
     }
+    Ok(r)
+}
+
+/// A main deck's results: run 2 of a DUT whose coarse trip failed is dropped (its waveform was
+/// never set from a measured level, so it repeated run 1's).
+pub fn main_results(mut r: Vec<DutResult>) -> Vec<DutResult> {
     for d in &mut r {
         if d.coarse.is_none() {
             (d.trip, d.vo, d.vr, d.osc_win_top, d.osc_win_bottom) = (None, None, None, None, None);
-        }
-        if d.trip.is_none() {
-            (d.i_late, d.i_early, d.osc_hold) = (None, None, None);
-            (d.delay_fall, d.delay_rise, d.th_down, d.th_up) = (None, None, None, None);
+            (d.idle, d.idle_early, d.osc_idle) = (None, None, None);
         }
     }
-    Ok(r)
+    r
 }
 
 /// Read a finished deck's results.
@@ -330,6 +382,7 @@ mod tests {
         assert_eq!(p[0], "VBB");
         assert_eq!(p[10], "LVL[0]");
         let nodes: Vec<String> = p.iter().map(|x| node(x, 3, 6, 64).unwrap()).collect();
+        let _ = Dut { code: 6, lvl: 64, vdd: 1.2, idle_vbb: None };
         assert_eq!(nodes[..10].join(" "), "vbb3 vdd3 vss osc3 vo3 vr3 vss hi3 hi3 vss");
         assert_eq!(nodes[16], "hi3", "LVL[6] of code 64");
         assert!(ports(".subckt detector VDD VSS\n.ends\n").unwrap_err().contains("lacks"));
@@ -344,13 +397,15 @@ mod tests {
 
     #[test]
     fn results_by_dut_and_dependent_runs_dropped() {
-        let t = "# r\ncoarse 0 -0.324 1.2 0.0\nfine 0 -0.3205 0.51 0.512 1.2 0\nidle 0 -2.9e-7 -2.9e-7 1.2\n\
-                 coarse 1 $&cv1 1.2 1.2\nfine 1 -0.3 0.5 0.5 1.2 0\ntri 0 3e-5 4e-5 -0.321 -0.318\ndone\n";
-        let r = parse(t, 2).unwrap();
+        let t = "# r\ncoarse 0 -0.324\nosc_at_0 0 1.2\ntrip 0 -0.3205\nvr 0 0.512\nidle 0 -2.9e-7\n\
+                 coarse 1\nosc_at_0 1 1.2\ntrip 1 -0.3\nth_up 0 -0.318\ndone\n";
+        let r = main_results(parse(t, 2).unwrap());
         assert_eq!(r[0].trip, Some(-0.3205));
         assert_eq!(r[0].th_up, Some(-0.318));
         assert_eq!(r[1].coarse, None);
         assert_eq!(r[1].trip, None, "run 2 of a DUT without a coarse trip is void");
-        assert!(parse("coarse 0 1 1 1\n", 1).unwrap_err().contains("incomplete"));
+        assert_eq!((r[0].vr, r[0].idle, r[0].vo), (Some(0.512), Some(-2.9e-7), None));
+        assert_eq!(r[1].osc_at_0, Some(1.2));
+        assert!(parse("coarse 0 1\n", 1).unwrap_err().contains("incomplete"));
     }
 }

@@ -8,11 +8,12 @@
 //! The primary bench (`DIR/bench/<view>/`: measure.tsv files and trip.tsv) finds each trip with
 //! a DC sweep of VBB. The cross-check finds them another way: one deck per corner (`deck`),
 //! holding several detectors (TC codes 0, TC_NOM and 15, each at the LVL code the primary's
-//! trim chose, read from trip.tsv, at VDD 1.2, 1.1 and 1.3 V; at tt 27 C also TC_NOM at
-//! LVL_NOM), each on its own VBB source, through four transients: a coarse ramp of VBB from 0
-//! to -0.7 V, a slow ramp through a 25 mV window around the coarse trip (the trip), a hold
-//! 10 mV above the trip (the idle current, a transient average), and at 27 C steps 10 mV either
-//! side of the trip and a slow triangle across it (delays, hysteresis). The figures computed
+//! trim chose, read from trip.tsv, at VDD 1.2 V, codes 0 and 15 also at 1.1 and 1.3 V; at tt
+//! 27 C also TC_NOM at LVL_NOM), each on its own VBB source, powered up from 0 V, through two
+//! transients: a coarse ramp of VBB from 0 to -0.7 V, then a slow ramp through a 20 mV window
+//! around the coarse trip (the trip; the idle current averaged where the ramp passes the trip
+//! + 10 mV); and at 27 C a deck of its own for TC_NOM: steps 10 mV either side of the trip and
+//! a slow triangle across it (delays, hysteresis). The figures computed
 //! from these (`figures`, by the primary's own definitions) are held against the primary's at
 //! every corner (`compare`). Results in `DIR/xcheck/<view>/xcheck.tsv`; any disagreement is an
 //! error.
@@ -48,6 +49,9 @@ pub fn codes() -> Vec<usize> {
     vec![0, TC_NOM, Design::default().codes() - 1]
 }
 
+/// The TC codes the line figure runs at: both ends of the trim. The line grows with the code
+/// (68, 83 and 98 mV at codes 0, 6 and 15, tt 27 C), so its largest over the codes is at an end.
+pub const LINE_CODES: [usize; 2] = [0, 15];
 /// The supplies of the line figure, V.
 pub const LINE_VDD: [f64; 2] = [1.1, 1.3];
 
@@ -123,23 +127,23 @@ fn plan(ctx: &BenchCtx, p: &primary::Primary) -> Result<Vec<(XDeck, Vec<bool>)>,
                     v
                 }
             };
-            let (mut duts, mut level, mut tri) = (vec![], vec![], None);
+            let (mut duts, mut level) = (vec![], vec![]);
             for code in codes() {
                 let lvl = p.trimmed_lvl(section, code).ok_or_else(|| format!("trip.tsv has no trip of TC code {code} at corner {section}: no trimmed LVL code to run"))?;
-                for vdd in [pvt.vdd, LINE_VDD[0], LINE_VDD[1]] {
-                    if code == TC_NOM && vdd == pvt.vdd && temp == 27 {
-                        tri = Some(duts.len());
-                    }
-                    duts.push(Dut { code, lvl, vdd });
+                let vdds = if LINE_CODES.contains(&code) { vec![pvt.vdd, LINE_VDD[0], LINE_VDD[1]] } else { vec![pvt.vdd] };
+                for vdd in vdds {
+                    // idle at the primary's trimmed trip + 10 mV, codes 0 and 15, VDD 1.2 V
+                    let idle_vbb = if LINE_CODES.contains(&code) && vdd == pvt.vdd { p.trip(section, code, temp).map(|t| t + deck::IDLE_ABOVE) } else { None };
+                    duts.push(Dut { code, lvl, vdd, idle_vbb });
                     level.push(false);
                 }
             }
             if section == "tt" && temp == 27 {
-                duts.push(Dut { code: TC_NOM, lvl: LVL_NOM, vdd: pvt.vdd });
+                duts.push(Dut { code: TC_NOM, lvl: LVL_NOM, vdd: pvt.vdd, idle_vbb: None });
                 level.push(true);
             }
             let dir = ctx.out.join(&ctx.view).join(format!("det_{}", pvt.name));
-            out.push((XDeck { pvt, view: ctx.view.clone(), lib: ctx.lib.clone(), netlist, ports, duts, tri, dir }, level));
+            out.push((XDeck { pvt, view: ctx.view.clone(), lib: ctx.lib.clone(), netlist, ports, duts, dir }, level));
         }
     }
     Ok(out)
@@ -160,15 +164,34 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     println!("xcheck detector ({} view): {} second decks, {n} detectors, {} jobs", ctx.view, decks.len(), ctx.jobs);
     let dirs: Vec<PathBuf> = decks.iter().map(|(x, _)| x.dir.clone()).collect();
     let ran = crate::bench::pool::run_dirs(&dirs, deck::DECK, ctx.jobs);
-    println!("simulated in {:.0} s", started.elapsed().as_secs_f64());
     let mut second = Second::default();
     for ((x, level), r) in decks.iter().zip(&ran) {
         r.clone().map_err(|e| format!("{}: {e}", x.dir.display()))?;
-        let res = deck::result(&x.dir, x.duts.len())?;
+        let res = deck::main_results(deck::result(&x.dir, x.duts.len())?);
         for ((d, l), r) in x.duts.iter().zip(level).zip(res) {
             second.points.push(Point { corner: x.pvt.section.clone(), temp: x.pvt.temp, dut: d.clone(), level: *l, r });
         }
     }
+    println!("main decks simulated in {:.0} s", started.elapsed().as_secs_f64());
+    // run 4: at 27 C, TC_NOM at VDD 1.2 V, from the trip its main deck found
+    let mut tris = vec![];
+    for (x, _) in decks.iter().filter(|(x, _)| x.pvt.temp == 27) {
+        let Some(i) = second.points.iter().position(|q| !q.level && q.corner == x.pvt.section && q.temp == 27 && q.dut.code == TC_NOM && q.dut.vdd == x.pvt.vdd) else { continue };
+        let Some(trip) = second.points[i].r.trip else { continue };
+        let t = XDeck { duts: vec![second.points[i].dut.clone()], dir: x.dir.with_file_name(format!("{}_tri", x.dir.file_name().unwrap_or_default().to_string_lossy())), ..x.clone() };
+        fs::create_dir_all(&t.dir).map_err(|e| format!("cannot create {}: {e}", t.dir.display()))?;
+        fs::write(t.dir.join(deck::DECK), deck::tri_deck(&t, trip)?).map_err(|e| format!("cannot write deck in {}: {e}", t.dir.display()))?;
+        tris.push((t, i));
+    }
+    let dirs: Vec<PathBuf> = tris.iter().map(|(t, _)| t.dir.clone()).collect();
+    let ran = crate::bench::pool::run_dirs(&dirs, deck::DECK, ctx.jobs);
+    for ((t, i), r) in tris.iter().zip(&ran) {
+        r.clone().map_err(|e| format!("{}: {e}", t.dir.display()))?;
+        let res = deck::result(&t.dir, 1)?.remove(0);
+        let q = &mut second.points[*i].r;
+        (q.delay_fall, q.delay_rise, q.th_down, q.th_up) = (res.delay_fall, res.delay_rise, res.th_down, res.th_up);
+    }
+    println!("simulated in {:.0} s", started.elapsed().as_secs_f64());
     fs::write(base.join("second.tsv"), compare::second_tsv(&second)).map_err(|e| format!("cannot write second.tsv: {e}"))?;
     let lines = compare::compare(&ctx.view, &primary, &second, &compare::checker_worst);
     let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tmetric\tvalue\tlo\thi\tverdict\tnote\n");
