@@ -8,6 +8,11 @@ use super::primary::Primary;
 use super::{codes, Second, LINE_CODES, LINE_VDD};
 use crate::spec::measure::Measurement;
 
+/// The primary's tc_range (mV/C) and vbb_track (mV) agree with the same figures recomputed from
+/// its own trip.tsv within these: the files' rounding. A slip in the primary's arithmetic (a
+/// doubled figure, a swapped sign) shows here exactly, whatever the simulations' differences.
+pub const ARITH_TC_TOL: f64 = 0.005;
+pub const ARITH_TRACK_TOL_MV: f64 = 0.5;
 /// Trips agree within this, mV. The primary reads a DC sweep with `meas ... when`, which
 /// interpolates across the sweep step where OSC_ON snaps (up to half a step, 0.5 mV at a 1 mV
 /// step); the second deck's slow window ramp is late by its lag, 0.3 mV at tt 27 C. A wrong
@@ -22,9 +27,9 @@ pub const TRIM_TOL_MV: f64 = 3.5 + TRIP_TOL_MV;
 /// A factor of 2 moves a TC of -0.4..-1.2 mV/C by 0.4 mV/C at least, a swapped sign by 0.8.
 pub const TC_TOL: f64 = 0.05;
 /// vbb_track agrees within this, mV, either way: the second deck's figure is over three codes
-/// and -30/100 C only, and its nominal TC is a 3-point slope (a 0.02 mV/C difference is
-/// 1.5 mV at 100 C).
-pub const TRACK_TOL_MV: f64 = 3.0;
+/// and -30/100 C only, and its nominal TC is a 3-point slope: TC_TOL over the 73 C from 27 to
+/// 100 C is 3.7 mV (seen: up to 2.5 mV). A doubled figure (5-24 mV here) moves it by more.
+pub const TRACK_TOL_MV: f64 = 4.0;
 /// line agrees within this, mV: a difference of two trips, each within TRIP_TOL_MV, from the
 /// same ramp (their lags nearly cancel).
 pub const LINE_TOL_MV: f64 = 2.0;
@@ -132,8 +137,17 @@ fn label(corner: &str, temp: i32) -> String {
     format!("{corner}_{temp}C")
 }
 
+/// Whether the second deck ran `corner` at -30, 27 and 100 C (the TC figures need all three).
+pub fn full_temps(s: &Second, corner: &str) -> bool {
+    let t = s.temps(corner);
+    [-30, 27, 100].iter().all(|x| t.contains(x))
+}
+
 /// The second deck's TC of `code` at `corner` (3-point least squares at VDD 1.2 V), mV/C.
 pub fn tc3(s: &Second, corner: &str, code: usize) -> Option<f64> {
+    if !full_temps(s, corner) {
+        return None;
+    }
     let pts: Vec<(f64, f64)> = s.temps(corner).into_iter().filter_map(|t| Some((t as f64, s.trip(corner, t, code, 1.2)? * 1e3))).collect();
     if pts.len() < 2 { None } else { figures::slope(&pts) }
 }
@@ -203,6 +217,23 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
         ));
     }
 
+    // the ladder stayed within the supply (a run-away simulation shows VR far outside it)
+    for pt in &s.points {
+        let vdd = pt.dut.vdd;
+        let inside = |v: Option<f64>| v.is_none_or(|v| (-0.05..=vdd + 0.05).contains(&v));
+        let ok = pt.r.vr_end.is_some() && inside(pt.r.vr_end) && inside(pt.r.vr_end_tri);
+        out.push(Line::new(
+            "vr_in_rails",
+            &format!("{} code {} lvl {} vdd {}", label(&pt.corner, pt.temp), pt.dut.code, pt.dut.lvl, vdd),
+            f64::NAN,
+            if ok { 1.0 } else { 0.0 },
+            "check",
+            if ok { 1.0 } else { f64::NAN },
+            (1.0, 1.0),
+            format!("VR at the end of the fine ramp {:?} V, of the triangle {:?} V", pt.r.vr_end, pt.r.vr_end_tri),
+        ));
+    }
+
     let corners = s.corners();
     // trips and the trim, at the primary's trimmed codes
     for c in &corners {
@@ -218,16 +249,27 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
             }
         }
     }
-    // TCs: trip.tsv's least-squares TC against the second deck's 3-point one
-    for c in &corners {
+    // the primary's arithmetic: its tc_range and vbb_track against the same figures from its trip.tsv
+    let (tr_id, vt_id) = (id("tc_range"), id("vbb_track"));
+    for c in p.meas.iter().filter(|m| m.id == tr_id).map(|m| m.corner.clone()).collect::<Vec<_>>() {
+        out.push(Line::diff(&format!("{tr_id} (trip.tsv)"), &c, p.get(&tr_id, &c), p.tc_range(&c).unwrap_or(f64::NAN), ARITH_TC_TOL, "mV/C"));
+    }
+    for c in p.meas.iter().filter(|m| m.id == vt_id).map(|m| m.corner.clone()).collect::<Vec<_>>() {
+        out.push(Line::diff(&format!("{vt_id} (trip.tsv)"), &c, p.get(&vt_id, &c), p.track(&c).unwrap_or(f64::NAN), ARITH_TRACK_TOL_MV, "mV"));
+    }
+    // TCs: trip.tsv's least-squares TC against the second deck's 3-point one (full runs only)
+    let tc_corners: Vec<String> = corners.iter().filter(|c| full_temps(s, c)).cloned().collect();
+    let track_corners: Vec<String> = if full_temps(s, "tt") { tc_corners.clone() } else { vec![] };
+    for c in &tc_corners {
         for code in codes() {
             out.push(Line::diff("tc", &format!("{c} code {code}"), p.tc(c, code).unwrap_or(f64::NAN), tc3(s, c, code).unwrap_or(f64::NAN), TC_TOL, "mV/C"));
         }
     }
     // tc_range and vbb_track, per corner
-    let (tr_id, vt_id) = (id("tc_range"), id("vbb_track"));
-    for c in &corners {
+    for c in &tc_corners {
         out.push(Line::diff(&tr_id, c, p.get(&tr_id, c), tc_range(s, c).unwrap_or(f64::NAN), TC_TOL, "mV/C"));
+    }
+    for c in &track_corners {
         out.push(Line::diff(&vt_id, c, p.get(&vt_id, c), track(s, c).unwrap_or(f64::NAN), TRACK_TOL_MV, "mV"));
     }
     // line and idle, per corner and temperature
@@ -289,6 +331,9 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
             Some((c, t)) => (c.to_string(), t.trim_end_matches('C').parse::<i32>().unwrap_or(27)),
             None => (m.corner.clone(), 27),
         };
+        if !s.temps(&c).contains(&t) {
+            continue; // a corner this run did not simulate
+        }
         let v = s.at(&c, t, TC_NOM, 1.2).and_then(|x| Some((x.r.vo? - x.r.vr?) * 1e3)).unwrap_or(f64::NAN);
         out.push(Line::diff(&of_id, &m.corner, m.value, v, OFFSET_TOL_MV, "mV"));
     }
@@ -299,8 +344,13 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
     let per_label = |f: &dyn Fn(&str, i32) -> Option<f64>| -> Vec<(String, f64)> { cs.iter().flat_map(|c| s.temps(c).into_iter().filter_map(move |t| Some((label(c, t), f(c, t)?)))).collect() };
     // tc_range: the least margin is the worst
     let tr: Vec<(String, f64)> = per_corner(&|c| tc_range(s, c).map(|v| -coverage_margin(v)));
-    out.extend(worst_line(&p.meas, &tr_id, &tr, worst, TC_TOL, "margin inside -1.2..-0.4, negated"));
-    out.extend(worst_line(&p.meas, &vt_id, &per_corner(&|c| track(s, c)), worst, TRACK_TOL_MV, "mV"));
+    if !tr.is_empty() {
+        out.extend(worst_line(&p.meas, &tr_id, &tr, worst, TC_TOL, "margin inside -1.2..-0.4, negated"));
+    }
+    let vt = per_corner(&|c| track(s, c));
+    if !vt.is_empty() {
+        out.extend(worst_line(&p.meas, &vt_id, &vt, worst, TRACK_TOL_MV, "mV"));
+    }
     out.extend(worst_line(&p.meas, &li_id, &per_label(&|c, t| line(s, c, t)), worst, LINE_TOL_MV, "mV"));
     // idle: the generator's row (the detector's figure plus the allotment) is the table's
     let id_vals = per_label(&|c, t| idle(s, c, t).map(|i| i + IDLE_ALLOT_UA));
@@ -314,6 +364,10 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
 /// come within `tol` of its own worst.
 fn worst_line(primary: &[Measurement], id: &str, second: &[(String, f64)], worst: &WorstFn, tol: f64, unit: &str) -> Option<Line> {
     let (w, _) = worst(primary, id)?;
+    let ran = |c: &str| second.iter().any(|(x, _)| x.split('_').next() == c.split('_').next());
+    if !ran(&w) {
+        return None; // the checker's worst is at a corner this run did not simulate
+    }
     let at_w = second.iter().find(|(c, _)| *c == w).map(|x| x.1).unwrap_or(f64::NAN);
     let (c2, max2) = second.iter().cloned().fold((String::new(), f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
     Some(Line::new(
@@ -441,6 +495,7 @@ mod tests {
                             vr: Some(0.5004),
                             osc_win_top: Some(vdd),
                             osc_win_bottom: Some(0.0),
+                            vr_end: Some(0.5),
                             idle: Some(-idle_of(c, code, t) * 1.01e-6),
                             idle_early: Some(-idle_of(c, code, t) * 1.011e-6),
                             osc_idle: Some(vdd),
@@ -478,7 +533,7 @@ mod tests {
         assert!(disagree(&lines).is_empty(), "{:?}", disagree(&lines));
         let worst: Vec<&str> = lines.iter().filter(|l| l.figure.ends_with("worst")).map(|l| l.figure.as_str()).collect();
         assert_eq!(worst, ["tc_range_pre worst", "vbb_track_pre worst", "line_pre worst", "idle_pre worst"]);
-        for f in ["osc_sense", "trip", "trim", "tc", "tc_range_pre", "vbb_track_pre", "line_pre", "detector.idle_pre", "idle_pre", "idle_point", "detector.level_tt_pre", "detector.hyst_pre", "detector.delay_fall_pre", "detector.delay_rise_pre", "detector.cmp_offset_pre"] {
+        for f in ["osc_sense", "vr_in_rails", "tc_range_pre (trip.tsv)", "vbb_track_pre (trip.tsv)", "trip", "trim", "tc", "tc_range_pre", "vbb_track_pre", "line_pre", "detector.idle_pre", "idle_pre", "idle_point", "detector.level_tt_pre", "detector.hyst_pre", "detector.delay_fall_pre", "detector.delay_rise_pre", "detector.cmp_offset_pre"] {
             assert!(lines.iter().any(|l| l.figure == f), "a comparison of {f}");
         }
     }
@@ -540,6 +595,9 @@ mod tests {
             },
             "osc_sense tt_-30C code 6",
         );
+        planted("a simulation whose ladder ran away (VR at kV)", |_, s| s.points[7].r.vr_end = Some(4933.0), "vr_in_rails tt_-30C code 15");
+        planted("tc_range reported with a swapped sign, against the primary's own trip.tsv", |p, _| scale(p, "tc_range_pre", "ss", -1.0), "tc_range_pre (trip.tsv) ss");
+        planted("vbb_track reported 1.1x, against the primary's own trip.tsv", |p, _| scale(p, "vbb_track_pre", "ss", 1.1), "vbb_track_pre (trip.tsv) ss");
         planted("a trim that misses -0.4 V by two LVL steps", |_, s| s.points.iter_mut().filter(|x| x.corner == "ss" && x.temp == 27 && x.dut.code == 0).for_each(|x| x.r.trip = Some(-0.409)), "trim ss_27C code 0");
         planted("a primary figure missing", |p, _| p.meas.retain(|x| !(x.id == "line_pre" && x.corner == "ss_27C")), "line_pre ss_27C");
         planted("idle read where the current is still moving", |_, s| s.points.iter_mut().filter(|x| x.corner == "tt" && x.temp == 100).for_each(|x| x.r.idle_early = x.r.idle.map(|i| i * 0.9)), "idle_point tt_100C code 0");

@@ -38,20 +38,26 @@ pub const RESULTS: &str = "results.txt";
 /// at -30 C the comparator's nA currents take some 100 us to bring OSC_ON up at VDD 1.1 V.
 const HOLD: f64 = 300e-6;
 const R1_START: f64 = HOLD;
-const R1_RAMP: f64 = 1e-3;
+const R1_RAMP: f64 = 1.5e-3;
 const R1_END: f64 = R1_START + R1_RAMP + 100e-6;
 const R1_BOTTOM: f64 = -0.7;
+/// Largest time steps of runs 1 and 2, s: 7 mV and 0.26 mV of VBB; ngspice shortens them where
+/// OSC_ON moves, so its crossing is resolved finer than a step. (At 20 us in run 2 a DUT's
+/// ladder once ran away when OSC_ON fell, VR to kV: the resistor model's resistance falls with
+/// the voltage across it and turns negative past some 40 V; `vr_end` shows such a run.)
+const R1_TMAX: f64 = 15e-6;
+const R2_TMAX: f64 = 15e-6;
 /// Run 2: the fine window, V: from the coarse trip + WIN_ABOVE to the coarse trip - WIN_BELOW.
-/// The coarse crossing is late (deeper) by the fast ramp's lag, 2-4.5 mV at tt 27 C: the window
-/// reaches 15 mV above it and 5 mV below. A lag beyond 15 mV leaves OSC_ON low at the window's
-/// start, which the sense check reports.
-pub const WIN_ABOVE: f64 = 0.015;
+/// The coarse crossing is late (deeper) by the fast ramp's lag: 0-5 mV at 27 C, up to 26 mV at
+/// sf -30 C, VDD 1.1 V (a comparator on nA). A lag beyond 30 mV leaves OSC_ON low at the
+/// window's start, which the sense check reports.
+pub const WIN_ABOVE: f64 = 0.030;
 pub const WIN_BELOW: f64 = 0.005;
 /// Run 2: held at the idle level (or the window's top) to HOLD, moved to the window's top by
 /// R2_TOP, held there to R2_START, then the ramp.
 const R2_TOP: f64 = HOLD + 10e-6;
 const R2_START: f64 = HOLD + 100e-6;
-const R2_RAMP: f64 = 1.6e-3;
+const R2_RAMP: f64 = 2.0e-3;
 const R2_END: f64 = R2_START + R2_RAMP + 50e-6;
 /// Idle: I(VDD) averaged over the last 100 us of the hold, and over the 100 us before (their
 /// difference shows the hold has settled), s.
@@ -220,7 +226,7 @@ pub fn deck(x: &XDeck) -> Result<String, String> {
     };
     // run 1: coarse ramp and the sense
     let _ = writeln!(o, "* run 1: held at 0 V, then a coarse ramp to {R1_BOTTOM} V");
-    let _ = writeln!(o, "tran 1u {} 0 10u uic", s(R1_END));
+    let _ = writeln!(o, "tran 1u {} 0 {} uic", s(R1_END), s(R1_TMAX));
     for (k, d) in x.duts.iter().enumerate() {
         crossing(&mut o, k, d.vdd, "fall", R1_START, &format!("ct{k}"), &format!("cv{k}"));
         let _ = writeln!(o, "meas tran ch{k} find v(osc{k}) at={}\nmeas tran cl{k} find v(osc{k}) at={}", s(R1_START - 10e-6), s(R1_END - 10e-6));
@@ -234,12 +240,15 @@ pub fn deck(x: &XDeck) -> Result<String, String> {
     }
     // run 2: idle hold, then the fine window
     let _ = writeln!(o, "* run 2: held at the idle level, then a fine ramp {} mV above the coarse trip to {} mV below", WIN_ABOVE * 1e3, WIN_BELOW * 1e3);
-    let _ = writeln!(o, "tran 1u {} 0 10u uic", s(R2_END));
+    let _ = writeln!(o, "tran 1u {} 0 {} uic", s(R2_END), s(R2_TMAX));
     for (k, d) in x.duts.iter().enumerate() {
         crossing(&mut o, k, d.vdd, "fall", R2_TOP, &format!("ft{k}"), &format!("fv{k}"));
-        let _ = writeln!(o, "meas tran fo{k} find v(vo{k}) at=ft{k}\nmeas tran fr{k} find v(vr{k}) at=ft{k}");
+        // VO and VR as OSC_ON starts to fall (90 % of VDD), before the ladder's hysteresis switch moves VR
+        let _ = writeln!(o, "meas tran fs{k} when v(osc{k})={} fall=1 td={}", 0.9 * d.vdd, s(R2_TOP));
+        let _ = writeln!(o, "meas tran fo{k} find v(vo{k}) at=fs{k}\nmeas tran fr{k} find v(vr{k}) at=fs{k}");
         let _ = writeln!(o, "meas tran fh{k} find v(osc{k}) at={}\nmeas tran fl{k} find v(osc{k}) at={}", s(R2_START - 10e-6), s(R2_END - 10e-6));
-        for (n, v) in [("trip", "fv"), ("vo", "fo"), ("vr", "fr"), ("osc_win_top", "fh"), ("osc_win_bottom", "fl")] {
+        let _ = writeln!(o, "meas tran fe{k} find v(vr{k}) at={}", s(R2_END - 10e-6));
+        for (n, v) in [("trip", "fv"), ("vo", "fo"), ("vr", "fr"), ("osc_win_top", "fh"), ("osc_win_bottom", "fl"), ("vr_end", "fe")] {
             echo(&mut o, n, k, &format!("{v}{k}"));
         }
         if d.idle_vbb.is_some() {
@@ -281,7 +290,8 @@ pub fn tri_deck(x: &XDeck, trip: f64) -> Result<String, String> {
         let _ = writeln!(o, "let df{k} = tf{k} - {}\nlet dr{k} = tr{k} - {}", s(R4_FALL + R4_EDGE / 2.0), s(R4_RISE + R4_EDGE / 2.0));
         crossing(&mut o, k, d.vdd, "fall", R4_TRI, &format!("td{k}"), &format!("vd{k}"));
         crossing(&mut o, k, d.vdd, "rise", t2, &format!("tu{k}"), &format!("vu{k}"));
-        for (n, v) in [("delay_fall", "df"), ("delay_rise", "dr"), ("th_down", "vd"), ("th_up", "vu")] {
+        let _ = writeln!(o, "meas tran te{k} find v(vr{k}) at={}", s(R4_END - 10e-6));
+        for (n, v) in [("delay_fall", "df"), ("delay_rise", "dr"), ("th_down", "vd"), ("th_up", "vu"), ("vr_end_tri", "te")] {
             echo(&mut o, n, k, &format!("{v}{k}"));
         }
     }
@@ -297,12 +307,17 @@ pub struct DutResult {
     pub coarse: Option<f64>,
     pub osc_at_0: Option<f64>,
     pub osc_at_bottom: Option<f64>,
-    /// Run 2: the trip, VO and VR at it, OSC_ON at the window's start and end.
+    /// Run 2: the trip (its crossing corrected for the ramp's lag, `trip_lag`), VO and VR as
+    /// OSC_ON starts to fall, OSC_ON at the window's start and end, VR at the end (within the
+    /// supply unless the simulation ran away).
     pub trip: Option<f64>,
+    pub trip_raw: Option<f64>,
     pub vo: Option<f64>,
     pub vr: Option<f64>,
     pub osc_win_top: Option<f64>,
     pub osc_win_bottom: Option<f64>,
+    pub vr_end: Option<f64>,
+    pub vr_end_tri: Option<f64>,
     /// I(VDD) as ngspice reports it (negative: drawn from the supply) held at the trip + 10 mV:
     /// the last 100 us of the hold and the 100 us before, and OSC_ON at the end of the hold.
     pub idle: Option<f64>,
@@ -339,6 +354,8 @@ pub fn parse(text: &str, n: usize) -> Result<Vec<DutResult>, String> {
             "vr" => &mut d.vr,
             "osc_win_top" => &mut d.osc_win_top,
             "osc_win_bottom" => &mut d.osc_win_bottom,
+            "vr_end" => &mut d.vr_end,
+            "vr_end_tri" => &mut d.vr_end_tri,
             "idle" => &mut d.idle,
             "idle_early" => &mut d.idle_early,
             "osc_idle" => &mut d.osc_idle,
@@ -353,10 +370,26 @@ pub fn parse(text: &str, n: usize) -> Result<Vec<DutResult>, String> {
     Ok(r)
 }
 
+/// The ramps' rates, V/s.
+pub const COARSE_RATE: f64 = -R1_BOTTOM / R1_RAMP;
+pub const FINE_RATE: f64 = (WIN_ABOVE + WIN_BELOW) / R2_RAMP;
+
+/// The fine ramp's lag, V, estimated from the two ramps' crossings: a comparator following VBB
+/// with an effective delay tau is late by rate x tau, so the crossings differ by (coarse rate -
+/// fine rate) x tau. (The lag grows more slowly than the rate: this undercorrects a little.)
+/// A coarse crossing above the fine one (the coarse ramp's 7 mV steps) corrects nothing.
+pub fn trip_lag(coarse: f64, fine: f64) -> f64 {
+    ((fine - coarse) * FINE_RATE / (COARSE_RATE - FINE_RATE)).max(0.0)
+}
+
 /// A main deck's results: run 2 of a DUT whose coarse trip failed is dropped (its waveform was
-/// never set from a measured level, so it repeated run 1's).
+/// never set from a measured level, so it repeated run 1's); the trip corrected for the lag.
 pub fn main_results(mut r: Vec<DutResult>) -> Vec<DutResult> {
     for d in &mut r {
+        d.trip_raw = d.trip;
+        if let (Some(c), Some(f)) = (d.coarse, d.trip) {
+            d.trip = Some(f + trip_lag(c, f));
+        }
         if d.coarse.is_none() {
             (d.trip, d.vo, d.vr, d.osc_win_top, d.osc_win_bottom) = (None, None, None, None, None);
             (d.idle, d.idle_early, d.osc_idle) = (None, None, None);
@@ -400,7 +433,9 @@ mod tests {
         let t = "# r\ncoarse 0 -0.324\nosc_at_0 0 1.2\ntrip 0 -0.3205\nvr 0 0.512\nidle 0 -2.9e-7\n\
                  coarse 1\nosc_at_0 1 1.2\ntrip 1 -0.3\nth_up 0 -0.318\ndone\n";
         let r = main_results(parse(t, 2).unwrap());
-        assert_eq!(r[0].trip, Some(-0.3205));
+        assert_eq!(r[0].trip_raw, Some(-0.3205));
+        let lag = r[0].trip.unwrap() - r[0].trip_raw.unwrap();
+        assert!((lag - 3.5e-3 * FINE_RATE / (COARSE_RATE - FINE_RATE)).abs() < 1e-12 && lag > 0.0, "{lag}");
         assert_eq!(r[0].th_up, Some(-0.318));
         assert_eq!(r[1].coarse, None);
         assert_eq!(r[1].trip, None, "run 2 of a DUT without a coarse trip is void");

@@ -123,6 +123,42 @@ impl Primary {
         self.trips.iter().find(|t| t.corner == corner && t.code == code && t.lvl == l && t.temp == temp).map(|t| t.trip)
     }
 
+    /// The TC codes trip.tsv lists at `corner`.
+    pub fn codes(&self, corner: &str) -> Vec<usize> {
+        let mut v: Vec<usize> = self.trips.iter().filter(|t| t.corner == corner).map(|t| t.code).collect();
+        v.sort();
+        v.dedup();
+        v
+    }
+
+    /// The temperatures of `code`'s trimmed trips at `corner`.
+    pub fn temps(&self, corner: &str, code: usize) -> Vec<i32> {
+        let Some(l) = self.trimmed_lvl(corner, code) else { return vec![] };
+        let mut v: Vec<i32> = self.trips.iter().filter(|t| t.corner == corner && t.code == code && t.lvl == l).map(|t| t.temp).collect();
+        v.sort();
+        v.dedup();
+        v
+    }
+
+    /// tc_range at `corner` recomputed from trip.tsv by the primary's rule (every code it lists).
+    pub fn tc_range(&self, corner: &str) -> Option<f64> {
+        let tcs: Option<Vec<f64>> = self.codes(corner).into_iter().map(|c| self.tc(corner, c)).collect();
+        super::figures::coverage(&tcs?)
+    }
+
+    /// vbb_track at `corner` recomputed from trip.tsv by the primary's rule (every code and
+    /// temperature it lists, each code against its tt TC).
+    pub fn track(&self, corner: &str) -> Option<f64> {
+        let mut worst: Option<f64> = None;
+        for c in self.codes(corner) {
+            let nom = self.tc("tt", c)?;
+            let trips: Vec<(i32, f64)> = self.temps(corner, c).into_iter().filter_map(|t| Some((t, self.trip(corner, c, t)?))).collect();
+            let e = super::figures::track(&trips, nom)?;
+            worst = Some(worst.map_or(e, |w: f64| w.max(e)));
+        }
+        worst
+    }
+
     /// The primary's TC of `code` at `corner` by its own definition: the least-squares slope of
     /// the trimmed trips over every temperature it lists, mV/C.
     pub fn tc(&self, corner: &str, code: usize) -> Option<f64> {
