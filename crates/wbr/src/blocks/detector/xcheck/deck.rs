@@ -1,29 +1,30 @@
-//! The second deck: one per corner (model section x temperature), every detector under test
-//! in it driven by its own VBB source, and four transients in one `.control` block, each
-//! source's waveform set by `alter` from what the run before measured:
+//! The second decks. A main deck per corner (model section x temperature) holds every detector
+//! under test, each on its own VBB source, and runs two transients in one `.control` block, the
+//! second's waveforms set by `alter` from what the first measured:
 //!
-//! Every run first holds its level for 300 us after the power-up.
+//! 1. coarse: VBB held at 0 V for 300 us, then ramped from -0.15 to -0.65 V in 1.07 ms
+//!    (0.47 mV/us, the trips at trimmed codes lie within -0.27..-0.57 V), then held at -0.7 V. OSC_ON
+//!    must be high at VBB = 0 and low at -0.7 V (the sense); its falling crossing of VDD/2 gives
+//!    a coarse trip, late by the ramp's lag (0-5 mV at 27 C, up to 26 mV at sf -30 C, 1.1 V).
+//! 2. idle and fine: VBB held for 300 us at the idle level (the primary's trimmed trip + 10 mV,
+//!    from trip.tsv; for the DUTs without an idle figure, at the window's top): I(VDD) averaged
+//!    over the last 100 us of the hold and over the 100 us before (their difference shows the
+//!    hold has settled), OSC_ON high there. Then VBB from the coarse trip + `WIN_ABOVE` down to
+//!    the coarse trip - `WIN_BELOW` in 2 ms (0.0175 mV/us). OSC_ON must be high at the top and
+//!    low at the bottom; its falling crossing gives the trip, VBB read at that time (`find
+//!    v(vbb) at=`, so the ramp's own start delay is in the number) and corrected for the ramp's
+//!    lag (`trip_lag`, from the two ramps' crossings); VO - VR as OSC_ON starts to fall.
 //!
-//! 1. coarse: VBB from 0 to -0.7 V in 1 ms. OSC_ON must be high at VBB = 0 and low at -0.7 V
-//!    (the sense), and its falling crossing of VDD/2 gives a coarse trip (late by the ramp's
-//!    lag, a few mV).
-//! 2. idle and fine: VBB held at the idle level (the primary's trimmed trip + 10 mV, from
-//!    trip.tsv) for 300 us, I(VDD) averaged over the last 100 us of the hold and over the 100 us
-//!    before (their difference shows the hold has settled), OSC_ON high there; then from the
-//!    coarse trip + `WIN_ABOVE` down to the coarse trip - `WIN_BELOW` in 1.6 ms (0.0125 mV/us:
-//!    late by 0.3 mV at tt 27 C against a 0.1 mV-step DC sweep). OSC_ON must be high at the start and low at the end; its falling
-//!    crossing gives the trip, VBB read at that time (`find v(vbb) at=`, so the ramp's own
-//!    start delay is in the number), and VO - VR there.
-//! 3. step and triangle (a deck of its own, `tri_deck`, for one DUT, from the trip run 2
-//!    found): VBB held at the trip + 10 mV, a
-//!    step to the trip - 10 mV (fall delay), a step back (rise delay), then a slow triangle
-//!    down and up across the trip (the downward and upward thresholds: hysteresis).
+//! A step-and-triangle deck (`tri_deck`, one DUT: TC_NOM at 27 C, VDD 1.2 V, from the trip its
+//! main deck found): VBB held 10 mV above the trip, a step to 10 mV below (fall delay), a step
+//! back (rise delay), then a slow triangle down and up across the trip (the downward and upward
+//! thresholds: hysteresis).
 //!
 //! Every run powers the detectors up from 0 V (`uic`, VDD ramped over 5 us) rather than
-//! starting from a DC operating point.
+//! starting from a DC operating point, and holds its first level 300 us before measuring.
 //!
-//! Every result is echoed to `results.txt` by DUT index; a measurement ngspice could not make
-//! is echoed as text that does not parse, and reads back as `None`.
+//! Every result is echoed to `results.txt` as `<name> <dut> <value>`; a measurement ngspice
+//! could not make echoes no value, and reads back as `None`.
 
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -37,10 +38,16 @@ pub const RESULTS: &str = "results.txt";
 /// Every run holds its first level this long after the power-up before anything is measured:
 /// at -30 C the comparator's nA currents take some 100 us to bring OSC_ON up at VDD 1.1 V.
 const HOLD: f64 = 300e-6;
+/// Run 1: held at 0 V to R1_START, moved to R1_FROM in 50 us, ramped to R1_TO at
+/// COARSE_RATE, moved to R1_BOTTOM in 50 us and held there. Every trip at a trimmed LVL code
+/// lies well inside R1_FROM..R1_TO (-0.27 V at the shallowest, sf -30 C, VDD 1.1 V; -0.57 V at
+/// the deepest, tt 100 C, VDD 1.3 V); one outside is missed, which the sense check reports.
 const R1_START: f64 = HOLD;
-const R1_RAMP: f64 = 1.5e-3;
-const R1_END: f64 = R1_START + R1_RAMP + 100e-6;
+const R1_FROM: f64 = -0.15;
+const R1_TO: f64 = -0.65;
+const R1_RAMP: f64 = 1.07e-3;
 const R1_BOTTOM: f64 = -0.7;
+const R1_END: f64 = R1_START + 50e-6 + R1_RAMP + 50e-6 + 50e-6;
 /// Largest time steps of runs 1 and 2, s: 7 mV and 0.26 mV of VBB; ngspice shortens them where
 /// OSC_ON moves, so its crossing is resolved finer than a step. (At 20 us in run 2 a DUT's
 /// ladder once ran away when OSC_ON fell, VR to kV: the resistor model's resistance falls with
@@ -180,7 +187,8 @@ fn num(v: f64) -> String {
 
 /// Run 1's waveform: 0 V, then the ramp to -0.7 V.
 fn coarse_wave() -> String {
-    pwl(&[(0.0, num(0.0)), (R1_START, num(0.0)), (R1_START + R1_RAMP, num(R1_BOTTOM)), (R1_END, num(R1_BOTTOM))])
+    let t = R1_START + 50e-6;
+    pwl(&[(0.0, num(0.0)), (R1_START, num(0.0)), (t, num(R1_FROM)), (t + R1_RAMP, num(R1_TO)), (t + R1_RAMP + 50e-6, num(R1_BOTTOM)), (R1_END, num(R1_BOTTOM))])
 }
 
 /// Title, models, netlist, temperature, options, and each DUT with its supply, its logic-high
@@ -225,7 +233,7 @@ pub fn deck(x: &XDeck) -> Result<String, String> {
         let _ = writeln!(o, "alter @vbb{k}[pwl] = [ {} ]", pwl(pts));
     };
     // run 1: coarse ramp and the sense
-    let _ = writeln!(o, "* run 1: held at 0 V, then a coarse ramp to {R1_BOTTOM} V");
+    let _ = writeln!(o, "* run 1: held at 0 V, then a coarse ramp from {R1_FROM} to {R1_TO} V, held at {R1_BOTTOM} V");
     let _ = writeln!(o, "tran 1u {} 0 {} uic", s(R1_END), s(R1_TMAX));
     for (k, d) in x.duts.iter().enumerate() {
         crossing(&mut o, k, d.vdd, "fall", R1_START, &format!("ct{k}"), &format!("cv{k}"));
@@ -371,7 +379,7 @@ pub fn parse(text: &str, n: usize) -> Result<Vec<DutResult>, String> {
 }
 
 /// The ramps' rates, V/s.
-pub const COARSE_RATE: f64 = -R1_BOTTOM / R1_RAMP;
+pub const COARSE_RATE: f64 = (R1_FROM - R1_TO) / R1_RAMP;
 pub const FINE_RATE: f64 = (WIN_ABOVE + WIN_BELOW) / R2_RAMP;
 
 /// The fine ramp's lag, V, estimated from the two ramps' crossings: a comparator following VBB

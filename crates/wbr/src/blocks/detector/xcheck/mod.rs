@@ -10,10 +10,11 @@
 //! holding several detectors (TC codes 0, TC_NOM and 15, each at the LVL code the primary's
 //! trim chose, read from trip.tsv, at VDD 1.2 V, codes 0 and 15 also at 1.1 and 1.3 V; at tt
 //! 27 C also TC_NOM at LVL_NOM), each on its own VBB source, powered up from 0 V, through two
-//! transients: a coarse ramp of VBB from 0 to -0.7 V, then a slow ramp through a 20 mV window
-//! around the coarse trip (the trip; the idle current averaged where the ramp passes the trip
-//! + 10 mV); and at 27 C a deck of its own for TC_NOM: steps 10 mV either side of the trip and
-//! a slow triangle across it (delays, hysteresis). The figures computed
+//! transients: a coarse ramp of VBB from 0 to -0.7 V, then a hold at the primary's trip + 10 mV
+//! (the idle current, a transient average) and a slow ramp through a 35 mV window around the
+//! coarse trip (the trip, corrected for the ramp's lag); and at 27 C a deck of its own for
+//! TC_NOM: steps 10 mV either side of the trip and a slow triangle across it (delays,
+//! hysteresis). The figures computed
 //! from these (`figures`, by the primary's own definitions) are held against the primary's at
 //! every corner (`compare`). Results in `DIR/xcheck/<view>/xcheck.tsv`; any disagreement is an
 //! error.
@@ -30,7 +31,14 @@
 //!   idle must be the second deck's worst, or within the figure's tolerance of it (catches the
 //!   best corner reported as the worst);
 //! - the sense: OSC_ON high at VBB = 0 and at the top of the fine window, low at -0.7 V and at
-//!   the bottom of the window, in every DUT (a swapped sense fails).
+//!   the bottom of the window, in every DUT (a swapped sense fails);
+//! - the primary's arithmetic: its tc_range and vbb_track against the same figures recomputed
+//!   from its own trip.tsv (a doubled or sign-swapped figure, exactly);
+//! - vr_in_rails: the ladder's tap within the supply at the end of every ramp (the resistor
+//!   model can run away in a simulation; such a run is no evidence either way).
+//!
+//! Runtime: 15 main decks of 7 or 8 detectors and 5 step-and-triangle decks, about 8 minutes
+//! on 2 cores (`--jobs 2`).
 
 pub mod compare;
 pub mod deck;
