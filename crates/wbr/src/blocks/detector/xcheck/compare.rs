@@ -8,47 +8,59 @@ use super::primary::Primary;
 use super::{codes, Second, LINE_CODES, LINE_VDD};
 use crate::spec::measure::Measurement;
 
+// Tolerances. "Seen" is the spread against a primary-like bench run by hand (DC sweeps of VBB
+// at a 1 mV step, schematic, every corner x -30/27/100 C, codes 0, 6, 15), pre view.
+
 /// The primary's tc_range (mV/C) and vbb_track (mV) agree with the same figures recomputed from
-/// its own trip.tsv within these: the files' rounding. A slip in the primary's arithmetic (a
-/// doubled figure, a swapped sign) shows here exactly, whatever the simulations' differences.
+/// its own trip.tsv within these: the files' rounding (seen: 0). A slip in the primary's
+/// arithmetic (a doubled figure, a swapped sign) shows here exactly, whatever the simulations'
+/// differences.
 pub const ARITH_TC_TOL: f64 = 0.005;
 pub const ARITH_TRACK_TOL_MV: f64 = 0.5;
 /// Trips agree within this, mV. The primary reads a DC sweep with `meas ... when`, which
 /// interpolates across the sweep step where OSC_ON snaps (up to half a step, 0.5 mV at a 1 mV
-/// step); the second deck's slow window ramp is late by its lag, 0.3 mV at tt 27 C. A wrong
-/// LVL code moves the trip by one step (2.6-7 mV of VBB), a wrong temperature by 0.4-1.2 mV/C.
+/// step); the second deck's slow ramp is late by its lag (0.3 mV at tt 27 C, corrected from the
+/// two ramps to about 0.1 mV; more at -30 C, where the comparator runs on nA). Seen: -0.75 to
+/// +0.48 mV. A wrong LVL code moves the trip by one step (2.6-7 mV of VBB), a trip at a wrong
+/// temperature by 0.4-1.2 mV/C x the error, a factor of 2 or a sign by hundreds of mV.
 pub const TRIP_TOL_MV: f64 = 2.0;
 /// The trimmed 27 C trip lies within half the largest LVL step (3.5 mV of VBB, design.rs) of
-/// -0.4 V, plus the trip tolerance.
+/// -0.4 V, plus the trip tolerance (seen: up to 2.0 mV from -0.4 V).
 pub const TRIM_TOL_MV: f64 = 3.5 + TRIP_TOL_MV;
 /// TCs agree within this, mV/C: the second deck's TC is the least-squares slope of three
 /// points (-30, 27, 100 C), the primary's of fifteen; trip(T) bends by a few mV over the range,
-/// which moves a 3-point slope against a 15-point one, plus each trip's tolerance over 130 C.
-/// A factor of 2 moves a TC of -0.4..-1.2 mV/C by 0.4 mV/C at least, a swapped sign by 0.8.
+/// which moves a 3-point slope against a 15-point one, plus each trip's error over 130 C
+/// (seen: -0.031 to +0.009 for a TC, -0.009 to +0.021 for tc_range). A factor of 2 moves a TC
+/// of -0.4..-1.2 mV/C by 0.4 mV/C at least, a swapped sign by 0.8.
 pub const TC_TOL: f64 = 0.05;
 /// vbb_track agrees within this, mV, either way: the second deck's figure is over three codes
 /// and -30/100 C only, and its nominal TC is a 3-point slope: TC_TOL over the 73 C from 27 to
-/// 100 C is 3.7 mV (seen: up to 2.5 mV). A doubled figure (5-24 mV here) moves it by more.
+/// 100 C is 3.7 mV (seen: -1.5 to +2.3 mV). A doubled figure (5-24 mV here) moves by more.
 pub const TRACK_TOL_MV: f64 = 4.0;
 /// line agrees within this, mV: a difference of two trips, each within TRIP_TOL_MV, from the
-/// same ramp (their lags nearly cancel).
+/// same kind of ramp, so their lags mostly cancel (seen: -0.97 to +0.81 mV on 79-122 mV).
 pub const LINE_TOL_MV: f64 = 2.0;
-/// The idle current agrees within this fraction: a transient's average at the end of a hold
-/// against the primary's figure at the same VBB; I(VDD) moves about 2.5 % a mV of VBB here, so
-/// the trips' own tolerance is most of it.
+/// The idle current agrees within this fraction: a transient's average at the end of a 300 us
+/// hold against the primary's figure at the same VBB (the primary's trip + 10 mV). I(VDD)
+/// moves about 2.5 % a mV of VBB, so a primary idle read at a VBB 3 mV off shows (seen: ratio
+/// 1.0000 against a DC operating point).
 pub const IDLE_TOL: f64 = 0.08;
 /// The generator's idle row adds this allotment to the detector's figure, uA.
 pub const IDLE_ALLOT_UA: f64 = 0.507;
-/// Hysteresis agrees within this, mV: the primary's is two DC trips (each half a sweep step),
-/// the second deck's two crossings of a slow triangle (each late by its lag, which widens it).
+/// Hysteresis agrees within this, mV: the primary's is two DC trips (each within half a sweep
+/// step: its figure comes in whole mV at a 1 mV step), the second deck's two crossings of a
+/// slow triangle (each late by its lag, which widens it by some 0.3 mV). Seen: +0.05 to
+/// +1.02 mV on 1-2 mV. A doubled 2 mV hysteresis moves by 2 mV.
 pub const HYST_TOL_MV: f64 = 1.5;
 /// Delays agree within this fraction: both are the time from a 10 mV step past the trip to
-/// OSC_ON at VDD/2, but the step lands 10 mV past each deck's own trip, and the delay at so
-/// small an overdrive moves with it (and the rise step lands 10 mV above the downward trip,
-/// the hysteresis nearer the upward one).
-pub const DELAY_TOL: f64 = 0.25;
-/// VO - VR at the trip agrees within this, mV: VR moves by the hysteresis step while OSC_ON
-/// falls, and both decks read it mid-fall.
+/// OSC_ON at VDD/2, a 2-5 us delay. The second deck's is converged in its time step (the same
+/// within 3 % at a 0.3 us largest step); the hand-made primary's, at a 1 us largest step, was
+/// off by up to 19 % (seen: ratio 0.81 to 1.06). A factor of 2 is far outside.
+pub const DELAY_TOL: f64 = 0.30;
+/// VO - VR at the trip agrees within this, mV: the primary's DC sweep reads it between the
+/// points before and after OSC_ON snaps (the hysteresis step of VR, 0.6-1.2 mV, is half in
+/// it); the second deck reads it as OSC_ON starts to fall (seen: +0.12 to +0.51 mV on
+/// -0.15..-0.61 mV). A swapped sign of a 1 mV offset, or an offset read after the switch, shows.
 pub const OFFSET_TOL_MV: f64 = 1.5;
 
 /// One comparison: `value` (second - primary, or second / primary) within [lo, hi].
