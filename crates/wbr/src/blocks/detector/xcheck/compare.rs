@@ -80,6 +80,7 @@ pub struct Line {
 }
 
 impl Line {
+    #[allow(clippy::too_many_arguments)]
     fn new(figure: &str, corner: &str, primary: f64, second: f64, metric: &'static str, value: f64, (lo, hi): (f64, f64), note: String) -> Line {
         let pass = value.is_finite() && value >= lo && value <= hi;
         Line { figure: figure.into(), corner: corner.into(), primary, second, metric, value, lo, hi, pass, note }
@@ -593,11 +594,19 @@ mod tests {
             |p, _| p.trips.iter_mut().filter(|x| x.corner == "tt" && x.code == 15).for_each(|x| x.temp = 54 - x.temp),
             "tc tt code 15",
         );
+        planted(
+            "trip.tsv's TC doubled (every trip twice as far from its 27 C value)",
+            |p, _| {
+                let t27 = p.trip("ss", 6, 27).unwrap();
+                p.trips.iter_mut().filter(|x| x.corner == "ss" && x.code == 6).for_each(|x| x.trip = t27 + 2.0 * (x.trip - t27));
+            },
+            "tc ss code 6",
+        );
         planted("a trip 2.5 mV off, just past the 2 mV band", |p, _| p.trips.iter_mut().filter(|x| x.corner == "ss" && x.code == 6 && x.temp == 100).for_each(|x| x.trip -= 0.0025), "trip ss_100C code 6");
         planted("hysteresis reported 2x", |p, _| scale(p, "detector.hyst_pre", "tt_27C", 2.0), "detector.hyst_pre tt_27C");
         planted("fall delay reported 2x", |p, _| scale(p, "detector.delay_fall_pre", "ss_27C", 2.0), "detector.delay_fall_pre ss_27C");
         planted("rise delay reported 0.5x", |p, _| scale(p, "detector.delay_rise_pre", "tt_27C", 0.5), "detector.delay_rise_pre tt_27C");
-        planted("comparator offset with its sign swapped", |p, _| scale(p, "detector.cmp_offset_pre", "tt_27C", -10.0), "detector.cmp_offset_pre tt_27C");
+        planted("comparator offset reported 10x with its sign swapped (2 mV)", |p, _| scale(p, "detector.cmp_offset_pre", "tt_27C", -10.0), "detector.cmp_offset_pre tt_27C");
         planted("level at the design codes reported 2x", |p, _| scale(p, "detector.level_tt_pre", "tt_27C", 2.0), "detector.level_tt_pre tt_27C");
         planted(
             "OSC_ON sense swapped (low above the trip, high below)",

@@ -431,6 +431,39 @@ mod tests {
     }
 
     #[test]
+    fn decks_are_plain_ngspice() {
+        let ports: Vec<String> = crate::blocks::detector::schematic::top_ports(&crate::blocks::detector::design::Design::default());
+        let x = XDeck {
+            pvt: crate::corners::find("ss", -30).unwrap(),
+            view: "pre".into(),
+            lib: PathBuf::from("/pdk/sky130.lib.spice"),
+            netlist: PathBuf::from("/n/detector.spice"),
+            ports,
+            duts: vec![Dut { code: 0, lvl: 116, vdd: 1.2, idle_vbb: Some(-0.3915) }, Dut { code: 15, lvl: 55, vdd: 1.1, idle_vbb: None }],
+            dir: PathBuf::new(),
+        };
+        for d in [deck(&x).unwrap(), tri_deck(&x, -0.4).unwrap()] {
+            for want in [".lib /pdk/sky130.lib.spice ss", ".include /n/detector.spice", ".temp -30", "gmin=1e-18", "set num_threads=1", "uic", "echo \"done\""] {
+                assert!(d.contains(want), "{want} missing");
+            }
+            assert_eq!(d.lines().filter(|l| l.ends_with(" detector")).count(), 2, "one instance a DUT");
+        }
+        let d = deck(&x).unwrap();
+        assert!(d.contains("x1 vdd1 vss vbb1 hi1 hi1 hi1 hi1 hi1 hi1 hi1 vss hi1 hi1 vss osc1 vo1 vr1 detector"), "code 15, LVL 55 = 0110111");
+        assert!(d.contains("alter @vbb0[pwl] = [ 0.0000u -0.3915000 300.0000u -0.3915000 310.0000u $&wa0"), "DUT 0 held at its idle level");
+        assert!(d.contains("alter @vbb1[pwl] = [ 0.0000u $&wa1 300.0000u $&wa1"), "DUT 1 held at the window's top");
+        assert_eq!(d.matches("meas tran il").count(), 1, "idle only where asked");
+    }
+
+    #[test]
+    fn lag_from_two_ramps() {
+        // a coarse crossing 10 mV below the fine one: the fine ramp's lag is 10 mV x its share
+        let lag = trip_lag(-0.41, -0.40);
+        assert!((lag - 0.010 * FINE_RATE / (COARSE_RATE - FINE_RATE)).abs() < 1e-15 && lag > 0.0003 && lag < 0.0004, "{lag}");
+        assert_eq!(trip_lag(-0.39, -0.40), 0.0, "a coarse crossing above the fine one corrects nothing");
+    }
+
+    #[test]
     fn waveforms_have_the_same_number_of_points() {
         assert_eq!(coarse_wave().split_whitespace().count(), 2 * PWL_POINTS);
         assert_eq!(pwl(&[(0.0, "$&a".into())]).split_whitespace().count(), 2 * PWL_POINTS);
