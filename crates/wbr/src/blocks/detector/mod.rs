@@ -25,6 +25,7 @@ pub mod layout;
 pub mod pair;
 pub mod report;
 pub mod schematic;
+pub mod xcheck;
 
 use super::{Block, Checks, Dir, FaultSpec, ParamSpec, Params, Port, Use, Views};
 use crate::kit::Kit;
@@ -96,5 +97,8 @@ impl Block for Detector {
     }
     fn report(&self, build: &std::path::Path, rows: &[crate::spec::table::Row], title: &str) -> Result<String, String> {
         report::markdown(build, rows, title)
+    }
+    fn xcheck(&self, ctx: &super::BenchCtx, build: &std::path::Path) -> Result<(), String> {
+        xcheck::run(ctx, build)
     }
 }
