@@ -8,10 +8,12 @@ mod common;
 
 use std::path::PathBuf;
 
+/// The sign-off of `block` in build/<block>; the detector's benches in the short form
+/// (every corner at -30, 27 and 100 °C, every TC code, 40 Monte Carlo runs).
 fn signoff(block: &str) -> (PathBuf, String) {
     let run = common::root().join("build").join(block);
     let _ = std::fs::remove_dir_all(&run);
-    let (ok, out) = common::make(&["signoff", &format!("BLOCK={block}"), &format!("RUN={}", run.display())]);
+    let (ok, out) = common::make(&["signoff", &format!("BLOCK={block}"), &format!("RUN={}", run.display()), "BENCHOPTS=form=short"]);
     assert!(ok, "sign-off of {block} failed:\n{out}");
     (run, out)
 }
@@ -109,7 +111,7 @@ fn figure_fault(fault: &str) -> PathBuf {
     let (ok, out) = common::make(&["views", "pex", "BLOCK=detector", &format!("FAULT={fault}"), &format!("RUN={}", run.display())]);
     assert!(ok, "extraction of fault {fault}:\n{out}");
     let st = std::process::Command::new(common::wbr())
-        .args(["bench", "detector", "--view", "post", "--corners", "tt", "--jobs", &common::jobs()])
+        .args(["bench", "detector", "--view", "post", "--corners", "tt", "--opt", "form=short", "--jobs", &common::jobs()])
         .arg("--pex")
         .arg(run.join("pex"))
         .arg("--out")

@@ -2,7 +2,7 @@
 //!
 //! ```text
 //! wbr bench detector --view pre --netlist PATH | --view post --pex DIR --out DIR
-//!                    [--corners tt,ss,ff,sf,fs] [--temps -30,27,100] [--jobs N] [--opt mc_runs=40]
+//!                    [--corners tt,ss,ff,sf,fs] [--temps -30,27,100] [--jobs N] [--opt mc_runs=40] [--opt form=short]
 //! ```
 //!
 //! Every deck is a plain ngspice deck in its own folder `DIR/<view>/<bench>_<corner>.../bench.spice`
@@ -89,15 +89,24 @@ fn union(a: &[i32], b: &[i32]) -> Vec<i32> {
     v
 }
 
-fn options(ctx: &BenchCtx) -> Result<u32, String> {
-    let mut runs = MC_RUNS;
+/// The bench options: Monte Carlo runs (`mc_runs=N`) and the form (`form=full`: the trip at
+/// every TRIP_TEMPS; `form=short`, the issue's CI form: the trip at the `--temps` only).
+fn options(ctx: &BenchCtx) -> Result<(u32, bool), String> {
+    let (mut runs, mut short) = (MC_RUNS, false);
     for (k, v) in &ctx.opts {
         match k.as_str() {
             "mc_runs" => runs = v.parse().map_err(|_| format!("bad value: --opt mc_runs '{v}' is not a count"))?,
-            _ => return Err(format!("unknown bench option '{k}' of block detector (known: mc_runs)")),
+            "form" => {
+                short = match v.as_str() {
+                    "short" => true,
+                    "full" => false,
+                    _ => return Err(format!("bad value: --opt form '{v}' (known: short, full)")),
+                }
+            }
+            _ => return Err(format!("unknown bench option '{k}' of block detector (known: mc_runs, form)")),
         }
     }
-    Ok(runs)
+    Ok((runs, short))
 }
 
 /// Run decks on the pool; the failures as messages.
@@ -109,7 +118,8 @@ fn run(decks: &[Deck], jobs: usize) -> Vec<Result<(), String>> {
 pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     let started = std::time::Instant::now();
     // the Monte Carlo runs on the schematic only
-    let mc_runs = if ctx.view == "pre" { options(ctx)? } else { options(ctx).map(|_| 0)? };
+    let (runs, short) = options(ctx)?;
+    let mc_runs = if ctx.view == "pre" { runs } else { 0 };
     let base = ctx.out.join(&ctx.view);
     let _ = fs::remove_dir_all(&base);
     fs::create_dir_all(&base).map_err(|e| format!("cannot create {}: {e}", base.display()))?;
@@ -119,7 +129,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     if design.lvl_codes() != deck::LVL_MAX + 1 || codes != 1 << deck::TC_BITS {
         return Err(format!("bench detector: the decks drive {} TC and {} LVL bits; the design has {codes} TC and {} LVL codes", deck::TC_BITS, deck::LVL_BITS, design.lvl_codes()));
     }
-    let trip_temps = union(&TRIP_TEMPS, &ctx.temps);
+    let trip_temps = if short { union(&[TC_SPAN.0, 27, TC_SPAN.1], &ctx.temps) } else { union(&TRIP_TEMPS, &ctx.temps) };
     let plan = trip::Plan { temps: trip_temps.clone(), line_temps: ctx.temps.clone(), line_vdds: LINE_VDDS.to_vec(), idle_temps: ctx.temps.clone() };
     let steps = 2;
 
