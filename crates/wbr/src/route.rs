@@ -9,6 +9,7 @@ use crate::prim::snap_up;
 /// The conductors a route uses, bottom to top.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Metal {
+    #[allow(dead_code)] // the bottom of a stack from a device's li; no top routes on li yet
     Li,
     M1,
     M2,
@@ -36,17 +37,6 @@ impl Metal {
             Metal::M2 => r.m2_1,
             Metal::M3 => r.m3_1,
             Metal::M4 => r.m4_1,
-        }
-    }
-    /// Minimum spacing (li.3, m1.2, m2.2, m3.2, m4.2).
-    pub fn space(self, k: &Kit) -> i64 {
-        let r = &k.rules;
-        match self {
-            Metal::Li => r.li_3,
-            Metal::M1 => r.m1_2,
-            Metal::M2 => r.m2_2,
-            Metal::M3 => r.m3_2,
-            Metal::M4 => r.m4_2,
         }
     }
     /// Minimum area, nm^2 (li.6, m1.6, m2.6, m3.6, m4.4a).

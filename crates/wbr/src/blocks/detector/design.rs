@@ -130,10 +130,6 @@ impl Design {
     pub fn codes(&self) -> usize {
         self.trim_groups.iter().sum::<usize>() + 1
     }
-    /// Strings of MP0 switched in at code `c`.
-    pub fn n0(&self, c: usize) -> usize {
-        self.n0_base + c
-    }
     /// LVL codes: 0 ..= 2^bits - 1.
     pub fn lvl_codes(&self) -> usize {
         1 << self.lvl_bits

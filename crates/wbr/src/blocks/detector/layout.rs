@@ -73,10 +73,6 @@ pub struct Frame {
     /// OSC_ON's met3 wire and the shield above it.
     pub osc: Rect,
     pub shield_hi: Rect,
-    /// Where the comparator and the pair sit.
-    pub cmp_at: (i64, i64),
-    pub pair_at: (i64, i64),
-    pub ladder_at: (i64, i64),
 }
 
 pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
@@ -225,6 +221,6 @@ pub fn layout_framed(k: &Kit, d: &Design, d_pair: &Design, d_cmp: &Design) -> (V
     all.sort_by_key(|p| order.iter().position(|n| *n == p.name).expect("a port"));
     finish(&mut c, k, &all, outline);
     cells.push(c);
-    let frame = Frame { vo_link, osc, shield_hi: hi, cmp_at: (cmp_x, cmp_y), pair_at: (0, 0), ladder_at: (ladder_x, 0) };
+    let frame = Frame { vo_link, osc, shield_hi: hi };
     (cells, all, outline, frame)
 }
