@@ -10,7 +10,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::design::{Design, LVL_NOM, TC_NOM, VBB_TARGET};
-use crate::blocks::report::{corners_of, cross_checks, fmt, get, meets, row, verdict};
+use crate::blocks::report::{corners_of, fmt, get, meets, row, span, verdict};
 use crate::plot::{Series, lines};
 use crate::spec::measure::{self, Measurement};
 use crate::spec::table::Row;
@@ -107,13 +107,7 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
     tc_per_code(&mut o, build, &out, &d);
     line_table(&mut o, build);
     monte_carlo(&mut o, &m, build);
-    cross_checks(
-        &mut o,
-        build,
-        "Trip, TC and line: the second deck's trips from slow VBB ramps with the comparator switching, \
-         against the primary's DC sweeps. Idle: the supply current held at the regulating point another \
-         way. A `worst` line holds the corner the checker reports as worst against the second deck's own.",
-    )?;
+    xcheck_table(&mut o, build);
     if let Some((c, v)) = worst(&m, "line_post") {
         writeln!(
             o,
@@ -249,4 +243,41 @@ fn monte_carlo(o: &mut String, m: &[Measurement], build: &Path) {
     if let (Some(a), Some(b)) = (tc.iter().copied().reduce(f64::min), tc.iter().copied().reduce(f64::max)) {
         writeln!(o, "\nTC over the runs: {a:.3} .. {b:.3} mV/°C; vbb_track after trim: up to {:.2} mV.", tr.iter().copied().fold(0.0, f64::max)).unwrap();
     }
+}
+
+/// The second decks' verdicts (`wbr xcheck detector`, xcheck.tsv: figure, corner, primary,
+/// second, metric, value, lo, hi, verdict): per figure and view, how many comparisons, the
+/// metric's spread against its band, and whether all agree.
+fn xcheck_table(o: &mut String, build: &Path) {
+    writeln!(o, "\n## Cross-checks: every figure against a second deck written another way\n").unwrap();
+    writeln!(o, "| view | figure | comparisons | metric | smallest | largest | band | verdict |\n|---|---|---|---|---|---|---|---|").unwrap();
+    for view in ["pre", "post"] {
+        let rows = table(&build.join("xcheck").join(view).join("xcheck.tsv"));
+        if rows.is_empty() {
+            writeln!(o, "| {view} | not run | | | | | | |").unwrap();
+            continue;
+        }
+        let mut figures: Vec<String> = vec![];
+        for r in &rows {
+            let f = field(r, "figure").to_string();
+            if !figures.contains(&f) {
+                figures.push(f);
+            }
+        }
+        for fig in figures {
+            let mine: Vec<&Vec<(String, String)>> = rows.iter().filter(|r| field(r, "figure") == fig).collect();
+            let (lo, hi) = span(mine.iter().map(|r| num(r, "value"))).map(|(a, b)| (format!("{a:.3}"), format!("{b:.3}"))).unwrap_or(("-".into(), "-".into()));
+            let ok = mine.iter().all(|r| field(r, "verdict") == "agree");
+            let m0 = mine[0];
+            writeln!(o, "| {view} | {fig} | {} | {} | {lo} | {hi} | {}..{} | {} |", mine.len(), field(m0, "metric"), field(m0, "lo"), field(m0, "hi"), if ok { "agree" } else { "DISAGREE" }).unwrap();
+        }
+    }
+    writeln!(
+        o,
+        "\nTrip, TC and line: the second deck's trips from slow VBB ramps with the comparator switching (lag \
+         corrected from two ramp speeds), against the primary's DC sweeps. Idle: the supply current averaged \
+         over a hold at the regulating point. Hysteresis and delays: one step-and-triangle transient. A `worst` \
+         line holds the corner the checker reports as worst against the second deck's own."
+    )
+    .unwrap();
 }
