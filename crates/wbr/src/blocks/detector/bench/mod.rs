@@ -32,7 +32,7 @@ mod cmp;
 mod deck;
 mod dut;
 mod figures;
-mod trip;
+pub(crate) mod trip;
 
 use std::fs;
 use std::path::{Path, PathBuf};

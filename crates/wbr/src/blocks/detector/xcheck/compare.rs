@@ -294,7 +294,7 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
             let i2 = idle(s, c, t).unwrap_or(f64::NAN);
             out.push(Line::ratio(&di_id, &l, p.get(&di_id, &l), i2, IDLE_TOL, "uA"));
             out.push(Line::ratio(&gi_id, &l, p.get(&gi_id, &l), i2 + IDLE_ALLOT_UA, IDLE_TOL, "uA"));
-            // where idle is read, the hold must have settled and kept OSC_ON high
+            // where idle is read, the hold must have settled and kept OSC_ON low (the pump idling)
             for k in LINE_CODES {
                 let Some(pt) = s.at(c, t, k, 1.2) else { continue };
                 let (a, b, h) = (pt.r.idle, pt.r.idle_early, pt.r.osc_idle);
@@ -302,16 +302,16 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
                     (Some(a), Some(b)) => ((a - b) / a).abs(),
                     _ => f64::NAN,
                 };
-                let high = h.is_some_and(|h| h > 0.8 * pt.dut.vdd);
+                let low = h.is_some_and(|h| h < 0.2 * pt.dut.vdd);
                 out.push(Line::new(
                     "idle_point",
                     &format!("{l} code {k}"),
                     f64::NAN,
                     drift,
                     "check",
-                    if high { drift } else { f64::NAN },
+                    if low { drift } else { f64::NAN },
                     (0.0, IDLE_TOL / 4.0),
-                    format!("I(VDD) moved {:.2} % between the last two 100 us of the hold; OSC_ON high: {high}", drift * 100.0),
+                    format!("I(VDD) moved {:.2} % between the last two 100 us of the hold; OSC_ON low: {low}", drift * 100.0),
                 ));
             }
         }
@@ -511,7 +511,7 @@ mod tests {
                             vr_end: Some(0.5),
                             idle: Some(-idle_of(c, code, t) * 1.01e-6),
                             idle_early: Some(-idle_of(c, code, t) * 1.011e-6),
-                            osc_idle: Some(vdd),
+                            osc_idle: Some(0.0),
                             ..Default::default()
                         };
                         if code == TC_NOM && t == 27 && vdd == 1.2 {
@@ -622,7 +622,7 @@ mod tests {
         planted("a trim that misses -0.4 V by two LVL steps", |_, s| s.points.iter_mut().filter(|x| x.corner == "ss" && x.temp == 27 && x.dut.code == 0).for_each(|x| x.r.trip = Some(-0.409)), "trim ss_27C code 0");
         planted("a primary figure missing", |p, _| p.meas.retain(|x| !(x.id == "line_pre" && x.corner == "ss_27C")), "line_pre ss_27C");
         planted("idle read where the current is still moving", |_, s| s.points.iter_mut().filter(|x| x.corner == "tt" && x.temp == 100).for_each(|x| x.r.idle_early = x.r.idle.map(|i| i * 0.9)), "idle_point tt_100C code 0");
-        planted("idle read with OSC_ON low", |_, s| s.points.iter_mut().filter(|x| x.corner == "ss" && x.temp == -30).for_each(|x| x.r.osc_idle = Some(0.0)), "idle_point ss_-30C code 15");
+        planted("idle read with OSC_ON high (the pump running)", |_, s| s.points.iter_mut().filter(|x| x.corner == "ss" && x.temp == -30).for_each(|x| x.r.osc_idle = Some(1.2)), "idle_point ss_-30C code 15");
     }
 
     #[test]

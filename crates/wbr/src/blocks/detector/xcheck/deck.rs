@@ -6,7 +6,7 @@
 //!    (0.47 mV/us, the trips at trimmed codes lie within -0.27..-0.57 V), then held at -0.7 V. OSC_ON
 //!    must be high at VBB = 0 and low at -0.7 V (the sense); its falling crossing of VDD/2 gives
 //!    a coarse trip, late by the ramp's lag (0-5 mV at 27 C, up to 26 mV at sf -30 C, 1.1 V).
-//! 2. idle and fine: VBB held for 300 us at the idle level (the primary's trimmed trip + 10 mV,
+//! 2. idle and fine: VBB held for 300 us at the idle level (the primary's trimmed trip - 10 mV,
 //!    from trip.tsv; for the DUTs without an idle figure, at the window's top): I(VDD) averaged
 //!    over the last 100 us of the hold and over the 100 us before (their difference shows the
 //!    hold has settled), OSC_ON high there. Then VBB from the coarse trip + `WIN_ABOVE` down to
@@ -69,8 +69,9 @@ const R2_END: f64 = R2_START + R2_RAMP + 50e-6;
 /// Idle: I(VDD) averaged over the last 100 us of the hold, and over the 100 us before (their
 /// difference shows the hold has settled), s.
 const IDLE_WIN: f64 = 100e-6;
-/// The hold level above the trip, V (the primary's: trimmed trip + 10 mV).
-pub const IDLE_ABOVE: f64 = 0.010;
+/// The hold level below the trip, V: the primary's idle point (its trimmed trip, 10 mV deeper,
+/// where OSC_ON is low and the pump idles).
+pub const IDLE_BELOW: f64 = crate::blocks::detector::bench::trip::IDLE_PAST_V;
 /// Run 4: the step size either way from the trip, V, and the timing, s.
 pub const STEP: f64 = 0.010;
 const R4_FALL: f64 = HOLD;
@@ -97,7 +98,7 @@ pub struct Dut {
     pub lvl: usize,
     pub vdd: f64,
     /// VBB held at the start of run 2, where the idle current is read (the primary's trimmed
-    /// trip + 10 mV), V; None: no idle figure, the hold is at the window's top.
+    /// trip - 10 mV), V; None: no idle figure, the hold is at the window's top.
     pub idle_vbb: Option<f64>,
 }
 
@@ -326,7 +327,7 @@ pub struct DutResult {
     pub osc_win_bottom: Option<f64>,
     pub vr_end: Option<f64>,
     pub vr_end_tri: Option<f64>,
-    /// I(VDD) as ngspice reports it (negative: drawn from the supply) held at the trip + 10 mV:
+    /// I(VDD) as ngspice reports it (negative: drawn from the supply) held at the trip - 10 mV (OSC_ON low):
     /// the last 100 us of the hold and the 100 us before, and OSC_ON at the end of the hold.
     pub idle: Option<f64>,
     pub idle_early: Option<f64>,

@@ -141,7 +141,7 @@ fn plan(ctx: &BenchCtx, p: &primary::Primary) -> Result<Vec<(XDeck, Vec<bool>)>,
                 let vdds = if LINE_CODES.contains(&code) { vec![pvt.vdd, LINE_VDD[0], LINE_VDD[1]] } else { vec![pvt.vdd] };
                 for vdd in vdds {
                     // idle at the primary's trimmed trip + 10 mV, codes 0 and 15, VDD 1.2 V
-                    let idle_vbb = if LINE_CODES.contains(&code) && vdd == pvt.vdd { p.trip(section, code, temp).map(|t| t + deck::IDLE_ABOVE) } else { None };
+                    let idle_vbb = if LINE_CODES.contains(&code) && vdd == pvt.vdd { p.trip(section, code, temp).map(|t| t - deck::IDLE_BELOW) } else { None };
                     duts.push(Dut { code, lvl, vdd, idle_vbb });
                     level.push(false);
                 }
