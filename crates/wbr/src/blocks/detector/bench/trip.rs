@@ -31,6 +31,8 @@ pub const LINE_SLOPE: f64 = -0.42;
 pub const IDLE_PAST_V: f64 = 0.010;
 /// Attempts at a sound idle operating point.
 const IDLE_TRIES: usize = 6;
+/// Where the idle sweep starts, above the trip (OSC_ON high, the pump running), V.
+const IDLE_FROM_V: f64 = 0.020;
 /// The slope the first temperature step assumes, V/C (the paper's -0.85 mV/C).
 const TC_GUESS: f64 = -0.00085;
 /// Steps of the trim before it gives up (7 would do for bisection alone).
@@ -131,20 +133,25 @@ fn line(o: &mut String, p: &Plan, vdd: f64, tc: usize) {
     set_supply(o, vdd, tc);
 }
 
-/// The detector's supply current at the idle point (OSC_ON low), leakage-level gmin.
+/// The detector's supply current at the idle point (OSC_ON low). Reached the way the loop
+/// reaches it: a DC sweep of VBB from IDLE_FROM_V above the trip down to IDLE_PAST_V below it,
+/// so the solution follows the branch the pump leaves it on (a lone operating point there can
+/// land on the other hysteresis branch or on the ladder's spurious solution, and on the
+/// extracted netlist at -30 C sometimes not at all). The sweep's gmin (1e-12 S: about 1 nA over
+/// the netlist's nodes, against 150-700 nA) stays; an end point with OSC_ON not low or VR off is
+/// swept again from 0.1 mV deeper and 0.01 C warmer.
 fn idle(o: &mut String, temps: &[i32]) {
     let _ = writeln!(o, "\n* ---- idle: I(VDD) with VBB {} mV past the trip (OSC_ON low, the pump idle)", IDLE_PAST_V * 1e3);
-    let _ = writeln!(o, "option gmin=1e-18");
     for &t in temps {
         let _ = writeln!(o, "option temp = {t}");
-        // an operating point on the spurious solution (VR far below any code's) is solved again
-        // 0.1 mV deeper and 0.01 C warmer (another Newton path; gmin stays at 1e-18)
         let _ = writeln!(o, "let ka = 0\nwhile ka < {IDLE_TRIES}");
-        let _ = writeln!(o, "  let vb = {} - {IDLE_PAST_V} - ka*0.0001", tvar(t));
+        let _ = writeln!(o, "  let vb = {} - {IDLE_PAST_V} - ka*0.0001\n  let vs = {} + {IDLE_FROM_V}", tvar(t), tvar(t));
         let _ = writeln!(o, "  let tk = {t} + ka*0.01\n  option temp = $&tk");
-        let _ = writeln!(o, "  alter vbb dc = $&vb\n  op");
-        let _ = writeln!(o, "  let idd = -1e6*vdd#branch\n  let vosc = v({})\n  let vop = v(vo)\n  let vrp = v(vr)", dut::OSC);
-        let _ = writeln!(o, "  if vrp >= {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE);
+        let _ = writeln!(o, "  dc vbb $&vs $&vb -0.001");
+        let _ = writeln!(o, "  let nn = length(v(vr)) - 1");
+        let _ = writeln!(o, "  let idd = -1e6*vdd#branch[$&nn]\n  let vosc = v({})[$&nn]\n  let vop = v(vo)[$&nn]\n  let vrp = v(vr)[$&nn]", dut::OSC);
+        let _ = writeln!(o, "  if vrp >= {} and vosc < {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE, 0.2 * super::VDD);
+        let _ = writeln!(o, "option temp = {t}");
         echo(o, &format!("idle {t} $&vb $&idd $&vosc $&vop $&vrp"));
     }
 }
