@@ -50,9 +50,9 @@ pub struct Plan {
 }
 
 /// Control variables of the trim, the temperatures, the line and the idle point.
-const VARS: [&str; 26] = [
+const VARS: [&str; 27] = [
     "target", "vh", "lvl", "lo", "hi", "tlo", "thi", "lprev", "tprev", "untrimmed", "fail", "iter", "w0", "w1", "t", "sl", "nxt", "best", "c", "tl",
-    "vb", "idd", "vosc", "vop", "vrp", "tk",
+    "vb", "idd", "vosc", "vop", "vrp", "tk", "vs",
 ];
 
 /// The trim loop at 27 C.
