@@ -286,7 +286,7 @@ pub(crate) mod tests {
         let p = Plan { temps: vec![-30, 0, 27, 100], line_temps: vec![-30, 27], line_vdds: vec![1.1, 1.3], idle_temps: vec![27] };
         let text = deck(&setup(lib, net), &dut(), &p);
         declared_before_use(&text);
-        for want in [".lib /k/sky130.lib.spice tt", ".option seed=3", "Vtc1 tc1 0 1.2", "Vtc0 tc0 0 0", "set num_threads=1", "option gmin=1e-18", "let tr_m30 = 0"] {
+        for want in [".lib /k/sky130.lib.spice tt", ".option seed=3", "Vtc1 tc1 0 1.2", "Vtc0 tc0 0 0", "set num_threads=1", ".option klu", "dc vbb $&vs $&vb -0.001", "let tr_m30 = 0"] {
             assert!(text.contains(want), "deck lacks '{want}'");
         }
         // the line sweeps' windows follow the supply
