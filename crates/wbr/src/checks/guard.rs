@@ -107,17 +107,7 @@ pub fn check(k: &Kit, gds: &std::path::Path, top: &str) -> Result<(bool, String)
 
 /// `wbr guard <block> --gds FILE --out DIR [--kit KIT]`
 pub fn cmd(args: &[String]) -> Result<(), String> {
-    let block = args.first().ok_or("guard: missing block name")?;
-    let f = crate::cli::Flags::parse(&args[1..], &["--gds", "--out", "--kit"])?;
-    let k = crate::kit::lookup(f.get("--kit").unwrap_or("sky130A")).map_err(|e| e.to_string())?;
-    let gds = std::path::PathBuf::from(f.need("--gds")?);
-    let out = std::path::PathBuf::from(f.need("--out")?);
-    std::fs::create_dir_all(&out).map_err(|e| format!("cannot create {}: {e}", out.display()))?;
-    // a GDS the check cannot read is a failure with its reason, not a missing result
-    let (ok, msg) = check(k, &gds, block).unwrap_or_else(|e| (false, e));
-    std::fs::write(out.join("measure.tsv"), format!("{block}.guard\tlayout\t{}\n", ok as i32)).map_err(|e| e.to_string())?;
-    println!("{}  guard ring: {msg}", if ok { "PASS" } else { "FAIL" });
-    Ok(())
+    super::gds_check_cmd(args, "guard", "guard ring", check)
 }
 
 #[cfg(test)]

@@ -55,6 +55,39 @@ pub fn ports_of(names: &[String], inputs: &[&str]) -> Vec<Port> {
         .collect()
 }
 
+/// A part of the detector as a block of its own: its schematic subcircuit and its layout,
+/// signed off alone (DRC, LVS, extraction) before the top places it.
+pub struct Part {
+    pub name: &'static str,
+    pub about: &'static str,
+    /// Its ports in netlist order.
+    pub ports: fn(&Design) -> Vec<String>,
+    /// The ports that are inputs of this part (the rest take the detector's directions).
+    pub inputs: &'static [&'static str],
+    pub schematic: fn(&Kit, &Design) -> crate::netlist::Subckt,
+    pub layout: fn(&Kit, &Design) -> (Vec<crate::geom::Cell>, Vec<crate::geom::Pin>, crate::geom::Rect),
+}
+
+impl Block for Part {
+    fn name(&self) -> &'static str {
+        self.name
+    }
+    fn about(&self) -> &'static str {
+        self.about
+    }
+    fn params(&self) -> &'static [ParamSpec] {
+        &[]
+    }
+    fn ports(&self, _p: &Params) -> Vec<Port> {
+        ports_of(&(self.ports)(&Design::default()), self.inputs)
+    }
+    fn views(&self, k: &'static Kit, _p: &Params) -> Result<Views, String> {
+        let d = Design::default();
+        let (cells, pins, outline) = (self.layout)(k, &d);
+        Ok(Views { subckts: vec![(self.schematic)(k, &d)], cells, pins, outline })
+    }
+}
+
 pub struct Detector;
 pub static DETECTOR: Detector = Detector;
 
