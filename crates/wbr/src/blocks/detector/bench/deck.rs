@@ -187,7 +187,7 @@ pub fn sweep_edge(o: &mut String, var: &str, from: &str, to: &str, step: f64, di
     let _ = writeln!(o, "  option gmin=$&gm");
     let _ = writeln!(o, "  dc vbb $&sa $&sb {}", sign * step);
     let _ = writeln!(o, "  let trip = 1\n  meas dc trip when v({}) = {half} {edge}=1", dut::OSC);
-    sane(o, "  ", "sa", -sign);
+    sane(o, "  ", "sa", "sb", -sign);
     let _ = writeln!(o, "  if trip < 0.5\n    break\n  end\n  let ka = ka + 1\nend");
     let _ = writeln!(o, "option gmin={:e}", GMINS[0]);
     let _ = writeln!(o, "let {var} = trip");
@@ -214,13 +214,21 @@ pub fn sweep_trip(o: &mut String, var: &str, from: &str, to: &str, vdd: f64) {
 /// voltage-dependent poly resistors (the ladder's lower nodes negative, VR -0.03..-0.12 V, OSC_ON
 /// high; seen at ff -20 C, tt -30 C and in Monte Carlo runs), which the following points mostly
 /// leave and sometimes keep. So: no point after the first with VR below `VR_SANE`, and no edge
-/// within 1.2 mV of the start (one that a spurious first point would fake). `start` is the
-/// sweep's first VBB; `d` is +1 for a downward sweep, -1 for an upward one.
-fn sane(o: &mut String, ind: &str, start: &str, d: f64) {
+/// within 1.2 mV of the start (one that a spurious first point would fake). Nor a VR above
+/// `VR_RUNAWAY` anywhere (the same models' other false state runs the ladder away, VR at kV),
+/// nor an edge outside the swept window (a measure interpolated across such a point: one
+/// extracted sf -30 C line sweep gave a trip of -58 kV). `start` and `end` are the sweep's first
+/// and last VBB; `d` is +1 for a downward sweep, -1 for an upward one.
+fn sane(o: &mut String, ind: &str, start: &str, end: &str, d: f64) {
     let _ = writeln!(o, "{ind}let nn = length(v(vr)) - 1");
     let _ = writeln!(o, "{ind}if vecmin(v(vr)[1,$&nn]) < {VR_SANE}\n{ind}  let trip = 1\n{ind}end");
+    let _ = writeln!(o, "{ind}if vecmax(v(vr)) > {VR_RUNAWAY}\n{ind}  let trip = 1\n{ind}end");
     let _ = writeln!(o, "{ind}if ({start} - trip)*({d}) < 0.0012\n{ind}  let trip = 1\n{ind}end");
+    let _ = writeln!(o, "{ind}if (trip - {end})*({d}) < 0\n{ind}  let trip = 1\n{ind}end");
 }
+
+/// A VR above this is the ladder run away (no supply the benches use reaches it), V.
+pub const VR_RUNAWAY: f64 = 1.5;
 
 /// Control variable name of the trip at `t` C: `tr_27`, `tr_m30`.
 pub fn tvar(t: i32) -> String {
