@@ -140,6 +140,28 @@ fn predictions_text(rows: &[table::Row], text: &str, frozen: &str) -> Result<Str
     Ok(s)
 }
 
+/// The brief's rows (ids without a block) that a check of these builds judges: all of them
+/// with `--all-blocks` (the whole design: each must be measured by some block or stand in the
+/// list); otherwise those measured here or standing in the list (a block signed off alone does
+/// not carry the rows another block measures). Returns the rows kept and the brief rows left out.
+fn brief_rows_here(rows: Vec<table::Row>, meas: &[measure::Measurement], list: &[notmet::Entry], all_blocks: bool) -> (Vec<table::Row>, Vec<String>) {
+    let mut elsewhere = vec![];
+    let kept = rows
+        .into_iter()
+        .filter(|r| {
+            let keep = all_blocks
+                || r.id.contains('.')
+                || list.iter().any(|e| e.id == r.id)
+                || r.measure_ids().iter().any(|(mid, _)| meas.iter().any(|m| m.id == *mid));
+            if !keep {
+                elsewhere.push(r.id.clone());
+            }
+            keep
+        })
+        .collect();
+    (kept, elsewhere)
+}
+
 /// Entry point of `wbr check`.
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let a = parse_args(args)?;
@@ -156,6 +178,10 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
         present.join(", "),
         if skipped.is_empty() { String::new() } else { format!("; rows of blocks not in these builds, not judged here: {}", skipped.join(", ")) }
     );
+    let (rows, elsewhere) = brief_rows_here(rows, &meas, &list, a.all_blocks);
+    if !elsewhere.is_empty() {
+        println!("Brief rows another block measures, not in these builds, not judged here (--all-blocks judges them): {}", elsewhere.join(", "));
+    }
     let mut outcome = eval::evaluate(&rows, &meas, &list);
     if a.all_blocks {
         let registered: Vec<&str> = crate::blocks::REGISTRY.iter().map(|b| b.name()).collect();
@@ -576,6 +602,24 @@ leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\t
         assert_eq!(p.len(), 1, "{p:?}");
         assert!(p[0].contains("'bitcell'"));
         println!("just past: --all-blocks with one block's run absent -> problem: CAUGHT");
+    }
+
+    #[test]
+    fn brief_rows_another_block_measures_are_judged_only_with_all_blocks() {
+        let rows = table::parse(TABLE, "table").unwrap();
+        let meas = measure::parse("line\ttt\t10\n", "measure.tsv").unwrap();
+        let list = notmet::parse("id\treason\ntc_range\tnot built\n", "list").unwrap();
+        let ids = |r: &[table::Row]| r.iter().map(|r| r.id.clone()).collect::<Vec<_>>();
+        // alone: the measured row and the listed row are judged, an unmeasured unlisted one is not
+        let (kept, out) = brief_rows_here(rows.clone(), &meas, &list, false);
+        assert!(ids(&kept).contains(&"line".to_string()) && ids(&kept).contains(&"tc_range".to_string()));
+        assert!(out.contains(&"vbb_track".to_string()) && !ids(&kept).contains(&"vbb_track".to_string()));
+        // the whole design: every brief row, so an unmeasured unlisted one is a problem
+        let (kept, out) = brief_rows_here(rows, &meas, &list, true);
+        assert!(out.is_empty() && ids(&kept).contains(&"vbb_track".to_string()));
+        let o = eval::evaluate(&kept, &meas, &list);
+        assert!(o.problems.iter().any(|p| p.contains("'vbb_track' is not measured")), "{:?}", o.problems);
+        println!("just past: a brief row no build measures, with --all-blocks -> problem: CAUGHT");
     }
 
     #[test]
