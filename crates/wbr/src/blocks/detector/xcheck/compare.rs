@@ -183,6 +183,12 @@ pub fn track(s: &Second, corner: &str) -> Option<f64> {
     worst
 }
 
+/// Whether a VR a second deck ended with lies within the supply (50 mV either side): a run-away
+/// ladder (the kit resistors' false state) shows VR far outside it.
+pub fn vr_in_rails(v: f64, vdd: f64) -> bool {
+    (-0.05..=vdd + 0.05).contains(&v)
+}
+
 /// The second deck's line at `corner`, `temp`, mV: the largest over the line codes.
 pub fn line(s: &Second, corner: &str, temp: i32) -> Option<f64> {
     LINE_CODES.into_iter().map(|c| Some(figures::line(s.trip(corner, temp, c, LINE_VDD[0])?, s.trip(corner, temp, c, LINE_VDD[1])?))).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
@@ -233,7 +239,7 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
     // the ladder stayed within the supply (a run-away simulation shows VR far outside it)
     for pt in &s.points {
         let vdd = pt.dut.vdd;
-        let inside = |v: Option<f64>| v.is_none_or(|v| (-0.05..=vdd + 0.05).contains(&v));
+        let inside = |v: Option<f64>| v.is_none_or(|v| vr_in_rails(v, vdd));
         let ok = pt.r.vr_end.is_some() && inside(pt.r.vr_end) && inside(pt.r.vr_end_tri);
         out.push(Line::new(
             "vr_in_rails",

@@ -171,7 +171,27 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     let n: usize = decks.iter().map(|(x, _)| x.duts.len()).sum();
     println!("xcheck detector ({} view): {} second decks, {n} detectors, {} jobs", ctx.view, decks.len(), ctx.jobs);
     let dirs: Vec<PathBuf> = decks.iter().map(|(x, _)| x.dir.clone()).collect();
-    let ran = crate::bench::pool::run_dirs(&dirs, deck::DECK, ctx.jobs);
+    let mut ran = crate::bench::pool::run_dirs(&dirs, deck::DECK, ctx.jobs);
+    // a deck whose ladder ran away (the kit resistors' false state: VR far outside the rails at
+    // the end of its fine ramp) is run once more with the default sparse solver instead of KLU:
+    // another Newton path, the same circuit; its VR is held by the comparison either way
+    let runaway: Vec<usize> = decks
+        .iter()
+        .enumerate()
+        .filter(|(_, (x, _))| deck::result(&x.dir, x.duts.len()).map_or(true, |rs| rs.iter().zip(&x.duts).any(|(r, d)| !r.vr_end.is_some_and(|v| compare::vr_in_rails(v, d.vdd)))))
+        .map(|(i, _)| i)
+        .collect();
+    if !runaway.is_empty() {
+        println!("xcheck detector: {} deck(s) with the ladder run away, run again without KLU", runaway.len());
+        for &i in &runaway {
+            let x = &decks[i].0;
+            fs::write(x.dir.join(deck::DECK), deck::deck(x)?.replace(" klu\n", "\n")).map_err(|e| format!("cannot write deck in {}: {e}", x.dir.display()))?;
+        }
+        let again: Vec<PathBuf> = runaway.iter().map(|&i| decks[i].0.dir.clone()).collect();
+        for (&i, r) in runaway.iter().zip(crate::bench::pool::run_dirs(&again, deck::DECK, ctx.jobs)) {
+            ran[i] = r;
+        }
+    }
     let mut second = Second::default();
     for ((x, level), r) in decks.iter().zip(&ran) {
         r.clone().map_err(|e| format!("{}: {e}", x.dir.display()))?;
