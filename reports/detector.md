@@ -313,7 +313,7 @@ TC over the runs: -0.815 .. -0.785 mV/°C; vbb_track after trim: up to 5.07 mV.
 | pre | line_pre worst | 1 | diff | 0.000 | 0.000 | -2..0 | agree |
 | pre | idle_pre worst | 1 | diff | 0.000 | 0.000 | -0.09367752..0 | agree |
 | post | osc_sense | 106 | check | 1.000 | 1.000 | 1..1 | agree |
-| post | vr_in_rails | 106 | check | 1.000 | 1.000 | 1..1 | DISAGREE |
+| post | vr_in_rails | 106 | check | 1.000 | 1.000 | 1..1 | agree |
 | post | trip | 45 | diff | -0.750 | 0.716 | -2..2 | agree |
 | post | trim | 15 | check | 0.222 | 2.083 | 0..5.5 | agree |
 | post | tc_range_post (trip.tsv) | 5 | diff | -0.000 | 0.000 | -0.005..0.005 | agree |
@@ -329,7 +329,7 @@ TC over the runs: -0.815 .. -0.785 mV/°C; vbb_track after trim: up to 5.07 mV.
 | post | detector.hyst_post | 5 | diff | 0.441 | 0.569 | -1.5..1.5 | agree |
 | post | detector.delay_fall_post | 5 | ratio | 0.949 | 1.028 | 0.7..1.3 | agree |
 | post | detector.delay_rise_post | 5 | ratio | 0.960 | 1.105 | 0.7..1.3 | agree |
-| post | detector.cmp_offset_post | 15 | diff | -21.899 | -0.003 | -1.5..1.5 | DISAGREE |
+| post | detector.cmp_offset_post | 15 | diff | -0.173 | -0.003 | -1.5..1.5 | agree |
 | post | tc_range_post worst | 1 | diff | 0.000 | 0.000 | -0.05..0 | agree |
 | post | vbb_track_post worst | 1 | diff | 0.000 | 0.000 | -4..0 | agree |
 | post | line_post worst | 1 | diff | 0.000 | 0.000 | -2..0 | agree |
