@@ -118,6 +118,11 @@ pub fn echo(s: &mut String, text: &str) {
 pub fn read_results(dir: &Path) -> Result<Vec<Vec<String>>, String> {
     let path = dir.join(RESULTS_FILE);
     let text = std::fs::read_to_string(&path).map_err(|_| format!("no {RESULTS_FILE}: the deck did not run (see ngspice.log)"))?;
+    results_lines(&text)
+}
+
+/// The text of a results file, split into words a line; error unless it ends with `done`.
+pub fn results_lines(text: &str) -> Result<Vec<Vec<String>>, String> {
     let lines: Vec<Vec<String>> = text
         .lines()
         .filter(|l| !l.trim().is_empty() && !l.starts_with('#'))

@@ -53,9 +53,10 @@ pub fn node_for(port: &str) -> Option<String> {
         "VO" => "vo".into(),
         "VR" => "vr".into(),
         _ => {
-            if let Some(g) = index("TC").filter(|g| *g < 4) {
+            let d = crate::blocks::detector::design::Design::default();
+            if let Some(g) = index("TC").filter(|g| *g < d.trim_groups.len()) {
                 tc(g)
-            } else if let Some(i) = index("LVL").filter(|i| *i < 7) {
+            } else if let Some(i) = index("LVL").filter(|i| *i < d.lvl_bits) {
                 lvl(i)
             } else {
                 return None;
@@ -67,8 +68,9 @@ pub fn node_for(port: &str) -> Option<String> {
 /// Every port the benches need of `.subckt detector`, as bench nodes.
 fn expected() -> Vec<String> {
     let mut v: Vec<String> = ["vdd", "vss", "vbb", OSC, "vo", "vr"].iter().map(|s| s.to_string()).collect();
-    v.extend((0..4).map(tc));
-    v.extend((0..7).map(lvl));
+    let d = crate::blocks::detector::design::Design::default();
+    v.extend((0..d.trim_groups.len()).map(tc));
+    v.extend((0..d.lvl_bits).map(lvl));
     v
 }
 

@@ -30,7 +30,7 @@
 mod calc;
 mod cmp;
 mod deck;
-mod dut;
+pub(crate) mod dut;
 mod figures;
 pub(crate) mod trip;
 

@@ -29,7 +29,6 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::bench::ports::logical_lines;
 
 pub const DECK: &str = "xcheck.spice";
 pub const RESULTS: &str = "results.txt";
@@ -122,14 +121,7 @@ fn norm(p: &str) -> String {
 
 /// The port names of `.subckt detector` in `text`, in order (parameters dropped).
 pub fn ports(text: &str) -> Result<Vec<String>, String> {
-    let line = logical_lines(text)
-        .into_iter()
-        .find(|l| {
-            let mut w = l.split_whitespace();
-            matches!((w.next(), w.next()), (Some(a), Some(b)) if a.eq_ignore_ascii_case(".subckt") && b.eq_ignore_ascii_case("detector"))
-        })
-        .ok_or("no '.subckt detector' line")?;
-    let ports: Vec<String> = line.split_whitespace().skip(2).filter(|w| !w.contains('=')).map(norm).collect();
+    let ports: Vec<String> = crate::blocks::detector::bench::dut::subckt_ports(text, "detector").ok_or("no '.subckt detector' line")?.iter().map(|p| norm(p)).collect();
     let want = crate::blocks::detector::schematic::top_ports(&crate::blocks::detector::design::Design::default());
     let missing: Vec<&String> = want.iter().filter(|p| !ports.contains(p)).collect();
     if !missing.is_empty() {
@@ -340,20 +332,13 @@ pub struct DutResult {
     pub th_up: Option<f64>,
 }
 
-fn val(w: Option<&String>) -> Option<f64> {
-    w.and_then(|w| w.parse::<f64>().ok()).filter(|v| v.is_finite())
-}
-
 /// Parse a finished deck's results for `n` DUTs.
 pub fn parse(text: &str, n: usize) -> Result<Vec<DutResult>, String> {
-    let lines: Vec<Vec<String>> = text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#')).map(|l| l.split_whitespace().map(String::from).collect()).collect();
-    if lines.last().map(|l| l[0].as_str()) != Some("done") {
-        return Err(format!("{RESULTS} is incomplete: the simulation stopped early (see ngspice.log)"));
-    }
+    let lines = crate::bench::deck::results_lines(text)?;
     let mut r = vec![DutResult::default(); n];
     for l in &lines {
         let Some(k) = l.get(1).and_then(|k| k.parse::<usize>().ok()).filter(|k| *k < n) else { continue };
-        let v = val(l.get(2));
+        let v = crate::bench::deck::value(l.get(2));
         let d = &mut r[k];
         let slot = match l[0].as_str() {
             "coarse" => &mut d.coarse,
