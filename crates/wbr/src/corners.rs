@@ -86,6 +86,14 @@ mod tests {
     use super::*;
 
     #[test]
+    fn one_supply_at_every_corner() {
+        // the brief's generator rows are at VDD = 1.2 V; the benches read it from here once
+        let c = all();
+        assert!(!c.is_empty() && c.iter().all(|x| x.vdd == c[0].vdd), "spec/corners.tsv: one VDD at every corner");
+        assert_eq!(c[0].vdd, 1.2, "the brief's VDD");
+    }
+
+    #[test]
     fn committed_file_pairs_ss_hrhc_ff_lrlc_tt_nominal() {
         let all = all();
         assert_eq!(all.len(), 15);

@@ -164,7 +164,7 @@ impl Figures {
                     // an idle point with OSC_ON high (or a missing trip) is no idle point
                     // (nor one on a spurious operating point: VR far below any code's)
                     let ua = i
-                        .filter(|i| i.osc < super::VDD / 2.0 && i.vr >= super::deck::VR_SANE && fd.trip_at(t).is_finite())
+                        .filter(|i| i.osc < super::vdd() / 2.0 && i.vr >= super::deck::VR_SANE && fd.trip_at(t).is_finite())
                         .map(|i| i.ua)
                         .unwrap_or(f64::NAN);
                     if let Some(i) = i {

@@ -55,8 +55,11 @@ pub const MC_RUNS: u32 = 40;
 pub const MC_SECTION: &str = "tt_mm";
 /// The line's supplies, V.
 pub const LINE_VDDS: [f64; 2] = [1.1, 1.3];
-/// The supply of every other measurement, V.
-pub const VDD: f64 = 1.2;
+/// The supply of every measurement but the line's, V: spec/corners.tsv's, the same at every
+/// corner (a unit test of the corners holds it).
+pub fn vdd() -> f64 {
+    crate::corners::all().first().expect("spec/corners.tsv has corners").vdd
+}
 /// The pump's and the well's share of the generator's idle current, uA, allotted by the hand
 /// analysis until the pump exists: reports/hand_analysis.md, idle share table, worst case
 /// 0.507 uA at ff 100 C. `idle` = the detector's measured idle current + this.
@@ -146,7 +149,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 netlist: &netlist,
                 view: &ctx.view,
                 temp: 27,
-                vdd: VDD,
+                vdd: vdd(),
                 tc: code,
                 lvl: LVL_NOM,
                 vbb: "0".into(),
@@ -168,7 +171,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 netlist: &ctx.netlist,
                 view: &ctx.view,
                 temp: 27,
-                vdd: VDD,
+                vdd: vdd(),
                 tc: TC_NOM,
                 lvl: LVL_NOM,
                 vbb: "0".into(),
@@ -233,7 +236,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 netlist: &netlist,
                 view: &ctx.view,
                 temp: t,
-                vdd: VDD,
+                vdd: vdd(),
                 tc: TC_NOM,
                 lvl: f.lvl.unwrap_or(LVL_NOM),
                 vbb: cmp::vbb_pwl(trip),

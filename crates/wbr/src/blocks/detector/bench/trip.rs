@@ -150,7 +150,7 @@ fn idle(o: &mut String, temps: &[i32]) {
         let _ = writeln!(o, "  dc vbb $&vs $&vb -0.001");
         let _ = writeln!(o, "  let nn = length(v(vr)) - 1");
         let _ = writeln!(o, "  let idd = -1e6*vdd#branch[$&nn]\n  let vosc = v({})[$&nn]\n  let vop = v(vo)[$&nn]\n  let vrp = v(vr)[$&nn]", dut::OSC);
-        let _ = writeln!(o, "  if vrp >= {} and vosc < {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE, 0.2 * super::VDD);
+        let _ = writeln!(o, "  if vrp >= {} and vosc < {}\n    break\n  end\n  let ka = ka + 1\nend", deck::VR_SANE, 0.2 * super::vdd());
         let _ = writeln!(o, "option temp = {t}");
         echo(o, &format!("idle {t} $&vb $&idd $&vosc $&vop $&vrp"));
     }

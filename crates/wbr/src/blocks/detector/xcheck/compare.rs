@@ -6,6 +6,7 @@ use super::super::design::TC_NOM;
 use super::figures::{self, coverage, coverage_margin};
 use super::primary::Primary;
 use super::{codes, Second, LINE_CODES, LINE_VDD};
+use crate::blocks::detector::bench::vdd;
 use crate::spec::measure::Measurement;
 
 // Tolerances. "Seen" is the spread against a primary-like bench run by hand (DC sweeps of VBB
@@ -161,7 +162,7 @@ pub fn tc3(s: &Second, corner: &str, code: usize) -> Option<f64> {
     if !full_temps(s, corner) {
         return None;
     }
-    let pts: Vec<(f64, f64)> = s.temps(corner).into_iter().filter_map(|t| Some((t as f64, s.trip(corner, t, code, 1.2)? * 1e3))).collect();
+    let pts: Vec<(f64, f64)> = s.temps(corner).into_iter().filter_map(|t| Some((t as f64, s.trip(corner, t, code, vdd())? * 1e3))).collect();
     if pts.len() < 2 { None } else { figures::slope(&pts) }
 }
 
@@ -176,7 +177,7 @@ pub fn track(s: &Second, corner: &str) -> Option<f64> {
     let mut worst: Option<f64> = None;
     for c in codes() {
         let nom = tc3(s, "tt", c)?;
-        let trips: Vec<(i32, f64)> = s.temps(corner).into_iter().filter_map(|t| Some((t, s.trip(corner, t, c, 1.2)?))).collect();
+        let trips: Vec<(i32, f64)> = s.temps(corner).into_iter().filter_map(|t| Some((t, s.trip(corner, t, c, vdd())?))).collect();
         let e = figures::track(&trips, nom)?;
         worst = Some(worst.map_or(e, |w: f64| w.max(e)));
     }
@@ -196,12 +197,12 @@ pub fn line(s: &Second, corner: &str, temp: i32) -> Option<f64> {
 
 /// The second deck's idle current at `corner`, `temp`, uA: the larger of codes 0 and 15.
 pub fn idle(s: &Second, corner: &str, temp: i32) -> Option<f64> {
-    LINE_CODES.iter().map(|&k| s.at(corner, temp, k, 1.2)?.r.idle.map(|i| -i * 1e6)).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
+    LINE_CODES.iter().map(|&k| s.at(corner, temp, k, vdd())?.r.idle.map(|i| -i * 1e6)).collect::<Option<Vec<f64>>>()?.into_iter().reduce(f64::max)
 }
 
 /// The DUT of the step-and-triangle run at `corner` (TC_NOM, 27 C, VDD 1.2 V).
 fn tri<'a>(s: &'a Second, corner: &str) -> Option<&'a super::deck::DutResult> {
-    s.at(corner, 27, TC_NOM, 1.2).map(|p| &p.r)
+    s.at(corner, 27, TC_NOM, vdd()).map(|p| &p.r)
 }
 
 /// Hold every primary figure against the second deck's.
@@ -258,7 +259,7 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
     for c in &corners {
         for t in s.temps(c) {
             for code in codes() {
-                let Some(pt) = s.at(c, t, code, 1.2) else { continue };
+                let Some(pt) = s.at(c, t, code, vdd()) else { continue };
                 let (p1, s1) = (p.trip(c, code, t).map_or(f64::NAN, |v| v * 1e3), pt.r.trip.map_or(f64::NAN, |v| v * 1e3));
                 out.push(Line::diff("trip", &format!("{} code {code} lvl {}", label(c, t), pt.dut.lvl), p1, s1, TRIP_TOL_MV, "mV"));
                 if t == 27 {
@@ -302,7 +303,7 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
             out.push(Line::ratio(&gi_id, &l, p.get(&gi_id, &l), i2 + IDLE_ALLOT_UA, IDLE_TOL, "uA"));
             // where idle is read, the hold must have settled and kept OSC_ON low (the pump idling)
             for k in LINE_CODES {
-                let Some(pt) = s.at(c, t, k, 1.2) else { continue };
+                let Some(pt) = s.at(c, t, k, vdd()) else { continue };
                 let (a, b, h) = (pt.r.idle, pt.r.idle_early, pt.r.osc_idle);
                 let drift = match (a, b) {
                     (Some(a), Some(b)) => ((a - b) / a).abs(),
@@ -353,7 +354,7 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
         if !s.temps(&c).contains(&t) {
             continue; // a corner this run did not simulate
         }
-        let v = s.at(&c, t, TC_NOM, 1.2).and_then(|x| Some((x.r.vo? - x.r.vr?) * 1e3)).unwrap_or(f64::NAN);
+        let v = s.at(&c, t, TC_NOM, vdd()).and_then(|x| Some((x.r.vo? - x.r.vr?) * 1e3)).unwrap_or(f64::NAN);
         out.push(Line::diff(&of_id, &m.corner, m.value, v, OFFSET_TOL_MV, "mV"));
     }
 

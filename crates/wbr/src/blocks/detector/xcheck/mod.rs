@@ -61,7 +61,7 @@ pub fn codes() -> Vec<usize> {
 /// (68, 83 and 98 mV at codes 0, 6 and 15, tt 27 C), so its largest over the codes is at an end.
 pub const LINE_CODES: [usize; 2] = [0, 15];
 /// The supplies of the line figure, V.
-pub const LINE_VDD: [f64; 2] = [1.1, 1.3];
+pub const LINE_VDD: [f64; 2] = crate::blocks::detector::bench::LINE_VDDS;
 
 /// One DUT's results at one corner.
 #[derive(Clone, Debug)]
