@@ -33,6 +33,9 @@ use crate::route::{Metal, hwire, stack, vwire};
 /// Pitch of the columns in the gaps and the margin: a via's widest pad (about 0.4 um) and
 /// the wider spacing of met2 and met4 (0.3 um) with room to spare, nm.
 const COLUMN_PITCH: i64 = 1000;
+/// Pitch of gap B's columns: wider than the others, since the shields' wrap (WRAP_W) and the
+/// OSC_ON stack's met3 pad, grown along the wire to met3's min area, sit side by side there, nm.
+const GAP_B_PITCH: i64 = 1200;
 /// OSC_ON's met3 wire: as tall as a via2 pad grown to met3's min area along the wire, nm.
 const OSC_W: i64 = 400;
 /// Gap between OSC_ON's wire and each shield: met3 spacing (m3.2) plus 50 nm, inside the
@@ -169,7 +172,7 @@ pub fn layout_framed(k: &Kit, d: &Design, d_pair: &Design, d_cmp: &Design) -> (V
 
     // ---- gap B: VSS column b0 (also the shields' wrap), OSC_ON stack at b1, VDD column b3
     let cmp_x1 = cmp.outline.x1;
-    let b: Vec<i64> = [1200, 2400, 3600].iter().map(|o| cmp_x1 + o).collect();
+    let b: Vec<i64> = (1..=3).map(|i| cmp_x1 + i * GAP_B_PITCH).collect();
     let (lvss, lvdd) = (ladder.pin("VSS"), ladder.pin("VDD"));
     // VSS: comparator's rail out to b0, down to the ladder's rail, in
     hwire(&mut c, k, m1, cmp.outline.x1 - g, b[0] + w1, cvss.cy(), cvss.h());

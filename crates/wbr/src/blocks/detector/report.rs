@@ -36,6 +36,7 @@ fn num(r: &[(String, String)], name: &str) -> f64 {
 fn figure_table(o: &mut String, m: &[Measurement], rows: &[Row], base: &str, title: &str, digits: usize) -> Result<(), String> {
     let (pre, post) = (format!("{base}_pre"), format!("{base}_post"));
     let r = row(rows, if rows.iter().any(|r| r.id == pre) { &pre } else { base })?;
+    let has_post = rows.iter().any(|r| r.id == post) || r.id == base;
     writeln!(o, "\n### {title} ({}, limit {})\n", r.id.trim_end_matches("_pre"), r.op.describe(&r.unit)).unwrap();
     writeln!(o, "| corner | schematic | extracted | pass |\n|---|---|---|---|").unwrap();
     let mut corners = corners_of(m, &pre);
@@ -47,7 +48,8 @@ fn figure_table(o: &mut String, m: &[Measurement], rows: &[Row], base: &str, tit
     corners.sort_by_key(|c| crate::blocks::report::corner_key(c));
     for c in corners {
         let (a, b) = (get(m, &pre, &c), get(m, &post, &c));
-        let ok = meets(r, a) && (b.is_none() || meets(r, b));
+        // a figure the table asks of the extracted view is judged there too: missing is not met
+        let ok = meets(r, a) && (!has_post || meets(r, b));
         writeln!(o, "| {c} | {} | {} | {} |", fmt(a, digits), fmt(b, digits), verdict(Some(ok))).unwrap();
     }
     Ok(())
