@@ -8,9 +8,11 @@
 pub mod array;
 pub mod bitcell;
 pub mod detector;
+pub mod pump;
 pub mod report;
 pub mod testcap;
 pub mod testres;
+pub mod vbbgen;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -29,6 +31,8 @@ pub static REGISTRY: &[&dyn Block] = &[
     &detector::pair::PAIR,
     &detector::ladder::LADDER,
     &detector::cmp::CMP,
+    &pump::PUMP,
+    &vbbgen::VBBGEN,
 ];
 
 /// A block by name; an unknown name is an error naming it and the known ones.

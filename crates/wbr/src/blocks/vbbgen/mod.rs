@@ -1,0 +1,65 @@
+//! The back-bias generator tile (the paper's Fig. 5): the NTD level detector and the gated
+//! pump in one layout, the loop closed on OSC_ON (routed between grounded shields) and VBB,
+//! with CFF, the detector's speed-up capacitor.
+//!
+//! Why CFF. The pair's output VO answers VBB through a time constant of several microseconds
+//! (MP0's 80 um strings: their gate capacitance on VO against their small transconductance,
+//! 1.3-14 us of comparator delay at 10 mV overdrive, reports/detector.md). A pump that takes
+//! the well down at tens of mV/us then runs past the trip by a hundred millivolts and more
+//! before OSC_ON falls, and at cold, where the well does not leak back, VBB stays there. CFF
+//! from VBB to VO makes the step response of VO a capacitive divider with the same ratio as
+//! the pair's DC gain dVO/dVBB (about 1/2.7): VO follows VBB at once, the comparator alone sets
+//! the loop delay. It changes no DC figure of the detector (trip, TC, line, idle).
+//!
+//! Its closed-loop benches live in `bench/`; its report in `report.rs`.
+
+pub mod layout;
+pub mod schematic;
+
+use super::{Block, Checks, ParamSpec, Params, Port, Views};
+use crate::blocks::detector;
+use crate::kit::Kit;
+
+/// Sizes of the tile's own devices, nm.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Design {
+    /// CFF (cap_mim_m3_1) W x L: about 1.8 pF against VO's 3-4 pF (the MP0 strings' gates,
+    /// the comparator's input and bias gates), the divider ratio of the pair's DC gain.
+    pub cff_w: i64,
+    pub cff_l: i64,
+}
+
+impl Default for Design {
+    fn default() -> Self {
+        Design { cff_w: 30_000, cff_l: 30_000 }
+    }
+}
+
+pub struct Vbbgen;
+pub static VBBGEN: Vbbgen = Vbbgen;
+
+impl Block for Vbbgen {
+    fn name(&self) -> &'static str {
+        "vbbgen"
+    }
+    fn about(&self) -> &'static str {
+        "back-bias generator tile: detector, pump and CFF, the loop closed on OSC_ON (shielded) and VBB"
+    }
+    fn params(&self) -> &'static [ParamSpec] {
+        &[]
+    }
+    fn ports(&self, _p: &Params) -> Vec<Port> {
+        schematic::ports().iter().map(|n| detector::port(n)).collect()
+    }
+    fn views(&self, k: &'static Kit, _p: &Params) -> Result<Views, String> {
+        let d = Design::default();
+        let (cells, pins, outline) = layout::layout(k, &d);
+        Ok(Views { subckts: schematic::schematic(k, &d), cells, pins, outline })
+    }
+    fn checks(&self) -> Checks {
+        Checks { guard: true, osc_shield: true }
+    }
+    fn bench_corners(&self) -> &'static str {
+        "tt,ss,ff,sf,fs"
+    }
+}
