@@ -31,6 +31,7 @@ pub mod pool;
 pub(crate) mod ports;
 mod report;
 mod wave;
+pub mod well_load;
 mod wr;
 pub mod xcheck;
 
