@@ -33,7 +33,7 @@ fn num(r: &[(String, String)], name: &str) -> f64 {
 }
 
 /// One spec row's figures, pre and post side by side, at every corner either view has.
-fn figure_table(o: &mut String, m: &[Measurement], rows: &[Row], base: &str, title: &str, digits: usize) -> Result<(), String> {
+pub fn figure_table(o: &mut String, m: &[Measurement], rows: &[Row], base: &str, title: &str, digits: usize) -> Result<(), String> {
     let (pre, post) = (format!("{base}_pre"), format!("{base}_post"));
     let r = row(rows, if rows.iter().any(|r| r.id == pre) { &pre } else { base })?;
     let has_post = rows.iter().any(|r| r.id == post) || r.id == base;
@@ -74,7 +74,7 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
          diode-connected from VDD to VO; MP1, {} strings from VO to VSS, gates on VBB, in its own n-well on VO. \
          The level ladder (res_xhigh_po) puts VR on a tap of VDD; LVL[6:0] shorts binary segments under it \
          (code up, VR down, VBB deeper), and OSC_ON shorts a small hysteresis segment while the pump runs. \
-         The comparator (PMOS input pair, biased from VO like MP0) drives OSC_ON high while VO > VR, i.e. \
+         The comparator (PMOS input pair, its tail and second stage biased from VR) drives OSC_ON high while VO > VR, i.e. \
          while VBB is above its trip. Each die (corner) is trimmed once at 27 °C per TC code to {VBB_TARGET} V; \
          the design codes are TC {TC_NOM}, LVL {LVL_NOM}.\n",
         d.n0_base,
@@ -87,7 +87,7 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
     .unwrap();
     writeln!(o, "![layout](detector/layout.png)\n").unwrap();
     o += &crate::blocks::layout_report(build, rows, "detector")?;
-    area(&mut o, build);
+    area(&mut o, build, "detector", "the stretch row gen_area counts it with the pump's");
 
     writeln!(o, "\n## The brief's rows on this block\n").unwrap();
     for (base, t, dg) in [("tc_range", "trim covers TC: coverage point, mV/°C", 3), ("vbb_track", "largest deviation from the programmed line, mV", 2), ("line", "trip move for VDD 1.1 → 1.3 V, worst code, mV", 1), ("idle", "generator idle current (detector + the pump's allotment), uA", 3)] {
@@ -126,16 +126,18 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
     Ok(o)
 }
 
-/// The outline and the parts' sizes, from the views.
-fn area(o: &mut String, build: &Path) {
-    let lef = std::fs::read_to_string(build.join("views/detector.lef")).unwrap_or_default();
+/// The block's outline and area, from its LEF in the run's views.
+pub fn area(o: &mut String, build: &Path, block: &str, note: &str) -> Option<f64> {
+    let lef = std::fs::read_to_string(build.join(format!("views/{block}.lef"))).unwrap_or_default();
     let size = lef.lines().find_map(|l| l.trim().strip_prefix("SIZE ")).map(|s| s.trim_end_matches(" ;").to_string());
     if let Some(s) = size {
         let dims: Vec<f64> = s.split(" BY ").filter_map(|v| v.trim().parse().ok()).collect();
         if dims.len() == 2 {
-            writeln!(o, "\nArea: {} x {} um = {:.0} um² (the stretch row gen_area counts it with the pump's).", dims[0], dims[1], dims[0] * dims[1]).unwrap();
+            writeln!(o, "\nArea: {} x {} um = {:.0} um² ({note}).", dims[0], dims[1], dims[0] * dims[1]).unwrap();
+            return Some(dims[0] * dims[1]);
         }
     }
+    None
 }
 
 /// TC of every code at every corner, pre and post, and the trip-against-temperature plots.

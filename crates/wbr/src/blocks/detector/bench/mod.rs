@@ -27,9 +27,9 @@
 //! `cmp` (the decks and their results), `calc` (the figures' arithmetic), `figures` (tables and
 //! measure.tsv files).
 
-mod calc;
+pub mod calc;
 mod cmp;
-mod deck;
+pub mod deck;
 pub(crate) mod dut;
 mod figures;
 pub(crate) mod trip;

@@ -1,0 +1,681 @@
+//! The generator's closed-loop benches: plain ngspice decks of the tile (its schematic, or its
+//! extraction in the RC style spec/corners.tsv pairs with the corner) with the 16x16 array's
+//! well as extracted (`bench::well_load`), each run in a folder of its own.
+//!
+//! Step 1, trim (DC, the detector's own trim-and-trip deck on the tile's detector schematic,
+//! `detector::bench::trip`): per process corner, TC code TC_NOM, the LVL code whose trip is
+//! nearest -0.4 V at 27 °C, and the DC trip at -30, 27 and 100 °C at that code. The same codes
+//! serve both views: a die is trimmed once.
+//!
+//! Step 2, at each point (process corner, temperature):
+//! - `pumpdown`: the loop programmed to its deepest level (LVL all ones), so that OSC_ON stays
+//!   high through -0.4 V at every temperature (the trimmed level is shallower than -0.4 V below
+//!   27 °C); from the stopped pump and VBB = 0 V, the time VBB takes to reach -0.4 V.
+//! - `loop`: the trimmed codes, from VBB = 0 V: pump-down and settling (`T_SETTLE`), then the
+//!   regulated window (`RIPPLE_WIN`: ripple peak to peak, mean level), then the line step VDD
+//!   1.2 -> 1.3 V in 1 us, a window, 1.3 -> 1.1 V in 1 us, a window: line = |mean(1.3) -
+//!   mean(1.1)|.
+//! - `idle`: an operating point with VBB held `IDLE_PAST_V` past the DC trip (OSC_ON low, the
+//!   ring and both stages gated off): I(VDD) of the whole tile and the well.
+//! - `startup`: VDD from 0 in `STARTUP_RAMP`, every node from 0: the highest VBB while the
+//!   supply comes up (the deep n-well couples the well up) and the time until VBB first
+//!   reaches 20 mV short of the DC trip.
+//! - `open`: the loop at its deepest level with VBB held by a source at `OPEN_LEVELS` in turn
+//!   (OSC_ON high): the current the pump takes out of the well at each level, the supply's,
+//!   the efficiency at -0.4 V and the lowest VBB (the level where the output current falls
+//!   to zero, by linear extrapolation of the last two levels).
+
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use crate::bench::deck::{DECK_FILE, RESULTS_FILE, read_results, value};
+use crate::bench::pool;
+use crate::blocks::BenchCtx;
+use crate::blocks::detector::bench::deck::{self as ddeck, LVL_MAX, Setup};
+use crate::blocks::detector::bench::{calc, dut, trip, vdd};
+use crate::blocks::detector::design::{LVL_NOM, TC_NOM};
+
+/// The CI form's points: typical, and the two extremes (slow cold: the slowest pump-down and
+/// comparator; fast hot: the largest well and pump leakage, the fastest clocks).
+pub const POINTS_SHORT: [(&str, i32); 3] = [("tt", 27), ("ss", -30), ("ff", 100)];
+/// The full form's: tt ss ff at -30, 27, 100 °C, sf and fs once (the skewed corners at the
+/// ends where the analysis found them worst: sf cold, fs hot).
+pub fn points_full() -> Vec<(String, i32)> {
+    let mut v: Vec<(String, i32)> = vec![];
+    for c in ["tt", "ss", "ff"] {
+        for t in [-30, 27, 100] {
+            v.push((c.into(), t));
+        }
+    }
+    v.push(("sf".into(), -30));
+    v.push(("fs".into(), 100));
+    v
+}
+
+/// Target of the pump-down, V (the brief's row: 0 -> -0.4 V).
+pub const PD_TARGET: f64 = -0.4;
+/// Length of the pump-down run, us: the row's 20 us and a margin to see a slow one finish.
+pub const PD_END_US: f64 = 30.0;
+/// Settling before the regulated window, and the window, us.
+pub const T_SETTLE_US: f64 = 30.0;
+pub const RIPPLE_WIN_US: f64 = 10.0;
+/// The line step: each supply held this long after its 1 us ramp, the mean taken over the
+/// second half of the hold, us.
+pub const LINE_HOLD_US: f64 = 12.0;
+pub const LINE_RAMP_US: f64 = 1.0;
+pub const LINE_VDDS: [f64; 2] = [1.3, 1.1];
+/// The idle point: VBB this far past the DC trip on its deep side (OSC_ON low), V.
+pub const IDLE_PAST_V: f64 = 0.010;
+/// Start-up: the supply's ramp from 0 and the run's length, us.
+pub const STARTUP_RAMP_US: f64 = 5.0;
+pub const STARTUP_END_US: f64 = 40.0;
+/// Start-up is done when VBB first comes within this of the DC trip, V.
+pub const STARTUP_NEAR_V: f64 = 0.020;
+/// Open loop: the well levels held in turn, V (all shallower than the deepest level's trip at
+/// every corner, about -0.55 V, so that OSC_ON stays high), each for OPEN_HOLD_US after the boost's enable
+/// has risen (OPEN_START_US), the current averaged over its last OPEN_AVG_US.
+pub const OPEN_LEVELS: [f64; 4] = [0.0, -0.2, -0.4, -0.5];
+pub const OPEN_START_US: f64 = 8.0;
+pub const OPEN_HOLD_US: f64 = 3.0;
+pub const OPEN_AVG_US: f64 = 1.5;
+/// Maximum time step of the transients, ns: a tenth of the ring's fastest half period
+/// (about 35 ns at ff -30 °C) keeps every clock edge resolved.
+pub const MAX_STEP_NS: f64 = 2.0;
+
+/// The decks of step 2, by name.
+pub const DECKS: [&str; 5] = ["pumpdown", "loop", "idle", "startup", "open"];
+
+/// The decks a run asks for (`--opt decks=a,b`; all by default).
+fn decks_asked(ctx: &BenchCtx) -> Result<Vec<String>, String> {
+    match ctx.opts.iter().find(|(k, _)| k == "decks") {
+        None => Ok(DECKS.iter().map(|s| s.to_string()).collect()),
+        Some((_, v)) => v
+            .split(',')
+            .map(|d| if DECKS.contains(&d) { Ok(d.to_string()) } else { Err(format!("bad value: --opt decks '{d}' (known: {})", DECKS.join(", "))) })
+            .collect(),
+    }
+}
+
+/// The points of a run: the form's, or the corners and temperatures given when the form is
+/// `given`.
+fn points(ctx: &BenchCtx) -> Result<Vec<(String, i32)>, String> {
+    let mut form = "short";
+    for (k, v) in &ctx.opts {
+        match k.as_str() {
+            "form" => form = v.as_str(),
+            "decks" => {}
+            _ => return Err(format!("unknown bench option '{k}' of block vbbgen (known: form, decks)")),
+        }
+    }
+    match form {
+        "short" => Ok(POINTS_SHORT.iter().map(|(c, t)| (c.to_string(), *t)).collect()),
+        "full" => Ok(points_full()),
+        "given" => Ok(ctx.corners.iter().flat_map(|c| ctx.temps.iter().map(move |t| (c.clone(), *t))).collect()),
+        _ => Err(format!("bad value: --opt form '{form}' (known: short, full, given)")),
+    }
+}
+
+/// The tile under test, connected by port name.
+pub fn dut_of(netlist: &Path) -> Result<dut::Dut, String> {
+    let text = fs::read_to_string(netlist).map_err(|e| format!("cannot read netlist {}: {e}", netlist.display()))?;
+    let ports = dut::subckt_ports(&text, "vbbgen").ok_or_else(|| format!("netlist {}: no .subckt vbbgen", netlist.display()))?;
+    let mut nodes = vec![];
+    for p in &ports {
+        nodes.push(dut::node_for(p).ok_or_else(|| format!("netlist {}: vbbgen port '{p}' is not one of the tile's", netlist.display()))?);
+    }
+    Ok(dut::Dut { name: "vbbgen".into(), nodes })
+}
+
+/// What every closed-loop deck shares: title, models, the tile and the well, the supply, the
+/// codes.
+pub struct Point<'a> {
+    pub title: String,
+    pub corner: &'a str,
+    pub temp: i32,
+    pub lib: &'a Path,
+    pub netlist: &'a Path,
+    pub well: &'a Path,
+    pub dut: &'a dut::Dut,
+    pub lvl: usize,
+    /// The supply source's value (a number or a pwl).
+    pub vdd: String,
+    /// The VBB node: free (None) or held by a source of this value.
+    pub vbb: Option<String>,
+}
+
+fn head(p: &Point) -> String {
+    let mut o = String::new();
+    let _ = writeln!(o, "* {}", p.title);
+    let _ = writeln!(o, "* vbbgen closed loop: corner {} {} C, TC code {TC_NOM}, LVL code {}", p.corner, p.temp, p.lvl);
+    let _ = writeln!(o, "* written by `wbr bench vbbgen`; run by hand with: ngspice -b {DECK_FILE}\n");
+    let _ = writeln!(o, ".lib {} {}", p.lib.display(), p.corner);
+    let _ = writeln!(o, ".include {}", p.netlist.display());
+    let _ = writeln!(o, ".include {}", p.well.display());
+    let _ = writeln!(o, ".temp {}", p.temp);
+    // KLU for the extracted netlists' RC nodes. gmin: the transients run at 1e-15, since the
+    // well's merged junctions (m = 256) would carry 256 gmin each, a nanoampere of false
+    // leakage that lets the well leak back at cold where it does not; the operating points at
+    // the detector decks' 1e-12 (the ladder's false states, see detector::bench::deck)
+    let _ = writeln!(o, ".option klu gmin={}", if p.vbb.is_some() || p.title.contains("idle") { "1e-12" } else { "1e-15" });
+    let _ = writeln!(o, "\nVdd vdd 0 {}", p.vdd);
+    let _ = writeln!(o, "Vss vss 0 0");
+    for g in 0..ddeck::TC_BITS {
+        let _ = writeln!(o, "Vtc{g} {} 0 {}", dut::tc(g), if ddeck::bit(TC_NOM, g) { "'vdd_code'" } else { "0" });
+    }
+    for i in 0..ddeck::LVL_BITS {
+        let _ = writeln!(o, "Vlvl{i} {} 0 {}", dut::lvl(i), if ddeck::bit(p.lvl, i) { "'vdd_code'" } else { "0" });
+    }
+    let _ = writeln!(o, ".param vdd_code={}", vdd());
+    if let Some(v) = &p.vbb {
+        let _ = writeln!(o, "Vbbs vbb 0 {v}");
+    }
+    let _ = writeln!(o, "\n* the tile, and the 16x16 array's p-well as extracted (hold state)");
+    o += &p.dut.instance("Xdut");
+    let _ = writeln!(o, "Xwell vbb vdd vss {}", crate::bench::well_load::SUBCKT);
+    o
+}
+
+fn control(o: &mut String) {
+    let _ = writeln!(o, "\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
+}
+
+fn done(o: &mut String) {
+    let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
+}
+
+/// `name value` to the results file from a meas of the same name.
+fn emit(o: &mut String, names: &[&str]) {
+    for n in names {
+        let _ = writeln!(o, "echo \"{n} $&{n}\" >> {RESULTS_FILE}");
+    }
+}
+
+pub fn pumpdown_deck(p: &Point) -> String {
+    let mut o = head(p);
+    let _ = writeln!(o, ".ic v(vbb)=0");
+    control(&mut o);
+    let _ = writeln!(o, "tran 1n {PD_END_US}u 0 {MAX_STEP_NS}n");
+    let _ = writeln!(o, "meas tran tpd when v(vbb)={PD_TARGET} fall=1");
+    let _ = writeln!(o, "meas tran vend find v(vbb) at={PD_END_US}u");
+    let _ = writeln!(o, "meas tran oscon find v(osc) at=1u");
+    emit(&mut o, &["tpd", "vend", "oscon"]);
+    let _ = writeln!(o, "wrdata pumpdown.txt v(vbb) v(osc)");
+    done(&mut o);
+    o
+}
+
+/// The loop deck's supply: 1.2 V, then the line's steps.
+pub fn loop_vdd() -> String {
+    let t0 = T_SETTLE_US + RIPPLE_WIN_US;
+    let v0 = vdd();
+    let mut pts = vec![(0.0, v0), (t0, v0)];
+    let mut t = t0;
+    for v in LINE_VDDS {
+        pts.push((t + LINE_RAMP_US, v));
+        t += LINE_RAMP_US + LINE_HOLD_US;
+        pts.push((t, v));
+    }
+    format!("pwl({})", pts.iter().map(|(t, v)| format!("{t}u {v}")).collect::<Vec<_>>().join(" "))
+}
+
+/// End of the loop deck, us.
+pub fn loop_end_us() -> f64 {
+    T_SETTLE_US + RIPPLE_WIN_US + LINE_VDDS.len() as f64 * (LINE_RAMP_US + LINE_HOLD_US)
+}
+
+pub fn loop_deck(p: &Point) -> String {
+    let mut o = head(p);
+    let _ = writeln!(o, ".ic v(vbb)=0");
+    control(&mut o);
+    let end = loop_end_us();
+    let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
+    let (w0, w1) = (T_SETTLE_US, T_SETTLE_US + RIPPLE_WIN_US);
+    let _ = writeln!(o, "meas tran rmin min v(vbb) from={w0}u to={w1}u");
+    let _ = writeln!(o, "meas tran rmax max v(vbb) from={w0}u to={w1}u");
+    let _ = writeln!(o, "meas tran rmean avg v(vbb) from={w0}u to={w1}u");
+    let _ = writeln!(o, "meas tran tpd when v(vbb)={PD_TARGET} fall=1");
+    let mut names = vec!["rmin", "rmax", "rmean", "tpd"];
+    let mut t = w1;
+    let mut line_names = vec![];
+    for (i, _) in LINE_VDDS.iter().enumerate() {
+        t += LINE_RAMP_US + LINE_HOLD_US;
+        let n = format!("lmean{i}");
+        let _ = writeln!(o, "meas tran {n} avg v(vbb) from={}u to={t}u", t - LINE_HOLD_US / 2.0);
+        line_names.push(n);
+    }
+    names.extend(line_names.iter().map(|s| s.as_str()));
+    emit(&mut o, &names);
+    let _ = writeln!(o, "wrdata loop.txt v(vbb) v(osc)");
+    done(&mut o);
+    o
+}
+
+pub fn idle_deck(p: &Point) -> String {
+    let mut o = head(p);
+    let _ = writeln!(o, ".nodeset v(vr)=0.5 v(vo)=0.5");
+    control(&mut o);
+    let _ = writeln!(o, "op");
+    let _ = writeln!(o, "let idd = -i(vdd) * 1e6");
+    let _ = writeln!(o, "let vosc = v(osc)");
+    let _ = writeln!(o, "echo \"idle $&idd\" >> {RESULTS_FILE}");
+    let _ = writeln!(o, "echo \"osc $&vosc\" >> {RESULTS_FILE}");
+    done(&mut o);
+    o
+}
+
+pub fn startup_vdd() -> String {
+    format!("pwl(0 0 {STARTUP_RAMP_US}u {})", vdd())
+}
+
+pub fn startup_deck(p: &Point, trip: f64) -> String {
+    let mut o = head(p);
+    control(&mut o);
+    let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {MAX_STEP_NS}n uic");
+    let _ = writeln!(o, "meas tran peak max v(vbb) from=0 to={STARTUP_END_US}u");
+    let _ = writeln!(o, "meas tran tnear when v(vbb)={} fall=1", trip + STARTUP_NEAR_V);
+    let _ = writeln!(o, "meas tran vend find v(vbb) at={STARTUP_END_US}u");
+    emit(&mut o, &["peak", "tnear", "vend"]);
+    let _ = writeln!(o, "wrdata startup.txt v(vbb) v(osc) v(vdd)");
+    done(&mut o);
+    o
+}
+
+/// The open-loop deck's VBB source.
+pub fn open_vbb() -> String {
+    let mut pts = vec![];
+    let mut t = OPEN_START_US;
+    pts.push((0.0, OPEN_LEVELS[0]));
+    for (i, v) in OPEN_LEVELS.iter().enumerate() {
+        if i > 0 {
+            pts.push((t + 0.05, *v));
+        }
+        t += OPEN_HOLD_US;
+        pts.push((t, *v));
+    }
+    format!("pwl({})", pts.iter().map(|(t, v)| format!("{t}u {v}")).collect::<Vec<_>>().join(" "))
+}
+
+pub fn open_deck(p: &Point) -> String {
+    let mut o = head(p);
+    control(&mut o);
+    let end = OPEN_START_US + OPEN_LEVELS.len() as f64 * OPEN_HOLD_US;
+    let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
+    let mut names = vec![];
+    let mut t = OPEN_START_US;
+    for i in 0..OPEN_LEVELS.len() {
+        t += OPEN_HOLD_US;
+        // the current the source delivers into the well node is what the pump takes out
+        let _ = writeln!(o, "meas tran iout{i} avg i(vbbs) from={}u to={t}u", t - OPEN_AVG_US);
+        let _ = writeln!(o, "meas tran idd{i} avg i(vdd) from={}u to={t}u", t - OPEN_AVG_US);
+        let _ = writeln!(o, "meas tran osc{i} min v(osc) from={}u to={t}u", t - OPEN_AVG_US);
+        names.push(format!("iout{i}"));
+        names.push(format!("idd{i}"));
+        names.push(format!("osc{i}"));
+    }
+    let refs: Vec<&str> = names.iter().map(|s| s.as_str()).collect();
+    emit(&mut o, &refs);
+    done(&mut o);
+    o
+}
+
+/// Where a least-squares line through (level V, output current) points falls to zero current,
+/// V: the open loop's lowest VBB. The output current falls almost linearly with depth (a
+/// switched capacitor's), so the line through the held levels extrapolates it.
+pub fn zero_crossing(pts: &[(f64, f64)]) -> f64 {
+    let slope = crate::blocks::detector::bench::calc::ls_slope(pts);
+    let n = pts.len() as f64;
+    let (mx, my) = (pts.iter().map(|p| p.0).sum::<f64>() / n, pts.iter().map(|p| p.1).sum::<f64>() / n);
+    mx - my / slope
+}
+
+/// A results file as `name -> value` (None where ngspice could not measure).
+pub fn results(dir: &Path) -> Result<Vec<(String, Option<f64>)>, String> {
+    Ok(read_results(dir)?.into_iter().filter(|l| l.len() >= 2).map(|l| (l[0].clone(), value(l.get(1)))).collect())
+}
+
+pub fn get(r: &[(String, Option<f64>)], name: &str) -> Option<f64> {
+    r.iter().find(|(n, _)| n == name).and_then(|(_, v)| *v)
+}
+
+/// One point's closed-loop figures.
+#[derive(Clone, Debug, Default)]
+pub struct Figures {
+    pub pumpdown_us: Option<f64>,
+    pub ripple_mv: Option<f64>,
+    pub level_v: Option<f64>,
+    pub line_mv: Option<f64>,
+    pub idle_ua: Option<f64>,
+    pub startup_us: Option<f64>,
+    pub startup_peak_mv: Option<f64>,
+    pub iout_ua: Vec<Option<f64>>,
+    pub eff: Option<f64>,
+    pub reach_v: Option<f64>,
+}
+
+/// The trim of one process corner: LVL code and the DC trips at -30, 27, 100 °C.
+#[derive(Clone, Debug)]
+pub struct Trim {
+    pub corner: String,
+    pub lvl: usize,
+    pub trips: Vec<(i32, f64)>,
+}
+
+impl Trim {
+    pub fn trip_at(&self, t: i32) -> Option<f64> {
+        self.trips.iter().find(|(x, _)| *x == t).map(|(_, v)| *v).filter(|v| v.is_finite())
+    }
+}
+
+fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
+    let _ = fs::remove_dir_all(dir);
+    fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
+}
+
+/// The temperatures of the trim decks' trips (the programmed line's slope comes from tt's).
+pub const TRIM_TEMPS: [i32; 3] = [-30, 27, 100];
+
+/// The netlist a point simulates: the schematic, or the extraction its corner pairs with.
+fn netlist_at(ctx: &BenchCtx, corner: &str) -> Result<PathBuf, String> {
+    dut::netlist_for(ctx, corner)
+}
+
+pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
+    let started = std::time::Instant::now();
+    let pts = points(ctx)?;
+    let asked = decks_asked(ctx)?;
+    let base = ctx.out.join(&ctx.view);
+    let _ = fs::remove_dir_all(&base);
+    fs::create_dir_all(&base).map_err(|e| format!("cannot create {}: {e}", base.display()))?;
+    let steps = 2;
+
+    // ---- the generator's area (the brief's stretch row gen_area), from the tile's outline
+    if ctx.view == "pre" {
+        let (_, _, outline) = super::layout::layout(ctx.kit, &super::Design::default());
+        let um2 = outline.w() as f64 * outline.h() as f64 / 1e6;
+        let dir = base.join("area");
+        fs::create_dir_all(&dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+        fs::write(dir.join("measure.tsv"), format!("gen_area\tlayout\t{um2:.0}\n")).map_err(|e| format!("cannot write area: {e}"))?;
+        println!("  generator area (tile outline): {um2:.0} um2");
+    }
+
+    // ---- the well as extracted, once a run
+    let well = crate::bench::well_load::write(ctx.kit, &base.join("well"))?;
+
+    // ---- step 1: trim, on the tile's detector schematic, in the pre view; the post view
+    // reads the pre view's trims (a die is trimmed once)
+    let mut failed = vec![];
+    let trims = if ctx.view == "pre" {
+        trim_step(ctx, &pts, &base, &mut failed)?
+    } else {
+        let p = ctx.out.join("pre").join(TRIM_FILE);
+        let text = fs::read_to_string(&p).map_err(|_| format!("bench vbbgen post: no {} (run the pre view first: its trims serve both views)", p.display()))?;
+        let t = parse_trims(&text)?;
+        fs::write(base.join(TRIM_FILE), &text).map_err(|e| format!("cannot write {TRIM_FILE}: {e}"))?;
+        t
+    };
+    let tc_nom = tc_nom_of(&trims)?;
+    println!(
+        "bench vbbgen ({} view): step 1 of {steps}: trims {}; programmed slope (tt) {tc_nom:.3} mV/C ({:.0} s)",
+        ctx.view,
+        trims.iter().map(|t| format!("{} LVL {}", t.corner, t.lvl)).collect::<Vec<_>>().join(", "),
+        started.elapsed().as_secs_f64()
+    );
+
+    // ---- step 2: the closed-loop decks at every point
+    #[derive(Clone)]
+    enum Kind {
+        Pumpdown,
+        Loop,
+        Idle,
+        Startup,
+        Open,
+    }
+    let mut jobs: Vec<(String, i32, Kind, PathBuf)> = vec![];
+    for (c, t) in &pts {
+        let Some(tr) = trims.iter().find(|x| &x.corner == c) else {
+            failed.push(format!("{c}_{t}C: no trim"));
+            continue;
+        };
+        let Some(trip) = tr.trip_at(*t) else {
+            failed.push(format!("{c}_{t}C: no DC trip"));
+            continue;
+        };
+        let netlist = netlist_at(ctx, c)?;
+        let dt = dut_of(&netlist)?;
+        let mk = |lvl: usize, vdd_src: String, vbb: Option<String>, what: &str| Point {
+            title: format!("vbbgen {what}: {c} {t} C"),
+            corner: c,
+            temp: *t,
+            lib: &ctx.lib,
+            netlist: &netlist,
+            well: &well,
+            dut: &dt,
+            lvl,
+            vdd: vdd_src,
+            vbb,
+        };
+        let v0 = format!("{}", vdd());
+        let decks: Vec<(Kind, String)> = vec![
+            (Kind::Pumpdown, pumpdown_deck(&mk(LVL_MAX, v0.clone(), None, "pump-down (deepest level)"))),
+            (Kind::Loop, loop_deck(&mk(tr.lvl, loop_vdd(), None, "regulation, ripple and line step"))),
+            (Kind::Idle, idle_deck(&mk(tr.lvl, v0.clone(), Some(format!("{}", trip - IDLE_PAST_V)), "idle, oscillator gated off"))),
+            (Kind::Startup, startup_deck(&mk(tr.lvl, startup_vdd(), None, "start-up from VDD = 0"), trip)),
+            (Kind::Open, open_deck(&mk(LVL_MAX, v0.clone(), Some(open_vbb()), "open loop, well held"))),
+        ];
+        for (k, text) in decks {
+            let name = match k {
+                Kind::Pumpdown => "pumpdown",
+                Kind::Loop => "loop",
+                Kind::Idle => "idle",
+                Kind::Startup => "startup",
+                Kind::Open => "open",
+            };
+            if !asked.iter().any(|a| a == name) {
+                continue;
+            }
+            let dir = base.join(format!("{name}_{c}_{t}C"));
+            write_deck(&dir, &text)?;
+            jobs.push((c.clone(), *t, k, dir));
+        }
+    }
+    // the longest decks first, so that the pool ends together
+    jobs.sort_by_key(|j| match j.2 {
+        Kind::Loop => 0,
+        Kind::Startup => 1,
+        Kind::Pumpdown => 2,
+        Kind::Open => 3,
+        Kind::Idle => 4,
+    });
+    let dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
+    println!("step 2 of {steps}: closed loop at {} points (pump-down, regulation and line, idle, start-up, open loop): {} decks, {} jobs", pts.len(), dirs.len(), ctx.jobs);
+    let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
+    let mut figs: Vec<(String, i32, Figures)> = pts.iter().map(|(c, t)| (c.clone(), *t, Figures::default())).collect();
+    for (j, r) in jobs.iter().zip(ran) {
+        let res = match r.and_then(|()| results(&j.3)) {
+            Ok(x) => x,
+            Err(e) => {
+                failed.push(format!("{}: {e}", j.3.display()));
+                continue;
+            }
+        };
+        let f = &mut figs.iter_mut().find(|(c, t, _)| *c == j.0 && *t == j.1).expect("a point of the plan").2;
+        match j.2 {
+            Kind::Pumpdown => f.pumpdown_us = get(&res, "tpd").map(|s| s * 1e6),
+            Kind::Loop => {
+                f.ripple_mv = get(&res, "rmax").zip(get(&res, "rmin")).map(|(a, b)| 1e3 * (a - b));
+                f.level_v = get(&res, "rmean");
+                f.line_mv = get(&res, "lmean0").zip(get(&res, "lmean1")).map(|(a, b)| 1e3 * (a - b).abs());
+            }
+            Kind::Idle => {
+                // an idle point with OSC_ON high is no idle point
+                let osc_low = get(&res, "osc").is_some_and(|v| v < vdd() / 2.0);
+                f.idle_ua = get(&res, "idle").filter(|_| osc_low);
+            }
+            Kind::Startup => {
+                f.startup_us = get(&res, "tnear").map(|s| s * 1e6);
+                f.startup_peak_mv = get(&res, "peak").map(|v| v * 1e3);
+            }
+            Kind::Open => {
+                let iout: Vec<Option<f64>> = (0..OPEN_LEVELS.len()).map(|i| get(&res, &format!("iout{i}")).map(|a| a * 1e6)).collect();
+                let at = OPEN_LEVELS.iter().position(|v| (*v - PD_TARGET).abs() < 1e-9).expect("-0.4 V is an open-loop level");
+                // both currents leave their sources as negative numbers: the ratio is positive
+                f.eff = iout[at].zip(get(&res, &format!("idd{at}"))).map(|(o, dd)| o / (dd * 1e6));
+                let pts: Vec<(f64, f64)> = OPEN_LEVELS.iter().zip(&iout).filter_map(|(v, i)| i.map(|i| (*v, i))).collect();
+                f.reach_v = (pts.len() == OPEN_LEVELS.len()).then(|| zero_crossing(&pts)).filter(|v| v.is_finite());
+                f.iout_ua = iout;
+            }
+        }
+    }
+    write_figures(ctx, &base, &figs, &trims, tc_nom, &asked)?;
+    println!("bench vbbgen ({} view) done in {:.0} s", ctx.view, started.elapsed().as_secs_f64());
+    if failed.is_empty() { Ok(()) } else { Err(format!("{} deck(s) failed:\n  {}", failed.len(), failed.join("\n  "))) }
+}
+
+/// The trims' file: `corner lvl trip(-30) trip(27) trip(100)` a line.
+pub const TRIM_FILE: &str = "trim.tsv";
+
+/// Step 1: the trim decks, one a process corner (tt always: the programmed slope is tt's).
+fn trim_step(ctx: &BenchCtx, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<Vec<Trim>, String> {
+    let mut corners: Vec<String> = pts.iter().map(|(c, _)| c.clone()).collect();
+    corners.push("tt".into());
+    corners.sort();
+    corners.dedup();
+    let d = dut::read(&ctx.netlist)?;
+    let plan = trip::Plan { temps: TRIM_TEMPS.to_vec(), line_temps: vec![], line_vdds: vec![], idle_temps: vec![] };
+    let mut dirs = vec![];
+    for c in &corners {
+        let s = Setup {
+            title: format!("vbbgen trim: corner {c}, TC code {TC_NOM}"),
+            section: c.clone(),
+            lib: &ctx.lib,
+            netlist: &ctx.netlist,
+            view: "pre",
+            temp: 27,
+            vdd: vdd(),
+            tc: TC_NOM,
+            lvl: LVL_NOM,
+            vbb: "0".into(),
+            seed: None,
+        };
+        let dir = base.join(format!("trim_{c}"));
+        write_deck(&dir, &trip::deck(&s, &d, &plan))?;
+        dirs.push(dir);
+    }
+    println!("  trim at 27 C, TC code {TC_NOM}: {} decks", dirs.len());
+    let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
+    let mut trims = vec![];
+    for ((c, dir), r) in corners.iter().zip(&dirs).zip(ran) {
+        match r.and_then(|()| trip::read(dir)) {
+            Ok(f) => match f.lvl {
+                Some(lvl) => trims.push(Trim { corner: c.clone(), lvl, trips: TRIM_TEMPS.iter().map(|&t| (t, f.trip_at(t))).collect() }),
+                None => failed.push(format!("{}: no trim", dir.display())),
+            },
+            Err(e) => failed.push(format!("{}: {e}", dir.display())),
+        }
+    }
+    let mut tsv = format!("# corner, LVL code, DC trip (V) at {TRIM_TEMPS:?} C; TC code {TC_NOM}\n");
+    for t in &trims {
+        let _ = writeln!(tsv, "{}\t{}\t{}", t.corner, t.lvl, t.trips.iter().map(|(_, v)| format!("{v:.5}")).collect::<Vec<_>>().join("\t"));
+    }
+    fs::write(base.join(TRIM_FILE), &tsv).map_err(|e| format!("cannot write {TRIM_FILE}: {e}"))?;
+    Ok(trims)
+}
+
+pub fn parse_trims(text: &str) -> Result<Vec<Trim>, String> {
+    let mut out = vec![];
+    for l in text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
+        let w: Vec<&str> = l.split('\t').collect();
+        if w.len() != 2 + TRIM_TEMPS.len() {
+            return Err(format!("{TRIM_FILE}: bad line '{l}'"));
+        }
+        let lvl = w[1].parse().map_err(|_| format!("{TRIM_FILE}: bad code in '{l}'"))?;
+        let trips = TRIM_TEMPS.iter().zip(&w[2..]).map(|(t, v)| (*t, v.parse().unwrap_or(f64::NAN))).collect();
+        out.push(Trim { corner: w[0].to_string(), lvl, trips });
+    }
+    Ok(out)
+}
+
+/// The programmed line's slope: tt's DC trips at the trimmed code, mV/C.
+fn tc_nom_of(trims: &[Trim]) -> Result<f64, String> {
+    let tt = trims.iter().find(|t| t.corner == "tt").ok_or("bench vbbgen: no tt trim (the programmed line's slope is tt's)")?;
+    let pts: Vec<(f64, f64)> = tt.trips.iter().filter(|(_, v)| v.is_finite()).map(|(t, v)| (*t as f64, *v)).collect();
+    if pts.len() < 2 {
+        return Err("bench vbbgen: tt's trim has fewer than two trips".into());
+    }
+    Ok(1e3 * calc::ls_slope(&pts))
+}
+
+fn fmt(v: Option<f64>, d: usize) -> String {
+    v.map(|x| format!("{x:.d$}")).unwrap_or_else(|| "nan".into())
+}
+
+/// measure.tsv (the rows of spec/table.tsv) and loop.tsv (every figure, for the report).
+fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], trims: &[Trim], tc_nom: f64, asked: &[String]) -> Result<(), String> {
+    let ran = |d: &str| asked.iter().any(|a| a == d);
+    let v = &ctx.view;
+    let mut meas = String::new();
+    let mut tsv = String::from("corner\ttemp\tlvl\ttrip_V\tprog_V\tlevel_V\ttrack_mV\tpumpdown_us\tripple_mV\tline_mV\tidle_uA\tstartup_us\tstartup_peak_mV\tiout_uA\teff\treach_V\n");
+    println!("closed loop ({v}):");
+    for (c, t, f) in figs {
+        let label = format!("{c}_{t}C");
+        let tr = trims.iter().find(|x| &x.corner == c);
+        let trip = tr.and_then(|x| x.trip_at(*t));
+        let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + tc_nom * 1e-3 * (*t as f64 - 27.0));
+        let track = f.level_v.zip(prog).map(|(l, p)| 1e3 * (l - p).abs());
+        let rows: [(&str, &str, Option<f64>, usize); 9] = [
+            ("pumpdown", "pumpdown", f.pumpdown_us, 4),
+            ("loop", "ripple", f.ripple_mv, 3),
+            ("idle", "vbbgen.idle", f.idle_ua, 4),
+            ("loop", "vbbgen.track", track, 3),
+            ("loop", "vbbgen.line", f.line_mv, 3),
+            ("startup", "vbbgen.startup", f.startup_us, 3),
+            ("startup", "vbbgen.startup_peak", f.startup_peak_mv, 1),
+            ("open", "vbbgen.reach", f.reach_v, 3),
+            ("open", "vbbgen.eff", f.eff, 4),
+        ];
+        for (deck, id, val, d) in rows {
+            if ran(deck) {
+                let _ = writeln!(meas, "{id}_{v}\t{label}\t{}", fmt(val, d));
+            }
+        }
+        let iout = f.iout_ua.iter().map(|x| fmt(*x, 3)).collect::<Vec<_>>().join(",");
+        let _ = writeln!(
+            tsv,
+            "{c}\t{t}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{iout}\t{}\t{}",
+            tr.map(|x| x.lvl.to_string()).unwrap_or("-".into()),
+            fmt(trip, 4),
+            fmt(prog, 4),
+            fmt(f.level_v, 4),
+            fmt(track, 2),
+            fmt(f.pumpdown_us, 3),
+            fmt(f.ripple_mv, 2),
+            fmt(f.line_mv, 2),
+            fmt(f.idle_ua, 4),
+            fmt(f.startup_us, 2),
+            fmt(f.startup_peak_mv, 1),
+            fmt(f.eff, 3),
+            fmt(f.reach_v, 3)
+        );
+        println!(
+            "  {label:<9} pump-down {} us, ripple {} mV p-p, level {} V (line {} V, off {} mV), line {} mV, idle {} uA, start-up {} us (peak {} mV), reach {} V, efficiency {}",
+            fmt(f.pumpdown_us, 2),
+            fmt(f.ripple_mv, 2),
+            fmt(f.level_v, 4),
+            fmt(prog, 4),
+            fmt(track, 1),
+            fmt(f.line_mv, 1),
+            fmt(f.idle_ua, 3),
+            fmt(f.startup_us, 2),
+            fmt(f.startup_peak_mv, 0),
+            fmt(f.reach_v, 3),
+            fmt(f.eff, 3)
+        );
+    }
+    let dir = base.join("loop");
+    fs::create_dir_all(&dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    fs::write(dir.join("measure.tsv"), meas).map_err(|e| format!("cannot write measure.tsv: {e}"))?;
+    fs::write(dir.join("loop.tsv"), tsv).map_err(|e| format!("cannot write loop.tsv: {e}"))?;
+    Ok(())
+}

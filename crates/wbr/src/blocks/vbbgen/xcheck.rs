@@ -1,0 +1,516 @@
+//! Cross-checks of the generator's closed-loop figures: second decks written another way, at
+//! every point the primary bench measured (`DIR/bench/<view>/loop/measure.tsv`).
+//!
+//! - `xpd` (pump-down, reach, efficiency), a charge model in place of the closed-loop transient:
+//!   VBB held by a source at 0 V for `HOLD0_US` (the keeper alone, then both stages once the
+//!   boost's enable has risen), then stepped fast to -0.2, -0.4 and -0.5 V and held. From the
+//!   source's current, in Rust: the keeper's output current, the enable's delay (where the
+//!   0.5 us running mean first crosses halfway to both stages' current), both stages' output
+//!   current at each level, the well's capacitance from the charge each fast step moves (the
+//!   pump's own current taken out), and the supply's current. The pump-down is then integrated,
+//!   dt = C dV / I(V), the keeper alone until the enable, and held against the primary's
+//!   transient crossing; reach and efficiency by the primary's definitions from these currents.
+//! - `xloop` (ripple, regulated level and its track, line): the primary's loop deck with
+//!   Gear integration and a 1 ns step in place of the trapezoidal rule and 2 ns; every figure
+//!   computed in Rust from the written waveform (no `meas`), the programmed line from the trims
+//!   by the end points' slope in place of the least-squares one.
+//! - `xstart` (start-up): likewise, the waveform's highest VBB and its first crossing read in
+//!   Rust.
+//! - `xidle` (idle): a transient hold at the idle point, I(VDD) averaged over its second half, in
+//!   place of the operating point.
+//!
+//! Tolerances (`TOL`) are each tight enough that a figure off by 2x or 0.5x, a swapped edge
+//! or sense (a rise for a fall, a deepest for a highest) or the best corner for the worst fails
+//! (unit tests below); each has its reason beside it.
+
+use std::fmt::Write as _;
+use std::fs;
+use std::path::{Path, PathBuf};
+
+use super::bench::{self as pb, Point, TRIM_FILE, parse_trims};
+use crate::bench::deck::{DECK_FILE, RESULTS_FILE};
+use crate::bench::pool;
+use crate::blocks::BenchCtx;
+use crate::blocks::detector::bench::deck::LVL_MAX;
+use crate::blocks::detector::bench::{dut, vdd};
+use crate::spec::measure::{self, Measurement};
+
+/// The charge deck's holds: at 0 V (the keeper, then both stages), then each level, us.
+pub const HOLD0_US: f64 = 10.0;
+pub const HOLD_US: f64 = 3.0;
+pub const XPD_LEVELS: [f64; 3] = [-0.2, -0.4, -0.5];
+/// The fast steps between levels, ns: the well's displacement current (pF x V/ns, mA) dwarfs
+/// the pump's (a microampere) so the charge a step moves is the capacitance's.
+pub const STEP_NS: f64 = 20.0;
+/// Running mean of the source current for the enable's delay, us (several ring cycles).
+pub const MEAN_US: f64 = 0.5;
+
+/// How two figures must agree.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Tol {
+    /// second / primary within lo..hi
+    Ratio(f64, f64),
+    /// |second - primary| <= max(abs, rel x |primary|)
+    Diff { abs: f64, rel: f64 },
+}
+
+impl Tol {
+    pub fn agrees(self, primary: f64, second: f64) -> bool {
+        if !primary.is_finite() || !second.is_finite() {
+            return !primary.is_finite() && !second.is_finite();
+        }
+        match self {
+            Tol::Ratio(lo, hi) => primary != 0.0 && (lo..=hi).contains(&(second / primary)),
+            Tol::Diff { abs, rel } => (second - primary).abs() <= abs.max(rel * primary.abs()),
+        }
+    }
+    fn text(self) -> String {
+        match self {
+            Tol::Ratio(lo, hi) => format!("ratio {lo}..{hi}"),
+            Tol::Diff { abs, rel } => format!("|diff| <= max({abs}, {rel} x primary)"),
+        }
+    }
+}
+
+/// Each figure's tolerance, with its reason.
+pub fn tol(figure: &str) -> Tol {
+    match figure {
+        // the charge model leaves out the ring's start and the loop's own lag, and takes the
+        // well's capacitance at two fast steps: 25 % either way, inside 2x and 0.5x
+        "pumpdown" => Tol::Ratio(0.75, 1.33),
+        // the same physics with another integrator: the figures of a regulated well (a few mV)
+        // agree to a millivolt or 30 %
+        "ripple" => Tol::Diff { abs: 1.0, rel: 0.3 },
+        "track" => Tol::Diff { abs: 3.0, rel: 0.2 },
+        "line" => Tol::Diff { abs: 3.0, rel: 0.2 },
+        // a transient average of a static current: 10 %
+        "idle" => Tol::Ratio(0.9, 1.1),
+        "startup" => Tol::Ratio(0.85, 1.18),
+        "startup_peak" => Tol::Diff { abs: 10.0, rel: 0.1 },
+        // from steps in place of holds: 30 mV, 20 %
+        "reach" => Tol::Diff { abs: 0.03, rel: 0.2 },
+        "eff" => Tol::Ratio(0.8, 1.25),
+        _ => Tol::Ratio(1.0, 1.0),
+    }
+}
+
+/// The charge deck's VBB source.
+pub fn xpd_vbb() -> String {
+    let mut pts = vec![(0.0, 0.0), (HOLD0_US, 0.0)];
+    let mut t = HOLD0_US;
+    for v in XPD_LEVELS {
+        pts.push((t + STEP_NS * 1e-3, v));
+        t += HOLD_US;
+        pts.push((t, v));
+    }
+    format!("pwl({})", pts.iter().map(|(t, v)| format!("{t}u {v}")).collect::<Vec<_>>().join(" "))
+}
+
+fn head_to_control(text: &str) -> String {
+    // the primary's circuit, up to its control block
+    text.split("\n.control").next().unwrap_or(text).to_string()
+}
+
+fn control_gear(o: &mut String, end_us: f64, wr: &str) {
+    let _ = writeln!(o, "\n.options method=gear\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
+    let _ = writeln!(o, "tran 0.5n {end_us}u 0 1n");
+    let _ = writeln!(o, "wrdata wave.txt {wr}");
+    let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
+}
+
+pub fn xpd_deck(p: &Point) -> String {
+    let mut o = head_to_control(&pb::open_deck(p));
+    let end = HOLD0_US + XPD_LEVELS.len() as f64 * HOLD_US;
+    control_gear(&mut o, end, "i(vbbs) i(vdd) v(vbb)");
+    o
+}
+
+/// A waveform file: time and the columns after it (wrdata writes time before each vector).
+pub fn wave(path: &Path) -> Result<Vec<Vec<f64>>, String> {
+    let text = fs::read_to_string(path).map_err(|_| format!("no {} (see ngspice.log)", path.display()))?;
+    let mut rows = vec![];
+    for l in text.lines() {
+        let w: Vec<f64> = l.split_whitespace().filter_map(|x| x.parse().ok()).collect();
+        if w.len() >= 2 {
+            // time, v1, time, v2, ... -> time, v1, v2, ...
+            let mut r = vec![w[0]];
+            r.extend(w.iter().skip(1).step_by(2));
+            rows.push(r);
+        }
+    }
+    if rows.len() < 10 {
+        return Err(format!("{}: too few points", path.display()));
+    }
+    Ok(rows)
+}
+
+/// Time average of column `c` over [t0, t1] (trapezoids on the solver's own points).
+pub fn avg(w: &[Vec<f64>], c: usize, t0: f64, t1: f64) -> f64 {
+    let (mut a, mut span) = (0.0, 0.0);
+    for p in w.windows(2) {
+        let (x0, x1) = (p[0][0].max(t0), p[1][0].min(t1));
+        if x1 > x0 {
+            let dt = p[1][0] - p[0][0];
+            let at = |x: f64| p[0][c] + (p[1][c] - p[0][c]) * (x - p[0][0]) / dt;
+            a += 0.5 * (at(x0) + at(x1)) * (x1 - x0);
+            span += x1 - x0;
+        }
+    }
+    if span > 0.0 { a / span } else { f64::NAN }
+}
+
+/// Integral of column `c` over [t0, t1].
+pub fn integral(w: &[Vec<f64>], c: usize, t0: f64, t1: f64) -> f64 {
+    avg(w, c, t0, t1) * (t1 - t0)
+}
+
+/// Largest and smallest of column `c` over [t0, t1].
+pub fn extremes(w: &[Vec<f64>], c: usize, t0: f64, t1: f64) -> (f64, f64) {
+    let v = w.iter().filter(|r| r[0] >= t0 && r[0] <= t1).map(|r| r[c]);
+    v.fold((f64::NEG_INFINITY, f64::INFINITY), |(hi, lo), x| (hi.max(x), lo.min(x)))
+}
+
+/// First time after `from` at which column `c` falls through `level`, interpolated.
+pub fn first_fall(w: &[Vec<f64>], c: usize, level: f64, from: f64) -> Option<f64> {
+    w.windows(2).filter(|p| p[1][0] >= from).find(|p| p[0][c] > level && p[1][c] <= level).map(|p| p[0][0] + (p[1][0] - p[0][0]) * (p[0][c] - level) / (p[0][c] - p[1][c]))
+}
+
+/// The charge model's figures from the xpd waveform (columns: t, i(vbbs), i(vdd), v(vbb)).
+#[derive(Clone, Debug, Default)]
+pub struct Charge {
+    /// Output currents (positive: out of the well into the pump), A: the keeper alone at 0 V,
+    /// both stages at 0 V and at each level.
+    pub ik0: f64,
+    pub ib: Vec<(f64, f64)>,
+    /// The enable's delay, s.
+    pub t_en: f64,
+    /// Capacitance over each step (0..-0.2, -0.2..-0.4, -0.4..-0.5), F.
+    pub c: Vec<(f64, f64, f64)>,
+    /// Supply current at -0.4 V, A (positive into the tile).
+    pub idd_04: f64,
+}
+
+pub fn charge(w: &[Vec<f64>]) -> Charge {
+    let us = 1e-6;
+    // the source's current is negative while the pump takes charge out of the well
+    let out = |t0: f64, t1: f64| -avg(w, 1, t0 * us, t1 * us);
+    let ik0 = out(0.3, 0.8);
+    let mut ib = vec![(0.0, out(HOLD0_US - 1.5, HOLD0_US))];
+    let mut t = HOLD0_US;
+    let mut c = vec![];
+    let mut prev = 0.0;
+    let mut idd_04 = f64::NAN;
+    for v in XPD_LEVELS {
+        let i_after = out(t + HOLD_US - 1.5, t + HOLD_US);
+        // the step's charge: the source's current over the step and its settling, less the
+        // pump's share over the same time (half the currents before and after)
+        let win = 0.5;
+        let q = integral(w, 1, t * us, (t + win) * us);
+        let i_pump = 0.5 * (ib.last().unwrap().1 + i_after);
+        // the source takes out of the well what the pump does not: q = C dV - I_pump t
+        let cap = (q + i_pump * win * us) / (prev - v);
+        c.push((prev, v, cap));
+        ib.push((v, i_after));
+        if (v - pb::PD_TARGET).abs() < 1e-9 {
+            idd_04 = -avg(w, 2, (t + HOLD_US - 1.5) * us, (t + HOLD_US) * us);
+        }
+        prev = v;
+        t += HOLD_US;
+    }
+    // the enable: the running mean's first crossing of halfway from the keeper to both stages
+    let half = 0.5 * (ik0 + ib[0].1);
+    let mut t_en = f64::NAN;
+    let mut x = 0.3;
+    while x + MEAN_US < HOLD0_US {
+        if out(x, x + MEAN_US) >= half {
+            t_en = (x + 0.5 * MEAN_US) * us;
+            break;
+        }
+        x += 0.05;
+    }
+    Charge { ik0, ib, t_en, c, idd_04 }
+}
+
+impl Charge {
+    fn i_both(&self, v: f64) -> f64 {
+        interp(&self.ib, v)
+    }
+    fn cap(&self, v: f64) -> f64 {
+        self.c.iter().find(|(a, b, _)| v <= *a && v >= *b).or(self.c.last()).map(|x| x.2).unwrap_or(f64::NAN)
+    }
+    /// The pump-down by the charge model, s: the keeper alone (its current scaled with depth as
+    /// both stages' is) until the enable, then both; 1 mV steps.
+    pub fn pumpdown(&self) -> f64 {
+        let (mut v, mut t) = (0.0f64, 0.0f64);
+        let dv = 1e-3;
+        while v > pb::PD_TARGET {
+            let both = self.i_both(v);
+            let i = if t < self.t_en { self.ik0 * both / self.ib[0].1 } else { both };
+            if !(i > 0.0) {
+                return f64::NAN;
+            }
+            t += self.cap(v) * dv / i;
+            v -= dv;
+        }
+        t
+    }
+    /// Where the output current falls to zero (the primary's rule on these levels), V.
+    pub fn reach(&self) -> f64 {
+        pb::zero_crossing(&self.ib)
+    }
+    pub fn eff(&self) -> f64 {
+        self.i_both(pb::PD_TARGET) / self.idd_04
+    }
+}
+
+/// Linear interpolation in (x, y) points sorted by decreasing x (0, -0.2, ...), clamped.
+fn interp(p: &[(f64, f64)], x: f64) -> f64 {
+    for s in p.windows(2) {
+        let ((x0, y0), (x1, y1)) = (s[0], s[1]);
+        if x <= x0 && x >= x1 {
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+        }
+    }
+    if x > p[0].0 { p[0].1 } else { p[p.len() - 1].1 }
+}
+
+/// The loop's figures from its waveform (columns: t, v(vbb), v(osc)).
+pub fn loop_figures(w: &[Vec<f64>]) -> (f64, f64, f64) {
+    let us = 1e-6;
+    let (w0, w1) = (pb::T_SETTLE_US * us, (pb::T_SETTLE_US + pb::RIPPLE_WIN_US) * us);
+    let (hi, lo) = extremes(w, 1, w0, w1);
+    let mean = avg(w, 1, w0, w1);
+    let mut t = pb::T_SETTLE_US + pb::RIPPLE_WIN_US;
+    let mut means = vec![];
+    for _ in pb::LINE_VDDS {
+        t += pb::LINE_RAMP_US + pb::LINE_HOLD_US;
+        means.push(avg(w, 1, (t - pb::LINE_HOLD_US / 2.0) * us, t * us));
+    }
+    (1e3 * (hi - lo), mean, 1e3 * (means[0] - means[1]).abs())
+}
+
+/// One comparison.
+#[derive(Clone, Debug)]
+pub struct Line {
+    pub view: String,
+    pub point: String,
+    pub figure: String,
+    pub primary: f64,
+    pub second: f64,
+    pub ok: bool,
+}
+
+pub fn compare_one(view: &str, point: &str, figure: &str, primary: Option<f64>, second: f64) -> Line {
+    let p = primary.unwrap_or(f64::NAN);
+    Line { view: view.into(), point: point.into(), figure: figure.into(), primary: p, second, ok: tol(figure).agrees(p, second) }
+}
+
+fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
+    let _ = fs::remove_dir_all(dir);
+    fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
+}
+
+pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
+    let started = std::time::Instant::now();
+    let v = ctx.view.clone();
+    let pdir = build.join("bench").join(&v);
+    let primary: Vec<Measurement> = measure::load(&pdir)?;
+    let trims = parse_trims(&fs::read_to_string(pdir.join(TRIM_FILE)).map_err(|_| format!("xcheck vbbgen: no {} in {} (run the bench first)", TRIM_FILE, pdir.display()))?)?;
+    let well = pdir.join("well").join(crate::bench::well_load::FILE);
+    if !well.is_file() {
+        return Err(format!("xcheck vbbgen: no {} (run the bench first)", well.display()));
+    }
+    // the points the primary measured
+    let mut pts: Vec<(String, i32)> = primary
+        .iter()
+        .filter(|m| m.id == format!("pumpdown_{v}") || m.id == format!("ripple_{v}"))
+        .filter_map(|m| {
+            let (c, t) = m.corner.split_once('_')?;
+            Some((c.to_string(), t.strip_suffix('C')?.parse().ok()?))
+        })
+        .collect();
+    pts.sort();
+    pts.dedup();
+    if pts.is_empty() {
+        return Err(format!("xcheck vbbgen: no primary figures in {}", pdir.display()));
+    }
+    let base = build.join("xcheck").join(&v);
+    let _ = fs::remove_dir_all(&base);
+    fs::create_dir_all(&base).map_err(|e| format!("cannot create {}: {e}", base.display()))?;
+    let has = |id: &str| primary.iter().any(|m| m.id == format!("{id}_{v}"));
+    let mut jobs: Vec<(String, i32, &str, PathBuf)> = vec![];
+    for (c, t) in &pts {
+        let tr = trims.iter().find(|x| &x.corner == c).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
+        let trip = tr.trip_at(*t).ok_or_else(|| format!("xcheck vbbgen: no DC trip at {c} {t} C"))?;
+        let netlist = dut::netlist_for(ctx, c)?;
+        let dt = pb::dut_of(&netlist)?;
+        let mk = |lvl: usize, vdd_src: String, vbb: Option<String>, what: &str| Point {
+            title: format!("vbbgen cross-check {what}: {c} {t} C"),
+            corner: c,
+            temp: *t,
+            lib: &ctx.lib,
+            netlist: &netlist,
+            well: &well,
+            dut: &dt,
+            lvl,
+            vdd: vdd_src,
+            vbb,
+        };
+        let v0 = format!("{}", vdd());
+        let mut decks: Vec<(&str, String)> = vec![];
+        if has("pumpdown") || has("vbbgen.reach") {
+            decks.push(("xpd", xpd_deck(&mk(LVL_MAX, v0.clone(), Some(xpd_vbb()), "charge model"))));
+        }
+        if has("ripple") {
+            let mut o = head_to_control(&pb::loop_deck(&mk(tr.lvl, pb::loop_vdd(), None, "loop, Gear")));
+            control_gear(&mut o, pb::loop_end_us(), "v(vbb) v(osc)");
+            decks.push(("xloop", o));
+        }
+        if has("vbbgen.startup") {
+            let mut o = head_to_control(&pb::startup_deck(&mk(tr.lvl, pb::startup_vdd(), None, "start-up, Gear"), trip));
+            // the primary's deck starts every node from 0 (uic); so does this one
+            o += "\n.ic v(vbb)=0\n";
+            let mut c2 = String::new();
+            control_gear(&mut c2, pb::STARTUP_END_US, "v(vbb) v(vdd)");
+            o += &c2.replace(&format!("tran 0.5n {}u 0 1n", pb::STARTUP_END_US), &format!("tran 0.5n {}u 0 1n uic", pb::STARTUP_END_US));
+            decks.push(("xstart", o));
+        }
+        if has("vbbgen.idle") {
+            let mut o = head_to_control(&pb::idle_deck(&mk(tr.lvl, v0.clone(), Some(format!("{}", trip - pb::IDLE_PAST_V)), "idle, transient hold")));
+            control_gear(&mut o, 5.0, "i(vdd) v(osc)");
+            decks.push(("xidle", o));
+        }
+        for (name, text) in decks {
+            let dir = base.join(format!("{name}_{c}_{t}C"));
+            write_deck(&dir, &text)?;
+            jobs.push((c.clone(), *t, name, dir));
+        }
+    }
+    jobs.sort_by_key(|j| match j.2 {
+        "xloop" => 0,
+        "xstart" => 1,
+        "xpd" => 2,
+        _ => 3,
+    });
+    let dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
+    println!("xcheck vbbgen ({v} view): {} second decks at {} points, {} jobs", dirs.len(), pts.len(), ctx.jobs);
+    let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
+    let prim = |id: &str, label: &str| primary.iter().find(|m| m.id == format!("{id}_{v}") && m.corner == label).map(|m| m.value);
+    let mut lines = vec![];
+    let mut failed = vec![];
+    let tt = trims.iter().find(|x| x.corner == "tt");
+    // the programmed line's slope by the end points (the primary fits all three)
+    let slope = tt.and_then(|x| Some((x.trip_at(100)? - x.trip_at(-30)?) / 130.0)).unwrap_or(f64::NAN);
+    for (j, r) in jobs.iter().zip(ran) {
+        let label = format!("{}_{}C", j.0, j.1);
+        let w = match r.and_then(|()| wave(&j.3.join("wave.txt"))) {
+            Ok(w) => w,
+            Err(e) => {
+                failed.push(format!("{}: {e}", j.3.display()));
+                continue;
+            }
+        };
+        match j.2 {
+            "xpd" => {
+                let ch = charge(&w);
+                lines.push(compare_one(&v, &label, "pumpdown", prim("pumpdown", &label), ch.pumpdown() * 1e6));
+                if has("vbbgen.reach") {
+                    lines.push(compare_one(&v, &label, "reach", prim("vbbgen.reach", &label), ch.reach()));
+                    lines.push(compare_one(&v, &label, "eff", prim("vbbgen.eff", &label), ch.eff()));
+                }
+                let _ = fs::write(
+                    j.3.join("charge.txt"),
+                    format!("keeper {:.4e} A, enable {:.3} us, both {:?}, C {:?}, idd(-0.4) {:.4e} A\n", ch.ik0, ch.t_en * 1e6, ch.ib, ch.c, ch.idd_04),
+                );
+            }
+            "xloop" => {
+                let (pp, mean, line) = loop_figures(&w);
+                lines.push(compare_one(&v, &label, "ripple", prim("ripple", &label), pp));
+                lines.push(compare_one(&v, &label, "line", prim("vbbgen.line", &label), line));
+                let tr = trims.iter().find(|x| x.corner == j.0);
+                let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + slope * (j.1 as f64 - 27.0));
+                let track = prog.map(|p| 1e3 * (mean - p).abs()).unwrap_or(f64::NAN);
+                lines.push(compare_one(&v, &label, "track", prim("vbbgen.track", &label), track));
+            }
+            "xstart" => {
+                let (hi, _) = extremes(&w, 1, 0.0, pb::STARTUP_END_US * 1e-6);
+                let tr = trims.iter().find(|x| x.corner == j.0).and_then(|x| x.trip_at(j.1));
+                let t_near = tr.and_then(|trip| first_fall(&w, 1, trip + pb::STARTUP_NEAR_V, 0.0)).map(|s| s * 1e6).unwrap_or(f64::NAN);
+                lines.push(compare_one(&v, &label, "startup", prim("vbbgen.startup", &label), t_near));
+                lines.push(compare_one(&v, &label, "startup_peak", prim("vbbgen.startup_peak", &label), hi * 1e3));
+            }
+            "xidle" => {
+                let i = -avg(&w, 1, 2.5e-6, 5e-6) * 1e6;
+                lines.push(compare_one(&v, &label, "idle", prim("vbbgen.idle", &label), i));
+            }
+            _ => unreachable!(),
+        }
+    }
+    let mut tsv = String::from("view\tpoint\tfigure\tprimary\tsecond\ttolerance\tverdict\n");
+    for l in &lines {
+        let _ = writeln!(tsv, "{}\t{}\t{}\t{:.4}\t{:.4}\t{}\t{}", l.view, l.point, l.figure, l.primary, l.second, tol(&l.figure).text(), if l.ok { "agree" } else { "DISAGREE" });
+        println!("  {:<9} {:<13} primary {:>10.4}  second {:>10.4}  {}", l.point, l.figure, l.primary, l.second, if l.ok { "agree" } else { "DISAGREE" });
+    }
+    fs::write(base.join("xcheck.tsv"), tsv).map_err(|e| format!("cannot write xcheck.tsv: {e}"))?;
+    let bad: Vec<String> = lines.iter().filter(|l| !l.ok).map(|l| format!("{} {} {}: primary {} second {}", l.view, l.point, l.figure, l.primary, l.second)).collect();
+    println!("xcheck vbbgen ({v} view): {} comparisons, {} disagree ({:.0} s)", lines.len(), bad.len(), started.elapsed().as_secs_f64());
+    failed.extend(bad);
+    if failed.is_empty() { Ok(()) } else { Err(format!("xcheck vbbgen ({v}): {}", failed.join("; "))) }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Each figure's tolerance catches a factor of 2 either way and passes its own value.
+    #[test]
+    fn tolerances_catch_a_factor_of_two() {
+        for (f, typical) in [("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
+            let t = tol(f);
+            assert!(t.agrees(typical, typical), "{f}: its own value");
+            assert!(!t.agrees(typical, 2.0 * typical), "{f}: 2x must fail");
+            assert!(!t.agrees(typical, 0.5 * typical), "{f}: 0.5x must fail");
+            assert!(!t.agrees(typical, f64::NAN), "{f}: a missing second figure must fail");
+            println!("just past: {f} at 2x, 0.5x, missing -> DISAGREE: CAUGHT");
+        }
+        // a sign swapped (a level for its depth)
+        assert!(!tol("reach").agrees(-0.9, 0.9));
+        // the ratio's edges, just inside and just past
+        let t = tol("pumpdown");
+        assert!(t.agrees(10.0, 7.5001) && !t.agrees(10.0, 7.4999) && t.agrees(10.0, 13.2999) && !t.agrees(10.0, 13.3001));
+    }
+
+    fn ramp(n: usize, f: impl Fn(f64) -> f64, t_end: f64) -> Vec<Vec<f64>> {
+        (0..=n).map(|i| {
+            let t = t_end * i as f64 / n as f64;
+            vec![t, f(t)]
+        }).collect()
+    }
+
+    /// The waveform readers: a fall, not a rise; the highest, not the lowest.
+    #[test]
+    fn readers_take_the_edge_and_extreme_asked() {
+        let w = ramp(1000, |t| (t * 1e6 * std::f64::consts::PI / 5.0).sin(), 20e-6);
+        let f = first_fall(&w, 1, 0.5, 0.0).unwrap();
+        // sin falls through 0.5 at 5/6 of its half period (5 us): 4.1667 us
+        assert!((f * 1e6 - 25.0 / 6.0).abs() < 0.01, "{f}");
+        let (hi, lo) = extremes(&w, 1, 0.0, 20e-6);
+        assert!(hi > 0.99 && lo < -0.99);
+        assert!((avg(&w, 1, 0.0, 10e-6)).abs() < 1e-3, "a full period averages to zero");
+        let c = vec![vec![0.0, 1.0], vec![1.0, 1.0]];
+        assert!((integral(&c, 1, 0.0, 1.0) - 1.0).abs() < 1e-12);
+    }
+
+    /// The charge model on a synthetic pump: a constant current into a constant capacitance
+    /// reaches the target at C V / I; an enable that comes later takes longer.
+    #[test]
+    fn charge_model_integrates_c_dv_over_i() {
+        let ch = Charge { ik0: 1e-7, ib: vec![(0.0, 1e-6), (-0.2, 1e-6), (-0.4, 1e-6), (-0.5, 1e-6)], t_en: 0.0, c: vec![(0.0, -0.5, 8e-12)], idd_04: 5e-6 };
+        let t = ch.pumpdown();
+        assert!((t - 8e-12 * 0.4 / 1e-6).abs() / t < 0.01, "{t}");
+        let late = Charge { t_en: 1e-6, ..ch.clone() };
+        assert!(late.pumpdown() > t);
+        assert!((ch.eff() - 0.2).abs() < 1e-12);
+    }
+}
