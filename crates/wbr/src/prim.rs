@@ -334,3 +334,49 @@ pub fn tap_ring(cell: &mut Cell, k: &Kit, inner: Rect, outer: Rect) -> [Rect; 4]
     }
     sides
 }
+
+/// An isolated p-well: the deep n-well `dnwell` under the p-well `hole`, and the n-well ring
+/// over the deep n-well's edge, drawn as the four sides of `Rect::ring_sides` between the hole
+/// and the deep n-well grown by nwell.5a (bottom, top, left, right). The ring so covers the
+/// band the guard check holds (nwell.5a outside the edge to nwell.6 inside it) whenever the
+/// deep n-well encloses the hole by nwell.6, which this asserts, with dnwell.2's width. What
+/// the array draws around its cells; a block that needs more n-well beside the hole (a tap
+/// stripe, devices on the ring's potential) draws it inside the sides.
+pub fn isolated_pwell(cell: &mut Cell, k: &Kit, hole: Rect, dnwell: Rect) -> [Rect; 4] {
+    let r = &k.rules;
+    let margin = [hole.x0 - dnwell.x0, hole.y0 - dnwell.y0, dnwell.x1 - hole.x1, dnwell.y1 - hole.y1];
+    assert!(margin.iter().all(|m| *m >= r.nwell_6), "deep n-well must enclose the p-well by nwell.6: {margin:?}");
+    assert!(dnwell.w() >= r.dnwell_2 && dnwell.h() >= r.dnwell_2, "deep n-well narrower than dnwell.2");
+    cell.rect(k.layers.dnwell, dnwell);
+    let sides = hole.ring_sides(&dnwell.grow(r.nwell_5a, r.nwell_5a));
+    for s in sides {
+        cell.rect(k.layers.nwell, s);
+    }
+    sides
+}
+
+/// `place_strip`, its contact columns kept licon.5c inside the diffusion. `place_strip` stacks
+/// as many contacts as licon.5a allows, and its columns' outer sides keep licon.5a only, so at
+/// some widths ((W + licon.2 - 2 licon.5a) mod (licon.1 + licon.2) under 2 (licon.5c -
+/// licon.5a), e.g. 2.99 um) a column keeps less than licon.5c in both directions, which Magic
+/// flags (licon.5c). Here such a strip has one contact fewer a column, the stack centred again.
+pub fn place_strip_5c(cell: &mut Cell, k: &Kit, x0: i64, y0: i64, w: i64, ngates: usize, l: i64) -> Strip {
+    let r = &k.rules;
+    let mut scratch = Cell::new("strip");
+    let mut s = place_strip(&mut scratch, k, x0, y0, w, ngates, l);
+    let n = s.columns[0].len() as i64;
+    let stack = |n: i64| n * r.licon_1 + (n - 1) * r.licon_2;
+    if n > 1 && (w - stack(n)) / 2 < r.licon_5c {
+        let cy0 = y0 + snap_down((w - stack(n - 1)) / 2, k.grid);
+        for col in &mut s.columns {
+            let cx = col[0].x0;
+            *col = (0..n - 1).map(|i| Rect::new(cx, cy0 + i * (r.licon_1 + r.licon_2), cx + r.licon_1, cy0 + i * (r.licon_1 + r.licon_2) + r.licon_1)).collect();
+        }
+        scratch.shapes.retain(|(layer, _)| *layer != k.layers.licon);
+        for c in s.columns.iter().flatten() {
+            scratch.rect(k.layers.licon, *c);
+        }
+    }
+    cell.shapes.extend(scratch.shapes);
+    s
+}

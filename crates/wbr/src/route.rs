@@ -181,3 +181,43 @@ mod tests {
         assert_eq!(pads.len(), 4);
     }
 }
+
+/// The spacing of the cuts between `lower` and the metal above (ct.2, via.2, via2.2, via3.2).
+fn cut_space(k: &Kit, lower: Metal) -> i64 {
+    let r = &k.rules;
+    match lower {
+        Metal::Li => r.ct_2,
+        Metal::M1 => r.via_2,
+        Metal::M2 => r.via2_2,
+        Metal::M3 => r.via3_2,
+        Metal::M4 => panic!("no cut above met4 in a route"),
+    }
+}
+
+/// A field of cuts between `lower` and the metal above filling `area` (a supply's landing, a
+/// strap over a riser): as many cuts as fit at the cut's minimum pitch, centred, each inside
+/// the larger enclosure of either metal on every side; both metals drawn over `area`, which
+/// must hold one cut and meet both metals' min area. Returns the number of cuts.
+pub fn via_fill(cell: &mut Cell, k: &Kit, area: Rect, lower: Metal) -> i64 {
+    let (layer, size, lo_all, lo_two, up_all, up_two) = cut(k, lower);
+    let e = lo_all.max(lo_two).max(up_all).max(up_two);
+    let space = cut_space(k, lower);
+    let count = |len: i64| (len - 2 * e + space) / (size + space);
+    let (nx, ny) = (count(area.w()), count(area.h()));
+    assert!(nx >= 1 && ny >= 1, "{area:?} holds no {} cut with its enclosures", layer.name);
+    for m in [lower, lower.above()] {
+        assert!(area.w() * area.h() >= m.min_area(k) && area.w().min(area.h()) >= m.width(k), "{area:?} is below {}'s min width or area", m.layer(k).name);
+    }
+    let span = |n: i64| n * size + (n - 1) * space;
+    let x0 = area.x0 + crate::prim::snap_down((area.w() - span(nx)) / 2, k.grid);
+    let y0 = area.y0 + crate::prim::snap_down((area.h() - span(ny)) / 2, k.grid);
+    for i in 0..nx {
+        for j in 0..ny {
+            let (x, y) = (x0 + i * (size + space), y0 + j * (size + space));
+            cell.rect(layer, Rect::new(x, y, x + size, y + size));
+        }
+    }
+    cell.rect(lower.layer(k), area);
+    cell.rect(lower.above().layer(k), area);
+    nx * ny
+}

@@ -62,14 +62,20 @@ fn layout_fault(block: &str, fault: &str) -> PathBuf {
     run
 }
 
-/// The checks a fault must leave passing, and the one it must fail.
+/// The checks a fault must fail, and those it must leave passing (all others but `may`).
 fn only(run: &Path, block: &str, fails: &[&str], fault: &str) {
+    only_but(run, block, fails, &[], fault)
+}
+
+fn only_but(run: &Path, block: &str, fails: &[&str], may: &[&str], fault: &str) {
     let osc = if block == "vbbgen" { vec![("osc_shield", 1.0)] } else { vec![] };
     let pass: Vec<(&str, f64)> = [("drc_magic", 0.0), ("drc_klayout", 0.0), ("lvs", 1.0), ("guard", 1.0)].into_iter().chain(osc).collect();
     for (id, good) in pass {
         let v = common::value(run, &format!("{block}.{id}"));
         if fails.contains(&id) {
             assert_ne!(v, good, "{block}.{id} missed fault '{fault}'");
+        } else if may.contains(&id) {
+            println!("  {block}.{id} = {v} (may flag it too)");
         } else {
             assert_eq!(v, good, "fault '{fault}' should leave {block}.{id} passing");
         }
@@ -88,8 +94,10 @@ fn pump_layout_faults_are_caught() {
     assert!(rpt.contains("property errors") || rpt.contains("Property errors"), "nsw_wide must show as a property error");
     println!("planted fault 'nsw_wide': CAUGHT by LVS as a property error");
 
+    // a ring one grid short also breaks Magic's deep n-well overlap rule (nwell.5a/7): the
+    // guard check must catch it whatever the DRC deck says
     let run = layout_fault("pump", "guard_gap");
-    only(&run, "pump", &["guard"], "guard_gap");
+    only_but(&run, "pump", &["guard"], &["drc_magic"], "guard_gap");
     println!("planted fault 'guard_gap': CAUGHT by the guard-ring check");
 }
 
@@ -100,7 +108,7 @@ fn vbbgen_layout_faults_are_caught() {
     println!("planted fault 'shield_gap': CAUGHT by the OSC_ON shield check");
 
     let run = layout_fault("vbbgen", "guard_gap");
-    only(&run, "vbbgen", &["guard"], "guard_gap");
+    only_but(&run, "vbbgen", &["guard"], &["drc_magic"], "guard_gap");
     println!("planted fault 'guard_gap': CAUGHT by the guard-ring check on the tile");
 
     let run = layout_fault("vbbgen", "cff_open");

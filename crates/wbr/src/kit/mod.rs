@@ -257,6 +257,9 @@ pub struct Rules {
     /// capm.11: capm spacing to met3 not under it. Magic's deck checks 1.34 um here
     /// ("capm.11", met3 of other nets), the manual 0.5 um: the larger holds.
     pub capm_11: i64,
+    /// nwell.7: n-well spacing to a deep n-well it does not ring (Magic's deck, "Deep N-well
+    /// spacing to N-well").
+    pub nwell_7: i64,
 }
 
 /// A precision poly resistor type of the kit: its SPICE names and body sheet resistance.

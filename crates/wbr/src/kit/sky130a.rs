@@ -155,6 +155,8 @@ pub const KIT: Kit = Kit {
         capm_6: 20,
         capm_8: 140,
         capm_11: 1340,
+        // deep n-well, continued
+        nwell_7: 4500,
     },
     models: Models {
         nfet_lvt: "sky130_fd_pr__nfet_01v8_lvt",

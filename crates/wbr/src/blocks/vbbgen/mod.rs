@@ -13,10 +13,14 @@
 //!
 //! Its closed-loop benches live in `bench/`; its report in `report.rs`.
 
+pub mod bench;
+pub mod faults;
 pub mod layout;
+pub mod report;
 pub mod schematic;
+pub mod xcheck;
 
-use super::{Block, Checks, ParamSpec, Params, Port, Views};
+use super::{Block, Checks, FaultSpec, ParamSpec, Params, Port, Views};
 use crate::blocks::detector;
 use crate::kit::Kit;
 
@@ -59,7 +63,27 @@ impl Block for Vbbgen {
     fn checks(&self) -> Checks {
         Checks { guard: true, osc_shield: true }
     }
+    fn faults(&self) -> &'static [FaultSpec] {
+        &faults::FAULTS
+    }
+    fn plant(&self, k: &'static Kit, _p: &Params, name: &str, v: &mut Views) -> Result<(), String> {
+        faults::plant(k, name, v).map_err(|e| e.unwrap_or_else(|| self.unknown_fault(name)))
+    }
     fn bench_corners(&self) -> &'static str {
         "tt,ss,ff,sf,fs"
+    }
+    fn has_benches(&self) -> bool {
+        true
+    }
+    /// Closed loop at the form's points (`--opt form=short|full|given`): see `bench`.
+    fn bench(&self, ctx: &super::BenchCtx) -> Result<(), String> {
+        bench::bench(ctx)
+    }
+    fn report(&self, build: &std::path::Path, rows: &[crate::spec::table::Row], title: &str) -> Result<String, String> {
+        report::markdown(build, rows, title)
+    }
+    /// Second decks written another way: see `xcheck`.
+    fn xcheck(&self, ctx: &super::BenchCtx, build: &std::path::Path) -> Result<(), String> {
+        xcheck::run(ctx, build)
     }
 }
