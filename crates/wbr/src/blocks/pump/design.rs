@@ -60,7 +60,8 @@ pub struct Design {
     /// (the ripple sets the keeper, the pump-down the boost).
     pub keeper: Stage,
     pub boost: Stage,
-    /// Boost enable, a delay that OSC_ON low resets at once: MPE (lvt pfet strings of
+    /// Boost enable, a delay that OSC_ON low resets at once (about 5 us at tt 27 C, 3 at ff
+    /// 100 C, 9 at ss -30 C): MPE (lvt pfet strings of
     /// `en_series` devices W/L `en_w`/`en_l` from VDD) charges CE (a pfet gate of
     /// `ce_w` x `ce_l`) while OSC_ON is high; MNE (std nfet) empties it while OSC_ON is low;
     /// two inverters square it into BEN. The analysis counted 32 ring cycles with a 5-bit
@@ -68,6 +69,10 @@ pub struct Design {
     /// delay must do is stay longer than OSC_ON's pulses while the loop regulates (so the
     /// boost stays out of the ripple) and short against the pump-down (so the boost does the
     /// pump-down), a window of several microseconds that both a counter and an RC delay meet.
+    /// CE 20 x 15 um: at half that (10 x 15) OSC_ON's pulses at ff 100 C, where the well leaks
+    /// back fastest, outlasted the delay and the boost ran in regulation (the closed-loop
+    /// bench's level then sat 30 mV past the trip); twice the delay costs the pump-down 3 us at
+    /// ss -30 C (13 -> 16 us against the row's 20).
     pub en_w: i64,
     pub en_l: i64,
     pub en_series: usize,
@@ -99,7 +104,7 @@ impl Default for Design {
             en_w: 500,
             en_l: 16_000,
             en_series: 4,
-            ce_w: 10_000,
+            ce_w: 20_000,
             ce_l: 15_000,
             en_inv_l: 1000,
             decap_w: 45_000,

@@ -53,6 +53,18 @@ pub fn points_full() -> Vec<(String, i32)> {
     v
 }
 
+/// The stopped state every transient but the start-up begins from (the hand analysis' "from
+/// the stopped state at VBB = 0, OSC_ON rising at t0"): for `T0_US` an ideal source holds VBB
+/// at 0 V through an ideal switch, and another holds OSC_ON low (the detector's output stage
+/// pushes against it): the ring stopped with its output high, the boost's enable emptied, VO
+/// settled where VBB = 0 puts it. At T0 both switches let go: OSC_ON rises at once (VBB is
+/// above every trip) and the pump starts. Times of the figures count from T0. (From an operating
+/// point at VBB = 0 instead, OSC_ON is high in it and so is the enable: the boost would run from
+/// the first cycle. From VBB held deep, OSC_ON low by itself, VO would start far from its value
+/// at 0 V and take the pair's several microseconds to come back, which a well at 0 V never sees.)
+/// Bench stimuli only: the tile under test holds no ideal element.
+pub const T0_US: f64 = 3.0;
+
 /// Target of the pump-down, V (the brief's row: 0 -> -0.4 V).
 pub const PD_TARGET: f64 = -0.4;
 /// Length of the pump-down run, us: the row's 20 us and a margin to see a slow one finish.
@@ -84,7 +96,7 @@ pub const OPEN_AVG_US: f64 = 1.5;
 pub const MAX_STEP_NS: f64 = 2.0;
 
 /// The decks of step 2, by name.
-pub const DECKS: [&str; 5] = ["pumpdown", "loop", "idle", "startup", "open"];
+pub const DECKS: [&str; 6] = ["pumpdown", "loop", "idle", "startup", "open", "tc"];
 
 /// The decks a run asks for (`--opt decks=a,b`; all by default).
 fn decks_asked(ctx: &BenchCtx) -> Result<Vec<String>, String> {
@@ -138,16 +150,20 @@ pub struct Point<'a> {
     pub well: &'a Path,
     pub dut: &'a dut::Dut,
     pub lvl: usize,
+    /// The TC code.
+    pub tc: usize,
     /// The supply source's value (a number or a pwl).
     pub vdd: String,
     /// The VBB node: free (None) or held by a source of this value.
     pub vbb: Option<String>,
+    /// A free well starts from the stopped state (`T0_US`); the start-up does not.
+    pub stopped: bool,
 }
 
 fn head(p: &Point) -> String {
     let mut o = String::new();
     let _ = writeln!(o, "* {}", p.title);
-    let _ = writeln!(o, "* vbbgen closed loop: corner {} {} C, TC code {TC_NOM}, LVL code {}", p.corner, p.temp, p.lvl);
+    let _ = writeln!(o, "* vbbgen closed loop: corner {} {} C, TC code {}, LVL code {}", p.corner, p.temp, p.tc, p.lvl);
     let _ = writeln!(o, "* written by `wbr bench vbbgen`; run by hand with: ngspice -b {DECK_FILE}\n");
     let _ = writeln!(o, ".lib {} {}", p.lib.display(), p.corner);
     let _ = writeln!(o, ".include {}", p.netlist.display());
@@ -161,14 +177,29 @@ fn head(p: &Point) -> String {
     let _ = writeln!(o, "\nVdd vdd 0 {}", p.vdd);
     let _ = writeln!(o, "Vss vss 0 0");
     for g in 0..ddeck::TC_BITS {
-        let _ = writeln!(o, "Vtc{g} {} 0 {}", dut::tc(g), if ddeck::bit(TC_NOM, g) { "'vdd_code'" } else { "0" });
+        let _ = writeln!(o, "Vtc{g} {} 0 {}", dut::tc(g), if ddeck::bit(p.tc, g) { "'vdd_code'" } else { "0" });
     }
     for i in 0..ddeck::LVL_BITS {
         let _ = writeln!(o, "Vlvl{i} {} 0 {}", dut::lvl(i), if ddeck::bit(p.lvl, i) { "'vdd_code'" } else { "0" });
     }
     let _ = writeln!(o, ".param vdd_code={}", vdd());
-    if let Some(v) = &p.vbb {
-        let _ = writeln!(o, "Vbbs vbb 0 {v}");
+    match &p.vbb {
+        Some(v) => {
+            let _ = writeln!(o, "Vbbs vbb 0 {v}");
+        }
+        None if p.stopped => {
+            let _ = writeln!(o, "* the stopped state: VBB held at 0 V until T0 (bench stimulus: an ideal source and switch)");
+            let _ = writeln!(o, "Vhold vhold 0 0");
+            let _ = writeln!(o, "Shold vbb vhold hctl 0 hold_sw");
+        }
+        None => {}
+    }
+    if p.stopped {
+        let _ = writeln!(o, "* the stopped state: OSC_ON held low until T0 (bench stimulus)");
+        let _ = writeln!(o, "Vstop vstop 0 0");
+        let _ = writeln!(o, "Sstop {} vstop hctl 0 hold_sw", dut::OSC);
+        let _ = writeln!(o, "Vhctl hctl 0 pwl(0 1 {T0_US}u 1 {}u 0)", T0_US + 0.001);
+        let _ = writeln!(o, ".model hold_sw sw vt=0.5 vh=0.1 ron=1 roff=1e13");
     }
     let _ = writeln!(o, "\n* the tile, and the 16x16 array's p-well as extracted (hold state)");
     o += &p.dut.instance("Xdut");
@@ -193,12 +224,14 @@ fn emit(o: &mut String, names: &[&str]) {
 
 pub fn pumpdown_deck(p: &Point) -> String {
     let mut o = head(p);
-    let _ = writeln!(o, ".ic v(vbb)=0");
     control(&mut o);
-    let _ = writeln!(o, "tran 1n {PD_END_US}u 0 {MAX_STEP_NS}n");
-    let _ = writeln!(o, "meas tran tpd when v(vbb)={PD_TARGET} fall=1");
-    let _ = writeln!(o, "meas tran vend find v(vbb) at={PD_END_US}u");
-    let _ = writeln!(o, "meas tran oscon find v(osc) at=1u");
+    let end = T0_US + PD_END_US;
+    let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
+    // from T0, where OSC_ON is let go
+    let _ = writeln!(o, "meas tran tcross when v(vbb)={PD_TARGET} fall=1 td={T0_US}u");
+    let _ = writeln!(o, "let tpd = tcross - {T0_US}e-6");
+    let _ = writeln!(o, "meas tran vend find v(vbb) at={end}u");
+    let _ = writeln!(o, "meas tran oscon find v(osc) at={}u", T0_US + 1.0);
     emit(&mut o, &["tpd", "vend", "oscon"]);
     let _ = writeln!(o, "wrdata pumpdown.txt v(vbb) v(osc)");
     done(&mut o);
@@ -207,7 +240,7 @@ pub fn pumpdown_deck(p: &Point) -> String {
 
 /// The loop deck's supply: 1.2 V, then the line's steps.
 pub fn loop_vdd() -> String {
-    let t0 = T_SETTLE_US + RIPPLE_WIN_US;
+    let t0 = T0_US + T_SETTLE_US + RIPPLE_WIN_US;
     let v0 = vdd();
     let mut pts = vec![(0.0, v0), (t0, v0)];
     let mut t = t0;
@@ -221,21 +254,24 @@ pub fn loop_vdd() -> String {
 
 /// End of the loop deck, us.
 pub fn loop_end_us() -> f64 {
-    T_SETTLE_US + RIPPLE_WIN_US + LINE_VDDS.len() as f64 * (LINE_RAMP_US + LINE_HOLD_US)
+    T0_US + T_SETTLE_US + RIPPLE_WIN_US + LINE_VDDS.len() as f64 * (LINE_RAMP_US + LINE_HOLD_US)
+}
+
+/// The regulated window, us (absolute deck time).
+pub fn ripple_window() -> (f64, f64) {
+    (T0_US + T_SETTLE_US, T0_US + T_SETTLE_US + RIPPLE_WIN_US)
 }
 
 pub fn loop_deck(p: &Point) -> String {
     let mut o = head(p);
-    let _ = writeln!(o, ".ic v(vbb)=0");
     control(&mut o);
     let end = loop_end_us();
     let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
-    let (w0, w1) = (T_SETTLE_US, T_SETTLE_US + RIPPLE_WIN_US);
+    let (w0, w1) = ripple_window();
     let _ = writeln!(o, "meas tran rmin min v(vbb) from={w0}u to={w1}u");
     let _ = writeln!(o, "meas tran rmax max v(vbb) from={w0}u to={w1}u");
     let _ = writeln!(o, "meas tran rmean avg v(vbb) from={w0}u to={w1}u");
-    let _ = writeln!(o, "meas tran tpd when v(vbb)={PD_TARGET} fall=1");
-    let mut names = vec!["rmin", "rmax", "rmean", "tpd"];
+    let mut names = vec!["rmin", "rmax", "rmean"];
     let mut t = w1;
     let mut line_names = vec![];
     for (i, _) in LINE_VDDS.iter().enumerate() {
@@ -247,6 +283,20 @@ pub fn loop_deck(p: &Point) -> String {
     names.extend(line_names.iter().map(|s| s.as_str()));
     emit(&mut o, &names);
     let _ = writeln!(o, "wrdata loop.txt v(vbb) v(osc)");
+    done(&mut o);
+    o
+}
+
+/// The regulated level alone (the closed-loop TC's decks): the loop deck up to the end of its
+/// regulated window, at a constant supply.
+pub fn level_deck(p: &Point) -> String {
+    let mut o = head(p);
+    control(&mut o);
+    let (w0, w1) = ripple_window();
+    let _ = writeln!(o, "tran 1n {w1}u 0 {MAX_STEP_NS}n");
+    let _ = writeln!(o, "meas tran rmean avg v(vbb) from={w0}u to={w1}u");
+    emit(&mut o, &["rmean"]);
+    let _ = writeln!(o, "wrdata level.txt v(vbb) v(osc)");
     done(&mut o);
     o
 }
@@ -283,9 +333,8 @@ pub fn startup_deck(p: &Point, trip: f64) -> String {
 
 /// The open-loop deck's VBB source.
 pub fn open_vbb() -> String {
-    let mut pts = vec![];
-    let mut t = OPEN_START_US;
-    pts.push((0.0, OPEN_LEVELS[0]));
+    let mut pts = vec![(0.0, OPEN_LEVELS[0])];
+    let mut t = T0_US + OPEN_START_US;
     for (i, v) in OPEN_LEVELS.iter().enumerate() {
         if i > 0 {
             pts.push((t + 0.05, *v));
@@ -299,10 +348,10 @@ pub fn open_vbb() -> String {
 pub fn open_deck(p: &Point) -> String {
     let mut o = head(p);
     control(&mut o);
-    let end = OPEN_START_US + OPEN_LEVELS.len() as f64 * OPEN_HOLD_US;
+    let end = T0_US + OPEN_START_US + OPEN_LEVELS.len() as f64 * OPEN_HOLD_US;
     let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
     let mut names = vec![];
-    let mut t = OPEN_START_US;
+    let mut t = T0_US + OPEN_START_US;
     for i in 0..OPEN_LEVELS.len() {
         t += OPEN_HOLD_US;
         // the current the source delivers into the well node is what the pump takes out
@@ -357,6 +406,8 @@ pub struct Figures {
 #[derive(Clone, Debug)]
 pub struct Trim {
     pub corner: String,
+    /// The TC code the trim is for.
+    pub code: usize,
     pub lvl: usize,
     pub trips: Vec<(i32, f64)>,
 }
@@ -373,12 +424,17 @@ fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
     fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
 }
 
+/// The TC codes of the closed-loop TC figure (both ends of the trim, at tt).
+pub const TC_CODES: [usize; 2] = [0, 15];
+/// The temperatures of the closed-loop TC figure, °C.
+pub const TC_TEMPS: [i32; 2] = [-30, 100];
+
 /// The temperatures of the trim decks' trips (the programmed line's slope comes from tt's).
 pub const TRIM_TEMPS: [i32; 3] = [-30, 27, 100];
 
 /// The netlist a point simulates: the schematic, or the extraction its corner pairs with.
 fn netlist_at(ctx: &BenchCtx, corner: &str) -> Result<PathBuf, String> {
-    dut::netlist_for(ctx, corner)
+    dut::netlist_of(ctx, corner, "vbbgen")
 }
 
 pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
@@ -419,7 +475,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     println!(
         "bench vbbgen ({} view): step 1 of {steps}: trims {}; programmed slope (tt) {tc_nom:.3} mV/C ({:.0} s)",
         ctx.view,
-        trims.iter().map(|t| format!("{} LVL {}", t.corner, t.lvl)).collect::<Vec<_>>().join(", "),
+        trims.iter().map(|t| format!("{} TC {} LVL {}", t.corner, t.code, t.lvl)).collect::<Vec<_>>().join(", "),
         started.elapsed().as_secs_f64()
     );
 
@@ -431,10 +487,11 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         Idle,
         Startup,
         Open,
+        Tc(usize),
     }
     let mut jobs: Vec<(String, i32, Kind, PathBuf)> = vec![];
     for (c, t) in &pts {
-        let Some(tr) = trims.iter().find(|x| &x.corner == c) else {
+        let Some(tr) = trim_of(&trims, c, TC_NOM) else {
             failed.push(format!("{c}_{t}C: no trim"));
             continue;
         };
@@ -453,15 +510,17 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
             well: &well,
             dut: &dt,
             lvl,
+            tc: TC_NOM,
             vdd: vdd_src,
             vbb,
+            stopped: true,
         };
         let v0 = format!("{}", vdd());
         let decks: Vec<(Kind, String)> = vec![
             (Kind::Pumpdown, pumpdown_deck(&mk(LVL_MAX, v0.clone(), None, "pump-down (deepest level)"))),
             (Kind::Loop, loop_deck(&mk(tr.lvl, loop_vdd(), None, "regulation, ripple and line step"))),
             (Kind::Idle, idle_deck(&mk(tr.lvl, v0.clone(), Some(format!("{}", trip - IDLE_PAST_V)), "idle, oscillator gated off"))),
-            (Kind::Startup, startup_deck(&mk(tr.lvl, startup_vdd(), None, "start-up from VDD = 0"), trip)),
+            (Kind::Startup, startup_deck(&Point { stopped: false, ..mk(tr.lvl, startup_vdd(), None, "start-up from VDD = 0") }, trip)),
             (Kind::Open, open_deck(&mk(LVL_MAX, v0.clone(), Some(open_vbb()), "open loop, well held"))),
         ];
         for (k, text) in decks {
@@ -471,6 +530,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 Kind::Idle => "idle",
                 Kind::Startup => "startup",
                 Kind::Open => "open",
+                Kind::Tc(_) => unreachable!("the TC decks are planned below"),
             };
             if !asked.iter().any(|a| a == name) {
                 continue;
@@ -480,18 +540,50 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
             jobs.push((c.clone(), *t, k, dir));
         }
     }
+    // the closed-loop TC: tt, both ends of the trim, at the ends of the temperature span
+    if asked.iter().any(|a| a == "tc") {
+        let netlist = netlist_at(ctx, "tt")?;
+        let dt = dut_of(&netlist)?;
+        for code in TC_CODES {
+            let Some(tr) = trim_of(&trims, "tt", code) else {
+                failed.push(format!("tt TC code {code}: no trim"));
+                continue;
+            };
+            for t in TC_TEMPS {
+                let p = Point {
+                    title: format!("vbbgen regulated level: tt {t} C, TC code {code}"),
+                    corner: "tt",
+                    temp: t,
+                    lib: &ctx.lib,
+                    netlist: &netlist,
+                    well: &well,
+                    dut: &dt,
+                    lvl: tr.lvl,
+                    tc: code,
+                    vdd: format!("{}", vdd()),
+                    vbb: None,
+                    stopped: true,
+                };
+                let dir = base.join(format!("tc_tt_{t}C_tc{code}"));
+                write_deck(&dir, &level_deck(&p))?;
+                jobs.push(("tt".into(), t, Kind::Tc(code), dir));
+            }
+        }
+    }
     // the longest decks first, so that the pool ends together
     jobs.sort_by_key(|j| match j.2 {
         Kind::Loop => 0,
-        Kind::Startup => 1,
-        Kind::Pumpdown => 2,
-        Kind::Open => 3,
-        Kind::Idle => 4,
+        Kind::Tc(_) => 1,
+        Kind::Startup => 2,
+        Kind::Pumpdown => 3,
+        Kind::Open => 4,
+        Kind::Idle => 5,
     });
     let dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
     println!("step 2 of {steps}: closed loop at {} points (pump-down, regulation and line, idle, start-up, open loop): {} decks, {} jobs", pts.len(), dirs.len(), ctx.jobs);
     let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
     let mut figs: Vec<(String, i32, Figures)> = pts.iter().map(|(c, t)| (c.clone(), *t, Figures::default())).collect();
+    let mut levels: Vec<(usize, i32, f64)> = vec![];
     for (j, r) in jobs.iter().zip(ran) {
         let res = match r.and_then(|()| results(&j.3)) {
             Ok(x) => x,
@@ -500,6 +592,10 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 continue;
             }
         };
+        if let Kind::Tc(code) = j.2 {
+            levels.push((code, j.1, get(&res, "rmean").unwrap_or(f64::NAN)));
+            continue;
+        }
         let f = &mut figs.iter_mut().find(|(c, t, _)| *c == j.0 && *t == j.1).expect("a point of the plan").2;
         match j.2 {
             Kind::Pumpdown => f.pumpdown_us = get(&res, "tpd").map(|s| s * 1e6),
@@ -526,7 +622,11 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 f.reach_v = (pts.len() == OPEN_LEVELS.len()).then(|| zero_crossing(&pts)).filter(|v| v.is_finite());
                 f.iout_ua = iout;
             }
+            Kind::Tc(_) => unreachable!(),
         }
+    }
+    if asked.iter().any(|a| a == "tc") {
+        write_tc(ctx, &base, &levels)?;
     }
     write_figures(ctx, &base, &figs, &trims, tc_nom, &asked)?;
     println!("bench vbbgen ({} view) done in {:.0} s", ctx.view, started.elapsed().as_secs_f64());
@@ -538,73 +638,106 @@ pub const TRIM_FILE: &str = "trim.tsv";
 
 /// Step 1: the trim decks, one a process corner (tt always: the programmed slope is tt's).
 fn trim_step(ctx: &BenchCtx, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<Vec<Trim>, String> {
-    let mut corners: Vec<String> = pts.iter().map(|(c, _)| c.clone()).collect();
-    corners.push("tt".into());
-    corners.sort();
-    corners.dedup();
+    let mut jobs: Vec<(String, usize)> = pts.iter().map(|(c, _)| (c.clone(), TC_NOM)).collect();
+    jobs.push(("tt".into(), TC_NOM));
+    for code in TC_CODES {
+        jobs.push(("tt".into(), code));
+    }
+    jobs.sort();
+    jobs.dedup();
     let d = dut::read(&ctx.netlist)?;
     let plan = trip::Plan { temps: TRIM_TEMPS.to_vec(), line_temps: vec![], line_vdds: vec![], idle_temps: vec![] };
     let mut dirs = vec![];
-    for c in &corners {
+    for (c, code) in &jobs {
         let s = Setup {
-            title: format!("vbbgen trim: corner {c}, TC code {TC_NOM}"),
+            title: format!("vbbgen trim: corner {c}, TC code {code}"),
             section: c.clone(),
             lib: &ctx.lib,
             netlist: &ctx.netlist,
             view: "pre",
             temp: 27,
             vdd: vdd(),
-            tc: TC_NOM,
+            tc: *code,
             lvl: LVL_NOM,
             vbb: "0".into(),
             seed: None,
         };
-        let dir = base.join(format!("trim_{c}"));
+        let dir = base.join(format!("trim_{c}_tc{code}"));
         write_deck(&dir, &trip::deck(&s, &d, &plan))?;
         dirs.push(dir);
     }
-    println!("  trim at 27 C, TC code {TC_NOM}: {} decks", dirs.len());
+    println!("  trim at 27 C: {} decks", dirs.len());
     let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
     let mut trims = vec![];
-    for ((c, dir), r) in corners.iter().zip(&dirs).zip(ran) {
+    for (((c, code), dir), r) in jobs.iter().zip(&dirs).zip(ran) {
         match r.and_then(|()| trip::read(dir)) {
             Ok(f) => match f.lvl {
-                Some(lvl) => trims.push(Trim { corner: c.clone(), lvl, trips: TRIM_TEMPS.iter().map(|&t| (t, f.trip_at(t))).collect() }),
+                Some(lvl) => trims.push(Trim { corner: c.clone(), code: *code, lvl, trips: TRIM_TEMPS.iter().map(|&t| (t, f.trip_at(t))).collect() }),
                 None => failed.push(format!("{}: no trim", dir.display())),
             },
             Err(e) => failed.push(format!("{}: {e}", dir.display())),
         }
     }
-    let mut tsv = format!("# corner, LVL code, DC trip (V) at {TRIM_TEMPS:?} C; TC code {TC_NOM}\n");
+    let mut tsv = format!("# corner, TC code, LVL code, DC trip (V) at {TRIM_TEMPS:?} C\n");
     for t in &trims {
-        let _ = writeln!(tsv, "{}\t{}\t{}", t.corner, t.lvl, t.trips.iter().map(|(_, v)| format!("{v:.5}")).collect::<Vec<_>>().join("\t"));
+        let _ = writeln!(tsv, "{}\t{}\t{}\t{}", t.corner, t.code, t.lvl, t.trips.iter().map(|(_, v)| format!("{v:.5}")).collect::<Vec<_>>().join("\t"));
     }
     fs::write(base.join(TRIM_FILE), &tsv).map_err(|e| format!("cannot write {TRIM_FILE}: {e}"))?;
     Ok(trims)
+}
+
+/// The trim of `corner` at TC code `code`.
+pub fn trim_of<'a>(trims: &'a [Trim], corner: &str, code: usize) -> Option<&'a Trim> {
+    trims.iter().find(|t| t.corner == corner && t.code == code)
 }
 
 pub fn parse_trims(text: &str) -> Result<Vec<Trim>, String> {
     let mut out = vec![];
     for l in text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty()) {
         let w: Vec<&str> = l.split('\t').collect();
-        if w.len() != 2 + TRIM_TEMPS.len() {
+        if w.len() != 3 + TRIM_TEMPS.len() {
             return Err(format!("{TRIM_FILE}: bad line '{l}'"));
         }
-        let lvl = w[1].parse().map_err(|_| format!("{TRIM_FILE}: bad code in '{l}'"))?;
-        let trips = TRIM_TEMPS.iter().zip(&w[2..]).map(|(t, v)| (*t, v.parse().unwrap_or(f64::NAN))).collect();
-        out.push(Trim { corner: w[0].to_string(), lvl, trips });
+        let code = w[1].parse().map_err(|_| format!("{TRIM_FILE}: bad TC code in '{l}'"))?;
+        let lvl = w[2].parse().map_err(|_| format!("{TRIM_FILE}: bad LVL code in '{l}'"))?;
+        let trips = TRIM_TEMPS.iter().zip(&w[3..]).map(|(t, v)| (*t, v.parse().unwrap_or(f64::NAN))).collect();
+        out.push(Trim { corner: w[0].to_string(), code, lvl, trips });
     }
     Ok(out)
 }
 
 /// The programmed line's slope: tt's DC trips at the trimmed code, mV/C.
 fn tc_nom_of(trims: &[Trim]) -> Result<f64, String> {
-    let tt = trims.iter().find(|t| t.corner == "tt").ok_or("bench vbbgen: no tt trim (the programmed line's slope is tt's)")?;
+    let tt = trim_of(trims, "tt", TC_NOM).ok_or("bench vbbgen: no tt trim (the programmed line's slope is tt's)")?;
     let pts: Vec<(f64, f64)> = tt.trips.iter().filter(|(_, v)| v.is_finite()).map(|(t, v)| (*t as f64, *v)).collect();
     if pts.len() < 2 {
         return Err("bench vbbgen: tt's trim has fewer than two trips".into());
     }
     Ok(1e3 * calc::ls_slope(&pts))
+}
+
+/// The closed-loop TC of each code, mV/C, from its regulated levels at the ends of the span.
+pub fn tc_of(levels: &[(usize, i32, f64)], code: usize) -> f64 {
+    let at = |t: i32| levels.iter().find(|(c, x, _)| *c == code && *x == t).map(|l| l.2).unwrap_or(f64::NAN);
+    let (t0, t1) = (TC_TEMPS[0], TC_TEMPS[1]);
+    1e3 * (at(t1) - at(t0)) / (t1 - t0) as f64
+}
+
+/// tc.tsv (each code's levels and TC) and the coverage point vbbgen.tc_range at tt.
+fn write_tc(ctx: &BenchCtx, base: &Path, levels: &[(usize, i32, f64)]) -> Result<(), String> {
+    let v = &ctx.view;
+    let tcs: Vec<f64> = TC_CODES.iter().map(|c| tc_of(levels, *c)).collect();
+    let cov = calc::coverage_point(&tcs);
+    let mut tsv = String::from("code\tlevel_-30C_V\tlevel_100C_V\ttc_mV_per_C\n");
+    for (c, tc) in TC_CODES.iter().zip(&tcs) {
+        let at = |t: i32| levels.iter().find(|(k, x, _)| k == c && *x == t).map(|l| l.2).unwrap_or(f64::NAN);
+        let _ = writeln!(tsv, "{c}\t{:.5}\t{:.5}\t{tc:.4}", at(TC_TEMPS[0]), at(TC_TEMPS[1]));
+    }
+    println!("  closed-loop TC at tt: codes {TC_CODES:?} {tcs:.3?} mV/C, coverage point {cov:.3} mV/C");
+    let dir = base.join("tc");
+    fs::create_dir_all(&dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    fs::write(dir.join("tc.tsv"), tsv).map_err(|e| format!("cannot write tc.tsv: {e}"))?;
+    fs::write(dir.join("measure.tsv"), format!("vbbgen.tc_range_{v}\ttt\t{cov:.4}\n")).map_err(|e| format!("cannot write measure.tsv: {e}"))
 }
 
 fn fmt(v: Option<f64>, d: usize) -> String {
@@ -620,7 +753,7 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
     println!("closed loop ({v}):");
     for (c, t, f) in figs {
         let label = format!("{c}_{t}C");
-        let tr = trims.iter().find(|x| &x.corner == c);
+        let tr = trim_of(trims, c, TC_NOM);
         let trip = tr.and_then(|x| x.trip_at(*t));
         let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + tc_nom * 1e-3 * (*t as f64 - 27.0));
         let track = f.level_v.zip(prog).map(|(l, p)| 1e3 * (l - p).abs());

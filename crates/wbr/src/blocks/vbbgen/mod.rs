@@ -27,15 +27,19 @@ use crate::kit::Kit;
 /// Sizes of the tile's own devices, nm.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Design {
-    /// CFF (cap_mim_m3_1) W x L: about 1.8 pF against VO's 3-4 pF (the MP0 strings' gates,
-    /// the comparator's input and bias gates), the divider ratio of the pair's DC gain.
+    /// CFF (cap_mim_m3_1) W x L: about 2.6 pF against VO's 3-4 pF (the MP0 strings' gates, the
+    /// comparator's input gates). At 30 x 30 um (1.8 pF, the divider ratio of the pair's DC
+    /// gain) the pump-down still ran past the trip at cold (42 mV at ss -30 C, where the well
+    /// does not leak back); 36 x 36 um leads a little: VO runs ahead of its DC value while VBB
+    /// falls fast, OSC_ON stops the boost a little early and the keeper finishes the last
+    /// millivolts (0.8 mV off the trip at ss -30 C, 3.6 mV at tt 27 C, schematic).
     pub cff_w: i64,
     pub cff_l: i64,
 }
 
 impl Default for Design {
     fn default() -> Self {
-        Design { cff_w: 30_000, cff_l: 30_000 }
+        Design { cff_w: 36_000, cff_l: 36_000 }
     }
 }
 

@@ -90,14 +90,18 @@ pub fn tol(figure: &str) -> Tol {
         // from steps in place of holds: 30 mV, 20 %
         "reach" => Tol::Diff { abs: 0.03, rel: 0.2 },
         "eff" => Tol::Ratio(0.8, 1.25),
+        // the closed loop's TC against the DC trips' (the detector's trim decks): the loop's
+        // offset from the trip differs a few mV between -30 and 100 C, 0.1 mV/C over 130 C
+        "tc" | "tc_range" => Tol::Diff { abs: 0.1, rel: 0.0 },
         _ => Tol::Ratio(1.0, 1.0),
     }
 }
 
 /// The charge deck's VBB source.
 pub fn xpd_vbb() -> String {
-    let mut pts = vec![(0.0, 0.0), (HOLD0_US, 0.0)];
-    let mut t = HOLD0_US;
+    let t0 = pb::T0_US;
+    let mut pts = vec![(0.0, 0.0), (t0 + HOLD0_US, 0.0)];
+    let mut t = t0 + HOLD0_US;
     for v in XPD_LEVELS {
         pts.push((t + STEP_NS * 1e-3, v));
         t += HOLD_US;
@@ -120,8 +124,8 @@ fn control_gear(o: &mut String, end_us: f64, wr: &str) {
 
 pub fn xpd_deck(p: &Point) -> String {
     let mut o = head_to_control(&pb::open_deck(p));
-    let end = HOLD0_US + XPD_LEVELS.len() as f64 * HOLD_US;
-    control_gear(&mut o, end, "i(vbbs) i(vdd) v(vbb)");
+    let end = pb::T0_US + HOLD0_US + XPD_LEVELS.len() as f64 * HOLD_US;
+    control_gear(&mut o, end, "i(vbbs) i(vdd) v(vbb) v(osc)");
     o
 }
 
@@ -192,11 +196,14 @@ pub struct Charge {
 
 pub fn charge(w: &[Vec<f64>]) -> Charge {
     let us = 1e-6;
+    let t0 = pb::T0_US;
     // the source's current is negative while the pump takes charge out of the well
-    let out = |t0: f64, t1: f64| -avg(w, 1, t0 * us, t1 * us);
-    let ik0 = out(0.3, 0.8);
-    let mut ib = vec![(0.0, out(HOLD0_US - 1.5, HOLD0_US))];
-    let mut t = HOLD0_US;
+    let out = |a: f64, b: f64| -avg(w, 1, a * us, b * us);
+    // OSC_ON's rise after the step to 0 V at T0 (column 4), us
+    let on = w.iter().find(|r| r[0] > t0 * us && r.len() > 4 && r[4] > vdd() / 2.0).map(|r| r[0] / us).unwrap_or(f64::NAN);
+    let ik0 = out(on + 0.2, on + 0.7);
+    let mut ib = vec![(0.0, out(t0 + HOLD0_US - 1.5, t0 + HOLD0_US))];
+    let mut t = t0 + HOLD0_US;
     let mut c = vec![];
     let mut prev = 0.0;
     let mut idd_04 = f64::NAN;
@@ -217,13 +224,14 @@ pub fn charge(w: &[Vec<f64>]) -> Charge {
         prev = v;
         t += HOLD_US;
     }
-    // the enable: the running mean's first crossing of halfway from the keeper to both stages
+    // the enable: the running mean's first crossing of halfway from the keeper to both
+    // stages, counted from the step at T0 (as the primary counts its pump-down)
     let half = 0.5 * (ik0 + ib[0].1);
     let mut t_en = f64::NAN;
-    let mut x = 0.3;
-    while x + MEAN_US < HOLD0_US {
+    let mut x = on + 0.2;
+    while x + MEAN_US < t0 + HOLD0_US {
         if out(x, x + MEAN_US) >= half {
-            t_en = (x + 0.5 * MEAN_US) * us;
+            t_en = (x + 0.5 * MEAN_US - t0) * us;
             break;
         }
         x += 0.05;
@@ -277,10 +285,11 @@ fn interp(p: &[(f64, f64)], x: f64) -> f64 {
 /// The loop's figures from its waveform (columns: t, v(vbb), v(osc)).
 pub fn loop_figures(w: &[Vec<f64>]) -> (f64, f64, f64) {
     let us = 1e-6;
-    let (w0, w1) = (pb::T_SETTLE_US * us, (pb::T_SETTLE_US + pb::RIPPLE_WIN_US) * us);
+    let (a, b) = pb::ripple_window();
+    let (w0, w1) = (a * us, b * us);
     let (hi, lo) = extremes(w, 1, w0, w1);
     let mean = avg(w, 1, w0, w1);
-    let mut t = pb::T_SETTLE_US + pb::RIPPLE_WIN_US;
+    let mut t = b;
     let mut means = vec![];
     for _ in pb::LINE_VDDS {
         t += pb::LINE_RAMP_US + pb::LINE_HOLD_US;
@@ -341,9 +350,9 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     let has = |id: &str| primary.iter().any(|m| m.id == format!("{id}_{v}"));
     let mut jobs: Vec<(String, i32, &str, PathBuf)> = vec![];
     for (c, t) in &pts {
-        let tr = trims.iter().find(|x| &x.corner == c).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
+        let tr = pb::trim_of(&trims, c, crate::blocks::detector::design::TC_NOM).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
         let trip = tr.trip_at(*t).ok_or_else(|| format!("xcheck vbbgen: no DC trip at {c} {t} C"))?;
-        let netlist = dut::netlist_for(ctx, c)?;
+        let netlist = dut::netlist_of(ctx, c, "vbbgen")?;
         let dt = pb::dut_of(&netlist)?;
         let mk = |lvl: usize, vdd_src: String, vbb: Option<String>, what: &str| Point {
             title: format!("vbbgen cross-check {what}: {c} {t} C"),
@@ -354,8 +363,10 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
             well: &well,
             dut: &dt,
             lvl,
+            tc: crate::blocks::detector::design::TC_NOM,
             vdd: vdd_src,
             vbb,
+            stopped: true,
         };
         let v0 = format!("{}", vdd());
         let mut decks: Vec<(&str, String)> = vec![];
@@ -368,7 +379,7 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
             decks.push(("xloop", o));
         }
         if has("vbbgen.startup") {
-            let mut o = head_to_control(&pb::startup_deck(&mk(tr.lvl, pb::startup_vdd(), None, "start-up, Gear"), trip));
+            let mut o = head_to_control(&pb::startup_deck(&Point { stopped: false, ..mk(tr.lvl, pb::startup_vdd(), None, "start-up, Gear") }, trip));
             // the primary's deck starts every node from 0 (uic); so does this one
             o += "\n.ic v(vbb)=0\n";
             let mut c2 = String::new();
@@ -399,7 +410,7 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     let prim = |id: &str, label: &str| primary.iter().find(|m| m.id == format!("{id}_{v}") && m.corner == label).map(|m| m.value);
     let mut lines = vec![];
     let mut failed = vec![];
-    let tt = trims.iter().find(|x| x.corner == "tt");
+    let tt = pb::trim_of(&trims, "tt", crate::blocks::detector::design::TC_NOM);
     // the programmed line's slope by the end points (the primary fits all three)
     let slope = tt.and_then(|x| Some((x.trip_at(100)? - x.trip_at(-30)?) / 130.0)).unwrap_or(f64::NAN);
     for (j, r) in jobs.iter().zip(ran) {
@@ -428,14 +439,14 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
                 let (pp, mean, line) = loop_figures(&w);
                 lines.push(compare_one(&v, &label, "ripple", prim("ripple", &label), pp));
                 lines.push(compare_one(&v, &label, "line", prim("vbbgen.line", &label), line));
-                let tr = trims.iter().find(|x| x.corner == j.0);
+                let tr = pb::trim_of(&trims, &j.0, crate::blocks::detector::design::TC_NOM);
                 let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + slope * (j.1 as f64 - 27.0));
                 let track = prog.map(|p| 1e3 * (mean - p).abs()).unwrap_or(f64::NAN);
                 lines.push(compare_one(&v, &label, "track", prim("vbbgen.track", &label), track));
             }
             "xstart" => {
                 let (hi, _) = extremes(&w, 1, 0.0, pb::STARTUP_END_US * 1e-6);
-                let tr = trims.iter().find(|x| x.corner == j.0).and_then(|x| x.trip_at(j.1));
+                let tr = pb::trim_of(&trims, &j.0, crate::blocks::detector::design::TC_NOM).and_then(|x| x.trip_at(j.1));
                 let t_near = tr.and_then(|trip| first_fall(&w, 1, trip + pb::STARTUP_NEAR_V, 0.0)).map(|s| s * 1e6).unwrap_or(f64::NAN);
                 lines.push(compare_one(&v, &label, "startup", prim("vbbgen.startup", &label), t_near));
                 lines.push(compare_one(&v, &label, "startup_peak", prim("vbbgen.startup_peak", &label), hi * 1e3));
@@ -446,6 +457,20 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
             }
             _ => unreachable!(),
         }
+    }
+    // the closed-loop TC (tc.tsv) against the DC trips at the same codes (trim.tsv)
+    if has("vbbgen.tc_range") {
+        let text = fs::read_to_string(pdir.join("tc/tc.tsv")).map_err(|_| format!("xcheck vbbgen: no tc/tc.tsv in {}", pdir.display()))?;
+        let mut dc = vec![];
+        for l in text.lines().skip(1) {
+            let w: Vec<&str> = l.split('\t').collect();
+            let (Some(code), Some(tc)) = (w.first().and_then(|x| x.parse::<usize>().ok()), w.get(3).and_then(|x| x.parse::<f64>().ok())) else { continue };
+            let t = pb::trim_of(&trims, "tt", code).and_then(|x| Some(1e3 * (x.trip_at(pb::TC_TEMPS[1])? - x.trip_at(pb::TC_TEMPS[0])?) / (pb::TC_TEMPS[1] - pb::TC_TEMPS[0]) as f64)).unwrap_or(f64::NAN);
+            lines.push(compare_one(&v, &format!("tt_tc{code}"), "tc", Some(tc), t));
+            dc.push(t);
+        }
+        let cov = crate::blocks::detector::bench::calc::coverage_point(&dc);
+        lines.push(compare_one(&v, "tt", "tc_range", primary.iter().find(|m| m.id == format!("vbbgen.tc_range_{v}")).map(|m| m.value), cov));
     }
     let mut tsv = String::from("view\tpoint\tfigure\tprimary\tsecond\ttolerance\tverdict\n");
     for l in &lines {
@@ -466,7 +491,7 @@ mod tests {
     /// Each figure's tolerance catches a factor of 2 either way and passes its own value.
     #[test]
     fn tolerances_catch_a_factor_of_two() {
-        for (f, typical) in [("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
+        for (f, typical) in [("tc", -0.8), ("tc_range", -0.9), ("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
             let t = tol(f);
             assert!(t.agrees(typical, typical), "{f}: its own value");
             assert!(!t.agrees(typical, 2.0 * typical), "{f}: 2x must fail");

@@ -121,6 +121,12 @@ pub fn read_cmp(path: &Path) -> Result<Dut, String> {
 /// The netlist a deck at process corner `section` simulates: the schematic (pre), or the
 /// extraction in the style spec/corners.tsv pairs with the corner (post).
 pub fn netlist_for(ctx: &BenchCtx, section: &str) -> Result<PathBuf, String> {
+    netlist_of(ctx, section, "detector")
+}
+
+/// The netlist of block `block` a deck at process corner `section` simulates (see
+/// `netlist_for`): `<pex>/<style>/<block>.pex.spice` after extraction.
+pub fn netlist_of(ctx: &BenchCtx, section: &str, block: &str) -> Result<PathBuf, String> {
     let n = match &ctx.pex {
         None => ctx.netlist.clone(),
         Some(d) => {
@@ -128,7 +134,7 @@ pub fn netlist_for(ctx: &BenchCtx, section: &str) -> Result<PathBuf, String> {
                 .into_iter()
                 .find(|c| c.section == section)
                 .ok_or_else(|| format!("spec/corners.tsv has no corner of process {section}"))?;
-            d.join(c.rc_dir()).join("detector.pex.spice")
+            d.join(c.rc_dir()).join(format!("{block}.pex.spice"))
         }
     };
     if !n.is_file() {

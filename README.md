@@ -25,8 +25,31 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   line, idle, the comparator, 40 mismatch runs; each figure cross-checked by a second deck;
   `reports/detector.md`.
 
-The pump (gated ring oscillator, charge pump, guard ring) is not built yet; its rows, and those
-the detector misses, stand in `spec/not_yet_met.tsv` with their reasons.
+- `pump`: the gated ring oscillator (5 lvt stages, started and stopped by OSC_ON, stopped with
+  its output high) and the cross-coupled negative charge pump of the hand analysis: a keeper stage
+  (flying capacitors 3 x 1.2 um) that runs whenever OSC_ON is high, and a boost stage (3 x 5.35 um)
+  that joins once OSC_ON has stayed high for a few microseconds (an RC delay that OSC_ON low resets
+  at once), NOR-latch clocks that are never high together, the transfer nfets in an isolated
+  p-well on VBB over deep n-well ringed by n-well on VDD (the `guard` check), and a 45 x 45 um MiM
+  decap on the well drawn over the logic. `blocks/pump/design.rs` reads its sizes from the hand
+  analysis' constants.
+- `vbbgen`: the generator tile, the detector and the pump placed side by side and the loop
+  closed: OSC_ON on met3 between grounded shields from the comparator to the pump, VBB, and CFF
+  (30 x 30 um MiM from VBB to VO, over the pair), the detector's speed-up capacitor: the pair's
+  output answers VBB through its long strings' time constant (several microseconds), and without
+  CFF the pump ran 100-170 mV past the trip before OSC_ON fell. Its benches run the loop with the
+  16x16 array's p-well as extracted (`bench::well_load`: the array extracted by Magic, its 1024
+  cell nfets merged into four hold-state devices with `m=`, and the pw2dn junction from the
+  drawn p-well, in the kit's no-series-resistor form: the combined library's form stalls a
+  transient): pump-down, regulation and ripple, a line step, idle with the oscillator gated off,
+  start-up from VDD = 0 and the open-loop pump, before and after extraction, each figure against
+  a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down, Gear-integrated waveforms
+  read in Rust for the loop). Report: `reports/pump.md`.
+
+The detector's comparator has its tail and second stage biased from VR (they were on VO): the
+start-up bench found the loop locked off at ss -30 °C, where the supply's ramp lifts the well to
++0.48 V through the deep n-well and VO to within |Vtp| of VDD. Rows not met stand in
+`spec/not_yet_met.tsv` with their measured values and reasons.
 
 ## What the commands do
 
@@ -112,7 +135,9 @@ judged once per block; a block's own figures are rows `<block>.<figure>_<view>` 
   one-grid size error caught as a property error) and the bit cell's ad/as/pd/ps against Magic,
   `t23` the bit cell's sign-off, `t24` the detector's (its parts, benches before and after
   extraction, cross-checks, and its planted faults, the two figure faults caught by the
-  post-layout bench), `t30` planted layout faults
+  post-layout bench), `t25` the pump's and the generator tile's (layout, guard ring, OSC_ON
+  shield, closed-loop benches before and after extraction, cross-checks, their layout faults,
+  and a boost capacitor opened caught by the pump-down row after extraction), `t30` planted layout faults
   (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
   planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
   0.5x or of the wrong sign, which the cross-check must catch).
