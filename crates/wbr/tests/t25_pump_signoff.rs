@@ -2,8 +2,12 @@
 //! with properties, extraction at every RC style, the deep-n-well guard ring); then the tile
 //! (detector, pump, CFF): the same checks, the guard ring and the OSC_ON shield, and its
 //! closed-loop benches before and after extraction (pump-down, ripple, regulation, line step,
-//! idle, start-up, open loop) and the specification check. Planted faults: each layout fault
-//! caught by the check made for it, and a pump capacitor opened caught by the pump-down row.
+//! idle, start-up, open loop, the closed-loop TC) and the specification check. Planted faults:
+//! each layout fault caught by the check made for it, and a pump capacitor opened caught by the
+//! pump-down row.
+//!
+//! One test: the fault runs go beside the tile's sign-off (on a few cores of their own), whose
+//! longest decks leave most cores idle.
 
 mod common;
 
@@ -24,7 +28,21 @@ fn layout_clean(run: &Path, block: &str) {
     }
 }
 
+/// Cores for the fault runs beside the sign-off.
+const SIDE_JOBS: &str = "2";
+
 #[test]
+fn pump_and_generator_signoff_and_faults() {
+    let side = std::thread::spawn(|| {
+        pump_layout_faults_are_caught();
+        vbbgen_layout_faults_are_caught();
+        pump_capacitor_opened_is_caught_by_pumpdown();
+    });
+    pump_signoff();
+    vbbgen_signoff();
+    side.join().expect("the fault runs");
+}
+
 fn pump_signoff() {
     let (run, out) = signoff("pump");
     assert!(out.contains("spec: PASS"), "the specification check");
@@ -32,7 +50,6 @@ fn pump_signoff() {
     println!("pump: both DRC decks 0, LVS unique with properties (MiM W and L), pins, extraction at every RC style, guard ring");
 }
 
-#[test]
 fn vbbgen_signoff() {
     let (run, out) = signoff("vbbgen");
     assert!(out.contains("spec: PASS"), "the specification check");
@@ -40,8 +57,10 @@ fn vbbgen_signoff() {
     assert_eq!(common::value(&run, "vbbgen.osc_shield"), 1.0, "OSC_ON shield on the tile");
     // every closed-loop figure measured, both views, at each point of the rows
     let m = common::measures(&run);
-    for id in ["pumpdown", "ripple", "vbbgen.idle", "vbbgen.track", "vbbgen.line", "vbbgen.startup"] {
-        for v in ["pre", "post"] {
+    for id in ["pumpdown", "ripple", "vbbgen.idle", "vbbgen.track", "vbbgen.line", "vbbgen.starts"] {
+        // the start-up runs on the schematic only (see blocks/vbbgen/bench.rs)
+        let views: &[&str] = if id == "vbbgen.starts" { &["pre"] } else { &["pre", "post"] };
+        for v in views {
             let n = m.iter().filter(|(i, _, _)| *i == format!("{id}_{v}")).count();
             assert_eq!(n, 3, "{id}_{v}: three points (tt 27 C, ss -30 C, ff 100 C)");
         }
@@ -57,7 +76,7 @@ fn read(p: &Path) -> String {
 fn layout_fault(block: &str, fault: &str) -> PathBuf {
     let run = common::run_dir(&format!("{block}_fault_{fault}"));
     println!("planted fault '{fault}' of {block}:");
-    let (ok, out) = common::make(&["-k", "drc_magic", "drc_klayout", "lvs", "guard", "osc_shield", &format!("BLOCK={block}"), &format!("FAULT={fault}"), &format!("RUN={}", run.display())]);
+    let (ok, out) = common::make_on(SIDE_JOBS, &["-k", "drc_magic", "drc_klayout", "lvs", "guard", "osc_shield", &format!("BLOCK={block}"), &format!("FAULT={fault}"), &format!("RUN={}", run.display())]);
     assert!(ok || out.contains("FAIL"), "the flow itself must run for fault {fault}:\n{out}");
     run
 }
@@ -82,7 +101,6 @@ fn only_but(run: &Path, block: &str, fails: &[&str], may: &[&str], fault: &str) 
     }
 }
 
-#[test]
 fn pump_layout_faults_are_caught() {
     let run = layout_fault("pump", "capm_space");
     only(&run, "pump", &["drc_magic", "drc_klayout"], "capm_space");
@@ -101,7 +119,6 @@ fn pump_layout_faults_are_caught() {
     println!("planted fault 'guard_gap': CAUGHT by the guard-ring check");
 }
 
-#[test]
 fn vbbgen_layout_faults_are_caught() {
     let run = layout_fault("vbbgen", "shield_gap");
     only(&run, "vbbgen", &["osc_shield"], "shield_gap");
@@ -127,14 +144,13 @@ fn table_limit(id: &str) -> f64 {
 /// The brief's planted fault: one of the boost's flying capacitors opened in the tile's layout.
 /// Extracted, and the closed-loop pump-down simulated where the analysis found it slowest
 /// without that capacitor (ss -30 °C; at tt the keeper and the other half still make it).
-#[test]
 fn pump_capacitor_opened_is_caught_by_pumpdown() {
     let run = common::run_dir("vbbgen_fault_cap_open_bench");
-    let (ok, out) = common::make(&["views", "pex", "BLOCK=vbbgen", "FAULT=cap_open", &format!("RUN={}", run.display())]);
+    let (ok, out) = common::make_on(SIDE_JOBS, &["views", "pex", "BLOCK=vbbgen", "FAULT=cap_open", &format!("RUN={}", run.display())]);
     assert!(ok, "extraction of the tile with a pump capacitor opened:\n{out}");
     for (view, arg, path) in [("pre", "--netlist", run.join("views/vbbgen.spice")), ("post", "--pex", run.join("pex"))] {
         let st = std::process::Command::new(common::wbr())
-            .args(["bench", "vbbgen", "--view", view, "--corners", "ss", "--temps=-30", "--opt", "form=given", "--opt", "decks=pumpdown", "--jobs", &common::jobs()])
+            .args(["bench", "vbbgen", "--view", view, "--corners", "ss", "--temps=-30", "--opt", "form=given", "--opt", "decks=pumpdown", "--jobs", SIDE_JOBS])
             .arg(arg)
             .arg(path)
             .arg("--out")

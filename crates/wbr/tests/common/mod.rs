@@ -19,10 +19,15 @@ pub fn jobs() -> String {
 
 /// Run `make -C flow ARGS` on `jobs()` jobs, echo its output, return (success, output).
 pub fn make(args: &[&str]) -> (bool, String) {
+    make_on(&jobs(), args)
+}
+
+/// `make` on `jobs` jobs (a flow run beside another).
+pub fn make_on(jobs: &str, args: &[&str]) -> (bool, String) {
     let out = Command::new("make")
         .arg("--no-print-directory")
-        .arg(format!("-j{}", jobs()))
-        .arg(format!("JOBS={}", jobs()))
+        .arg(format!("-j{jobs}"))
+        .arg(format!("JOBS={jobs}"))
         .arg("-C")
         .arg(root().join("flow"))
         .args(args)

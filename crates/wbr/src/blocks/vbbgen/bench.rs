@@ -19,7 +19,9 @@
 //!   ring and both stages gated off): I(VDD) of the whole tile and the well.
 //! - `startup`: VDD from 0 in `STARTUP_RAMP`, every node from 0: the highest VBB while the
 //!   supply comes up (the deep n-well couples the well up) and the time until VBB first
-//!   reaches 20 mV short of the DC trip.
+//!   reaches 20 mV short of the DC trip. On the schematic only: after extraction the supply's
+//!   first microsecond, every device below threshold, took ngspice over ten minutes a point
+//!   (the solver retrying each 1 ns step), against 8 minutes for the whole 60 us loop deck.
 //! - `open`: the loop at its deepest level with VBB held by a source at `OPEN_LEVELS` in turn
 //!   (OSC_ON high): the current the pump takes out of the well at each level, the supply's,
 //!   the efficiency at -0.4 V and the lowest VBB (the level where the output current falls
@@ -70,18 +72,18 @@ pub const PD_TARGET: f64 = -0.4;
 /// Length of the pump-down run, us: the row's 20 us and a margin to see a slow one finish.
 pub const PD_END_US: f64 = 30.0;
 /// Settling before the regulated window, and the window, us.
-pub const T_SETTLE_US: f64 = 30.0;
-pub const RIPPLE_WIN_US: f64 = 10.0;
+pub const T_SETTLE_US: f64 = 25.0;
+pub const RIPPLE_WIN_US: f64 = 8.0;
 /// The line step: each supply held this long after its 1 us ramp, the mean taken over the
 /// second half of the hold, us.
-pub const LINE_HOLD_US: f64 = 12.0;
+pub const LINE_HOLD_US: f64 = 8.0;
 pub const LINE_RAMP_US: f64 = 1.0;
 pub const LINE_VDDS: [f64; 2] = [1.3, 1.1];
 /// The idle point: VBB this far past the DC trip on its deep side (OSC_ON low), V.
 pub const IDLE_PAST_V: f64 = 0.010;
 /// Start-up: the supply's ramp from 0 and the run's length, us.
-pub const STARTUP_RAMP_US: f64 = 5.0;
-pub const STARTUP_END_US: f64 = 40.0;
+pub const STARTUP_RAMP_US: f64 = 1.0;
+pub const STARTUP_END_US: f64 = 60.0;
 /// Start-up is done when VBB first comes within this of the DC trip, V.
 pub const STARTUP_NEAR_V: f64 = 0.020;
 /// Open loop: the well levels held in turn, V (all shallower than the deepest level's trip at
@@ -321,7 +323,9 @@ pub fn startup_vdd() -> String {
 pub fn startup_deck(p: &Point, trip: f64) -> String {
     let mut o = head(p);
     control(&mut o);
-    let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {MAX_STEP_NS}n uic");
+    // from the operating point at VDD = 0 (every node at 0 V, as `uic` would set them, but
+    // solved: `uic` left the extracted netlist's thousands of nodes to settle in tiny steps)
+    let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {MAX_STEP_NS}n");
     let _ = writeln!(o, "meas tran peak max v(vbb) from=0 to={STARTUP_END_US}u");
     let _ = writeln!(o, "meas tran tnear when v(vbb)={} fall=1", trip + STARTUP_NEAR_V);
     let _ = writeln!(o, "meas tran vend find v(vbb) at={STARTUP_END_US}u");
@@ -532,7 +536,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 Kind::Open => "open",
                 Kind::Tc(_) => unreachable!("the TC decks are planned below"),
             };
-            if !asked.iter().any(|a| a == name) {
+            if !asked.iter().any(|a| a == name) || (name == "startup" && ctx.view == "post") {
                 continue;
             }
             let dir = base.join(format!("{name}_{c}_{t}C"));
@@ -757,19 +761,24 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
         let trip = tr.and_then(|x| x.trip_at(*t));
         let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + tc_nom * 1e-3 * (*t as f64 - 27.0));
         let track = f.level_v.zip(prog).map(|(l, p)| 1e3 * (l - p).abs());
-        let rows: [(&str, &str, Option<f64>, usize); 9] = [
+        let starts = Some(if f.startup_us.is_some() { 1.0 } else { 0.0 });
+        let rows: [(&str, &str, Option<f64>, usize); 10] = [
+            // (the deck, the row, its value, its digits)
             ("pumpdown", "pumpdown", f.pumpdown_us, 4),
             ("loop", "ripple", f.ripple_mv, 3),
             ("idle", "vbbgen.idle", f.idle_ua, 4),
             ("loop", "vbbgen.track", track, 3),
             ("loop", "vbbgen.line", f.line_mv, 3),
+            ("startup", "vbbgen.starts", starts, 0),
             ("startup", "vbbgen.startup", f.startup_us, 3),
             ("startup", "vbbgen.startup_peak", f.startup_peak_mv, 1),
             ("open", "vbbgen.reach", f.reach_v, 3),
             ("open", "vbbgen.eff", f.eff, 4),
         ];
+        // the rows' points go to measure.tsv; a full form's others to loop.tsv and the report
+        let in_rows = POINTS_SHORT.iter().any(|(pc, pt)| *pc == c.as_str() && *pt == *t);
         for (deck, id, val, d) in rows {
-            if ran(deck) {
+            if ran(deck) && in_rows {
                 let _ = writeln!(meas, "{id}_{v}\t{label}\t{}", fmt(val, d));
             }
         }

@@ -11,7 +11,7 @@
 //!   dt = C dV / I(V), the keeper alone until the enable, and held against the primary's
 //!   transient crossing; reach and efficiency by the primary's definitions from these currents.
 //! - `xloop` (ripple, regulated level and its track, line): the primary's loop deck with
-//!   Gear integration and a 1 ns step in place of the trapezoidal rule and 2 ns; every figure
+//!   Gear integration in place of the trapezoidal rule; every figure
 //!   computed in Rust from the written waveform (no `meas`), the programmed line from the trims
 //!   by the end points' slope in place of the least-squares one.
 //! - `xstart` (start-up): likewise, the waveform's highest VBB and its first crossing read in
@@ -117,7 +117,7 @@ fn head_to_control(text: &str) -> String {
 
 fn control_gear(o: &mut String, end_us: f64, wr: &str) {
     let _ = writeln!(o, "\n.options method=gear\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
-    let _ = writeln!(o, "tran 0.5n {end_us}u 0 1n");
+    let _ = writeln!(o, "tran 0.5n {end_us}u 0 {}n", pb::MAX_STEP_NS);
     let _ = writeln!(o, "wrdata wave.txt {wr}");
     let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
 }
@@ -380,11 +380,7 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
         }
         if has("vbbgen.startup") {
             let mut o = head_to_control(&pb::startup_deck(&Point { stopped: false, ..mk(tr.lvl, pb::startup_vdd(), None, "start-up, Gear") }, trip));
-            // the primary's deck starts every node from 0 (uic); so does this one
-            o += "\n.ic v(vbb)=0\n";
-            let mut c2 = String::new();
-            control_gear(&mut c2, pb::STARTUP_END_US, "v(vbb) v(vdd)");
-            o += &c2.replace(&format!("tran 0.5n {}u 0 1n", pb::STARTUP_END_US), &format!("tran 0.5n {}u 0 1n uic", pb::STARTUP_END_US));
+            control_gear(&mut o, pb::STARTUP_END_US, "v(vbb) v(vdd)");
             decks.push(("xstart", o));
         }
         if has("vbbgen.idle") {
