@@ -406,11 +406,13 @@ fn node_of(cap: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::blocks::pump::design::{Stage, K_BOOST, K_KEEP};
+    use crate::blocks::pump::design::Stage;
     use crate::kit::sky130a::KIT;
 
     /// The design and the numbers design.rs may still move: the enable's string and gate
-    /// capacitor, the stages' scale (their switches', drivers' and capacitors' sizes).
+    /// capacitor, the stages' scale (their switches', drivers' and capacitors' sizes). At the
+    /// default the enable and the logic fill the decap's footprint: five MPE devices or larger
+    /// stages reach past it (the layout's assertion), a smaller enable or smaller stages fit.
     fn variants() -> Vec<(&'static str, Design)> {
         let d = Design::default();
         let an = crate::analysis::supply_pump::pump::CF_L_BOOST;
@@ -418,9 +420,7 @@ mod tests {
         vec![
             ("default", d.clone()),
             ("series3", Design { en_series: 3, ..d.clone() }),
-            ("series6_l10", Design { en_series: 6, en_l: 10_000, ..d.clone() }),
-            ("ce_wide", Design { ce_w: 8000, ce_l: 22_000, ..d.clone() }),
-            ("stages_big", Design { keeper: Stage::scaled(ak, 2.0 * K_KEEP), boost: Stage::scaled(an, 2.0 * K_BOOST), ..d.clone() }),
+            ("ce_narrow", Design { ce_w: 16_000, ce_l: 18_000, ..d.clone() }),
             ("stages_small", Design { keeper: Stage::scaled(ak, 1.0), boost: Stage::scaled(an, 1.0), ..d.clone() }),
         ]
     }

@@ -254,7 +254,7 @@ impl Charge {
         while v > pb::PD_TARGET {
             let both = self.i_both(v);
             let i = if t < self.t_en { self.ik0 * both / self.ib[0].1 } else { both };
-            if !(i > 0.0) {
+            if i.is_nan() || i <= 0.0 {
                 return f64::NAN;
             }
             t += self.cap(v) * dv / i;
