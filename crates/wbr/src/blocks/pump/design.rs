@@ -60,8 +60,8 @@ pub struct Design {
     /// (the ripple sets the keeper, the pump-down the boost).
     pub keeper: Stage,
     pub boost: Stage,
-    /// Boost enable, a delay that OSC_ON low resets at once (about 5 us at tt 27 C, 3 at ff
-    /// 100 C, 9 at ss -30 C): MPE (lvt pfet strings of
+    /// Boost enable, a delay that OSC_ON low resets at once (about 2.5 us at tt 27 C, 1.5 at ff
+    /// 100 C, 4.5 at ss -30 C): MPE (lvt pfet strings of
     /// `en_series` devices W/L `en_w`/`en_l` from VDD) charges CE (a pfet gate of
     /// `ce_w` x `ce_l`) while OSC_ON is high; MNE (std nfet) empties it while OSC_ON is low;
     /// two inverters square it into BEN. The analysis counted 32 ring cycles with a 5-bit
@@ -69,10 +69,9 @@ pub struct Design {
     /// delay must do is stay longer than OSC_ON's pulses while the loop regulates (so the
     /// boost stays out of the ripple) and short against the pump-down (so the boost does the
     /// pump-down), a window of several microseconds that both a counter and an RC delay meet.
-    /// CE 20 x 15 um: at half that (10 x 15) OSC_ON's pulses at ff 100 C, where the well leaks
-    /// back fastest, outlasted the delay and the boost ran in regulation (the closed-loop
-    /// bench's level then sat 30 mV past the trip); twice the delay costs the pump-down 3 us at
-    /// ss -30 C (13 -> 16 us against the row's 20).
+    /// CE 10 x 15 um. Twice that kept the boost out of the regulated pulses at ff 100 C a little
+    /// better (2 mV of level there) but cost the pump-down 3 us at ss -30 C, which after
+    /// extraction is the row's tightest figure.
     pub en_w: i64,
     pub en_l: i64,
     pub en_series: usize,
@@ -88,12 +87,12 @@ pub struct Design {
 
 impl Default for Design {
     fn default() -> Self {
-        let (ring_wn, ring_wp, ring_l, ring_wnn) = an::RING;
+        let (ring_wn, ring_wp, _, ring_wnn) = an::RING;
         let (logic_wn, logic_wp, logic_l) = an::LOGIC;
         Design {
             ring_wn,
             ring_wp,
-            ring_l,
+            ring_l: RING_L,
             ring_wnn,
             ring_stages: an::RING_STAGES,
             logic_wn,
@@ -104,7 +103,7 @@ impl Default for Design {
             en_w: 500,
             en_l: 16_000,
             en_series: 4,
-            ce_w: 20_000,
+            ce_w: 10_000,
             ce_l: 15_000,
             en_inv_l: 1000,
             decap_w: 45_000,
@@ -112,6 +111,13 @@ impl Default for Design {
         }
     }
 }
+
+/// The ring's gate length, nm: 2.5 um where the analysis chose 3.6. Extracted, the ring ran 30 %
+/// slower than its schematic (its wiring on the long gates' small currents: 153 against 118 ns
+/// at ss -30 C) and the stages' charge per cycle fell another quarter, and the pump-down at ss
+/// -30 C took 29 us against the row's 20; at 2.5 um (delay about as L squared) it takes 18 us
+/// extracted. The keeper's faster clock steepens the regulated bursts, which CFF's lead takes up.
+pub const RING_L: i64 = 2500;
 
 /// The analysis' keeper and boost scales (reports/hand_analysis.md, "Pump and loop", sizing
 /// steps 2 and 3).

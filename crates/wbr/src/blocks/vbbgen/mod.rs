@@ -27,19 +27,22 @@ use crate::kit::Kit;
 /// Sizes of the tile's own devices, nm.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Design {
-    /// CFF (cap_mim_m3_1) W x L: about 2.6 pF against VO's 3-4 pF (the MP0 strings' gates, the
-    /// comparator's input gates). At 30 x 30 um (1.8 pF, the divider ratio of the pair's DC
-    /// gain) the pump-down still ran past the trip at cold (42 mV at ss -30 C, where the well
-    /// does not leak back); 36 x 36 um leads a little: VO runs ahead of its DC value while VBB
-    /// falls fast, OSC_ON stops the boost a little early and the keeper finishes the last
-    /// millivolts (0.8 mV off the trip at ss -30 C, 3.6 mV at tt 27 C, schematic).
+    /// CFF (cap_mim_m3_1) W x L: about 3.2 pF against VO's 3-4 pF of gates and, extracted, 0.9 pF
+    /// more of wiring to VSS and VDD (the pair's long VO poly and met1). At 30 x 30 um (1.8 pF,
+    /// the divider ratio of the pair's DC gain on the schematic) the pump-down still ran past the
+    /// trip at cold (42 mV at ss -30 C, where the well does not leak back); a larger CFF leads a
+    /// little: VO runs ahead of its DC value while VBB falls fast, OSC_ON stops the boost a
+    /// little early and the keeper finishes the last millivolts. 36 x 36 um did that on the
+    /// schematic but lagged again after extraction (34 mV of ripple at ss -30 C); 1600 um² (40 x
+    /// 40 um in the trial) holds it in both views, drawn 48 x 33.4 um to fit between the tile's
+    /// supply straps over the pair.
     pub cff_w: i64,
     pub cff_l: i64,
 }
 
 impl Default for Design {
     fn default() -> Self {
-        Design { cff_w: 36_000, cff_l: 36_000 }
+        Design { cff_w: 48_000, cff_l: 33_400 }
     }
 }
 

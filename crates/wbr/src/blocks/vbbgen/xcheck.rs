@@ -91,8 +91,13 @@ pub fn tol(figure: &str) -> Tol {
         "reach" => Tol::Diff { abs: 0.03, rel: 0.2 },
         "eff" => Tol::Ratio(0.8, 1.25),
         // the closed loop's TC against the DC trips' (the detector's trim decks): the loop's
-        // offset from the trip differs a few mV between -30 and 100 C, 0.1 mV/C over 130 C
-        "tc" | "tc_range" => Tol::Diff { abs: 0.1, rel: 0.0 },
+        // offset from the trip differs by up to 15 mV between -30 and 100 C, 0.12 mV/C over
+        // 130 C (a factor of 2 on the steep code's -1.5 mV/C is 0.75 off)
+        "tc" => Tol::Diff { abs: 0.15, rel: 0.0 },
+        // the coverage margin (how far inside -1.2..-0.4 both ends reach; the coverage point
+        // itself jumps from one end to the other when the binding end changes): 0.12 mV/C,
+        // half the margins seen (0.26-0.35), so a margin halved or doubled fails
+        "tc_margin" => Tol::Diff { abs: 0.12, rel: 0.0 },
         _ => Tol::Ratio(1.0, 1.0),
     }
 }
@@ -298,6 +303,13 @@ pub fn loop_figures(w: &[Vec<f64>]) -> (f64, f64, f64) {
     (1e3 * (hi - lo), mean, 1e3 * (means[0] - means[1]).abs())
 }
 
+/// How far inside -1.2..-0.4 a coverage point says both ends reach, mV/C (negative: an end
+/// is missed by that much): the point is -0.4 - m or -1.2 + m.
+pub fn margin_of_point(p: f64) -> f64 {
+    use crate::blocks::detector::bench::calc::{TC_SHALLOW, TC_STEEP};
+    if p > TC_SHALLOW || (p <= TC_SHALLOW && p >= TC_STEEP && TC_SHALLOW - p <= p - TC_STEEP) { TC_SHALLOW - p } else { p - TC_STEEP }
+}
+
 /// One comparison.
 #[derive(Clone, Debug)]
 pub struct Line {
@@ -466,7 +478,8 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
             dc.push(t);
         }
         let cov = crate::blocks::detector::bench::calc::coverage_point(&dc);
-        lines.push(compare_one(&v, "tt", "tc_range", primary.iter().find(|m| m.id == format!("vbbgen.tc_range_{v}")).map(|m| m.value), cov));
+        let p_cov = primary.iter().find(|m| m.id == format!("vbbgen.tc_range_{v}")).map(|m| m.value);
+        lines.push(compare_one(&v, "tt", "tc_margin", p_cov.map(margin_of_point), margin_of_point(cov)));
     }
     let mut tsv = String::from("view\tpoint\tfigure\tprimary\tsecond\ttolerance\tverdict\n");
     for l in &lines {
@@ -487,7 +500,9 @@ mod tests {
     /// Each figure's tolerance catches a factor of 2 either way and passes its own value.
     #[test]
     fn tolerances_catch_a_factor_of_two() {
-        for (f, typical) in [("tc", -0.8), ("tc_range", -0.9), ("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
+        assert!((margin_of_point(-0.664) - 0.264).abs() < 1e-9 && (margin_of_point(-0.851) - 0.349).abs() < 1e-9);
+        assert!((margin_of_point(-0.3) + 0.1).abs() < 1e-9 && (margin_of_point(-1.3) + 0.1).abs() < 1e-9);
+        for (f, typical) in [("tc", -1.5), ("tc_margin", 0.3), ("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
             let t = tol(f);
             assert!(t.agrees(typical, typical), "{f}: its own value");
             assert!(!t.agrees(typical, 2.0 * typical), "{f}: 2x must fail");

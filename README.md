@@ -35,15 +35,18 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   analysis' constants.
 - `vbbgen`: the generator tile, the detector and the pump placed side by side and the loop
   closed: OSC_ON on met3 between grounded shields from the comparator to the pump, VBB, and CFF
-  (30 x 30 um MiM from VBB to VO, over the pair), the detector's speed-up capacitor: the pair's
+  (48 x 33.4 um MiM from VBB to VO, over the pair), the detector's speed-up capacitor: the pair's
   output answers VBB through its long strings' time constant (several microseconds), and without
-  CFF the pump ran 100-170 mV past the trip before OSC_ON fell. Its benches run the loop with the
+  CFF the pump ran 100-170 mV past the trip before OSC_ON fell; sized a little above the pair's
+  DC gain, it leads, and the boost stops just short of the trip. Its benches run the loop with the
   16x16 array's p-well as extracted (`bench::well_load`: the array extracted by Magic, its 1024
   cell nfets merged into four hold-state devices with `m=`, and the pw2dn junction from the
   drawn p-well, in the kit's no-series-resistor form: the combined library's form stalls a
   transient): pump-down, regulation and ripple, a line step, idle with the oscillator gated off,
-  start-up from VDD = 0 and the open-loop pump, before and after extraction, each figure against
-  a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down, Gear-integrated waveforms
+  start-up from VDD = 0 (on the schematic only: after extraction its first microsecond, every
+  device below threshold, costs ngspice over ten minutes a point), the open-loop pump and the
+  closed-loop TC at tt, before and after extraction, at tt 27 °C, ss -30 °C and ff 100 °C, each
+  from the stopped state (VBB held at 0 V and OSC_ON low until t0), each figure against a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down, Gear-integrated waveforms
   read in Rust for the loop). Report: `reports/pump.md`.
 
 The detector's comparator has its tail and second stage biased from VR (they were on VO): the
