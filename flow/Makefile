@@ -44,7 +44,7 @@ PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
 BENCHOPTS ?=
 BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS) $(foreach o,$(BENCHOPTS),--opt $(o))
 
-.PHONY: analyse publish_analysis publish all signoff views drc drc_magic drc_klayout lvs pex bench xcheck report guard osc_shield clean FORCE
+.PHONY: analyse publish_analysis publish all signoff views drc drc_magic drc_klayout lvs pex bench bench_pre bench_post xcheck xcheck_pre xcheck_post report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
 
 # the checks that apply to the block (`wbr info BLOCK checks`: guard, osc_shield) and its
@@ -114,13 +114,28 @@ osc_shield: $(GDS)
 
 bench: $(SCHEM)
 	@rm -rf $(RUN)/bench
+	@$(MAKE) --no-print-directory bench_pre
+	@$(MAKE) --no-print-directory bench_post
+
+# one view's benches (bench runs both, one after the other; `make -j2 bench_pre bench_post`
+# runs them side by side where a block's views do not depend on each other, as vbbgen's)
+bench_pre: $(SCHEM)
+	@rm -rf $(RUN)/bench/pre
 	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --netlist $(SCHEM) --view pre --out $(RUN)/bench
+bench_post: $(SCHEM)
+	@rm -rf $(RUN)/bench/post
 	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --pex $(RUN)/pex --view post --out $(RUN)/bench
 
 # every bench figure against second decks written another way (wbr xcheck), both views
 xcheck: $(SCHEM)
 	@rm -rf $(RUN)/xcheck
+	@$(MAKE) --no-print-directory xcheck_pre
+	@$(MAKE) --no-print-directory xcheck_post
+xcheck_pre: $(SCHEM)
+	@rm -rf $(RUN)/xcheck/pre
 	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --netlist $(SCHEM) --view pre
+xcheck_post: $(SCHEM)
+	@rm -rf $(RUN)/xcheck/post
 	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --pex $(RUN)/pex --view post
 
 report: $(WBR)

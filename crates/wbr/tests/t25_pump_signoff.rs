@@ -51,7 +51,20 @@ fn pump_signoff() {
 }
 
 fn vbbgen_signoff() {
-    let (run, out) = signoff("vbbgen");
+    // the sign-off's steps (flow/Makefile, signoff), with the two views' benches and then their
+    // cross-checks side by side: vbbgen's views do not depend on each other, and each view's
+    // longest deck, not the cores, sets its time
+    let run = common::root().join("build").join("vbbgen");
+    let _ = std::fs::remove_dir_all(&run);
+    let (r, b) = (format!("RUN={}", run.display()), "BENCHOPTS=form=short");
+    let mut out = String::new();
+    for step in [&["views"][..], &["drc_magic", "drc_klayout", "lvs", "pex", "guard", "osc_shield"], &["bench_pre", "bench_post"], &["xcheck_pre", "xcheck_post"], &["report"]] {
+        let mut args: Vec<&str> = step.to_vec();
+        args.extend(["BLOCK=vbbgen", r.as_str(), b]);
+        let (ok, o) = common::make(&args);
+        assert!(ok, "sign-off of vbbgen, step {step:?}, failed:\n{o}");
+        out += &o;
+    }
     assert!(out.contains("spec: PASS"), "the specification check");
     layout_clean(&run, "vbbgen");
     assert_eq!(common::value(&run, "vbbgen.osc_shield"), 1.0, "OSC_ON shield on the tile");

@@ -83,7 +83,7 @@ pub const LINE_VDDS: [f64; 2] = [1.3, 1.1];
 pub const IDLE_PAST_V: f64 = 0.010;
 /// Start-up: the supply's ramp from 0 and the run's length, us.
 pub const STARTUP_RAMP_US: f64 = 1.0;
-pub const STARTUP_END_US: f64 = 60.0;
+pub const STARTUP_END_US: f64 = 100.0;
 /// Start-up is done when VBB first comes within this of the DC trip, V.
 pub const STARTUP_NEAR_V: f64 = 0.020;
 /// Open loop: the well levels held in turn, V (all shallower than the deepest level's trip at
@@ -463,18 +463,11 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     // ---- the well as extracted, once a run
     let well = crate::bench::well_load::write(ctx.kit, &base.join("well"))?;
 
-    // ---- step 1: trim, on the tile's detector schematic, in the pre view; the post view
-    // reads the pre view's trims (a die is trimmed once)
+    // ---- step 1: trim, on the tile's detector schematic in both views (the same codes: a die is
+    // trimmed once; each view trims for itself so that the two can run side by side)
     let mut failed = vec![];
-    let trims = if ctx.view == "pre" {
-        trim_step(ctx, &pts, &base, &mut failed)?
-    } else {
-        let p = ctx.out.join("pre").join(TRIM_FILE);
-        let text = fs::read_to_string(&p).map_err(|_| format!("bench vbbgen post: no {} (run the pre view first: its trims serve both views)", p.display()))?;
-        let t = parse_trims(&text)?;
-        fs::write(base.join(TRIM_FILE), &text).map_err(|e| format!("cannot write {TRIM_FILE}: {e}"))?;
-        t
-    };
+    let schematic = schematic_of(ctx)?;
+    let trims = trim_step(ctx, &schematic, &pts, &base, &mut failed)?;
     let tc_nom = tc_nom_of(&trims)?;
     println!(
         "bench vbbgen ({} view): step 1 of {steps}: trims {}; programmed slope (tt) {tc_nom:.3} mV/C ({:.0} s)",
@@ -641,7 +634,19 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
 pub const TRIM_FILE: &str = "trim.tsv";
 
 /// Step 1: the trim decks, one a process corner (tt always: the programmed slope is tt's).
-fn trim_step(ctx: &BenchCtx, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<Vec<Trim>, String> {
+/// The tile's schematic: the pre view's netlist, or the run's views/vbbgen.spice beside the
+/// extractions of the post view (`<run>/pex` and `<run>/views`, as the flow lays them out).
+fn schematic_of(ctx: &BenchCtx) -> Result<PathBuf, String> {
+    match &ctx.pex {
+        None => Ok(ctx.netlist.clone()),
+        Some(pex) => {
+            let p = pex.parent().map(|r| r.join("views").join("vbbgen.spice")).unwrap_or_default();
+            if p.is_file() { Ok(p) } else { Err(format!("bench vbbgen post: no schematic {} beside the extractions (the trims are the schematic's)", p.display())) }
+        }
+    }
+}
+
+fn trim_step(ctx: &BenchCtx, schematic: &Path, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<Vec<Trim>, String> {
     let mut jobs: Vec<(String, usize)> = pts.iter().map(|(c, _)| (c.clone(), TC_NOM)).collect();
     jobs.push(("tt".into(), TC_NOM));
     for code in TC_CODES {
@@ -649,7 +654,7 @@ fn trim_step(ctx: &BenchCtx, pts: &[(String, i32)], base: &Path, failed: &mut Ve
     }
     jobs.sort();
     jobs.dedup();
-    let d = dut::read(&ctx.netlist)?;
+    let d = dut::read(schematic)?;
     let plan = trip::Plan { temps: TRIM_TEMPS.to_vec(), line_temps: vec![], line_vdds: vec![], idle_temps: vec![] };
     let mut dirs = vec![];
     for (c, code) in &jobs {
@@ -657,7 +662,7 @@ fn trim_step(ctx: &BenchCtx, pts: &[(String, i32)], base: &Path, failed: &mut Ve
             title: format!("vbbgen trim: corner {c}, TC code {code}"),
             section: c.clone(),
             lib: &ctx.lib,
-            netlist: &ctx.netlist,
+            netlist: schematic,
             view: "pre",
             temp: 27,
             vdd: vdd(),
@@ -750,7 +755,8 @@ fn fmt(v: Option<f64>, d: usize) -> String {
 
 /// measure.tsv (the rows of spec/table.tsv) and loop.tsv (every figure, for the report).
 fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], trims: &[Trim], tc_nom: f64, asked: &[String]) -> Result<(), String> {
-    let ran = |d: &str| asked.iter().any(|a| a == d);
+    // a deck asked and run in this view (the start-up runs on the schematic only)
+    let ran = |d: &str| asked.iter().any(|a| a == d) && !(d == "startup" && ctx.view == "post");
     let v = &ctx.view;
     let mut meas = String::new();
     let mut tsv = String::from("corner\ttemp\tlvl\ttrip_V\tprog_V\tlevel_V\ttrack_mV\tpumpdown_us\tripple_mV\tline_mV\tidle_uA\tstartup_us\tstartup_peak_mV\tiout_uA\teff\treach_V\n");

@@ -76,7 +76,7 @@ CI's bench figures come from the 2x2 array, its 16x16 sign-off is the layout (`t
 | guard ring: n-well over the whole band from nwell.5a outside to nwell.6 inside the deep n-well edge (exact coverage, not sampled) | `wbr guard` | `guard/` |
 | OSC_ON shield, blocks that route OSC_ON: on each layer the top cell labels OSC_ON, the wire connected to the label has a shape of the VSS-labelled net on both sides along its whole length, at most the layer's spacing + 100 nm away (`checks/osc_shield.rs`; exact coverage, not sampled) | `wbr osc_shield` | `osc_shield/` |
 | Magic RC extraction (flat, C and R), one per extraction style that `spec/corners.tsv` pairs with a corner (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`) | `flow/magic_pex.tcl` | `pex/<nom,hrhc,lrlc>/` |
-| write-and-read pattern and hold leakage, schematic (`pre`) and extracted (`post`), tt/ss/ff x -30/27/100 C x VBB 0/-0.4 V | `wbr bench` (plain ngspice decks) | `bench/<view>/<bench>_<corner>_<temp>_vbb<v>/` |
+| write-and-read pattern and hold leakage, schematic (`pre`) and extracted (`post`), tt/ss/ff x -30/27/100 C x VBB 0/-0.4 V | `wbr bench` (plain ngspice decks; `make bench_pre`, `bench_post` one view each) | `bench/<view>/<bench>_<corner>_<temp>_vbb<v>/` |
 | cross-check: every bench figure against a second deck written another way (state by `.ic` and whole-row reads timed by `meas ... when`; leakage from a DC operating point held by `.nodeset`), at every corner, and the checker's worst corner against the second deck's own | `wbr xcheck` | `xcheck/<view>/` (`xcheck.tsv`) |
 | short report and specification check | `wbr report`, `wbr check` | `report.md`, `spec.md` |
 
