@@ -162,6 +162,12 @@ fn brief_rows_here(rows: Vec<table::Row>, meas: &[measure::Measurement], list: &
     (kept, elsewhere)
 }
 
+/// The not-yet-met entries a check of these builds judges: those of the blocks it has (a row
+/// `<block>.<figure>` of a block not in the builds is not a row here, and neither is its entry).
+fn list_here(list: Vec<notmet::Entry>, skipped: &[String]) -> Vec<notmet::Entry> {
+    list.into_iter().filter(|e| !e.id.split_once('.').is_some_and(|(b, _)| skipped.iter().any(|s| s == b))).collect()
+}
+
 /// Entry point of `wbr check`.
 pub fn cmd(args: &[String]) -> Result<(), String> {
     let a = parse_args(args)?;
@@ -178,6 +184,8 @@ pub fn cmd(args: &[String]) -> Result<(), String> {
         present.join(", "),
         if skipped.is_empty() { String::new() } else { format!("; rows of blocks not in these builds, not judged here: {}", skipped.join(", ")) }
     );
+    // the list's rows of blocks not in these builds are not judged here, like their rows
+    let list = list_here(list, &skipped);
     let (rows, elsewhere) = brief_rows_here(rows, &meas, &list, a.all_blocks);
     if !elsewhere.is_empty() {
         println!("Brief rows another block measures, not in these builds, not judged here (--all-blocks judges them): {}", elsewhere.join(", "));
@@ -593,6 +601,14 @@ leak_post\ttt_100C\t0.3\nleak_post\tss_100C\t0.3\nleak_post\tff_100C\t0.3\ndrc\t
         println!("just past: a measured row at NaN -> FAIL (stretch): CAUGHT");
     }
 
+
+    #[test]
+    fn listed_rows_of_absent_blocks_are_not_judged() {
+        let list = notmet::parse("id\treason\nline\tx\nvbbgen.line_pre\ty\n", "list").unwrap();
+        let kept: Vec<String> = list_here(list.clone(), &["vbbgen".to_string()]).into_iter().map(|e| e.id).collect();
+        assert_eq!(kept, vec!["line".to_string()]);
+        assert_eq!(list_here(list, &[]).len(), 2, "with the block present its entry is judged");
+    }
 
     #[test]
     fn all_blocks_needs_every_registered_block() {
