@@ -61,26 +61,27 @@ pub struct Design {
     pub lsw_l: i64,
 
     // ---- the comparator (OSC_ON high while VO > VR): PMOS input pair, NMOS mirror load,
-    // NMOS common-source second stage, inverter. Biased from the ladder's tap: MT and MP2 are
-    // long lvt pfets with their gates on VR, so the comparator needs no reference. At the trip
-    // VR = VO, so they carry what they carried when their gates were on VO (copies of MP0's
-    // density, 12-180 nA tail over corners and -30..100 C). Why VR and not VO: VO follows VBB,
-    // and a well coupled above ground while VDD comes up (the deep n-well on VDD, +0.48 V at ss
-    // -30 C) lifts VO to within |Vtp| of VDD: with their gates on VO the tail and the second
-    // stage went off, OSC_ON stayed low with VO far above VR, and the pump never started (the
-    // generator's start-up bench). VR is a fixed fraction of VDD whatever VBB does.
+    // NMOS common-source second stage, inverter. Biased from the pair: MT and MP2 are
+    // long lvt pfets with their gates on VO, copies of MP0's density, so the comparator needs
+    // no reference (12-180 nA tail over corners and -30..100 C). Known: a well coupled above
+    // ground while VDD comes up (the deep n-well on VDD, +0.5 V at ss -30 C) lifts VO to within
+    // |Vtp| of VDD and turns MT and MP2 off with VO far above VR: OSC_ON stays low and the pump
+    // never starts (the generator's start-up bench, row vbbgen.starts). Biasing them from VR
+    // fixed that, but the comparator then fed its own output back through the hysteresis
+    // switch's step on VR and chattered at the trip at hot corners (the cross-check's slow
+    // ramps); not adopted, see spec/not_yet_met.tsv.
     /// Input pair MPA (VO) and MPN (VR): lvt 4/4 um each, drawn as two 2/4 fingers (ABBA).
     pub in_w: i64,
     pub in_l: i64,
     pub in_fingers: usize,
-    /// Tail MT: lvt pfet W/L 1/20 um (gate VR): about 8 of MP0's slices.
+    /// Tail MT: lvt pfet W/L 1/20 um (gate VO): about 8 of MP0's slices.
     pub tail_w: i64,
     pub tail_l: i64,
     /// Load mirror MNA/MNB and second stage MN2: nfet_01v8_lvt 1/4 um (MN2 at the mirror's
     /// density: no systematic offset).
     pub ld_w: i64,
     pub ld_l: i64,
-    /// Second-stage load MP2: lvt pfet 0.5/20 um (gate VR): half the tail, MN2's current.
+    /// Second-stage load MP2: lvt pfet 0.5/20 um (gate VO): half the tail, MN2's current.
     pub p2_w: i64,
     pub p2_l: i64,
     /// Output inverter (standard Vt): n 0.42/0.5, p 0.84/0.5 um.

@@ -74,7 +74,7 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
          diode-connected from VDD to VO; MP1, {} strings from VO to VSS, gates on VBB, in its own n-well on VO. \
          The level ladder (res_xhigh_po) puts VR on a tap of VDD; LVL[6:0] shorts binary segments under it \
          (code up, VR down, VBB deeper), and OSC_ON shorts a small hysteresis segment while the pump runs. \
-         The comparator (PMOS input pair, its tail and second stage biased from VR) drives OSC_ON high while VO > VR, i.e. \
+         The comparator (PMOS input pair, biased from VO like MP0) drives OSC_ON high while VO > VR, i.e. \
          while VBB is above its trip. Each die (corner) is trimmed once at 27 °C per TC code to {VBB_TARGET} V; \
          the design codes are TC {TC_NOM}, LVL {LVL_NOM}.\n",
         d.n0_base,

@@ -126,7 +126,7 @@ pub fn ladder(k: &Kit, d: &Design) -> Subckt {
 pub fn cmp(k: &Kit, d: &Design) -> Subckt {
     let mut s = sub("det_cmp", &cmp_ports());
     let (p, n) = (k.models.pfet_lvt, k.models.nfet_lvt);
-    s.dev(Device::mos("MT", p, "TL", "VR", "VDD", "VDD", d.tail_w, d.tail_l));
+    s.dev(Device::mos("MT", p, "TL", "VO", "VDD", "VDD", d.tail_w, d.tail_l));
     let fw = d.in_w / d.in_fingers as i64;
     for f in 0..d.in_fingers {
         s.dev(Device::mos(&format!("MPA{f}"), p, "XA", "VO", "TL", "VDD", fw, d.in_l));
@@ -135,7 +135,7 @@ pub fn cmp(k: &Kit, d: &Design) -> Subckt {
     s.dev(Device::mos("MNA", n, "XA", "XA", "VSS", "VSS", d.ld_w, d.ld_l));
     s.dev(Device::mos("MNB", n, "XB", "XA", "VSS", "VSS", d.ld_w, d.ld_l));
     s.dev(Device::mos("MN2", n, "O2", "XB", "VSS", "VSS", d.ld_w, d.ld_l));
-    s.dev(Device::mos("MP2", p, "O2", "VR", "VDD", "VDD", d.p2_w, d.p2_l));
+    s.dev(Device::mos("MP2", p, "O2", "VO", "VDD", "VDD", d.p2_w, d.p2_l));
     s.dev(Device::mos("MNI", k.models.nfet_svt, "OSC_ON", "O2", "VSS", "VSS", d.out_wn, d.out_l));
     s.dev(Device::mos("MPI", k.models.pfet_svt, "OSC_ON", "O2", "VDD", "VDD", d.out_wp, d.out_l));
     s

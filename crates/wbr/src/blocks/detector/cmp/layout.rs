@@ -1,16 +1,13 @@
 //! Layout of det_cmp, the detector's comparator, one flat cell in rows from bottom to top:
 //!
 //! ```text
-//!   top    n-tap stripe (VDD, met1 rail)                                       \
-//!          MT   [VDD] ====== VR (L 20 um) ====== [TL]                            |
-//!          MP2  [VDD] ====== VR (L 20 um) ====== [O2]                            |
-//!                         || tongue: MT and MP2's gate poly down to a contact    |
-//!          VO gap <-(VO)  (VR)   VO bridge (over the B gates to gate 3)          | n-well
-//!            met1 to the   | met2 down over MPA0 to VR's run                     |
-//!            left edge     |                                                     |
+//!   top    n-tap stripe (VDD, met1 rail)                                     \
+//!          MT   [VDD] ====== VO (L 20 um) ====== [TL]                          |
+//!          MP2  [VDD] ====== VO (L 20 um) ====== [O2]                          | n-well
+//!          VO poly: the A gates' bridge joined to MT and MP2's gates, one contact, met1 to the left edge
 //!          pair [XA] MPA0 [TL] MPN0 [XB] MPN1 [TL] MPA1 [XA]  (A B B A)   MPI [VDD] O2 [OSC_ON] -> right edge
-//!          VR poly: the B gates' bridge, one contact; VR's met1 run from the left  /
-//!          edge over the tongue's drop to it; O2 met1 track from MN2's drain to the inverter's gate
+//!          VR poly: the B gates' bridge, one contact, met1 to the left edge;  /
+//!          O2 met1 track from MN2's drain to the inverter's gate
 //!          N row [XA] MNA [VSS] MNB [XB]   [VSS] MN2 [O2]                 MNI [VSS] O2 [OSC_ON]
 //!   bottom p-tap stripe (VSS, met1 rail)
 //! ```
@@ -19,18 +16,9 @@
 //! centroid); the mirror MNA/MNB is one strip below it with the same gate length, so XA and
 //! XB drop straight down in li (the pair's outer columns to MNA's drain, its middle column to
 //! MNB's). Every lvt device sits under one lvtn rectangle; the standard-Vt inverter stands
-//! right of it, its two devices on one vertical gate.
-//!
-//! MT and MP2 (the tail and the second stage's load) are biased from VR, like the B gates;
-//! their shared gate poly ends at its own end cap below MP2. The VO gap between the pair and
-//! MP2 holds, over the pair's gate 0 and left to right on one line of contacts: VO's pad (up
-//! from gate 0's end cap, VO's contact, met1 to the left edge), the tongue (MT and MP2's gate
-//! poly reaching down to its contact, poly.2 clear of gate 0's end cap below and of VO's poly
-//! on both sides; mcon and via1 stacked on it, met2 straight down over gate 0 to VR's met1
-//! run under the pair) and the VO bridge (up from gate 0's end cap right of the tongue, over
-//! the B gates' end caps to gate 3). Pins: VO and VR on met1 at the left edge, OSC_ON on met1
-//! at the right edge between two VSS shield wires (strapped down the right edge to the VSS
-//! rail), VDD and VSS on the met1 rails at the left edge. Met3 and above are left free.
+//! right of it, its two devices on one vertical gate. Pins: VO and VR on met1 at the left
+//! edge, OSC_ON on met1 at the right edge between two VSS shield wires (strapped down the
+//! right edge to the VSS rail), VDD and VSS on the met1 rails at the left edge.
 
 use crate::blocks::detector::design::Design;
 use crate::geom::{Cell, Pin, Rect};
@@ -44,9 +32,8 @@ const RIGHT: i64 = 600;
 /// Tap stripe to strip and MP2 to MT, nm: clear of diff/tap.3 and of the gates' end caps
 /// (poly.8 + poly.5), with the implants of both sides (nsd.5a twice) meeting between.
 const STRIP_GAP: i64 = 400;
-/// The pair's top to MP2's bottom: the VO pad, MT and MP2's tongue and the VO bridge, the
-/// two contacts on one line poly.8 + poly.2 + licon.8 over the pair, licon.9 + psd.5a from
-/// both diffusions' psdm, MP2's end cap poly.2 over the VO bridge, nm.
+/// The pair's top to MP2's bottom: the VO poly contact between them, licon.9 + psd.5a from
+/// both diffusions' psdm, nm.
 const VO_GAP: i64 = 1000;
 /// The N row's top to the pair's bottom: the B bridge and its contact under the pair, the
 /// N gates' contacts over the N row (npc.2 between their npc), the n-well edge, nm.
@@ -54,8 +41,6 @@ const CHANNEL: i64 = 1800;
 /// The lvt strips' right end to the inverter's strips: lvtn.4b and lvtn.3b on either side of
 /// the lvtn edge, with room for Magic's FET-to-FET form of the same rules (360/415 nm), nm.
 const INV_GAP: i64 = 470;
-/// A poly contact this far into a wide poly from its left edge, nm.
-const INSET: i64 = 200;
 /// Where rows meet the cell edge, stripes sit this much beyond their governing rule, nm.
 const EDGE_MARGIN: i64 = 20;
 
@@ -96,46 +81,24 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     let mni = place_strip(&mut c, k, x_i, y_n - d.out_wn, d.out_wn, 1, d.out_l);
     let w = mpi.diff.x1 + RIGHT;
     let outline = Rect::new(0, 0, w, h);
+    assert!(pair.gates[3].x1 <= mp2.gates[0].x1, "the VO poly over the pair must not reach past MP2's gate");
     assert_eq!(pair.column(2).x0, nab.column(2).x0, "XB column alignment");
 
     // ---- poly
     let p8 = r.poly_8;
     let reach = r.poly_8 + r.poly_2; // a gate that joins a bridge reaches this far past its diffusion
     let bridge_h = con + 2 * r.licon_8;
-    // pair: gate 0 (A) ends at its end cap, gate 3 (A) reaches up into the VO bridge, the B
-    // gates (1, 2) down into the VR bridge
+    // pair: A gates (0, 3) up into the VO poly, B gates (1, 2) down into the VR bridge
     for (i, gt) in pair.gates.iter().enumerate() {
-        let (lo, hi) = match i {
-            0 => (y_a - p8, y_at + p8),
-            3 => (y_a - p8, y_at + reach),
-            _ => (y_a - reach, y_at + p8),
-        };
+        let a = i == 0 || i == 3;
+        let (lo, hi) = if a { (y_a - p8, y_at + reach) } else { (y_a - reach, y_at + p8) };
         c.rect(ly.poly, Rect::new(gt.x0, lo, gt.x1, hi));
     }
     let vr_bridge = c.rect(ly.poly, Rect::new(pair.gates[1].x0, y_a - reach - bridge_h, pair.gates[2].x1, y_a - reach));
-    // the VO gap, over gate 0 left to right: VO's pad (its contact) up from gate 0's end cap,
-    // MT and MP2's tongue (VR) down from their gate to its contact, poly.2 over gate 0's end
-    // cap, and the VO bridge, up from gate 0's end cap poly.2 right of the tongue, over the B
-    // gates' end caps (poly.2 above them) to gate 3. Both contacts on one line, licon.9 inside
-    // both diffusions' psdm.
-    let g0 = pair.gates[0];
-    let y_vo = y_at + reach;
-    let y_cut = y_vo + r.licon_8;
-    assert!(y_cut + con + r.licon_9 <= y_p2 - r.nsd_5a, "the VO gap's contacts keep licon.9 from MP2's psdm");
-    let vo_x = g0.x0 + INSET;
-    let vo_pad = c.rect(ly.poly, Rect::new(g0.x0, y_at, vo_x + con + r.licon_8a, y_vo + bridge_h));
-    let tongue_w = con + 2 * r.licon_8a;
-    let tx0 = snap_down(g0.cx() - tongue_w / 2, g);
-    let tongue = c.rect(ly.poly, Rect::new(tx0, y_vo, tx0 + tongue_w, y_p2 - p8));
-    let br_x0 = tongue.x1 + r.poly_2;
-    assert!(vo_pad.x1 + r.poly_2 <= tongue.x0 && br_x0 + r.poly_1a <= g0.x1, "VO's pad, the tongue and the VO bridge side by side over gate 0");
-    let vo_bridge = c.rect(ly.poly, Rect::new(br_x0, y_vo, pair.gates[3].x1, y_vo + bridge_h));
-    c.rect(ly.poly, Rect::new(br_x0, y_at, g0.x1, y_vo));
-    assert!(vo_bridge.y1 + r.poly_2 <= tongue.y1, "the VO bridge keeps poly.2 from MP2's end cap");
-    // MP2's and MT's gate, one poly (VR), its end cap below MP2 joined by the tongue
+    // VO: the A gates' bridge, MP2's and MT's gates, one poly
+    let vo_poly = c.rect(ly.poly, Rect::new(pair.gates[0].x0, y_at + reach, mp2.gates[0].x1, y_p2));
     assert_eq!((mp2.gates[0].x0, mp2.gates[0].x1), (mt.gates[0].x0, mt.gates[0].x1), "MP2 and MT share their gate's poly");
-    assert!(mp2.gates[0].x0 <= tongue.x0 && tongue.x1 <= mp2.gates[0].x1, "the tongue hangs from MP2's gate");
-    c.rect(ly.poly, Rect::new(mp2.gates[0].x0, y_p2 - p8, mp2.gates[0].x1, mt.diff.y1 + p8));
+    c.rect(ly.poly, Rect::new(mp2.gates[0].x0, y_p2, mp2.gates[0].x1, mt.diff.y1 + p8));
     // N row: gates up past the row to a contact clear of the columns' li (li.5 + li.3 + li.5
     // over the diffusion's top) and of the diffusion (licon.14)
     let nc_y0 = y_n + (2 * r.li_5 + r.li_3).max(r.licon_14);
@@ -150,14 +113,14 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     c.rect(ly.poly, Rect::new(ig.x0, mni.diff.y0 - p8, ig.x1, mpi.diff.y1 + p8));
 
     // ---- poly contacts (li pads along y), their npc
-    let (vr_cut, vr_pad) = poly_contact(&mut c, k, vr_bridge.x0 + INSET, vr_bridge.y0 + r.licon_8, true);
-    let (vo_cut, _vo_pad) = poly_contact(&mut c, k, vo_x, y_cut, true);
-    let (tg_cut, _tg_pad) = poly_contact(&mut c, k, tongue.x0 + r.licon_8a, y_cut, true);
-    let (xa_cut, xa_pad) = poly_contact(&mut c, k, nab.gates[0].x0 + INSET, nc_y0, true);
-    let (xb_cut, xb_pad) = poly_contact(&mut c, k, mn2.gates[0].x0 + INSET, nc_y0, true);
+    let inset = 200; // a contact this far into a wide gate from its left edge
+    let (vr_cut, vr_pad) = poly_contact(&mut c, k, vr_bridge.x0 + inset, vr_bridge.y0 + r.licon_8, true);
+    let (vo_cut, _vo_pad) = poly_contact(&mut c, k, vo_poly.x0 + inset, vo_poly.y0 + r.licon_8, true);
+    let (xa_cut, xa_pad) = poly_contact(&mut c, k, nab.gates[0].x0 + inset, nc_y0, true);
+    let (xb_cut, xb_pad) = poly_contact(&mut c, k, mn2.gates[0].x0 + inset, nc_y0, true);
     let y_trk = vr_cut.cy(); // the channel's met1 track: VR and O2
     let (o2_cut, _o2_pad) = poly_contact(&mut c, k, ig.cx() - con / 2, y_trk - con / 2, true);
-    for cut in [vr_cut, vo_cut, tg_cut, xa_cut, xb_cut, o2_cut] {
+    for cut in [vr_cut, vo_cut, xa_cut, xb_cut, o2_cut] {
         npc_around(&mut c, k, &[cut]);
     }
 
@@ -263,14 +226,6 @@ pub fn layout(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect) {
     mcon(&mut c, k, vr_cut.cx(), vr_cut.cy(), true);
     let vr_run = c.rect(ly.met1, Rect::new(0, y_trk - m1h / 2, vr_cut.cx() + r.ct_1 / 2 + r.m1_5, y_trk + m1h / 2));
     let _ = vr_pad;
-    // ---- MT and MP2's gate: the tongue's contact down on met2 (over gate 0) to VR's run
-    let x_tg = tg_cut.cx();
-    assert!(x_tg + (r.via_1a / 2 + r.via_5a) <= vr_run.x1, "the tongue's drop lands on VR's run");
-    mcon(&mut c, k, x_tg, tg_cut.cy(), true);
-    let (tpad1, _) = via1(&mut c, k, x_tg, tg_cut.cy(), false);
-    c.rect(ly.met1, tpad1.grow(r.m1_5, 0));
-    via1(&mut c, k, x_tg, y_trk, true);
-    c.rect(ly.met2, Rect::new(x_tg - m2w / 2, y_trk, x_tg + m2w / 2, tg_cut.cy()));
     mcon(&mut c, k, vo_cut.cx(), vo_cut.cy(), true);
     let vo_run = c.rect(ly.met1, Rect::new(0, vo_cut.cy() - m1h / 2, vo_cut.cx() + r.ct_1 / 2 + r.m1_5, vo_cut.cy() + m1h / 2));
 

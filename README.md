@@ -49,9 +49,11 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   from the stopped state (VBB held at 0 V and OSC_ON low until t0), each figure against a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down, Gear-integrated waveforms
   read in Rust for the loop). Report: `reports/pump.md`.
 
-The detector's comparator has its tail and second stage biased from VR (they were on VO): the
-start-up bench found the loop locked off at ss -30 °C, where the supply's ramp lifts the well to
-+0.48 V through the deep n-well and VO to within |Vtp| of VDD. Rows not met stand in
+At power-up the deep n-well couples the well up to +0.5 V, and VO with it; the comparator's tail
+and second stage are biased from VO and nearly go off there: at ss -30 °C the loop takes 93 us to
+start (row `vbbgen.starts`, a 5 us supply ramp locked it off in a trial). Biasing them from VR
+started it at once but made the comparator chatter at its trip at hot corners, which the
+detector's cross-check caught, so the detector stays as signed off. Rows not met stand in
 `spec/not_yet_met.tsv` with their measured values and reasons.
 
 ## What the commands do
