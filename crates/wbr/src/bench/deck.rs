@@ -138,3 +138,10 @@ pub fn results_lines(text: &str) -> Result<Vec<Vec<String>>, String> {
 pub fn value(word: Option<&String>) -> Option<f64> {
     word.and_then(|w| w.parse::<f64>().ok()).filter(|v| v.is_finite())
 }
+
+/// Write `text` as the deck of run folder `dir`, made anew (an old folder's results go with it).
+pub fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
+    let _ = std::fs::remove_dir_all(dir);
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    std::fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
+}

@@ -3,35 +3,37 @@
 //! well as extracted (`bench::well_load`), each run in a folder of its own.
 //!
 //! Step 1, trim (DC, the detector's own trim-and-trip deck on the tile's detector schematic,
-//! `detector::bench::trip`): per process corner, TC code TC_NOM, the LVL code whose trip is
-//! nearest -0.4 V at 27 °C, and the DC trip at -30, 27 and 100 °C at that code. The same codes
-//! serve both views: a die is trimmed once.
+//! `detector::bench::trip`): per process corner, TC code TC_NOM (and at tt also codes 0 and 15,
+//! for the closed-loop TC), the LVL code whose trip is nearest -0.4 V at 27 °C, and the DC trip
+//! at -30, 27 and 100 °C at that code. Both views trim on the schematic, so they use the same
+//! codes (a die is trimmed once) and can run side by side.
 //!
 //! Step 2, at each point (process corner, temperature):
 //! - `pumpdown`: the loop programmed to its deepest level (LVL all ones), so that OSC_ON stays
 //!   high through -0.4 V at every temperature (the trimmed level is shallower than -0.4 V below
 //!   27 °C); from the stopped pump and VBB = 0 V, the time VBB takes to reach -0.4 V.
-//! - `loop`: the trimmed codes, from VBB = 0 V: pump-down and settling (`T_SETTLE`), then the
-//!   regulated window (`RIPPLE_WIN`: ripple peak to peak, mean level), then the line step VDD
+//! - `loop`: the trimmed codes, from VBB = 0 V: pump-down and settling (`T_SETTLE_US`), then the
+//!   regulated window (`RIPPLE_WIN_US`: ripple peak to peak, mean level), then the line step VDD
 //!   1.2 -> 1.3 V in 1 us, a window, 1.3 -> 1.1 V in 1 us, a window: line = |mean(1.3) -
 //!   mean(1.1)|.
 //! - `idle`: an operating point with VBB held `IDLE_PAST_V` past the DC trip (OSC_ON low, the
 //!   ring and both stages gated off): I(VDD) of the whole tile and the well.
-//! - `startup`: VDD from 0 in `STARTUP_RAMP`, every node from 0: the highest VBB while the
+//! - `startup`: VDD from 0 in `STARTUP_RAMP_US`, every node from 0: the highest VBB while the
 //!   supply comes up (the deep n-well couples the well up) and the time until VBB first
 //!   reaches 20 mV short of the DC trip. On the schematic only: after extraction the supply's
 //!   first microsecond, every device below threshold, took ngspice over ten minutes a point
 //!   (the solver retrying each 1 ns step), against 8 minutes for the whole 60 us loop deck.
 //! - `open`: the loop at its deepest level with VBB held by a source at `OPEN_LEVELS` in turn
-//!   (OSC_ON high): the current the pump takes out of the well at each level, the supply's,
-//!   the efficiency at -0.4 V and the lowest VBB (the level where the output current falls
-//!   to zero, by linear extrapolation of the last two levels).
+//!   (OSC_ON high, held: a level where it falls gives no figure): the current the pump takes out
+//!   of the well at each level, the supply's, the efficiency at -0.4 V and the lowest VBB (where
+//!   a least-squares line through the levels' output currents falls to zero).
+//! - `tc`: the regulated level alone (`level_deck`) at tt, -30 and 100 °C, TC codes 0 and 15.
 
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use crate::bench::deck::{DECK_FILE, RESULTS_FILE, read_results, value};
+use crate::bench::deck::{DECK_FILE, RESULTS_FILE, read_results, value, write_deck};
 use crate::bench::pool;
 use crate::blocks::BenchCtx;
 use crate::blocks::detector::bench::deck::{self as ddeck, LVL_MAX, Setup};
@@ -71,9 +73,14 @@ pub const T0_US: f64 = 3.0;
 pub const PD_TARGET: f64 = -0.4;
 /// Length of the pump-down run, us: the row's 20 us and a margin to see a slow one finish.
 pub const PD_END_US: f64 = 30.0;
-/// Settling before the regulated window, and the window, us.
+/// Settling before the regulated window, and the window, us. Where the well does not leak back
+/// (27 °C and below), the regulated well moves in rare bursts: CFF's lead drags it up slowly as
+/// VO relaxes, and OSC_ON answers with one burst every 10-20 us. A window must hold such bursts
+/// to give a peak to peak that another integrator repeats: over 8 us, tt 27 °C read 8.6 mV with
+/// the trapezoidal rule and 4.8 mV with Gear (a burst in one window, none in the other); over
+/// 30 us they agree to 0.5 mV at every point.
 pub const T_SETTLE_US: f64 = 25.0;
-pub const RIPPLE_WIN_US: f64 = 8.0;
+pub const RIPPLE_WIN_US: f64 = 30.0;
 /// The line step: each supply held this long after its 1 us ramp, the mean taken over the
 /// second half of the hold, us.
 pub const LINE_HOLD_US: f64 = 8.0;
@@ -133,12 +140,36 @@ fn points(ctx: &BenchCtx) -> Result<Vec<(String, i32)>, String> {
 /// The tile under test, connected by port name.
 pub fn dut_of(netlist: &Path) -> Result<dut::Dut, String> {
     let text = fs::read_to_string(netlist).map_err(|e| format!("cannot read netlist {}: {e}", netlist.display()))?;
-    let ports = dut::subckt_ports(&text, "vbbgen").ok_or_else(|| format!("netlist {}: no .subckt vbbgen", netlist.display()))?;
-    let mut nodes = vec![];
-    for p in &ports {
-        nodes.push(dut::node_for(p).ok_or_else(|| format!("netlist {}: vbbgen port '{p}' is not one of the tile's", netlist.display()))?);
+    dut::read_text(&text, "vbbgen", &dut::expected(), netlist)
+}
+
+/// The tile at one netlist, with the well: what every deck of a point shares.
+pub struct Tile<'a> {
+    pub lib: &'a Path,
+    pub netlist: &'a Path,
+    pub well: &'a Path,
+    pub dut: &'a dut::Dut,
+}
+
+impl Tile<'_> {
+    /// A deck at `corner`, `temp` with codes `tc`, `lvl`: VDD at its nominal, the well free,
+    /// from the stopped state; a deck that changes one of these says so by struct update.
+    pub fn point<'b>(&'b self, what: &str, corner: &'b str, temp: i32, tc: usize, lvl: usize) -> Point<'b> {
+        Point {
+            title: format!("vbbgen {what}: {corner} {temp} C"),
+            corner,
+            temp,
+            lib: self.lib,
+            netlist: self.netlist,
+            well: self.well,
+            dut: self.dut,
+            lvl,
+            tc,
+            vdd: format!("{}", vdd()),
+            vbb: None,
+            stopped: true,
+        }
     }
-    Ok(dut::Dut { name: "vbbgen".into(), nodes })
 }
 
 /// What every closed-loop deck shares: title, models, the tile and the well, the supply, the
@@ -171,11 +202,12 @@ fn head(p: &Point) -> String {
     let _ = writeln!(o, ".include {}", p.netlist.display());
     let _ = writeln!(o, ".include {}", p.well.display());
     let _ = writeln!(o, ".temp {}", p.temp);
-    // KLU for the extracted netlists' RC nodes. gmin: the transients run at 1e-15, since the
+    // KLU for the extracted netlists' RC nodes. gmin: a free well runs at 1e-15, since the
     // well's merged junctions (m = 256) would carry 256 gmin each, a nanoampere of false
-    // leakage that lets the well leak back at cold where it does not; the operating points at
-    // the detector decks' 1e-12 (the ladder's false states, see detector::bench::deck)
-    let _ = writeln!(o, ".option klu gmin={}", if p.vbb.is_some() || p.title.contains("idle") { "1e-12" } else { "1e-15" });
+    // leakage that lets the well leak back at cold where it does not; a held well (the idle
+    // and open-loop decks, where a source carries VBB) at the detector decks' 1e-12 (the
+    // ladder's false states, see detector::bench::deck)
+    let _ = writeln!(o, ".option klu gmin={}", if p.vbb.is_some() { "1e-12" } else { "1e-15" });
     let _ = writeln!(o, "\nVdd vdd 0 {}", p.vdd);
     let _ = writeln!(o, "Vss vss 0 0");
     for g in 0..ddeck::TC_BITS {
@@ -232,9 +264,9 @@ pub fn pumpdown_deck(p: &Point) -> String {
     // from T0, where OSC_ON is let go
     let _ = writeln!(o, "meas tran tcross when v(vbb)={PD_TARGET} fall=1 td={T0_US}u");
     let _ = writeln!(o, "let tpd = tcross - {T0_US}e-6");
-    let _ = writeln!(o, "meas tran vend find v(vbb) at={end}u");
+    // OSC_ON must be high once let go (the pump runs): the figure is held to it
     let _ = writeln!(o, "meas tran oscon find v(osc) at={}u", T0_US + 1.0);
-    emit(&mut o, &["tpd", "vend", "oscon"]);
+    emit(&mut o, &["tpd", "oscon"]);
     let _ = writeln!(o, "wrdata pumpdown.txt v(vbb) v(osc)");
     done(&mut o);
     o
@@ -328,8 +360,7 @@ pub fn startup_deck(p: &Point, trip: f64) -> String {
     let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {MAX_STEP_NS}n");
     let _ = writeln!(o, "meas tran peak max v(vbb) from=0 to={STARTUP_END_US}u");
     let _ = writeln!(o, "meas tran tnear when v(vbb)={} fall=1", trip + STARTUP_NEAR_V);
-    let _ = writeln!(o, "meas tran vend find v(vbb) at={STARTUP_END_US}u");
-    emit(&mut o, &["peak", "tnear", "vend"]);
+    emit(&mut o, &["peak", "tnear"]);
     let _ = writeln!(o, "wrdata startup.txt v(vbb) v(osc) v(vdd)");
     done(&mut o);
     o
@@ -422,12 +453,6 @@ impl Trim {
     }
 }
 
-fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
-    let _ = fs::remove_dir_all(dir);
-    fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
-    fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
-}
-
 /// The TC codes of the closed-loop TC figure (both ends of the trim, at tt).
 pub const TC_CODES: [usize; 2] = [0, 15];
 /// The temperatures of the closed-loop TC figure, °C.
@@ -439,6 +464,42 @@ pub const TRIM_TEMPS: [i32; 3] = [-30, 27, 100];
 /// The netlist a point simulates: the schematic, or the extraction its corner pairs with.
 fn netlist_at(ctx: &BenchCtx, corner: &str) -> Result<PathBuf, String> {
     dut::netlist_of(ctx, corner, "vbbgen")
+}
+
+/// The decks of step 2.
+#[derive(Clone, Copy)]
+enum Kind {
+    Pumpdown,
+    Loop,
+    Idle,
+    Startup,
+    Open,
+    /// The regulated level at tt for the closed-loop TC, at a TC code.
+    Tc(usize),
+}
+
+impl Kind {
+    fn name(self) -> &'static str {
+        match self {
+            Kind::Pumpdown => "pumpdown",
+            Kind::Loop => "loop",
+            Kind::Idle => "idle",
+            Kind::Startup => "startup",
+            Kind::Open => "open",
+            Kind::Tc(_) => "tc",
+        }
+    }
+    /// The order the pool takes them in: the longest first, so that it ends together.
+    fn order(self) -> u8 {
+        match self {
+            Kind::Loop => 0,
+            Kind::Tc(_) => 1,
+            Kind::Startup => 2,
+            Kind::Pumpdown => 3,
+            Kind::Open => 4,
+            Kind::Idle => 5,
+        }
+    }
 }
 
 pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
@@ -477,15 +538,6 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     );
 
     // ---- step 2: the closed-loop decks at every point
-    #[derive(Clone)]
-    enum Kind {
-        Pumpdown,
-        Loop,
-        Idle,
-        Startup,
-        Open,
-        Tc(usize),
-    }
     let mut jobs: Vec<(String, i32, Kind, PathBuf)> = vec![];
     for (c, t) in &pts {
         let Some(tr) = trim_of(&trims, c, TC_NOM) else {
@@ -498,41 +550,20 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         };
         let netlist = netlist_at(ctx, c)?;
         let dt = dut_of(&netlist)?;
-        let mk = |lvl: usize, vdd_src: String, vbb: Option<String>, what: &str| Point {
-            title: format!("vbbgen {what}: {c} {t} C"),
-            corner: c,
-            temp: *t,
-            lib: &ctx.lib,
-            netlist: &netlist,
-            well: &well,
-            dut: &dt,
-            lvl,
-            tc: TC_NOM,
-            vdd: vdd_src,
-            vbb,
-            stopped: true,
-        };
-        let v0 = format!("{}", vdd());
+        let tile = Tile { lib: &ctx.lib, netlist: &netlist, well: &well, dut: &dt };
+        let at = |what: &str, lvl: usize| tile.point(what, c, *t, TC_NOM, lvl);
         let decks: Vec<(Kind, String)> = vec![
-            (Kind::Pumpdown, pumpdown_deck(&mk(LVL_MAX, v0.clone(), None, "pump-down (deepest level)"))),
-            (Kind::Loop, loop_deck(&mk(tr.lvl, loop_vdd(), None, "regulation, ripple and line step"))),
-            (Kind::Idle, idle_deck(&mk(tr.lvl, v0.clone(), Some(format!("{}", trip - IDLE_PAST_V)), "idle, oscillator gated off"))),
-            (Kind::Startup, startup_deck(&Point { stopped: false, ..mk(tr.lvl, startup_vdd(), None, "start-up from VDD = 0") }, trip)),
-            (Kind::Open, open_deck(&mk(LVL_MAX, v0.clone(), Some(open_vbb()), "open loop, well held"))),
+            (Kind::Pumpdown, pumpdown_deck(&at("pump-down (deepest level)", LVL_MAX))),
+            (Kind::Loop, loop_deck(&Point { vdd: loop_vdd(), ..at("regulation, ripple and line step", tr.lvl) })),
+            (Kind::Idle, idle_deck(&Point { vbb: Some(format!("{}", trip - IDLE_PAST_V)), ..at("idle, oscillator gated off", tr.lvl) })),
+            (Kind::Startup, startup_deck(&Point { vdd: startup_vdd(), stopped: false, ..at("start-up from VDD = 0", tr.lvl) }, trip)),
+            (Kind::Open, open_deck(&Point { vbb: Some(open_vbb()), ..at("open loop, well held", LVL_MAX) })),
         ];
         for (k, text) in decks {
-            let name = match k {
-                Kind::Pumpdown => "pumpdown",
-                Kind::Loop => "loop",
-                Kind::Idle => "idle",
-                Kind::Startup => "startup",
-                Kind::Open => "open",
-                Kind::Tc(_) => unreachable!("the TC decks are planned below"),
-            };
-            if !asked.iter().any(|a| a == name) || (name == "startup" && ctx.view == "post") {
+            if !asked.iter().any(|a| a == k.name()) || (matches!(k, Kind::Startup) && ctx.view == "post") {
                 continue;
             }
-            let dir = base.join(format!("{name}_{c}_{t}C"));
+            let dir = base.join(format!("{}_{c}_{t}C", k.name()));
             write_deck(&dir, &text)?;
             jobs.push((c.clone(), *t, k, dir));
         }
@@ -541,41 +572,21 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     if asked.iter().any(|a| a == "tc") {
         let netlist = netlist_at(ctx, "tt")?;
         let dt = dut_of(&netlist)?;
+        let tile = Tile { lib: &ctx.lib, netlist: &netlist, well: &well, dut: &dt };
         for code in TC_CODES {
             let Some(tr) = trim_of(&trims, "tt", code) else {
                 failed.push(format!("tt TC code {code}: no trim"));
                 continue;
             };
             for t in TC_TEMPS {
-                let p = Point {
-                    title: format!("vbbgen regulated level: tt {t} C, TC code {code}"),
-                    corner: "tt",
-                    temp: t,
-                    lib: &ctx.lib,
-                    netlist: &netlist,
-                    well: &well,
-                    dut: &dt,
-                    lvl: tr.lvl,
-                    tc: code,
-                    vdd: format!("{}", vdd()),
-                    vbb: None,
-                    stopped: true,
-                };
+                let p = tile.point(&format!("regulated level, TC code {code}"), "tt", t, code, tr.lvl);
                 let dir = base.join(format!("tc_tt_{t}C_tc{code}"));
                 write_deck(&dir, &level_deck(&p))?;
                 jobs.push(("tt".into(), t, Kind::Tc(code), dir));
             }
         }
     }
-    // the longest decks first, so that the pool ends together
-    jobs.sort_by_key(|j| match j.2 {
-        Kind::Loop => 0,
-        Kind::Tc(_) => 1,
-        Kind::Startup => 2,
-        Kind::Pumpdown => 3,
-        Kind::Open => 4,
-        Kind::Idle => 5,
-    });
+    jobs.sort_by_key(|j| j.2.order());
     let dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
     println!("step 2 of {steps}: closed loop at {} points (pump-down, regulation and line, idle, start-up, open loop): {} decks, {} jobs", pts.len(), dirs.len(), ctx.jobs);
     let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
@@ -595,7 +606,8 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         }
         let f = &mut figs.iter_mut().find(|(c, t, _)| *c == j.0 && *t == j.1).expect("a point of the plan").2;
         match j.2 {
-            Kind::Pumpdown => f.pumpdown_us = get(&res, "tpd").map(|s| s * 1e6),
+            // a pump-down whose OSC_ON is not high once let go is no pump-down
+            Kind::Pumpdown => f.pumpdown_us = get(&res, "tpd").filter(|_| get(&res, "oscon").is_some_and(|v| v > vdd() / 2.0)).map(|s| s * 1e6),
             Kind::Loop => {
                 f.ripple_mv = get(&res, "rmax").zip(get(&res, "rmin")).map(|(a, b)| 1e3 * (a - b));
                 f.level_v = get(&res, "rmean");
@@ -611,7 +623,9 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 f.startup_peak_mv = get(&res, "peak").map(|v| v * 1e3);
             }
             Kind::Open => {
-                let iout: Vec<Option<f64>> = (0..OPEN_LEVELS.len()).map(|i| get(&res, &format!("iout{i}")).map(|a| a * 1e6)).collect();
+                // a level where OSC_ON fell (the loop's trip above it) measures no pump
+                let osc_high = |i: usize| get(&res, &format!("osc{i}")).is_some_and(|v| v > vdd() / 2.0);
+                let iout: Vec<Option<f64>> = (0..OPEN_LEVELS.len()).map(|i| get(&res, &format!("iout{i}")).filter(|_| osc_high(i)).map(|a| a * 1e6)).collect();
                 let at = OPEN_LEVELS.iter().position(|v| (*v - PD_TARGET).abs() < 1e-9).expect("-0.4 V is an open-loop level");
                 // both currents leave their sources as negative numbers: the ratio is positive
                 f.eff = iout[at].zip(get(&res, &format!("idd{at}"))).map(|(o, dd)| o / (dd * 1e6));
@@ -630,10 +644,9 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     if failed.is_empty() { Ok(()) } else { Err(format!("{} deck(s) failed:\n  {}", failed.len(), failed.join("\n  "))) }
 }
 
-/// The trims' file: `corner lvl trip(-30) trip(27) trip(100)` a line.
+/// The trims' file: `corner code lvl trip(-30) trip(27) trip(100)` a line.
 pub const TRIM_FILE: &str = "trim.tsv";
 
-/// Step 1: the trim decks, one a process corner (tt always: the programmed slope is tt's).
 /// The tile's schematic: the pre view's netlist, or the run's views/vbbgen.spice beside the
 /// extractions of the post view (`<run>/pex` and `<run>/views`, as the flow lays them out).
 fn schematic_of(ctx: &BenchCtx) -> Result<PathBuf, String> {
@@ -646,6 +659,8 @@ fn schematic_of(ctx: &BenchCtx) -> Result<PathBuf, String> {
     }
 }
 
+/// Step 1: the trim decks, one a process corner at TC_NOM (tt always: the programmed slope is
+/// tt's; and tt at the closed-loop TC's codes).
 fn trim_step(ctx: &BenchCtx, schematic: &Path, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<Vec<Trim>, String> {
     let mut jobs: Vec<(String, usize)> = pts.iter().map(|(c, _)| (c.clone(), TC_NOM)).collect();
     jobs.push(("tt".into(), TC_NOM));
@@ -725,11 +740,15 @@ fn tc_nom_of(trims: &[Trim]) -> Result<f64, String> {
     Ok(1e3 * calc::ls_slope(&pts))
 }
 
+/// The regulated level of TC code `code` at `temp`, V (NaN where its deck gave none).
+fn level_at(levels: &[(usize, i32, f64)], code: usize, temp: i32) -> f64 {
+    levels.iter().find(|(c, t, _)| *c == code && *t == temp).map(|l| l.2).unwrap_or(f64::NAN)
+}
+
 /// The closed-loop TC of each code, mV/C, from its regulated levels at the ends of the span.
 pub fn tc_of(levels: &[(usize, i32, f64)], code: usize) -> f64 {
-    let at = |t: i32| levels.iter().find(|(c, x, _)| *c == code && *x == t).map(|l| l.2).unwrap_or(f64::NAN);
     let (t0, t1) = (TC_TEMPS[0], TC_TEMPS[1]);
-    1e3 * (at(t1) - at(t0)) / (t1 - t0) as f64
+    1e3 * (level_at(levels, code, t1) - level_at(levels, code, t0)) / (t1 - t0) as f64
 }
 
 /// tc.tsv (each code's levels and TC) and the coverage point vbbgen.tc_range at tt.
@@ -739,8 +758,7 @@ fn write_tc(ctx: &BenchCtx, base: &Path, levels: &[(usize, i32, f64)]) -> Result
     let cov = calc::coverage_point(&tcs);
     let mut tsv = String::from("code\tlevel_-30C_V\tlevel_100C_V\ttc_mV_per_C\n");
     for (c, tc) in TC_CODES.iter().zip(&tcs) {
-        let at = |t: i32| levels.iter().find(|(k, x, _)| k == c && *x == t).map(|l| l.2).unwrap_or(f64::NAN);
-        let _ = writeln!(tsv, "{c}\t{:.5}\t{:.5}\t{tc:.4}", at(TC_TEMPS[0]), at(TC_TEMPS[1]));
+        let _ = writeln!(tsv, "{c}\t{:.5}\t{:.5}\t{tc:.4}", level_at(levels, *c, TC_TEMPS[0]), level_at(levels, *c, TC_TEMPS[1]));
     }
     println!("  closed-loop TC at tt: codes {TC_CODES:?} {tcs:.3?} mV/C, coverage point {cov:.3} mV/C");
     let dir = base.join("tc");
@@ -766,7 +784,7 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
         let tr = trim_of(trims, c, TC_NOM);
         let trip = tr.and_then(|x| x.trip_at(*t));
         let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + tc_nom * 1e-3 * (*t as f64 - 27.0));
-        let track = f.level_v.zip(prog).map(|(l, p)| 1e3 * (l - p).abs());
+        let track = f.level_v.zip(tr.and_then(|x| x.trip_at(27))).map(|(l, t27)| calc::track_mv(&[(*t as f64, l)], t27, tc_nom));
         let starts = Some(if f.startup_us.is_some() { 1.0 } else { 0.0 });
         let rows: [(&str, &str, Option<f64>, usize); 10] = [
             // (the deck, the row, its value, its digits)

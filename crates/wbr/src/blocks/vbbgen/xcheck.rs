@@ -8,31 +8,38 @@
 //!   0.5 us running mean first crosses halfway to both stages' current), both stages' output
 //!   current at each level, the well's capacitance from the charge each fast step moves (the
 //!   pump's own current taken out), and the supply's current. The pump-down is then integrated,
-//!   dt = C dV / I(V), the keeper alone until the enable, and held against the primary's
+//!   by the hand analysis' charge model (`analysis::supply_pump::model::pumpdown`, one
+//!   half-cycle a step, the keeper alone until the enable), and held against the primary's
 //!   transient crossing; reach and efficiency by the primary's definitions from these currents.
 //! - `xloop` (ripple, regulated level and its track, line): the primary's loop deck with
-//!   Gear integration in place of the trapezoidal rule; every figure
-//!   computed in Rust from the written waveform (no `meas`), the programmed line from the trims
-//!   by the end points' slope in place of the least-squares one.
+//!   Gear integration (at reltol 2e-3: at the default it stopped on "timestep too small" at
+//!   the line step, ff 100 °C) in place of the trapezoidal rule; every figure computed in Rust
+//!   from the written waveform (no `meas`), the programmed line from the trims by the end
+//!   points' slope in place of the least-squares one.
 //! - `xstart` (start-up): likewise, the waveform's highest VBB and its first crossing read in
 //!   Rust.
 //! - `xidle` (idle): a transient hold at the idle point, I(VDD) averaged over its second half, in
 //!   place of the operating point.
 //!
-//! Tolerances (`TOL`) are each tight enough that a figure off by 2x or 0.5x, a swapped edge
-//! or sense (a rise for a fall, a deepest for a highest) or the best corner for the worst fails
-//! (unit tests below); each has its reason beside it.
+//! Each comparison is a `detector::xcheck::compare::Line` (the detector's cross-check's);
+//! tolerances (`tol`) are each tight enough that a figure off by 2x or 0.5x or a swapped edge
+//! or sense (a rise for a fall, a deepest for a highest) fails (unit tests below), each with its
+//! reason beside it; and for each table row the checker's worst point is held against the
+//! second deck's own worst (`worst_line`), so that the best point reported as the worst fails.
 
 use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::bench::{self as pb, Point, TRIM_FILE, parse_trims};
-use crate::bench::deck::{DECK_FILE, RESULTS_FILE};
+use super::bench::{self as pb, Point, TRIM_FILE, Tile, parse_trims};
+use crate::analysis::supply_pump::model::{self as cm, Pump, Well};
+use crate::bench::deck::{DECK_FILE, RESULTS_FILE, write_deck};
 use crate::bench::pool;
 use crate::blocks::BenchCtx;
 use crate::blocks::detector::bench::deck::LVL_MAX;
 use crate::blocks::detector::bench::{dut, vdd};
+use crate::blocks::detector::design::TC_NOM;
+use crate::blocks::detector::xcheck::compare::{Line, checker_worst, worst_line};
 use crate::spec::measure::{self, Measurement};
 
 /// The charge deck's holds: at 0 V (the keeper, then both stages), then each level, us.
@@ -45,31 +52,12 @@ pub const STEP_NS: f64 = 20.0;
 /// Running mean of the source current for the enable's delay, us (several ring cycles).
 pub const MEAN_US: f64 = 0.5;
 
-/// How two figures must agree.
+/// How a figure and its second deck must agree: the second within `abs` or `rel` of the
+/// primary (`Diff`, whichever is wider), or their ratio within `lo..hi`.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Tol {
-    /// second / primary within lo..hi
     Ratio(f64, f64),
-    /// |second - primary| <= max(abs, rel x |primary|)
     Diff { abs: f64, rel: f64 },
-}
-
-impl Tol {
-    pub fn agrees(self, primary: f64, second: f64) -> bool {
-        if !primary.is_finite() || !second.is_finite() {
-            return !primary.is_finite() && !second.is_finite();
-        }
-        match self {
-            Tol::Ratio(lo, hi) => primary != 0.0 && (lo..=hi).contains(&(second / primary)),
-            Tol::Diff { abs, rel } => (second - primary).abs() <= abs.max(rel * primary.abs()),
-        }
-    }
-    fn text(self) -> String {
-        match self {
-            Tol::Ratio(lo, hi) => format!("ratio {lo}..{hi}"),
-            Tol::Diff { abs, rel } => format!("|diff| <= max({abs}, {rel} x primary)"),
-        }
-    }
 }
 
 /// Each figure's tolerance, with its reason.
@@ -78,8 +66,8 @@ pub fn tol(figure: &str) -> Tol {
         // the charge model leaves out the ring's start and the loop's own lag, and takes the
         // well's capacitance at two fast steps: 25 % either way, inside 2x and 0.5x
         "pumpdown" => Tol::Ratio(0.75, 1.33),
-        // the same physics with another integrator: the figures of a regulated well (a few mV)
-        // agree to a millivolt or 30 %
+        // the same physics with another integrator, over a window that holds several bursts:
+        // a millivolt or 30 %
         "ripple" => Tol::Diff { abs: 1.0, rel: 0.3 },
         "track" => Tol::Diff { abs: 3.0, rel: 0.2 },
         "line" => Tol::Diff { abs: 3.0, rel: 0.2 },
@@ -102,6 +90,28 @@ pub fn tol(figure: &str) -> Tol {
     }
 }
 
+/// Units of the figures, for the lines' notes.
+fn unit(figure: &str) -> &'static str {
+    match figure {
+        "pumpdown" | "startup" => "us",
+        "ripple" | "track" | "line" | "startup_peak" => "mV",
+        "idle" => "uA",
+        "reach" => "V",
+        "tc" | "tc_margin" => "mV/C",
+        _ => "",
+    }
+}
+
+/// The comparison of `figure` at `point` under its tolerance (a missing primary agrees with
+/// nothing).
+pub fn compare_one(point: &str, figure: &str, primary: Option<f64>, second: f64) -> Line {
+    let p = primary.unwrap_or(f64::NAN);
+    match tol(figure) {
+        Tol::Ratio(lo, hi) => Line::new(figure, point, p, second, "ratio", second / p, (lo, hi), format!("primary {p:.4} {u}, second deck {second:.4} {u}", u = unit(figure))),
+        Tol::Diff { abs, rel } => Line::diff(figure, point, p, second, abs.max(rel * p.abs()), unit(figure)),
+    }
+}
+
 /// The charge deck's VBB source.
 pub fn xpd_vbb() -> String {
     let t0 = pb::T0_US;
@@ -121,7 +131,7 @@ fn head_to_control(text: &str) -> String {
 }
 
 fn control_gear(o: &mut String, end_us: f64, wr: &str) {
-    let _ = writeln!(o, "\n.options method=gear\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
+    let _ = writeln!(o, "\n.options method=gear reltol=2e-3\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
     let _ = writeln!(o, "tran 0.5n {end_us}u 0 {}n", pb::MAX_STEP_NS);
     let _ = writeln!(o, "wrdata wave.txt {wr}");
     let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
@@ -136,17 +146,13 @@ pub fn xpd_deck(p: &Point) -> String {
 
 /// A waveform file: time and the columns after it (wrdata writes time before each vector).
 pub fn wave(path: &Path) -> Result<Vec<Vec<f64>>, String> {
-    let text = fs::read_to_string(path).map_err(|_| format!("no {} (see ngspice.log)", path.display()))?;
-    let mut rows = vec![];
-    for l in text.lines() {
-        let w: Vec<f64> = l.split_whitespace().filter_map(|x| x.parse().ok()).collect();
-        if w.len() >= 2 {
-            // time, v1, time, v2, ... -> time, v1, v2, ...
-            let mut r = vec![w[0]];
-            r.extend(w.iter().skip(1).step_by(2));
-            rows.push(r);
-        }
-    }
+    let (dir, file) = (path.parent().unwrap_or(Path::new(".")), path.file_name().and_then(|f| f.to_str()).unwrap_or_default());
+    // time, v1, time, v2, ... -> time, v1, v2, ...
+    let rows: Vec<Vec<f64>> = crate::analysis::run::table(dir, file)?
+        .into_iter()
+        .filter(|w| w.len() >= 2)
+        .map(|w| std::iter::once(w[0]).chain(w.iter().skip(1).step_by(2).copied()).collect())
+        .collect();
     if rows.len() < 10 {
         return Err(format!("{}: too few points", path.display()));
     }
@@ -184,17 +190,18 @@ pub fn first_fall(w: &[Vec<f64>], c: usize, level: f64, from: f64) -> Option<f64
     w.windows(2).filter(|p| p[1][0] >= from).find(|p| p[0][c] > level && p[1][c] <= level).map(|p| p[0][0] + (p[1][0] - p[0][0]) * (p[0][c] - level) / (p[0][c] - p[1][c]))
 }
 
-/// The charge model's figures from the xpd waveform (columns: t, i(vbbs), i(vdd), v(vbb)).
+/// The charge model's figures from the xpd waveform (columns: t, i(vbbs), i(vdd), v(vbb),
+/// v(osc)). Depths `x = -VBB` (V), as the hand analysis' model counts them.
 #[derive(Clone, Debug, Default)]
 pub struct Charge {
     /// Output currents (positive: out of the well into the pump), A: the keeper alone at 0 V,
-    /// both stages at 0 V and at each level.
+    /// and both stages against depth (0, 0.2, 0.4, 0.5 V).
     pub ik0: f64,
     pub ib: Vec<(f64, f64)>,
     /// The enable's delay, s.
     pub t_en: f64,
-    /// Capacitance over each step (0..-0.2, -0.2..-0.4, -0.4..-0.5), F.
-    pub c: Vec<(f64, f64, f64)>,
+    /// The well's capacitance against depth (each step's, at its middle), F.
+    pub c: Vec<(f64, f64)>,
     /// Supply current at -0.4 V, A (positive into the tile).
     pub idd_04: f64,
 }
@@ -221,8 +228,8 @@ pub fn charge(w: &[Vec<f64>]) -> Charge {
         let i_pump = 0.5 * (ib.last().unwrap().1 + i_after);
         // the source takes out of the well what the pump does not: q = C dV - I_pump t
         let cap = (q + i_pump * win * us) / (prev - v);
-        c.push((prev, v, cap));
-        ib.push((v, i_after));
+        c.push((-0.5 * (prev + v), cap));
+        ib.push((-v, i_after));
         if (v - pb::PD_TARGET).abs() < 1e-9 {
             idd_04 = -avg(w, 2, (t + HOLD_US - 1.5) * us, (t + HOLD_US) * us);
         }
@@ -244,47 +251,35 @@ pub fn charge(w: &[Vec<f64>]) -> Charge {
     Charge { ik0, ib, t_en, c, idd_04 }
 }
 
+/// The clock the charge model books the measured currents on (charge a cycle = current / F0),
+/// Hz: the hand analysis' reference clock; any clock much faster than the pump-down does.
+const F0: f64 = crate::analysis::supply_pump::pump::F0;
+
 impl Charge {
-    fn i_both(&self, v: f64) -> f64 {
-        interp(&self.ib, v)
+    fn i_both(&self, x: f64) -> f64 {
+        cm::interp(&self.ib, x)
     }
-    fn cap(&self, v: f64) -> f64 {
-        self.c.iter().find(|(a, b, _)| v <= *a && v >= *b).or(self.c.last()).map(|x| x.2).unwrap_or(f64::NAN)
-    }
-    /// The pump-down by the charge model, s: the keeper alone (its current scaled with depth as
-    /// both stages' is) until the enable, then both; 1 mV steps.
+    /// The pump-down by the hand analysis' charge model (`model::pumpdown`): the keeper (its
+    /// current scaled with depth as both stages' is) from the start, the boost from the
+    /// enable's delay on; no leakage term, since the held source's current is the net one, s.
     pub fn pumpdown(&self) -> f64 {
-        let (mut v, mut t) = (0.0f64, 0.0f64);
-        let dv = 1e-3;
-        while v > pb::PD_TARGET {
-            let both = self.i_both(v);
-            let i = if t < self.t_en { self.ik0 * both / self.ib[0].1 } else { both };
-            if i.is_nan() || i <= 0.0 {
-                return f64::NAN;
-            }
-            t += self.cap(v) * dv / i;
-            v -= dv;
+        let keeper: Vec<(f64, f64)> = self.ib.iter().map(|&(x, i)| (x, self.ik0 * i / self.ib[0].1 / F0)).collect();
+        let boost: Vec<(f64, f64)> = self.ib.iter().zip(&keeper).map(|(&(x, i), &(_, q))| (x, i / F0 - q)).collect();
+        if !self.t_en.is_finite() {
+            return f64::NAN; // no enable seen: no model
         }
-        t
+        let pump = Pump { q: keeper, boost, boost_after: (self.t_en * F0).round() as usize, f: F0 };
+        let well = Well { c: self.c.clone(), i: vec![(0.0, 0.0)] };
+        let x_end = -pb::PD_TARGET;
+        cm::crossing(&cm::pumpdown(&pump, &well, x_end, 1e-3), x_end).unwrap_or(f64::NAN)
     }
     /// Where the output current falls to zero (the primary's rule on these levels), V.
     pub fn reach(&self) -> f64 {
-        pb::zero_crossing(&self.ib)
+        pb::zero_crossing(&self.ib.iter().map(|&(x, i)| (-x, i)).collect::<Vec<_>>())
     }
     pub fn eff(&self) -> f64 {
-        self.i_both(pb::PD_TARGET) / self.idd_04
+        self.i_both(-pb::PD_TARGET) / self.idd_04
     }
-}
-
-/// Linear interpolation in (x, y) points sorted by decreasing x (0, -0.2, ...), clamped.
-fn interp(p: &[(f64, f64)], x: f64) -> f64 {
-    for s in p.windows(2) {
-        let ((x0, y0), (x1, y1)) = (s[0], s[1]);
-        if x <= x0 && x >= x1 {
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
-        }
-    }
-    if x > p[0].0 { p[0].1 } else { p[p.len() - 1].1 }
 }
 
 /// The loop's figures from its waveform (columns: t, v(vbb), v(osc)).
@@ -310,26 +305,29 @@ pub fn margin_of_point(p: f64) -> f64 {
     if p > TC_SHALLOW || (p <= TC_SHALLOW && p >= TC_STEEP && TC_SHALLOW - p <= p - TC_STEEP) { TC_SHALLOW - p } else { p - TC_STEEP }
 }
 
-/// One comparison.
-#[derive(Clone, Debug)]
-pub struct Line {
-    pub view: String,
-    pub point: String,
-    pub figure: String,
-    pub primary: f64,
-    pub second: f64,
-    pub ok: bool,
-}
-
-pub fn compare_one(view: &str, point: &str, figure: &str, primary: Option<f64>, second: f64) -> Line {
-    let p = primary.unwrap_or(f64::NAN);
-    Line { view: view.into(), point: point.into(), figure: figure.into(), primary: p, second, ok: tol(figure).agrees(p, second) }
-}
-
-fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
-    let _ = fs::remove_dir_all(dir);
-    fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
-    fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
+/// The second decks at one point, by name.
+fn decks(tile: &Tile, c: &str, t: i32, lvl: usize, trip: f64, has: &dyn Fn(&str) -> bool) -> Vec<(&'static str, String)> {
+    let at = |what: &str, lvl: usize| tile.point(&format!("cross-check {what}"), c, t, TC_NOM, lvl);
+    let mut out = vec![];
+    if has("pumpdown") || has("vbbgen.reach") {
+        out.push(("xpd", xpd_deck(&Point { vbb: Some(xpd_vbb()), ..at("charge model", LVL_MAX) })));
+    }
+    if has("ripple") {
+        let mut o = head_to_control(&pb::loop_deck(&Point { vdd: pb::loop_vdd(), ..at("loop, Gear", lvl) }));
+        control_gear(&mut o, pb::loop_end_us(), "v(vbb) v(osc)");
+        out.push(("xloop", o));
+    }
+    if has("vbbgen.startup") {
+        let mut o = head_to_control(&pb::startup_deck(&Point { vdd: pb::startup_vdd(), stopped: false, ..at("start-up, Gear", lvl) }, trip));
+        control_gear(&mut o, pb::STARTUP_END_US, "v(vbb) v(vdd)");
+        out.push(("xstart", o));
+    }
+    if has("vbbgen.idle") {
+        let mut o = head_to_control(&pb::idle_deck(&Point { vbb: Some(format!("{}", trip - pb::IDLE_PAST_V)), ..at("idle, transient hold", lvl) }));
+        control_gear(&mut o, 5.0, "i(vdd) v(osc)");
+        out.push(("xidle", o));
+    }
+    out
 }
 
 pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
@@ -362,45 +360,12 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     let has = |id: &str| primary.iter().any(|m| m.id == format!("{id}_{v}"));
     let mut jobs: Vec<(String, i32, &str, PathBuf)> = vec![];
     for (c, t) in &pts {
-        let tr = pb::trim_of(&trims, c, crate::blocks::detector::design::TC_NOM).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
+        let tr = pb::trim_of(&trims, c, TC_NOM).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
         let trip = tr.trip_at(*t).ok_or_else(|| format!("xcheck vbbgen: no DC trip at {c} {t} C"))?;
         let netlist = dut::netlist_of(ctx, c, "vbbgen")?;
         let dt = pb::dut_of(&netlist)?;
-        let mk = |lvl: usize, vdd_src: String, vbb: Option<String>, what: &str| Point {
-            title: format!("vbbgen cross-check {what}: {c} {t} C"),
-            corner: c,
-            temp: *t,
-            lib: &ctx.lib,
-            netlist: &netlist,
-            well: &well,
-            dut: &dt,
-            lvl,
-            tc: crate::blocks::detector::design::TC_NOM,
-            vdd: vdd_src,
-            vbb,
-            stopped: true,
-        };
-        let v0 = format!("{}", vdd());
-        let mut decks: Vec<(&str, String)> = vec![];
-        if has("pumpdown") || has("vbbgen.reach") {
-            decks.push(("xpd", xpd_deck(&mk(LVL_MAX, v0.clone(), Some(xpd_vbb()), "charge model"))));
-        }
-        if has("ripple") {
-            let mut o = head_to_control(&pb::loop_deck(&mk(tr.lvl, pb::loop_vdd(), None, "loop, Gear")));
-            control_gear(&mut o, pb::loop_end_us(), "v(vbb) v(osc)");
-            decks.push(("xloop", o));
-        }
-        if has("vbbgen.startup") {
-            let mut o = head_to_control(&pb::startup_deck(&Point { stopped: false, ..mk(tr.lvl, pb::startup_vdd(), None, "start-up, Gear") }, trip));
-            control_gear(&mut o, pb::STARTUP_END_US, "v(vbb) v(vdd)");
-            decks.push(("xstart", o));
-        }
-        if has("vbbgen.idle") {
-            let mut o = head_to_control(&pb::idle_deck(&mk(tr.lvl, v0.clone(), Some(format!("{}", trip - pb::IDLE_PAST_V)), "idle, transient hold")));
-            control_gear(&mut o, 5.0, "i(vdd) v(osc)");
-            decks.push(("xidle", o));
-        }
-        for (name, text) in decks {
+        let tile = Tile { lib: &ctx.lib, netlist: &netlist, well: &well, dut: &dt };
+        for (name, text) in decks(&tile, c, *t, tr.lvl, trip, &has) {
             let dir = base.join(format!("{name}_{c}_{t}C"));
             write_deck(&dir, &text)?;
             jobs.push((c.clone(), *t, name, dir));
@@ -417,8 +382,10 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
     let prim = |id: &str, label: &str| primary.iter().find(|m| m.id == format!("{id}_{v}") && m.corner == label).map(|m| m.value);
     let mut lines = vec![];
+    // the second deck's figure per point, for the checker's worst point (the rows' figures)
+    let mut seconds: Vec<(&str, String, f64)> = vec![];
     let mut failed = vec![];
-    let tt = pb::trim_of(&trims, "tt", crate::blocks::detector::design::TC_NOM);
+    let tt = pb::trim_of(&trims, "tt", TC_NOM);
     // the programmed line's slope by the end points (the primary fits all three)
     let slope = tt.and_then(|x| Some((x.trip_at(100)? - x.trip_at(-30)?) / 130.0)).unwrap_or(f64::NAN);
     for (j, r) in jobs.iter().zip(ran) {
@@ -430,13 +397,14 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
                 continue;
             }
         };
+        let mut figs: Vec<(&str, &str, f64)> = vec![];
         match j.2 {
             "xpd" => {
                 let ch = charge(&w);
-                lines.push(compare_one(&v, &label, "pumpdown", prim("pumpdown", &label), ch.pumpdown() * 1e6));
+                figs.push(("pumpdown", "pumpdown", ch.pumpdown() * 1e6));
                 if has("vbbgen.reach") {
-                    lines.push(compare_one(&v, &label, "reach", prim("vbbgen.reach", &label), ch.reach()));
-                    lines.push(compare_one(&v, &label, "eff", prim("vbbgen.eff", &label), ch.eff()));
+                    figs.push(("reach", "vbbgen.reach", ch.reach()));
+                    figs.push(("eff", "vbbgen.eff", ch.eff()));
                 }
                 let _ = fs::write(
                     j.3.join("charge.txt"),
@@ -445,26 +413,37 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
             }
             "xloop" => {
                 let (pp, mean, line) = loop_figures(&w);
-                lines.push(compare_one(&v, &label, "ripple", prim("ripple", &label), pp));
-                lines.push(compare_one(&v, &label, "line", prim("vbbgen.line", &label), line));
-                let tr = pb::trim_of(&trims, &j.0, crate::blocks::detector::design::TC_NOM);
+                let tr = pb::trim_of(&trims, &j.0, TC_NOM);
                 let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + slope * (j.1 as f64 - 27.0));
-                let track = prog.map(|p| 1e3 * (mean - p).abs()).unwrap_or(f64::NAN);
-                lines.push(compare_one(&v, &label, "track", prim("vbbgen.track", &label), track));
+                figs.push(("ripple", "ripple", pp));
+                figs.push(("line", "vbbgen.line", line));
+                figs.push(("track", "vbbgen.track", prog.map(|p| 1e3 * (mean - p).abs()).unwrap_or(f64::NAN)));
             }
             "xstart" => {
                 let (hi, _) = extremes(&w, 1, 0.0, pb::STARTUP_END_US * 1e-6);
-                let tr = pb::trim_of(&trims, &j.0, crate::blocks::detector::design::TC_NOM).and_then(|x| x.trip_at(j.1));
+                let tr = pb::trim_of(&trims, &j.0, TC_NOM).and_then(|x| x.trip_at(j.1));
                 let t_near = tr.and_then(|trip| first_fall(&w, 1, trip + pb::STARTUP_NEAR_V, 0.0)).map(|s| s * 1e6).unwrap_or(f64::NAN);
-                lines.push(compare_one(&v, &label, "startup", prim("vbbgen.startup", &label), t_near));
-                lines.push(compare_one(&v, &label, "startup_peak", prim("vbbgen.startup_peak", &label), hi * 1e3));
+                figs.push(("startup", "vbbgen.startup", t_near));
+                figs.push(("startup_peak", "vbbgen.startup_peak", hi * 1e3));
             }
-            "xidle" => {
-                let i = -avg(&w, 1, 2.5e-6, 5e-6) * 1e6;
-                lines.push(compare_one(&v, &label, "idle", prim("vbbgen.idle", &label), i));
-            }
+            "xidle" => figs.push(("idle", "vbbgen.idle", -avg(&w, 1, 2.5e-6, 5e-6) * 1e6)),
             _ => unreachable!(),
         }
+        for (figure, id, second) in figs {
+            lines.push(compare_one(&label, figure, prim(id, &label), second));
+            seconds.push((figure, label.clone(), second));
+        }
+    }
+    // the checker's worst point of each table row against the second deck's own worst (larger
+    // is worse for each of these rows' limits)
+    for (figure, id) in [("pumpdown", "pumpdown"), ("ripple", "ripple"), ("track", "vbbgen.track"), ("line", "vbbgen.line"), ("idle", "vbbgen.idle")] {
+        let mine: Vec<(String, f64)> = seconds.iter().filter(|x| x.0 == figure).map(|x| (x.1.clone(), x.2)).collect();
+        let top = mine.iter().map(|x| x.1).fold(f64::NEG_INFINITY, f64::max);
+        let tolerance = match tol(figure) {
+            Tol::Diff { abs, rel } => abs.max(rel * top.abs()),
+            Tol::Ratio(_, hi) => (hi - 1.0) * top.abs(),
+        };
+        lines.extend(worst_line(&primary, &format!("{id}_{v}"), &mine, &checker_worst, tolerance, unit(figure)));
     }
     // the closed-loop TC (tc.tsv) against the DC trips at the same codes (trim.tsv)
     if has("vbbgen.tc_range") {
@@ -474,20 +453,20 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
             let w: Vec<&str> = l.split('\t').collect();
             let (Some(code), Some(tc)) = (w.first().and_then(|x| x.parse::<usize>().ok()), w.get(3).and_then(|x| x.parse::<f64>().ok())) else { continue };
             let t = pb::trim_of(&trims, "tt", code).and_then(|x| Some(1e3 * (x.trip_at(pb::TC_TEMPS[1])? - x.trip_at(pb::TC_TEMPS[0])?) / (pb::TC_TEMPS[1] - pb::TC_TEMPS[0]) as f64)).unwrap_or(f64::NAN);
-            lines.push(compare_one(&v, &format!("tt_tc{code}"), "tc", Some(tc), t));
+            lines.push(compare_one(&format!("tt code {code}"), "tc", Some(tc), t));
             dc.push(t);
         }
         let cov = crate::blocks::detector::bench::calc::coverage_point(&dc);
         let p_cov = primary.iter().find(|m| m.id == format!("vbbgen.tc_range_{v}")).map(|m| m.value);
-        lines.push(compare_one(&v, "tt", "tc_margin", p_cov.map(margin_of_point), margin_of_point(cov)));
+        lines.push(compare_one("tt", "tc_margin", p_cov.map(margin_of_point), margin_of_point(cov)));
     }
-    let mut tsv = String::from("view\tpoint\tfigure\tprimary\tsecond\ttolerance\tverdict\n");
+    let mut tsv = String::from("figure\tcorner\tprimary\tsecond\tmetric\tvalue\tlo\thi\tverdict\tnote\n");
     for l in &lines {
-        let _ = writeln!(tsv, "{}\t{}\t{}\t{:.4}\t{:.4}\t{}\t{}", l.view, l.point, l.figure, l.primary, l.second, tol(&l.figure).text(), if l.ok { "agree" } else { "DISAGREE" });
-        println!("  {:<9} {:<13} primary {:>10.4}  second {:>10.4}  {}", l.point, l.figure, l.primary, l.second, if l.ok { "agree" } else { "DISAGREE" });
+        tsv += &l.tsv();
+        println!("{}", l.text());
     }
     fs::write(base.join("xcheck.tsv"), tsv).map_err(|e| format!("cannot write xcheck.tsv: {e}"))?;
-    let bad: Vec<String> = lines.iter().filter(|l| !l.ok).map(|l| format!("{} {} {}: primary {} second {}", l.view, l.point, l.figure, l.primary, l.second)).collect();
+    let bad: Vec<String> = lines.iter().filter(|l| !l.pass).map(|l| format!("{} {}: primary {} second {}", l.corner, l.figure, l.primary, l.second)).collect();
     println!("xcheck vbbgen ({v} view): {} comparisons, {} disagree ({:.0} s)", lines.len(), bad.len(), started.elapsed().as_secs_f64());
     failed.extend(bad);
     if failed.is_empty() { Ok(()) } else { Err(format!("xcheck vbbgen ({v}): {}", failed.join("; "))) }
@@ -502,19 +481,21 @@ mod tests {
     fn tolerances_catch_a_factor_of_two() {
         assert!((margin_of_point(-0.664) - 0.264).abs() < 1e-9 && (margin_of_point(-0.851) - 0.349).abs() < 1e-9);
         assert!((margin_of_point(-0.3) + 0.1).abs() < 1e-9 && (margin_of_point(-1.3) + 0.1).abs() < 1e-9);
+        let agrees = |f: &str, p: f64, s: f64| compare_one("tt_27C", f, Some(p), s).pass;
         for (f, typical) in [("tc", -1.5), ("tc_margin", 0.3), ("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
-            let t = tol(f);
-            assert!(t.agrees(typical, typical), "{f}: its own value");
-            assert!(!t.agrees(typical, 2.0 * typical), "{f}: 2x must fail");
-            assert!(!t.agrees(typical, 0.5 * typical), "{f}: 0.5x must fail");
-            assert!(!t.agrees(typical, f64::NAN), "{f}: a missing second figure must fail");
+            assert!(agrees(f, typical, typical), "{f}: its own value");
+            assert!(!agrees(f, typical, 2.0 * typical), "{f}: 2x must fail");
+            assert!(!agrees(f, typical, 0.5 * typical), "{f}: 0.5x must fail");
+            assert!(!agrees(f, typical, f64::NAN), "{f}: a missing second figure must fail");
+            assert!(!compare_one("tt_27C", f, None, typical).pass, "{f}: a missing primary figure must fail");
             println!("just past: {f} at 2x, 0.5x, missing -> DISAGREE: CAUGHT");
         }
         // a sign swapped (a level for its depth)
-        assert!(!tol("reach").agrees(-0.9, 0.9));
+        assert!(!agrees("reach", -0.9, 0.9));
         // the ratio's edges, just inside and just past
-        let t = tol("pumpdown");
-        assert!(t.agrees(10.0, 7.5001) && !t.agrees(10.0, 7.4999) && t.agrees(10.0, 13.2999) && !t.agrees(10.0, 13.3001));
+        assert!(agrees("pumpdown", 10.0, 7.5001) && !agrees("pumpdown", 10.0, 7.4999) && agrees("pumpdown", 10.0, 13.2999) && !agrees("pumpdown", 10.0, 13.3001));
+        // a difference's edge: ripple 5 mV allows 1.5 mV (30 %)
+        assert!(agrees("ripple", 5.0, 6.49) && !agrees("ripple", 5.0, 6.51));
     }
 
     fn ramp(n: usize, f: impl Fn(f64) -> f64, t_end: f64) -> Vec<Vec<f64>> {
@@ -542,11 +523,12 @@ mod tests {
     /// reaches the target at C V / I; an enable that comes later takes longer.
     #[test]
     fn charge_model_integrates_c_dv_over_i() {
-        let ch = Charge { ik0: 1e-7, ib: vec![(0.0, 1e-6), (-0.2, 1e-6), (-0.4, 1e-6), (-0.5, 1e-6)], t_en: 0.0, c: vec![(0.0, -0.5, 8e-12)], idd_04: 5e-6 };
+        let ch = Charge { ik0: 1e-7, ib: vec![(0.0, 1e-6), (0.2, 1e-6), (0.4, 1e-6), (0.5, 1e-6)], t_en: 0.0, c: vec![(0.25, 8e-12)], idd_04: 5e-6 };
         let t = ch.pumpdown();
         assert!((t - 8e-12 * 0.4 / 1e-6).abs() / t < 0.01, "{t}");
         let late = Charge { t_en: 1e-6, ..ch.clone() };
         assert!(late.pumpdown() > t);
+        assert!(Charge { t_en: f64::NAN, ..ch.clone() }.pumpdown().is_nan(), "no enable seen: no figure");
         assert!((ch.eff() - 0.2).abs() < 1e-12);
     }
 }

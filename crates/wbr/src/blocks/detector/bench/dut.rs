@@ -66,7 +66,8 @@ pub fn node_for(port: &str) -> Option<String> {
 }
 
 /// Every port the benches need of `.subckt detector`, as bench nodes.
-fn expected() -> Vec<String> {
+/// The bench nodes of every detector port (the generator tile has the same ports).
+pub fn expected() -> Vec<String> {
     let mut v: Vec<String> = ["vdd", "vss", "vbb", OSC, "vo", "vr"].iter().map(|s| s.to_string()).collect();
     let d = crate::blocks::detector::design::Design::default();
     v.extend((0..d.trim_groups.len()).map(tc));

@@ -35,9 +35,9 @@ mod figures;
 pub(crate) mod trip;
 
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
-use crate::bench::deck::DECK_FILE;
+use crate::bench::deck::{DECK_FILE, write_deck};
 use crate::bench::pool;
 use crate::blocks::BenchCtx;
 use crate::blocks::detector::design::{Design, LVL_NOM, TC_NOM};
@@ -76,12 +76,6 @@ enum Job {
 struct Deck {
     job: Job,
     dir: PathBuf,
-}
-
-fn write_deck(dir: &Path, text: &str) -> Result<(), String> {
-    let _ = fs::remove_dir_all(dir);
-    fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
-    fs::write(dir.join(DECK_FILE), text).map_err(|e| format!("cannot write {}: {e}", dir.join(DECK_FILE).display()))
 }
 
 /// Sorted, without repeats.

@@ -82,14 +82,14 @@ pub struct Line {
 
 impl Line {
     #[allow(clippy::too_many_arguments)]
-    fn new(figure: &str, corner: &str, primary: f64, second: f64, metric: &'static str, value: f64, (lo, hi): (f64, f64), note: String) -> Line {
+    pub fn new(figure: &str, corner: &str, primary: f64, second: f64, metric: &'static str, value: f64, (lo, hi): (f64, f64), note: String) -> Line {
         let pass = value.is_finite() && value >= lo && value <= hi;
         Line { figure: figure.into(), corner: corner.into(), primary, second, metric, value, lo, hi, pass, note }
     }
-    fn diff(figure: &str, corner: &str, primary: f64, second: f64, tol: f64, unit: &str) -> Line {
+    pub fn diff(figure: &str, corner: &str, primary: f64, second: f64, tol: f64, unit: &str) -> Line {
         Line::new(figure, corner, primary, second, "diff", second - primary, (-tol, tol), format!("primary {primary:.4} {unit}, second deck {second:.4} {unit}"))
     }
-    fn ratio(figure: &str, corner: &str, primary: f64, second: f64, tol: f64, unit: &str) -> Line {
+    pub fn ratio(figure: &str, corner: &str, primary: f64, second: f64, tol: f64, unit: &str) -> Line {
         Line::new(figure, corner, primary, second, "ratio", second / primary, (1.0 - tol, 1.0 + tol), format!("primary {primary:.4} {unit}, second deck {second:.4} {unit}"))
     }
     pub fn tsv(&self) -> String {
@@ -382,7 +382,7 @@ pub fn compare(view: &str, p: &Primary, s: &Second, worst: &WorstFn) -> Vec<Line
 /// The checker's worst corner for `id` against the second deck's own ranking (`second`: the
 /// second deck's figure per corner, larger is worse): its value at the checker's corner must
 /// come within `tol` of its own worst.
-fn worst_line(primary: &[Measurement], id: &str, second: &[(String, f64)], worst: &WorstFn, tol: f64, unit: &str) -> Option<Line> {
+pub fn worst_line(primary: &[Measurement], id: &str, second: &[(String, f64)], worst: &WorstFn, tol: f64, unit: &str) -> Option<Line> {
     let (w, _) = worst(primary, id)?;
     let ran = |c: &str| second.iter().any(|(x, _)| x.split('_').next() == c.split('_').next());
     if !ran(&w) {
