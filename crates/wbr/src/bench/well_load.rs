@@ -90,17 +90,8 @@ pub const COLS: usize = MAX_DIM;
 pub const SUBCKT: &str = "well_load16";
 pub const FILE: &str = "well_load16.spice";
 
-// Kit files this module reads besides the model library (`kit.models.lib`), relative to the
-// kit's root: kit facts that `crate::kit` does not hold yet (this module was added without
-// touching it); they belong in `kit::Models` beside `diode_pw2dn`.
-
-/// The combined library's pw2dn subcircuit (its diode model is read from it).
-const PW2DN_COMBINED: &str = "libs.tech/combined/continuous/models_diodes.spice";
-/// The same junction without its series resistance, from the kit's ngspice library; the
-/// model's name is the file's stem.
-fn pw2dn_noresistor_file(k: &Kit) -> String {
-    format!("libs.tech/ngspice/parasitics/{}_noresistor.model.spice", k.models.diode_pw2dn)
-}
+// Kit files this module reads besides the model library: `kit.models.diode_pw2dn_file` and
+// `kit.models.diode_pw2dn_noresistor_file`.
 /// Its two corner multipliers (parameters of the ngspice library's corner files).
 fn pw2dn_multipliers(k: &Kit) -> [String; 2] {
     ["ajunction_mult", "pjunction_mult"].map(|m| format!("{}__{m}", k.models.diode_pw2dn))
@@ -559,17 +550,18 @@ impl Noresistor {
     /// Read both models, bind the noresistor one's multipliers to the combined one's cj and
     /// cjsw, and check that they agree in every other parameter but rs and bv.
     pub fn read(k: &Kit, root: &Path) -> Result<Noresistor, String> {
-        let nr_rel = pw2dn_noresistor_file(k);
+        let nr_rel = k.models.diode_pw2dn_noresistor_file.to_string();
         let file = root.join(&nr_rel);
         let model = format!("{}_noresistor", k.models.diode_pw2dn);
         let nr_text = fs::read_to_string(&file).map_err(|e| format!("well_load: cannot read the kit's {nr_rel}: {e}"))?;
-        let comb_text = fs::read_to_string(root.join(PW2DN_COMBINED)).map_err(|e| format!("well_load: cannot read the kit's {PW2DN_COMBINED}: {e}"))?;
+        let comb = k.models.diode_pw2dn_file;
+        let comb_text = fs::read_to_string(root.join(comb)).map_err(|e| format!("well_load: cannot read the kit's {comb}: {e}"))?;
         let nr = model_params(&nr_text, &model).ok_or_else(|| format!("well_load: no .model {model} in {nr_rel}"))?;
         // the combined model is the `diodeint` inside the subcircuit named after the kit's pw2dn
         let sub = comb_text
             .split(".ends")
             .find(|s| s.lines().any(|l| l.split_whitespace().take(2).eq([".subckt", k.models.diode_pw2dn])))
-            .ok_or_else(|| format!("well_load: no .subckt {} in {PW2DN_COMBINED}", k.models.diode_pw2dn))?;
+            .ok_or_else(|| format!("well_load: no .subckt {} in {comb}", k.models.diode_pw2dn))?;
         let comb = model_params(sub, "diodeint").ok_or_else(|| format!("well_load: no diode model in {}'s subcircuit", k.models.diode_pw2dn))?;
         let same = |a: &str, b: &str| a == b || matches!((a.parse::<f64>(), b.parse::<f64>()), (Ok(x), Ok(y)) if x == y);
         for key in comb.keys().chain(nr.keys()).collect::<std::collections::BTreeSet<_>>() {

@@ -298,6 +298,13 @@ pub struct Models {
     pub pfet_svt: &'static str,
     /// The p-well to deep n-well junction (area and perimeter), a diode model of the library.
     pub diode_pw2dn: &'static str,
+    /// The file of the combined library that holds the pw2dn subcircuit, relative to the
+    /// kit's root (its diode model is read from it).
+    pub diode_pw2dn_file: &'static str,
+    /// The same junction without its series resistance (the combined library's rs stalls a
+    /// transient, `bench::well_load`): a `.model` file of the kit's ngspice library, relative
+    /// to the kit's root; the model's name is the file's stem.
+    pub diode_pw2dn_noresistor_file: &'static str,
     /// p+ poly resistor, about 300 ohm/sq (layers poly, rpm, psdm, npc, poly.res).
     pub res_high_po: PrecRes,
     /// p+ poly resistor, about 2 kohm/sq (layers poly, urpm, psdm, npc, poly.res).

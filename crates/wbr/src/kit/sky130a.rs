@@ -164,6 +164,8 @@ pub const KIT: Kit = Kit {
         nfet_svt: "sky130_fd_pr__nfet_01v8",
         pfet_svt: "sky130_fd_pr__pfet_01v8",
         diode_pw2dn: "sky130_fd_pr__model__parasitic__diode_pw2dn",
+        diode_pw2dn_file: "libs.tech/combined/continuous/models_diodes.spice",
+        diode_pw2dn_noresistor_file: "libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor.model.spice",
         // body sheet resistances: combined/continuous/parameters_res_nom.spice
         // (sw_sky130_fd_pr__res_high_po_rs, sw_sky130_fd_pr__res_xhigh_po_rs)
         res_high_po: PrecRes { generic: "sky130_fd_pr__res_high_po", rsheet: 325.0 },

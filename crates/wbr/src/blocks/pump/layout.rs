@@ -92,6 +92,20 @@ const LINK_HALF: i64 = 400;
 const RUN_HALF: i64 = 150;
 /// Margin of the outline past everything drawn, nm.
 const EDGE_MARGIN: i64 = 500;
+/// Row B's rails start this far left of the VSS strap, so that the strap's via1 lands on them
+/// whole (a via1's met1 pad is under 200 nm either side of its centre), nm.
+const RAIL_PAST_STRAP: i64 = 200;
+/// A wire joins a capacitor's plate (met3 or met4) by running this far into it, nm.
+const INTO_PLATE: i64 = 200;
+/// A flying capacitor's met3 plate extension past its clock's via2 centre: the via2's met3 pad
+/// (m3.4 around a 200 nm cut) grown to met3's min area along the wire, nm.
+const EXT_PAST_VIA: i64 = 400;
+/// The flange's via2s keep this far inside the VSS strap's and the plate's ends (a via2's
+/// met2 and met3 pads with their enclosures), nm.
+const FLANGE_VIA_IN: i64 = 400;
+/// The met4 link from the decap's plate to VBB's stack: half its height (the stack's met4
+/// pad, via3's 200 nm and m4 enclosures), nm.
+const VBB_LINK_HALF: i64 = 300;
 
 /// A flying capacitor as drawn: its name, nodes and shapes.
 #[derive(Clone, Debug)]
@@ -200,7 +214,7 @@ pub fn layout_framed(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect, Frame) 
     let feed = [x_enable + en.eob.0 - X_ROW, x_enable + en.ed.0 - X_ROW];
     let mut logic = place_logic(k, d, &feed);
     let rails_a = ring.finish(k, TAP_M, -X_ROW, ring.x_max + TAP_M, true, true);
-    let rails_b = logic.finish(k, TAP_M, X_VSS_STRAP - 200 - X_ROW, logic.x_max + TAP_M, true, false);
+    let rails_b = logic.finish(k, TAP_M, X_VSS_STRAP - RAIL_PAST_STRAP - X_ROW, logic.x_max + TAP_M, true, false);
     let sw = switches::switches(k, d);
 
     // ---- x: the switches right of the rows, their deep n-well nwell.7 clear of the rows' n-wells
@@ -298,7 +312,7 @@ pub fn layout_framed(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect, Frame) 
         // the clock: its plate reaches right to a via2 on the clock's column from the bus
         let (cx, cy) = (clock_x(i), cap.capm.cy());
         via(&mut top, k, cx, cy, Metal::M2, true);
-        let plate_ext = top.rect(ly.met3, Rect::new(cap.bottom.x1 - 200, cy - PLATE_EXT_H, cx + 400, cy + PLATE_EXT_H));
+        let plate_ext = top.rect(ly.met3, Rect::new(cap.bottom.x1 - INTO_PLATE, cy - PLATE_EXT_H, cx + EXT_PAST_VIA, cy + PLATE_EXT_H));
         clock_y[i] = cy;
         frames.push(CapFrame { name: name.to_string(), cap, link, stack: (sx, stack_y), plate_ext });
     }
@@ -342,8 +356,8 @@ pub fn layout_framed(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect, Frame) 
     assert!(x_en1 <= decap.capm.x1 && y_en1 <= decap.capm.y1, "the enable region reaches past the decap");
     assert!(dnwell.x1 + k.rules.nwell_5a <= decap.capm.x1, "the switches reach past the decap");
     let vss_strap = straps[0];
-    top.rect(ly.met3, Rect::new(X_FLANGE, decap.bottom.y0, decap.bottom.x0 + 200, decap.bottom.y1));
-    let (lo, hi) = (vss_strap.y0.max(decap.bottom.y0) + 400, vss_strap.y1.min(decap.bottom.y1) - 400);
+    top.rect(ly.met3, Rect::new(X_FLANGE, decap.bottom.y0, decap.bottom.x0 + INTO_PLATE, decap.bottom.y1));
+    let (lo, hi) = (vss_strap.y0.max(decap.bottom.y0) + FLANGE_VIA_IN, vss_strap.y1.min(decap.bottom.y1) - FLANGE_VIA_IN);
     let mut yv = lo;
     while yv <= hi {
         // not on the strap's via1s (no stacked vias)
@@ -355,7 +369,7 @@ pub fn layout_framed(k: &Kit, d: &Design) -> (Vec<Cell>, Vec<Pin>, Rect, Frame) 
     // VBB: the stack at the left edge from the bus's track up to met4, the decap's plate out to it
     let y_vbb = track_y("VBB");
     let vbb_pads = stack(&mut top, k, X_VBB, y_vbb, Metal::M1, Metal::M4, false);
-    top.rect(ly.met4, Rect::new(vbb_pads[3].x0, y_vbb - 300, decap.top.x0 + 200, y_vbb + 300));
+    top.rect(ly.met4, Rect::new(vbb_pads[3].x0, y_vbb - VBB_LINK_HALF, decap.top.x0 + INTO_PLATE, y_vbb + VBB_LINK_HALF));
     let vbb_pin = top.rect(ly.met2, Rect::new(0, y_vbb - bus::TRACK_H / 2, vbb_pads[1].x1, y_vbb + bus::TRACK_H / 2));
     // OSC_ON: a via from its track to a met2 pin at the edge
     let y_osc = track_y("OSC_ON");
