@@ -13,21 +13,6 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-fn signoff(block: &str) -> (PathBuf, String) {
-    let run = common::root().join("build").join(block);
-    let _ = std::fs::remove_dir_all(&run);
-    let (ok, out) = common::make(&["signoff", &format!("BLOCK={block}"), &format!("RUN={}", run.display()), "BENCHOPTS=form=short"]);
-    assert!(ok, "sign-off of {block} failed:\n{out}");
-    (run, out)
-}
-
-fn layout_clean(run: &Path, block: &str) {
-    for (id, want) in [("drc_magic", 0.0), ("drc_klayout", 0.0), ("lvs", 1.0), ("pins", 1.0), ("pex", 1.0), ("guard", 1.0)] {
-        let id = format!("{block}.{id}");
-        assert_eq!(common::value(run, &id), want, "{id}");
-    }
-}
-
 /// Cores for the fault runs beside the sign-off.
 const SIDE_JOBS: &str = "2";
 
@@ -44,9 +29,9 @@ fn pump_and_generator_signoff_and_faults() {
 }
 
 fn pump_signoff() {
-    let (run, out) = signoff("pump");
+    let (run, out) = common::signoff("pump");
     assert!(out.contains("spec: PASS"), "the specification check");
-    layout_clean(&run, "pump");
+    common::layout_clean(&run, "pump", &[("guard", 1.0)]);
     println!("pump: both DRC decks 0, LVS unique with properties (MiM W and L), pins, extraction at every RC style, guard ring");
 }
 
@@ -66,7 +51,7 @@ fn vbbgen_signoff() {
         out += &o;
     }
     assert!(out.contains("spec: PASS"), "the specification check");
-    layout_clean(&run, "vbbgen");
+    common::layout_clean(&run, "vbbgen", &[("guard", 1.0)]);
     assert_eq!(common::value(&run, "vbbgen.osc_shield"), 1.0, "OSC_ON shield on the tile");
     // every closed-loop figure measured, both views, at each point of the rows
     let m = common::measures(&run);

@@ -81,3 +81,22 @@ pub fn at_least(id: &str) -> f64 {
     assert_eq!(f[2], ">=", "{id} is a >= row");
     f[3].parse().unwrap()
 }
+
+/// The sign-off of `block` in build/<block>, benches in the short form: (run folder,
+/// flow output).
+pub fn signoff(block: &str) -> (PathBuf, String) {
+    let run = root().join("build").join(block);
+    let _ = std::fs::remove_dir_all(&run);
+    let (ok, out) = make(&["signoff", &format!("BLOCK={block}"), &format!("RUN={}", run.display()), "BENCHOPTS=form=short"]);
+    assert!(ok, "sign-off of {block} failed:\n{out}");
+    (run, out)
+}
+
+/// The checks every block has, passed (both DRC decks 0, LVS, pins, extraction), and `more`
+/// of the block's own at the values given.
+pub fn layout_clean(run: &Path, block: &str, more: &[(&str, f64)]) {
+    for (id, want) in [("drc_magic", 0.0), ("drc_klayout", 0.0), ("lvs", 1.0), ("pins", 1.0), ("pex", 1.0)].iter().chain(more) {
+        let id = format!("{block}.{id}");
+        assert_eq!(value(run, &id), *want, "{id}");
+    }
+}
