@@ -23,10 +23,10 @@
 //!   reaches 20 mV short of the DC trip. On the schematic only: after extraction the supply's
 //!   first microsecond, every device below threshold, took ngspice over ten minutes a point
 //!   (the solver retrying each 1 ns step), against 8 minutes for the whole 60 us loop deck.
-//! - `open`: the loop at its deepest level with VBB held by a source at `OPEN_LEVELS` in turn
-//!   (OSC_ON high, held: a level where it falls gives no figure): the current the pump takes out
-//!   of the well at each level, the supply's, the efficiency at -0.4 V and the lowest VBB (where
-//!   a least-squares line through the levels' output currents falls to zero).
+//! - `open`: the loop broken at OSC_ON (a bench source holds it high from T0), the detector at
+//!   its deepest level, VBB held by a source at `OPEN_LEVELS` (0 to -1.2 V) in turn: the pump's
+//!   output current against its level (its load line), the supply's, the efficiency at -0.4 V
+//!   and the lowest VBB (where the output current changes sign, between two levels).
 //! - `tc`: the regulated level alone (`level_deck`) at tt, -30 and 100 °C, TC codes 0 and 15.
 
 use std::fmt::Write as _;
@@ -81,6 +81,9 @@ pub const PD_END_US: f64 = 30.0;
 /// 30 us they agree to 0.5 mV at every point.
 pub const T_SETTLE_US: f64 = 25.0;
 pub const RIPPLE_WIN_US: f64 = 30.0;
+/// The closed-loop TC's decks want the mean level only: they average over this much of the
+/// window's start, us (the bursts move the mean by a millivolt, 0.01 mV/C over the span).
+pub const LEVEL_WIN_US: f64 = 8.0;
 /// The line step: each supply held this long after its 1 us ramp, the mean taken over the
 /// second half of the hold, us.
 pub const LINE_HOLD_US: f64 = 8.0;
@@ -93,10 +96,11 @@ pub const STARTUP_RAMP_US: f64 = 1.0;
 pub const STARTUP_END_US: f64 = 100.0;
 /// Start-up is done when VBB first comes within this of the DC trip, V.
 pub const STARTUP_NEAR_V: f64 = 0.020;
-/// Open loop: the well levels held in turn, V (all shallower than the deepest level's trip at
-/// every corner, about -0.55 V, so that OSC_ON stays high), each for OPEN_HOLD_US after the boost's enable
-/// has risen (OPEN_START_US), the current averaged over its last OPEN_AVG_US.
-pub const OPEN_LEVELS: [f64; 4] = [0.0, -0.2, -0.4, -0.5];
+/// Open loop: the well levels held in turn, V, each for OPEN_HOLD_US after the boost's enable
+/// has risen (OPEN_START_US), the current averaged over its last OPEN_AVG_US. From 0 V to -VDD,
+/// the deepest a single stage swinging VDD can pull: the lowest VBB lies between two of them
+/// (the loop is broken at OSC_ON, so levels past the detector's trip still pump).
+pub const OPEN_LEVELS: [f64; 7] = [0.0, -0.2, -0.4, -0.6, -0.8, -1.0, -1.2];
 pub const OPEN_START_US: f64 = 8.0;
 pub const OPEN_HOLD_US: f64 = 3.0;
 pub const OPEN_AVG_US: f64 = 1.5;
@@ -321,12 +325,13 @@ pub fn loop_deck(p: &Point) -> String {
     o
 }
 
-/// The regulated level alone (the closed-loop TC's decks): the loop deck up to the end of its
-/// regulated window, at a constant supply.
+/// The regulated level alone (the closed-loop TC's decks): the loop deck up to `LEVEL_WIN_US`
+/// into its regulated window, at a constant supply.
 pub fn level_deck(p: &Point) -> String {
     let mut o = head(p);
     control(&mut o);
-    let (w0, w1) = ripple_window();
+    let (w0, _) = ripple_window();
+    let w1 = w0 + LEVEL_WIN_US;
     let _ = writeln!(o, "tran 1n {w1}u 0 {MAX_STEP_NS}n");
     let _ = writeln!(o, "meas tran rmean avg v(vbb) from={w0}u to={w1}u");
     emit(&mut o, &["rmean"]);
@@ -382,6 +387,12 @@ pub fn open_vbb() -> String {
 
 pub fn open_deck(p: &Point) -> String {
     let mut o = head(p);
+    // the loop broken: at the deepest level the detector would turn OSC_ON off once VBB passes
+    // its trip (about -0.55 V, -0.5 V at ss -30 °C); the source takes over its output from the
+    // stopped state on, and carries the comparator's pull-down current past the trip, which so
+    // stays out of I(VDD)
+    let _ = writeln!(o, "\n* open loop: OSC_ON held low until T0 (the stopped state), then high (bench stimulus)");
+    let _ = writeln!(o, "Vopen {} 0 pwl(0 0 {T0_US}u 0 {}u {})", dut::OSC, T0_US + 0.001, vdd());
     control(&mut o);
     let end = T0_US + OPEN_START_US + OPEN_LEVELS.len() as f64 * OPEN_HOLD_US;
     let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
@@ -403,14 +414,15 @@ pub fn open_deck(p: &Point) -> String {
     o
 }
 
-/// Where a least-squares line through (level V, output current) points falls to zero current,
-/// V: the open loop's lowest VBB. The output current falls almost linearly with depth (a
-/// switched capacitor's), so the line through the held levels extrapolates it.
-pub fn zero_crossing(pts: &[(f64, f64)]) -> f64 {
-    let slope = crate::blocks::detector::bench::calc::ls_slope(pts);
-    let n = pts.len() as f64;
-    let (mx, my) = (pts.iter().map(|p| p.0).sum::<f64>() / n, pts.iter().map(|p| p.1).sum::<f64>() / n);
-    mx - my / slope
+/// The open loop's lowest VBB, V: where the output current, held at levels from 0 V down
+/// (`pts`: level, current, in that order), first changes sign, interpolated linearly between
+/// the two levels around it. None if it never does: the pump still pulls at the deepest level.
+/// (A straight line through the levels above -0.5 V put it near -2.5 V, twice past the -VDD a
+/// single stage can reach: the current bends over near the end, so only a crossing measured
+/// between two levels is a figure.)
+pub fn zero_crossing(pts: &[(f64, f64)]) -> Option<f64> {
+    let s0 = pts.first()?.1.signum();
+    pts.windows(2).find(|w| w[1].1.signum() != s0).map(|w| w[0].0 + (w[1].0 - w[0].0) * w[0].1 / (w[0].1 - w[1].1))
 }
 
 /// A results file as `name -> value` (None where ngspice could not measure).
@@ -623,14 +635,14 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 f.startup_peak_mv = get(&res, "peak").map(|v| v * 1e3);
             }
             Kind::Open => {
-                // a level where OSC_ON fell (the loop's trip above it) measures no pump
+                // a level where OSC_ON is not high (the bench's source lost it) measures no pump
                 let osc_high = |i: usize| get(&res, &format!("osc{i}")).is_some_and(|v| v > vdd() / 2.0);
                 let iout: Vec<Option<f64>> = (0..OPEN_LEVELS.len()).map(|i| get(&res, &format!("iout{i}")).filter(|_| osc_high(i)).map(|a| a * 1e6)).collect();
                 let at = OPEN_LEVELS.iter().position(|v| (*v - PD_TARGET).abs() < 1e-9).expect("-0.4 V is an open-loop level");
                 // both currents leave their sources as negative numbers: the ratio is positive
                 f.eff = iout[at].zip(get(&res, &format!("idd{at}"))).map(|(o, dd)| o / (dd * 1e6));
                 let pts: Vec<(f64, f64)> = OPEN_LEVELS.iter().zip(&iout).filter_map(|(v, i)| i.map(|i| (*v, i))).collect();
-                f.reach_v = (pts.len() == OPEN_LEVELS.len()).then(|| zero_crossing(&pts)).filter(|v| v.is_finite());
+                f.reach_v = (pts.len() == OPEN_LEVELS.len()).then(|| zero_crossing(&pts)).flatten();
                 f.iout_ua = iout;
             }
             Kind::Tc(_) => unreachable!(),

@@ -11,7 +11,8 @@
 //! the pair's DC gain dVO/dVBB (about 1/2.7): VO follows VBB at once, the comparator alone sets
 //! the loop delay. It changes no DC figure of the detector (trip, TC, line, idle).
 //!
-//! Its closed-loop benches live in `bench/`; its report in `report.rs`.
+//! Its closed-loop benches live in `bench.rs`, their second decks in `xcheck.rs`, its report in
+//! `report.rs`.
 
 pub mod bench;
 pub mod faults;

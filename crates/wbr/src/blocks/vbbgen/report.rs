@@ -50,6 +50,34 @@ fn tsv_rows(path: &Path) -> Vec<Vec<String>> {
     std::fs::read_to_string(path).map(|t| t.lines().map(|l| l.split('\t').map(String::from).collect()).collect()).unwrap_or_default()
 }
 
+/// The pump's load line: its output current at each held level, both views side by side.
+fn open_loop(o: &mut String, build: &Path) {
+    let views: Vec<(&str, Vec<Vec<String>>)> = ["pre", "post"].iter().map(|v| (*v, tsv_rows(&build.join("bench").join(v).join("loop/loop.tsv")))).filter(|(_, t)| t.len() > 1).collect();
+    if views.is_empty() {
+        return;
+    }
+    writeln!(
+        o,
+        "\n## Open loop: the pump's load line\n\nThe loop broken at OSC_ON (a bench source holds it high), the detector at its \
+         deepest level, VBB held by a source at each level for {} us after the boost's enable has risen; the current the \
+         pump takes out of the well, averaged over the last {} us of each hold, uA. The lowest VBB is where it changes sign.\n",
+        pb::OPEN_HOLD_US,
+        pb::OPEN_AVG_US
+    )
+    .unwrap();
+    let levels: Vec<String> = pb::OPEN_LEVELS.iter().map(|v| format!("{v} V")).collect();
+    writeln!(o, "| view | corner | {} |\n|---|---|{}|", levels.join(" | "), levels.iter().map(|_| "---:").collect::<Vec<_>>().join("|")).unwrap();
+    for (view, t) in &views {
+        let col = |name: &str| t[0].iter().position(|h| h == name);
+        let (Some(c), Some(tp), Some(io)) = (col("corner"), col("temp"), col("iout_uA")) else { continue };
+        for r in &t[1..] {
+            // the pump's output counted positive (the source's current leaves it negative)
+            let i: Vec<String> = r.get(io).map(|s| s.split(',').map(|x| x.parse::<f64>().map(|v| format!("{:.3}", -v)).unwrap_or_else(|_| x.to_string())).collect()).unwrap_or_default();
+            writeln!(o, "| {view} | {} {} °C | {} |", r[c], r[tp], i.join(" | ")).unwrap();
+        }
+    }
+}
+
 pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, String> {
     let m = measure::load(build)?;
     let out = build.join("report");
@@ -114,8 +142,12 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
         figure_table(&mut o, &m, rows, base, t, dg)?;
     }
 
+    open_loop(&mut o, build);
+
     writeln!(o, "\n## Waveforms\n").unwrap();
-    for (deck, file, t) in [("pumpdown", "pumpdown.txt", "pump-down (deepest level)"), ("startup", "startup.txt", "start-up from VDD = 0"), ("loop", "loop.txt", "regulation, then the line steps at 40 and 53 us")] {
+    let (_, w1) = pb::ripple_window();
+    let steps = format!("regulation, then the line steps at {w1:.0} and {:.0} us", w1 + pb::LINE_RAMP_US + pb::LINE_HOLD_US);
+    for (deck, file, t) in [("pumpdown", "pumpdown.txt", "pump-down (deepest level)"), ("startup", "startup.txt", "start-up from VDD = 0"), ("loop", "loop.txt", steps.as_str())] {
         if let Some(n) = wave_plot(build, &out, deck, file, t) {
             writeln!(o, "![{t}](vbbgen/{n})\n").unwrap();
         }

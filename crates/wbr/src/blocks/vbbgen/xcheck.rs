@@ -3,8 +3,9 @@
 //!
 //! - `xpd` (pump-down, reach, efficiency), a charge model in place of the closed-loop transient:
 //!   VBB held by a source at 0 V for `HOLD0_US` (the keeper alone, then both stages once the
-//!   boost's enable has risen), then stepped fast to -0.2, -0.4 and -0.5 V and held. From the
-//!   source's current, in Rust: the keeper's output current, the enable's delay (where the
+//!   boost's enable has risen), then stepped fast to -0.1, -0.2, -0.3, -0.4, -0.7, -1.0 and
+//!   -1.3 V and held, the loop broken at OSC_ON as in the primary's open-loop deck (other
+//!   levels than its). From the source's current, in Rust: the keeper's output current, the enable's delay (where the
 //!   0.5 us running mean first crosses halfway to both stages' current), both stages' output
 //!   current at each level, the well's capacitance from the charge each fast step moves (the
 //!   pump's own current taken out), and the supply's current. The pump-down is then integrated,
@@ -45,7 +46,7 @@ use crate::spec::measure::{self, Measurement};
 /// The charge deck's holds: at 0 V (the keeper, then both stages), then each level, us.
 pub const HOLD0_US: f64 = 10.0;
 pub const HOLD_US: f64 = 3.0;
-pub const XPD_LEVELS: [f64; 3] = [-0.2, -0.4, -0.5];
+pub const XPD_LEVELS: [f64; 7] = [-0.1, -0.2, -0.3, -0.4, -0.7, -1.0, -1.3];
 /// The fast steps between levels, ns: the well's displacement current (pF x V/ns, mA) dwarfs
 /// the pump's (a microampere) so the charge a step moves is the capacitance's.
 pub const STEP_NS: f64 = 20.0;
@@ -195,7 +196,7 @@ pub fn first_fall(w: &[Vec<f64>], c: usize, level: f64, from: f64) -> Option<f64
 #[derive(Clone, Debug, Default)]
 pub struct Charge {
     /// Output currents (positive: out of the well into the pump), A: the keeper alone at 0 V,
-    /// and both stages against depth (0, 0.2, 0.4, 0.5 V).
+    /// and both stages against depth (0 and each of `XPD_LEVELS`).
     pub ik0: f64,
     pub ib: Vec<(f64, f64)>,
     /// The enable's delay, s.
@@ -275,7 +276,7 @@ impl Charge {
     }
     /// Where the output current falls to zero (the primary's rule on these levels), V.
     pub fn reach(&self) -> f64 {
-        pb::zero_crossing(&self.ib.iter().map(|&(x, i)| (-x, i)).collect::<Vec<_>>())
+        pb::zero_crossing(&self.ib.iter().map(|&(x, i)| (-x, i)).collect::<Vec<_>>()).unwrap_or(f64::NAN)
     }
     pub fn eff(&self) -> f64 {
         self.i_both(-pb::PD_TARGET) / self.idd_04
@@ -517,6 +518,17 @@ mod tests {
         assert!((avg(&w, 1, 0.0, 10e-6)).abs() < 1e-3, "a full period averages to zero");
         let c = vec![vec![0.0, 1.0], vec![1.0, 1.0]];
         assert!((integral(&c, 1, 0.0, 1.0) - 1.0).abs() < 1e-12);
+    }
+
+    /// The lowest VBB is the first sign change of the output current, between two levels (the
+    /// primary's currents leave the source negative, the second deck's are counted positive).
+    #[test]
+    fn reach_is_the_first_sign_change() {
+        let pts = [(0.0, -1.0), (-0.2, -0.5), (-0.4, 0.5), (-0.6, 1.0)];
+        assert!((pb::zero_crossing(&pts).unwrap() + 0.3).abs() < 1e-12);
+        assert_eq!(pb::zero_crossing(&[(0.0, -1.0), (-0.2, -0.5)]), None, "still pumping at the deepest level: no figure");
+        let ch = Charge { ib: vec![(0.0, 1e-6), (0.5, 5e-7), (1.0, -5e-7)], ..Default::default() };
+        assert!((ch.reach() + 0.75).abs() < 1e-12);
     }
 
     /// The charge model on a synthetic pump: a constant current into a constant capacitance
