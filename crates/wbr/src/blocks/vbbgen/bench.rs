@@ -104,6 +104,17 @@ pub const OPEN_LEVELS: [f64; 7] = [0.0, -0.2, -0.4, -0.6, -0.8, -1.0, -1.2];
 pub const OPEN_START_US: f64 = 8.0;
 pub const OPEN_HOLD_US: f64 = 3.0;
 pub const OPEN_AVG_US: f64 = 1.5;
+/// The ring's frequency: periods timed on the schematic's ring output (the extracted tile has
+/// no name for it) over the -0.4 V level's averaging window, OSC_ON high: 8 periods fit the
+/// 1.5 us window down to 5.3 MHz (the analysis' slowest ring, ss, ran at 7.9 MHz).
+pub const RING_PERIODS: usize = 8;
+
+/// The schematic's ring output, as ngspice names it inside the bench's tile (`Xdut`).
+pub fn ring_probe() -> String {
+    let d = crate::blocks::pump::design::Design::default();
+    let last = crate::blocks::pump::schematic::ring_node(&d, d.ring_stages - 1);
+    format!("xdut.x{}.{}", super::schematic::PUMP_INST, last).to_lowercase()
+}
 /// Maximum time step of the transients, ns: a tenth of the ring's fastest half period
 /// (about 35 ns at ff -30 °C) keeps every clock edge resolved.
 pub const MAX_STEP_NS: f64 = 2.0;
@@ -385,7 +396,9 @@ pub fn open_vbb() -> String {
     format!("pwl({})", pts.iter().map(|(t, v)| format!("{t}u {v}")).collect::<Vec<_>>().join(" "))
 }
 
-pub fn open_deck(p: &Point) -> String {
+/// `ring`: the ring output's node, where the netlist has one (the schematic), to time the
+/// ring's periods at the -0.4 V level.
+pub fn open_deck(p: &Point, ring: Option<&str>) -> String {
     let mut o = head(p);
     // the loop broken: at the deepest level the detector would turn OSC_ON off once VBB passes
     // its trip (about -0.55 V, -0.5 V at ss -30 °C); the source takes over its output from the
@@ -407,6 +420,15 @@ pub fn open_deck(p: &Point) -> String {
         names.push(format!("iout{i}"));
         names.push(format!("idd{i}"));
         names.push(format!("osc{i}"));
+    }
+    if let Some(node) = ring {
+        let at = OPEN_LEVELS.iter().position(|v| (*v - PD_TARGET).abs() < 1e-9).expect("-0.4 V is an open-loop level");
+        let from = T0_US + OPEN_START_US + (at + 1) as f64 * OPEN_HOLD_US - OPEN_AVG_US;
+        let half = vdd() / 2.0;
+        let _ = writeln!(o, "meas tran ring_t0 when v({node})={half} rise=1 td={from}u");
+        let _ = writeln!(o, "meas tran ring_t1 when v({node})={half} rise={} td={from}u", RING_PERIODS + 1);
+        names.push("ring_t0".into());
+        names.push("ring_t1".into());
     }
     let refs: Vec<&str> = names.iter().map(|s| s.as_str()).collect();
     emit(&mut o, &refs);
@@ -447,6 +469,8 @@ pub struct Figures {
     pub iout_ua: Vec<Option<f64>>,
     pub eff: Option<f64>,
     pub reach_v: Option<f64>,
+    /// The ring's frequency, OSC_ON high (schematic only), MHz.
+    pub ring_mhz: Option<f64>,
 }
 
 /// The trim of one process corner: LVL code and the DC trips at -30, 27, 100 °C.
@@ -550,6 +574,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     );
 
     // ---- step 2: the closed-loop decks at every point
+    let ring = ctx.pex.is_none().then(ring_probe);
     let mut jobs: Vec<(String, i32, Kind, PathBuf)> = vec![];
     for (c, t) in &pts {
         let Some(tr) = trim_of(&trims, c, TC_NOM) else {
@@ -569,7 +594,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
             (Kind::Loop, loop_deck(&Point { vdd: loop_vdd(), ..at("regulation, ripple and line step", tr.lvl) })),
             (Kind::Idle, idle_deck(&Point { vbb: Some(format!("{}", trip - IDLE_PAST_V)), ..at("idle, oscillator gated off", tr.lvl) })),
             (Kind::Startup, startup_deck(&Point { vdd: startup_vdd(), stopped: false, ..at("start-up from VDD = 0", tr.lvl) }, trip)),
-            (Kind::Open, open_deck(&Point { vbb: Some(open_vbb()), ..at("open loop, well held", LVL_MAX) })),
+            (Kind::Open, open_deck(&Point { vbb: Some(open_vbb()), ..at("open loop, well held", LVL_MAX) }, ring.as_deref())),
         ];
         for (k, text) in decks {
             if !asked.iter().any(|a| a == k.name()) || (matches!(k, Kind::Startup) && ctx.view == "post") {
@@ -644,6 +669,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
                 let pts: Vec<(f64, f64)> = OPEN_LEVELS.iter().zip(&iout).filter_map(|(v, i)| i.map(|i| (*v, i))).collect();
                 f.reach_v = (pts.len() == OPEN_LEVELS.len()).then(|| zero_crossing(&pts)).flatten();
                 f.iout_ua = iout;
+                f.ring_mhz = get(&res, "ring_t1").zip(get(&res, "ring_t0")).map(|(b, a)| RING_PERIODS as f64 / (b - a) / 1e6);
             }
             Kind::Tc(_) => unreachable!(),
         }
@@ -785,11 +811,13 @@ fn fmt(v: Option<f64>, d: usize) -> String {
 
 /// measure.tsv (the rows of spec/table.tsv) and loop.tsv (every figure, for the report).
 fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], trims: &[Trim], tc_nom: f64, asked: &[String]) -> Result<(), String> {
-    // a deck asked and run in this view (the start-up runs on the schematic only)
+    // a deck asked and run in this view (the start-up runs on the schematic only), and a row
+    // it measures in this view (the ring is timed on the schematic only)
     let ran = |d: &str| asked.iter().any(|a| a == d) && !(d == "startup" && ctx.view == "post");
+    let measured = |id: &str| !(id == "vbbgen.ring_f" && ctx.view == "post");
     let v = &ctx.view;
     let mut meas = String::new();
-    let mut tsv = String::from("corner\ttemp\tlvl\ttrip_V\tprog_V\tlevel_V\ttrack_mV\tpumpdown_us\tripple_mV\tline_mV\tidle_uA\tstartup_us\tstartup_peak_mV\tiout_uA\teff\treach_V\n");
+    let mut tsv = String::from("corner\ttemp\tlvl\ttrip_V\tprog_V\tlevel_V\ttrack_mV\tpumpdown_us\tripple_mV\tline_mV\tidle_uA\tstartup_us\tstartup_peak_mV\tiout_uA\teff\treach_V\tring_MHz\n");
     println!("closed loop ({v}):");
     for (c, t, f) in figs {
         let label = format!("{c}_{t}C");
@@ -798,7 +826,7 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
         let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + tc_nom * 1e-3 * (*t as f64 - 27.0));
         let track = f.level_v.zip(tr.and_then(|x| x.trip_at(27))).map(|(l, t27)| calc::track_mv(&[(*t as f64, l)], t27, tc_nom));
         let starts = Some(if f.startup_us.is_some() { 1.0 } else { 0.0 });
-        let rows: [(&str, &str, Option<f64>, usize); 10] = [
+        let rows: [(&str, &str, Option<f64>, usize); 11] = [
             // (the deck, the row, its value, its digits)
             ("pumpdown", "pumpdown", f.pumpdown_us, 4),
             ("loop", "ripple", f.ripple_mv, 3),
@@ -810,18 +838,19 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
             ("startup", "vbbgen.startup_peak", f.startup_peak_mv, 1),
             ("open", "vbbgen.reach", f.reach_v, 3),
             ("open", "vbbgen.eff", f.eff, 4),
+            ("open", "vbbgen.ring_f", f.ring_mhz, 3),
         ];
         // the rows' points go to measure.tsv; a full form's others to loop.tsv and the report
         let in_rows = POINTS_SHORT.iter().any(|(pc, pt)| *pc == c.as_str() && *pt == *t);
         for (deck, id, val, d) in rows {
-            if ran(deck) && in_rows {
+            if ran(deck) && measured(id) && in_rows {
                 let _ = writeln!(meas, "{id}_{v}\t{label}\t{}", fmt(val, d));
             }
         }
         let iout = f.iout_ua.iter().map(|x| fmt(*x, 3)).collect::<Vec<_>>().join(",");
         let _ = writeln!(
             tsv,
-            "{c}\t{t}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{iout}\t{}\t{}",
+            "{c}\t{t}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{}\t{iout}\t{}\t{}\t{}",
             tr.map(|x| x.lvl.to_string()).unwrap_or("-".into()),
             fmt(trip, 4),
             fmt(prog, 4),
@@ -834,10 +863,11 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
             fmt(f.startup_us, 2),
             fmt(f.startup_peak_mv, 1),
             fmt(f.eff, 3),
-            fmt(f.reach_v, 3)
+            fmt(f.reach_v, 3),
+            fmt(f.ring_mhz, 2)
         );
         println!(
-            "  {label:<9} pump-down {} us, ripple {} mV p-p, level {} V (line {} V, off {} mV), line {} mV, idle {} uA, start-up {} us (peak {} mV), reach {} V, efficiency {}",
+            "  {label:<9} pump-down {} us, ripple {} mV p-p, level {} V (line {} V, off {} mV), line {} mV, idle {} uA, start-up {} us (peak {} mV), reach {} V, efficiency {}, ring {} MHz",
             fmt(f.pumpdown_us, 2),
             fmt(f.ripple_mv, 2),
             fmt(f.level_v, 4),
@@ -848,7 +878,8 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
             fmt(f.startup_us, 2),
             fmt(f.startup_peak_mv, 0),
             fmt(f.reach_v, 3),
-            fmt(f.eff, 3)
+            fmt(f.eff, 3),
+            fmt(f.ring_mhz, 2)
         );
     }
     let dir = base.join("loop");

@@ -138,6 +138,7 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
         ("vbbgen.startup_peak", "highest VBB while VDD comes up, mV", 0),
         ("vbbgen.reach", "lowest VBB open loop, V", 3),
         ("vbbgen.eff", "charge efficiency at -0.4 V, open loop", 3),
+        ("vbbgen.ring_f", "ring frequency, OSC_ON high (schematic; the analysis' ring at L 3.6 um: 7.9-13.6 MHz over corners and temperatures), MHz", 2),
     ] {
         figure_table(&mut o, &m, rows, base, t, dg)?;
     }

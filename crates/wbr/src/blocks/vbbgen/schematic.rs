@@ -10,6 +10,9 @@ use crate::netlist::{Device, Subckt};
 
 /// Ports, in netlist order: the detector's (VO and VR stay observation pins, OSC_ON the
 /// loop's own signal, observed).
+/// The pump's instance in the tile (the benches probe its ring through it on the schematic).
+pub const PUMP_INST: &str = "PUMP";
+
 pub fn ports() -> Vec<String> {
     detector::schematic::top_ports(&detector::design::Design::default())
 }
@@ -24,7 +27,7 @@ pub fn schematic(k: &Kit, d: &Design) -> Vec<Subckt> {
     s.note(&format!("detector + pump, CFF {} x {} um from VBB (met3 plate) to VO (capm plate)", d.cff_w as f64 / 1e3, d.cff_l as f64 / 1e3));
     s.dev(Device::Inst { name: "DET".into(), cell: "detector".into(), conns: ports.clone() });
     s.dev(Device::Inst {
-        name: "PUMP".into(),
+        name: PUMP_INST.into(),
         cell: "pump".into(),
         conns: pump::schematic::PORTS.iter().map(|p| p.to_string()).collect(),
     });

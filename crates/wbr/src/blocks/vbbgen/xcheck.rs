@@ -52,6 +52,8 @@ pub const XPD_LEVELS: [f64; 7] = [-0.1, -0.2, -0.3, -0.4, -0.7, -1.0, -1.3];
 pub const STEP_NS: f64 = 20.0;
 /// Running mean of the source current for the enable's delay, us (several ring cycles).
 pub const MEAN_US: f64 = 0.5;
+/// The window the ring's rises are counted over, us (some 30 periods).
+pub const RING_WIN_US: f64 = 3.0;
 
 /// How a figure and its second deck must agree: the second within `abs` or `rel` of the
 /// primary (`Diff`, whichever is wider), or their ratio within `lo..hi`.
@@ -78,6 +80,8 @@ pub fn tol(figure: &str) -> Tol {
         "startup_peak" => Tol::Diff { abs: 10.0, rel: 0.1 },
         // from steps in place of holds: 30 mV, 20 %
         "reach" => Tol::Diff { abs: 0.03, rel: 0.2 },
+        // the same ring under another integrator, at another level and window: 5 %
+        "ring_f" => Tol::Ratio(0.95, 1.05),
         "eff" => Tol::Ratio(0.8, 1.25),
         // the closed loop's TC against the DC trips' (the detector's trim decks): the loop's
         // offset from the trip differs by up to 15 mV between -30 and 100 C, 0.12 mV/C over
@@ -98,6 +102,7 @@ fn unit(figure: &str) -> &'static str {
         "ripple" | "track" | "line" | "startup_peak" => "mV",
         "idle" => "uA",
         "reach" => "V",
+        "ring_f" => "MHz",
         "tc" | "tc_margin" => "mV/C",
         _ => "",
     }
@@ -138,11 +143,32 @@ fn control_gear(o: &mut String, end_us: f64, wr: &str) {
     let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
 }
 
-pub fn xpd_deck(p: &Point) -> String {
-    let mut o = head_to_control(&pb::open_deck(p));
+/// `ring`: the ring output's node where the netlist names it (the schematic): its waveform is
+/// written too, the sixth column, for the ring's frequency.
+pub fn xpd_deck(p: &Point, ring: Option<&str>) -> String {
+    let mut o = head_to_control(&pb::open_deck(p, None));
     let end = pb::T0_US + HOLD0_US + XPD_LEVELS.len() as f64 * HOLD_US;
-    control_gear(&mut o, end, "i(vbbs) i(vdd) v(vbb) v(osc)");
+    let probe = ring.map(|n| format!(" v({n})")).unwrap_or_default();
+    control_gear(&mut o, end, &format!("i(vbbs) i(vdd) v(vbb) v(osc){probe}"));
     o
+}
+
+/// The ring's frequency from the xpd waveform's ring column (the sixth), MHz: every rising
+/// crossing of VDD/2 over the 0 V hold's last `RING_WIN_US` (both stages running), counted in
+/// Rust, in place of the primary's eight periods timed by `meas` at -0.4 V.
+pub fn ring_mhz(w: &[Vec<f64>]) -> f64 {
+    let us = 1e-6;
+    let (t0, t1) = ((pb::T0_US + HOLD0_US - RING_WIN_US) * us, (pb::T0_US + HOLD0_US) * us);
+    let half = vdd() / 2.0;
+    let rises: Vec<f64> = w
+        .windows(2)
+        .filter(|p| p[0].len() > 5 && p[0][0] >= t0 && p[1][0] <= t1 && p[0][5] < half && p[1][5] >= half)
+        .map(|p| p[0][0] + (p[1][0] - p[0][0]) * (half - p[0][5]) / (p[1][5] - p[0][5]))
+        .collect();
+    if rises.len() < 3 {
+        return f64::NAN;
+    }
+    (rises.len() - 1) as f64 / (rises[rises.len() - 1] - rises[0]) / 1e6
 }
 
 /// A waveform file: time and the columns after it (wrdata writes time before each vector).
@@ -311,7 +337,8 @@ fn decks(tile: &Tile, c: &str, t: i32, lvl: usize, trip: f64, has: &dyn Fn(&str)
     let at = |what: &str, lvl: usize| tile.point(&format!("cross-check {what}"), c, t, TC_NOM, lvl);
     let mut out = vec![];
     if has("pumpdown") || has("vbbgen.reach") {
-        out.push(("xpd", xpd_deck(&Point { vbb: Some(xpd_vbb()), ..at("charge model", LVL_MAX) })));
+        let ring = has("vbbgen.ring_f").then(pb::ring_probe);
+        out.push(("xpd", xpd_deck(&Point { vbb: Some(xpd_vbb()), ..at("charge model", LVL_MAX) }, ring.as_deref())));
     }
     if has("ripple") {
         let mut o = head_to_control(&pb::loop_deck(&Point { vdd: pb::loop_vdd(), ..at("loop, Gear", lvl) }));
@@ -341,10 +368,10 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     if !well.is_file() {
         return Err(format!("xcheck vbbgen: no {} (run the bench first)", well.display()));
     }
-    // the points the primary measured
+    // the points the primary measured (every figure at a `<corner>_<temp>C` point: the TC's
+    // rows stand at a corner alone)
     let mut pts: Vec<(String, i32)> = primary
         .iter()
-        .filter(|m| m.id == format!("pumpdown_{v}") || m.id == format!("ripple_{v}"))
         .filter_map(|m| {
             let (c, t) = m.corner.split_once('_')?;
             Some((c.to_string(), t.strip_suffix('C')?.parse().ok()?))
@@ -402,10 +429,15 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
         match j.2 {
             "xpd" => {
                 let ch = charge(&w);
-                figs.push(("pumpdown", "pumpdown", ch.pumpdown() * 1e6));
+                if has("pumpdown") {
+                    figs.push(("pumpdown", "pumpdown", ch.pumpdown() * 1e6));
+                }
                 if has("vbbgen.reach") {
                     figs.push(("reach", "vbbgen.reach", ch.reach()));
                     figs.push(("eff", "vbbgen.eff", ch.eff()));
+                }
+                if has("vbbgen.ring_f") {
+                    figs.push(("ring_f", "vbbgen.ring_f", ring_mhz(&w)));
                 }
                 let _ = fs::write(
                     j.3.join("charge.txt"),
@@ -483,7 +515,7 @@ mod tests {
         assert!((margin_of_point(-0.664) - 0.264).abs() < 1e-9 && (margin_of_point(-0.851) - 0.349).abs() < 1e-9);
         assert!((margin_of_point(-0.3) + 0.1).abs() < 1e-9 && (margin_of_point(-1.3) + 0.1).abs() < 1e-9);
         let agrees = |f: &str, p: f64, s: f64| compare_one("tt_27C", f, Some(p), s).pass;
-        for (f, typical) in [("tc", -1.5), ("tc_margin", 0.3), ("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14)] {
+        for (f, typical) in [("tc", -1.5), ("tc_margin", 0.3), ("pumpdown", 8.0), ("ripple", 5.0), ("track", 20.0), ("line", 70.0), ("idle", 0.5), ("startup", 20.0), ("startup_peak", 450.0), ("reach", -0.9), ("eff", 0.14), ("ring_f", 14.0)] {
             assert!(agrees(f, typical, typical), "{f}: its own value");
             assert!(!agrees(f, typical, 2.0 * typical), "{f}: 2x must fail");
             assert!(!agrees(f, typical, 0.5 * typical), "{f}: 0.5x must fail");
@@ -518,6 +550,16 @@ mod tests {
         assert!((avg(&w, 1, 0.0, 10e-6)).abs() < 1e-3, "a full period averages to zero");
         let c = vec![vec![0.0, 1.0], vec![1.0, 1.0]];
         assert!((integral(&c, 1, 0.0, 1.0) - 1.0).abs() < 1e-12);
+    }
+
+    /// The ring's frequency counts rises (not both edges) over the 0 V hold's end.
+    #[test]
+    fn ring_counts_rises() {
+        let f = 20e6;
+        let end = (pb::T0_US + HOLD0_US) * 1e-6;
+        let w: Vec<Vec<f64>> = (0..40000).map(|k| k as f64 * 0.5e-9).map(|t| vec![t, 0.0, 0.0, 0.0, 0.0, 0.6 + 0.6 * (2.0 * std::f64::consts::PI * f * t).sin()]).filter(|r| r[0] <= end).collect();
+        assert!((ring_mhz(&w) - 20.0).abs() < 0.05, "{}", ring_mhz(&w));
+        assert!(ring_mhz(&w[..10]).is_nan(), "no rises in the window: no figure");
     }
 
     /// The lowest VBB is the first sign change of the output current, between two levels (the

@@ -44,10 +44,11 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   drawn p-well, in the kit's no-series-resistor form: the combined library's form stalls a
   transient): pump-down, regulation and ripple, a line step, idle with the oscillator gated off,
   start-up from VDD = 0 (on the schematic only: after extraction its first microsecond, every
-  device below threshold, costs ngspice over ten minutes a point), the open-loop pump and the
-  closed-loop TC at tt, before and after extraction, at tt 27 °C, ss -30 °C and ff 100 °C, each
-  from the stopped state (VBB held at 0 V and OSC_ON low until t0), each figure against a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down, Gear-integrated waveforms
-  read in Rust for the loop). Report: `reports/pump.md`.
+  device below threshold, costs ngspice over ten minutes a point), the open-loop pump (the loop
+  broken at OSC_ON: its load line from 0 to -1.2 V, the lowest VBB, the efficiency, the ring's
+  frequency on the schematic) and the closed-loop TC at tt, before and after extraction, at tt 27 °C, ss -30 °C and ff 100 °C, each
+  from the stopped state (VBB held at 0 V and OSC_ON low until t0), each figure against a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down,
+  Gear-integrated waveforms read in Rust for the loop). Report: `reports/pump.md`.
 
 At power-up the deep n-well couples the well up to +0.5 V, and VO with it; the comparator's tail
 and second stage are biased from VO and nearly go off there: at ss -30 °C the loop takes 93 us to
