@@ -8,11 +8,11 @@ use crate::blocks::pump;
 use crate::kit::Kit;
 use crate::netlist::{Device, Subckt};
 
-/// Ports, in netlist order: the detector's (VO and VR stay observation pins, OSC_ON the
-/// loop's own signal, observed).
 /// The pump's instance in the tile (the benches probe its ring through it on the schematic).
 pub const PUMP_INST: &str = "PUMP";
 
+/// Ports, in netlist order: the detector's (VO and VR stay observation pins, OSC_ON the
+/// loop's own signal, observed).
 pub fn ports() -> Vec<String> {
     detector::schematic::top_ports(&detector::design::Design::default())
 }

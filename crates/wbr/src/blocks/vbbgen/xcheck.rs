@@ -5,12 +5,13 @@
 //!   VBB held by a source at 0 V for `HOLD0_US` (the keeper alone, then both stages once the
 //!   boost's enable has risen), then stepped fast to -0.1, -0.2, -0.3, -0.4, -0.7, -1.0 and
 //!   -1.3 V and held, the loop broken at OSC_ON as in the primary's open-loop deck (other
-//!   levels than its). From the source's current, in Rust: the keeper's output current, the enable's delay (where the
-//!   0.5 us running mean first crosses halfway to both stages' current), both stages' output
-//!   current at each level, the well's capacitance from the charge each fast step moves (the
-//!   pump's own current taken out), and the supply's current. The pump-down is then integrated,
-//!   by the hand analysis' charge model (`analysis::supply_pump::model::pumpdown`, one
-//!   half-cycle a step, the keeper alone until the enable), and held against the primary's
+//!   levels than its). From the source's current, in Rust: the keeper's output current, the
+//!   enable's delay (where the 0.5 us running mean first crosses halfway to both stages'
+//!   current), both stages' output current at each level, the well's capacitance from the
+//!   charge each fast step moves (the pump's own current taken out), and the supply's current.
+//!   The pump-down is then integrated, by the hand analysis' charge model
+//!   (`analysis::supply_pump::model::pumpdown`, one half-cycle a step, the keeper alone until
+//!   the enable), and held against the primary's
 //!   transient crossing; reach and efficiency by the primary's definitions from these currents.
 //! - `xloop` (ripple, regulated level and its track, line): the primary's loop deck with
 //!   Gear integration (at reltol 2e-3: at the default it stopped on "timestep too small" at
