@@ -22,9 +22,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 # The block's parameters: every NAME=value on the command line that is not one of the flow's
-# own variables (ROWS=16 sets the block's parameter rows; `wbr blocks` lists them), and SET.
+# own variables nor a word of BENCHOPTS (ROWS=16 sets the block's parameter rows; `wbr blocks`
+# lists them), and SET.
 FLOWVARS  := BLOCK RUN KIT FAULT JOBS CORNERS TEMPS PDK_ROOT SET BENCHOPTS
-BLOCKSETS := $(sort $(shell echo '$(filter-out $(addsuffix =%,$(FLOWVARS)),$(MAKEOVERRIDES)) $(SET)' | tr A-Z a-z))
+BLOCKSETS := $(sort $(shell echo '$(filter-out $(addsuffix =%,$(FLOWVARS)) $(BENCHOPTS),$(MAKEOVERRIDES)) $(SET)' | tr A-Z a-z))
 SETFLAGS  := $(foreach s,$(BLOCKSETS),--set $(s))
 empty   :=
 space   := $(empty) $(empty)
@@ -44,7 +45,7 @@ PARAMS  := block=$(BLOCK) kit=$(KIT) fault=$(FAULT) $(BLOCKSETS)
 BENCHOPTS ?=
 BENCHFLAGS := $(SETFLAGS) --kit $(KIT) $(if $(CORNERS),--corners $(CORNERS)) --temps=$(TEMPS) --jobs $(JOBS) $(foreach o,$(BENCHOPTS),--opt $(o))
 
-.PHONY: analyse publish_analysis publish all signoff views drc drc_magic drc_klayout lvs pex bench bench_pre bench_post xcheck xcheck_pre xcheck_post report guard osc_shield clean FORCE
+.PHONY: test analyse publish_analysis publish all signoff views drc drc_magic drc_klayout lvs pex bench bench_pre bench_post xcheck xcheck_pre xcheck_post report guard osc_shield clean FORCE
 .DELETE_ON_ERROR:
 
 # the checks that apply to the block (`wbr info BLOCK checks`: guard, osc_shield) and its
@@ -126,16 +127,18 @@ bench_post: $(SCHEM)
 	@rm -rf $(RUN)/bench/post
 	$(WBR) bench $(BLOCK) $(BENCHFLAGS) --pex $(RUN)/pex --view post --out $(RUN)/bench
 
-# every bench figure against second decks written another way (wbr xcheck), both views
+# every bench figure against second decks written another way (wbr xcheck), both views. Each
+# view's comparison goes first; its decks' folders stay: every block's xcheck clears them
+# itself, but vbbgen's, which keeps the second decks its bench ran beside its own
+# (BENCHOPTS=xcheck=run) and the bench of the view deleted when it began
 xcheck: $(SCHEM)
-	@rm -rf $(RUN)/xcheck
 	@$(MAKE) --no-print-directory xcheck_pre
 	@$(MAKE) --no-print-directory xcheck_post
 xcheck_pre: $(SCHEM)
-	@rm -rf $(RUN)/xcheck/pre
+	@rm -f $(RUN)/xcheck/pre/xcheck.tsv
 	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --netlist $(SCHEM) --view pre
 xcheck_post: $(SCHEM)
-	@rm -rf $(RUN)/xcheck/post
+	@rm -f $(RUN)/xcheck/post/xcheck.tsv
 	$(WBR) xcheck $(BLOCK) $(BENCHFLAGS) --build $(RUN) --pex $(RUN)/pex --view post
 
 report: $(WBR)
@@ -164,3 +167,24 @@ publish_analysis:
 
 clean:
 	rm -rf $(RUN)
+
+# ---------------------------------------------------------------- the tests (what .ci/run runs)
+# The unit tests, then the numbered test binaries (crates/wbr/tests/tNN_*.rs) side by side,
+# TESTLANES at a time, the longest first (TESTS_FIRST): the sign-offs' longest decks leave most
+# cores idle, which the others fill. Each binary runs its own tests one at a time (they share
+# run folders), its output to build/test/<name>.log, printed whole when it ends; every binary
+# runs whatever another's outcome (-k), and the target fails if any failed.
+TESTLANES   ?= 4
+TESTS_FIRST := t25_pump_signoff t24_detector_signoff t21_array_2x2_signoff t33_detector_faults t34_pump_faults t32_margins t23_bitcell_signoff
+TESTS       := $(TESTS_FIRST) $(filter-out $(TESTS_FIRST),$(sort $(basename $(notdir $(wildcard $(ROOT)/crates/wbr/tests/t[0-9]*.rs)))))
+test:
+	cd $(ROOT) && cargo test --release --no-run --quiet
+	cd $(ROOT) && cargo test --release --bin wbr --quiet
+	@rm -rf $(ROOT)/build/test && mkdir -p $(ROOT)/build/test
+	@echo "tests: $(words $(TESTS)) binaries, $(TESTLANES) at a time, JOBS=$(JOBS) each: $(TESTS)"
+	@$(MAKE) --no-print-directory -k -j$(TESTLANES) $(addprefix test-,$(TESTS))
+test-%:
+	@echo "test $* started $$(date +%T)"
+	@cd $(ROOT) && s=$$(date +%s); env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL JOBS=$(JOBS) cargo test --release --quiet --test $* -- --nocapture --test-threads=1 > build/test/$*.log 2>&1; \
+	  st=$$?; echo "==================== test $* (exit $$st, $$(( $$(date +%s) - s )) s) ===================="; \
+	  cat build/test/$*.log; exit $$st

@@ -92,6 +92,28 @@ pub fn signoff(block: &str) -> (PathBuf, String) {
     (run, out)
 }
 
+/// The sign-off of `block` in build/<block> as flow/Makefile's `signoff` runs it, but with its
+/// two views' benches side by side, then their cross-checks side by side (a block whose views
+/// do not depend on each other: each view's longest decks, not the cores, set its time), the
+/// bench options `opts` (`form=short` and more): (run folder, flow output).
+pub fn signoff_views_side_by_side(block: &str, opts: &str) -> (PathBuf, String) {
+    let run = root().join("build").join(block);
+    let _ = std::fs::remove_dir_all(&run);
+    let info = Command::new(wbr()).args(["info", block, "checks"]).output().expect("wbr info runs");
+    let checks = String::from_utf8_lossy(&info.stdout).to_string();
+    let (r, b, k) = (format!("RUN={}", run.display()), format!("BENCHOPTS={opts}"), format!("BLOCK={block}"));
+    let mut out = String::new();
+    let layout: Vec<&str> = ["drc_magic", "drc_klayout", "lvs", "pex"].into_iter().chain(checks.split_whitespace()).collect();
+    for step in [&["views"][..], &layout, &["bench_pre", "bench_post"], &["xcheck_pre", "xcheck_post"], &["report"]] {
+        let mut args: Vec<&str> = step.to_vec();
+        args.extend([k.as_str(), r.as_str(), b.as_str()]);
+        let (ok, o) = make(&args);
+        out += &o;
+        assert!(ok, "sign-off of {block}, step {step:?}, failed:\n{out}");
+    }
+    (run, out)
+}
+
 /// The checks every block has, passed (both DRC decks 0, LVS, pins, extraction), and `more`
 /// of the block's own at the values given.
 pub fn layout_clean(run: &Path, block: &str, more: &[(&str, f64)]) {

@@ -11,11 +11,13 @@
 //! Step 2, at each point (process corner, temperature):
 //! - `pumpdown`: the loop programmed to its deepest level (LVL all ones), so that OSC_ON stays
 //!   high through -0.4 V at every temperature (the trimmed level is shallower than -0.4 V below
-//!   27 °C); from the stopped pump and VBB = 0 V, the time VBB takes to reach -0.4 V.
-//! - `loop`: the trimmed codes, from VBB = 0 V: pump-down and settling (`T_SETTLE_US`), then the
-//!   regulated window (`RIPPLE_WIN_US`: ripple peak to peak, mean level), then the line step VDD
-//!   1.2 -> 1.3 V in 1 us, a window, 1.3 -> 1.1 V in 1 us, a window: line = |mean(1.3) -
-//!   mean(1.1)|.
+//!   27 °C); from the stopped pump and VBB = 0 V, the time VBB takes to reach -0.4 V (the run
+//!   stops `PD_PAST_V` past it).
+//! - `ripple`: the trimmed codes, from VBB = 0 V: pump-down and settling (`T_SETTLE_US`), then
+//!   the regulated window (`RIPPLE_WIN_US`): ripple peak to peak, mean level.
+//! - `line`: the same start and settling, then the line step VDD 1.2 -> 1.3 V in 1 us, a window,
+//!   1.3 -> 1.1 V in 1 us, a window: line = |mean(1.3) - mean(1.1)|. (One deck held both once;
+//!   two run side by side in less time than one.)
 //! - `idle`: an operating point with VBB held `IDLE_PAST_V` past the DC trip (OSC_ON low, the
 //!   ring and both stages gated off): I(VDD) of the whole tile and the well.
 //! - `startup`: VDD from 0 in `STARTUP_RAMP_US`, every node from 0: the highest VBB while the
@@ -66,13 +68,18 @@ pub fn points_full() -> Vec<(String, i32)> {
 /// point at VBB = 0 instead, OSC_ON is high in it and so is the enable: the boost would run from
 /// the first cycle. From VBB held deep, OSC_ON low by itself, VO would start far from its value
 /// at 0 V and take the pair's several microseconds to come back, which a well at 0 V never sees.)
+/// (Not from a level near the trip: at ss -30 °C a well held 50 mV short of it and let go was
+/// pumped 76 mV past it, the boost joining as the keeper reached the trip, and stayed there,
+/// the cold well not leaking back: the level the loop holds depends on how it got there.)
 /// Bench stimuli only: the tile under test holds no ideal element.
 pub const T0_US: f64 = 3.0;
 
 /// Target of the pump-down, V (the brief's row: 0 -> -0.4 V).
 pub const PD_TARGET: f64 = -0.4;
 /// Length of the pump-down run, us: the row's 20 us and a margin to see a slow one finish.
+/// The run stops once VBB is `PD_PAST_V` past the target (ngspice's `stop when`).
 pub const PD_END_US: f64 = 30.0;
+pub const PD_PAST_V: f64 = 0.020;
 /// Settling before the regulated window, and the window, us. Where the well does not leak back
 /// (27 °C and below), the regulated well moves in rare bursts: CFF's lead drags it up slowly as
 /// VO relaxes, and OSC_ON answers with one burst every 10-20 us. A window must hold such bursts
@@ -94,8 +101,10 @@ pub const IDLE_PAST_V: f64 = 0.010;
 /// Start-up: the supply's ramp from 0 and the run's length, us.
 pub const STARTUP_RAMP_US: f64 = 1.0;
 pub const STARTUP_END_US: f64 = 100.0;
-/// Start-up is done when VBB first comes within this of the DC trip, V.
+/// Start-up is done when VBB first comes within this of the DC trip, V; the run stops
+/// `STARTUP_PAST_V` after that.
 pub const STARTUP_NEAR_V: f64 = 0.020;
+pub const STARTUP_PAST_V: f64 = 0.010;
 /// Open loop: the well levels held in turn, V, each for OPEN_HOLD_US after the boost's enable
 /// has risen (OPEN_START_US), the current averaged over its last OPEN_AVG_US. From 0 V to -VDD,
 /// the deepest a single stage swinging VDD can pull: the lowest VBB lies between two of them
@@ -115,12 +124,16 @@ pub fn ring_probe() -> String {
     let last = crate::blocks::pump::schematic::ring_node(&d, d.ring_stages - 1);
     format!("xdut.x{}.{}", super::schematic::PUMP_INST, last).to_lowercase()
 }
-/// Maximum time step of the transients, ns: a tenth of the ring's fastest half period
-/// (about 35 ns at ff -30 °C) keeps every clock edge resolved.
-pub const MAX_STEP_NS: f64 = 2.0;
+/// Maximum time step of the transients, ns. The clock edges are resolved by the simulator's
+/// own truncation-error control; the cap binds where the ring is stopped and VBB drifts, most
+/// of a regulated run. The ripple deck at ss -30 °C, from 2 to 10 ns: the mean level within
+/// 0.1 mV, the peak to peak 29.7 -> 25.5 mV on the schematic (20 ns: 31.2, 50 ns: 24.0; the
+/// bursts fall differently with each step, so their peak moves by some 15 %), and ngspice's
+/// time 251 -> 112 s (schematic), and about 900 -> 360 s (extracted).
+pub const MAX_STEP_NS: f64 = 10.0;
 
 /// The decks of step 2, by name.
-pub const DECKS: [&str; 6] = ["pumpdown", "loop", "idle", "startup", "open", "tc"];
+pub const DECKS: [&str; 7] = ["pumpdown", "ripple", "line", "idle", "startup", "open", "tc"];
 
 /// The decks a run asks for (`--opt decks=a,b`; all by default).
 fn decks_asked(ctx: &BenchCtx) -> Result<Vec<String>, String> {
@@ -133,6 +146,18 @@ fn decks_asked(ctx: &BenchCtx) -> Result<Vec<String>, String> {
     }
 }
 
+/// Whether the bench runs the cross-check's second decks in its own pool (`--opt xcheck=run`;
+/// `later`, the default, leaves them to `wbr xcheck`, which then compares without running them
+/// again): the longest decks of both, not the cores, set a view's time, and side by side they
+/// take the time of one.
+fn second_decks_here(ctx: &BenchCtx) -> Result<bool, String> {
+    match ctx.opts.iter().find(|(k, _)| k == "xcheck").map(|(_, v)| v.as_str()) {
+        None | Some("later") => Ok(false),
+        Some("run") => Ok(true),
+        Some(v) => Err(format!("bad value: --opt xcheck '{v}' (known: run, later)")),
+    }
+}
+
 /// The points of a run: the form's, or the corners and temperatures given when the form is
 /// `given`.
 fn points(ctx: &BenchCtx) -> Result<Vec<(String, i32)>, String> {
@@ -140,8 +165,8 @@ fn points(ctx: &BenchCtx) -> Result<Vec<(String, i32)>, String> {
     for (k, v) in &ctx.opts {
         match k.as_str() {
             "form" => form = v.as_str(),
-            "decks" => {}
-            _ => return Err(format!("unknown bench option '{k}' of block vbbgen (known: form, decks)")),
+            "decks" | "xcheck" => {}
+            _ => return Err(format!("unknown bench option '{k}' of block vbbgen (known: form, decks, xcheck)")),
         }
     }
     match form {
@@ -275,6 +300,7 @@ pub fn pumpdown_deck(p: &Point) -> String {
     let mut o = head(p);
     control(&mut o);
     let end = T0_US + PD_END_US;
+    let _ = writeln!(o, "stop when v(vbb) < {}", PD_TARGET - PD_PAST_V);
     let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
     // from T0, where OSC_ON is let go
     let _ = writeln!(o, "meas tran tcross when v(vbb)={PD_TARGET} fall=1 td={T0_US}u");
@@ -287,9 +313,9 @@ pub fn pumpdown_deck(p: &Point) -> String {
     o
 }
 
-/// The loop deck's supply: 1.2 V, then the line's steps.
-pub fn loop_vdd() -> String {
-    let t0 = T0_US + T_SETTLE_US + RIPPLE_WIN_US;
+/// The line deck's supply: 1.2 V through the settling, then the line's steps.
+pub fn line_vdd() -> String {
+    let t0 = T0_US + T_SETTLE_US;
     let v0 = vdd();
     let mut pts = vec![(0.0, v0), (t0, v0)];
     let mut t = t0;
@@ -301,9 +327,22 @@ pub fn loop_vdd() -> String {
     format!("pwl({})", pts.iter().map(|(t, v)| format!("{t}u {v}")).collect::<Vec<_>>().join(" "))
 }
 
-/// End of the loop deck, us.
-pub fn loop_end_us() -> f64 {
-    T0_US + T_SETTLE_US + RIPPLE_WIN_US + LINE_VDDS.len() as f64 * (LINE_RAMP_US + LINE_HOLD_US)
+/// End of the line deck, us.
+pub fn line_end_us() -> f64 {
+    T0_US + T_SETTLE_US + LINE_VDDS.len() as f64 * (LINE_RAMP_US + LINE_HOLD_US)
+}
+
+/// Each supply's averaging window of the line deck, us (absolute deck time): the second half
+/// of its hold.
+pub fn line_windows() -> Vec<(f64, f64)> {
+    let mut t = T0_US + T_SETTLE_US;
+    LINE_VDDS
+        .iter()
+        .map(|_| {
+            t += LINE_RAMP_US + LINE_HOLD_US;
+            (t - LINE_HOLD_US / 2.0, t)
+        })
+        .collect()
 }
 
 /// The regulated window, us (absolute deck time).
@@ -311,33 +350,39 @@ pub fn ripple_window() -> (f64, f64) {
     (T0_US + T_SETTLE_US, T0_US + T_SETTLE_US + RIPPLE_WIN_US)
 }
 
-pub fn loop_deck(p: &Point) -> String {
+pub fn ripple_deck(p: &Point) -> String {
     let mut o = head(p);
     control(&mut o);
-    let end = loop_end_us();
-    let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");
     let (w0, w1) = ripple_window();
+    let _ = writeln!(o, "tran 1n {w1}u 0 {MAX_STEP_NS}n");
     let _ = writeln!(o, "meas tran rmin min v(vbb) from={w0}u to={w1}u");
     let _ = writeln!(o, "meas tran rmax max v(vbb) from={w0}u to={w1}u");
     let _ = writeln!(o, "meas tran rmean avg v(vbb) from={w0}u to={w1}u");
-    let mut names = vec!["rmin", "rmax", "rmean"];
-    let mut t = w1;
-    let mut line_names = vec![];
-    for (i, _) in LINE_VDDS.iter().enumerate() {
-        t += LINE_RAMP_US + LINE_HOLD_US;
-        let n = format!("lmean{i}");
-        let _ = writeln!(o, "meas tran {n} avg v(vbb) from={}u to={t}u", t - LINE_HOLD_US / 2.0);
-        line_names.push(n);
-    }
-    names.extend(line_names.iter().map(|s| s.as_str()));
-    emit(&mut o, &names);
-    let _ = writeln!(o, "wrdata loop.txt v(vbb) v(osc)");
+    emit(&mut o, &["rmin", "rmax", "rmean"]);
+    let _ = writeln!(o, "wrdata ripple.txt v(vbb) v(osc)");
     done(&mut o);
     o
 }
 
-/// The regulated level alone (the closed-loop TC's decks): the loop deck up to `LEVEL_WIN_US`
-/// into its regulated window, at a constant supply.
+pub fn line_deck(p: &Point) -> String {
+    let mut o = head(p);
+    control(&mut o);
+    let _ = writeln!(o, "tran 1n {}u 0 {MAX_STEP_NS}n", line_end_us());
+    let mut names = vec![];
+    for (i, (a, b)) in line_windows().into_iter().enumerate() {
+        let n = format!("lmean{i}");
+        let _ = writeln!(o, "meas tran {n} avg v(vbb) from={a}u to={b}u");
+        names.push(n);
+    }
+    let refs: Vec<&str> = names.iter().map(|s| s.as_str()).collect();
+    emit(&mut o, &refs);
+    let _ = writeln!(o, "wrdata line.txt v(vbb) v(osc) v(vdd)");
+    done(&mut o);
+    o
+}
+
+/// The regulated level alone (the closed-loop TC's decks): the ripple deck up to `LEVEL_WIN_US`
+/// into its regulated window.
 pub fn level_deck(p: &Point) -> String {
     let mut o = head(p);
     control(&mut o);
@@ -373,8 +418,9 @@ pub fn startup_deck(p: &Point, trip: f64) -> String {
     control(&mut o);
     // from the operating point at VDD = 0 (every node at 0 V, as `uic` would set them, but
     // solved: `uic` left the extracted netlist's thousands of nodes to settle in tiny steps)
+    let _ = writeln!(o, "stop when v(vbb) < {}", trip + STARTUP_NEAR_V - STARTUP_PAST_V);
     let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {MAX_STEP_NS}n");
-    let _ = writeln!(o, "meas tran peak max v(vbb) from=0 to={STARTUP_END_US}u");
+    let _ = writeln!(o, "meas tran peak max v(vbb)");
     let _ = writeln!(o, "meas tran tnear when v(vbb)={} fall=1", trip + STARTUP_NEAR_V);
     emit(&mut o, &["peak", "tnear"]);
     let _ = writeln!(o, "wrdata startup.txt v(vbb) v(osc) v(vdd)");
@@ -506,7 +552,8 @@ fn netlist_at(ctx: &BenchCtx, corner: &str) -> Result<PathBuf, String> {
 #[derive(Clone, Copy)]
 enum Kind {
     Pumpdown,
-    Loop,
+    Ripple,
+    Line,
     Idle,
     Startup,
     Open,
@@ -518,7 +565,8 @@ impl Kind {
     fn name(self) -> &'static str {
         match self {
             Kind::Pumpdown => "pumpdown",
-            Kind::Loop => "loop",
+            Kind::Ripple => "ripple",
+            Kind::Line => "line",
             Kind::Idle => "idle",
             Kind::Startup => "startup",
             Kind::Open => "open",
@@ -528,12 +576,13 @@ impl Kind {
     /// The order the pool takes them in: the longest first, so that it ends together.
     fn order(self) -> u8 {
         match self {
-            Kind::Loop => 0,
-            Kind::Tc(_) => 1,
-            Kind::Startup => 2,
-            Kind::Pumpdown => 3,
-            Kind::Open => 4,
-            Kind::Idle => 5,
+            Kind::Startup => 0,
+            Kind::Ripple => 1,
+            Kind::Open => 2,
+            Kind::Line => 3,
+            Kind::Pumpdown => 4,
+            Kind::Tc(_) => 5,
+            Kind::Idle => 6,
         }
     }
 }
@@ -542,8 +591,12 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     let started = std::time::Instant::now();
     let pts = points(ctx)?;
     let asked = decks_asked(ctx)?;
+    let beside = second_decks_here(ctx)?;
     let base = ctx.out.join(&ctx.view);
     let _ = fs::remove_dir_all(&base);
+    // the view's cross-check belongs to its bench run: a new run leaves none of an old one
+    let xbase = ctx.out.parent().unwrap_or(Path::new(".")).join("xcheck").join(&ctx.view);
+    let _ = fs::remove_dir_all(&xbase);
     fs::create_dir_all(&base).map_err(|e| format!("cannot create {}: {e}", base.display()))?;
     let steps = 2;
 
@@ -564,7 +617,10 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     // trimmed once; each view trims for itself so that the two can run side by side)
     let mut failed = vec![];
     let schematic = schematic_of(ctx)?;
-    let trims = trim_step(ctx, &schematic, &pts, &base, &mut failed)?;
+    trim_step(ctx, &schematic, &pts, &base, &mut failed)?;
+    // the trims as written (and as `wbr xcheck` reads them): the second decks the bench runs
+    // beside its own must be the text the comparison would write
+    let trims = parse_trims(&fs::read_to_string(base.join(TRIM_FILE)).map_err(|e| format!("cannot read {TRIM_FILE}: {e}"))?)?;
     let tc_nom = tc_nom_of(&trims)?;
     println!(
         "bench vbbgen ({} view): step 1 of {steps}: trims {}; programmed slope (tt) {tc_nom:.3} mV/C ({:.0} s)",
@@ -591,7 +647,8 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         let at = |what: &str, lvl: usize| tile.point(what, c, *t, TC_NOM, lvl);
         let decks: Vec<(Kind, String)> = vec![
             (Kind::Pumpdown, pumpdown_deck(&at("pump-down (deepest level)", LVL_MAX))),
-            (Kind::Loop, loop_deck(&Point { vdd: loop_vdd(), ..at("regulation, ripple and line step", tr.lvl) })),
+            (Kind::Ripple, ripple_deck(&at("regulation and ripple", tr.lvl))),
+            (Kind::Line, line_deck(&Point { vdd: line_vdd(), ..at("line step", tr.lvl) })),
             (Kind::Idle, idle_deck(&Point { vbb: Some(format!("{}", trip - IDLE_PAST_V)), ..at("idle, oscillator gated off", tr.lvl) })),
             (Kind::Startup, startup_deck(&Point { vdd: startup_vdd(), stopped: false, ..at("start-up from VDD = 0", tr.lvl) }, trip)),
             (Kind::Open, open_deck(&Point { vbb: Some(open_vbb()), ..at("open loop, well held", LVL_MAX) }, ring.as_deref())),
@@ -624,9 +681,30 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         }
     }
     jobs.sort_by_key(|j| j.2.order());
-    let dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
-    println!("step 2 of {steps}: closed loop at {} points (pump-down, regulation and line, idle, start-up, open loop): {} decks, {} jobs", pts.len(), dirs.len(), ctx.jobs);
-    let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
+    let mut dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
+    // the cross-check's second decks at the rows' points, for the figures this run writes
+    let mut seconds = 0;
+    if beside {
+        let rows_pts: Vec<(String, i32)> = pts.iter().filter(|(c, t)| POINTS_SHORT.iter().any(|(pc, pt)| pc == c && pt == t)).cloned().collect();
+        let has = |id: &str| ROWS.iter().any(|(deck, row)| *row == id && writes_row(&ctx.view, &asked, deck, id));
+        let x = super::xcheck::plan(ctx, &xbase, &well, &trims, &rows_pts, &has)?;
+        seconds = x.len();
+        // in the pool's order, the longest of both first
+        let mut all: Vec<(u8, PathBuf)> = jobs.iter().map(|j| (j.2.order(), j.3.clone())).chain(x.into_iter().map(|d| (if d.name == "xpd" || d.name == "xidle" { 4 } else { 1 }, d.dir))).collect();
+        all.sort_by_key(|a| a.0);
+        dirs = all.into_iter().map(|a| a.1).collect();
+    }
+    println!(
+        "step 2 of {steps}: closed loop at {} points (pump-down, ripple, line, idle, start-up, open loop, TC): {} decks{}, {} jobs",
+        pts.len(),
+        jobs.len(),
+        if beside { format!(" and {seconds} second decks of the cross-check beside them") } else { String::new() },
+        ctx.jobs
+    );
+    let outcomes = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
+    // this bench's own decks' outcomes, in `jobs`' order (a second deck that failed is the
+    // cross-check's to report: it runs it again)
+    let ran: Vec<Result<(), String>> = jobs.iter().map(|j| dirs.iter().position(|d| *d == j.3).map(|i| outcomes[i].clone()).unwrap_or_else(|| Err("not run".into()))).collect();
     let mut figs: Vec<(String, i32, Figures)> = pts.iter().map(|(c, t)| (c.clone(), *t, Figures::default())).collect();
     let mut levels: Vec<(usize, i32, f64)> = vec![];
     for (j, r) in jobs.iter().zip(ran) {
@@ -645,11 +723,11 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         match j.2 {
             // a pump-down whose OSC_ON is not high once let go is no pump-down
             Kind::Pumpdown => f.pumpdown_us = get(&res, "tpd").filter(|_| get(&res, "oscon").is_some_and(|v| v > vdd() / 2.0)).map(|s| s * 1e6),
-            Kind::Loop => {
+            Kind::Ripple => {
                 f.ripple_mv = get(&res, "rmax").zip(get(&res, "rmin")).map(|(a, b)| 1e3 * (a - b));
                 f.level_v = get(&res, "rmean");
-                f.line_mv = get(&res, "lmean0").zip(get(&res, "lmean1")).map(|(a, b)| 1e3 * (a - b).abs());
             }
+            Kind::Line => f.line_mv = get(&res, "lmean0").zip(get(&res, "lmean1")).map(|(a, b)| 1e3 * (a - b).abs()),
             Kind::Idle => {
                 // an idle point with OSC_ON high is no idle point
                 let osc_low = get(&res, "osc").is_some_and(|v| v < vdd() / 2.0);
@@ -698,8 +776,8 @@ fn schematic_of(ctx: &BenchCtx) -> Result<PathBuf, String> {
 }
 
 /// Step 1: the trim decks, one a process corner at TC_NOM (tt always: the programmed slope is
-/// tt's; and tt at the closed-loop TC's codes).
-fn trim_step(ctx: &BenchCtx, schematic: &Path, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<Vec<Trim>, String> {
+/// tt's; and tt at the closed-loop TC's codes), to `TRIM_FILE`.
+fn trim_step(ctx: &BenchCtx, schematic: &Path, pts: &[(String, i32)], base: &Path, failed: &mut Vec<String>) -> Result<(), String> {
     let mut jobs: Vec<(String, usize)> = pts.iter().map(|(c, _)| (c.clone(), TC_NOM)).collect();
     jobs.push(("tt".into(), TC_NOM));
     for code in TC_CODES {
@@ -744,8 +822,7 @@ fn trim_step(ctx: &BenchCtx, schematic: &Path, pts: &[(String, i32)], base: &Pat
     for t in &trims {
         let _ = writeln!(tsv, "{}\t{}\t{}\t{}", t.corner, t.code, t.lvl, t.trips.iter().map(|(_, v)| format!("{v:.5}")).collect::<Vec<_>>().join("\t"));
     }
-    fs::write(base.join(TRIM_FILE), &tsv).map_err(|e| format!("cannot write {TRIM_FILE}: {e}"))?;
-    Ok(trims)
+    fs::write(base.join(TRIM_FILE), &tsv).map_err(|e| format!("cannot write {TRIM_FILE}: {e}"))
 }
 
 /// The trim of `corner` at TC code `code`.
@@ -810,11 +887,29 @@ fn fmt(v: Option<f64>, d: usize) -> String {
 }
 
 /// measure.tsv (the rows of spec/table.tsv) and loop.tsv (every figure, for the report).
+/// Whether a run of `view` with the decks `asked` writes row `id` of `deck` to measure.tsv: the
+/// deck asked and run in this view (the start-up runs on the schematic only), and the row
+/// measured in this view (the ring is timed on the schematic only).
+pub fn writes_row(view: &str, asked: &[String], deck: &str, id: &str) -> bool {
+    asked.iter().any(|a| a == deck) && !(deck == "startup" && view == "post") && !(id == "vbbgen.ring_f" && view == "post")
+}
+
+/// The rows of measure.tsv: (the deck that measures it, the row).
+pub const ROWS: [(&str, &str); 11] = [
+    ("pumpdown", "pumpdown"),
+    ("ripple", "ripple"),
+    ("idle", "vbbgen.idle"),
+    ("ripple", "vbbgen.track"),
+    ("line", "vbbgen.line"),
+    ("startup", "vbbgen.starts"),
+    ("startup", "vbbgen.startup"),
+    ("startup", "vbbgen.startup_peak"),
+    ("open", "vbbgen.reach"),
+    ("open", "vbbgen.eff"),
+    ("open", "vbbgen.ring_f"),
+];
+
 fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], trims: &[Trim], tc_nom: f64, asked: &[String]) -> Result<(), String> {
-    // a deck asked and run in this view (the start-up runs on the schematic only), and a row
-    // it measures in this view (the ring is timed on the schematic only)
-    let ran = |d: &str| asked.iter().any(|a| a == d) && !(d == "startup" && ctx.view == "post");
-    let measured = |id: &str| !(id == "vbbgen.ring_f" && ctx.view == "post");
     let v = &ctx.view;
     let mut meas = String::new();
     let mut tsv = String::from("corner\ttemp\tlvl\ttrip_V\tprog_V\tlevel_V\ttrack_mV\tpumpdown_us\tripple_mV\tline_mV\tidle_uA\tstartup_us\tstartup_peak_mV\tiout_uA\teff\treach_V\tring_MHz\n");
@@ -826,24 +921,24 @@ fn write_figures(ctx: &BenchCtx, base: &Path, figs: &[(String, i32, Figures)], t
         let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + tc_nom * 1e-3 * (*t as f64 - 27.0));
         let track = f.level_v.zip(tr.and_then(|x| x.trip_at(27))).map(|(l, t27)| calc::track_mv(&[(*t as f64, l)], t27, tc_nom));
         let starts = Some(if f.startup_us.is_some() { 1.0 } else { 0.0 });
-        let rows: [(&str, &str, Option<f64>, usize); 11] = [
-            // (the deck, the row, its value, its digits)
-            ("pumpdown", "pumpdown", f.pumpdown_us, 4),
-            ("loop", "ripple", f.ripple_mv, 3),
-            ("idle", "vbbgen.idle", f.idle_ua, 4),
-            ("loop", "vbbgen.track", track, 3),
-            ("loop", "vbbgen.line", f.line_mv, 3),
-            ("startup", "vbbgen.starts", starts, 0),
-            ("startup", "vbbgen.startup", f.startup_us, 3),
-            ("startup", "vbbgen.startup_peak", f.startup_peak_mv, 1),
-            ("open", "vbbgen.reach", f.reach_v, 3),
-            ("open", "vbbgen.eff", f.eff, 4),
-            ("open", "vbbgen.ring_f", f.ring_mhz, 3),
+        // each row's value and digits, in ROWS' order
+        let vals: [(Option<f64>, usize); 11] = [
+            (f.pumpdown_us, 4),
+            (f.ripple_mv, 3),
+            (f.idle_ua, 4),
+            (track, 3),
+            (f.line_mv, 3),
+            (starts, 0),
+            (f.startup_us, 3),
+            (f.startup_peak_mv, 1),
+            (f.reach_v, 3),
+            (f.eff, 4),
+            (f.ring_mhz, 3),
         ];
         // the rows' points go to measure.tsv; a full form's others to loop.tsv and the report
         let in_rows = POINTS_SHORT.iter().any(|(pc, pt)| *pc == c.as_str() && *pt == *t);
-        for (deck, id, val, d) in rows {
-            if ran(deck) && measured(id) && in_rows {
+        for ((deck, id), (val, d)) in ROWS.iter().zip(vals) {
+            if writes_row(v, asked, deck, id) && in_rows {
                 let _ = writeln!(meas, "{id}_{v}\t{label}\t{}", fmt(val, d));
             }
         }

@@ -114,14 +114,15 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
     writeln!(
         o,
         "\n## Closed loop\n\nEach die trimmed once at 27 °C (TC code {}, the LVL code nearest -0.4 V by the detector's DC trim; \
-         the same codes in both views). Pump-down: the loop at its deepest level, VBB 0 -> {} V. Ripple and level: \
-         VBB over {}..{} us after the start from 0 V. Line: VDD 1.2 -> 1.3 -> 1.1 V in 1 us steps, the mean \
-         over the last {} us of each {} us hold. Idle: VBB held {} mV past the DC trip, OSC_ON low. Start-up: VDD \
-         from 0 in {} us.\n",
+         the same codes in both views). Pump-down: the loop at its deepest level, VBB 0 -> {} V from the stopped \
+         pump. Ripple and level: VBB over {}..{} us after the same start, the trimmed codes. Line: from the same \
+         start, VDD 1.2 -> 1.3 -> 1.1 V in 1 us steps from {} us after it, the mean over the last {} us of each {} us hold. Idle: VBB held {} mV past the DC trip, OSC_ON \
+         low. Start-up: VDD from 0 in {} us.\n",
         crate::blocks::detector::design::TC_NOM,
         pb::PD_TARGET,
         pb::T_SETTLE_US,
         pb::T_SETTLE_US + pb::RIPPLE_WIN_US,
+        pb::T_SETTLE_US,
         pb::LINE_HOLD_US / 2.0,
         pb::LINE_HOLD_US,
         pb::IDLE_PAST_V * 1e3,
@@ -146,9 +147,16 @@ pub fn markdown(build: &Path, rows: &[Row], title: &str) -> Result<String, Strin
     open_loop(&mut o, build);
 
     writeln!(o, "\n## Waveforms\n").unwrap();
-    let (_, w1) = pb::ripple_window();
-    let steps = format!("regulation, then the line steps at {w1:.0} and {:.0} us", w1 + pb::LINE_RAMP_US + pb::LINE_HOLD_US);
-    for (deck, file, t) in [("pumpdown", "pumpdown.txt", "pump-down (deepest level)"), ("startup", "startup.txt", "start-up from VDD = 0"), ("loop", "loop.txt", steps.as_str())] {
+    let (w0, w1) = pb::ripple_window();
+    let ripple = format!("pump-down and regulation from the stopped state at {} us, the window {w0:.0}..{w1:.0} us", pb::T0_US);
+    let s0 = pb::T0_US + pb::T_SETTLE_US;
+    let steps = format!("line steps: VDD to 1.3 V at {s0:.0} us, to 1.1 V at {:.0} us", s0 + pb::LINE_RAMP_US + pb::LINE_HOLD_US);
+    for (deck, file, t) in [
+        ("pumpdown", "pumpdown.txt", "pump-down (deepest level)"),
+        ("startup", "startup.txt", "start-up from VDD = 0"),
+        ("ripple", "ripple.txt", ripple.as_str()),
+        ("line", "line.txt", steps.as_str()),
+    ] {
         if let Some(n) = wave_plot(build, &out, deck, file, t) {
             writeln!(o, "![{t}](vbbgen/{n})\n").unwrap();
         }

@@ -13,11 +13,11 @@
 //!   (`analysis::supply_pump::model::pumpdown`, one half-cycle a step, the keeper alone until
 //!   the enable), and held against the primary's
 //!   transient crossing; reach and efficiency by the primary's definitions from these currents.
-//! - `xloop` (ripple, regulated level and its track, line): the primary's loop deck with
-//!   Gear integration (at reltol 2e-3: at the default it stopped on "timestep too small" at
-//!   the line step, ff 100 °C) in place of the trapezoidal rule; every figure computed in Rust
-//!   from the written waveform (no `meas`), the programmed line from the trims by the end
-//!   points' slope in place of the least-squares one.
+//! - `xripple` (ripple, regulated level and its track) and `xline` (line): the primary's ripple
+//!   and line decks with Gear integration (at reltol 2e-3: at the default it stopped on
+//!   "timestep too small" at the line step, ff 100 °C) in place of the trapezoidal rule; every
+//!   figure computed in Rust from the written waveform (no `meas`), the programmed line from
+//!   the trims by the end points' slope in place of the least-squares one.
 //! - `xstart` (start-up): likewise, the waveform's highest VBB and its first crossing read in
 //!   Rust.
 //! - `xidle` (idle): a transient hold at the idle point, I(VDD) averaged over its second half, in
@@ -33,9 +33,9 @@ use std::fmt::Write as _;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use super::bench::{self as pb, Point, TRIM_FILE, Tile, parse_trims};
+use super::bench::{self as pb, Point, TRIM_FILE, Tile, Trim, parse_trims};
 use crate::analysis::supply_pump::model::{self as cm, Pump, Well};
-use crate::bench::deck::{DECK_FILE, RESULTS_FILE, write_deck};
+use crate::bench::deck::{DECK_FILE, RESULTS_FILE, read_results, write_deck};
 use crate::bench::pool;
 use crate::blocks::BenchCtx;
 use crate::blocks::detector::bench::deck::LVL_MAX;
@@ -137,8 +137,13 @@ fn head_to_control(text: &str) -> String {
     text.split("\n.control").next().unwrap_or(text).to_string()
 }
 
-fn control_gear(o: &mut String, end_us: f64, wr: &str) {
+/// Gear's control block: a transient to `end_us` (or until `stop`, an ngspice `stop when`
+/// condition, holds), the waveform `wr` written to wave.txt.
+fn control_gear(o: &mut String, end_us: f64, stop: Option<&str>, wr: &str) {
     let _ = writeln!(o, "\n.options method=gear reltol=2e-3\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
+    if let Some(c) = stop {
+        let _ = writeln!(o, "stop when {c}");
+    }
     let _ = writeln!(o, "tran 0.5n {end_us}u 0 {}n", pb::MAX_STEP_NS);
     let _ = writeln!(o, "wrdata wave.txt {wr}");
     let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
@@ -150,7 +155,7 @@ pub fn xpd_deck(p: &Point, ring: Option<&str>) -> String {
     let mut o = head_to_control(&pb::open_deck(p, None));
     let end = pb::T0_US + HOLD0_US + XPD_LEVELS.len() as f64 * HOLD_US;
     let probe = ring.map(|n| format!(" v({n})")).unwrap_or_default();
-    control_gear(&mut o, end, &format!("i(vbbs) i(vdd) v(vbb) v(osc){probe}"));
+    control_gear(&mut o, end, None, &format!("i(vbbs) i(vdd) v(vbb) v(osc){probe}"));
     o
 }
 
@@ -310,20 +315,19 @@ impl Charge {
     }
 }
 
-/// The loop's figures from its waveform (columns: t, v(vbb), v(osc)).
-pub fn loop_figures(w: &[Vec<f64>]) -> (f64, f64, f64) {
-    let us = 1e-6;
+/// The regulated window's figures from the ripple deck's waveform (columns: t, v(vbb),
+/// v(osc)): peak to peak, mV, and the mean, V.
+pub fn ripple_figures(w: &[Vec<f64>]) -> (f64, f64) {
     let (a, b) = pb::ripple_window();
-    let (w0, w1) = (a * us, b * us);
+    let (w0, w1) = (a * 1e-6, b * 1e-6);
     let (hi, lo) = extremes(w, 1, w0, w1);
-    let mean = avg(w, 1, w0, w1);
-    let mut t = b;
-    let mut means = vec![];
-    for _ in pb::LINE_VDDS {
-        t += pb::LINE_RAMP_US + pb::LINE_HOLD_US;
-        means.push(avg(w, 1, (t - pb::LINE_HOLD_US / 2.0) * us, t * us));
-    }
-    (1e3 * (hi - lo), mean, 1e3 * (means[0] - means[1]).abs())
+    (1e3 * (hi - lo), avg(w, 1, w0, w1))
+}
+
+/// The line from the line deck's waveform: the move of the means over each supply's window, mV.
+pub fn line_figure(w: &[Vec<f64>]) -> f64 {
+    let means: Vec<f64> = pb::line_windows().iter().map(|(a, b)| avg(w, 1, a * 1e-6, b * 1e-6)).collect();
+    1e3 * (means[0] - means[1]).abs()
 }
 
 /// How far inside -1.2..-0.4 a coverage point says both ends reach, mV/C (negative: an end
@@ -342,21 +346,77 @@ fn decks(tile: &Tile, c: &str, t: i32, lvl: usize, trip: f64, has: &dyn Fn(&str)
         out.push(("xpd", xpd_deck(&Point { vbb: Some(xpd_vbb()), ..at("charge model", LVL_MAX) }, ring.as_deref())));
     }
     if has("ripple") {
-        let mut o = head_to_control(&pb::loop_deck(&Point { vdd: pb::loop_vdd(), ..at("loop, Gear", lvl) }));
-        control_gear(&mut o, pb::loop_end_us(), "v(vbb) v(osc)");
-        out.push(("xloop", o));
+        let mut o = head_to_control(&pb::ripple_deck(&at("ripple, Gear", lvl)));
+        control_gear(&mut o, pb::ripple_window().1, None, "v(vbb) v(osc)");
+        out.push(("xripple", o));
+    }
+    if has("vbbgen.line") {
+        let mut o = head_to_control(&pb::line_deck(&Point { vdd: pb::line_vdd(), ..at("line, Gear", lvl) }));
+        control_gear(&mut o, pb::line_end_us(), None, "v(vbb) v(osc)");
+        out.push(("xline", o));
     }
     if has("vbbgen.startup") {
         let mut o = head_to_control(&pb::startup_deck(&Point { vdd: pb::startup_vdd(), stopped: false, ..at("start-up, Gear", lvl) }, trip));
-        control_gear(&mut o, pb::STARTUP_END_US, "v(vbb) v(vdd)");
+        // past the crossing by as much as the primary runs (the crossing itself read in Rust)
+        let stop = format!("v(vbb) < {}", trip + pb::STARTUP_NEAR_V - pb::STARTUP_PAST_V);
+        control_gear(&mut o, pb::STARTUP_END_US, Some(&stop), "v(vbb) v(vdd)");
         out.push(("xstart", o));
     }
     if has("vbbgen.idle") {
         let mut o = head_to_control(&pb::idle_deck(&Point { vbb: Some(format!("{}", trip - pb::IDLE_PAST_V)), ..at("idle, transient hold", lvl) }));
-        control_gear(&mut o, 5.0, "i(vdd) v(osc)");
+        control_gear(&mut o, 5.0, None, "i(vdd) v(osc)");
         out.push(("xidle", o));
     }
     out
+}
+
+/// A second deck of the plan: its point, its name, its folder, and whether its folder already
+/// held it simulated to the end.
+pub struct XDeck {
+    pub corner: String,
+    pub temp: i32,
+    pub name: &'static str,
+    pub dir: PathBuf,
+    pub simulated: bool,
+}
+
+/// Whether `dir` holds `text` simulated to its end after `netlist` was last written.
+fn simulated(dir: &Path, text: &str, netlist: &Path) -> bool {
+    let newer = || -> Option<bool> { Some(fs::metadata(dir.join(RESULTS_FILE)).ok()?.modified().ok()? >= fs::metadata(netlist).ok()?.modified().ok()?) };
+    fs::read_to_string(dir.join(DECK_FILE)).is_ok_and(|old| old == text) && read_results(dir).is_ok() && newer().unwrap_or(false)
+}
+
+/// Write the second decks of `ctx.view` at `pts` under `base` (`<name>_<corner>_<T>C/`, one
+/// folder a deck) with the codes and DC trips of `trims`, the well at `well`, for the figures
+/// `has` names; the longest first. A folder that already holds the same deck, simulated to its
+/// end after its netlist was written, is kept as it is (`simulated`): the bench runs them in its
+/// own pool with `--opt xcheck=run` (the same text simulates the same way), and the comparison
+/// then does not run them again.
+pub fn plan(ctx: &BenchCtx, base: &Path, well: &Path, trims: &[Trim], pts: &[(String, i32)], has: &dyn Fn(&str) -> bool) -> Result<Vec<XDeck>, String> {
+    let mut out = vec![];
+    for (c, t) in pts {
+        let tr = pb::trim_of(trims, c, TC_NOM).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
+        let trip = tr.trip_at(*t).ok_or_else(|| format!("xcheck vbbgen: no DC trip at {c} {t} C"))?;
+        let netlist = dut::netlist_of(ctx, c, "vbbgen")?;
+        let dt = pb::dut_of(&netlist)?;
+        let tile = Tile { lib: &ctx.lib, netlist: &netlist, well, dut: &dt };
+        for (name, text) in decks(&tile, c, *t, tr.lvl, trip, has) {
+            let dir = base.join(format!("{name}_{c}_{t}C"));
+            let done = simulated(&dir, &text, &netlist);
+            if !done {
+                write_deck(&dir, &text)?;
+            }
+            out.push(XDeck { corner: c.clone(), temp: *t, name, dir, simulated: done });
+        }
+    }
+    out.sort_by_key(|j| match j.name {
+        "xstart" => 0,
+        "xripple" => 1,
+        "xline" => 2,
+        "xpd" => 3,
+        _ => 4,
+    });
+    Ok(out)
 }
 
 pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
@@ -383,32 +443,23 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     if pts.is_empty() {
         return Err(format!("xcheck vbbgen: no primary figures in {}", pdir.display()));
     }
+    // the second decks the bench ran beside its own are kept (`plan`); only the comparison's
+    // own result goes first
     let base = build.join("xcheck").join(&v);
-    let _ = fs::remove_dir_all(&base);
     fs::create_dir_all(&base).map_err(|e| format!("cannot create {}: {e}", base.display()))?;
+    let _ = fs::remove_file(base.join("xcheck.tsv"));
     let has = |id: &str| primary.iter().any(|m| m.id == format!("{id}_{v}"));
-    let mut jobs: Vec<(String, i32, &str, PathBuf)> = vec![];
-    for (c, t) in &pts {
-        let tr = pb::trim_of(&trims, c, TC_NOM).ok_or_else(|| format!("xcheck vbbgen: no trim of {c}"))?;
-        let trip = tr.trip_at(*t).ok_or_else(|| format!("xcheck vbbgen: no DC trip at {c} {t} C"))?;
-        let netlist = dut::netlist_of(ctx, c, "vbbgen")?;
-        let dt = pb::dut_of(&netlist)?;
-        let tile = Tile { lib: &ctx.lib, netlist: &netlist, well: &well, dut: &dt };
-        for (name, text) in decks(&tile, c, *t, tr.lvl, trip, &has) {
-            let dir = base.join(format!("{name}_{c}_{t}C"));
-            write_deck(&dir, &text)?;
-            jobs.push((c.clone(), *t, name, dir));
-        }
-    }
-    jobs.sort_by_key(|j| match j.2 {
-        "xloop" => 0,
-        "xstart" => 1,
-        "xpd" => 2,
-        _ => 3,
-    });
-    let dirs: Vec<PathBuf> = jobs.iter().map(|j| j.3.clone()).collect();
-    println!("xcheck vbbgen ({v} view): {} second decks at {} points, {} jobs", dirs.len(), pts.len(), ctx.jobs);
-    let ran = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs);
+    let jobs = plan(ctx, &base, &well, &trims, &pts, &has)?;
+    let dirs: Vec<PathBuf> = jobs.iter().filter(|j| !j.simulated).map(|j| j.dir.clone()).collect();
+    println!(
+        "xcheck vbbgen ({v} view): {} second decks at {} points ({} simulated by the bench), {} jobs",
+        jobs.len(),
+        pts.len(),
+        jobs.len() - dirs.len(),
+        ctx.jobs
+    );
+    let mut outcomes = pool::run_dirs(&dirs, DECK_FILE, ctx.jobs).into_iter();
+    let ran: Vec<Result<(), String>> = jobs.iter().map(|j| if j.simulated { Ok(()) } else { outcomes.next().unwrap_or_else(|| Err("not run".into())) }).collect();
     let prim = |id: &str, label: &str| primary.iter().find(|m| m.id == format!("{id}_{v}") && m.corner == label).map(|m| m.value);
     let mut lines = vec![];
     // the second deck's figure per point, for the checker's worst point (the rows' figures)
@@ -418,16 +469,16 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
     // the programmed line's slope by the end points (the primary fits all three)
     let slope = tt.and_then(|x| Some((x.trip_at(100)? - x.trip_at(-30)?) / 130.0)).unwrap_or(f64::NAN);
     for (j, r) in jobs.iter().zip(ran) {
-        let label = format!("{}_{}C", j.0, j.1);
-        let w = match r.and_then(|()| wave(&j.3.join("wave.txt"))) {
+        let label = format!("{}_{}C", j.corner, j.temp);
+        let w = match r.and_then(|()| wave(&j.dir.join("wave.txt"))) {
             Ok(w) => w,
             Err(e) => {
-                failed.push(format!("{}: {e}", j.3.display()));
+                failed.push(format!("{}: {e}", j.dir.display()));
                 continue;
             }
         };
         let mut figs: Vec<(&str, &str, f64)> = vec![];
-        match j.2 {
+        match j.name {
             "xpd" => {
                 let ch = charge(&w);
                 if has("pumpdown") {
@@ -441,21 +492,21 @@ pub fn run(ctx: &BenchCtx, build: &Path) -> Result<(), String> {
                     figs.push(("ring_f", "vbbgen.ring_f", ring_mhz(&w)));
                 }
                 let _ = fs::write(
-                    j.3.join("charge.txt"),
+                    j.dir.join("charge.txt"),
                     format!("keeper {:.4e} A, enable {:.3} us, both {:?}, C {:?}, idd(-0.4) {:.4e} A\n", ch.ik0, ch.t_en * 1e6, ch.ib, ch.c, ch.idd_04),
                 );
             }
-            "xloop" => {
-                let (pp, mean, line) = loop_figures(&w);
-                let tr = pb::trim_of(&trims, &j.0, TC_NOM);
-                let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + slope * (j.1 as f64 - 27.0));
+            "xripple" => {
+                let (pp, mean) = ripple_figures(&w);
+                let tr = pb::trim_of(&trims, &j.corner, TC_NOM);
+                let prog = tr.and_then(|x| x.trip_at(27)).map(|t27| t27 + slope * (j.temp as f64 - 27.0));
                 figs.push(("ripple", "ripple", pp));
-                figs.push(("line", "vbbgen.line", line));
                 figs.push(("track", "vbbgen.track", prog.map(|p| 1e3 * (mean - p).abs()).unwrap_or(f64::NAN)));
             }
+            "xline" => figs.push(("line", "vbbgen.line", line_figure(&w))),
             "xstart" => {
                 let (hi, _) = extremes(&w, 1, 0.0, pb::STARTUP_END_US * 1e-6);
-                let tr = pb::trim_of(&trims, &j.0, TC_NOM).and_then(|x| x.trip_at(j.1));
+                let tr = pb::trim_of(&trims, &j.corner, TC_NOM).and_then(|x| x.trip_at(j.temp));
                 let t_near = tr.and_then(|trip| first_fall(&w, 1, trip + pb::STARTUP_NEAR_V, 0.0)).map(|s| s * 1e6).unwrap_or(f64::NAN);
                 figs.push(("startup", "vbbgen.startup", t_near));
                 figs.push(("startup_peak", "vbbgen.startup_peak", hi * 1e3));

@@ -1,8 +1,8 @@
 # wellbiasram
 
 ```sh
-make -C flow signoff                                        # generate the 2x2 array and sign it off
-cargo test --release -- --nocapture --test-threads=1        # run the tests (what .ci/run runs)
+make -C flow signoff        # generate the 2x2 array and sign it off
+make -C flow test           # run the tests on every core (what .ci/run runs)
 ```
 
 A temperature-adaptive p-well back-bias generator and the self-timed 16x16 6T SRAM it serves, on
@@ -46,9 +46,13 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   start-up from VDD = 0 (on the schematic only: after extraction its first microsecond, every
   device below threshold, costs ngspice over ten minutes a point), the open-loop pump (the loop
   broken at OSC_ON: its load line from 0 to -1.2 V, the lowest VBB, the efficiency, the ring's
-  frequency on the schematic) and the closed-loop TC at tt, before and after extraction, at tt 27 °C, ss -30 °C and ff 100 °C, each
-  from the stopped state (VBB held at 0 V and OSC_ON low until t0), each figure against a second deck (`wbr xcheck vbbgen`: a charge model for the pump-down,
-  Gear-integrated waveforms read in Rust for the loop). Report: `reports/pump.md`.
+  frequency on the schematic) and the closed-loop TC at tt, before and after extraction, at tt
+  27 °C, ss -30 °C and ff 100 °C, each from the stopped state (VBB held at 0 V and OSC_ON low
+  until t0), each figure against a second deck (`wbr xcheck vbbgen`: a charge model for the
+  pump-down, Gear-integrated waveforms read in Rust for the loop). With `BENCHOPTS=xcheck=run`
+  each view's bench runs those second decks in its own pool beside its decks, and the
+  cross-check then only compares (CI's form: the longest decks of both run at once). Report:
+  `reports/pump.md`.
 
 At power-up the deep n-well couples the well up to +0.5 V, and VO with it; the comparator's tail
 and second stage are biased from VO and nearly go off there: at ss -30 °C the loop takes 93 us to
@@ -140,10 +144,11 @@ judged once per block; a block's own figures are rows `<block>.<figure>_<view>` 
   `t22` kit devices on test cells (`blocks/testres`, `blocks/testcap`: DRC, extraction, LVS, a
   one-grid size error caught as a property error) and the bit cell's ad/as/pd/ps against Magic,
   `t23` the bit cell's sign-off, `t24` the detector's (its parts, benches before and after
-  extraction, cross-checks, and its planted faults, the two figure faults caught by the
-  post-layout bench), `t25` the pump's and the generator tile's (layout, guard ring, OSC_ON
-  shield, closed-loop benches before and after extraction, cross-checks, their layout faults,
-  and a boost capacitor opened caught by the pump-down row after extraction), `t30` planted layout faults
+  extraction, cross-checks), `t25` the pump's and the generator tile's (layout, guard ring,
+  OSC_ON shield, closed-loop benches before and after extraction, cross-checks), `t33` the
+  detector's planted faults (the two figure faults caught by the post-layout bench), `t34` the
+  pump's and the tile's (their layout faults, and a boost capacitor opened caught by the
+  pump-down row after extraction), `t30` planted layout faults
   (`crates/wbr/src/faults.rs`: each one grid past the limit of the check that must catch it), `t31`
   planted bench faults (a bit line loaded just past the read limit, and read figures off by 2x,
   0.5x or of the wrong sign, which the cross-check must catch).
@@ -171,5 +176,9 @@ Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8 with the kit's `sky130A_mr.drc`, O
   `netgen-lvs` (Debian: 1.5.133, program `netgen-lvs`, linked as `netgen`), `ca-certificates`.
 - Magic and OpenROAD are not served by Debian 13: they must be on PATH, or CI fails naming them.
 - It prints one version line per tool (cargo, rustc, make, ngspice, magic, netgen, klayout,
-  openroad, git), then runs `cargo test --release -- --nocapture --test-threads=1` (each test
-  binary runs its flows on `JOBS` cores, `nproc` unless set) and prints the specification table.
+  openroad, git), then runs `make -C flow test` and prints the specification table. `make test`
+  runs the unit tests, then the numbered test binaries four at a time (`TESTLANES`), the
+  longest first, each binary's tests one at a time and its flows on `JOBS` cores (`nproc` unless
+  set): the sign-offs' longest decks leave most cores idle, which the other binaries fill. Each
+  binary's output goes to `build/test/<name>.log` and is printed whole when it ends. One binary
+  alone: `cargo test --release --test t25_pump_signoff -- --nocapture --test-threads=1`.
