@@ -1,7 +1,8 @@
 //! Level 2: the NTD level detector. Its three parts (det_pair, det_ladder, det_cmp) are signed
 //! off alone (both DRC decks, LVS with properties, extraction at every RC style), then the
 //! whole detector: the same checks, the OSC_ON shield check, its benches before and after
-//! extraction (trim, trip against temperature for every TC code at every corner, line, idle,
+//! extraction (trim, trip against temperature for every TC code at every corner, after
+//! extraction the short form's codes 0, 6 and 15; line, idle,
 //! comparator, 40 mismatch runs), the cross-checks and the specification check. Its planted
 //! faults are t33_detector_faults.
 

@@ -168,15 +168,16 @@ fn tc_per_code(o: &mut String, build: &Path, out: &Path, d: &Design) {
         writeln!(o, "- {c}: {}", lv.join(" ")).unwrap();
     }
     let trips: Vec<Vec<Vec<(String, String)>>> = views.iter().map(|v| table(&build.join(format!("bench/{v}/trip/trip.tsv")))).collect();
-    writeln!(o, "\nTrip VBB against temperature, every code (extracted; code 0 shallowest):\n").unwrap();
+    writeln!(o, "\nTrip VBB against temperature, every code extracted (the short form: the ends and the design code; code 0 shallowest; `-` above: a code not run):\n").unwrap();
     for c in &corners {
         let series: Vec<Series> = (0..codes)
             .map(|code| Series {
                 name: format!("code {code}"),
                 points: trips[1].iter().filter(|r| field(r, "corner") == c && field(r, "code") == code.to_string()).map(|r| (num(r, "temp"), 1e3 * num(r, "trip_V"))).collect(),
             })
+            .filter(|s| !s.points.is_empty())
             .collect();
-        if series.iter().all(|s| s.points.is_empty()) {
+        if series.is_empty() {
             continue;
         }
         let name = format!("trip_{c}.svg");

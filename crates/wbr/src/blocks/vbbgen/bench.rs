@@ -131,6 +131,10 @@ pub fn ring_probe() -> String {
 /// bursts fall differently with each step, so their peak moves by some 15 %), and ngspice's
 /// time 251 -> 112 s (schematic), and about 900 -> 360 s (extracted).
 pub const MAX_STEP_NS: f64 = 10.0;
+/// The start-up's cap, ns: at ss -30 °C the loop starts in bursts some 15 us apart, the
+/// comparator (biased from VO) barely on, and the time it takes moves with the step: 93 us
+/// at 2 ns, past the run's 100 us at 10 ns. The start-up keeps the finer step.
+pub const STARTUP_MAX_STEP_NS: f64 = 2.0;
 
 /// The decks of step 2, by name.
 pub const DECKS: [&str; 7] = ["pumpdown", "ripple", "line", "idle", "startup", "open", "tc"];
@@ -419,7 +423,7 @@ pub fn startup_deck(p: &Point, trip: f64) -> String {
     // from the operating point at VDD = 0 (every node at 0 V, as `uic` would set them, but
     // solved: `uic` left the extracted netlist's thousands of nodes to settle in tiny steps)
     let _ = writeln!(o, "stop when v(vbb) < {}", trip + STARTUP_NEAR_V - STARTUP_PAST_V);
-    let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {MAX_STEP_NS}n");
+    let _ = writeln!(o, "tran 1n {STARTUP_END_US}u 0 {STARTUP_MAX_STEP_NS}n");
     let _ = writeln!(o, "meas tran peak max v(vbb)");
     let _ = writeln!(o, "meas tran tnear when v(vbb)={} fall=1", trip + STARTUP_NEAR_V);
     emit(&mut o, &["peak", "tnear"]);
@@ -573,15 +577,16 @@ impl Kind {
             Kind::Tc(_) => "tc",
         }
     }
-    /// The order the pool takes them in: the longest first, so that it ends together.
+    /// The order the pool takes them in: the longest first, so that it ends together (the open
+    /// loop's ring runs throughout, the costliest microseconds).
     fn order(self) -> u8 {
         match self {
-            Kind::Startup => 0,
-            Kind::Ripple => 1,
-            Kind::Open => 2,
+            Kind::Open => 0,
+            Kind::Startup => 1,
+            Kind::Ripple => 2,
             Kind::Line => 3,
-            Kind::Pumpdown => 4,
-            Kind::Tc(_) => 5,
+            Kind::Tc(_) => 4,
+            Kind::Pumpdown => 5,
             Kind::Idle => 6,
         }
     }
@@ -690,7 +695,16 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         let x = super::xcheck::plan(ctx, &xbase, &well, &trims, &rows_pts, &has)?;
         seconds = x.len();
         // in the pool's order, the longest of both first
-        let mut all: Vec<(u8, PathBuf)> = jobs.iter().map(|j| (j.2.order(), j.3.clone())).chain(x.into_iter().map(|d| (if d.name == "xpd" || d.name == "xidle" { 4 } else { 1 }, d.dir))).collect();
+        // each second deck beside the primary deck it repeats (the charge deck's ring runs
+        // throughout, as the open loop's)
+        let like = |name: &str| match name {
+            "xpd" => Kind::Open,
+            "xstart" => Kind::Startup,
+            "xripple" => Kind::Ripple,
+            "xline" => Kind::Line,
+            _ => Kind::Idle,
+        };
+        let mut all: Vec<(u8, PathBuf)> = jobs.iter().map(|j| (j.2.order(), j.3.clone())).chain(x.into_iter().map(|d| (like(d.name).order(), d.dir))).collect();
         all.sort_by_key(|a| a.0);
         dirs = all.into_iter().map(|a| a.1).collect();
     }

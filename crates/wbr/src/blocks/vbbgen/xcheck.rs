@@ -137,14 +137,18 @@ fn head_to_control(text: &str) -> String {
     text.split("\n.control").next().unwrap_or(text).to_string()
 }
 
-/// Gear's control block: a transient to `end_us` (or until `stop`, an ngspice `stop when`
-/// condition, holds), the waveform `wr` written to wave.txt.
+/// Gear's control block: a transient to `end_us` at the primary's time-step cap (or until
+/// `stop`, an ngspice `stop when` condition, holds), the waveform `wr` written to wave.txt.
 fn control_gear(o: &mut String, end_us: f64, stop: Option<&str>, wr: &str) {
+    control_gear_at(o, end_us, pb::MAX_STEP_NS, stop, wr)
+}
+
+fn control_gear_at(o: &mut String, end_us: f64, max_step_ns: f64, stop: Option<&str>, wr: &str) {
     let _ = writeln!(o, "\n.options method=gear reltol=2e-3\n.control\nset num_threads=1\necho \"# results of {DECK_FILE}\" > {RESULTS_FILE}");
     if let Some(c) = stop {
         let _ = writeln!(o, "stop when {c}");
     }
-    let _ = writeln!(o, "tran 0.5n {end_us}u 0 {}n", pb::MAX_STEP_NS);
+    let _ = writeln!(o, "tran 0.5n {end_us}u 0 {max_step_ns}n");
     let _ = writeln!(o, "wrdata wave.txt {wr}");
     let _ = writeln!(o, "echo \"done\" >> {RESULTS_FILE}\nquit\n.endc\n.end");
 }
@@ -359,7 +363,7 @@ fn decks(tile: &Tile, c: &str, t: i32, lvl: usize, trip: f64, has: &dyn Fn(&str)
         let mut o = head_to_control(&pb::startup_deck(&Point { vdd: pb::startup_vdd(), stopped: false, ..at("start-up, Gear", lvl) }, trip));
         // past the crossing by as much as the primary runs (the crossing itself read in Rust)
         let stop = format!("v(vbb) < {}", trip + pb::STARTUP_NEAR_V - pb::STARTUP_PAST_V);
-        control_gear(&mut o, pb::STARTUP_END_US, Some(&stop), "v(vbb) v(vdd)");
+        control_gear_at(&mut o, pb::STARTUP_END_US, pb::STARTUP_MAX_STEP_NS, Some(&stop), "v(vbb) v(vdd)");
         out.push(("xstart", o));
     }
     if has("vbbgen.idle") {
@@ -410,10 +414,10 @@ pub fn plan(ctx: &BenchCtx, base: &Path, well: &Path, trims: &[Trim], pts: &[(St
         }
     }
     out.sort_by_key(|j| match j.name {
-        "xstart" => 0,
-        "xripple" => 1,
-        "xline" => 2,
-        "xpd" => 3,
+        "xpd" => 0,
+        "xstart" => 1,
+        "xripple" => 2,
+        "xline" => 3,
         _ => 4,
     });
     Ok(out)

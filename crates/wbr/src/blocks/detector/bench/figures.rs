@@ -13,7 +13,10 @@ pub struct Figures {
     pub view: String,
     pub base: PathBuf,
     pub corners: Vec<String>,
+    /// The design's TC codes, and those the trim-and-trip decks ran (every one, or in the short
+    /// form after extraction the ends and the design code: `bench::codes_run`).
     pub codes: usize,
+    pub run: Vec<usize>,
     pub temps: Vec<i32>,
 }
 
@@ -68,7 +71,7 @@ impl Figures {
         for corner in &self.corners {
             let (mut tcs, mut tracks) = (vec![], vec![]);
             let mut row = format!("  {corner:<3}");
-            for code in 0..self.codes {
+            for &code in &self.run {
                 let Some(fd) = Self::found(trips, corner, code) else {
                     tcs.push(f64::NAN);
                     tracks.push(f64::NAN);
@@ -120,7 +123,7 @@ impl Figures {
             let mut row = format!("  {corner:<3}");
             for &t in &self.temps {
                 let mut deltas = vec![];
-                for code in 0..self.codes {
+                for &code in &self.run {
                     let Some(fd) = Self::found(trips, corner, code) else {
                         deltas.push(f64::NAN);
                         continue;
@@ -152,7 +155,7 @@ impl Figures {
             let mut row = format!("  {corner:<3}");
             for &t in &self.temps {
                 let mut worst = vec![];
-                for code in 0..self.codes {
+                for &code in &self.run {
                     let Some(fd) = Self::found(trips, corner, code) else {
                         if ends.contains(&code) {
                             worst.push(f64::NAN);

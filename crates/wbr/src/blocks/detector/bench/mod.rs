@@ -10,7 +10,8 @@
 //! `ngspice.log`), one corner a deck, its loops (trim steps, temperatures, supplies) inside
 //! `.control`. Ideal sources only.
 //!
-//! 1. Trim and trip (`trip_<corner>_tc<code>`, every corner x TC code 0..15): the level trim at
+//! 1. Trim and trip (`trip_<corner>_tc<code>`, every corner x TC code 0..15; the short form
+//!    after extraction at codes 0, TC_NOM and 15, `codes_run`): the level trim at
 //!    27 C, then the trip at -30..100 C in 10 C steps and 27 C (and the `--temps`), at that code;
 //!    in the same deck the line (the trip at VDD 1.1 and 1.3 V) and the idle current at the
 //!    `--temps`. Tables trip.tsv, tc.tsv, line.tsv, idle.tsv; figures `tc_range`, `vbb_track`,
@@ -78,6 +79,15 @@ struct Deck {
     dir: PathBuf,
 }
 
+/// The TC codes the trim-and-trip decks run: every one; in the short form after extraction,
+/// the ends of the trim and the design code, the codes the rows read (tc_range: the ends,
+/// the TC growing with the code; line: its largest, at the steep end; idle: both ends;
+/// vbb_track: its worst over these) and the cross-check holds. The schematic runs every code
+/// in both forms, and the full form every code after extraction too.
+pub fn codes_run(codes: usize, short: bool, view: &str) -> Vec<usize> {
+    if short && view == "post" { vec![0, TC_NOM, codes - 1] } else { (0..codes).collect() }
+}
+
 /// Sorted, without repeats.
 fn union(a: &[i32], b: &[i32]) -> Vec<i32> {
     let mut v: Vec<i32> = a.iter().chain(b).copied().collect();
@@ -126,6 +136,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     if design.lvl_codes() != deck::LVL_MAX + 1 || codes != 1 << deck::TC_BITS {
         return Err(format!("bench detector: the decks drive {} TC and {} LVL bits; the design has {codes} TC and {} LVL codes", deck::TC_BITS, deck::LVL_BITS, design.lvl_codes()));
     }
+    let run_codes = codes_run(codes, short, &ctx.view);
     let trip_temps = if short { union(&[TC_SPAN.0, 27, TC_SPAN.1], &ctx.temps) } else { union(&TRIP_TEMPS, &ctx.temps) };
     let plan = trip::Plan { temps: trip_temps.clone(), line_temps: ctx.temps.clone(), line_vdds: LINE_VDDS.to_vec(), idle_temps: ctx.temps.clone() };
     let steps = 2;
@@ -135,7 +146,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
     for corner in &ctx.corners {
         let netlist = dut::netlist_for(ctx, corner)?;
         let d = dut::read(&netlist)?;
-        for code in 0..codes {
+        for &code in &run_codes {
             let s = Setup {
                 title: format!("detector trim and trip: corner {corner}, TC code {code}"),
                 section: corner.clone(),
@@ -177,9 +188,10 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         }
     }
     println!(
-        "bench detector ({} view): step 1 of {steps}: trim and trip, line, idle ({} corners x {codes} TC codes){}: {} decks, {} jobs",
+        "bench detector ({} view): step 1 of {steps}: trim and trip, line, idle ({} corners x {} TC codes){}: {} decks, {} jobs",
         ctx.view,
         ctx.corners.len(),
+        if run_codes.len() == codes { format!("{codes}") } else { format!("{} of the {codes}: {run_codes:?}", run_codes.len()) },
         if mc_runs > 0 { format!(", Monte Carlo ({mc_runs} runs)") } else { String::new() },
         decks.len(),
         ctx.jobs
@@ -199,7 +211,7 @@ pub fn bench(ctx: &BenchCtx) -> Result<(), String> {
         }
     }
     println!("  step 1 done in {:.0} s", started.elapsed().as_secs_f64());
-    let fig = figures::Figures { view: ctx.view.clone(), base: base.clone(), corners: ctx.corners.clone(), codes, temps: ctx.temps.clone() };
+    let fig = figures::Figures { view: ctx.view.clone(), base: base.clone(), corners: ctx.corners.clone(), codes, run: run_codes.clone(), temps: ctx.temps.clone() };
     fig.trip(&trips)?;
     fig.line(&trips)?;
     fig.idle(&trips)?;

@@ -21,7 +21,8 @@ Now built, each a block signed off by the same flow (`wbr blocks` lists them):
   trim (TC[3:0]), the level ladder (LVL[6:0]) and the low-current comparator driving OSC_ON, whose
   route leaves between grounded shields (the `osc_shield` check). Its parts `det_pair`,
   `det_ladder` and `det_cmp` are blocks signed off alone too. Benches before and after extraction:
-  each die trimmed at 27 °C, the trip VBB against temperature for all 16 TC codes at 5 corners,
+  each die trimmed at 27 °C, the trip VBB against temperature for all 16 TC codes at 5 corners
+  (CI's short form after extraction: codes 0, 6 and 15, the codes the rows read),
   line, idle, the comparator, 40 mismatch runs; each figure cross-checked by a second deck;
   `reports/detector.md`.
 
