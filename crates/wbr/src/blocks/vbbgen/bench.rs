@@ -108,14 +108,17 @@ pub const STARTUP_PAST_V: f64 = 0.010;
 /// Open loop: the well levels held in turn, V, each for OPEN_HOLD_US after the boost's enable
 /// has risen (OPEN_START_US), the current averaged over its last OPEN_AVG_US. From 0 V to -VDD,
 /// the deepest a single stage swinging VDD can pull: the lowest VBB lies between two of them
-/// (the loop is broken at OSC_ON, so levels past the detector's trip still pump).
+/// (the loop is broken at OSC_ON, so levels past the detector's trip still pump). The ring runs
+/// throughout, the costliest microseconds of all the decks: a level's pump settles in a few
+/// of its 17-24 MHz cycles, so a 2 us hold and its last 1 us (some 20 cycles) do.
 pub const OPEN_LEVELS: [f64; 7] = [0.0, -0.2, -0.4, -0.6, -0.8, -1.0, -1.2];
 pub const OPEN_START_US: f64 = 8.0;
-pub const OPEN_HOLD_US: f64 = 3.0;
-pub const OPEN_AVG_US: f64 = 1.5;
+pub const OPEN_HOLD_US: f64 = 2.0;
+pub const OPEN_AVG_US: f64 = 1.0;
 /// The ring's frequency: periods timed on the schematic's ring output (the extracted tile has
 /// no name for it) over the -0.4 V level's averaging window, OSC_ON high: 8 periods fit the
-/// 1.5 us window down to 5.3 MHz (the analysis' slowest ring, ss, ran at 7.9 MHz).
+/// 1 us window down to 8 MHz (the analysis' slowest ring, ss, ran at 7.9 MHz at L 3.6 um; the
+/// drawn ring, L 2.5 um, at 17.4 MHz).
 pub const RING_PERIODS: usize = 8;
 
 /// The schematic's ring output, as ngspice names it inside the bench's tile (`Xdut`).

@@ -44,9 +44,10 @@ use crate::blocks::detector::design::TC_NOM;
 use crate::blocks::detector::xcheck::compare::{Line, checker_worst, worst_line};
 use crate::spec::measure::{self, Measurement};
 
-/// The charge deck's holds: at 0 V (the keeper, then both stages), then each level, us.
+/// The charge deck's holds: at 0 V (the keeper, then both stages), then each level, us (the
+/// currents averaged over each hold's last 1.5 us, after the step's 0.5 us).
 pub const HOLD0_US: f64 = 10.0;
-pub const HOLD_US: f64 = 3.0;
+pub const HOLD_US: f64 = 2.0;
 pub const XPD_LEVELS: [f64; 7] = [-0.1, -0.2, -0.3, -0.4, -0.7, -1.0, -1.3];
 /// The fast steps between levels, ns: the well's displacement current (pF x V/ns, mA) dwarfs
 /// the pump's (a microampere) so the charge a step moves is the capacitance's.
