@@ -282,6 +282,10 @@ fn head(p: &Point) -> String {
         let _ = writeln!(o, "Vhctl hctl 0 pwl(0 1 {T0_US}u 1 {}u 0)", T0_US + 0.001);
         let _ = writeln!(o, ".model hold_sw sw vt=0.5 vh=0.1 ron=1 roff=1e13");
     }
+    // only the waveforms the decks read are kept: by default ngspice keeps every node of the
+    // extracted tile at every time point, some 0.8 GB a ring-on deck, which with both views'
+    // decks side by side and the other tests' ran the machine out of memory
+    let _ = writeln!(o, ".save v(vbb) v(osc) v(vdd) i(vdd){}", if p.vbb.is_some() { " i(vbbs)" } else { "" });
     let _ = writeln!(o, "\n* the tile, and the 16x16 array's p-well as extracted (hold state)");
     o += &p.dut.instance("Xdut");
     let _ = writeln!(o, "Xwell vbb vdd vss {}", crate::bench::well_load::SUBCKT);
@@ -459,6 +463,9 @@ pub fn open_deck(p: &Point, ring: Option<&str>) -> String {
     // stays out of I(VDD)
     let _ = writeln!(o, "\n* open loop: OSC_ON held low until T0 (the stopped state), then high (bench stimulus)");
     let _ = writeln!(o, "Vopen {} 0 pwl(0 0 {T0_US}u 0 {}u {})", dut::OSC, T0_US + 0.001, vdd());
+    if let Some(node) = ring {
+        let _ = writeln!(o, ".save v({node})");
+    }
     control(&mut o);
     let end = T0_US + OPEN_START_US + OPEN_LEVELS.len() as f64 * OPEN_HOLD_US;
     let _ = writeln!(o, "tran 1n {end}u 0 {MAX_STEP_NS}n");

@@ -160,6 +160,9 @@ pub fn xpd_deck(p: &Point, ring: Option<&str>) -> String {
     let mut o = head_to_control(&pb::open_deck(p, None));
     let end = pb::T0_US + HOLD0_US + XPD_LEVELS.len() as f64 * HOLD_US;
     let probe = ring.map(|n| format!(" v({n})")).unwrap_or_default();
+    if !probe.is_empty() {
+        let _ = writeln!(o, ".save{probe}");
+    }
     control_gear(&mut o, end, None, &format!("i(vbbs) i(vdd) v(vbb) v(osc){probe}"));
     o
 }

@@ -204,6 +204,10 @@ fn head(x: &XDeck, what: &str, vbb_wave: &dyn Fn(usize) -> String) -> Result<Str
         let nodes: Vec<String> = x.ports.iter().map(|p| node(p, k, d.code, d.lvl)).collect::<Result<_, _>>()?;
         let _ = writeln!(o, "x{k} {} detector", nodes.join(" "));
     }
+    // only what the measurements read is kept (every node of 7 or 8 extracted detectors at
+    // every time point took some 0.8 GB a deck)
+    let saves: Vec<String> = (0..x.duts.len()).map(|k| format!("v(osc{k}) v(vbb{k}) v(vo{k}) v(vr{k}) i(vdd{k})")).collect();
+    let _ = writeln!(o, ".save {}", saves.join(" "));
     let _ = writeln!(o, "\n.control\nset num_threads=1\necho \"# results of {DECK}\" > {RESULTS}");
     Ok(o)
 }
