@@ -24,40 +24,40 @@ Area: 239.685 x 46.14 um = 11059 um² (detector, pump and CFF: the generator's a
 
 ## Closed loop
 
-Each die trimmed once at 27 °C (TC code 6, the LVL code nearest -0.4 V by the detector's DC trim; the same codes in both views). Pump-down: the loop at its deepest level, VBB 0 -> -0.4 V. Ripple and level: VBB over 25..55 us after the start from 0 V. Line: VDD 1.2 -> 1.3 -> 1.1 V in 1 us steps, the mean over the last 4 us of each 8 us hold. Idle: VBB held 10 mV past the DC trip, OSC_ON low. Start-up: VDD from 0 in 1 us.
+Each die trimmed once at 27 °C (TC code 6, the LVL code nearest -0.4 V by the detector's DC trim; the same codes in both views). Pump-down: the loop at its deepest level, VBB 0 -> -0.4 V from the stopped pump. Ripple and level: VBB over 25..55 us after the same start, the trimmed codes. Line: from the same start, VDD 1.2 -> 1.3 -> 1.1 V in 1 us steps from 25 us after it, the mean over the last 4 us of each 8 us hold. Idle: VBB held 10 mV past the DC trip, OSC_ON low. Start-up: VDD from 0 in 1 us.
 
 
 ### pump-down, 0 -> -0.4 V, us (pumpdown, limit < 20 us)
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | 5.55 | 7.40 | PASS |
-| ss_-30C | 8.73 | 17.79 | PASS |
-| ff_100C | 4.24 | 4.97 | PASS |
+| tt_27C | 5.51 | 7.45 | PASS |
+| ss_-30C | 8.65 | 17.59 | PASS |
+| ff_100C | 4.20 | 4.92 | PASS |
 
 ### regulated ripple, mV p-p (ripple, limit < 20 mV p-p)
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | 8.55 | 9.16 | PASS |
-| ss_-30C | 29.75 | 40.68 | FAIL |
-| ff_100C | 5.05 | 4.58 | PASS |
+| tt_27C | 7.21 | 8.11 | PASS |
+| ss_-30C | 25.52 | 40.30 | FAIL |
+| ff_100C | 6.71 | 4.86 | PASS |
 
 ### regulated VBB against its programmed line, mV (vbbgen.track, limit |x| <= 30 mV)
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | 2.0 | 2.0 | PASS |
-| ss_-30C | 3.3 | 2.3 | PASS |
-| ff_100C | 13.7 | 13.5 | PASS |
+| tt_27C | 1.7 | 2.4 | PASS |
+| ss_-30C | 3.2 | 2.4 | PASS |
+| ff_100C | 13.9 | 13.4 | PASS |
 
 ### regulated VBB move, VDD 1.3 V against 1.1 V, mV (vbbgen.line, limit < 30 mV)
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | 90.8 | 79.6 | FAIL |
-| ss_-30C | 81.5 | 116.9 | FAIL |
-| ff_100C | 78.7 | 75.7 | FAIL |
+| tt_27C | 94.5 | 79.6 | FAIL |
+| ss_-30C | 79.5 | 141.7 | FAIL |
+| ff_100C | 80.6 | 70.8 | FAIL |
 
 ### idle current, oscillator gated off, uA (vbbgen.idle, limit < 2 uA)
 
@@ -87,38 +87,38 @@ Each die trimmed once at 27 °C (TC code 6, the LVL code nearest -0.4 V by the d
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | -0.975 | -0.813 | PASS |
-| ss_-30C | -0.902 | -0.813 | PASS |
-| ff_100C | -0.938 | -0.792 | PASS |
+| tt_27C | -0.946 | -0.790 | PASS |
+| ss_-30C | -0.917 | -0.743 | PASS |
+| ff_100C | -0.894 | -0.839 | PASS |
 
 ### charge efficiency at -0.4 V, open loop (vbbgen.eff, limit measured)
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | 0.171 | 0.100 | PASS |
-| ss_-30C | 0.130 | 0.041 | PASS |
-| ff_100C | 0.189 | 0.116 | PASS |
+| tt_27C | 0.168 | 0.093 | PASS |
+| ss_-30C | 0.149 | 0.042 | PASS |
+| ff_100C | 0.163 | 0.115 | PASS |
 
 ### ring frequency, OSC_ON high (schematic; the analysis' ring at L 3.6 um: 7.9-13.6 MHz over corners and temperatures), MHz (vbbgen.ring_f, limit measured)
 
 | corner | schematic | extracted | pass |
 |---|---|---|---|
-| tt_27C | 21.19 | - | PASS |
-| ss_-30C | 17.44 | - | PASS |
-| ff_100C | 23.75 | - | PASS |
+| tt_27C | 20.93 | - | PASS |
+| ss_-30C | 17.04 | - | PASS |
+| ff_100C | 23.56 | - | PASS |
 
 ## Open loop: the pump's load line
 
-The loop broken at OSC_ON (a bench source holds it high), the detector at its deepest level, VBB held by a source at each level for 3 us after the boost's enable has risen; the current the pump takes out of the well, averaged over the last 1.5 us of each hold, uA. The lowest VBB is where it changes sign.
+The loop broken at OSC_ON (a bench source holds it high), the detector at its deepest level, VBB held by a source at each level for 2 us after the boost's enable has risen; the current the pump takes out of the well, averaged over the last 1 us of each hold, uA. The lowest VBB is where it changes sign.
 
 | view | corner | 0 V | -0.2 V | -0.4 V | -0.6 V | -0.8 V | -1 V | -1.2 V |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| pre | tt 27 °C | 1.119 | 1.042 | 0.934 | 0.794 | 0.458 | -0.065 | -0.344 |
-| pre | ss -30 °C | 0.640 | 0.573 | 0.490 | 0.389 | 0.216 | -0.209 | -0.205 |
-| pre | ff 100 °C | 1.687 | 1.569 | 1.386 | 0.885 | 0.308 | -0.139 | -0.078 |
-| post | tt 27 °C | 0.823 | 0.741 | 0.657 | 0.522 | 0.038 | -0.537 | -0.076 |
-| post | ss -30 °C | 0.318 | 0.263 | 0.208 | 0.146 | 0.026 | -0.368 | -0.084 |
-| post | ff 100 °C | 1.397 | 1.271 | 1.093 | 0.624 | -0.025 | -0.267 | -0.056 |
+| pre | tt 27 °C | 1.126 | 1.032 | 0.913 | 0.772 | 0.358 | -0.133 | -0.383 |
+| pre | ss -30 °C | 0.635 | 0.562 | 0.494 | 0.284 | 0.198 | -0.140 | -0.256 |
+| pre | ff 100 °C | 1.869 | 1.526 | 1.356 | 0.858 | 0.239 | -0.271 | -0.133 |
+| post | tt 27 °C | 0.834 | 0.732 | 0.647 | 0.515 | -0.026 | -0.295 | -0.133 |
+| post | ss -30 °C | 0.322 | 0.267 | 0.207 | 0.127 | -0.051 | -0.246 | -0.197 |
+| post | ff 100 °C | 1.382 | 1.263 | 1.077 | 0.601 | 0.121 | -0.493 | -0.134 |
 
 ## Waveforms
 
@@ -126,16 +126,18 @@ The loop broken at OSC_ON (a bench source holds it high), the detector at its de
 
 ![start-up from VDD = 0](vbbgen/startup.svg)
 
-![regulation, then the line steps at 58 and 67 us](vbbgen/loop.svg)
+![pump-down and regulation from the stopped state at 3 us, the window 28..58 us](vbbgen/ripple.svg)
+
+![line steps: VDD to 1.3 V at 28 us, to 1.1 V at 37 us](vbbgen/line.svg)
 
 
 ## Every figure, pre
 
 | corner | temp | lvl | trip_V | prog_V | level_V | track_mV | pumpdown_us | ripple_mV | line_mV | idle_uA | startup_us | startup_peak_mV | iout_uA | eff | reach_V | ring_MHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 83 | -0.3995 | -0.3995 | -0.3975 | 2.05 | 5.551 | 8.55 | 90.83 | 0.3169 | 32.12 | 467.0 | -1.119,-1.042,-0.934,-0.794,-0.458,0.065,0.344 | 0.171 | -0.975 | 21.19 |
-| ss | -30 | 90 | -0.3595 | -0.3536 | -0.3503 | 3.30 | 8.726 | 29.75 | 81.48 | 0.1575 | 93.28 | 501.3 | -0.640,-0.573,-0.490,-0.389,-0.216,0.209,0.205 | 0.130 | -0.902 | 17.44 |
-| ff | 100 | 76 | -0.4756 | -0.4603 | -0.4740 | 13.70 | 4.240 | 5.05 | 78.74 | 0.6910 | 22.62 | 335.4 | -1.687,-1.569,-1.386,-0.885,-0.308,0.139,0.078 | 0.189 | -0.938 | 23.75 |
+| tt | 27 | 83 | -0.3995 | -0.3995 | -0.3978 | 1.72 | 5.514 | 7.21 | 94.55 | 0.3169 | 32.12 | 467.0 | -1.126,-1.032,-0.913,-0.772,-0.358,0.133,0.383 | 0.168 | -0.946 | 20.93 |
+| ss | -30 | 90 | -0.3595 | -0.3536 | -0.3504 | 3.24 | 8.649 | 25.52 | 79.51 | 0.1575 | 93.28 | 501.3 | -0.635,-0.562,-0.494,-0.284,-0.198,0.140,0.256 | 0.149 | -0.917 | 17.04 |
+| ff | 100 | 76 | -0.4756 | -0.4603 | -0.4742 | 13.86 | 4.200 | 6.71 | 80.65 | 0.6910 | 22.62 | 335.4 | -1.869,-1.526,-1.356,-0.858,-0.239,0.271,0.133 | 0.163 | -0.894 | 23.56 |
 
 Trims (corner, LVL code, DC trip at -30, 27, 100 °C):
 
@@ -152,9 +154,9 @@ tt	15	55	-0.31550	-0.40050	-0.51686
 
 | corner | temp | lvl | trip_V | prog_V | level_V | track_mV | pumpdown_us | ripple_mV | line_mV | idle_uA | startup_us | startup_peak_mV | iout_uA | eff | reach_V | ring_MHz |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 83 | -0.3995 | -0.3995 | -0.3975 | 1.99 | 7.399 | 9.16 | 79.62 | 0.3168 | nan | nan | -0.823,-0.741,-0.657,-0.522,-0.038,0.537,0.076 | 0.100 | -0.813 | nan |
-| ss | -30 | 90 | -0.3595 | -0.3536 | -0.3513 | 2.28 | 17.789 | 40.68 | 116.85 | 0.1575 | nan | nan | -0.318,-0.263,-0.208,-0.146,-0.026,0.368,0.084 | 0.041 | -0.813 | nan |
-| ff | 100 | 76 | -0.4756 | -0.4603 | -0.4738 | 13.48 | 4.971 | 4.58 | 75.73 | 0.6909 | nan | nan | -1.397,-1.271,-1.093,-0.624,0.025,0.267,0.056 | 0.116 | -0.792 | nan |
+| tt | 27 | 83 | -0.3995 | -0.3995 | -0.3971 | 2.36 | 7.449 | 8.11 | 79.62 | 0.3168 | nan | nan | -0.834,-0.732,-0.647,-0.515,0.026,0.295,0.133 | 0.093 | -0.790 | nan |
+| ss | -30 | 90 | -0.3595 | -0.3536 | -0.3512 | 2.37 | 17.594 | 40.30 | 141.73 | 0.1575 | nan | nan | -0.322,-0.267,-0.207,-0.127,0.051,0.246,0.197 | 0.042 | -0.743 | nan |
+| ff | 100 | 76 | -0.4756 | -0.4603 | -0.4737 | 13.38 | 4.923 | 4.85 | 70.75 | 0.6909 | nan | nan | -1.382,-1.263,-1.077,-0.601,-0.121,0.493,0.134 | 0.115 | -0.839 | nan |
 
 Trims (corner, LVL code, DC trip at -30, 27, 100 °C):
 
@@ -173,74 +175,74 @@ Second decks written another way (`wbr xcheck vbbgen`, see `blocks/vbbgen/xcheck
 
 | figure | corner | primary | second | metric | value | lo | hi | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ripple | ff_100C | 5.046 | 5.486074999999979 | diff | 0.4401 | -1.5138 | 1.5138 | agree | primary 5.0460 mV, second deck 5.4861 mV |
-| line | ff_100C | 78.741 | 77.94961451773419 | diff | -0.7914 | -15.7482 | 15.7482 | agree | primary 78.7410 mV, second deck 77.9496 mV |
-| track | ff_100C | 13.704 | 13.889910476556022 | diff | 0.1859 | -3 | 3 | agree | primary 13.7040 mV, second deck 13.8899 mV |
-| ripple | ss_-30C | 29.747 | 31.772964999999985 | diff | 2.0260 | -8.9241 | 8.9241 | agree | primary 29.7470 mV, second deck 31.7730 mV |
-| line | ss_-30C | 81.476 | 81.06552831668229 | diff | -0.4105 | -16.2952 | 16.2952 | agree | primary 81.4760 mV, second deck 81.0655 mV |
-| track | ss_-30C | 3.297 | 3.311028188734244 | diff | 0.0140 | -3 | 3 | agree | primary 3.2970 mV, second deck 3.3110 mV |
-| ripple | tt_27C | 8.551 | 8.498471999999978 | diff | -0.0525 | -2.5653 | 2.5653 | agree | primary 8.5510 mV, second deck 8.4985 mV |
-| line | tt_27C | 90.826 | 91.99308938029537 | diff | 1.1671 | -18.1652 | 18.1652 | agree | primary 90.8260 mV, second deck 91.9931 mV |
-| track | tt_27C | 2.048 | 0.8272612113530697 | diff | -1.2207 | -3 | 3 | agree | primary 2.0480 mV, second deck 0.8273 mV |
+| pumpdown | ff_100C | 4.1997 | 4.507824398338494 | ratio | 1.0734 | 0.75 | 1.33 | agree | primary 4.1997 us, second deck 4.5078 us |
+| reach | ff_100C | -0.894 | -0.8729829385786199 | diff | 0.0210 | -0.17880000000000001 | 0.17880000000000001 | agree | primary -0.8940 V, second deck -0.8730 V |
+| eff | ff_100C | 0.1629 | 0.1568938769446027 | ratio | 0.9631 | 0.8 | 1.25 | agree | primary 0.1629 , second deck 0.1569  |
+| ring_f | ff_100C | 23.564 | 23.27902317542042 | ratio | 0.9879 | 0.95 | 1.05 | agree | primary 23.5640 MHz, second deck 23.2790 MHz |
+| pumpdown | ss_-30C | 8.6485 | 9.252032502390648 | ratio | 1.0698 | 0.75 | 1.33 | agree | primary 8.6485 us, second deck 9.2520 us |
+| reach | ss_-30C | -0.917 | -0.8984991299191515 | diff | 0.0185 | -0.1834 | 0.1834 | agree | primary -0.9170 V, second deck -0.8985 V |
+| eff | ss_-30C | 0.149 | 0.11987311078168336 | ratio | 0.8045 | 0.8 | 1.25 | agree | primary 0.1490 , second deck 0.1199  |
+| ring_f | ss_-30C | 17.039 | 16.79449901265324 | ratio | 0.9857 | 0.95 | 1.05 | agree | primary 17.0390 MHz, second deck 16.7945 MHz |
+| pumpdown | tt_27C | 5.5144 | 5.917105218149466 | ratio | 1.0730 | 0.75 | 1.33 | agree | primary 5.5144 us, second deck 5.9171 us |
+| reach | tt_27C | -0.946 | -0.8896363557762266 | diff | 0.0564 | -0.1892 | 0.1892 | agree | primary -0.9460 V, second deck -0.8896 V |
+| eff | tt_27C | 0.1684 | 0.15816987121162893 | ratio | 0.9393 | 0.8 | 1.25 | agree | primary 0.1684 , second deck 0.1582  |
+| ring_f | tt_27C | 20.931 | 20.803678660594887 | ratio | 0.9939 | 0.95 | 1.05 | agree | primary 20.9310 MHz, second deck 20.8037 MHz |
 | startup | ff_100C | 22.624 | 22.661024754084202 | ratio | 1.0016 | 0.85 | 1.18 | agree | primary 22.6240 us, second deck 22.6610 us |
 | startup_peak | ff_100C | 335.4 | 335.438756 | diff | 0.0388 | -33.54 | 33.54 | agree | primary 335.4000 mV, second deck 335.4388 mV |
 | startup | ss_-30C | 93.283 | 93.30588339764375 | ratio | 1.0002 | 0.85 | 1.18 | agree | primary 93.2830 us, second deck 93.3059 us |
 | startup_peak | ss_-30C | 501.3 | 501.313072 | diff | 0.0131 | -50.13 | 50.13 | agree | primary 501.3000 mV, second deck 501.3131 mV |
 | startup | tt_27C | 32.122 | 32.61179567848912 | ratio | 1.0152 | 0.85 | 1.18 | agree | primary 32.1220 us, second deck 32.6118 us |
 | startup_peak | tt_27C | 467 | 466.99541 | diff | -0.0046 | -46.7 | 46.7 | agree | primary 467.0000 mV, second deck 466.9954 mV |
-| pumpdown | ff_100C | 4.2398 | 4.482801342347994 | ratio | 1.0573 | 0.75 | 1.33 | agree | primary 4.2398 us, second deck 4.4828 us |
-| reach | ff_100C | -0.938 | -0.9230497416195674 | diff | 0.0150 | -0.1876 | 0.1876 | agree | primary -0.9380 V, second deck -0.9230 V |
-| eff | ff_100C | 0.1892 | 0.16320336948419203 | ratio | 0.8626 | 0.8 | 1.25 | agree | primary 0.1892 , second deck 0.1632  |
-| ring_f | ff_100C | 23.746 | 23.249963614189358 | ratio | 0.9791 | 0.95 | 1.05 | agree | primary 23.7460 MHz, second deck 23.2500 MHz |
-| pumpdown | ss_-30C | 8.726 | 9.307146234265513 | ratio | 1.0666 | 0.75 | 1.33 | agree | primary 8.7260 us, second deck 9.3071 us |
-| reach | ss_-30C | -0.902 | -0.9376170025272841 | diff | -0.0356 | -0.1804 | 0.1804 | agree | primary -0.9020 V, second deck -0.9376 V |
-| eff | ss_-30C | 0.1295 | 0.11836215181032654 | ratio | 0.9140 | 0.8 | 1.25 | agree | primary 0.1295 , second deck 0.1184  |
-| ring_f | ss_-30C | 17.437 | 16.993589298561545 | ratio | 0.9746 | 0.95 | 1.05 | agree | primary 17.4370 MHz, second deck 16.9936 MHz |
-| pumpdown | tt_27C | 5.5507 | 5.864206688176372 | ratio | 1.0565 | 0.75 | 1.33 | agree | primary 5.5507 us, second deck 5.8642 us |
-| reach | tt_27C | -0.975 | -0.9348737183845253 | diff | 0.0401 | -0.195 | 0.195 | agree | primary -0.9750 V, second deck -0.9349 V |
-| eff | tt_27C | 0.1714 | 0.16239804145188 | ratio | 0.9475 | 0.8 | 1.25 | agree | primary 0.1714 , second deck 0.1624  |
-| ring_f | tt_27C | 21.192 | 20.988304741112476 | ratio | 0.9904 | 0.95 | 1.05 | agree | primary 21.1920 MHz, second deck 20.9883 MHz |
-| idle | ff_100C | 0.691 | 0.6943729666278122 | ratio | 1.0049 | 0.9 | 1.1 | agree | primary 0.6910 uA, second deck 0.6944 uA |
-| idle | ss_-30C | 0.1575 | 0.157521939390644 | ratio | 1.0001 | 0.9 | 1.1 | agree | primary 0.1575 uA, second deck 0.1575 uA |
-| idle | tt_27C | 0.3169 | 0.3169035595524044 | ratio | 1.0000 | 0.9 | 1.1 | agree | primary 0.3169 uA, second deck 0.3169 uA |
-| pumpdown_pre worst | ss_-30C | 9.307146234265513 | 9.307146234265513 | diff | 0.0000 | -3.07135825730762 | 0 | agree | checker's worst corner ss_-30C: second deck 9.3071 us there; its own worst is ss_-30C (9.3071 us) |
-| ripple_pre worst | ss_-30C | 31.772964999999985 | 31.772964999999985 | diff | 0.0000 | -9.531889499999995 | 0 | agree | checker's worst corner ss_-30C: second deck 31.7730 mV there; its own worst is ss_-30C (31.7730 mV) |
-| vbbgen.track_pre worst | ff_100C | 13.889910476556022 | 13.889910476556022 | diff | 0.0000 | -3 | 0 | agree | checker's worst corner ff_100C: second deck 13.8899 mV there; its own worst is ff_100C (13.8899 mV) |
-| vbbgen.line_pre worst | tt_27C | 91.99308938029537 | 91.99308938029537 | diff | 0.0000 | -18.398617876059074 | 0 | agree | checker's worst corner tt_27C: second deck 91.9931 mV there; its own worst is tt_27C (91.9931 mV) |
-| vbbgen.idle_pre worst | ff_100C | 0.6943729666278122 | 0.6943729666278122 | diff | 0.0000 | -0.06943729666278128 | 0 | agree | checker's worst corner ff_100C: second deck 0.6944 uA there; its own worst is ff_100C (0.6944 uA) |
-| tc | tt code 0 | -0.0546 | -0.04230769230769192 | diff | 0.0123 | -0.15 | 0.15 | agree | primary -0.0546 mV/C, second deck -0.0423 mV/C |
-| tc | tt code 15 | -1.5196 | -1.5489230769230768 | diff | -0.0293 | -0.15 | 0.15 | agree | primary -1.5196 mV/C, second deck -1.5489 mV/C |
-| tc_margin | tt | 0.3196 | 0.3489230769230769 | diff | 0.0293 | -0.12 | 0.12 | agree | primary 0.3196 mV/C, second deck 0.3489 mV/C |
+| ripple | ff_100C | 6.714 | 5.475711999999966 | diff | -1.2383 | -2.0142 | 2.0142 | agree | primary 6.7140 mV, second deck 5.4757 mV |
+| track | ff_100C | 13.861 | 13.846169580062961 | diff | -0.0148 | -3 | 3 | agree | primary 13.8610 mV, second deck 13.8462 mV |
+| ripple | ss_-30C | 25.517 | 31.389769999999984 | diff | 5.8728 | -7.655099999999999 | 7.655099999999999 | agree | primary 25.5170 mV, second deck 31.3898 mV |
+| track | ss_-30C | 3.237 | 3.3141262082062584 | diff | 0.0771 | -3 | 3 | agree | primary 3.2370 mV, second deck 3.3141 mV |
+| ripple | tt_27C | 7.205 | 6.261533000000041 | diff | -0.9435 | -2.1614999999999998 | 2.1614999999999998 | agree | primary 7.2050 mV, second deck 6.2615 mV |
+| track | tt_27C | 1.719 | 2.0714984968634997 | diff | 0.3525 | -3 | 3 | agree | primary 1.7190 mV, second deck 2.0715 mV |
+| line | ff_100C | 80.649 | 79.13871567319863 | diff | -1.5103 | -16.1298 | 16.1298 | agree | primary 80.6490 mV, second deck 79.1387 mV |
+| line | ss_-30C | 79.507 | 79.61097946449081 | diff | 0.1040 | -15.901400000000002 | 15.901400000000002 | agree | primary 79.5070 mV, second deck 79.6110 mV |
+| line | tt_27C | 94.548 | 90.82837408637107 | diff | -3.7196 | -18.9096 | 18.9096 | agree | primary 94.5480 mV, second deck 90.8284 mV |
+| idle | ff_100C | 0.691 | 0.6943661584502001 | ratio | 1.0049 | 0.9 | 1.1 | agree | primary 0.6910 uA, second deck 0.6944 uA |
+| idle | ss_-30C | 0.1575 | 0.15752194262389146 | ratio | 1.0001 | 0.9 | 1.1 | agree | primary 0.1575 uA, second deck 0.1575 uA |
+| idle | tt_27C | 0.3169 | 0.31690353039523955 | ratio | 1.0000 | 0.9 | 1.1 | agree | primary 0.3169 uA, second deck 0.3169 uA |
+| pumpdown_pre worst | ss_-30C | 9.252032502390648 | 9.252032502390648 | diff | 0.0000 | -3.0531707257889145 | 0 | agree | checker's worst corner ss_-30C: second deck 9.2520 us there; its own worst is ss_-30C (9.2520 us) |
+| ripple_pre worst | ss_-30C | 31.389769999999984 | 31.389769999999984 | diff | 0.0000 | -9.416930999999995 | 0 | agree | checker's worst corner ss_-30C: second deck 31.3898 mV there; its own worst is ss_-30C (31.3898 mV) |
+| vbbgen.track_pre worst | ff_100C | 13.846169580062961 | 13.846169580062961 | diff | 0.0000 | -3 | 0 | agree | checker's worst corner ff_100C: second deck 13.8462 mV there; its own worst is ff_100C (13.8462 mV) |
+| vbbgen.line_pre worst | tt_27C | 90.82837408637107 | 90.82837408637107 | diff | 0.0000 | -18.165674817274216 | 0 | agree | checker's worst corner tt_27C: second deck 90.8284 mV there; its own worst is tt_27C (90.8284 mV) |
+| vbbgen.idle_pre worst | ff_100C | 0.6943661584502001 | 0.6943661584502001 | diff | 0.0000 | -0.06943661584502007 | 0 | agree | checker's worst corner ff_100C: second deck 0.6944 uA there; its own worst is ff_100C (0.6944 uA) |
+| tc | tt code 0 | -0.0551 | -0.04230769230769192 | diff | 0.0128 | -0.15 | 0.15 | agree | primary -0.0551 mV/C, second deck -0.0423 mV/C |
+| tc | tt code 15 | -1.533 | -1.5489230769230768 | diff | -0.0159 | -0.15 | 0.15 | agree | primary -1.5330 mV/C, second deck -1.5489 mV/C |
+| tc_margin | tt | 0.33299999999999996 | 0.3489230769230769 | diff | 0.0159 | -0.12 | 0.12 | agree | primary 0.3330 mV/C, second deck 0.3489 mV/C |
 
 | figure | corner | primary | second | metric | value | lo | hi | verdict | note |
 |---|---|---|---|---|---|---|---|---|---|
-| ripple | ff_100C | 4.58 | 5.375455000000029 | diff | 0.7955 | -1.3739999999999999 | 1.3739999999999999 | agree | primary 4.5800 mV, second deck 5.3755 mV |
-| line | ff_100C | 75.729 | 77.03320074928477 | diff | 1.3042 | -15.145800000000001 | 15.145800000000001 | agree | primary 75.7290 mV, second deck 77.0332 mV |
-| track | ff_100C | 13.482 | 13.532904306233162 | diff | 0.0509 | -3 | 3 | agree | primary 13.4820 mV, second deck 13.5329 mV |
-| ripple | ss_-30C | 40.683 | 40.86951700000002 | diff | 0.1865 | -12.2049 | 12.2049 | agree | primary 40.6830 mV, second deck 40.8695 mV |
-| line | ss_-30C | 116.853 | 115.73003056510551 | diff | -1.1230 | -23.3706 | 23.3706 | agree | primary 116.8530 mV, second deck 115.7300 mV |
-| track | ss_-30C | 2.282 | 2.332338913378307 | diff | 0.0503 | -3 | 3 | agree | primary 2.2820 mV, second deck 2.3323 mV |
-| ripple | tt_27C | 9.161 | 9.386592000000027 | diff | 0.2256 | -2.7483 | 2.7483 | agree | primary 9.1610 mV, second deck 9.3866 mV |
-| line | tt_27C | 79.62 | 79.62537193165109 | diff | 0.0054 | -15.924000000000001 | 15.924000000000001 | agree | primary 79.6200 mV, second deck 79.6254 mV |
-| track | tt_27C | 1.985 | 2.314330916225238 | diff | 0.3293 | -3 | 3 | agree | primary 1.9850 mV, second deck 2.3143 mV |
-| pumpdown | ff_100C | 4.9712 | 5.261309802498889 | ratio | 1.0584 | 0.75 | 1.33 | agree | primary 4.9712 us, second deck 5.2613 us |
-| reach | ff_100C | -0.792 | -0.7766948690791234 | diff | 0.0153 | -0.1584 | 0.1584 | agree | primary -0.7920 V, second deck -0.7767 V |
-| eff | ff_100C | 0.1157 | 0.11220591164533318 | ratio | 0.9698 | 0.8 | 1.25 | agree | primary 0.1157 , second deck 0.1122  |
-| pumpdown | ss_-30C | 17.7893 | 18.286461061364168 | ratio | 1.0279 | 0.75 | 1.33 | agree | primary 17.7893 us, second deck 18.2865 us |
-| reach | ss_-30C | -0.813 | -0.7529870355887333 | diff | 0.0600 | -0.1626 | 0.1626 | agree | primary -0.8130 V, second deck -0.7530 V |
-| eff | ss_-30C | 0.0412 | 0.04156279208589342 | ratio | 1.0088 | 0.8 | 1.25 | agree | primary 0.0412 , second deck 0.0416  |
-| pumpdown | tt_27C | 7.3987 | 7.593829287771275 | ratio | 1.0264 | 0.75 | 1.33 | agree | primary 7.3987 us, second deck 7.5938 us |
-| reach | tt_27C | -0.813 | -0.7814150139821483 | diff | 0.0316 | -0.1626 | 0.1626 | agree | primary -0.8130 V, second deck -0.7814 V |
-| eff | tt_27C | 0.0999 | 0.09906005378124887 | ratio | 0.9916 | 0.8 | 1.25 | agree | primary 0.0999 , second deck 0.0991  |
-| idle | ff_100C | 0.6909 | 0.6883749191560433 | ratio | 0.9963 | 0.9 | 1.1 | agree | primary 0.6909 uA, second deck 0.6884 uA |
-| idle | ss_-30C | 0.1575 | 0.1574785924372413 | ratio | 0.9999 | 0.9 | 1.1 | agree | primary 0.1575 uA, second deck 0.1575 uA |
-| idle | tt_27C | 0.3168 | 0.3168449047658402 | ratio | 1.0001 | 0.9 | 1.1 | agree | primary 0.3168 uA, second deck 0.3168 uA |
-| pumpdown_post worst | ss_-30C | 18.286461061364168 | 18.286461061364168 | diff | 0.0000 | -6.034532150250177 | 0 | agree | checker's worst corner ss_-30C: second deck 18.2865 us there; its own worst is ss_-30C (18.2865 us) |
-| ripple_post worst | ss_-30C | 40.86951700000002 | 40.86951700000002 | diff | 0.0000 | -12.260855100000006 | 0 | agree | checker's worst corner ss_-30C: second deck 40.8695 mV there; its own worst is ss_-30C (40.8695 mV) |
-| vbbgen.track_post worst | ff_100C | 13.532904306233162 | 13.532904306233162 | diff | 0.0000 | -3 | 0 | agree | checker's worst corner ff_100C: second deck 13.5329 mV there; its own worst is ff_100C (13.5329 mV) |
-| vbbgen.line_post worst | ss_-30C | 115.73003056510551 | 115.73003056510551 | diff | 0.0000 | -23.1460061130211 | 0 | agree | checker's worst corner ss_-30C: second deck 115.7300 mV there; its own worst is ss_-30C (115.7300 mV) |
-| vbbgen.idle_post worst | ff_100C | 0.6883749191560433 | 0.6883749191560433 | diff | 0.0000 | -0.0688374919156044 | 0 | agree | checker's worst corner ff_100C: second deck 0.6884 uA there; its own worst is ff_100C (0.6884 uA) |
-| tc | tt code 0 | -0.0568 | -0.04230769230769192 | diff | 0.0145 | -0.15 | 0.15 | agree | primary -0.0568 mV/C, second deck -0.0423 mV/C |
-| tc | tt code 15 | -1.607 | -1.5489230769230768 | diff | 0.0581 | -0.15 | 0.15 | agree | primary -1.6070 mV/C, second deck -1.5489 mV/C |
-| tc_margin | tt | 0.34319999999999995 | 0.3489230769230769 | diff | 0.0057 | -0.12 | 0.12 | agree | primary 0.3432 mV/C, second deck 0.3489 mV/C |
+| pumpdown | ff_100C | 4.9234 | 5.214999248555624 | ratio | 1.0592 | 0.75 | 1.33 | agree | primary 4.9234 us, second deck 5.2150 us |
+| reach | ff_100C | -0.839 | -0.7869787163229719 | diff | 0.0520 | -0.1678 | 0.1678 | agree | primary -0.8390 V, second deck -0.7870 V |
+| eff | ff_100C | 0.1154 | 0.10810001600978826 | ratio | 0.9367 | 0.8 | 1.25 | agree | primary 0.1154 , second deck 0.1081  |
+| pumpdown | ss_-30C | 17.5938 | 18.282807069777615 | ratio | 1.0392 | 0.75 | 1.33 | agree | primary 17.5938 us, second deck 18.2828 us |
+| reach | ss_-30C | -0.743 | -0.7377588169133087 | diff | 0.0052 | -0.1486 | 0.1486 | agree | primary -0.7430 V, second deck -0.7378 V |
+| eff | ss_-30C | 0.0423 | 0.04261568395457597 | ratio | 1.0075 | 0.8 | 1.25 | agree | primary 0.0423 , second deck 0.0426  |
+| pumpdown | tt_27C | 7.4489 | 7.764365656645161 | ratio | 1.0424 | 0.75 | 1.33 | agree | primary 7.4489 us, second deck 7.7644 us |
+| reach | tt_27C | -0.79 | -0.7955519198904292 | diff | -0.0056 | -0.15800000000000003 | 0.15800000000000003 | agree | primary -0.7900 V, second deck -0.7956 V |
+| eff | tt_27C | 0.0932 | 0.0923338047467207 | ratio | 0.9907 | 0.8 | 1.25 | agree | primary 0.0932 , second deck 0.0923  |
+| ripple | ff_100C | 4.855 | 4.325020000000013 | diff | -0.5300 | -1.4565000000000001 | 1.4565000000000001 | agree | primary 4.8550 mV, second deck 4.3250 mV |
+| track | ff_100C | 13.381 | 13.462061260531566 | diff | 0.0811 | -3 | 3 | agree | primary 13.3810 mV, second deck 13.4621 mV |
+| ripple | ss_-30C | 40.298 | 43.11292099999997 | diff | 2.8149 | -12.0894 | 12.0894 | agree | primary 40.2980 mV, second deck 43.1129 mV |
+| track | ss_-30C | 2.374 | 1.3602357520939856 | diff | -1.0138 | -3 | 3 | agree | primary 2.3740 mV, second deck 1.3602 mV |
+| ripple | tt_27C | 8.108 | 9.220369000000005 | diff | 1.1124 | -2.4324 | 2.4324 | agree | primary 8.1080 mV, second deck 9.2204 mV |
+| track | tt_27C | 2.358 | 1.9493958076176598 | diff | -0.4086 | -3 | 3 | agree | primary 2.3580 mV, second deck 1.9494 mV |
+| line | ff_100C | 70.75 | 75.3412878706109 | diff | 4.5913 | -14.15 | 14.15 | agree | primary 70.7500 mV, second deck 75.3413 mV |
+| line | ss_-30C | 141.731 | 138.29391420302107 | diff | -3.4371 | -28.3462 | 28.3462 | agree | primary 141.7310 mV, second deck 138.2939 mV |
+| line | tt_27C | 79.625 | 79.4419038581866 | diff | -0.1831 | -15.925 | 15.925 | agree | primary 79.6250 mV, second deck 79.4419 mV |
+| idle | ff_100C | 0.6909 | 0.6878914998683203 | ratio | 0.9956 | 0.9 | 1.1 | agree | primary 0.6909 uA, second deck 0.6879 uA |
+| idle | ss_-30C | 0.1575 | 0.15747870542195166 | ratio | 0.9999 | 0.9 | 1.1 | agree | primary 0.1575 uA, second deck 0.1575 uA |
+| idle | tt_27C | 0.3168 | 0.31684486419296654 | ratio | 1.0001 | 0.9 | 1.1 | agree | primary 0.3168 uA, second deck 0.3168 uA |
+| pumpdown_post worst | ss_-30C | 18.282807069777615 | 18.282807069777615 | diff | 0.0000 | -6.033326333026614 | 0 | agree | checker's worst corner ss_-30C: second deck 18.2828 us there; its own worst is ss_-30C (18.2828 us) |
+| ripple_post worst | ss_-30C | 43.11292099999997 | 43.11292099999997 | diff | 0.0000 | -12.93387629999999 | 0 | agree | checker's worst corner ss_-30C: second deck 43.1129 mV there; its own worst is ss_-30C (43.1129 mV) |
+| vbbgen.track_post worst | ff_100C | 13.462061260531566 | 13.462061260531566 | diff | 0.0000 | -3 | 0 | agree | checker's worst corner ff_100C: second deck 13.4621 mV there; its own worst is ff_100C (13.4621 mV) |
+| vbbgen.line_post worst | ss_-30C | 138.29391420302107 | 138.29391420302107 | diff | 0.0000 | -27.658782840604218 | 0 | agree | checker's worst corner ss_-30C: second deck 138.2939 mV there; its own worst is ss_-30C (138.2939 mV) |
+| vbbgen.idle_post worst | ff_100C | 0.6878914998683203 | 0.6878914998683203 | diff | 0.0000 | -0.0687891499868321 | 0 | agree | checker's worst corner ff_100C: second deck 0.6879 uA there; its own worst is ff_100C (0.6879 uA) |
+| tc | tt code 0 | -0.0558 | -0.04230769230769192 | diff | 0.0135 | -0.15 | 0.15 | agree | primary -0.0558 mV/C, second deck -0.0423 mV/C |
+| tc | tt code 15 | -1.5549 | -1.5489230769230768 | diff | 0.0060 | -0.15 | 0.15 | agree | primary -1.5549 mV/C, second deck -1.5489 mV/C |
+| tc_margin | tt | 0.34419999999999995 | 0.3489230769230769 | diff | 0.0047 | -0.12 | 0.12 | agree | primary 0.3442 mV/C, second deck 0.3489 mV/C |
 
